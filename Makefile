@@ -1,0 +1,62 @@
+# PAVO: MEMS capacitive readout front ends on IHP SG13G2. `make help` lists the targets.
+BLOCK ?= dda_in
+FORM  ?= short
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+VENV := .venv
+PY := $(VENV)/bin/python
+PAVO := $(PY) -m pavo --block $(BLOCK) --form $(FORM)
+
+.PHONY: help study test full sim layout drc lvs pex postsim check unmet faults datasheet cace cases clean
+
+help: ## list the targets
+	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 12
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[dev,cace]'
+	touch $@
+
+study: $(VENV)/.installed ## the main job: size, simulate, lay out, sign off, extract, datasheet (BLOCK=dda_in)
+	$(PAVO) study
+
+test: $(VENV)/.installed ## what CI runs: short benches, sign-off, planted faults, spec gate
+	$(PY) -m pytest -q -ra tests
+
+full: $(VENV)/.installed ## the full form: every corner, 40 Monte Carlo runs
+	$(MAKE) study FORM=full
+
+cases: $(VENV)/.installed ## write the bench decks to tests/cases/
+	$(PAVO) cases
+
+sim: $(VENV)/.installed ## simulate the schematic at the corners of FORM
+	$(PAVO) sim
+
+layout: $(VENV)/.installed ## draw the layout (Magic) -> build/BLOCK/layout/
+	$(PAVO) layout
+
+drc: $(VENV)/.installed ## kit KLayout DRC, full deck
+	$(PAVO) drc
+
+lvs: $(VENV)/.installed ## kit KLayout LVS (deep) against the xschem netlist
+	$(PAVO) lvs
+
+pex: $(VENV)/.installed ## Magic extraction, then the benches on the extracted netlist
+	$(PAVO) pex
+	$(PAVO) postsim
+
+check: $(VENV)/.installed ## hold the figures against spec/spec.yaml (exit 1 on a block miss)
+	$(PAVO) check
+
+unmet: $(VENV)/.installed ## print the one list of unmet figures (last line 'unmet: N')
+	@$(PAVO) unmet
+
+faults: $(VENV)/.installed ## planted faults: each must be caught
+	$(PAVO) faults
+
+datasheet: $(VENV)/.installed ## docs/BLOCK.md with plots, layout picture, LEF and CACE datasheet
+	$(PAVO) datasheet
+
+clean: ## remove build/
+	rm -rf build

@@ -1,0 +1,80 @@
+"""Simulation flow of one block: write the decks, run them at every corner of
+a run form on a chosen view (schematic or extracted), reduce to figures."""
+import json
+import math
+import statistics
+from pathlib import Path
+
+from . import BUILD
+from . import benches, ngspice, spec as specmod
+
+# generator names that are parts of a device's noise, not devices
+NOISE_PARTS = ("_flicker", "_ibd", "_ibs", "_idid", "_ididedge", "_igd", "_igig", "_igs",
+               "_rbulk", "_rdrain", "_rgate", "_rjund", "_rjuns", "_rsource", "_rwell",
+               "_body", "_end", "_1overf", "_thermal")
+
+
+def noise_device_sum(raw_path, f0=benches.F_NOISE):
+    """Total output noise at f0 rebuilt from per-device densities (root sum of
+    squares): the cross-check of ngspice's own total (KIT_NOTES: OSDI summing)."""
+    raw = ngspice.read_ascii_raw(raw_path)
+    freq = raw["frequency"]
+    k = min(range(len(freq)), key=lambda i: abs(math.log(freq[i] / f0)))
+    devices = [n for n in raw if n.startswith("onoise_") and n != "onoise_spectrum"
+               and not any(p in n[len("onoise_"):] for p in NOISE_PARTS)]
+    total = math.sqrt(sum(raw[n][k] ** 2 for n in devices))
+    top = sorted(((raw[n][k], n[len("onoise_"):]) for n in devices), reverse=True)[:4]
+    return total, raw["onoise_spectrum"][k], top
+
+
+def offset_stats(samples):
+    """Input-referred offset per sample: Vout(0) over the small-signal gain."""
+    os_v = [v0 / ((v1 - v0) / 1e-3) for v0, v1 in samples]
+    mean = statistics.fmean(os_v)
+    sd = statistics.stdev(os_v) if len(os_v) > 1 else 0.0
+    return os_v, mean, sd
+
+
+def simulate(block, dut, view="sch", form="short", corners=None, spec=None, benches_run=None):
+    """Run the block's benches on netlist `dut`; returns {corner: {figure: value}}."""
+    spec = spec or specmod.load()
+    cases = benches.write_cases(spec, block, form)
+    wanted = set(c.name for c in corners) if corners else None
+    jobs = []
+    for bench, corner, path in cases:
+        if wanted and corner.name not in wanted:
+            continue
+        if benches_run and bench not in benches_run:
+            continue
+        rd = ngspice.run_dir(block, bench, corner.name, view)
+        jobs.append(((bench, corner.name), path, dut, rd))
+    raw = ngspice.run_many(jobs)
+    res = {}
+    for (bench, cname), figs in sorted(raw.items()):
+        r = res.setdefault(cname, {})
+        if bench == "mc":
+            os_v, mean, sd = offset_stats(figs["mc"])
+            r["offset_mv"] = (abs(mean) + 3 * sd) * 1e3
+            r["offset_mean_mv"] = mean * 1e3
+            r["offset_sigma_mv"] = sd * 1e3
+            r["mc_runs"] = len(os_v)
+        else:
+            r.update(figs)
+        if bench == "noise":
+            rd = ngspice.run_dir(block, bench, cname, view)
+            total, spectrum, top = noise_device_sum(rd / "noise.raw")
+            r["noise_sum_dev"] = abs(total - spectrum) / spectrum
+            r["noise_top"] = [f"{n}: {v * 1e9:.1f} nV" for v, n in top]
+    return res
+
+
+def save(block, view, res):
+    p = BUILD / block / f"results_{view}.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(res, indent=1, sort_keys=True))
+    return p
+
+
+def load_results(block, view):
+    p = BUILD / block / f"results_{view}.json"
+    return json.loads(p.read_text()) if p.exists() else None

@@ -1,0 +1,123 @@
+"""ngspice runner: one run folder per (block, bench, corner, view), one
+ngspice thread per run, runs spread over a process pool of nproc workers.
+
+A run that does not converge, exits non-zero, or prints no measurement is an
+error naming the deck, never a silent pass."""
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import BUILD
+from .spec import check_kit
+
+RESULT = re.compile(r"^PAVO (\w+) = (\S+)", re.M)
+MC_LINE = re.compile(r"^PAVO_MC (v[01]) (\S+)", re.M)
+# ngspice keeps going (exit 0) after these: treat them as failures
+FATAL = re.compile(r"(no convergence|gmin stepping failed|source stepping failed|"
+                   r"timestep too small|simulation\(s\) aborted|fatal error|"
+                   r"could not find|unknown model|unknown subckt|cannot open)", re.I)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def spiceinit(kit):
+    # the kit's .spiceinit loads the OSDI models and the model path; ngspice
+    # runs 2 OpenMP threads unless told, which oversubscribes a parallel pool
+    text = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    return text + "\nset num_threads=1\n"
+
+
+def run_dir(block, bench, corner, view):
+    return BUILD / block / bench / corner / view
+
+
+def run(deck_path, dut_netlist, rundir):
+    """Run one deck with the given DUT netlist; returns {figure: value} (+ 'mc')."""
+    kit = check_kit()
+    deck_path, rundir = Path(deck_path), Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / ".spiceinit").write_text(spiceinit(kit))
+    shutil.copyfile(dut_netlist, rundir / "dut.spice")
+    shutil.copyfile(deck_path, rundir / "deck.cir")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent))
+    p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=rundir, env=env,
+                       capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    (rundir / "ngspice.log").write_text(out)
+    where = f"{deck_path} (run in {rundir})"
+    if p.returncode != 0:
+        raise SimError(f"{where}: ngspice exited {p.returncode}: {_tail(out)}")
+    bad = FATAL.search(out)
+    if bad:
+        raise SimError(f"{where}: ngspice reported '{bad.group(0)}': {_tail(out)}")
+    figures = {}
+    for name, val in RESULT.findall(out):
+        try:
+            figures[name] = float(val)
+        except ValueError:
+            raise SimError(f"{where}: measurement '{name}' printed no number ('{val}')")
+        if not math.isfinite(figures[name]):
+            raise SimError(f"{where}: measurement '{name}' is {val}")
+    expect = re.search(r"^\* expect: (.*)$", deck_path.read_text(), re.M)
+    for name in (expect.group(1).split() if expect else []):
+        if name not in figures:
+            raise SimError(f"{where}: no measurement '{name}' printed: {_tail(out)}")
+    mc = MC_LINE.findall(out)
+    if mc:
+        v0 = [float(v) for k, v in mc if k == "v0"]
+        v1 = [float(v) for k, v in mc if k == "v1"]
+        if len(v0) != len(v1) or not v0:
+            raise SimError(f"{where}: Monte Carlo printed {len(v0)} v0 and {len(v1)} v1 samples")
+        figures["mc"] = list(zip(v0, v1))
+    return figures
+
+
+def _tail(out, n=6):
+    lines = [l for l in out.splitlines() if l.strip()]
+    return " | ".join(lines[-n:])
+
+
+def _job(args):
+    key, deck_path, dut, rundir = args
+    try:
+        return key, run(deck_path, dut, rundir), None
+    except Exception as e:        # carried back to the parent, which raises it
+        return key, None, f"{type(e).__name__}: {e}"
+
+
+def run_many(jobs, workers=None):
+    """jobs: [(key, deck_path, dut_netlist, rundir)] -> {key: figures}; the
+    first failure is raised after every run has finished (nothing is lost)."""
+    workers = workers or int(os.environ.get("PAVO_JOBS", 0)) or os.cpu_count() or 2
+    results, errors = {}, []
+    with ProcessPoolExecutor(max_workers=min(workers, max(1, len(jobs)))) as ex:
+        for key, figs, err in ex.map(_job, jobs):
+            if err:
+                errors.append(err)
+            else:
+                results[key] = figs
+    if errors:
+        raise SimError(f"{len(errors)} of {len(jobs)} runs failed; first: {errors[0]}")
+    return results
+
+
+def read_ascii_raw(path):
+    """ngspice ascii raw -> {vector name: [values]} (real vectors only)."""
+    lines = Path(path).read_text().splitlines()
+    names, i = [], 0
+    while not lines[i].startswith("Variables:"):
+        i += 1
+    i += 1
+    while not lines[i].startswith("Values:"):
+        parts = lines[i].strip().split("\t")
+        names.append(parts[1])
+        i += 1
+    vals = [float(x.split()[-1].split(",")[0]) for x in lines[i + 1:] if x.strip()]
+    n = len(names)
+    return {name: vals[k::n] for k, name in enumerate(names)}

@@ -1,0 +1,43 @@
+"""xschem batch netlisting of a block's schematic (simulation and LVS forms)."""
+import os
+import subprocess
+from pathlib import Path
+
+from . import BUILD, ROOT
+from .spec import check_kit
+
+
+def block_dir(block):
+    d = ROOT / "blocks" / block
+    if not (d / "schematic" / f"{block}.sch").exists():
+        raise FileNotFoundError(f"{d}/schematic/{block}.sch: no schematic for block '{block}'")
+    return d
+
+
+def netlist(block, lvs=False):
+    """Top level as a .subckt (the benches instantiate it). lvs=True gives the
+    M/R/C form with explicit resistor values that the KLayout LVS deck reads."""
+    kit = check_kit()
+    sch = block_dir(block) / "schematic" / f"{block}.sch"
+    out = BUILD / block / "netlist"
+    out.mkdir(parents=True, exist_ok=True)
+    name = f"{block}.cdl" if lvs else f"{block}.spice"
+    tcl = "set top_is_subckt 1" + ("; set lvs_netlist 1" if lvs else "")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent))
+    p = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile",
+                        str(kit / "libs.tech" / "xschem" / "xschemrc"), "--tcl", tcl,
+                        "-o", str(out), "-N", name, str(sch)],
+                       capture_output=True, text=True, env=env, cwd=sch.parent)
+    path = out / name
+    if p.returncode != 0 or not path.exists() or f".subckt {block}" not in path.read_text():
+        raise RuntimeError(f"{sch}: xschem netlisting failed (rc {p.returncode}): {p.stderr[-400:]}")
+    return path
+
+
+def pins(netlist_path, block):
+    """Pin names of `.subckt block` in order."""
+    for line in Path(netlist_path).read_text().splitlines():
+        parts = line.split()
+        if len(parts) > 1 and parts[0].lower() == ".subckt" and parts[1] == block:
+            return parts[2:]
+    raise ValueError(f"{netlist_path}: no '.subckt {block}'")

@@ -1,0 +1,42 @@
+* PAVO dda_in bench=ac corner=fs_3v6_typ (written by pavo.benches; regenerate, do not edit)
+* expect: gain_db bw_mhz
+.lib cornerMOShv.lib mos_fs
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include dut.spice
+.param vdd=3.6 vcm=1.4
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vcm}
+* MEMS sensor: differential half bridges C0+-dC, parasitic Cp (bench part)
+.subckt mems_sensor VM VMN SP SN
+Ca VM SP 2.1e-14
+Cb VMN SP 1.9e-14
+Cc VM SN 1.9e-14
+Cd VMN SN 2.1e-14
+Cps SP 0 2e-14
+Cpn SN 0 2e-14
+.ends mems_sensor
+Vm vm 0 dc 0 ac 1
+Emn vmn 0 vm 0 -1
+Xs vm vmn inp inn mems_sensor
+Rbp inp vcm 1e12 noisy=0
+Rbn inn vcm 1e12 noisy=0
+X1 vdd vss inp inn outp outn dda_in
+CLp outp 0 2e-13
+CLn outn 0 2e-13
+.control
+set num_threads=1
+ac dec 40 10k 1g
+let vo = v(outp)-v(outn)
+let vi = v(inp)-v(inn)
+let adb = db(vo/vi)
+meas ac gain_db find adb at=1e6
+meas ac gain_lf find adb at=10e3
+let g3 = gain_lf - 3
+meas ac bw when adb=g3 fall=1
+echo PAVO gain_db = $&gain_db
+let bw_mhz = bw/1e6
+echo PAVO bw_mhz = $&bw_mhz
+.endc
+.end

@@ -1,0 +1,25 @@
+* PAVO dda_in bench=op corner=sf_3v3_wcs (written by pavo.benches; regenerate, do not edit)
+* expect: idd_ua vout_cm
+.lib cornerMOShv.lib mos_sf
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
+.include dut.spice
+.param vdd=3.3 vcm=1.4
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vcm}
+Vid vid 0 0
+Ep inp vcm vid 0 0.5
+En inn vcm vid 0 -0.5
+X1 vdd vss inp inn outp outn dda_in
+CLp outp 0 2e-13
+CLn outn 0 2e-13
+.control
+set num_threads=1
+op
+let idd_ua = -i(vdd)*1e6
+let vout_cm = (v(outp)+v(outn))/2
+echo PAVO idd_ua = $&idd_ua
+echo PAVO vout_cm = $&vout_cm
+.endc
+.end

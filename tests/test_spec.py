@@ -1,0 +1,45 @@
+import pytest
+
+from pavo import CASES, spec as specmod
+
+BAD = CASES / "spec"
+
+
+def test_spec_loads_every_brief_row(spec):
+    ids = {r.id for r in spec.system}
+    assert {"gain_40db", "noise_1mhz", "offset_mc40", "bw_unchopped", "idd_total", "area_total"} <= ids
+    assert {"sensor_offset_atten", "psrr", "cmrr"} <= ids
+    assert all(r.brief for r in spec.system + spec.rows("dda_in"))
+
+
+def test_dda_in_budget(spec):
+    rows = {r.id: r for r in spec.rows("dda_in")}
+    assert (rows["gain"].min, rows["gain"].max) == (8.9, 11.9)
+    assert rows["noise"].max == 45 and rows["bandwidth"].min == 10
+    assert rows["idd"].max == 120 and rows["offset"].max == 15
+
+
+def test_short_corners(spec):
+    assert [c.name for c in spec.corners("short")] == ["tt_3v3_typ", "ss_3v0_wcs", "ff_3v6_bcs"]
+    assert len(spec.corners("full")) == 45
+
+
+@pytest.mark.parametrize("case,field", [("bad_missing_unit.yaml", "unit"),
+                                        ("bad_limit_text.yaml", "max"),
+                                        ("bad_revision.yaml", "factor of 2")])
+def test_malformed_row_names_file_and_row(case, field):
+    with pytest.raises(specmod.SpecError) as e:
+        specmod.load(BAD / case)
+    msg = str(e.value)
+    assert case in msg and "row" in msg and field in msg
+
+
+def test_unknown_corner_is_an_error():
+    with pytest.raises(specmod.SpecError, match="unknown corner 'tt_3v3_nominal'"):
+        specmod.parse_corner("tt_3v3_nominal")
+
+
+def test_nokit(monkeypatch):
+    monkeypatch.setenv("PDK", "sky130A")
+    with pytest.raises(specmod.KitError, match="nokit"):
+        specmod.check_kit()
