@@ -1,4 +1,4 @@
-# CACE 2.13 datasheet for dda_in (full form). Generated; limits under parameters.*.spec, conditions under default_conditions / parameters.*.conditions.
+# CACE 2.13 datasheet for dda_in (full form), written by pavo.cace_sheet from spec/spec.yaml: do not edit.
 name: dda_in
 description: Noise-optimised first stage of the chopper readout DDA (PAVO, IHP SG13G2, 3.3 V hv devices)
 PDK: ihp-sg13g2
@@ -221,11 +221,11 @@ parameters:
       mc_samples:
         description: Monte Carlo samples per condition
         display: N
-        typical: 200
+        typical: 40
       mc_seed:
         description: ngspice setseed
         display: seed
-        typical: 1
+        typical: 11
   area:
     display: Area
     description: bounding box of the layout (magic, from the GDS)

@@ -1,12 +1,22 @@
-"""Write dda_in.yaml (short form) and dda_in_full.yaml (full form)."""
-import os
+"""CACE 2.13 datasheet of a block, written from spec/spec.yaml so that the
+limits and conditions CACE checks are the ones PAVO holds (one place for limits).
+
+CACE enumerates conditions as a product, so its short form is tt/ss/ff x
+3.0/3.3/3.6 V x typ/wcs/bcs (27 sets, a superset of the paired CI corners)."""
+import subprocess
 import yaml
 
-def sheet(form):
-    if form == "short":
-        corners = ["tt", "ss", "ff"]
-    else:
-        corners = ["tt", "ss", "ff", "sf", "fs"]
+from . import BUILD, ROOT
+
+# spec row id -> (CACE parameter, CACE result) of the dda_in datasheet
+RESULT_OF_ROW = {"idd": ("idd", "idd"), "gain": ("gain", "gain_1m"), "bandwidth": ("gain", "bw"),
+                 "noise": ("noise", "vn_in"), "offset": ("offset", "offset_3s")}
+
+
+def sheet(spec, form):
+    mos = sorted({c.mos for c in spec.corners(form)}, key="tt ss ff sf fs".split().index)
+    vdd = sorted({c.vdd for c in spec.corners(form)})
+    cap = sorted({c.cap for c in spec.corners(form)}, key="typ wcs bcs".split().index)
     d = {
         "name": "dda_in",
         "description": "Noise-optimised first stage of the chopper readout DDA (PAVO, IHP SG13G2, 3.3 V hv devices)",
@@ -30,11 +40,11 @@ def sheet(form):
             "OUTN": {"description": "negative output", "type": "signal", "direction": "output"},
         },
         "default_conditions": {
-            "vdd": {"description": "supply voltage", "display": "VDD", "unit": "V", "enumerate": [3.0, 3.3, 3.6]},
+            "vdd": {"description": "supply voltage", "display": "VDD", "unit": "V", "enumerate": vdd},
             "corner": {"description": "MOS process corner (cornerMOShv.lib mos_<corner>)", "display": "Corner",
-                       "enumerate": corners},
+                       "enumerate": mos},
             "rc_corner": {"description": "cap/res corner (cornerCAP.lib cap_<x>, cornerRES.lib res_<x>)",
-                          "display": "RC corner", "enumerate": ["typ", "wcs", "bcs"]},
+                          "display": "RC corner", "enumerate": cap},
             "temperature": {"description": "junction temperature", "display": "Temp", "unit": "°C", "typical": 27},
             "vcm": {"description": "input common mode (sense-node bias)", "display": "Vcm", "unit": "V", "typical": 1.4},
             "cload": {"description": "load capacitance on each output", "display": "CL", "unit": "fF", "typical": 200},
@@ -92,8 +102,8 @@ def sheet(form):
                 "tool": {"ngspice": {"template": "tb_mc_offset.sch", "format": "ascii", "suffix": ".data",
                                      "variables": [None, "offset_3s", "offset_mean", "offset_sigma", "offset_maxabs"]}},
                 "conditions": {
-                    "mc_samples": {"description": "Monte Carlo samples per condition", "display": "N", "typical": 200},
-                    "mc_seed": {"description": "ngspice setseed", "display": "seed", "typical": 1},
+                    "mc_samples": {"description": "Monte Carlo samples per condition", "display": "N", "typical": spec.mc_runs[form]},
+                    "mc_seed": {"description": "ngspice setseed", "display": "seed", "typical": spec.mc_seed},
                 },
             },
             "area": {
@@ -120,9 +130,52 @@ def sheet(form):
             },
         },
     }
+    for row in spec.rows("dda_in"):
+        if row.id not in RESULT_OF_ROW:
+            continue
+        param, result = RESULT_OF_ROW[row.id]
+        r = d["parameters"][param]["spec"][result]
+        for key, lim in (("minimum", row.min), ("maximum", row.max)):
+            if lim is not None:
+                r[key] = {"value": lim}
+            else:
+                r.pop(key, None)
     return d
 
-for form, fn in [("short", "dda_in.yaml"), ("full", "dda_in_full.yaml")]:
-    with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", fn), "w") as f:
-        f.write(f"# CACE 2.13 datasheet for dda_in ({form} form). Generated; limits under parameters.*.spec, conditions under default_conditions / parameters.*.conditions.\n")
-        yaml.safe_dump(sheet(form), f, sort_keys=False, allow_unicode=True, default_flow_style=False, width=120)
+
+def path(block, form):
+    return ROOT / "blocks" / block / "cace" / (f"{block}.yaml" if form == "short" else f"{block}_full.yaml")
+
+
+def write(spec, block="dda_in"):
+    out = []
+    for form in ("short", "full"):
+        p = path(block, form)
+        text = (f"# CACE 2.13 datasheet for {block} ({form} form), written by pavo.cace_sheet from spec/spec.yaml: "
+                f"do not edit.\n" + yaml.safe_dump(sheet(spec, form), sort_keys=False, allow_unicode=True,
+                                                   default_flow_style=False, width=120))
+        if not p.exists() or p.read_text() != text:
+            p.write_text(text)
+        out.append(p)
+    return out
+
+
+def run(spec, block="dda_in", form="short", jobs=3):
+    """Run CACE on the schematic; returns the summary.md text. CACE exits 0 on a
+    failed parameter, so the Status column is read, and a Fail is an error."""
+    write(spec, block)
+    runs = BUILD / block / "cace" / "runs"
+    before = set(runs.glob("RUN_*")) if runs.exists() else set()
+    p = subprocess.run(["cace", str(path(block, form)), "-s", "schematic", "-j", str(jobs),
+                        "-p", "idd", "gain", "noise", "offset", "--max-runs", "3", "--no-progress-bar"],
+                       cwd=ROOT / "blocks" / block, capture_output=True, text=True)
+    new = sorted(set(runs.glob("RUN_*")) - before)
+    if p.returncode != 0 or not new or not (new[-1] / "summary.md").exists():
+        raise RuntimeError(f"{path(block, form)}: CACE failed (rc {p.returncode}): {p.stderr[-600:]}")
+    summary = (new[-1] / "summary.md").read_text()
+    # the last cell of a result row is its status: Pass, Fail, Skip (not run here) or Error
+    status = [(l, l.strip().strip("|").split("|")[-1].strip()) for l in summary.splitlines() if l.startswith("|")]
+    bad = [l for l, st in status if st.startswith(("Fail", "Error"))]
+    if bad:
+        raise RuntimeError(f"{path(block, form)}: CACE reports failures:\n" + "\n".join(bad))
+    return summary
