@@ -9,7 +9,8 @@ from . import check, flow, schematic, spec as specmod
 
 
 def cmd_cases(a, spec):
-    from . import benches
+    from . import benches, cace_sheet
+    print("wrote", ", ".join(str(p) for p in cace_sheet.write(spec, a.block)))
     for form in ("short", "full"):
         n = len(benches.write_cases(spec, a.block, form))
         print(f"{a.block}: {n} decks ({form}) in tests/cases/{a.block}/")
@@ -55,7 +56,9 @@ def cmd_faults(a, spec):
 
 
 def cmd_datasheet(a, spec):
-    from . import report
+    from . import cace_sheet, report
+    summary = cace_sheet.run(spec, a.block, a.form)
+    (report.DOCS / f"{a.block}_cace.md").write_text(summary)
     print(f"wrote {report.datasheet(a.block, spec)}")
 
 

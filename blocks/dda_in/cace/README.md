@@ -4,14 +4,14 @@ Files
 - `dda_in.yaml`: short form (MOS tt/ss/ff x VDD 3.0/3.3/3.6 x cap/res typ/wcs/bcs = 27 condition sets)
 - `dda_in_full.yaml`: full form (MOS tt/ss/ff/sf/fs x 3 x 3 = 45 condition sets); the two differ only in `default_conditions.corner.enumerate`
 - `templates/tb_op.sch`, `tb_ac.sch`, `tb_noise.sch`, `tb_mc_offset.sch`: xschem testbench templates (CACE substitutes `CACE\{name\}` in the .sch, then netlists it with xschem)
-- `gen/gen_datasheet.py`, `gen/gen_templates.py`: the generators that wrote the files above (reference for pavo)
+- the two datasheets are written by `pavo/cace_sheet.py` from `spec/spec.yaml` (`make cases`); edit the spec, not the yaml
 
 Run (offline), from `blocks/dda_in`:
 
     export PDK=ihp-sg13g2
-    /tmp/pavo-venv/bin/cace cace/dda_in.yaml -s schematic -j 3 --max-runs 10 --no-progress-bar      # simulations, ~35 s
-    /tmp/pavo-venv/bin/cace cace/dda_in_full.yaml -s schematic -j 3 --max-runs 10 --no-progress-bar # ~60 s
-    /tmp/pavo-venv/bin/cace cace/dda_in.yaml -s layout -p area drc lvs -j 3 --no-progress-bar        # physical, needs build/dda_in/layout/dda_in.gds
+    ../../.venv/bin/cace cace/dda_in.yaml -s schematic -j 3 --max-runs 10 --no-progress-bar      # simulations, ~35 s
+    ../../.venv/bin/cace cace/dda_in_full.yaml -s schematic -j 3 --max-runs 10 --no-progress-bar # ~60 s
+    ../../.venv/bin/cace cace/dda_in.yaml -s layout -p area drc lvs -j 3 --no-progress-bar        # physical, needs build/dda_in/layout/dda_in.gds
 
 `-s schematic` is required for simulations: the CLI default (`best`) extracts an RC netlist from the layout first.
 Outputs go to `build/dda_in/cace/{netlist,runs}` (paths.netlist / paths.runs); summary: `build/dda_in/cace/runs/RUN_*/summary.md`,
