@@ -1,0 +1,295 @@
+# dda_in layout (IHP SG13G2, 3.3 V hv devices), drawn with the kit's Magic
+# device generators.  Run:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/ihp-sg13g2.magicrc dda_in.tcl
+# Inputs (Tcl variables set before sourcing, else env PAVO_OUTDIR / PAVO_FAULT):
+#   outdir  where dda_in.mag/.gds/.spice/.lef go (never the source tree)
+#   fault   "" (clean) | short_out (OUTP-OUTN metal strap, LVS must fail)
+#           | spacing (M1 shape 0.10 um from the VSS ring, DRC M1.b must fail)
+#
+# Floorplan (um, origin = lower-left of the bounding box):
+#   x 0..9.1      8 x rppd 0.5/48 in one guard ring, wired in series (VDD top-left,
+#                 NB top-right, so both ends are at the top next to their nets)
+#   x 9.6..24.8   one p+ guard ring holding the tail/ref mirror row (bottom) and the
+#                 input pair row (above); hv PMOS diode loads above that ring
+#   cap_cmim      20x20 placed over the resistors/PMOS (BEOL only: M5/MIM/TM1 do not
+#                 compete with FEOL), so its 450 um2 costs no extra area.
+# Routing: M1/M2 inside the generators, M3 horizontal buses, M4 vertical jumps.
+
+if {![info exists outdir]} {
+    if {[info exists ::env(PAVO_OUTDIR)]} {set outdir $::env(PAVO_OUTDIR)} else {set outdir [pwd]}
+}
+if {![info exists fault]} {
+    if {[info exists ::env(PAVO_FAULT)]} {set fault $::env(PAVO_FAULT)} else {set fault ""}
+}
+if {[lsearch {"" none short_out spacing} $fault] < 0} {
+    puts stderr "PAVO-ERROR unknown fault '$fault'"
+    quit -noprompt
+}
+file mkdir $outdir
+cd $outdir
+
+tech unlock *
+drc off
+snap internal
+cellname create dda_in
+load dda_in
+
+# ---------------------------------------------------------------- helpers
+proc R {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+# centred square/rect of a layer
+proc C {layer x y w {h ""}} {
+    if {$h eq ""} {set h $w}
+    set hw [expr {$w / 2.0}]
+    set hh [expr {$h / 2.0}]
+    R $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+}
+# via stack from metal level lo to hi at (x,y): 0.5 um metal pads (meet M2..M5
+# min area 0.144 um2) and 0.3 um via areas (one 0.19 cut, >=0.05 end enclosure).
+proc stack {x y lo hi} {
+    set mets {_ m1 m2 m3 m4 m5}
+    set vias {_ via1 via2 via3 via4}
+    for {set k $lo} {$k <= $hi} {incr k} { C [lindex $mets $k] $x $y 0.5 }
+    for {set k $lo} {$k < $hi} {incr k} { C [lindex $vias $k] $x $y 0.3 }
+}
+# place generator cell so its own origin lands at (x,y)
+proc place {g inst x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $g child 0 0 parent ${x}um ${y}um
+    identify $inst
+    select clear
+}
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+# p+ substrate guard ring (VSS): 0.36 activ/M1 ring with a contact row
+proc pring {x1 y1 x2 y2} {
+    set t 0.36
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1+$t}]  $x1 [expr {$y2-$t}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1+$t}] $y2  [expr {$x2-$t}] $y1 $x2 $y2] {
+        R psd $a $b $c $d
+        R m1 $a $b $c $d
+    }
+    set i 0.08
+    foreach {a b c d} [list [expr {$x1+$i}] [expr {$y1+$i}] [expr {$x2-$i}] [expr {$y1+$t-$i}] \
+                            [expr {$x1+$i}] [expr {$y2-$t+$i}] [expr {$x2-$i}] [expr {$y2-$i}] \
+                            [expr {$x1+$i}] [expr {$y1+$i}] [expr {$x1+$t-$i}] [expr {$y2-$i}] \
+                            [expr {$x2-$t+$i}] [expr {$y1+$i}] [expr {$x2-$i}] [expr {$y2-$i}]] {
+        R psc $a $b $c $d
+    }
+}
+
+# ---------------------------------------------------------------- devices
+# Input pair: 2 fingers (10u each) per unit, units A B B A (common centroid in x),
+# A = M1 (INP, drain OUTN) with gate contact on top, B = M2 (INN, drain OUTP) with
+# gate contact at the bottom, so each gate strap only touches its own gates.
+set gA [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 0.5 nf 2 topc 1 botc 0 viagate 0]
+set gB [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 0.5 nf 2 topc 0 botc 1 viagate 0]
+# end dummies (1 finger each): same poly pitch environment for the outer fingers
+set gD [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 0.5 nf 1 topc 0 botc 1 viagate 0]
+# mirror unit 8/2: M6 = 2 units (ref), M5 = 1 unit (tail), order M6a M5 M6b
+set gM [magic::gencell_makecell sg13g2::sg13_hv_nmos w 8 l 2 nf 1 topc 1 botc 0 viagate 0]
+set gP [magic::gencell_makecell sg13g2::sg13_hv_pmos w 4 l 1 nf 1 guard 1 viagate 0]
+# res_diff/end spacing 0.6: EXTBlock (added after GDS write) needs 0.31 to the ring pSD
+set gR [magic::gencell_makecell sg13g2::rppd w 0.5 l 48 nx 8 res_diff_spacing 0.6 end_spacing 0.6]
+set gC [magic::gencell_makecell sg13g2::cap_cmim w 20 l 20]
+load dda_in
+
+# resistor array, centre (4.54, 25.29): bbox 0..9.08 x 0..50.58
+set rx 4.54 ; set ry 25.29
+place $gR XR $rx $ry
+# terminal i: x = rx - 3.43 + 0.98 i ; top y = ry + 24.24, bottom y = ry - 24.24
+proc rtx {i} { return [expr {$::rx - 3.43 + 0.98 * $i}] }
+set rtop [expr {$ry + 24.24}]
+set rbot [expr {$ry - 24.24}]
+# series jumpers (M1+M2 over the terminal pads): bottom 0-1 2-3 4-5 6-7, top 1-2 3-4 5-6
+# (M1 reaches 0.2 beyond the pad centre: CntB.h1 wants 0.05 around the contact bar)
+foreach {a b y} [list 0 1 $rbot 2 3 $rbot 4 5 $rbot 6 7 $rbot 1 2 $rtop 3 4 $rtop 5 6 $rtop 0 0 $rtop 7 7 $rtop] {
+    R m1 [expr {[rtx $a] - 0.23}] [expr {$y - 0.2}] [expr {[rtx $b] + 0.23}] [expr {$y + 0.2}]
+    R m2 [expr {[rtx $a] - 0.18}] [expr {$y - 0.185}] [expr {[rtx $b] + 0.18}] [expr {$y + 0.185}]
+}
+
+# NMOS guard ring
+set iy 16.9
+set nx1 9.6 ; set nx2 24.82 ; set ny1 0.0 ; set ny2 [expr {$iy + 6.96}]
+pring $nx1 $ny1 $nx2 $ny2
+# tie the two VSS rings together
+R m1 8.9 1.0 9.7 21.0
+
+# mirror row, origin y 5.355 (activ 1.26..9.26), centres 14.11 17.21 20.31
+set my 5.355
+set mc {14.11 17.21 20.31}
+place $gM XM6A [lindex $mc 0] $my
+place $gM XM5  [lindex $mc 1] $my
+place $gM XM6B [lindex $mc 2] $my
+# NB gate strap (M1) on the top gate pads, 0.185 above the source columns
+R m1 [expr {[lindex $mc 0] - 1.34}] [expr {$my + 4.02}] [expr {[lindex $mc 2] + 0.94}] [expr {$my + 4.5}]
+# M6 diode: drain column (left) up into the strap
+foreach c [list [lindex $mc 0] [lindex $mc 2]] {
+    R m1 [expr {$c - 1.34}] [expr {$my + 3.7}] [expr {$c - 1.04}] [expr {$my + 4.3}]
+}
+# sources (right columns) down into the ring
+foreach c $mc {
+    R m1 [expr {$c + 1.04}] 0.1 [expr {$c + 1.34}] [expr {$my - 3.9}]
+}
+
+# input row, origin y 15.955; units Dl A1 B1 B2 A2 Dr
+set xDl 11.45 ; set xA1 13.49 ; set xB1 15.97 ; set xB2 18.45 ; set xA2 20.93 ; set xDr 22.97
+place $gD XDL $xDl $iy
+place $gA XA1 $xA1 $iy
+place $gB XB1 $xB1 $iy
+place $gB XB2 $xB2 $iy
+place $gA XA2 $xA2 $iy
+place $gD XDR $xDr $iy
+# INP strap (top pads of A), INN strap (bottom pads of B), kept 0.18 off the
+# other unit's column ends
+set inpy1 [expr {$iy + 5.205}] ; set inpy2 [expr {$iy + 5.65}]
+set inny1 [expr {$iy - 5.65}]  ; set inny2 [expr {$iy - 5.205}]
+R m1 [expr {$xA1 - 0.655}] $inpy1 [expr {$xA2 + 0.655}] $inpy2
+R m1 [expr {$xB1 - 0.655}] $inny1 [expr {$xB2 + 0.655}] $inny2
+# dummies: gate pad + both columns shorted, tied to the ring
+foreach c [list $xDl $xDr] {
+    R m1 [expr {$c - 0.59}] [expr {$iy - 5.23}] [expr {$c + 0.59}] [expr {$iy - 4.75}]
+}
+R m1 9.9 [expr {$iy - 5.23}] [expr {$xDl - 0.29}] [expr {$iy - 4.75}]
+R m1 [expr {$xDr + 0.29}] [expr {$iy - 5.23}] 24.5 [expr {$iy - 4.75}]
+# M3 buses across the row, via2 on the generator's M2 columns (0.2 wide)
+set yOP [expr {$iy - 3.0}] ; set yT $iy ; set yON [expr {$iy + 3.0}]
+foreach y [list $yOP $yT $yON] { R m3 12.3 [expr {$y - 0.25}] 22.1 [expr {$y + 0.25}] }
+# Each unit's middle column (shared by its 2 fingers) is the drain, the outer
+# columns are TAIL: half the drain junction on the outputs, and neighbouring
+# units face each other with TAIL|TAIL, so OUTP and OUTN never run side by side.
+foreach c [list $xA1 $xA2] {
+    foreach dx {-0.88 0.88} { C via2 [expr {$c + $dx}] $yT 0.2 0.4 }
+    C via2 $c $yON 0.2 0.4
+}
+foreach c [list $xB1 $xB2] {
+    foreach dx {-0.88 0.88} { C via2 [expr {$c + $dx}] $yT 0.2 0.4 }
+    C via2 $c $yOP 0.2 0.4
+}
+
+# PMOS diode loads, centres symmetric about the NMOS array centre 17.21
+set py 28.4
+set pL 13.81 ; set pR 20.61
+place $gP XM3 $pL $py
+place $gP XM4 $pR $py
+foreach c [list $pL $pR] {
+    # gate (top pad) to drain (left column)
+    R m1 [expr {$c - 0.84}] [expr {$py + 1.85}] [expr {$c - 0.2}] [expr {$py + 2.325}]
+    # source (right column) to the n+ guard ring = VDD
+    R m1 [expr {$c + 0.8}] [expr {$py - 1.0}] [expr {$c + 1.2}] [expr {$py + 1.0}]
+    # ring (M1 top edge py+2.51..2.67) up to the VDD M3 line; pads kept 0.18/0.21
+    # above the gate pad (py+2.325)
+    R m1 [expr {$c - 0.25}] [expr {$py + 2.51}] [expr {$c + 0.25}] [expr {$py + 3.1}]
+    R m2 [expr {$c - 0.25}] [expr {$py + 2.6}] [expr {$c + 0.25}] [expr {$py + 3.1}]
+    C via1 $c [expr {$py + 2.85}] 0.3
+    C via2 $c [expr {$py + 2.85}] 0.3
+}
+set yVDD [expr {$py + 2.85}]
+R m3 0.86 [expr {$yVDD - 0.25}] [expr {$pR + 0.25}] [expr {$yVDD + 0.25}]
+
+# OUTN: M3 from the bus straight up to the left load's drain column
+set xon [expr {$pL - 0.69}]
+R m3 [expr {$xon - 0.25}] [expr {$yON - 0.25}] [expr {$xon + 0.25}] [expr {$py + 0.3}]
+C via2 $xon $py 0.2 0.4
+# OUTP: M4 from its bus (crosses TAIL/OUTN on M3) to the right load's drain
+set xop [expr {$pR - 0.69}]
+stack $xop $yOP 3 4
+R m4 [expr {$xop - 0.25}] [expr {$yOP - 0.25}] [expr {$xop + 0.25}] [expr {$py + 0.25}]
+C m3 $xop $py 0.5 0.6
+C via2 $xop $py 0.2 0.4
+C via3 $xop $py 0.3
+# TAIL: M5 drain column (left) up to the TAIL bus on M4
+set xt [expr {[lindex $mc 1] - 1.19}]
+C m3 $xt $my 0.5 0.6
+C via2 $xt $my 0.2 0.4
+C m4 $xt $my 0.5
+C via3 $xt $my 0.3
+R m4 [expr {$xt - 0.25}] $my [expr {$xt + 0.25}] $yT
+C m3 $xt $yT 0.5
+C via3 $xt $yT 0.3
+
+# NB: mirror strap -> M3 west -> M4 north over the resistors -> R8 top terminal,
+# cap top plate joins on the way (TopVia1 island)
+set xnb [rtx 7]
+set ynb [expr {$my + 4.26}]
+# strap extended west so the via stack clears the generator's column M2/via1
+R m1 11.0 [expr {$my + 4.02}] [expr {[lindex $mc 0]}] [expr {$my + 4.5}]
+stack 11.5 $ynb 1 3
+R m3 [expr {$xnb - 0.25}] [expr {$ynb - 0.25}] 11.5 [expr {$ynb + 0.25}]
+stack $xnb $ynb 3 4
+R m4 [expr {$xnb - 0.25}] $ynb [expr {$xnb + 0.25}] $rtop
+stack $xnb $rtop 2 4
+# VDD: M3 line west -> M4 north -> R1 top terminal
+set xvdd [rtx 0]
+stack $xvdd $yVDD 3 4
+R m4 [expr {$xvdd - 0.25}] $yVDD [expr {$xvdd + 0.25}] $rtop
+stack $xvdd $rtop 2 4
+
+# MIM cap 20x20, M5 bottom plate = VSS, TM1 top plate = NB
+set cx 10.6 ; set cy 39.98
+place $gC XC1 $cx $cy
+# bottom plate: via stack on the resistor ring's west side (VSS)
+stack 0.3 35.0 1 5
+# top plate: TM1 tab south to an M5 island, TopVia1 + via4 onto the NB M4 line
+set ity 28.1
+R m6 [expr {$xnb - 0.85}] [expr {$ity - 0.9}] [expr {$xnb + 0.85}] [expr {$cy - 9.6}]
+C m5 $xnb $ity 1.8
+C via5 $xnb $ity 0.62
+C via4 $xnb $ity 0.3
+
+# ---------------------------------------------------------------- pins
+# order = schematic .subckt order (port index follows creation order)
+pin VDD  m3 [expr {$xvdd + 0.5}] [expr {$yVDD - 0.25}] [expr {$xvdd + 1.5}] [expr {$yVDD + 0.25}]
+pin VSS  m1 16.0 0.0 18.0 0.36
+# gate straps leave the rows through a via stack just outside the row (no
+# generator M2/via1 nearby there), then M3 east across the ring to the edge
+set yinp [expr {$iy + 6.0}]
+R m1 [expr {$xA2 - 0.25}] $inpy1 [expr {$xA2 + 0.25}] $yinp
+stack $xA2 $yinp 1 3
+R m3 $xA2 [expr {$yinp - 0.25}] $nx2 [expr {$yinp + 0.25}]
+pin INP  m3 [expr {$nx2 - 1.0}] [expr {$yinp - 0.25}] $nx2 [expr {$yinp + 0.25}]
+set yinn [expr {$iy - 6.0}]
+R m1 [expr {$xB2 - 0.25}] $yinn [expr {$xB2 + 0.25}] $inny2
+stack $xB2 $yinn 1 3
+R m3 $xB2 [expr {$yinn - 0.25}] $nx2 [expr {$yinn + 0.25}]
+pin INN  m3 [expr {$nx2 - 1.0}] [expr {$yinn - 0.25}] $nx2 [expr {$yinn + 0.25}]
+pin OUTP m4 [expr {$xop - 0.25}] [expr {$py - 3.5}] [expr {$xop + 0.25}] [expr {$py - 2.5}]
+pin OUTN m3 [expr {$xon - 0.25}] [expr {$py - 3.5}] [expr {$xon + 0.25}] [expr {$py - 2.5}]
+
+# ---------------------------------------------------------------- planted faults
+if {$fault eq "short_out"} {
+    # M3 strap from the OUTN riser to a via3 under the OUTP riser
+    R m3 [expr {$xon - 0.25}] 25.0 [expr {$xop + 0.25}] 25.5
+    C via3 $xop 25.25 0.3
+} elseif {$fault eq "spacing"} {
+    # floating M1 0.10 um from the inner edge of the NMOS ring (M1.b = 0.18)
+    R m1 10.06 0.46 11.0 1.0
+}
+
+# ---------------------------------------------------------------- outputs
+select top cell
+puts "PAVO-BBOX [box values]"
+# Magic's own bbox includes well/implant halos down to -0.28; pin the abstract
+# to the drawn extent (pSD of the rings, as in the GDS) so the LEF SIZE is the
+# area the study reports
+box values 0um -0.03um 24.85um 50.58um
+units internal
+property FIXED_BBOX [box values]
+units microns
+# extract BEFORE writing: after `writeall`/`gds write` in the same session the
+# rppd cell re-extracts with no resistor devices (seen on magic 8.3.629)
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o dda_in_ext.spice
+cellname delete (UNNAMED)
+writeall force
+gds write dda_in.gds
+lef write dda_in.lef -hide
+puts "PAVO-DONE"
+quit -noprompt

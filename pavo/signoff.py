@@ -1,0 +1,585 @@
+"""Layout sign-off flow for PAVO blocks on IHP SG13G2.
+
+draw (Magic Tcl, kit generators) -> fix_gds (KLayout: restore the marker layers
+Magic forgets) -> drc / lvs (kit KLayout decks) -> pex (Magic extraction with
+parasitic caps) -> area / picture.
+
+Every step raises SignoffError when a tool fails or its report is missing:
+the kit decks exit 0 on LVS mismatch and a crashed DRC leaves a partial
+report, so a return code alone is never taken as a pass.
+
+Outputs go to build/<block>/<step>/ (never the source tree).  The KLayout
+helpers at the bottom run in a separate interpreter ($PYTHON_EXE has the
+klayout module, the project venv does not): `$PYTHON_EXE signoff.py _kl ...`.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = "ihp-sg13g2"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+TECH = PDK_ROOT / PDK / "libs.tech"
+MAGICRC = TECH / "magic" / f"{PDK}.magicrc"
+DRC_PY = TECH / "klayout" / "tech" / "drc" / "run_drc.py"
+LVS_PY = TECH / "klayout" / "tech" / "lvs" / "run_lvs.py"
+LYP = TECH / "klayout" / "tech" / "sg13g2.lyp"
+XSCHEMRC = TECH / "xschem" / "xschemrc"
+KL_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+FAULTS = ("short_out", "spacing")
+# The DRC deck would otherwise take os.cpu_count() threads.  Its sg13g2_maximal
+# deck segfaulted (rc 11, partial report) here with threads=2 and elsewhere with
+# threads=4: a race in KLayout's deep-mode workers, so run it single-threaded.
+DRC_THREADS = 1
+
+TIMES: dict[str, float] = {}
+
+
+class SignoffError(RuntimeError):
+    pass
+
+
+def _env() -> dict:
+    env = dict(os.environ)
+    env["PDK"] = PDK  # machine default is sky130A
+    env["PDK_ROOT"] = str(PDK_ROOT)
+    return env
+
+
+def _run(cmd, cwd=None, log=None, timeout=1800, step=None) -> subprocess.CompletedProcess:
+    t0 = time.monotonic()
+    p = subprocess.run([str(c) for c in cmd], cwd=cwd, env=_env(), capture_output=True,
+                       text=True, timeout=timeout)
+    if step:
+        TIMES[step] = time.monotonic() - t0
+    if log:
+        Path(log).write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    return p
+
+
+def build_dir(block: str, step: str, fault: str | None = None) -> Path:
+    d = ROOT / "build" / block / step
+    if fault:
+        d = d / fault
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def layout_script(block: str) -> Path:
+    return ROOT / "blocks" / block / "layout" / f"{block}.tcl"
+
+
+# ---------------------------------------------------------------- draw
+def draw(block: str, fault: str | None = None) -> Path:
+    """Run the block's Magic script; returns the (already marker-fixed) GDS."""
+    if fault and fault not in FAULTS:
+        raise SignoffError(f"unknown fault {fault!r}, expected one of {FAULTS}")
+    out = build_dir(block, "layout", fault)
+    for f in out.glob("*"):
+        if f.is_file():
+            f.unlink()
+    wrapper = out / "run.tcl"
+    wrapper.write_text(
+        f"set outdir {{{out}}}\nset fault {{{fault or ''}}}\n"
+        f"source {{{layout_script(block)}}}\n")
+    p = _run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, wrapper],
+             cwd=out, log=out / "magic.log", step=f"draw{'_' + fault if fault else ''}")
+    gds = out / f"{block}.gds"
+    if p.returncode != 0 or "PAVO-DONE" not in p.stdout or not gds.exists():
+        err = [l for l in (p.stdout + p.stderr).splitlines() if "PAVO-ERROR" in l or "rror" in l]
+        raise SignoffError(f"magic failed for {block} (rc {p.returncode}): {err[-5:]}; see {out/'magic.log'}")
+    # keep Magic's own output: tests show the decks are blind to rppd without the fix
+    shutil.copy(gds, out / f"{block}_magic.gds")
+    n = fix_gds(gds, block)
+    (out / "resistors_seen").write_text(f"{n}\n")
+    return gds
+
+
+# ---------------------------------------------------------------- KIT FAULT fix
+def fix_gds(gds: Path, block: str | None = None, extb_enclosure: float = 0.20,
+            out: Path | None = None) -> int:
+    """Add EXTBlock (111/0) over every rppd body Magic wrote without it.
+
+    Without EXTBlock KLayout's decks do not recognise the resistor at all: LVS
+    loses it and the Rppd/EXTB DRC rules never run (a false clean).  Edits the
+    GDS in place (idempotent; or writes `out`) and returns the number of rppd
+    bodies the kit's recognition (PolyRes & EXTBlock & GatPoly, pSD, SalBlock)
+    then sees.  `extb_enclosure` below the 0.18 rule plants an Rppd.d fault,
+    which proves the DRC deck looks at the resistors.
+    """
+    gds = Path(gds)
+    out = Path(out) if out else gds
+    p = _run([KL_PYTHON, __file__, "_kl_fix", gds, block or "", str(extb_enclosure), out],
+             log=out.with_suffix(".fix.log"), step="fix_gds")
+    m = re.search(r"PAVO-RPPD (\d+)", p.stdout)
+    if p.returncode != 0 or not m:
+        raise SignoffError(f"fix_gds failed on {gds}: {p.stderr[-800:]}")
+    return int(m.group(1))
+
+
+# ---------------------------------------------------------------- DRC
+def drc(block: str, gds: Path, fault: str | None = None) -> tuple[int, list[str]]:
+    """Full kit deck (FEOL+BEOL+extra rules+antenna, no density on a block).
+
+    Returns (number of markers, sorted list of violated rule names)."""
+    d = build_dir(block, "drc", fault)
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    p = _run([KL_PYTHON, DRC_PY, f"--path={gds}", f"--topcell={block}", f"--run_dir={d}",
+              "--antenna", "--no_density", f"--density_thr={DRC_THREADS}", "--mp=1"],
+             cwd=d, log=d / "run_drc.log", step=f"drc{'_' + fault if fault else ''}")
+    out = p.stdout + p.stderr
+    # run_drc.py exits 1 when it finds violations, so rc alone cannot tell a
+    # finding from a crash: a finished run prints its total time and, with
+    # violations, says so explicitly.
+    finished = "Total DRC Run time" in out
+    if p.returncode != 0 and not (finished and "Violations were detected" in out):
+        raise SignoffError(f"DRC deck crashed (rc {p.returncode}); see {d/'run_drc.log'}")
+    if not finished:
+        raise SignoffError(f"DRC run did not finish; see {d/'run_drc.log'}")
+    # all three decks must have run: main (FEOL/BEOL), antenna, sg13g2_maximal
+    # (the extra rules: MIM.*, EXTB.*, Rppd.*, LU.*)
+    for deck in ("main", "antenna", "sg13g2_maximal"):
+        if not list(d.glob(f"*_{deck}.log")):
+            raise SignoffError(f"DRC deck '{deck}' did not run; see {d/'run_drc.log'}")
+    # a finished run merges the per-deck reports into *_full.lyrdb
+    dbs = sorted(d.glob("*_full.lyrdb")) or sorted(d.glob("*.lyrdb"))
+    if not dbs:
+        raise SignoffError(f"DRC wrote no .lyrdb in {d}")
+    n, rules = 0, set()
+    for db in dbs:
+        cn, cr = parse_lyrdb(db)
+        n += cn
+        rules |= cr
+    return n, sorted(rules)
+
+
+def parse_lyrdb(path: Path) -> tuple[int, set[str]]:
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as e:  # truncated by a crash
+        raise SignoffError(f"unreadable DRC report {path}: {e}")
+    items = root.find("items")
+    if items is None:
+        raise SignoffError(f"DRC report {path} has no <items> section")
+    n, rules = 0, set()
+    for it in items.findall("item"):
+        cat = (it.findtext("category") or "").strip().strip("'")
+        n += 1
+        rules.add(cat)
+    return n, rules
+
+
+# ---------------------------------------------------------------- LVS
+def schematic_cdl(block: str, extra: str | None = None) -> Path:
+    """LVS netlist from the xschem schematic (M/R/C form the kit deck reads)."""
+    d = build_dir(block, "lvs")
+    sch = ROOT / "blocks" / block / "schematic" / f"{block}.sch"
+    p = _run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", XSCHEMRC, "--tcl",
+              "set top_is_subckt 1; set lvs_netlist 1", "-o", d, "-N", f"{block}.cdl", sch],
+             step="netlist")
+    cdl = d / f"{block}.cdl"
+    if p.returncode != 0 or not cdl.exists():
+        raise SignoffError(f"xschem netlisting failed: {p.stderr[-500:]}")
+    return _add_layout_dummies(block, cdl)
+
+
+def _dummy_lines(block: str) -> list[str]:
+    f = ROOT / "blocks" / block / "layout" / f"{block}_dummies.spice"
+    if not f.exists():
+        return []
+    return [l for l in f.read_text().splitlines() if l.strip() and not l.startswith("*")]
+
+
+def _add_layout_dummies(block: str, cdl: Path) -> Path:
+    """Layout dummies must appear in the LVS netlist.  Until the schematic carries
+    them, append blocks/<block>/layout/<block>_dummies.spice to the CDL; once the
+    schematic has its own all-VSS devices nothing is added (no double count)."""
+    dummies = _dummy_lines(block)
+    if not dummies:
+        return cdl
+    text = cdl.read_text()
+    shorted = re.findall(r"^M\S*\s+VSS\s+VSS\s+VSS\s+VSS\s", text, re.M | re.I)
+    if shorted:
+        return cdl
+    text = re.sub(r"^\.ends", "\n".join(dummies) + "\n.ends", text, count=1, flags=re.M | re.I)
+    out = cdl.with_name(f"{block}_with_dummies.cdl")
+    out.write_text(text)
+    print(f"signoff: schematic of {block} has no dummies yet, LVS uses {out.name}", file=sys.stderr)
+    return out
+
+
+def subckt_pins(netlist: Path, name: str) -> list[str]:
+    text = Path(netlist).read_text()
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        raise SignoffError(f"no .subckt {name} in {netlist}")
+    return [t for t in m.group(1).split() if "=" not in t]
+
+
+def lvs(block: str, gds: Path, cdl: Path, fault: str | None = None) -> tuple[bool, str]:
+    """Kit LVS (deep).  match = netlists equal AND layout pins == schematic pins."""
+    d = build_dir(block, "lvs", fault) / "run"
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    p = _run([KL_PYTHON, LVS_PY, f"--layout={gds}", f"--netlist={cdl}", f"--topcell={block}",
+              "--run_mode=deep", f"--run_dir={d}"], cwd=d, log=d / "run_lvs.log",
+             step=f"lvs{'_' + fault if fault else ''}")
+    logs = list(d.glob("*.log"))
+    text = p.stdout + p.stderr + "".join(l.read_text(errors="replace") for l in logs)
+    if p.returncode != 0:
+        raise SignoffError(f"LVS deck failed (rc {p.returncode}); see {d}")
+    if not list(d.glob("*.lvsdb")):
+        raise SignoffError(f"LVS wrote no .lvsdb in {d}")
+    if "Congratulations! Netlists match" in text:
+        verdict = True
+    elif "ERROR : Netlists don't match" in text or "Netlists don't match" in text:
+        verdict = False
+    else:
+        raise SignoffError(f"no LVS verdict found in the logs of {d}")
+    ext = sorted(d.glob("*_extracted.cir")) + sorted(d.glob("*.cir"))
+    sch_pins = subckt_pins(cdl, block)
+    lay_pins = subckt_pins(ext[0], block) if ext else []
+    pins_ok = sorted(sch_pins) == sorted(lay_pins)
+    detail = (f"netlists {'match' if verdict else 'MISMATCH'}; schematic pins {sch_pins}; "
+              f"layout pins {lay_pins}; run dir {d}")
+    return verdict and pins_ok, detail
+
+
+# ---------------------------------------------------------------- PEX
+def pex(block: str, fault: str | None = None) -> Path:
+    """Magic-extracted netlist with parasitic caps, as `.subckt <block> <schematic pins>`.
+
+    Magic orders ports by label index, which the script sets; we still reorder
+    against the schematic so a renumbered label can never swap pins silently."""
+    lay = build_dir(block, "layout", fault)
+    src = lay / f"{block}_ext.spice"
+    if not src.exists():
+        raise SignoffError(f"no Magic extraction {src}; run draw() first")
+    order = subckt_pins(ROOT / "build" / block / "lvs" / f"{block}.cdl", block) \
+        if (ROOT / "build" / block / "lvs" / f"{block}.cdl").exists() \
+        else subckt_pins(schematic_cdl(block), block)
+    text = src.read_text()
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"^\.subckt\s+{block}\s+([^\n]*)$", text, re.M)
+    if not m:
+        raise SignoffError(f"{src} has no top .subckt {block}")
+    have = m.group(1).split()
+    if sorted(have) != sorted(order):
+        raise SignoffError(f"extracted pins {have} != schematic pins {order}")
+    text = text[:m.start()] + f".subckt {block} {' '.join(order)}" + text[m.end():]
+    out = build_dir(block, "pex", fault) / f"{block}_pex.spice"
+    # Magic leaves each rppd body as a node with capacitors only: without a DC path
+    # gmin and source stepping fail and ngspice falls back to a transient op
+    # (20.6 instead of 19.3 uA here) while still exiting 0.
+    out.write_text(f"* {block}: Magic extraction with parasitic caps (cthresh 0), pins in schematic order\n"
+                   "* rppd bodies are cap-only nodes: 1 Tohm shunts give them a DC path\n"
+                   ".option rshunt=1e12\n" + text)
+    return out
+
+
+def pex_op(block: str, vdd=3.3, vin=1.4) -> dict:
+    """Operating point of the extracted netlist: checks it converges and returns I(VDD)."""
+    spice = pex(block)
+    d = spice.parent
+    shutil.copy(TECH / "ngspice" / ".spiceinit", d / ".spiceinit")
+    deck = d / "op_tb.spice"
+    deck.write_text(f"""* PEX op check for {block}
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include {spice.name}
+VDD vdd 0 {vdd}
+VIP inp 0 {vin}
+VIN inn 0 {vin}
+X1 vdd 0 inp inn outp outn {block}
+.control
+set num_threads=1
+op
+if (length(v(outp)) > 0)
+  print -i(vdd) v(outp) v(outn)
+end
+quit
+.endc
+.end
+""")
+    p = _run(["ngspice", "-b", deck.name], cwd=d, log=d / "op_tb.log", step="pex_op")
+    out = p.stdout + p.stderr
+    if "-i(vdd)" not in out.lower() or re.search(r"(gmin|source) stepping failed|singular matrix|"
+                                                   r"Transient op started|no convergence", out, re.I):
+        raise SignoffError(f"PEX op did not converge / print; see {d/'op_tb.log'}")
+    vals = {}
+    for key in ("-i(vdd)", "v(outp)", "v(outn)"):
+        mm = re.search(rf"^{re.escape(key)}\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)
+        if not mm:
+            raise SignoffError(f"{key} missing from op output; see {d/'op_tb.log'}")
+        vals[key] = float(mm.group(1))
+    return {"idd": vals["-i(vdd)"], "voutp": vals["v(outp)"], "voutn": vals["v(outn)"]}
+
+
+# ---------------------------------------------------------------- area, picture
+def bbox_um(gds: Path) -> tuple[float, float]:
+    p = _run([KL_PYTHON, __file__, "_kl_bbox", gds])
+    m = re.search(r"PAVO-BBOX ([-0-9.e]+) ([-0-9.e]+)", p.stdout)
+    if p.returncode != 0 or not m:
+        raise SignoffError(f"bbox failed: {p.stderr[-500:]}")
+    return float(m.group(1)), float(m.group(2))
+
+
+def area_um2(block: str) -> float:
+    w, h = bbox_um(build_dir(block, "layout") / f"{block}.gds")
+    return w * h
+
+
+def render_png(gds: Path, png: Path, width: int = 500) -> Path:
+    p = _run(["klayout", "-zz", "-nc", "-rx", "-r", __file__, "-rd", f"gds={gds}",
+              "-rd", f"png={png}", "-rd", f"lyp={LYP}", "-rd", f"width={width}"])
+    if p.returncode != 0 or not Path(png).exists():
+        raise SignoffError(f"render failed: {p.stderr[-500:]}")
+    return Path(png)
+
+
+# ---------------------------------------------------------------- steps (python -m pavo <step>)
+def _json_path(block: str) -> Path:
+    return ROOT / "build" / block / "signoff.json"
+
+
+def _record(block: str, **kv) -> dict:
+    """Merge figures into build/<block>/signoff.json (read by pavo.check/report)."""
+    import json
+    path = _json_path(block)
+    so = json.loads(path.read_text()) if path.exists() else {}
+    so.update(kv)
+    so.setdefault("times_s", {}).update({k: round(v, 2) for k, v in TIMES.items()})
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(so, indent=1, sort_keys=True) + "\n")
+    return so
+
+
+def _gds(block: str) -> Path:
+    """The clean, fixed GDS; redrawn when missing or older than the script."""
+    gds = build_dir(block, "layout") / f"{block}.gds"
+    seen = gds.parent / "resistors_seen"
+    if not gds.exists() or not seen.exists() or gds.stat().st_mtime < layout_script(block).stat().st_mtime:
+        return step_layout(block)
+    return gds
+
+
+def step_layout(block: str) -> Path:
+    gds = draw(block)
+    w, h = bbox_um(gds)
+    png = render_png(gds, ROOT / "docs" / f"{block}_layout.png")
+    # the abstract is a deliverable (committed with the picture); GDS stays in build/
+    shutil.copy(gds.parent / f"{block}.lef", ROOT / "docs" / f"{block}.lef")
+    seen = int((gds.parent / "resistors_seen").read_text())
+    _record(block, bbox=f"{w:.2f} x {h:.2f} um", bbox_um=[w, h], area_um2=round(w * h, 1),
+            resistors_seen=seen, layout_png=str(png.relative_to(ROOT)))
+    print(f"{block}: {gds} ({w:.2f} x {h:.2f} um = {w * h:.0f} um2), rppd seen by the decks: {seen}")
+    return gds
+
+
+def step_drc(block: str) -> int:
+    n, rules = drc(block, _gds(block))
+    _record(block, drc_errors=n, drc_rules=rules)
+    print(f"{block}: DRC {n} errors {rules}")
+    if n:
+        raise SignoffError(f"{block}: DRC {n} errors {rules}; see {build_dir(block, 'drc')}")
+    return n
+
+
+def lvs_resistors(block: str, fault: str | None = None) -> list[tuple[float, float]]:
+    """(w, l) in um of the rppd devices in KLayout's extracted netlist (series
+    segments are merged by the deck, so 8 x 48 um shows as one l=384u)."""
+    d = build_dir(block, "lvs", fault) / "run"
+    cir = sorted(d.glob("*_extracted.cir"))
+    if not cir:
+        raise SignoffError(f"no extracted netlist in {d}")
+    text = re.sub(r"\n\+", " ", cir[0].read_text())
+    out = []
+    for m in re.finditer(r"^R\S*\s.*\brppd\b.*$", text, re.M):
+        w = re.search(r"\bw=([0-9.]+)u", m.group(0))
+        l = re.search(r"\bl=([0-9.]+)u", m.group(0))
+        out.append((float(w.group(1)), float(l.group(1))))
+    return out
+
+
+def step_lvs(block: str) -> bool:
+    cdl = schematic_cdl(block)
+    ok, detail = lvs(block, _gds(block), cdl)
+    pins = subckt_pins(cdl, block)
+    res = lvs_resistors(block)
+    _record(block, lvs_match=ok, lvs_detail=detail, pins=" ".join(pins),
+            lvs_rppd=[f"w={w}u l={l}u" for w, l in res])
+    print(f"{block}: LVS {'MATCH' if ok else 'FAIL'}: {detail}; rppd {res}")
+    if not ok:
+        raise SignoffError(f"{block}: LVS does not match: {detail}")
+    return ok
+
+
+def pex_netlist(block: str) -> Path:
+    """Extracted netlist for post-layout benches (drawn/extracted if needed)."""
+    _gds(block)
+    return pex(block)
+
+
+def step_pex(block: str) -> Path:
+    _gds(block)
+    spice = pex(block)
+    op = pex_op(block)
+    ncap = sum(1 for l in spice.read_text().splitlines() if re.match(r"^C\d", l))
+    _record(block, pex_netlist=str(spice.relative_to(ROOT)), pex_idd_ua=round(op["idd"] * 1e6, 3),
+            pex_vout=[op["voutp"], op["voutn"]], pex_caps=ncap)
+    print(f"{block}: {spice} ({ncap} parasitic caps), op: I(VDD) = {op['idd'] * 1e6:.2f} uA, "
+          f"OUTP/OUTN = {op['voutp']:.3f}/{op['voutn']:.3f} V")
+    return spice
+
+
+def fault_short_out(block: str) -> str:
+    """OUTP-OUTN strap: LVS must report a mismatch."""
+    ok, detail = lvs(block, draw(block, "short_out"), schematic_cdl(block), "short_out")
+    if ok:
+        raise SignoffError(f"planted short_out NOT caught by LVS: {detail}")
+    return f"LVS mismatch ({detail.split(';')[0]}; {detail.split(';')[2].strip()})"
+
+
+def fault_spacing(block: str) -> str:
+    """M1 shape 0.10 um from the ring: DRC must report M1.b."""
+    n, rules = drc(block, draw(block, "spacing"), "spacing")
+    if n == 0 or "M1.b" not in rules:
+        raise SignoffError(f"planted spacing fault NOT caught by DRC: {n} {rules}")
+    return f"DRC {n} markers, rules {rules}"
+
+
+def fault_rppd_blind(block: str) -> str:
+    """The KIT FAULT itself: Magic's raw GDS hides every rppd from the decks,
+    and a planted EXTBlock enclosure of 0.10 um (< 0.18) must raise Rppd.d."""
+    lay = build_dir(block, "layout")
+    _gds(block)
+    raw = lay / f"{block}_magic.gds"
+    n_raw = _count_rppd(raw)
+    planted = build_dir(block, "layout", "rppd_extb") / f"{block}.gds"
+    n_pl = fix_gds(raw, block, extb_enclosure=0.10, out=planted)
+    n, rules = drc(block, planted, "rppd_extb")
+    if n_raw != 0 or n_pl == 0 or "Rppd.d" not in rules:
+        raise SignoffError(f"rppd visibility check failed: raw {n_raw}, planted {n_pl}, DRC {rules}")
+    return f"raw Magic GDS: {n_raw} rppd seen; EXTBlock 0.10 um: {n_pl} seen, DRC {rules}"
+
+
+def _count_rppd(gds: Path) -> int:
+    p = _run([KL_PYTHON, __file__, "_kl_count", gds])
+    m = re.search(r"PAVO-RPPD (\d+)", p.stdout)
+    if p.returncode != 0 or not m:
+        raise SignoffError(f"rppd count failed on {gds}: {p.stderr[-500:]}")
+    return int(m.group(1))
+
+
+# ================================================================ KLayout side
+# (runs under $PYTHON_EXE or `klayout -r`; imports klayout lazily)
+def _kl_layers(ly):
+    L = lambda l, d=0: ly.layer(l, d)
+    return {"activ": L(1), "gatpoly": L(5), "psd": L(14), "nsd": L(7), "salblock": L(28),
+            "polyres": L(128), "extblock": L(111)}
+
+
+def _kl_rppd_bodies(ly, top, db) -> int:
+    """Count rppd bodies the way the kit LVS derives them (res_derivations.lvs)."""
+    ly_ = _kl_layers(ly)
+    reg = lambda k: db.Region(top.begin_shapes_rec(ly_[k])).merged()
+    poly = reg("gatpoly")
+    mk = reg("polyres") & reg("extblock")
+    mk = mk.interacting(poly)
+    body = (mk & reg("psd") & reg("salblock")) - reg("nsd")
+    return body.count()
+
+
+def _kl_fix(gds: str, block: str = "", enclosure: str = "0.20", out: str = ""):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(gds)
+    top = ly.cell(block) if block else ly.top_cell()
+    L = _kl_layers(ly)
+    dbu = ly.dbu
+    polyres = db.Region(top.begin_shapes_rec(L["polyres"])).merged()
+    # resistor poly = body + contact heads (Rppd.d measures EXTBlock from the whole
+    # GatPoly covering the body); 0.20 > the 0.18 enclosure rule, then close the
+    # 0.08 gaps between neighbouring bodies so EXTB.b (0.31 space) cannot fire.
+    gp = (db.Region(top.begin_shapes_rec(L["gatpoly"])) + polyres).merged().interacting(polyres)
+    ext = gp.sized(int(round(float(enclosure) / dbu)))
+    close = int(round(0.20 / dbu))
+    ext = ext.sized(close).sized(-close).merged()
+    old = db.Region(top.begin_shapes_rec(L["extblock"])).merged()
+    add = (ext - old).merged()
+    n_ext = add.count()
+    top.shapes(L["extblock"]).insert(add)
+    # pSD must enclose each body by 0.18 (Rppd.b); Magic drops it inside a guard ring
+    psd_need = polyres.sized(int(round(0.20 / dbu)))
+    psd = db.Region(top.begin_shapes_rec(L["psd"])).merged()
+    missing = (psd_need - psd).merged()
+    n_psd = missing.count()
+    if n_psd:
+        top.shapes(L["psd"]).insert(missing)
+    ly.write(out or gds)
+    print(f"PAVO-RPPD {_kl_rppd_bodies(ly, top, db)}")
+    print(f"PAVO-EXTB-ADDED {n_ext} PSD-ADDED {n_psd}")
+
+
+def _kl_bbox(gds: str):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(gds)
+    b = ly.top_cell().dbbox()
+    print(f"PAVO-BBOX {b.width():.3f} {b.height():.3f}")
+
+
+def _kl_render():
+    import pya  # noqa: inside `klayout -r`
+    g = globals()
+    gds, png, lyp, width = g["gds"], g["png"], g["lyp"], int(g.get("width", 1000))
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(lyp)
+    view.max_hier()
+    b = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
+    h = int(width * b.height() / max(b.width(), 1e-9))
+    view.resize(width, h)
+    view.zoom_box(b)
+    view.save_image(png, width, h)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) > 1 and sys.argv[1] == "_kl_fix":
+        _kl_fix(*sys.argv[2:6])
+    elif len(sys.argv) > 1 and sys.argv[1] == "_kl_count":
+        import klayout.db as _db
+        _ly = _db.Layout()
+        _ly.read(sys.argv[2])
+        print(f"PAVO-RPPD {_kl_rppd_bodies(_ly, _ly.top_cell(), _db)}")
+    elif len(sys.argv) > 1 and sys.argv[1] == "_kl_bbox":
+        _kl_bbox(sys.argv[2])
+    elif "png" in globals() and "gds" in globals():
+        _kl_render()
+    else:
+        import argparse
+        ap = argparse.ArgumentParser(description="PAVO layout sign-off (also: python -m pavo <step>)")
+        ap.add_argument("step", choices=["layout", "drc", "lvs", "pex", "faults"])
+        ap.add_argument("block", nargs="?", default="dda_in")
+        a = ap.parse_args()
+        sys.path.insert(0, str(ROOT))
+        try:
+            if a.step == "faults":
+                for f in (fault_short_out, fault_spacing, fault_rppd_blind):
+                    print(f.__name__, "caught:", f(a.block))
+            else:
+                globals()["step_" + a.step](a.block)
+        except SignoffError as e:
+            print(f"SIGNOFF FAILED: {e}", file=sys.stderr)
+            sys.exit(1)
