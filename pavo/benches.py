@@ -23,6 +23,9 @@ def _head(block, bench, corner, expect, mismatch=False):
 .lib cornerCAP.lib cap_{corner.cap}{mm}
 .include dut.spice
 .param vdd={corner.vdd:g} vcm={VCM:g}
+* every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes
+* (KIT_NOTES), and schematic and extracted views must see the same bench
+.option rshunt=1e12
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Vcm vcm 0 {{vcm}}
@@ -30,13 +33,15 @@ Vcm vcm 0 {{vcm}}
 
 
 def _sensor_front(sensor):
-    # the sense nodes are biased by a 1 Tohm noiseless resistor: a stand-in for the
-    # periodic reset, which in the real readout leaves the node floating between resets
+    # the sense nodes are biased by a 1 Gohm noiseless resistor: a stand-in for the
+    # periodic reset, which in the real readout leaves the node floating between resets;
+    # with 60 fF on the node its pole (2.6 kHz) sits far below every figure, and it
+    # holds the node against the 1 Tohm rshunt (0.1 % of Vcm)
     return subckt(sensor) + f"""Vm vm 0 dc 0 ac 1
 Emn vmn 0 vm 0 -1
 Xs vm vmn inp inn mems_sensor
-Rbp inp vcm 1e12 noisy=0
-Rbn inn vcm 1e12 noisy=0
+Rbp inp vcm 1e9 noisy=0
+Rbn inn vcm 1e9 noisy=0
 X1 vdd vss inp inn outp outn {{block}}
 CLp outp 0 {CLOAD:g}
 CLn outn 0 {CLOAD:g}

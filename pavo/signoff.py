@@ -179,42 +179,11 @@ def parse_lyrdb(path: Path) -> tuple[int, set[str]]:
 
 
 # ---------------------------------------------------------------- LVS
-def schematic_cdl(block: str, extra: str | None = None) -> Path:
-    """LVS netlist from the xschem schematic (M/R/C form the kit deck reads)."""
-    d = build_dir(block, "lvs")
-    sch = ROOT / "blocks" / block / "schematic" / f"{block}.sch"
-    p = _run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", XSCHEMRC, "--tcl",
-              "set top_is_subckt 1; set lvs_netlist 1", "-o", d, "-N", f"{block}.cdl", sch],
-             step="netlist")
-    cdl = d / f"{block}.cdl"
-    if p.returncode != 0 or not cdl.exists():
-        raise SignoffError(f"xschem netlisting failed: {p.stderr[-500:]}")
-    return _add_layout_dummies(block, cdl)
-
-
-def _dummy_lines(block: str) -> list[str]:
-    f = ROOT / "blocks" / block / "layout" / f"{block}_dummies.spice"
-    if not f.exists():
-        return []
-    return [l for l in f.read_text().splitlines() if l.strip() and not l.startswith("*")]
-
-
-def _add_layout_dummies(block: str, cdl: Path) -> Path:
-    """Layout dummies must appear in the LVS netlist.  Until the schematic carries
-    them, append blocks/<block>/layout/<block>_dummies.spice to the CDL; once the
-    schematic has its own all-VSS devices nothing is added (no double count)."""
-    dummies = _dummy_lines(block)
-    if not dummies:
-        return cdl
-    text = cdl.read_text()
-    shorted = re.findall(r"^M\S*\s+VSS\s+VSS\s+VSS\s+VSS\s", text, re.M | re.I)
-    if shorted:
-        return cdl
-    text = re.sub(r"^\.ends", "\n".join(dummies) + "\n.ends", text, count=1, flags=re.M | re.I)
-    out = cdl.with_name(f"{block}_with_dummies.cdl")
-    out.write_text(text)
-    print(f"signoff: schematic of {block} has no dummies yet, LVS uses {out.name}", file=sys.stderr)
-    return out
+def schematic_cdl(block: str) -> Path:
+    """LVS netlist from the xschem schematic (M/R/C form the kit deck reads);
+    the layout's end dummies are drawn in the schematic too."""
+    from . import schematic   # here, not at the top: KLayout also runs this file as a script
+    return schematic.netlist(block, lvs=True)
 
 
 def subckt_pins(netlist: Path, name: str) -> list[str]:
@@ -265,9 +234,7 @@ def pex(block: str, fault: str | None = None) -> Path:
     src = lay / f"{block}_ext.spice"
     if not src.exists():
         raise SignoffError(f"no Magic extraction {src}; run draw() first")
-    order = subckt_pins(ROOT / "build" / block / "lvs" / f"{block}.cdl", block) \
-        if (ROOT / "build" / block / "lvs" / f"{block}.cdl").exists() \
-        else subckt_pins(schematic_cdl(block), block)
+    order = subckt_pins(schematic_cdl(block), block)
     text = src.read_text()
     text = re.sub(r"\n\+", " ", text)
     m = re.search(rf"^\.subckt\s+{block}\s+([^\n]*)$", text, re.M)

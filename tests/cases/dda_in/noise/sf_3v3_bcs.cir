@@ -5,6 +5,9 @@
 .lib cornerCAP.lib cap_bcs
 .include dut.spice
 .param vdd=3.3 vcm=1.4
+* every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes
+* (KIT_NOTES), and schematic and extracted views must see the same bench
+.option rshunt=1e12
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm}
@@ -20,8 +23,8 @@ Cpn SN 0 2e-14
 Vm vm 0 dc 0 ac 1
 Emn vmn 0 vm 0 -1
 Xs vm vmn inp inn mems_sensor
-Rbp inp vcm 1e12 noisy=0
-Rbn inn vcm 1e12 noisy=0
+Rbp inp vcm 1e9 noisy=0
+Rbn inn vcm 1e9 noisy=0
 X1 vdd vss inp inn outp outn dda_in
 CLp outp 0 2e-13
 CLn outn 0 2e-13
