@@ -7,7 +7,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 PAVO := $(PY) -m pavo --block $(BLOCK) --form $(FORM)
 
-.PHONY: help study test full sim layout drc lvs pex postsim check unmet faults datasheet cace cases clean
+.PHONY: help study test full sizing sim layout drc lvs pex postsim check unmet faults datasheet cace cases clean
 
 help: ## list the targets
 	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 12
@@ -26,6 +26,9 @@ test: $(VENV)/.installed ## what CI runs: short benches, sign-off, planted fault
 
 full: $(VENV)/.installed ## the full form: every corner, 40 Monte Carlo runs
 	$(MAKE) study FORM=full
+
+sizing: $(VENV)/.installed ## capacitance matching: input width vs SNR, analytic and ngspice sweep
+	$(PAVO) sizing
 
 cases: $(VENV)/.installed ## write the bench decks to tests/cases/
 	$(PAVO) cases

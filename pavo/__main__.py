@@ -1,6 +1,6 @@
 """Command line: python -m pavo <step> [--block B] [--form short|full].
 
-Steps: cases, sim, layout, drc, lvs, pex, postsim, check, unmet, faults,
+Steps: sizing, cases, sim, layout, drc, lvs, pex, postsim, check, unmet, faults,
 datasheet, study (everything in order)."""
 import argparse
 import sys
@@ -53,6 +53,7 @@ def cmd_faults(a, spec):
     print("tail_quarter caught:", "; ".join(faults.tail_quarter(a.block, spec)))
     print("short_out caught:", signoff.fault_short_out(a.block))
     print("spacing caught:", signoff.fault_spacing(a.block))
+    print("rppd seen by the DRC deck:", signoff.fault_rppd_blind(a.block))
 
 
 def cmd_datasheet(a, spec):
@@ -62,8 +63,13 @@ def cmd_datasheet(a, spec):
     print(f"wrote {report.datasheet(a.block, spec)}")
 
 
+def cmd_sizing(a, spec):
+    from . import sizing
+    sizing.main()
+
+
 def cmd_study(a, spec):
-    steps = ["cases", "sim", "layout", "drc", "lvs", "pex", "postsim", "faults", "datasheet", "check"]
+    steps = ["sizing", "cases", "sim", "layout", "drc", "lvs", "pex", "postsim", "faults", "datasheet", "check"]
     rc = 0
     for s in steps:
         print(f"== {s}", flush=True)
@@ -71,7 +77,7 @@ def cmd_study(a, spec):
     return rc
 
 
-COMMANDS = {"cases": cmd_cases, "sim": cmd_sim, "postsim": cmd_postsim,
+COMMANDS = {"sizing": cmd_sizing, "cases": cmd_cases, "sim": cmd_sim, "postsim": cmd_postsim,
             "layout": cmd_signoff("layout"), "drc": cmd_signoff("drc"),
             "lvs": cmd_signoff("lvs"), "pex": cmd_signoff("pex"),
             "check": cmd_check, "unmet": cmd_unmet, "faults": cmd_faults,
