@@ -4,6 +4,8 @@ limits and conditions CACE checks are the ones PAVO holds (one place for limits)
 CACE enumerates conditions as a product, so its short form is tt/ss/ff x
 3.0/3.3/3.6 V x typ/wcs/bcs (27 sets, a superset of the paired CI corners)."""
 import subprocess
+import sys
+from pathlib import Path
 import yaml
 
 from . import BUILD, ROOT
@@ -166,7 +168,9 @@ def run(spec, block="dda_in", form="short", jobs=3):
     write(spec, block)
     runs = BUILD / block / "cace" / "runs"
     before = set(runs.glob("RUN_*")) if runs.exists() else set()
-    p = subprocess.run(["cace", str(path(block, form)), "-s", "schematic", "-j", str(jobs),
+    # the cace installed beside this Python (the venv is not activated under make)
+    cace = Path(sys.executable).parent / "cace"
+    p = subprocess.run([str(cace), str(path(block, form)), "-s", "schematic", "-j", str(jobs),
                         "-p", "idd", "gain", "noise", "offset", "--max-runs", "3", "--no-progress-bar"],
                        cwd=ROOT / "blocks" / block, capture_output=True, text=True)
     new = sorted(set(runs.glob("RUN_*")) - before)
