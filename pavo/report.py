@@ -62,14 +62,24 @@ def datasheet(block, spec):
            spec.raw["blocks"][block].get("description", ""), "",
            "Written by `make datasheet` from the runs in build/; margin is the distance to the "
            "nearest limit as a fraction of it.", "",
-           "| row | limit | unit | brief | " + " | ".join(f"{c} sch | {c} pex" for c in corners) + " |",
-           "|---" * (4 + 2 * len(corners)) + "|"]
+           ]
+    if len(corners) <= 3:
+        out += ["| row | limit | unit | brief | " + " | ".join(f"{c} sch | {c} pex" for c in corners) + " |",
+                "|---" * (4 + 2 * len(corners)) + "|"]
+    else:   # the full form: the worst corner of each view
+        out += ["| row | limit | unit | brief | worst sch | worst pex |", "|---" * 6 + "|"]
     for row in spec.rows(block):
         if row.bench == "layout":
             continue
         cells = []
-        for c in corners:
-            cells += [_cell(by.get((row.id, c, "sch"))), _cell(by.get((row.id, c, "pex")))]
+        if len(corners) <= 3:
+            for c in corners:
+                cells += [_cell(by.get((row.id, c, "sch"))), _cell(by.get((row.id, c, "pex")))]
+        else:
+            for view in ("sch", "pex"):
+                ls = [l for l in lines if l.row == row.id and l.view == view and l.margin is not None]
+                w = min(ls, key=lambda l: l.margin) if ls else None
+                cells.append(_cell(w) + (f" at {w.corner}" if w else ""))
         out.append(f"| {row.id} | {row.limit_text()} | {row.unit} | {row.brief} | " + " | ".join(cells) + " |")
     out += ["", "## Sign-off", "",
             f"- area (bounding box): {so.get('area_um2', '-')} um2 ({so.get('bbox', '-')})",

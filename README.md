@@ -38,7 +38,22 @@ PAVO imports; the EDA tools and the kit are the machine's own):
 | runs: one folder per bench, corner and view | `build/<block>/<bench>/<corner>/<view>/` | no |
 | netlists, GDS, DRC/LVS reports, extraction | `build/<block>/{netlist,layout,drc,lvs,pex}/` | no |
 | figures per corner | `build/<block>/results_{sch,pex}.json`, `build/<block>/signoff.json` | no |
-| datasheet, plots, layout picture | `docs/<block>.md`, `docs/*.png` | yes |
+| datasheet, plots, layout picture, LEF, CACE summary | `docs/<block>.md`, `docs/*.png`, `docs/<block>.lef`, `docs/<block>_cace.md` | yes |
+
+## dda_in today
+
+A fully differential stage: `sg13_hv_nmos` pair 40u/0.5u (4 fingers, ABBA with
+end dummies), `sg13_hv_pmos` diode loads 4u/1u (2x the input length: gain
+3.3 and the output level without CMFB), an nmos tail mirror 8u/2u fed from
+a 2:1 reference diode and 8 series `rppd` 0.5u x 48u (198 kOhm), and a 20x20 um
+`cap_cmim` on the bias node. 19.3 uA at 3.3 V; 24.85 x 50.61 um = 1258 um2.
+`docs/dda_in.md` holds the figures per corner, schematic and extracted.
+
+`make sizing` (`pavo/sizing.py`) reproduces the capacitance-matching argument:
+the SNR optimum against the 20 fF sensor is W = 10 um (analytic and ngspice
+sweep agree on a 2 um grid), and W = 40 um costs 1.4 dB of SNR. The width is
+kept at 40 um for matching: at 10 um the offset row fails (16.0 mV at tt, 40
+runs, against 15 mV), at 40 um it holds with margin at every corner.
 
 ## How a figure is held
 
@@ -47,6 +62,9 @@ figure, the measured value (schematic `sch` and extracted `pex`), the margin and
 pass/fail, then the unmet list. A miss of a block row fails `make test`. No
 release (a `v*` tag) is cut while the list holds a row; once one exists, any
 unmet row fails CI.
+
+`make test` took 1 min 51 s on a clean clone on 8 cores, set-up included
+(the DRC deck runs single-threaded: its threaded mode crashed here).
 
 Benches (`pavo/benches.py`): `op` (supply current), `ac` (gain at 1 MHz from
 the sense nodes, -3 dB bandwidth into 200 fF per output), `noise` (`.noise`
@@ -60,7 +78,10 @@ run, runs spread over `nproc` processes (`PAVO_JOBS` overrides).
 ## Tools, and where the brief's packages were replaced
 
 - ngspice 45, xschem, Magic 8.3, KLayout 0.30 (kit decks under `$PYTHON_EXE`), the IHP SG13G2 kit in `$PDK_ROOT`.
-- CACE 2.13 (from PyPI) runs the block's datasheet (`make datasheet`). The spec gate itself runs plain
+- CACE 2.13 (from PyPI) runs the block's datasheet (`make datasheet`, and one test in `make test`):
+  `pavo/cace_sheet.py` writes `blocks/<block>/cace/<block>.yaml` from `spec/spec.yaml`, so CACE checks
+  the same limits with the xschem testbenches in `blocks/<block>/cace/templates/`. CACE enumerates
+  conditions as a product (27 sets in its short form). The spec gate itself runs plain
   ngspice decks, because CACE cannot: run the extracted netlist of our own flow (GDS marker fix before
   LVS, see below), cross-check the noise total against per-device densities, or hold figures per
   corner against `spec/spec.yaml` with the brief's figure beside them.
@@ -72,3 +93,14 @@ Magic's GDS output has no EXTBlock over `rppd`, so KLayout neither extracts the
 resistors nor runs the Rppd/EXTB rules. `pavo/signoff.py` adds the marker layers
 to the written GDS before DRC and LVS, and a test proves the decks see every
 resistor of the schematic. The kit's files are left as they are.
+
+## Planted faults (each one fails CI unless it is caught)
+
+- the tail device at a quarter of its width (a quarter of the tail current): the bandwidth row fails
+  (8.0 MHz against >= 10 MHz at tt);
+- OUTP strapped to OUTN in the layout: KLayout LVS reports a mismatch;
+- a metal spacing cut in the layout: the DRC deck reports M1.b;
+- an EXTBlock enclosure cut under the resistors: the DRC deck reports Rppd.d, the proof that it sees them.
+
+Inputs the project writes for its tests live in `tests/cases/` (bench decks, bad spec rows,
+runner faults); `tests/fixtures/` is for files taken from elsewhere and holds none yet.
