@@ -32,6 +32,13 @@ def load_json(path):
     return json.loads(path.read_text()) if path.exists() else None
 
 
+def misses(spec, block, figs):
+    """Binding simulated rows of a block that one corner's figures miss."""
+    return [f"{r.id}: {figs.get(r.figure)} {r.unit} vs {r.limit_text()}"
+            for r in spec.rows(block) if r.kind == "binding" and r.bench != "layout"
+            and not r.passes(figs.get(r.figure))]
+
+
 def signoff_rows(block):
     """Physical checks are pass/fail rules, not limits: zero DRC errors, LVS match."""
     so = load_json(BUILD / block / "signoff.json") or {}

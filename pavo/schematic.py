@@ -1,7 +1,6 @@
 """xschem batch netlisting of a block's schematic (simulation and LVS forms)."""
 import os
 import subprocess
-from pathlib import Path
 
 from . import BUILD, ROOT
 from .spec import check_kit
@@ -33,11 +32,3 @@ def netlist(block, lvs=False):
         raise RuntimeError(f"{sch}: xschem netlisting failed (rc {p.returncode}): {p.stderr[-400:]}")
     return path
 
-
-def pins(netlist_path, block):
-    """Pin names of `.subckt block` in order."""
-    for line in Path(netlist_path).read_text().splitlines():
-        parts = line.split()
-        if len(parts) > 1 and parts[0].lower() == ".subckt" and parts[1] == block:
-            return parts[2:]
-    raise ValueError(f"{netlist_path}: no '.subckt {block}'")

@@ -1,7 +1,7 @@
 """dda_in on its schematic at the CI corners: every row of its budget holds."""
 import pytest
 
-from pavo import faults
+from pavo import check, faults
 
 CORNERS = ["tt_3v3_typ", "ss_3v0_wcs", "ff_3v6_bcs"]
 
@@ -9,9 +9,7 @@ CORNERS = ["tt_3v3_typ", "ss_3v0_wcs", "ff_3v6_bcs"]
 @pytest.mark.parametrize("corner", CORNERS)
 def test_schematic_meets_every_row(spec, sch_results, corner):
     figs = sch_results[corner]
-    miss = [f"{r.id}: {figs.get(r.figure)} {r.unit} vs {r.limit_text()}"
-            for r in spec.rows("dda_in") if r.kind == "binding" and r.bench != "layout"
-            and not r.passes(figs.get(r.figure))]
+    miss = check.misses(spec, "dda_in", figs)
     assert not miss, f"{corner}: " + "; ".join(miss)
 
 

@@ -10,9 +10,7 @@ CORNERS = ["tt_3v3_typ", "ss_3v0_wcs", "ff_3v6_bcs"]
 @pytest.mark.parametrize("corner", CORNERS)
 def test_extracted_meets_every_row(spec, pex_results, corner):
     figs = pex_results[corner]
-    miss = [f"{r.id}: {figs.get(r.figure)} {r.unit} vs {r.limit_text()}"
-            for r in spec.rows("dda_in") if r.kind == "binding" and r.bench != "layout"
-            and not r.passes(figs.get(r.figure))]
+    miss = check.misses(spec, "dda_in", figs)
     assert not miss, f"{corner} (extracted): " + "; ".join(miss)
 
 
