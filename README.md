@@ -63,7 +63,7 @@ pass/fail, then the unmet list. A miss of a block row fails `make test`. No
 release (a `v*` tag) is cut while the list holds a row; once one exists, any
 unmet row fails CI.
 
-`make test` took 1 min 51 s on a clean clone on 8 cores, set-up included
+`make test` took 2 min 11 s on a clean clone held to 2 cores (`taskset -c 0,1`), set-up included
 (the DRC deck runs single-threaded: its threaded mode crashed here).
 
 Benches (`pavo/benches.py`): `op` (supply current), `ac` (gain at 1 MHz from
