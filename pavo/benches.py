@@ -66,11 +66,13 @@ set num_threads=1
 op
 let idd_ua = -i(vdd)*1e6
 let vout_cm = (v(outp)+v(outn))/2
+let vout_diff = v(outp)-v(outn)
 echo PAVO idd_ua = $&idd_ua
 echo PAVO vout_cm = $&vout_cm
+echo PAVO vout_diff = $&vout_diff
 .endc
 """
-        expect = ["idd_ua", "vout_cm"]
+        expect = ["idd_ua", "vout_cm", "vout_diff"]
     elif bench == "ac":
         body = _sensor_front(sensor) + """.control
 set num_threads=1

@@ -254,43 +254,14 @@ def pex(block: str, fault: str | None = None) -> Path:
     return out
 
 
-def pex_op(block: str, vdd=3.3, vin=1.4) -> dict:
-    """Operating point of the extracted netlist: checks it converges and returns I(VDD)."""
+def pex_op(block: str) -> dict:
+    """Operating point of the extracted netlist through the committed tt op bench;
+    the runner raises on non-convergence or a missing figure."""
+    from . import CASES, ngspice
     spice = pex(block)
-    d = spice.parent
-    shutil.copy(TECH / "ngspice" / ".spiceinit", d / ".spiceinit")
-    deck = d / "op_tb.spice"
-    deck.write_text(f"""* PEX op check for {block}
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include {spice.name}
-VDD vdd 0 {vdd}
-VIP inp 0 {vin}
-VIN inn 0 {vin}
-X1 vdd 0 inp inn outp outn {block}
-.control
-set num_threads=1
-op
-if (length(v(outp)) > 0)
-  print -i(vdd) v(outp) v(outn)
-end
-quit
-.endc
-.end
-""")
-    p = _run(["ngspice", "-b", deck.name], cwd=d, log=d / "op_tb.log", step="pex_op")
-    out = p.stdout + p.stderr
-    if "-i(vdd)" not in out.lower() or re.search(r"(gmin|source) stepping failed|singular matrix|"
-                                                   r"Transient op started|no convergence", out, re.I):
-        raise SignoffError(f"PEX op did not converge / print; see {d/'op_tb.log'}")
-    vals = {}
-    for key in ("-i(vdd)", "v(outp)", "v(outn)"):
-        mm = re.search(rf"^{re.escape(key)}\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)
-        if not mm:
-            raise SignoffError(f"{key} missing from op output; see {d/'op_tb.log'}")
-        vals[key] = float(mm.group(1))
-    return {"idd": vals["-i(vdd)"], "voutp": vals["v(outp)"], "voutn": vals["v(outn)"]}
+    figs = ngspice.run(CASES / block / "op" / "tt_3v3_typ.cir", spice, spice.parent / "op_tt")
+    half = figs["vout_diff"] / 2
+    return {"idd": figs["idd_ua"] * 1e-6, "voutp": figs["vout_cm"] + half, "voutn": figs["vout_cm"] - half}
 
 
 # ---------------------------------------------------------------- area, picture

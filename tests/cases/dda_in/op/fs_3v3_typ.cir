@@ -1,5 +1,5 @@
 * PAVO dda_in bench=op corner=fs_3v3_typ (written by pavo.benches; regenerate, do not edit)
-* expect: idd_ua vout_cm
+* expect: idd_ua vout_cm vout_diff
 .lib cornerMOShv.lib mos_fs
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -22,7 +22,9 @@ set num_threads=1
 op
 let idd_ua = -i(vdd)*1e6
 let vout_cm = (v(outp)+v(outn))/2
+let vout_diff = v(outp)-v(outn)
 echo PAVO idd_ua = $&idd_ua
 echo PAVO vout_cm = $&vout_cm
+echo PAVO vout_diff = $&vout_diff
 .endc
 .end

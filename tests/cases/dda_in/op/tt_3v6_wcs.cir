@@ -1,5 +1,5 @@
 * PAVO dda_in bench=op corner=tt_3v6_wcs (written by pavo.benches; regenerate, do not edit)
-* expect: idd_ua vout_cm
+* expect: idd_ua vout_cm vout_diff
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_wcs
 .lib cornerCAP.lib cap_wcs
@@ -22,7 +22,9 @@ set num_threads=1
 op
 let idd_ua = -i(vdd)*1e6
 let vout_cm = (v(outp)+v(outn))/2
+let vout_diff = v(outp)-v(outn)
 echo PAVO idd_ua = $&idd_ua
 echo PAVO vout_cm = $&vout_cm
+echo PAVO vout_diff = $&vout_diff
 .endc
 .end
