@@ -7,10 +7,14 @@ VENV := .venv
 PY := $(VENV)/bin/python
 PAVO := $(PY) -m pavo --block $(BLOCK) --form $(FORM)
 
-.PHONY: help study test full sizing sim layout drc lvs pex postsim check unmet faults datasheet cace cases clean
+BLOCKS := $(sort $(notdir $(patsubst %/block.yaml,%,$(wildcard blocks/*/block.yaml))))
 
-help: ## list the targets
+.PHONY: help study test full sizing sim layout drc lvs pex postsim check unmet faults datasheet bench cases clean
+
+help: ## list the targets and the blocks
 	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 12
+	@echo
+	@echo "blocks (BLOCK=...): $(BLOCKS)"
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -24,7 +28,7 @@ study: $(VENV)/.installed ## the main job: size, simulate, lay out, sign off, ex
 test: $(VENV)/.installed ## what CI runs: short benches, sign-off, planted faults, spec gate
 	$(PY) -m pytest -q -ra tests
 
-full: $(VENV)/.installed ## the full form: every corner, 40 Monte Carlo runs
+full: $(VENV)/.installed ## the full form: every corner (45), 40 Monte Carlo runs
 	$(MAKE) study FORM=full
 
 sizing: $(VENV)/.installed ## capacitance matching: input width vs SNR, analytic and ngspice sweep
@@ -60,6 +64,9 @@ faults: $(VENV)/.installed ## planted faults: each must be caught
 
 datasheet: $(VENV)/.installed ## docs/BLOCK.md with plots, layout picture, LEF and CACE datasheet
 	$(PAVO) datasheet
+
+bench: $(VENV)/.installed ## print the speed of each bench (nothing asserts a time)
+	$(PAVO) bench
 
 clean: ## remove build/
 	rm -rf build

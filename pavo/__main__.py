@@ -1,11 +1,15 @@
 """Command line: python -m pavo <step> [--block B] [--form short|full].
 
 Steps: sizing, cases, sim, layout, drc, lvs, pex, postsim, check, unmet, faults,
-datasheet, study (everything in order)."""
+datasheet, bench, study (everything in order). Exit 0 on success, 1 when a
+gate finds a miss (spec row, DRC, LVS, cross-check, planted fault not caught),
+2 on bad input (unknown block, bad spec row, missing tool, failed run)."""
 import argparse
 import sys
+import time
 
-from . import check, flow, schematic, spec as specmod
+from . import blocks, check, flow, schematic, spec as specmod, tools
+from .ngspice import SimError
 
 
 def cmd_cases(a, spec):
@@ -17,25 +21,37 @@ def cmd_cases(a, spec):
 
 
 def cmd_sim(a, spec):
-    res = flow.simulate(a.block, schematic.netlist(a.block), "sch", a.form, spec=spec)
-    print(f"wrote {flow.save(a.block, 'sch', res)}")
+    dut = a.netlist or schematic.netlist(a.block)
+    print(f"wrote {flow.run_view(a.block, dut, 'sch', a.form, spec=spec)}")
 
 
 def cmd_postsim(a, spec):
     from . import signoff
-    res = flow.simulate(a.block, signoff.pex_netlist(a.block), "pex", a.form, spec=spec)
-    print(f"wrote {flow.save(a.block, 'pex', res)}")
+    print(f"wrote {flow.run_view(a.block, signoff.pex_netlist(a.block), 'pex', a.form, spec=spec)}")
 
 
-def cmd_signoff(step):
-    def run(a, spec):
-        from . import signoff
-        getattr(signoff, "step_" + step)(a.block)
-    return run
+def cmd_layout(a, spec):
+    from . import signoff
+    signoff.step_layout(a.block)
+
+
+def cmd_drc(a, spec):
+    from . import signoff
+    return 1 if signoff.step_drc(a.block) else 0
+
+
+def cmd_lvs(a, spec):
+    from . import signoff
+    return 0 if signoff.step_lvs(a.block) else 1
+
+
+def cmd_pex(a, spec):
+    from . import signoff
+    signoff.step_pex(a.block)
 
 
 def cmd_check(a, spec):
-    lines = check.lines(spec, a.block)
+    lines = check.lines(spec, a.block, a.form)
     print(check.fmt_table(lines))
     print()
     print(check.fmt_unmet(check.unmet(spec, lines)))
@@ -43,16 +59,17 @@ def cmd_check(a, spec):
 
 
 def cmd_unmet(a, spec):
-    lines = check.lines(spec, a.block)
-    print(check.fmt_unmet(check.unmet(spec, lines)))
+    print(check.fmt_unmet(check.unmet(spec, check.lines(spec, a.block, a.form))))
     return 0
 
 
 def cmd_faults(a, spec):
     from . import faults, signoff
-    print("tail_quarter caught:", "; ".join(faults.tail_quarter(a.block, spec)))
-    print("short_out caught:", signoff.fault_short_out(a.block))
-    print("spacing caught:", signoff.fault_spacing(a.block))
+    b = blocks.load(a.block)
+    for name in b.faults:
+        print(f"{name} caught:", "; ".join(faults.plant(a.block, name, spec)))
+    for name in b.layout.get("faults", {}):
+        print(f"{name} caught:", signoff.fault_layout(a.block, name))
     print("rppd seen by the DRC deck:", signoff.fault_rppd_blind(a.block))
 
 
@@ -60,7 +77,7 @@ def cmd_datasheet(a, spec):
     from . import cace_sheet, report
     summary = cace_sheet.run(spec, a.block, a.form)
     (report.DOCS / f"{a.block}_cace.md").write_text(summary)
-    print(f"wrote {report.datasheet(a.block, spec)}")
+    print(f"wrote {report.datasheet(a.block, spec, a.form)}")
 
 
 def cmd_sizing(a, spec):
@@ -68,20 +85,38 @@ def cmd_sizing(a, spec):
     sizing.main()
 
 
+def cmd_bench(a, spec):
+    """Speed, printed (never asserted): each bench of the short form at tt."""
+    from . import benches, ngspice
+    t0 = time.perf_counter()
+    dut = schematic.netlist(a.block)
+    print(f"xschem netlist: {time.perf_counter() - t0:.2f} s")
+    tt = spec.corners("short")[0]
+    for bench in blocks.load(a.block).benches:
+        path = benches.case_path(a.block, bench, tt, spec.mc_runs["short"])
+        t0 = time.perf_counter()
+        ngspice.run(path, dut, ngspice.run_dir(a.block, bench, tt.name, "bench"))
+        dt = time.perf_counter() - t0
+        extra = f" ({dt / spec.mc_runs['short'] * 1e3:.0f} ms per sample)" if bench == "mc" else ""
+        print(f"{bench:<6} {tt.name}: {dt:.2f} s{extra}")
+    t0 = time.perf_counter()
+    flow.simulate(a.block, dut, "bench", "short", spec=spec)
+    print(f"short form, every bench and corner over the process pool: {time.perf_counter() - t0:.2f} s")
+
+
 def cmd_study(a, spec):
     steps = ["sizing", "cases", "sim", "layout", "drc", "lvs", "pex", "postsim", "faults", "datasheet", "check"]
     rc = 0
     for s in steps:
         print(f"== {s}", flush=True)
-        rc = COMMANDS[s](a, spec) or 0
+        rc = max(rc, COMMANDS[s](a, spec) or 0)
     return rc
 
 
 COMMANDS = {"sizing": cmd_sizing, "cases": cmd_cases, "sim": cmd_sim, "postsim": cmd_postsim,
-            "layout": cmd_signoff("layout"), "drc": cmd_signoff("drc"),
-            "lvs": cmd_signoff("lvs"), "pex": cmd_signoff("pex"),
+            "layout": cmd_layout, "drc": cmd_drc, "lvs": cmd_lvs, "pex": cmd_pex,
             "check": cmd_check, "unmet": cmd_unmet, "faults": cmd_faults,
-            "datasheet": cmd_datasheet, "study": cmd_study}
+            "datasheet": cmd_datasheet, "bench": cmd_bench, "study": cmd_study}
 
 
 def main(argv=None):
@@ -89,12 +124,18 @@ def main(argv=None):
     p.add_argument("step", choices=COMMANDS)
     p.add_argument("--block", default="dda_in")
     p.add_argument("--form", default="short", choices=("short", "full"))
+    p.add_argument("--netlist", help="sim: run the benches on this netlist instead of the schematic's")
     a = p.parse_args(argv)
+    from . import signoff
     try:
+        blocks.load(a.block)
         specmod.check_kit()
+        tools.require(a.step)
         spec = specmod.load()
+        spec.rows(a.block)
         return COMMANDS[a.step](a, spec) or 0
-    except (specmod.SpecError, specmod.KitError) as e:
+    except (specmod.SpecError, specmod.KitError, tools.ToolError, SimError,
+            signoff.SignoffError, FileNotFoundError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
 

@@ -3,26 +3,37 @@ tests/cases/<block>/<bench>/. The decks include the device under test as
 `dut.spice`, which the runner places beside them (schematic or extracted
 netlist), so the same committed deck serves pre- and post-layout runs.
 
-Each deck prints its figures as `PAVO <name> = <value>` and declares them in
-an `* expect:` header line; a missing figure is an error (see ngspice.py)."""
-from . import CASES
-from .sensor import Sensor, subckt
+A deck is the shared head (corner libraries, supplies), the block's front end
+(blocks/<block>/bench/<front>.cir: sensor or direct drive, DUT instance,
+loads) and the bench's measurement. The shared measurements are below; a
+block may add a bench of its own as blocks/<block>/bench/<bench>.ctl.
 
-VCM = 1.4          # sense-node reset level: keeps the tail mirror 0.3 V above Vdsat at ss/3.0 V
-CLOAD = 200e-15    # per output: stand-in for the second stage's input
+Each deck prints its figures as `PAVO <name> = <value>` and declares them in
+an `* expect:` header line; a missing figure is an error (see ngspice.py).
+
+Noise reference (spec/spec.yaml `noise_reference`, pavo/sensor.py): every
+input-referred noise figure is the output noise over |dVout/dv_oc|, v_oc the
+sensor's open-circuit differential voltage 4 dC Vm / (2 C0 + Cp)."""
+import re
+
+from . import CASES, blocks
+from .sensor import Sensor, k_oc, subckt, zf_per_nv
+
 F_NOISE = 1e6      # chopping frequency of topology A
 BENCHES = ("op", "ac", "noise", "mc")
+# TEMPORARY for pavo/sizing.py until it reads blocks.load("dda_in")
+VCM, CLOAD = 1.4, 200e-15
 
 
 def _head(block, bench, corner, expect, mismatch=False):
     mm = "_mismatch" if mismatch else ""
-    return f"""* PAVO {block} bench={bench} corner={corner.name} (written by pavo.benches; regenerate, do not edit)
+    return f"""* PAVO {block.name} bench={bench} corner={corner.name} (written by pavo.benches; regenerate, do not edit)
 * expect: {' '.join(expect)}
 .lib cornerMOShv.lib mos_{corner.mos}{mm}
 .lib cornerRES.lib res_{corner.res}{mm}
 .lib cornerCAP.lib cap_{corner.cap}{mm}
 .include dut.spice
-.param vdd={corner.vdd:g} vcm={VCM:g}
+.param vdd={corner.vdd:g} vcm={block.vcm:g} cload={block.cload:g}
 * every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes
 * (KIT_NOTES), and schematic and extracted views must see the same bench
 .option rshunt=1e12
@@ -32,36 +43,10 @@ Vcm vcm 0 {{vcm}}
 """
 
 
-def _sensor_front(sensor):
-    # the sense nodes are biased by a 1 Gohm noiseless resistor: a stand-in for the
-    # periodic reset, which in the real readout leaves the node floating between resets;
-    # with 60 fF on the node its pole (2.6 kHz) sits far below every figure, and it
-    # holds the node against the 1 Tohm rshunt (0.1 % of Vcm)
-    return subckt(sensor) + f"""Vm vm 0 dc 0 ac 1
-Emn vmn 0 vm 0 -1
-Xs vm vmn inp inn mems_sensor
-Rbp inp vcm 1e9 noisy=0
-Rbn inn vcm 1e9 noisy=0
-X1 vdd vss inp inn outp outn {{block}}
-CLp outp 0 {CLOAD:g}
-CLn outn 0 {CLOAD:g}
-"""
-
-
-def _direct_front():
-    # ideal differential drive around VCM: for offset and op, no sensor needed
-    return f"""Vid vid 0 0
-Ep inp vcm vid 0 0.5
-En inn vcm vid 0 -0.5
-X1 vdd vss inp inn outp outn {{block}}
-CLp outp 0 {CLOAD:g}
-CLn outn 0 {CLOAD:g}
-"""
-
-
-def deck(block, bench, corner, mc_runs=10, seed=11, sensor=Sensor()):
+def _control(bench, s, mc_runs, seed):
+    """The shared measurement of a bench: (control text, expected figures)."""
     if bench == "op":
-        body = _direct_front() + """.control
+        return """.control
 set num_threads=1
 op
 let idd_ua = -i(vdd)*1e6
@@ -71,52 +56,64 @@ echo PAVO idd_ua = $&idd_ua
 echo PAVO vout_cm = $&vout_cm
 echo PAVO vout_diff = $&vout_diff
 .endc
-"""
-        expect = ["idd_ua", "vout_cm", "vout_diff"]
-    elif bench == "ac":
-        body = _sensor_front(sensor) + """.control
+""", ["idd_ua", "vout_cm", "vout_diff"]
+    if bench == "ac":
+        return f""".control
 set num_threads=1
 ac dec 40 10k 1g
 let vo = v(outp)-v(outn)
 let vi = v(inp)-v(inn)
+* the stage's voltage gain from its inputs, and from the sensor's v_oc (input divider included)
 let adb = db(vo/vi)
+let aocdb = db(vo/(v(vm)*{k_oc(s):.6g}))
 meas ac gain_db find adb at=1e6
+meas ac gain_oc_db find aocdb at=1e6
 meas ac gain_lf find adb at=10e3
 let g3 = gain_lf - 3
 meas ac bw when adb=g3 fall=1
 echo PAVO gain_db = $&gain_db
+echo PAVO gain_oc_db = $&gain_oc_db
 let bw_mhz = bw/1e6
 echo PAVO bw_mhz = $&bw_mhz
 .endc
-"""
-        expect = ["gain_db", "bw_mhz"]
-    elif bench == "noise":
-        body = _sensor_front(sensor) + f""".control
+""", ["gain_db", "gain_oc_db", "bw_mhz"]
+    if bench == "noise":
+        return f""".control
 set num_threads=1
 set filetype=ascii
 ac dec 10 1k 100meg
-let adiff = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
-meas ac again find adiff at={F_NOISE:g}
-write ac.raw adiff
+* |dVout/dVm| and the gain from the sense nodes (information only)
+let hvm = mag((v(outp)-v(outn))/v(vm))
+let hnode = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
+meas ac hvm_f0 find hvm at={F_NOISE:g}
+meas ac hnode_f0 find hnode at={F_NOISE:g}
+write ac.raw hvm hnode
 * one point at f0 with per-device densities, for the cross-check against the total
 noise v(outp,outn) vm lin 1 {F_NOISE:g} {F_NOISE:g} 1
 setplot noise1
 write noise.raw
-let onoise_1m = onoise_spectrum
-let onoise_nv = onoise_1m*1e9
-let noise_nv = onoise_1m/ac1.again*1e9
+let onoise_nv = onoise_spectrum*1e9
+* sensor-referred: onoise / |dVout/dv_oc|, v_oc = k_oc Vm, k_oc = 4 dC/(2 C0 + Cp) = {k_oc(s):.6g}
+let noise_nv = onoise_spectrum/ac1.hvm_f0*{k_oc(s):.6g}*1e9
+* the same from ngspice's own input-referred density (a second path to the figure)
+let noise_inoise_nv = inoise_spectrum*{k_oc(s):.6g}*1e9
+* capacitance resolution at the bench's Vm = {s.vm:g} V: e (2 C0 + Cp)/(4 Vm), in zF/rtHz
+let noise_zf = noise_nv*{zf_per_nv(s) * 1e12:.6g}
+* the sense-node figure (lowered by Miller feedback: information, never a limit)
+let noise_node_nv = onoise_spectrum/ac1.hnode_f0*1e9
 echo PAVO onoise_nv = $&onoise_nv
-echo PAVO again = $&ac1.again
 echo PAVO noise_nv = $&noise_nv
+echo PAVO noise_inoise_nv = $&noise_inoise_nv
+echo PAVO noise_zf = $&noise_zf
+echo PAVO noise_node_nv = $&noise_node_nv
 * the spectrum, for the datasheet plot
 noise v(outp,outn) vm dec 10 1k 100meg
 setplot noise2
 write noise_spectrum.raw onoise_spectrum inoise_spectrum
 .endc
-"""
-        expect = ["onoise_nv", "again", "noise_nv"]
-    elif bench == "mc":
-        body = _direct_front() + f""".control
+""", ["onoise_nv", "noise_nv", "noise_inoise_nv", "noise_zf", "noise_node_nv"]
+    if bench == "mc":
+        return f""".control
 set num_threads=1
 * fixed seed, then reset before the first sample: every sample re-draws the mismatch
 setseed {seed}
@@ -134,12 +131,27 @@ repeat {mc_runs}
 end
 echo PAVO mc_done = 1
 .endc
-"""
-        expect = ["mc_done"]
+""", ["mc_done"]
+    raise ValueError(f"unknown bench '{bench}' (known: {', '.join(BENCHES)})")
+
+
+def deck(block, bench, corner, mc_runs=40, seed=11, sensor=Sensor()):
+    b = blocks.load(block) if isinstance(block, str) else block
+    if bench not in b.benches:
+        raise blocks.BlockError(f"{b.dir / 'block.yaml'}: block {b.name} has no bench '{bench}' "
+                                f"(its benches: {', '.join(b.benches)})")
+    own = b.dir / "bench" / f"{bench}.ctl"
+    if own.exists():
+        ctl = own.read_text()
+        expect = re.search(r"^\* expect: (.*)$", ctl, re.M)
+        expect = expect.group(1).split() if expect else []
     else:
-        raise ValueError(f"unknown bench '{bench}' (known: {', '.join(BENCHES)})")
-    head = _head(block, bench, corner, expect, mismatch=(bench == "mc"))
-    return head + body.replace("{block}", block) + ".end\n"
+        ctl, expect = _control(bench, sensor, mc_runs, seed)
+    front = b.front(bench)
+    if "mems_sensor" in front:
+        front = subckt(sensor) + front
+    head = _head(b, bench, corner, expect, mismatch=(bench == "mc"))
+    return head + front + ctl + ".end\n"
 
 
 def case_path(block, bench, corner, mc_runs=None):
@@ -149,13 +161,14 @@ def case_path(block, bench, corner, mc_runs=None):
 
 def write_cases(spec, block, form="short"):
     """Write every deck of one run form; returns [(bench, corner, path)]."""
+    b = blocks.load(block)
     out = []
     runs = spec.mc_runs[form]
     for corner in spec.corners(form):
-        for bench in BENCHES:
+        for bench in b.benches:
             p = case_path(block, bench, corner, runs)
             p.parent.mkdir(parents=True, exist_ok=True)
-            text = deck(block, bench, corner, mc_runs=runs, seed=spec.mc_seed)
+            text = deck(b, bench, corner, mc_runs=runs, seed=spec.mc_seed)
             if not p.exists() or p.read_text() != text:
                 p.write_text(text)
             out.append((bench, corner, p))

@@ -1,16 +1,23 @@
-"""Hold every measured figure against the specification table.
+"""Hold every measured figure against the specification table: the CI gate.
 
-Prints, per row and corner: limit, the brief's figure, measured value,
-margin, pass/fail; then the one list of unmet rows. The brief's system rows,
-which no block measures yet, stand in that list as 'not measured'."""
+Prints, per row, corner and view: limit, the brief's figure, measured value,
+margin, pass/fail; then the one list of unmet rows. A line is one of four
+kinds of gate: a spec row (min and/or max), a cross-check (a figure rebuilt by
+an independent path agrees within its tolerance), a sign-off rule (DRC count,
+LVS verdict, pins, resistors the decks see) or a report. A figure that is
+missing, at a corner of the run form that was not simulated, fails like a miss.
+The brief's system rows, which no block measures yet, stand in the unmet list
+as 'not measured'."""
 import json
 import subprocess
 from dataclasses import dataclass
 
-from . import BUILD, ROOT
-from . import spec as specmod
+from . import BUILD, ROOT, blocks
 
 VIEWS = {"sch": "schematic", "pex": "extracted"}
+# figures rebuilt by a second path: (line id, figure, spec.checks tolerance key)
+CROSS = (("noise_sum", "noise_sum_dev", "noise_sum_tol"),
+         ("noise_path", "noise_path_dev", "noise_path_tol"))
 
 
 @dataclass
@@ -40,46 +47,64 @@ def misses(spec, block, figs):
 
 
 def signoff_rows(block):
-    """Physical checks are pass/fail rules, not limits: zero DRC errors, LVS match."""
+    """Physical checks are pass/fail rules, not limits: zero DRC errors, LVS
+    match, the layout's pins equal to the block's, every schematic resistor
+    seen by the kit decks (Magic's GDS hides them: KIT_NOTES)."""
     so = load_json(BUILD / block / "signoff.json") or {}
-    out = []
+    pins = list(blocks.load(block).pins)
+    line = lambda rid, limit, brief, v, unit, ok: Line(block, rid, "-", "layout", limit, brief, v,
+                                                       unit, None, ok, "signoff")
     drc = so.get("drc_errors")
-    out.append(Line(block, "drc", "-", "layout", "0 errors", "kit full deck, zero errors",
-                    drc, "errors", None, drc == 0, "binding"))
     lvs = so.get("lvs_match")
-    out.append(Line(block, "lvs", "-", "layout", "match", "match with pins and sizes",
-                    None if lvs is None else float(bool(lvs)), "match", None, lvs is True, "binding"))
-    return out
+    lay_pins = so.get("layout_pins")
+    seen, want = so.get("resistors_seen"), so.get("resistors_schematic")
+    return [
+        line("drc", "0 errors", "kit full deck, zero errors", drc, "errors", drc == 0),
+        line("lvs", "match", "match with pins and sizes", None if lvs is None else float(bool(lvs)),
+             "match", lvs is True),
+        line("pins", " ".join(pins), "layout pins = schematic pins",
+             None if lay_pins is None else float(sorted(lay_pins) == sorted(pins)), "match",
+             lay_pins is not None and sorted(lay_pins) == sorted(pins)),
+        line("rppd_seen", f"= {want}", "every resistor seen by DRC/LVS", seen, "devices",
+             seen is not None and want is not None and seen == want),
+    ]
 
 
-def lines(spec, block, views=("sch", "pex")):
+def lines(spec, block, form="short", views=("sch", "pex")):
     out = []
     so = load_json(BUILD / block / "signoff.json") or {}
+    corners = [c.name for c in spec.corners(form)]
     for view in views:
-        res = load_json(BUILD / block / f"results_{view}.json")
+        res = load_json(BUILD / block / f"results_{view}.json") or {}
         for row in spec.rows(block):
             if row.bench == "layout":
-                if view == "sch":
+                if view == views[0]:
                     v = so.get(row.figure)
                     out.append(Line(block, row.id, "-", "layout", row.limit_text(), row.brief, v,
                                     row.unit, None, v is not None, row.kind))
                 continue
-            if res is None:
-                out.append(Line(block, row.id, "all", view, row.limit_text(), row.brief, None,
-                                row.unit, None, False, row.kind))
-                continue
-            for corner, figs in sorted(res.items()):
-                v = figs.get(row.figure)
+            for corner in corners:
+                v = res.get(corner, {}).get(row.figure)
                 out.append(Line(block, row.id, corner, view, row.limit_text(), row.brief, v, row.unit,
                                 None if v is None else row.margin(v), row.passes(v), row.kind))
+        for rid, fig, tol in CROSS:
+            lim = spec.checks[tol]
+            for corner in corners:
+                v = res.get(corner, {}).get(fig)
+                out.append(Line(block, rid, corner, view, f"<= {lim:g}", "cross-check", v, "rel",
+                                None if v is None else (lim - v) / lim, v is not None and v <= lim,
+                                "cross"))
     return out + signoff_rows(block)
 
 
+GATED = ("binding", "cross", "signoff")
+
+
 def unmet(spec, all_lines):
-    """[(id, why)]: failing binding rows of blocks, then unmeasured system rows."""
+    """[(id, why)]: failing gated lines of blocks, then unmeasured system rows."""
     rows = []
     for l in all_lines:
-        if l.kind == "binding" and not l.ok:
+        if l.kind in GATED and not l.ok:
             why = "not measured" if l.value is None else f"{l.value:.4g} {l.unit} vs {l.limit}"
             rows.append((f"{l.block}.{l.row}@{l.corner}/{l.view}", why))
     for r in spec.system:
@@ -89,13 +114,13 @@ def unmet(spec, all_lines):
 
 
 def fmt_table(all_lines):
-    head = f"{'row':<18}{'corner':<13}{'view':<8}{'limit':<14}{'measured':>12} {'unit':<9}{'margin':>8}  {'':<5}brief"
+    head = f"{'row':<20}{'corner':<13}{'view':<8}{'limit':<14}{'measured':>12} {'unit':<9}{'margin':>8}  {'':<5}brief"
     out = [head, "-" * len(head)]
     for l in all_lines:
         v = "-" if l.value is None else f"{l.value:.4g}"
         m = "" if l.margin is None else f"{100 * l.margin:+.0f}%"
-        verdict = "pass" if l.ok else ("info" if l.kind in ("report", "stretch") else "FAIL")
-        out.append(f"{l.block + '.' + l.row:<18}{l.corner:<13}{l.view:<8}{l.limit:<14}{v:>12} "
+        verdict = "pass" if l.ok else ("FAIL" if l.kind in GATED else "info")
+        out.append(f"{l.block + '.' + l.row:<20}{l.corner:<13}{l.view:<8}{l.limit:<14}{v:>12} "
                    f"{l.unit:<9}{m:>8}  {verdict:<5}{l.brief}")
     return "\n".join(out)
 
@@ -114,10 +139,22 @@ def released():
 
 
 def gate(spec, all_lines):
-    """Exit status for CI: a block row missed fails; after a release, any unmet row fails."""
-    block_miss = [l for l in all_lines if l.kind == "binding" and not l.ok]
-    if block_miss:
+    """Exit status for CI: a block line missed fails; after a release, any unmet row fails."""
+    if any(l.kind in GATED and not l.ok for l in all_lines):
         return 1
     if released() and unmet(spec, all_lines):
         return 1
     return 0
+
+
+def worst(row, values):
+    """The worst of {corner: value} for a row: the max of a max-limited row, the
+    min of a min-limited one, and for a window the one nearest its limit."""
+    vals = {c: v for c, v in values.items() if v is not None}
+    if not vals:
+        return None
+    if row.min is not None and row.max is None:
+        return min(vals.items(), key=lambda cv: cv[1])
+    if row.min is None:         # max-limited, or a report: the largest
+        return max(vals.items(), key=lambda cv: cv[1])
+    return min(vals.items(), key=lambda cv: row.margin(cv[1]))

@@ -1,15 +1,14 @@
-"""Planted faults: each must be caught by the check that guards it, or CI fails.
+"""Planted schematic faults: each must be caught by the spec check, or CI fails.
 
-- tail_quarter: the tail device drawn at a quarter of its width (a quarter of
-  the tail current) -> the spec check must fail the noise or bandwidth row;
-- short_out: OUTP strapped to OUTN in the layout -> LVS must fail;
-- spacing: a spacing cut in the layout -> DRC must fail."""
+A block lists its faults in blocks/<block>/block.yaml: the instance a fault
+mis-sizes, the factor on its width, the benches to run and the rows of which
+at least one must fail at tt (e.g. dda_in's tail device at a quarter of its
+width, a quarter of the tail current: noise or bandwidth must fail).
+Layout faults (a net shorted, a spacing cut) live in pavo.signoff."""
 import re
 
 from . import BUILD
-from . import flow, schematic, spec as specmod
-
-TAIL = {"dda_in": "XM5"}          # the device that sets the stage's tail current
+from . import blocks, flow, schematic, spec as specmod
 
 
 class FaultNotCaught(AssertionError):
@@ -29,22 +28,28 @@ def scale_width(netlist_text, inst, factor):
     return pat.sub(sub, netlist_text)
 
 
-def tail_quarter(block="dda_in", spec=None):
+def plant(block, name, spec=None):
+    """Run a planted schematic fault at the tt corner of the short form;
+    returns the rows it fails, or raises FaultNotCaught."""
     spec = spec or specmod.load()
-    src = schematic.netlist(block).read_text()
-    d = BUILD / block / "faults" / "tail_quarter"
+    b = blocks.load(block)
+    if name not in b.faults:
+        raise blocks.BlockError(f"{b.dir / 'block.yaml'}: no fault '{name}' (known: {', '.join(b.faults)})")
+    f = b.faults[name]
+    d = BUILD / block / "faults" / name
     d.mkdir(parents=True, exist_ok=True)
     dut = d / "dut.spice"
-    dut.write_text(scale_width(src, TAIL[block], 0.25))
+    dut.write_text(scale_width(schematic.netlist(block).read_text(), f["instance"], f["scale"]))
     tt = [c for c in spec.corners("short") if c.mos == "tt"]
-    res = flow.simulate(block, dut, view="fault_tail_quarter", corners=tt, spec=spec,
-                        benches_run=("op", "ac", "noise"))
+    res = flow.simulate(block, dut, view=f"fault_{name}", corners=tt, spec=spec,
+                        benches_run=tuple(f["benches"]))
     rows = {r.id: r for r in spec.rows(block)}
     failed = []
     for cname, figs in res.items():
-        for rid in ("noise", "bandwidth"):
-            if not rows[rid].passes(figs.get(rows[rid].figure)):
-                failed.append(f"{rid}@{cname}: {figs.get(rows[rid].figure):.4g} {rows[rid].unit}")
+        for rid in f["catch"]:
+            v = figs.get(rows[rid].figure)
+            if not rows[rid].passes(v):
+                failed.append(f"{rid}@{cname}: {v:.4g} {rows[rid].unit}")
     if not failed:
-        raise FaultNotCaught(f"tail cut to a quarter passed noise and bandwidth: {res}")
+        raise FaultNotCaught(f"{block}: fault {name} passed {', '.join(f['catch'])}: {res}")
     return failed

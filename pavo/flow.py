@@ -64,8 +64,19 @@ def simulate(block, dut, view="sch", form="short", corners=None, spec=None, benc
             rd = ngspice.run_dir(block, bench, cname, view)
             total, spectrum, top = noise_device_sum(rd / "noise.raw")
             r["noise_sum_dev"] = abs(total - spectrum) / spectrum
+            # two paths to the sensor-referred figure: onoise/|H| from the ac sweep
+            # and ngspice's own inoise; a wrong source or frequency shows here
+            r["noise_path_dev"] = abs(figs["noise_inoise_nv"] - figs["noise_nv"]) / figs["noise_nv"]
             r["noise_top"] = [f"{n}: {v * 1e9:.1f} nV" for v, n in top]
     return res
+
+
+def run_view(block, dut, view, form, spec=None):
+    """Simulate one view and save its figures. The old figures go first: a run
+    that fails leaves the view 'not measured', never the last run's pass."""
+    p = BUILD / block / f"results_{view}.json"
+    p.unlink(missing_ok=True)
+    return save(block, view, simulate(block, dut, view, form, spec=spec))
 
 
 def save(block, view, res):

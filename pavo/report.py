@@ -1,5 +1,6 @@
 """Datasheet of a block: docs/<block>.md with the spec table (schematic and
-extracted columns per corner), a gain/noise plot and the layout picture."""
+extracted side by side, worst corner per row), the information figures, the
+sign-off, a gain/noise plot and the layout picture."""
 import math
 
 import matplotlib
@@ -8,36 +9,51 @@ import matplotlib.pyplot as plt
 
 from . import BUILD, ROOT
 from . import check, ngspice
+from .sensor import Sensor, k_oc
 
 DOCS = ROOT / "docs"
+# figures printed beside the rows, never held: (figure, unit, what it is)
+INFO = (("noise_zf", "zF/rtHz", "capacitance resolution: the sensor-referred noise x (2C0+Cp)/(4 Vm), Vm = 1 V"),
+        ("noise_node_nv", "nV/rtHz", "output noise / gain from the sense nodes: lowered by Miller feedback, "
+                                     "not the reference"),
+        ("gain_oc_db", "dB", "gain from the sensor's open-circuit voltage v_oc (input divider included)"),
+        ("offset_sigma_mv", "mV", "offset sigma of the Monte Carlo"),
+        ("vout_cm", "V", "output common mode at the operating point"))
 
 
-def gain_noise_plot(block, corner="tt_3v3_typ"):
+def gain_noise_plot(block, spec, corner="tt_3v3_typ"):
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     drawn = False
+    koc = k_oc(Sensor())
     for view, style in (("sch", "-"), ("pex", "--")):
         rd = ngspice.run_dir(block, "noise", corner, view)
         if not (rd / "ac.raw").exists():
             continue
         ac = ngspice.read_ascii_raw(rd / "ac.raw")
         nz = ngspice.read_ascii_raw(rd / "noise_spectrum.raw")
-        f, a = ac["frequency"], ac["adiff"]
-        ax1.semilogx(f, [20 * math.log10(x) for x in a], style, label=check.VIEWS[view])
-        en = [o / g * 1e9 for o, g in zip(nz["onoise_spectrum"], a)]
-        ax2.loglog(nz["frequency"], en, style, label=check.VIEWS[view])
+        f = ac["frequency"]
+        ax1.semilogx(f, [20 * math.log10(x) for x in ac["hnode"]], style, label=f"{check.VIEWS[view]}, from sense nodes")
+        ax1.semilogx(f, [20 * math.log10(x / koc) for x in ac["hvm"]], style, alpha=0.6,
+                     label=f"{check.VIEWS[view]}, from sensor v_oc")
+        ax2.loglog(nz["frequency"], [o / h * koc * 1e9 for o, h in zip(nz["onoise_spectrum"], ac["hvm"])],
+                   style, label=f"{check.VIEWS[view]}, sensor-referred")
+        ax2.loglog(nz["frequency"], [o / h * 1e9 for o, h in zip(nz["onoise_spectrum"], ac["hnode"])],
+                   style, color="grey", lw=0.7, label=f"{check.VIEWS[view]}, sense node (info)")
         drawn = True
     if not drawn:
         plt.close(fig)
         return None
-    ax1.set_ylabel("gain from sense nodes (dB)")
+    lim = {r.figure: r for r in spec.rows(block)}.get("noise_nv")
+    ax1.set_ylabel("gain (dB)")
     ax2.set_ylabel("input-referred noise (nV/rtHz)")
     ax2.set_xlabel("frequency (Hz)")
     ax2.axvline(1e6, color="grey", lw=0.6)
-    ax2.axhline(45, color="red", lw=0.6, label="limit 45 nV/rtHz")
+    if lim is not None and lim.max is not None:
+        ax2.axhline(lim.max, color="red", lw=0.6, label=f"limit {lim.max:g} nV/rtHz")
     for ax in (ax1, ax2):
         ax.grid(True, which="both", lw=0.3)
-        ax.legend(fontsize=8)
-    ax1.set_title(f"{block}, {corner}, 200 fF per output, 20 fF sensor")
+        ax.legend(fontsize=7)
+    ax1.set_title(f"{block}, {corner}, 20 fF sensor, Cp 20 fF")
     fig.tight_layout()
     out = DOCS / f"{block}_gain_noise.png"
     fig.savefig(out, dpi=90)
@@ -45,55 +61,71 @@ def gain_noise_plot(block, corner="tt_3v3_typ"):
     return out
 
 
-def _cell(l):
+def _cell(l, corner=False):
     if l is None or l.value is None:
         return "-"
     m = "" if l.margin is None else f" ({100 * l.margin:+.0f}%)"
-    return f"{l.value:.4g}{m}{'' if l.ok or l.kind != 'binding' else ' FAIL'}"
+    bad = "" if l.ok or l.kind not in check.GATED else " FAIL"
+    return f"{l.value:.4g}{m}{bad}" + (f" at {l.corner}" if corner else "")
 
 
-def datasheet(block, spec):
+def datasheet(block, spec, form="short"):
     DOCS.mkdir(exist_ok=True)
-    lines = check.lines(spec, block)
-    by = {(l.row, l.corner, l.view): l for l in lines}
-    corners = sorted({l.corner for l in lines if l.corner not in ("-", "all")})
+    lines = check.lines(spec, block, form)
+    corners = [c.name for c in spec.corners(form)]
     so = check.load_json(BUILD / block / "signoff.json") or {}
-    out = [f"# {block}", "",
-           spec.raw["blocks"][block].get("description", ""), "",
-           "Written by `make datasheet` from the runs in build/; margin is the distance to the "
-           "nearest limit as a fraction of it.", "",
-           ]
-    if len(corners) <= 3:
-        out += ["| row | limit | unit | brief | " + " | ".join(f"{c} sch | {c} pex" for c in corners) + " |",
-                "|---" * (4 + 2 * len(corners)) + "|"]
-    else:   # the full form: the worst corner of each view
-        out += ["| row | limit | unit | brief | worst sch | worst pex |", "|---" * 6 + "|"]
+    per_corner = len(corners) <= 3
+    out = [f"# {block}", "", spec.raw["blocks"][block].get("description", ""), "",
+           f"Written by `make datasheet` ({form} form: {len(corners)} corners) from the runs in build/. "
+           "Schematic (sch) and Magic-extracted (pex) figures side by side; worst corner per row "
+           "(the max of a max-limited row, the min of a min-limited one, the nearest to its limit "
+           "for a window); margin is the distance to the nearest limit as a fraction of it.", "",
+           f"Noise is referred to the sensor: output noise / |dVout/dv_oc|, v_oc = 4 dC Vm/(2C0+Cp) "
+           f"(`{spec.raw.get('noise_reference', '')}`).", ""]
+    head = ["row", "limit", "unit", "brief", "worst sch", "worst pex"]
+    if per_corner:
+        head += [f"{c} {v}" for c in corners for v in ("sch", "pex")]
+    out += ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
     for row in spec.rows(block):
         if row.bench == "layout":
             continue
         cells = []
-        if len(corners) <= 3:
-            for c in corners:
-                cells += [_cell(by.get((row.id, c, "sch"))), _cell(by.get((row.id, c, "pex")))]
-        else:
-            for view in ("sch", "pex"):
-                ls = [l for l in lines if l.row == row.id and l.view == view and l.margin is not None]
-                w = min(ls, key=lambda l: l.margin) if ls else None
-                cells.append(_cell(w) + (f" at {w.corner}" if w else ""))
+        for view in ("sch", "pex"):
+            ls = {l.corner: l for l in lines if l.row == row.id and l.view == view}
+            w = check.worst(row, {c: l.value for c, l in ls.items()})
+            cells.append(_cell(ls[w[0]], corner=True) if w else "-")
+        if per_corner:
+            by = {(l.row, l.corner, l.view): l for l in lines}
+            cells += [_cell(by.get((row.id, c, v))) for c in corners for v in ("sch", "pex")]
         out.append(f"| {row.id} | {row.limit_text()} | {row.unit} | {row.brief} | " + " | ".join(cells) + " |")
+    out += ["", "Information (no limit):", "", "| figure | unit | what | " +
+            " | ".join(f"{c} sch / pex" for c in corners[:3]) + " |", "|---" * (3 + len(corners[:3])) + "|"]
+    res = {v: check.load_json(BUILD / block / f"results_{v}.json") or {} for v in ("sch", "pex")}
+    for fig, unit, what in INFO:
+        vals = []
+        for c in corners[:3]:
+            a, b = (res[v].get(c, {}).get(fig) for v in ("sch", "pex"))
+            vals.append(" / ".join("-" if x is None else f"{x:.4g}" for x in (a, b)))
+        out.append(f"| {fig} | {unit} | {what} | " + " | ".join(vals) + " |")
+    xlines = [l for l in lines if l.kind == "cross"]
+    out += ["", "## Cross-checks", "",
+            *[f"- {rid}: worst {max((l.value for l in xlines if l.row == rid and l.value is not None), default=float('nan')):.2g} "
+              f"(limit {spec.checks[tol]:g}, relative)" for rid, _, tol in check.CROSS]]
     out += ["", "## Sign-off", "",
             f"- area (bounding box): {so.get('area_um2', '-')} um2 ({so.get('bbox', '-')})",
             f"- DRC, kit KLayout full deck (antenna on, density off): {so.get('drc_errors', '-')} errors",
             f"- LVS, kit KLayout deck (deep): {'match' if so.get('lvs_match') else 'NO MATCH'}; "
-            f"pins {so.get('pins', '-')}",
-            f"- resistors seen by the DRC/LVS decks: {so.get('resistors_seen', '-')}", ""]
-    plot = gain_noise_plot(block)
+            f"pins {so.get('pins', '-')}; layout pins {' '.join(so.get('layout_pins') or []) or '-'}",
+            f"- resistors seen by the DRC/LVS decks: {so.get('resistors_seen', '-')} "
+            f"of {so.get('resistors_schematic', '-')} in the schematic", ""]
+    plot = gain_noise_plot(block, spec)
     if plot:
         out += [f"![gain and noise]({plot.name})", ""]
     if (DOCS / f"{block}_layout.png").exists():
         out += [f"![layout]({block}_layout.png)", ""]
     out += ["## Engineering reasons of the limits", ""]
-    out += [f"- **{r.id}**: {r.reason}" for r in spec.rows(block)]
+    out += [f"- **{r.id}**: {r.reason}" + (f" (revised from {r.revised['from']}: {r.revised['reason']})"
+                                           if r.revised else "") for r in spec.rows(block)]
     path = DOCS / f"{block}.md"
     path.write_text("\n".join(out) + "\n")
     return path

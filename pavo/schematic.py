@@ -2,22 +2,17 @@
 import os
 import subprocess
 
-from . import BUILD, ROOT
+from . import BUILD, blocks
 from .spec import check_kit
-
-
-def block_dir(block):
-    d = ROOT / "blocks" / block
-    if not (d / "schematic" / f"{block}.sch").exists():
-        raise FileNotFoundError(f"{d}/schematic/{block}.sch: no schematic for block '{block}'")
-    return d
 
 
 def netlist(block, lvs=False):
     """Top level as a .subckt (the benches instantiate it). lvs=True gives the
     M/R/C form with explicit resistor values that the KLayout LVS deck reads."""
     kit = check_kit()
-    sch = block_dir(block) / "schematic" / f"{block}.sch"
+    sch = blocks.load(block).schematic
+    if not sch.exists():
+        raise FileNotFoundError(f"{sch}: no schematic for block '{block}'")
     out = BUILD / block / "netlist"
     out.mkdir(parents=True, exist_ok=True)
     name = f"{block}.cdl" if lvs else f"{block}.spice"

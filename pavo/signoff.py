@@ -25,6 +25,10 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+if __package__:
+    from . import BUILD
+else:       # run as a script by KLayout's Python: the _kl_* helpers need no build paths
+    BUILD = None
 PDK = "ihp-sg13g2"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 TECH = PDK_ROOT / PDK / "libs.tech"
@@ -34,11 +38,19 @@ LVS_PY = TECH / "klayout" / "tech" / "lvs" / "run_lvs.py"
 LYP = TECH / "klayout" / "tech" / "sg13g2.lyp"
 XSCHEMRC = TECH / "xschem" / "xschemrc"
 KL_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-FAULTS = ("short_out", "spacing")
 # The DRC deck would otherwise take os.cpu_count() threads.  Its sg13g2_maximal
 # deck segfaulted (rc 11, partial report) here with threads=2 and elsewhere with
 # threads=4: a race in KLayout's deep-mode workers, so run it single-threaded.
 DRC_THREADS = 1
+# hv MOS model setting of extracted netlists. The kit's post-layout setting
+# pre_layout=0 drops the model's outer fringe (cfrw) and shortens the overlap,
+# expecting the extractor to supply them; Magic does not: on dda_in's INP it
+# extracts 2.2 fF of wiring (0.7 fF of it gate to source/drain) where
+# pre_layout=0 removes 5.7 fF of overlap and fringe per input device against
+# the schematic. So the extracted netlist keeps pre_layout=1, which over-counts
+# (Magic writes one ng=1 device per finger, each with the full fringe): the
+# conservative side, extraction can then only cost noise. README: the numbers.
+PEX_PRE_LAYOUT = 1
 
 TIMES: dict[str, float] = {}
 
@@ -66,7 +78,7 @@ def _run(cmd, cwd=None, log=None, timeout=1800, step=None) -> subprocess.Complet
 
 
 def build_dir(block: str, step: str, fault: str | None = None) -> Path:
-    d = ROOT / "build" / block / step
+    d = BUILD / block / step
     if fault:
         d = d / fault
     d.mkdir(parents=True, exist_ok=True)
@@ -74,14 +86,17 @@ def build_dir(block: str, step: str, fault: str | None = None) -> Path:
 
 
 def layout_script(block: str) -> Path:
-    return ROOT / "blocks" / block / "layout" / f"{block}.tcl"
+    from . import blocks
+    return blocks.load(block).layout_script
 
 
 # ---------------------------------------------------------------- draw
 def draw(block: str, fault: str | None = None) -> Path:
     """Run the block's Magic script; returns the (already marker-fixed) GDS."""
-    if fault and fault not in FAULTS:
-        raise SignoffError(f"unknown fault {fault!r}, expected one of {FAULTS}")
+    from . import blocks
+    faults = blocks.load(block).layout.get("faults", {})
+    if fault and fault not in faults:
+        raise SignoffError(f"unknown fault {fault!r}, expected one of {sorted(faults)}")
     out = build_dir(block, "layout", fault)
     for f in out.glob("*"):
         if f.is_file():
@@ -186,6 +201,13 @@ def schematic_cdl(block: str) -> Path:
     return schematic.netlist(block, lvs=True)
 
 
+def schematic_resistors(block: str) -> int:
+    """rppd/rhigh instances in the schematic's LVS netlist: the count the kit
+    decks must see in the layout."""
+    text = re.sub(r"\n\+", " ", schematic_cdl(block).read_text())
+    return len(re.findall(r"^R\S*\s.*\b(rppd|rhigh)\b", text, re.M | re.I))
+
+
 def subckt_pins(netlist: Path, name: str) -> list[str]:
     text = Path(netlist).read_text()
     text = re.sub(r"\n\+", " ", text)
@@ -244,6 +266,8 @@ def pex(block: str, fault: str | None = None) -> Path:
     if sorted(have) != sorted(order):
         raise SignoffError(f"extracted pins {have} != schematic pins {order}")
     text = text[:m.start()] + f".subckt {block} {' '.join(order)}" + text[m.end():]
+    # the hv MOS model setting, written on every device (see PEX_PRE_LAYOUT)
+    text = re.sub(r"^(X\S+\s.*\bsg13_hv_[np]mos\b.*)$", rf"\1 pre_layout={PEX_PRE_LAYOUT}", text, flags=re.M)
     out = build_dir(block, "pex", fault) / f"{block}_pex.spice"
     # Magic leaves each rppd body as a node with capacitors only: without a DC path
     # gmin and source stepping fail and ngspice falls back to a transient op
@@ -288,7 +312,7 @@ def render_png(gds: Path, png: Path, width: int = 500) -> Path:
 
 # ---------------------------------------------------------------- steps (python -m pavo <step>)
 def _json_path(block: str) -> Path:
-    return ROOT / "build" / block / "signoff.json"
+    return BUILD / block / "signoff.json"
 
 
 def _record(block: str, **kv) -> dict:
@@ -320,7 +344,8 @@ def step_layout(block: str) -> Path:
     shutil.copy(gds.parent / f"{block}.lef", ROOT / "docs" / f"{block}.lef")
     seen = int((gds.parent / "resistors_seen").read_text())
     _record(block, bbox=f"{w:.2f} x {h:.2f} um", bbox_um=[w, h], area_um2=round(w * h, 1),
-            resistors_seen=seen, layout_png=str(png.relative_to(ROOT)))
+            resistors_seen=seen, resistors_schematic=schematic_resistors(block),
+            layout_png=str(png.relative_to(ROOT)))
     print(f"{block}: {gds} ({w:.2f} x {h:.2f} um = {w * h:.0f} um2), rppd seen by the decks: {seen}")
     return gds
 
@@ -328,9 +353,7 @@ def step_layout(block: str) -> Path:
 def step_drc(block: str) -> int:
     n, rules = drc(block, _gds(block))
     _record(block, drc_errors=n, drc_rules=rules)
-    print(f"{block}: DRC {n} errors {rules}")
-    if n:
-        raise SignoffError(f"{block}: DRC {n} errors {rules}; see {build_dir(block, 'drc')}")
+    print(f"{block}: DRC {n} errors {rules}" + (f"; see {build_dir(block, 'drc')}" if n else ""))
     return n
 
 
@@ -354,12 +377,12 @@ def step_lvs(block: str) -> bool:
     cdl = schematic_cdl(block)
     ok, detail = lvs(block, _gds(block), cdl)
     pins = subckt_pins(cdl, block)
+    ext = sorted((build_dir(block, "lvs") / "run").glob("*_extracted.cir"))
+    lay_pins = subckt_pins(ext[0], block) if ext else []
     res = lvs_resistors(block)
-    _record(block, lvs_match=ok, lvs_detail=detail, pins=" ".join(pins),
+    _record(block, lvs_match=ok, lvs_detail=detail, pins=" ".join(pins), layout_pins=lay_pins,
             lvs_rppd=[f"w={w}u l={l}u" for w, l in res])
     print(f"{block}: LVS {'MATCH' if ok else 'FAIL'}: {detail}; rppd {res}")
-    if not ok:
-        raise SignoffError(f"{block}: LVS does not match: {detail}")
     return ok
 
 
@@ -381,19 +404,22 @@ def step_pex(block: str) -> Path:
     return spice
 
 
-def fault_short_out(block: str) -> str:
-    """OUTP-OUTN strap: LVS must report a mismatch."""
-    ok, detail = lvs(block, draw(block, "short_out"), schematic_cdl(block), "short_out")
-    if ok:
-        raise SignoffError(f"planted short_out NOT caught by LVS: {detail}")
-    return f"LVS mismatch ({detail.split(';')[0]}; {detail.split(';')[2].strip()})"
-
-
-def fault_spacing(block: str) -> str:
-    """M1 shape 0.10 um from the ring: DRC must report M1.b."""
-    n, rules = drc(block, draw(block, "spacing"), "spacing")
-    if n == 0 or "M1.b" not in rules:
-        raise SignoffError(f"planted spacing fault NOT caught by DRC: {n} {rules}")
+def fault_layout(block: str, fault: str) -> str:
+    """A layout fault the block's Magic script plants (block.yaml layout.faults):
+    `lvs` must then report a mismatch, or the DRC deck must report the named rule."""
+    from . import blocks
+    catcher = blocks.load(block).layout.get("faults", {}).get(fault)
+    if catcher is None:
+        raise SignoffError(f"{block}: no layout fault {fault!r} in its block.yaml")
+    gds = draw(block, fault)
+    if catcher == "lvs":
+        ok, detail = lvs(block, gds, schematic_cdl(block), fault)
+        if ok:
+            raise SignoffError(f"planted {fault} NOT caught by LVS: {detail}")
+        return f"LVS mismatch ({detail.split(';')[0]}; {detail.split(';')[2].strip()})"
+    n, rules = drc(block, gds, fault)
+    if n == 0 or catcher not in rules:
+        raise SignoffError(f"planted {fault} NOT caught by DRC rule {catcher}: {n} {rules}")
     return f"DRC {n} markers, rules {rules}"
 
 
@@ -514,8 +540,10 @@ if __name__ == "__main__":
         sys.path.insert(0, str(ROOT))
         try:
             if a.step == "faults":
-                for f in (fault_short_out, fault_spacing, fault_rppd_blind):
-                    print(f.__name__, "caught:", f(a.block))
+                from pavo import blocks
+                for f in blocks.load(a.block).layout.get("faults", {}):
+                    print(f, "caught:", fault_layout(a.block, f))
+                print("rppd seen:", fault_rppd_blind(a.block))
             else:
                 globals()["step_" + a.step](a.block)
         except SignoffError as e:

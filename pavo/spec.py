@@ -105,6 +105,7 @@ class Spec:
     corners_full: list
     mc_runs: dict
     mc_seed: int
+    checks: dict
     raw: dict = field(repr=False, default_factory=dict)
 
     def rows(self, block):
@@ -182,6 +183,10 @@ def load(path=SPEC_FILE):
         ids = [r.id for r in blocks[b]]
         if len(set(ids)) != len(ids):
             raise SpecError(f"{path}: block '{b}': duplicate row ids {ids}")
+    checks = raw.get("checks") or {}
+    for key in ("noise_sum_tol", "noise_path_tol"):
+        if not isinstance(checks.get(key), (int, float)) or not 0 < checks[key] < 1:
+            raise SpecError(f"{path}: checks.{key} must be a number between 0 and 1, got {checks.get(key)!r}")
     c = raw["corners"]
     short = [parse_corner(n, f"{path}: corners.short") for n in c["short"]]
     full = []
@@ -189,4 +194,4 @@ def load(path=SPEC_FILE):
         for v in c["full"]["vdd"]:
             for cap in c["full"]["cap"]:
                 full.append(parse_corner(Corner(m, float(v), cap).name, f"{path}: corners.full"))
-    return Spec(path, system, blocks, short, full, dict(c["mc_runs"]), int(c["mc_seed"]), raw)
+    return Spec(path, system, blocks, short, full, dict(c["mc_runs"]), int(c["mc_seed"]), dict(checks), raw)

@@ -8,6 +8,18 @@
 # Row fields: id, kind (binding|stretch), quantity, unit, min and/or max,
 # brief, reason, and for block rows bench + figure (the measurement that holds it).
 
+# One noise reference for every topology, so that rivals are compared alike:
+# input-referred noise = output noise density / |dVout/dv_oc|, where
+# v_oc = 4 dC Vm / (2 C0 + Cp) is the sensor's open-circuit differential
+# voltage (the brief's Vsense with no amplifier load, both halves): a noise
+# source in series with the unloaded sensor. The amplifier's input capacitance
+# then costs noise as it costs signal, and a switched-capacitor front end,
+# which has no sense node, is measured the same way. Benches also print the
+# capacitance resolution (zF/rtHz at the bench's Vm) and the old sense-node
+# figure (output noise / gain from the gate node) as information only: Miller
+# feedback lowers the latter, so it never holds a limit.
+noise_reference: sensor open-circuit voltage v_oc = 4 dC Vm / (2 C0 + Cp)
+
 supply:
   vdd_nominal: 3.3
   vdd_tolerance: 0.10          # brief: 3.3 V +-10 %
@@ -57,6 +69,12 @@ blocks:
          bench: layout, figure: area_um2, brief: "<= 0.08 mm2 for front end + VGA + filter cap",
          reason: "reported, no limit yet: the area budget is set once topology B is drawn"}
 
+# Cross-checks: each figure is rebuilt by an independent path, and the two
+# must agree within these tolerances (relative), at every corner and view.
+checks:
+  noise_sum_tol: 0.01     # per-device RSS of .noise vs ngspice's total (KIT_NOTES: OSDI noise summing)
+  noise_path_tol: 0.01    # onoise/|dVout/dVm| vs ngspice's inoise, both times k_oc
+
 # Corners. A corner name is <mos>_<vdd>_<cap>; the rppd/rhigh corner follows
 # the cap corner (typ/bcs/wcs) because both are the passives' process spread.
 corners:
@@ -65,5 +83,5 @@ corners:
     mos: [tt, ss, ff, sf, fs]
     vdd: [3.0, 3.3, 3.6]
     cap: [typ, bcs, wcs]
-  mc_runs: {short: 10, full: 40}
+  mc_runs: {short: 40, full: 40}
   mc_seed: 11

@@ -1,22 +1,68 @@
 """The bench generator writes its inputs to tests/cases; the committed decks
-must equal a fresh generation, and the runner must refuse a bad run."""
+must equal a fresh generation and agree with spec/spec.yaml (corner libraries,
+VDD, corner lists), and the runner must refuse a bad run."""
+import re
+import subprocess
+import sys
+
 import pytest
 
-from pavo import CASES, benches, ngspice
+from pavo import CASES, ROOT, benches, blocks, ngspice, spec as specmod
 
 
 @pytest.mark.parametrize("form", ["short", "full"])
-def test_committed_cases_match_generator(spec, form):
-    for bench, corner, path in [(b, c, benches.case_path("dda_in", b, c, spec.mc_runs[form]))
-                                for c in spec.corners(form) for b in benches.BENCHES]:
-        fresh = benches.deck("dda_in", bench, corner, mc_runs=spec.mc_runs[form], seed=spec.mc_seed)
-        assert path.exists(), f"{path} missing: run `make cases` and commit"
-        assert path.read_text() == fresh, f"{path} differs from the generator: run `make cases` and commit"
+def test_committed_cases_match_generator(spec, block, form):
+    for bench in blocks.load(block).benches:
+        for corner in spec.corners(form):
+            path = benches.case_path(block, bench, corner, spec.mc_runs[form])
+            fresh = benches.deck(block, bench, corner, mc_runs=spec.mc_runs[form], seed=spec.mc_seed)
+            assert path.exists(), f"{path} missing: run `make cases` and commit"
+            assert path.read_text() == fresh, f"{path} differs from the generator: run `make cases` and commit"
 
 
-def test_mc_deck_has_fixed_seed_then_reset(spec):
-    text = benches.deck("dda_in", "mc", spec.corners("short")[0], mc_runs=10, seed=11)
+def test_every_committed_deck_agrees_with_its_corner(spec, block):
+    """Each deck's .lib sections (mos, cap, res; _mismatch for MC) and VDD equal the
+    corner it is named for, and the decks are exactly the spec's corners: a deck
+    of a corner the spec dropped, or a corner with no deck, fails."""
+    names = {c.name for form in ("short", "full") for c in spec.corners(form)}
+    runs = {spec.mc_runs[f] for f in ("short", "full")}
+    for bench in blocks.load(block).benches:
+        found = set()
+        for path in sorted((CASES / block / bench).glob("*.cir")):
+            text = path.read_text()
+            stem = path.stem
+            if bench == "mc":
+                stem, n = stem.rsplit("_n", 1)
+                assert int(n) in runs, f"{path}: {n} runs, spec has {runs}"
+                assert f"repeat {n}\n" in text and f"setseed {spec.mc_seed}\n" in text, path
+            c = specmod.parse_corner(stem, str(path))
+            mm = "_mismatch" if bench == "mc" else ""
+            libs = re.findall(r"^\.lib (\S+) (\S+)$", text, re.M)
+            assert sorted(libs) == sorted([("cornerCAP.lib", f"cap_{c.cap}{mm}"),
+                                           ("cornerMOShv.lib", f"mos_{c.mos}{mm}"),
+                                           ("cornerRES.lib", f"res_{c.res}{mm}")]), path
+            vdd = re.search(r"^\.param vdd=(\S+) ", text, re.M)
+            assert vdd and float(vdd.group(1)) == c.vdd, path
+            assert re.search(r"^Vdd vdd 0 \{vdd\}$", text, re.M), path
+            found.add(c.name)
+        assert found == names, f"{block}/{bench}: decks {sorted(found ^ names)} differ from the spec's corners"
+
+
+def test_spec_corner_lists():
+    raw = specmod.load().raw["corners"]
+    assert set(raw["full"]["mos"]) == set(specmod.MOS_CORNERS)
+    assert [float(v) for v in raw["full"]["vdd"]] == [3.0, 3.3, 3.6]      # 3.3 V +-10 %
+
+
+def test_mc_deck_has_fixed_seed_then_reset(spec, block):
+    text = benches.deck(block, "mc", spec.corners("short")[0], mc_runs=40, seed=11)
     assert text.index("setseed 11") < text.index("\n  reset") and "_mismatch" in text
+
+
+def test_noise_deck_is_sensor_referred_with_a_noisy_bias(spec, block):
+    text = benches.deck(block, "noise", spec.corners("short")[0])
+    assert "noisy=0" not in text
+    assert "let noise_nv = onoise_spectrum/ac1.hvm_f0*0.0666667*1e9" in text
 
 
 def test_no_measurement_is_an_error(tmp_path):
@@ -27,3 +73,17 @@ def test_no_measurement_is_an_error(tmp_path):
 def test_nonconvergence_is_an_error(tmp_path):
     with pytest.raises(ngspice.SimError):
         ngspice.run(CASES / "runner" / "no_convergence.cir", CASES / "runner" / "dut_divider.spice", tmp_path)
+
+
+def test_nonconverged_op_fails_sim_and_gate(tmp_path):
+    """A DUT with no operating point: `pavo sim` exits 2 naming the deck, leaves
+    no figures behind, and the gate then fails the rows as not measured."""
+    env = {"PAVO_BUILD": str(tmp_path), "PDK": "ihp-sg13g2", "PATH": __import__("os").environ["PATH"]}
+    run = lambda *a: subprocess.run([sys.executable, "-m", "pavo", *a, "--block", "dda_in"],
+                                    cwd=ROOT, env=env, capture_output=True, text=True)
+    p = run("sim", "--netlist", str(CASES / "runner" / "dda_in_no_op.spice"))
+    assert p.returncode == 2, p.stderr
+    assert p.stderr.startswith("error: ") and ".cir" in p.stderr and "stepping failed" in p.stderr, p.stderr
+    assert not (tmp_path / "dda_in" / "results_sch.json").exists()
+    p = run("check")
+    assert p.returncode == 1 and "not measured" in p.stdout

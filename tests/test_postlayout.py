@@ -1,36 +1,33 @@
-"""dda_in after Magic extraction: the same benches, the same rows, and the
-spec gate over both views with the sign-off rules."""
+"""Every block after Magic extraction: the same benches, the same rows, and
+extraction may only cost: bandwidth falls, sensor-referred noise rises."""
 import pytest
 
 from pavo import check
 
-CORNERS = ["tt_3v3_typ", "ss_3v0_wcs", "ff_3v6_bcs"]
+CI = ["tt_3v3_typ", "ss_3v0_wcs", "ff_3v6_bcs"]
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_extracted_meets_every_row(spec, pex_results, corner):
-    figs = pex_results[corner]
-    miss = check.misses(spec, "dda_in", figs)
+@pytest.mark.parametrize("corner", CI)
+def test_extracted_meets_every_row(spec, block, pex_results, corner):
+    miss = check.misses(spec, block, pex_results[corner])
     assert not miss, f"{corner} (extracted): " + "; ".join(miss)
 
 
-def test_extraction_moves_figures_as_parasitics_would(sch_results, pex_results):
-    # wiring only adds capacitance: bandwidth may drop, never rise by more than noise of the fit
-    for c in CORNERS:
-        assert pex_results[c]["bw_mhz"] <= sch_results[c]["bw_mhz"] * 1.02
-        assert abs(pex_results[c]["idd_ua"] - sch_results[c]["idd_ua"]) < 0.5
+@pytest.mark.parametrize("corner", CI)
+def test_extraction_only_costs(sch_results, pex_results, corner):
+    # wiring only adds capacitance: bandwidth may only drop and the sensor-referred
+    # noise may only rise (README: the hv model setting of extracted devices)
+    s, p = sch_results[corner], pex_results[corner]
+    assert p["bw_mhz"] <= s["bw_mhz"], (p["bw_mhz"], s["bw_mhz"])
+    assert p["noise_nv"] >= s["noise_nv"], (p["noise_nv"], s["noise_nv"])
+    # the same bias: extraction adds no DC path
+    assert p["idd_ua"] == pytest.approx(s["idd_ua"], rel=0.01)
 
 
-def test_gate_passes_and_unmet_holds_only_system_rows(spec, sch_results, pex_results, signed_off):
-    lines = check.lines(spec, "dda_in")
+def test_gate_passes_and_unmet_holds_only_system_rows(spec, block, sch_results, pex_results, signed_off):
+    lines = check.lines(spec, block)
     print(check.fmt_table(lines))
     assert check.gate(spec, lines) == 0
     rows = check.unmet(spec, lines)
     assert rows and all(rid.startswith("system.") for rid, _ in rows)
     assert check.fmt_unmet(rows).splitlines()[-1] == f"unmet: {len(rows)}"
-
-
-def test_a_block_miss_fails_the_gate(spec, sch_results, pex_results, signed_off):
-    lines = check.lines(spec, "dda_in")
-    lines[0].ok = False
-    assert check.gate(spec, lines) == 1

@@ -1,68 +1,65 @@
-"""Layout sign-off of dda_in with the kit decks: clean layout passes, planted
-faults are caught, and the resistors are visible to the decks (KIT FAULT)."""
+"""Layout sign-off of every block with the kit decks: the clean layout passes,
+planted faults are caught, and the resistors are visible to the decks (KIT FAULT)."""
 import pytest
 
-from pavo import signoff as so
-
-BLOCK = "dda_in"
-PINS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN"]
-N_RPPD, RPPD_W, RPPD_L = 8, 0.5, 48.0
-
-@pytest.fixture(scope="module")
-def gds(signed_off):
-    return so.build_dir(BLOCK, "layout") / f"{BLOCK}.gds"
+from pavo import blocks, signoff as so
 
 
 @pytest.fixture(scope="module")
-def cdl():
-    return so.schematic_cdl(BLOCK)
+def gds(block, signed_off):
+    return so.build_dir(block, "layout") / f"{block}.gds"
+
+
+@pytest.fixture(scope="module")
+def cdl(block):
+    return so.schematic_cdl(block)
 
 
 def test_clean_layout_drc_zero(signed_off):
     assert signed_off["drc_errors"] == 0, signed_off["drc_rules"]
 
 
-def test_clean_layout_lvs_match_pins_and_sizes(signed_off, cdl):
+def test_clean_layout_lvs_match_pins_and_sizes(block, signed_off, cdl):
     assert signed_off["lvs_match"] is True, signed_off["lvs_detail"]
-    assert so.subckt_pins(cdl, BLOCK) == PINS
-    # the deck merges the series chain: total length proves all 8 segments
-    res = so.lvs_resistors(BLOCK)
-    assert all(w == RPPD_W for w, _ in res)
-    assert sum(l for _, l in res) == pytest.approx(N_RPPD * RPPD_L)
+    pins = list(blocks.load(block).pins)
+    assert so.subckt_pins(cdl, block) == pins
+    assert sorted(signed_off["layout_pins"]) == sorted(pins)
+    # the deck merges series segments: the total length proves every segment is there
+    want = blocks.load(block).layout["rppd"]
+    res = so.lvs_resistors(block)
+    assert all(w == want["w"] for w, _ in res)
+    assert sum(l for _, l in res) == pytest.approx(signed_off["resistors_schematic"] * want["l"])
 
 
-def test_every_rppd_seen_after_fix_and_none_before(gds):
-    """Magic's raw GDS hides the resistors; the fixed one shows all 8."""
-    assert int((gds.parent / "resistors_seen").read_text()) == N_RPPD
-    assert so._count_rppd(gds.parent / f"{BLOCK}_magic.gds") == 0
+def test_every_rppd_seen_after_fix_and_none_before(block, gds, signed_off):
+    """Magic's raw GDS hides the resistors; the fixed one shows all of them."""
+    assert signed_off["resistors_schematic"] > 0
+    assert signed_off["resistors_seen"] == signed_off["resistors_schematic"]
+    assert so._count_rppd(gds.parent / f"{block}_magic.gds") == 0
 
 
-def test_drc_deck_checks_the_resistors(gds):
+def test_drc_deck_checks_the_resistors(block, gds):
     """Planted EXTBlock enclosure 0.10 um (< 0.18): Rppd.d must fire."""
-    msg = so.fault_rppd_blind(BLOCK)
-    assert "Rppd.d" in msg
+    assert "Rppd.d" in so.fault_rppd_blind(block)
 
 
-def test_raw_magic_gds_fails_lvs(gds, cdl):
-    ok, detail = so.lvs(BLOCK, gds.parent / f"{BLOCK}_magic.gds", cdl, "raw_magic")
+def test_raw_magic_gds_fails_lvs(block, gds, cdl):
+    ok, detail = so.lvs(block, gds.parent / f"{block}_magic.gds", cdl, "raw_magic")
     assert not ok, detail
 
 
-def test_fault_short_out_fails_lvs(cdl):
-    ok, detail = so.lvs(BLOCK, so.draw(BLOCK, "short_out"), cdl, "short_out")
-    assert not ok, detail
+def test_planted_layout_faults_are_caught(block, gds):
+    for fault, catcher in blocks.load(block).layout["faults"].items():
+        msg = so.fault_layout(block, fault)
+        assert ("LVS mismatch" in msg) if catcher == "lvs" else (catcher in msg), msg
 
 
-def test_fault_spacing_fails_drc():
-    n, rules = so.drc(BLOCK, so.draw(BLOCK, "spacing"), "spacing")
-    assert n > 0 and "M1.b" in rules
-
-
-def test_pex_runs_with_schematic_pins(gds, cdl):
-    spice = so.pex(BLOCK)
-    assert so.subckt_pins(spice, BLOCK) == PINS
-    op = so.pex_op(BLOCK)
-    assert 15e-6 < op["idd"] < 25e-6, op  # ~19 uA at 3.3 V, inputs at 1.4 V
+def test_pex_runs_with_schematic_pins(block, gds, cdl, sch_results):
+    spice = so.pex(block)
+    assert so.subckt_pins(spice, block) == list(blocks.load(block).pins)
+    assert f"pre_layout={so.PEX_PRE_LAYOUT}" in spice.read_text()
+    op = so.pex_op(block)
+    assert op["idd"] * 1e6 == pytest.approx(sch_results["tt_3v3_typ"]["idd_ua"], rel=0.01)
     assert op["voutp"] == pytest.approx(op["voutn"], abs=5e-3)
 
 
@@ -73,6 +70,6 @@ def test_truncated_drc_report_is_an_error(tmp_path):
         so.parse_lyrdb(bad)
 
 
-def test_unknown_fault_is_an_error():
+def test_unknown_fault_is_an_error(block):
     with pytest.raises(so.SignoffError):
-        so.draw(BLOCK, "no_such_fault")
+        so.draw(block, "no_such_fault")

@@ -4,19 +4,20 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include dut.spice
-.param vdd=3 vcm=1.4
+.param vdd=3 vcm=1.4 cload=2e-13
 * every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes
 * (KIT_NOTES), and schematic and extracted views must see the same bench
 .option rshunt=1e12
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm}
+* dda_in front end: ideal differential drive vid around Vcm (offset and op, no sensor needed)
 Vid vid 0 0
 Ep inp vcm vid 0 0.5
 En inn vcm vid 0 -0.5
 X1 vdd vss inp inn outp outn dda_in
-CLp outp 0 2e-13
-CLn outn 0 2e-13
+CLp outp 0 {cload}
+CLn outn 0 {cload}
 .control
 set num_threads=1
 op

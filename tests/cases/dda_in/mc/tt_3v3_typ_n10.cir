@@ -1,38 +1,0 @@
-* PAVO dda_in bench=mc corner=tt_3v3_typ (written by pavo.benches; regenerate, do not edit)
-* expect: mc_done
-.lib cornerMOShv.lib mos_tt_mismatch
-.lib cornerRES.lib res_typ_mismatch
-.lib cornerCAP.lib cap_typ_mismatch
-.include dut.spice
-.param vdd=3.3 vcm=1.4
-* every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes
-* (KIT_NOTES), and schematic and extracted views must see the same bench
-.option rshunt=1e12
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vcm vcm 0 {vcm}
-Vid vid 0 0
-Ep inp vcm vid 0 0.5
-En inn vcm vid 0 -0.5
-X1 vdd vss inp inn outp outn dda_in
-CLp outp 0 2e-13
-CLn outn 0 2e-13
-.control
-set num_threads=1
-* fixed seed, then reset before the first sample: every sample re-draws the mismatch
-setseed 11
-repeat 10
-  reset
-  alter vid dc=0
-  op
-  let vd = v(outp)-v(outn)
-  echo PAVO_MC v0 $&vd
-  alter vid dc=1m
-  op
-  let vd = v(outp)-v(outn)
-  echo PAVO_MC v1 $&vd
-  destroy all
-end
-echo PAVO mc_done = 1
-.endc
-.end

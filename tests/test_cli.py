@@ -1,0 +1,57 @@
+"""Bad input gets one clear line and exit 2: an unknown block, a missing tool."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+from pavo import ROOT, tools
+
+
+def pavo(*args, **env):
+    e = dict(os.environ, PDK="ihp-sg13g2")
+    e.update(env)
+    return subprocess.run([sys.executable, "-m", "pavo", *args], cwd=ROOT, env=e,
+                          capture_output=True, text=True)
+
+
+def test_unknown_block():
+    p = pavo("sim", "--block", "nope")
+    assert p.returncode == 2
+    assert p.stderr.strip().splitlines() == [p.stderr.strip()]          # one line
+    assert "unknown block 'nope'" in p.stderr and "dda_in" in p.stderr
+
+
+def test_make_unknown_block():
+    p = subprocess.run(["make", "-s", "sim", "BLOCK=nope"], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode != 0 and "unknown block 'nope'" in p.stderr and "Traceback" not in p.stderr
+
+
+@pytest.mark.parametrize("tool,step", [("ngspice", "sim"), ("xschem", "sim"), ("magic", "layout"),
+                                       ("klayout", "layout")])
+def test_missing_tool(tmp_path, tool, step):
+    """PATH holds every tool but one: the step names the missing one."""
+    for name in ("ngspice", "xschem", "magic", "klayout", "git", "make"):
+        where = __import__("shutil").which(name)
+        if name != tool and where:
+            (tmp_path / name).symlink_to(where)
+    p = pavo(step, PATH=str(tmp_path))
+    assert p.returncode == 2, p.stderr
+    assert p.stderr.startswith(f"error: missing tool '{tool}'") and "Traceback" not in p.stderr, p.stderr
+    assert len(p.stderr.strip().splitlines()) == 1
+
+
+def test_missing_kit_python():
+    p = pavo("drc", PYTHON_EXE="/nonexistent/python3")
+    assert p.returncode == 2 and "missing tool '/nonexistent/python3'" in p.stderr
+
+
+def test_every_step_names_its_tools():
+    from pavo.__main__ import COMMANDS
+    assert set(tools.STEP_TOOLS) <= set(COMMANDS)
+    assert all(set(t) <= set(tools.HINT) for t in tools.STEP_TOOLS.values())
+
+
+def test_nokit_is_exit_2():
+    p = pavo("sim", PDK="sky130A")
+    assert p.returncode == 2 and "nokit" in p.stderr
