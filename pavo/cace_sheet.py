@@ -1,185 +1,198 @@
-"""CACE 2.13 datasheet of a block, written from spec/spec.yaml so that the
+"""CACE 2.13 datasheets of a block, filled from spec/spec.yaml so that the
 limits and conditions CACE checks are the ones PAVO holds (one place for limits).
 
-CACE enumerates conditions as a product, so its short form is tt/ss/ff x
-3.0/3.3/3.6 V x typ/wcs/bcs (27 sets, a superset of the paired CI corners)."""
+Everything specific to a block lives in its folder: the hand-written template
+blocks/<block>/cace/datasheet.in.yaml and the xschem testbenches in
+blocks/<block>/cace/templates/. Here a string "spec:<key>" anywhere in the
+template is replaced by the spec's value (see REFERENCES), and the result is
+written as blocks/<block>/cace/<block>.yaml (short form) and <block>_full.yaml.
+
+CACE enumerates conditions as a product, so a short form of paired corners
+(tt/3.3/typ, ss/3.0/wcs, ff/3.6/bcs) becomes tt/ss/ff x 3.0/3.3/3.6 V x
+typ/wcs/bcs: 27 sets, a superset of the paired CI corners."""
+import copy
+import csv
 import subprocess
 import sys
 from pathlib import Path
+
 import yaml
 
-from . import BUILD, ROOT
+from . import ROOT
+from .spec import SpecError
 
-# spec row id -> (CACE parameter, CACE result) of the dda_in datasheet
-RESULT_OF_ROW = {"idd": ("idd", "idd"), "gain": ("gain", "gain_1m"), "bandwidth": ("gain", "bw"),
-                 "noise": ("noise", "vn_in"), "offset": ("offset", "offset_3s")}
+TEMPLATE = "datasheet.in.yaml"
+PREFIX = "spec:"
+# the keys a template may use besides <row>.min / <row>.max
+REFERENCES = ("corners.mos", "corners.vdd", "corners.cap", "corners.res", "mc_runs", "mc_seed")
 
 
-def sheet(spec, form):
-    mos = sorted({c.mos for c in spec.corners(form)}, key="tt ss ff sf fs".split().index)
-    vdd = sorted({c.vdd for c in spec.corners(form)})
-    cap = sorted({c.cap for c in spec.corners(form)}, key="typ wcs bcs".split().index)
-    d = {
-        "name": "dda_in",
-        "description": "Noise-optimised first stage of the chopper readout DDA (PAVO, IHP SG13G2, 3.3 V hv devices)",
-        "PDK": "ihp-sg13g2",
-        "cace_format": 5.2,
-        "authorship": {"designer": "PAVO", "company": None, "creation_date": "2025", "license": None},
-        "paths": {
-            "root": "..",
-            "schematic": "schematic",
-            "templates": "cace/templates",
-            "netlist": "../../build/dda_in/cace/netlist",
-            "runs": "../../build/dda_in/cace/runs",
-            "layout": "../../build/dda_in/layout",
-        },
-        "pins": {
-            "VDD": {"description": "positive supply", "type": "power", "direction": "inout", "Vmin": 3.0, "Vmax": 3.6},
-            "VSS": {"description": "ground", "type": "ground", "direction": "inout"},
-            "INP": {"description": "non-inverting input (sense node)", "type": "signal", "direction": "input"},
-            "INN": {"description": "inverting input (sense node)", "type": "signal", "direction": "input"},
-            "OUTP": {"description": "positive output", "type": "signal", "direction": "output"},
-            "OUTN": {"description": "negative output", "type": "signal", "direction": "output"},
-        },
-        "default_conditions": {
-            "vdd": {"description": "supply voltage", "display": "VDD", "unit": "V", "enumerate": vdd},
-            "corner": {"description": "MOS process corner (cornerMOShv.lib mos_<corner>)", "display": "Corner",
-                       "enumerate": mos},
-            "rc_corner": {"description": "cap/res corner (cornerCAP.lib cap_<x>, cornerRES.lib res_<x>)",
-                          "display": "RC corner", "enumerate": cap},
-            "temperature": {"description": "junction temperature", "display": "Temp", "unit": "°C", "typical": 27},
-            "vcm": {"description": "input common mode (sense-node bias)", "display": "Vcm", "unit": "V", "typical": 1.4},
-            "cload": {"description": "load capacitance on each output", "display": "CL", "unit": "fF", "typical": 200},
-            "c0": {"description": "sense capacitance at rest", "display": "C0", "unit": "fF", "typical": 20},
-            "dc": {"description": "sense capacitance change dC", "display": "dC", "unit": "fF", "typical": 2},
-            "cp": {"description": "parasitic capacitance of each sense node", "display": "Cp", "unit": "fF", "typical": 20},
-        },
-        "parameters": {
-            "idd": {
-                "display": "Supply current",
-                "description": "DC current drawn from VDD (sensor bridge at rest, inputs at Vcm)",
-                "spec": {
-                    "idd": {"display": "Idd", "description": "supply current", "unit": "uA",
-                            "maximum": {"value": 120}},
-                    "vout_cm": {"display": "Vout,cm", "description": "output common mode (operating-point sanity)",
-                                "unit": "V", "typical": {"value": "any"}},
-                },
-                "tool": {"ngspice": {"template": "tb_op.sch", "format": "ascii", "suffix": ".data",
-                                     "variables": [None, "idd", "vout_cm", "vout_diff"]}},
-            },
-            "gain": {
-                "display": "Differential gain",
-                "description": "(v(outp)-v(outn))/(v(inp)-v(inn)) at fgain, sensor drive",
-                "spec": {
-                    "gain_1m": {"display": "Gain @1 MHz", "description": "differential gain at fgain",
-                                "unit": "dB", "minimum": {"value": 8.9}, "typical": {"value": 10.4},
-                                "maximum": {"value": 11.9}},
-                    "bw": {"display": "-3 dB bandwidth", "description": "frequency where the gain falls 3 dB below its 10 kHz value",
-                           "unit": "MHz", "minimum": {"value": 10}},
-                },
-                "tool": {"ngspice": {"template": "tb_ac.sch", "format": "ascii", "suffix": ".data",
-                                     "variables": [None, "gain_1m", "gain_lf", "bw"]}},
-                "conditions": {"fgain": {"description": "gain frequency", "display": "f", "unit": "Hz", "typical": 1e6}},
-            },
-            "noise": {
-                "display": "Input-referred noise",
-                "description": ".noise output density at fnoise divided by |H| from the sense nodes to the output",
-                "spec": {
-                    "vn_in": {"display": "Input noise density", "description": "input-referred noise at fnoise",
-                              "unit": "nV/√Hz", "maximum": {"value": 45}},
-                },
-                "tool": {"ngspice": {"template": "tb_noise.sch", "format": "ascii", "suffix": ".data",
-                                     "variables": [None, "vn_in", "onoise", "hn"]}},
-                "conditions": {"fnoise": {"description": "noise frequency", "display": "f", "unit": "Hz", "typical": 1e6}},
-            },
-            "offset": {
-                "display": "Input offset (MC)",
-                "description": "mismatch Monte Carlo, inputs at Vcm, offset = v(outp,outn)/gain per sample; fixed seed",
-                "spec": {
-                    "offset_3s": {"display": "Offset abs(mean)+3 sigma", "description": "input offset |mean|+3 sigma",
-                                  "unit": "mV", "maximum": {"value": 15}},
-                    "offset_mean": {"display": "Offset mean", "unit": "mV", "typical": {"value": "any"}},
-                    "offset_sigma": {"display": "Offset sigma", "unit": "mV", "typical": {"value": "any"}},
-                },
-                "tool": {"ngspice": {"template": "tb_mc_offset.sch", "format": "ascii", "suffix": ".data",
-                                     "variables": [None, "offset_3s", "offset_mean", "offset_sigma", "offset_maxabs"]}},
-                "conditions": {
-                    "mc_samples": {"description": "Monte Carlo samples per condition", "display": "N", "typical": spec.mc_runs[form]},
-                    "mc_seed": {"description": "ngspice setseed", "display": "seed", "typical": spec.mc_seed},
-                },
-            },
-            "area": {
-                "display": "Area",
-                "description": "bounding box of the layout (magic, from the GDS)",
-                "spec": {
-                    "area": {"display": "Area", "unit": "µm²", "typical": {"value": "any"}},
-                    "width": {"display": "Width", "unit": "µm", "typical": {"value": "any"}},
-                    "height": {"display": "Height", "unit": "µm", "typical": {"value": "any"}},
-                },
-                "tool": "magic_area",
-            },
-            "drc": {
-                "display": "DRC",
-                "description": "KLayout DRC with the kit deck (ihp-sg13g2.drc, default tables)",
-                "spec": {"drc_errors": {"display": "DRC errors", "maximum": {"value": 0}}},
-                "tool": {"klayout_drc": {"jobs": 1}},
-            },
-            "lvs": {
-                "display": "LVS",
-                "description": "netgen LVS: magic-extracted GDS netlist against the xschem netlist (kit netgen setup)",
-                "spec": {"lvs_errors": {"display": "LVS errors", "maximum": {"value": 0}}},
-                "tool": "netgen_lvs",
-            },
-        },
-    }
-    for row in spec.rows("dda_in"):
-        if row.id not in RESULT_OF_ROW:
-            continue
-        param, result = RESULT_OF_ROW[row.id]
-        r = d["parameters"][param]["spec"][result]
-        for key, lim in (("minimum", row.min), ("maximum", row.max)):
-            if lim is not None:
-                r[key] = {"value": lim}
-            else:
-                r.pop(key, None)
+class SheetError(SpecError):
+    """A bad datasheet template or a CACE run that failed: the message names the file."""
+
+
+def cace_dir(block):
+    return ROOT / "blocks" / block / "cace"
+
+
+def template_path(block):
+    return cace_dir(block) / TEMPLATE
+
+
+def template(block):
+    """The block's hand-written template (a dict, references unresolved)."""
+    p = template_path(block)
+    if not p.exists():
+        raise SheetError(f"{p}: no CACE datasheet template for block '{block}'")
+    try:
+        d = yaml.safe_load(p.read_text())
+    except yaml.YAMLError as e:
+        raise SheetError(f"{p}: not valid YAML: {e}")
+    if not isinstance(d, dict) or "parameters" not in d:
+        raise SheetError(f"{p}: not a CACE datasheet (no 'parameters')")
     return d
 
 
+def _ordered(values):
+    out = []
+    for v in values:
+        if v not in out:
+            out.append(v)
+    return out
+
+
+def values(spec, form, block):
+    """{key: value} of every reference the spec resolves for this block and form."""
+    corners = spec.corners(form)
+    v = {"corners.mos": _ordered(c.mos for c in corners),
+         "corners.vdd": sorted(_ordered(float(c.vdd) for c in corners)),
+         "corners.cap": _ordered(c.cap for c in corners),
+         "corners.res": _ordered(c.res for c in corners),
+         "mc_runs": int(spec.mc_runs[form]),
+         "mc_seed": int(spec.mc_seed)}
+    for row in spec.rows(block):
+        for key in ("min", "max"):
+            if getattr(row, key) is not None:
+                v[f"{row.id}.{key}"] = getattr(row, key)
+    return v
+
+
+def references(d, where=()):
+    """[(path tuple, key)] of every "spec:<key>" string in a template dict."""
+    out = []
+    if isinstance(d, dict):
+        for k, x in d.items():
+            out += references(x, where + (k,))
+    elif isinstance(d, list):
+        for i, x in enumerate(d):
+            out += references(x, where + (i,))
+    elif isinstance(d, str) and d.startswith(PREFIX):
+        out.append((where, d[len(PREFIX):]))
+    return out
+
+
+def _fill(d, vals, src, where=()):
+    if isinstance(d, dict):
+        return {k: _fill(x, vals, src, where + (k,)) for k, x in d.items()}
+    if isinstance(d, list):
+        return [_fill(x, vals, src, where + (i,)) for i, x in enumerate(d)]
+    if isinstance(d, str) and d.startswith(PREFIX):
+        key = d[len(PREFIX):]
+        if key not in vals:
+            row = key.split(".")[0]
+            hint = (f"spec row '{row}' of this block has no {key.split('.', 1)[1]} limit"
+                    if "." in key and not key.startswith("corners.") and any(k.startswith(row + ".") for k in vals)
+                    else f"known: <row>.min|max of the block's spec rows, {', '.join(REFERENCES)}")
+            raise SheetError(f"{src}: {'.'.join(map(str, where))}: unknown spec reference '{key}' ({hint})")
+        return copy.deepcopy(vals[key])
+    return d
+
+
+def sheet(spec, form, block):
+    """The block's CACE datasheet for run form `form` (short|full), as a dict."""
+    spec.corners(form)                      # an unknown form is an error here
+    return _fill(template(block), values(spec, form, block), template_path(block))
+
+
 def path(block, form):
-    return ROOT / "blocks" / block / "cace" / (f"{block}.yaml" if form == "short" else f"{block}_full.yaml")
+    return cace_dir(block) / (f"{block}.yaml" if form == "short" else f"{block}_full.yaml")
 
 
-def write(spec, block="dda_in"):
+def write(spec, block):
     out = []
     for form in ("short", "full"):
         p = path(block, form)
-        text = (f"# CACE 2.13 datasheet for {block} ({form} form), written by pavo.cace_sheet from spec/spec.yaml: "
-                f"do not edit.\n" + yaml.safe_dump(sheet(spec, form), sort_keys=False, allow_unicode=True,
-                                                   default_flow_style=False, width=120))
+        text = (f"# CACE 2.13 datasheet for {block} ({form} form), written by pavo.cace_sheet from "
+                f"{TEMPLATE} and spec/spec.yaml: do not edit.\n"
+                + yaml.safe_dump(sheet(spec, form, block), sort_keys=False, allow_unicode=True,
+                                 default_flow_style=False, width=120))
         if not p.exists() or p.read_text() != text:
             p.write_text(text)
         out.append(p)
     return out
 
 
-def run(spec, block="dda_in", form="short", jobs=3):
-    """Run CACE on the schematic; returns the summary.md text. CACE exits 0 on a
-    failed parameter, so the Status column is read, and a Fail is an error."""
+def simulated(d):
+    """Names of the parameters a datasheet runs in ngspice (CACE's -p list)."""
+    return [n for n, p in d["parameters"].items() if isinstance(p.get("tool"), dict) and "ngspice" in p["tool"]]
+
+
+def runs_dir(block, d=None):
+    """Where CACE writes its RUN_* folders: paths.runs under paths.root, from the sheet's folder."""
+    d = d or template(block)
+    return (cace_dir(block) / d["paths"].get("root", ".") / d["paths"]["runs"]).resolve()
+
+
+class Summary(str):
+    """summary.md of one CACE run; .run_dir is its RUN_* folder."""
+    run_dir: Path
+
+
+def run(spec, block, form="short", jobs=3):
+    """Run CACE's simulations on the schematic; returns the summary.md text
+    (a Summary: .run_dir is the run folder). The Status column of summary.md
+    is read (a Fail or Error is an error whatever CACE's exit code; CACE 2.13's
+    CLI was seen to exit 2 on a failed limit), and a non-zero exit is an error too."""
     write(spec, block)
-    runs = BUILD / block / "cace" / "runs"
+    d = sheet(spec, form, block)
+    runs = runs_dir(block, d)
     before = set(runs.glob("RUN_*")) if runs.exists() else set()
     # the cace installed beside this Python (the venv is not activated under make)
     cace = Path(sys.executable).parent / "cace"
     p = subprocess.run([str(cace), str(path(block, form)), "-s", "schematic", "-j", str(jobs),
-                        "-p", "idd", "gain", "noise", "offset", "--max-runs", "3", "--no-progress-bar"],
+                        "-p", *simulated(d), "--max-runs", "3", "--no-progress-bar"],
                        cwd=ROOT / "blocks" / block, capture_output=True, text=True)
     new = sorted(set(runs.glob("RUN_*")) - before)
-    if p.returncode != 0 or not new or not (new[-1] / "summary.md").exists():
-        raise RuntimeError(f"{path(block, form)}: CACE failed (rc {p.returncode}): {p.stderr[-600:]}")
-    summary = (new[-1] / "summary.md").read_text()
+    if not new or not (new[-1] / "summary.md").exists():
+        raise SheetError(f"{path(block, form)}: CACE failed (rc {p.returncode}), no summary.md: "
+                         f"{(p.stderr or p.stdout)[-600:]}")
+    summary = Summary((new[-1] / "summary.md").read_text())
+    summary.run_dir = new[-1]
     # the last cell of a result row is its status: Pass, Fail, Skip (not run here) or Error
     status = [(l, l.strip().strip("|").split("|")[-1].strip()) for l in summary.splitlines() if l.startswith("|")]
     bad = [l for l, st in status if st.startswith(("Fail", "Error"))]
     if bad:
-        raise RuntimeError(f"{path(block, form)}: CACE reports failures:\n" + "\n".join(bad))
+        raise SheetError(f"{path(block, form)}: CACE reports failures (run {new[-1]}):\n" + "\n".join(bad))
+    if p.returncode != 0:
+        raise SheetError(f"{path(block, form)}: CACE exited {p.returncode} (run {new[-1]}): {(p.stderr or p.stdout)[-600:]}")
     return summary
+
+
+def results(run_dir, parameter):
+    """Per-condition results of one parameter of a CACE run, from
+    parameters/<parameter>/simulation_summary.csv: [{column: value}] with the
+    conditions as strings and the results as floats in SI units."""
+    p = Path(run_dir) / "parameters" / parameter / "simulation_summary.csv"
+    if not p.exists():
+        raise SheetError(f"{p}: no simulation summary (did CACE run '{parameter}'?)")
+    rows = []
+    with p.open() as f:
+        for r in csv.DictReader(f):
+            out = {}
+            for k, v in r.items():
+                try:
+                    out[k] = float(v) if k not in ("run", "corner", "rc_corner", "vdd") else v
+                except ValueError:
+                    out[k] = v
+            rows.append(out)
+    return rows

@@ -1,18 +1,169 @@
-"""The CACE datasheet is written from spec/spec.yaml and drives the xschem benches."""
-from pavo import cace_sheet
+"""The CACE datasheets are filled from spec/spec.yaml, and every figure CACE
+reports agrees with the plain ngspice decks at the CI corners.
+
+What ties a CACE result to a spec row is the block's template
+(blocks/<block>/cace/datasheet.in.yaml): a limit written "spec:<row>.<min|max>".
+The plain figure of that row is its `figure` in sch_results. CACE's results are
+SI; they are put in the datasheet unit with CACE's own unit conversion, the one
+it applies to the limits."""
+import re
+
+import pytest
+import yaml
+from cace.common.spiceunits import spice_unit_convert, spice_unit_unconvert
+
+from pavo import blocks, cace_sheet
+from pavo.sensor import Sensor
+from pavo.spec import Corner
+
+TOL = 0.02                      # CACE against plain ngspice, relative
+LIMIT = {"min": "minimum", "max": "maximum"}
+CORNER_KEYS = ("corners.mos", "corners.vdd", "corners.cap")
 
 
-def test_datasheet_matches_spec(spec):
+def _at(d, path):
+    for k in path:
+        d = d[k]
+    return d
+
+
+def _unit(u):
+    return (u or "").replace("rtHz", "√Hz")
+
+
+def held(block):
+    """{row id: {"param", "result", "limits": {min|max: path}}} from the template's
+    limit references, and {reference key: condition name} for the corner lists."""
+    rows, conds = {}, {}
+    for path, key in cace_sheet.references(cace_sheet.template(block)):
+        if path[:1] == ("parameters",) and len(path) == 6 and path[2] == "spec" and path[5] == "value":
+            row, _, field = key.partition(".")
+            h = rows.setdefault(row, {"param": path[1], "result": path[3], "limits": {}})
+            assert (h["param"], h["result"]) == (path[1], path[3]), \
+                f"spec row {row} is held by two CACE results: {h['param']}.{h['result']} and {path[1]}.{path[3]}"
+            h["limits"][field] = path
+        elif path[:1] == ("default_conditions",) and path[-1] == "enumerate":
+            conds[key] = path[1]
+        elif path[-1] == "typical":
+            conds[key] = path[-2]
+    return rows, conds
+
+
+def test_sheets_follow_spec(spec, block):
+    template = cace_sheet.template(block)
+    rows, conds = held(block)
     for form in ("short", "full"):
-        fresh = cace_sheet.sheet(spec, form)
-        p = cace_sheet.path("dda_in", form)
-        assert p.exists()
-        import yaml
-        assert yaml.safe_load(p.read_text()) == fresh, f"{p} is stale: run `make cases` and commit"
-    g = cace_sheet.sheet(spec, "short")["parameters"]["gain"]["spec"]["gain_1m"]
-    assert (g["minimum"]["value"], g["maximum"]["value"]) == (8.9, 11.9)
+        p = cace_sheet.path(block, form)
+        assert p.exists(), f"{p} missing: run `make cases`"
+        written = yaml.safe_load(p.read_text())
+        assert written == cace_sheet.sheet(spec, form, block), f"{p} is stale: run `make cases`"
+        # every limit of every spec row of the block, at a limit of the same kind
+        for row in spec.rows(block):
+            for field in ("min", "max"):
+                lim = getattr(row, field)
+                if lim is None:
+                    continue
+                assert row.id in rows and field in rows[row.id]["limits"], \
+                    f"{p}: spec row {row.id} {field} {lim} is held by no CACE result"
+                path = rows[row.id]["limits"][field]
+                assert path[4] == LIMIT[field], f"{p}: spec:{row.id}.{field} sits at {'.'.join(path)}"
+                assert _at(written, path) == lim, f"{p}: {'.'.join(path)} = {_at(written, path)}, spec {row.id}.{field} = {lim}"
+            if row.id in rows:
+                res = written["parameters"][rows[row.id]["param"]]["spec"][rows[row.id]["result"]]
+                assert _unit(res.get("unit")) == _unit(row.unit), \
+                    f"{p}: {rows[row.id]['result']} in {res.get('unit')}, spec row {row.id} in {row.unit}"
+        # no simulated result carries a limit of its own
+        for name in cace_sheet.simulated(written):
+            for rname, res in written["parameters"][name]["spec"].items():
+                for entry in ("minimum", "maximum"):
+                    if entry in res:
+                        path = ("parameters", name, "spec", rname, entry, "value")
+                        assert any(h["limits"].get(f) == path for h in rows.values() for f in LIMIT), \
+                            f"{p}: {'.'.join(path)} = {res[entry]['value']} is not taken from spec/spec.yaml"
+        # the corner lists and Monte Carlo settings are the spec's
+        corners = spec.corners(form)
+        dc = written["default_conditions"]
+        for key, want in (("corners.mos", {c.mos for c in corners}), ("corners.vdd", {c.vdd for c in corners}),
+                          ("corners.cap", {c.cap for c in corners})):
+            assert key in conds, f"{cace_sheet.template_path(block)}: no condition enumerates spec:{key}"
+            got = dc[conds[key]]["enumerate"]
+            assert len(got) == len(set(got)) and set(got) == want, f"{p}: {conds[key]} {got}, spec {sorted(want)}"
+        assert {c.res for c in corners} == set(dc[conds["corners.cap"]]["enumerate"])
+        mc = {n: c for prm in written["parameters"].values() for n, c in (prm.get("conditions") or {}).items()}
+        for key, want in (("mc_runs", spec.mc_runs[form]), ("mc_seed", spec.mc_seed)):
+            assert key in conds, f"{cace_sheet.template_path(block)}: no condition refers to spec:{key}"
+            assert mc[conds[key]]["typical"] == want, f"{p}: {conds[key]} {mc[conds[key]]['typical']}, spec {want}"
+    # the corner conditions are the ones that pick the kit's corner libraries
+    tdir = cace_sheet.cace_dir(block) / template["paths"].get("root", ".") / template["paths"]["templates"]
+    for name in cace_sheet.simulated(template):
+        sch = tdir / template["parameters"][name]["tool"]["ngspice"]["template"]
+        text = sch.read_text()
+        for lib, key in (("mos", "corners.mos"), ("res", "corners.cap"), ("cap", "corners.cap")):
+            used = set(re.findall(lib + r"_CACE\\\{(\w+)\\\}", text))
+            assert used == {conds[key]}, f"{sch}: {lib} corner library picked by {used}, spec:{key} is {conds[key]}"
 
 
-def test_cace_short_form_passes(spec):
-    summary = cace_sheet.run(spec, "dda_in", "short")
-    assert "Pass" in summary and "Input noise density" in summary
+def test_bench_conditions_are_the_plain_decks(block):
+    """Sensor, load and bias of the CACE benches are those of the plain decks
+    (pavo/sensor.py Sensor(), blocks/<block>/block.yaml); the figure comparison
+    below would miss a small difference in these."""
+    dc = cace_sheet.template(block)["default_conditions"]
+    b, s = blocks.load(block), Sensor()
+    want = {"c0": s.c0, "dc": s.dc, "cp": s.cp, "vm": s.vm, "vcm": b.vcm, "cload": b.cload}
+    assert "vcm" in dc and "cload" in dc
+    for name, value in want.items():
+        if name in dc:
+            got = float(spice_unit_convert((dc[name].get("unit", ""), str(dc[name]["typical"]))))
+            assert got == pytest.approx(value, rel=1e-9), f"CACE condition {name} = {got}, plain decks {value}"
+
+
+def test_unknown_reference_is_an_error(spec, block, tmp_path, monkeypatch):
+    d = cace_sheet.template(block)
+    first = next(iter(d["parameters"]))
+    d["parameters"][first]["spec"]["bogus"] = {"maximum": {"value": "spec:no_such_row.max"}}
+    (tmp_path / cace_sheet.TEMPLATE).write_text(yaml.safe_dump(d, allow_unicode=True))
+    monkeypatch.setattr(cace_sheet, "cace_dir", lambda b: tmp_path)
+    with pytest.raises(cace_sheet.SheetError, match=r"datasheet\.in\.yaml.*no_such_row\.max"):
+        cace_sheet.sheet(spec, "short", block)
+
+
+@pytest.fixture(scope="module")
+def cace_short(spec, block):
+    """CACE's short form on the schematic, once per block; a Fail is an error."""
+    return cace_sheet.run(spec, block, "short")
+
+
+def cace_figures(spec, block, run_dir):
+    """{corner name: {row id: (CACE value in the datasheet unit, result name)}} at CACE's conditions."""
+    d = cace_sheet.sheet(spec, "short", block)
+    rows, conds = held(block)
+    out = {}
+    for row_id, h in rows.items():
+        unit = d["parameters"][h["param"]]["spec"][h["result"]].get("unit", "")
+        for r in cace_sheet.results(run_dir, h["param"]):
+            name = Corner(r[conds["corners.mos"]], float(r[conds["corners.vdd"]]), r[conds["corners.cap"]]).name
+            out.setdefault(name, {})[row_id] = (spice_unit_unconvert((unit, float(r[h["result"]]))), h["result"])
+    return out
+
+
+def test_cace_agrees_with_plain_ngspice(spec, block, cace_short, sch_results):
+    assert "Pass" in cace_short
+    got = cace_figures(spec, block, cace_short.run_dir)
+    rows = {r.id: r for r in spec.rows(block)}
+    held_rows = [rows[i] for i in held(block)[0]]
+    lines = ["| corner | row | CACE result | CACE | plain ngspice (figure) | rel. diff |", "|---|---|---|---:|---:|---:|"]
+    bad = []
+    for corner in spec.corners("short"):
+        assert corner.name in got, f"CACE ran no condition set at {corner.name} (its sets: {sorted(got)})"
+        for row in held_rows:
+            plain = sch_results[corner.name].get(row.figure)
+            assert plain is not None, f"plain ngspice gave no {row.figure} at {corner.name}"
+            value, result = got[corner.name][row.id]
+            rel = abs(value - plain) / abs(plain)
+            lines.append(f"| {corner.name} | {row.id} | {result} | {value:.6g} {row.unit} | {plain:.6g} ({row.figure}) | {rel:.2%} |")
+            if rel > TOL:
+                bad.append(lines[-1])
+    report = "\n".join(lines)
+    print("\n" + report)
+    (cace_short.run_dir / "plain_ngspice_compare.md").write_text(report + "\n")
+    assert not bad, f"CACE and plain ngspice differ by more than {TOL:.0%}:\n" + "\n".join(bad)

@@ -1,4 +1,4 @@
-# CACE 2.13 datasheet for dda_in (full form), written by pavo.cace_sheet from spec/spec.yaml: do not edit.
+# CACE 2.13 datasheet for dda_in (full form), written by pavo.cace_sheet from datasheet.in.yaml and spec/spec.yaml: do not edit.
 name: dda_in
 description: Noise-optimised first stage of the chopper readout DDA (PAVO, IHP SG13G2, 3.3 V hv devices)
 PDK: ihp-sg13g2
@@ -65,15 +65,15 @@ default_conditions:
     display: RC corner
     enumerate:
     - typ
-    - wcs
     - bcs
+    - wcs
   temperature:
     description: junction temperature
     display: Temp
     unit: °C
     typical: 27
   vcm:
-    description: input common mode (sense-node bias)
+    description: input common mode (sense-node bias level)
     display: Vcm
     unit: V
     typical: 1.4
@@ -91,16 +91,21 @@ default_conditions:
     description: sense capacitance change dC
     display: dC
     unit: fF
-    typical: 2
+    typical: 1
   cp:
     description: parasitic capacitance of each sense node
     display: Cp
     unit: fF
     typical: 20
+  vm:
+    description: modulation amplitude Vm (AC 1 in the benches; scales cn_in only)
+    display: Vm
+    unit: V
+    typical: 1
 parameters:
   idd:
     display: Supply current
-    description: DC current drawn from VDD (sensor bridge at rest, inputs at Vcm)
+    description: DC current drawn from VDD, inputs at Vcm (ideal drive, as the plain op deck)
     spec:
       idd:
         display: Idd
@@ -130,7 +135,7 @@ parameters:
     spec:
       gain_1m:
         display: Gain @1 MHz
-        description: differential gain at fgain
+        description: differential gain from the DUT inputs at fgain
         unit: dB
         minimum:
           value: 8.9
@@ -144,6 +149,12 @@ parameters:
         unit: MHz
         minimum:
           value: 10
+      gain_oc:
+        display: Gain from v_oc @1 MHz
+        description: v(outp,outn) over the sensor's open-circuit voltage 4 dC Vm/(2 C0 + Cp) (information)
+        unit: dB
+        typical:
+          value: any
     tool:
       ngspice:
         template: tb_ac.sch
@@ -154,6 +165,7 @@ parameters:
         - gain_1m
         - gain_lf
         - bw
+        - gain_oc
     conditions:
       fgain:
         description: gain frequency
@@ -162,14 +174,27 @@ parameters:
         typical: 1000000.0
   noise:
     display: Input-referred noise
-    description: .noise output density at fnoise divided by |H| from the sense nodes to the output
+    description: .noise output density at fnoise over |dVout/dv_oc|, v_oc = 4 dC Vm/(2 C0 + Cp) the sensor's open-circuit
+      differential voltage (the project's noise reference)
     spec:
       vn_in:
         display: Input noise density
-        description: input-referred noise at fnoise
+        description: sensor-referred noise onoise / |V(outp,outn)/V(vm)| x 4 dC/(2 C0 + Cp) at fnoise
         unit: nV/√Hz
         maximum:
           value: 45
+      vn_node:
+        display: Sense-node noise density
+        description: onoise / |V(outp,outn)/V(inp,inn)| (information; lowered by Miller feedback, never a limit)
+        unit: nV/√Hz
+        typical:
+          value: any
+      cn_in:
+        display: Capacitance resolution
+        description: vn_in (2 C0 + Cp)/(4 Vm); CACE 2.13 knows no zepto prefix, so the bench writes it in zF/√Hz
+        unit: zF/√Hz
+        typical:
+          value: any
     tool:
       ngspice:
         template: tb_noise.sch
@@ -178,8 +203,10 @@ parameters:
         variables:
         - null
         - vn_in
+        - vn_node
+        - cn_in
         - onoise
-        - hn
+        - hvm
     conditions:
       fnoise:
         description: noise frequency
@@ -188,11 +215,12 @@ parameters:
         typical: 1000000.0
   offset:
     display: Input offset (MC)
-    description: mismatch Monte Carlo, inputs at Vcm, offset = v(outp,outn)/gain per sample; fixed seed
+    description: 'mismatch Monte Carlo as the plain mc deck: setseed mc_seed, then per sample reset, op at Vid = 0 and 1 mV,
+      offset = Vout(0)/((Vout(1 mV) - Vout(0))/1 mV)'
     spec:
       offset_3s:
         display: Offset abs(mean)+3 sigma
-        description: input offset |mean|+3 sigma
+        description: input offset |mean|+3 sigma (sample sigma)
         unit: mV
         maximum:
           value: 15

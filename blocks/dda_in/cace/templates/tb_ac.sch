@@ -40,13 +40,13 @@ C {lab_pin.sym} -240 -220 0 0 {name=l22 sig_type=std_logic lab=inn}
 C {capa.sym} -150 -250 0 0 {name=Cpn value="\{cp\}" m=1 savecurrent=false}
 C {lab_pin.sym} -150 -280 0 0 {name=l23 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -150 -220 0 0 {name=l24 sig_type=std_logic lab=GND}
-C {res.sym} -60 -250 0 0 {name=Rbp value="1e12 noisy=0" m=1 savecurrent=false}
+C {res.sym} -60 -250 0 0 {name=Rbp value="1e9" m=1 savecurrent=false}
 C {lab_pin.sym} -60 -280 0 0 {name=l25 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -60 -220 0 0 {name=l26 sig_type=std_logic lab=vcm}
-C {res.sym} 40 -250 0 0 {name=Rbn value="1e12 noisy=0" m=1 savecurrent=false}
+C {res.sym} 40 -250 0 0 {name=Rbn value="1e9" m=1 savecurrent=false}
 C {lab_pin.sym} 40 -280 0 0 {name=l27 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 40 -220 0 0 {name=l28 sig_type=std_logic lab=vcm}
-T {sensor: INP = C0+dC from +Vm, C0-dC from -Vm; INN mirrored; Cp to ground; 1T noiseless bias} -600 -330 0 0 0.25 0.25 {}
+T {sensor: INP = C0+dC from +Vm, C0-dC from -Vm; INN mirrored; Cp to ground; 1 Gohm noisy bias to Vcm (as the plain decks)} -600 -330 0 0 0.25 0.25 {}
 C {dda_in.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} 150 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 150 -10 0 1 {name=l30 sig_type=std_logic lab=vss}
@@ -65,25 +65,32 @@ C {code_shown.sym} 600 -500 0 0 {name=MODELS only_toplevel=false value=".lib cor
 .lib cornerCAP.lib cap_CACE\{rc_corner\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
+* every node gets 1 Tohm to ground, as in the plain ngspice decks (pavo/benches.py)
+.option rshunt=1e12
 .param c0=CACE\{c0\} dc=CACE\{dc\} cp=CACE\{cp\}
 "}
 C {code_shown.sym} 600 -250 0 0 {name=CONTROL only_toplevel=false value=".control
 set num_threads=1
 set wr_singlescale
-op
-ac dec 50 1k 1G
-let h = (v(outp)-v(outn))/(v(inp)-v(inn))
-let hdb = db(h)
-meas ac gain_1m find hdb at=CACE\{fgain\}
-meas ac gain_lf find hdb at=10k
+* as the plain ac deck: the grid puts 10 kHz and 1 MHz on points
+ac dec 40 10k 1g
+let vo = v(outp)-v(outn)
+let vi = v(inp)-v(inn)
+let adb = db(vo/vi)
+* gain from the sensor's open-circuit voltage v_oc = 4 dC Vm/(2 C0 + Cp) (information)
+let aocdb = db(vo/(v(vmp)*4*CACE\{dc\}/(2*CACE\{c0\}+CACE\{cp\})))
+meas ac gain_1m find adb at=CACE\{fgain\}
+meas ac gain_oc find aocdb at=CACE\{fgain\}
+meas ac gain_lf find adb at=10k
 let thr = gain_lf-3
-meas ac bw when hdb=thr fall=1
+meas ac bw when adb=thr fall=1
 * write from a one-point plot (in the ac plot wrdata repeats scalars per frequency)
 op
 let gain_1m = ac1.gain_1m
 let gain_lf = ac1.gain_lf
 let bw = ac1.bw
-print gain_1m gain_lf bw
-wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data gain_1m gain_lf bw
+let gain_oc = ac1.gain_oc
+print gain_1m gain_lf bw gain_oc
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data gain_1m gain_lf bw gain_oc
 .endc
 "}

@@ -14,20 +14,20 @@ C {lab_pin.sym} -400 -420 0 0 {name=l4 sig_type=std_logic lab=GND}
 C {vsource.sym} -300 -450 0 0 {name=Vcm value="CACE\{vcm\}" m=1 savecurrent=false}
 C {lab_pin.sym} -300 -480 0 0 {name=l5 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -300 -420 0 0 {name=l6 sig_type=std_logic lab=GND}
-C {vsource.sym} -200 -450 0 0 {name=Vd value="0" m=1 savecurrent=false}
-C {lab_pin.sym} -200 -480 0 0 {name=l7 sig_type=std_logic lab=vd}
+C {vsource.sym} -200 -450 0 0 {name=Vid value="0" m=1 savecurrent=false}
+C {lab_pin.sym} -200 -480 0 0 {name=l7 sig_type=std_logic lab=vid}
 C {lab_pin.sym} -200 -420 0 0 {name=l8 sig_type=std_logic lab=GND}
 C {vcvs.sym} -60 -250 0 0 {name=Ep value="0.5"}
 C {lab_pin.sym} -60 -280 0 0 {name=l9 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -60 -220 0 0 {name=l10 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} -100 -270 0 0 {name=l11 sig_type=std_logic lab=vd}
+C {lab_pin.sym} -100 -270 0 0 {name=l11 sig_type=std_logic lab=vid}
 C {lab_pin.sym} -100 -230 0 0 {name=l12 sig_type=std_logic lab=GND}
 C {vcvs.sym} 60 -250 0 0 {name=En value="-0.5"}
 C {lab_pin.sym} 60 -280 0 0 {name=l13 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 60 -220 0 0 {name=l14 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 20 -270 0 0 {name=l15 sig_type=std_logic lab=vd}
+C {lab_pin.sym} 20 -270 0 0 {name=l15 sig_type=std_logic lab=vid}
 C {lab_pin.sym} 20 -230 0 0 {name=l16 sig_type=std_logic lab=GND}
-T {inputs both at vcm; vd = differential probe (+-1 mV) for the per-sample gain} -600 -330 0 0 0.25 0.25 {}
+T {inputs both at vcm; vid = differential drive (0, then 1 mV) for the per-sample gain, as the plain mc deck} -600 -330 0 0 0.25 0.25 {}
 C {dda_in.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} 150 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 150 -10 0 1 {name=l18 sig_type=std_logic lab=vss}
@@ -46,31 +46,41 @@ C {code_shown.sym} 600 -500 0 0 {name=MODELS only_toplevel=false value=".lib cor
 .lib cornerCAP.lib cap_CACE\{rc_corner\}_mismatch
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
+* every node gets 1 Tohm to ground, as in the plain ngspice decks (pavo/benches.py)
+.option rshunt=1e12
 "}
 C {code_shown.sym} 600 -250 0 0 {name=CONTROL only_toplevel=false value=".control
 set num_threads=1
 set wr_singlescale
+* as the plain mc deck (pavo/benches.py): setseed, then per sample reset (re-draws the
+* mismatch), op at Vid = 0 and at 1 mV; offset = Vout(0)/((Vout(1 mV)-Vout(0))/1 mV)
 setseed CACE\{mc_seed\}
 let nmc = CACE\{mc_samples\}
 setplot const
-let offs = vector(nmc)
+let vout0 = vector(nmc)
+let vout1 = vector(nmc)
 let k = 0
 while k < nmc
   reset
-  dc Vd -1m 1m 1m
-  let vo = v(outp)-v(outn)
-  let const.offs[k] = vo[1]/((vo[2]-vo[0])/2m)
+  alter Vid dc=0
+  op
+  let const.vout0[k] = v(outp)-v(outn)
+  alter Vid dc=1m
+  op
+  let const.vout1[k] = v(outp)-v(outn)
   destroy all
   setplot const
   let k = k + 1
 end
 setplot const
+let offs = vout0/((vout1-vout0)/1m)
 let offset_mean = mean(offs)
 let offset_sigma = sqrt(mean((offs-offset_mean)^2)*nmc/(nmc-1))
 let offset_3s = abs(offset_mean)+3*offset_sigma
 let offset_maxabs = vecmax(abs(offs))
 print offset_mean offset_sigma offset_3s offset_maxabs
 wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data offset_3s offset_mean offset_sigma offset_maxabs
-print offs > CACE\{simpath\}/offset_samples.txt
+set width=200
+print vout0 vout1 offs > CACE\{simpath\}/offset_samples.txt
 .endc
 "}

@@ -40,13 +40,13 @@ C {lab_pin.sym} -240 -220 0 0 {name=l22 sig_type=std_logic lab=inn}
 C {capa.sym} -150 -250 0 0 {name=Cpn value="\{cp\}" m=1 savecurrent=false}
 C {lab_pin.sym} -150 -280 0 0 {name=l23 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -150 -220 0 0 {name=l24 sig_type=std_logic lab=GND}
-C {res.sym} -60 -250 0 0 {name=Rbp value="1e12 noisy=0" m=1 savecurrent=false}
+C {res.sym} -60 -250 0 0 {name=Rbp value="1e9" m=1 savecurrent=false}
 C {lab_pin.sym} -60 -280 0 0 {name=l25 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -60 -220 0 0 {name=l26 sig_type=std_logic lab=vcm}
-C {res.sym} 40 -250 0 0 {name=Rbn value="1e12 noisy=0" m=1 savecurrent=false}
+C {res.sym} 40 -250 0 0 {name=Rbn value="1e9" m=1 savecurrent=false}
 C {lab_pin.sym} 40 -280 0 0 {name=l27 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 40 -220 0 0 {name=l28 sig_type=std_logic lab=vcm}
-T {sensor: INP = C0+dC from +Vm, C0-dC from -Vm; INN mirrored; Cp to ground; 1T noiseless bias} -600 -330 0 0 0.25 0.25 {}
+T {sensor: INP = C0+dC from +Vm, C0-dC from -Vm; INN mirrored; Cp to ground; 1 Gohm noisy bias to Vcm (as the plain decks)} -600 -330 0 0 0.25 0.25 {}
 C {dda_in.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} 150 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 150 -10 0 1 {name=l30 sig_type=std_logic lab=vss}
@@ -65,20 +65,28 @@ C {code_shown.sym} 600 -500 0 0 {name=MODELS only_toplevel=false value=".lib cor
 .lib cornerCAP.lib cap_CACE\{rc_corner\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
+* every node gets 1 Tohm to ground, as in the plain ngspice decks (pavo/benches.py)
+.option rshunt=1e12
 .param c0=CACE\{c0\} dc=CACE\{dc\} cp=CACE\{cp\}
 "}
 C {code_shown.sym} 600 -250 0 0 {name=CONTROL only_toplevel=false value=".control
 set num_threads=1
 set wr_singlescale
-op
 ac lin 1 CACE\{fnoise\} CACE\{fnoise\}
-let hmag = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
+* |V(outp,outn)/V(vm)| (Vm is AC 1) and the gain from the sense nodes
+let hvm = mag((v(outp)-v(outn))/v(vmp))
+let hnode = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
 noise v(outp,outn) Vm lin 1 CACE\{fnoise\} CACE\{fnoise\}
 setplot noise1
-let hn = ac1.hmag
 let onoise = onoise_spectrum
-let vn_in = onoise/hn
-print hn onoise vn_in
-wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data vn_in onoise hn
+let hvm = ac1.hvm
+* the noise reference: onoise / |dVout/dv_oc|, v_oc = 4 dC Vm/(2 C0 + Cp)
+let vn_in = onoise/hvm*4*CACE\{dc\}/(2*CACE\{c0\}+CACE\{cp\})
+* the old sense-node figure (information: Miller feedback lowers it)
+let vn_node = onoise/ac1.hnode
+* capacitance resolution vn_in (2 C0 + Cp)/(4 Vm), written in zF/rtHz (CACE has no zepto prefix)
+let cn_in = vn_in*(2*CACE\{c0\}+CACE\{cp\})/(4*CACE\{vm\})*1e21
+print hvm onoise vn_in vn_node cn_in
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data vn_in vn_node cn_in onoise hvm
 .endc
 "}
