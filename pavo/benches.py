@@ -21,8 +21,6 @@ from .sensor import Sensor, k_oc, subckt, zf_per_nv
 
 F_NOISE = 1e6      # chopping frequency of topology A
 BENCHES = ("op", "ac", "noise", "mc")
-# TEMPORARY for pavo/sizing.py until it reads blocks.load("dda_in")
-VCM, CLOAD = 1.4, 200e-15
 
 
 def _head(block, bench, corner, expect, mismatch=False):

@@ -53,9 +53,10 @@ blocks:
       - {id: gain, kind: binding, quantity: differential gain at 1 MHz, unit: dB, min: 8.9, max: 11.9,
          bench: ac, figure: gain_db, brief: "stage budget of the 40 +-1.5 dB chain",
          reason: "gain 3.3 (10.4 dB) as in the seed paper attenuates the second stage's noise; +-1.5 dB is the brief's gain tolerance"}
-      - {id: noise, kind: binding, quantity: input-referred noise density at 1 MHz with the sensor on the inputs, unit: nV/rtHz, max: 45,
+      - {id: noise, kind: binding, quantity: "input-referred noise density at 1 MHz, referred to the sensor's v_oc (noise_reference), noisy 1 Gohm sense-node bias", unit: nV/rtHz, max: 40,
          bench: noise, figure: noise_nv, brief: "60 nV/rtHz for the whole chain",
-         reason: "45^2/60^2 = 56 % of the brief's noise power goes to the first stage; the rest is left for stage 2, switches and VGA"}
+         reason: "on the sensor's v_oc, the reference of the brief's system row, the first stage gets 40^2/60^2 = 44 % of the chain's noise power; the rest is left for stage 2 and its aux ports, the reset network beyond the 1 Gohm stand-in, chopper residue and the VGA",
+         revised: {from: 45, reason: "the row moved from the loaded sense node (lowered by Miller feedback, blind to the input divider) to the sensor's v_oc; 45 nV/rtHz at the node was 56 % of the chain's power, 40 on v_oc leaves stage 2 room for its aux ports (issue 5)"}}
       - {id: bandwidth, kind: binding, quantity: -3 dB bandwidth into 200 fF per output, unit: MHz, min: 10,
          bench: ac, figure: bw_mhz, brief: ">= 3 MHz unchopped for the chain",
          reason: "the stage sits inside a 1 MHz chopper loop: its pole must sit well above the 3rd chopping harmonic and the chain's 3 MHz"}

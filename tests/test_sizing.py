@@ -1,58 +1,158 @@
-"""dda_in input pair sizing (pavo.sizing): the ngspice width sweep confirms the
-capacitance-matching optimum of the analytic model."""
-import time
+"""dda_in input pair sizing (pavo.sizing): the model's SNR optimum, referred to
+the sensor's open-circuit voltage, is confirmed by the ngspice width sweep of
+the stage; the brief's formula, the noise reference and the pmos/nmos
+comparison are checked. One full analyse() (~600 ngspice points) per module."""
+import math
 
 import numpy as np
 import pytest
 
 from pavo import sizing
+from pavo.sensor import k_oc
 
 
 @pytest.fixture(scope="module")
 def result():
-    t0 = time.time()
-    r = sizing.analyse()
-    r["seconds"] = time.time() - t0
-    return r
+    return sizing.analyse()
 
 
-def test_refined_model_optimum_within_one_grid_step_of_ngspice(result):
-    w_mod, w_sim = result["wopt"]["refined"], result["wopt"]["ngspice"]
-    assert abs(w_mod - w_sim) <= sizing.W_STEP + 1e-12, (w_mod, w_sim)
+@pytest.fixture(scope="module")
+def rec(result):
+    return result["recommendation"]
 
 
-def test_refined_model_tracks_the_sweep(result):
-    # absolute sensor-referred noise and the gain-side gate load, every width
-    rel = result["curves"]["refined"] / result["curves"]["ngspice"] - 1
-    assert np.max(np.abs(rel)) < 0.03, rel
-    # seen: the divider reads a constant ~0.6 fF more than Cgs+Cgb+(1+A)Cgd
-    dc = result["cin_refined"] - result["sim"]["cin"]
-    assert np.max(np.abs(dc)) < 1.5e-15, dc
+def _valid(result):
+    # combinations whose stage is a working amplifier (only over the current
+    # budget, if anything): the pair saturated, the gain in its row
+    return [k for k, row in result["recommendation"]["screen"].items() if set(row["why"]) <= {"I"}]
 
 
-def test_paper_model_optimum_is_on_the_flat_peak(result):
-    # the paper's formula (no Cgb, no load noise) lands a few grid steps high;
-    # in the sweep its width still costs well under 0.5 dB of SNR
-    sim = result["sim"]["noise"]
-    k = int(np.argmin(abs(sizing.W_GRID - result["wopt"]["analytic"])))
-    assert 20 * np.log10(sim[k] / sim.min()) < 0.5
+def test_model_optimum_within_one_grid_step_of_the_sweep(result):
+    # the claim: on W_GRID (step x W_STEP), the model's and the sweep's optimum
+    # are at most one grid step apart, for the recommended (device, L, I) ...
+    key = result["key"]
+    mo, st = result["models"][key], result["sweeps"][key]
+    assert abs(st["k"] - mo["k"]) <= 1, (mo["w_opt"], st["w_opt"])
+    assert st["w"][1] / st["w"][0] == pytest.approx(sizing.W_STEP, rel=1e-3)
+    # ... and for every combination whose stage works
+    for k in _valid(result):
+        assert abs(result["sweeps"][k]["k"] - result["models"][k]["k"]) <= 1, k
 
 
-def test_optimum_is_interior_and_drawn_width_penalty_reported(result):
-    # the peak must not sit on the grid's edge, else the grid hides it
-    for k in ("analytic", "refined", "ngspice"):
-        assert sizing.W_GRID[1] <= result["wopt"][k] <= sizing.W_GRID[-2], k
-    assert 0 < result["penalty_db"]["ngspice"] < 3
+def test_model_tracks_the_sweep(result):
+    # absolute sensor-referred noise at every swept width (recommended combination)
+    key = result["key"]
+    mo, st = result["models"][key], result["sweeps"][key]
+    rel = mo["e"][st["idx"]] / st["e"] - 1
+    assert np.max(np.abs(rel)) < 0.01, rel
 
 
-def test_fits_describe_the_device(result):
-    p, d = result["fit"], result["dev"]
-    assert 0.5e-15 < p["k"] * 1e-6 < 1.5e-15          # Cgs+Cgd per um
-    gm = p["gm_ekv"](sizing.W_GRID, p["n"], p["ispec"])
-    assert np.max(np.abs(gm / d["gm"] - 1)) < 0.05
-    kf_each = d["vfl2"] * sizing.W_GRID * sizing.L * sizing.F_NOISE
-    assert np.max(np.abs(kf_each / p["kf"] - 1)) < 0.1
+def test_optimum_is_interior(result):
+    key = result["key"]
+    mo, st = result["models"][key], result["sweeps"][key]
+    # the sweep's minimum is not on its window's edge, the model's not on the grid's
+    assert st["idx"][0] < st["k"] < st["idx"][-1], (st["idx"], st["k"])
+    assert 0 < mo["k"] < len(sizing.W_GRID) - 1
+    for k in _valid(result):
+        st = result["sweeps"][k]
+        assert st["idx"][0] < st["k"] < st["idx"][-1], k
 
 
-def test_sweep_is_fast(result):
-    assert result["seconds"] < 30
+def test_brief_formula_optimum_and_error_reported(rec, result):
+    fo = rec["formula"]
+    for name in ("w_opt", "w_opt_model", "w_opt_sweep", "steps", "cost_db", "snr_err_db",
+                 "cap_true", "cap_formula"):
+        assert math.isfinite(fo[name]), name
+    assert fo["w_opt"] in sizing.W_GRID
+    assert fo["steps"] == fo["k"] - result["models"][result["key"]]["k"]
+    assert fo["cost_db"] >= 0
+    # the formula's strong-inversion 2/3 W L Cox overstates the gate load of
+    # this pair even though it leaves out Cgb (seen: 51 vs 36 fF at 23.8/0.5)
+    assert fo["cap_formula"] > fo["cap_true"]
+    d = result["models"][result["key"]]["d"]
+    k = result["models"][result["key"]]["k"]
+    dev, l = result["key"][0], result["key"][1]
+    cox = sizing.EPS_OX / sizing.CARD[dev]["tox"]
+    assert d["cgs"][k] < 2 / 3 * d["w"][k] * l * cox
+
+
+def test_sensor_referred_figure_two_ways(result):
+    # inoise(Vm) x k_oc against onoise / |dVout/dVm| x k_oc, every swept point
+    s = result["sensor"]
+    for key, st in result["sweeps"].items():
+        assert np.allclose(st["e"], st["nvm"] * k_oc(s), rtol=1e-12)
+        assert np.max(np.abs(st["e_cross"] / st["e"] - 1)) < 1e-3, key
+        # per-device densities add up to ngspice's total (KIT_NOTES: OSDI summing)
+        assert np.max(np.abs(st["nsum"] / st["onoise"] - 1)) < 0.01, key
+    c = result["recommendation"]["check"]
+    for corner in sizing.CORNERS:
+        assert c[corner]["e_cross"] == pytest.approx(c[corner]["e"], rel=1e-3)
+
+
+def test_bias_resistor_noise_is_in_sweep_and_model(result):
+    key = result["key"]
+    mo, st = result["models"][key], result["sweeps"][key]
+    j = int(np.where(st["idx"] == mo["k"])[0][0])
+    tot = sum(v[mo["k"]] for v in mo["parts"].values())
+    share_model = mo["parts"]["rbias"][mo["k"]] / tot
+    assert st["share_rb"][j] > 0.05
+    assert share_model == pytest.approx(st["share_rb"][j], rel=0.03)
+
+
+def test_miller_costs_gain_not_snr(result):
+    # the divider's gate load holds (1 + A) Cgd; the noise follows the gate's
+    # own Cgg: the model with the Miller load in the SNR misses the sweep
+    key = result["key"]
+    mo, st = result["models"][key], result["sweeps"][key]
+    idx = st["idx"]
+    assert np.max(np.abs(mo["cin_gain"][idx] - st["cin"])) < 1.5e-15
+    assert np.all(mo["cin_gain"][idx] > mo["d"]["ctot"][idx] + 5e-15)
+    with_miller = sizing.e_sensor(mo["d"], mo["lo"], result["sensor"], ctot=mo["cin_gain"])
+    assert np.min(with_miller[idx] / st["e"]) > 1.03
+
+
+def test_pmos_and_nmos_compared_alike(result):
+    rows = {(x["device"], x["L"], x["i_side"]): x for x in result["table"]}
+    for l in sizing.LENGTHS:
+        for i in sizing.CURRENTS:
+            n, p = rows[("nmos", l, i)], rows[("pmos", l, i)]
+            for x in (n, p):
+                assert x["e_sweep"] > 0 and x["w_opt_sweep"] > 0 and x["bw"] >= 0
+            # the same W L and current: the pmos device's own 1/f share at f0 is lower
+            bn, bp = result["benches"][("nmos", l, i)], result["benches"][("pmos", l, i)]
+            assert sizing.device_flicker_share(bp) < sizing.device_flicker_share(bn), (l, i)
+            # and so is the pair's 1/f share of the stage's output noise
+            if {("nmos", l, i), ("pmos", l, i)} <= set(_valid(result)):
+                assert p["flicker_share"] < n["flicker_share"], (l, i)
+
+
+def test_recommended_design(rec):
+    c = rec["check"]
+    lo, hi = sizing.GAIN_WINDOW_DB
+    for corner in sizing.CORNERS:
+        x = c[corner]
+        assert lo <= x["gain"] <= hi, corner
+        assert x["bw"] >= sizing.BW_MIN, corner
+        assert x["tail_headroom"] > 0.1, corner        # tail mirror in saturation
+        assert x["pair_headroom"] > 0.2, corner
+        assert x["idd"] <= sizing.IDD_MAX, corner
+    # the model's expectation holds in ngspice at tt
+    assert c["tt_3v3"]["e"] == pytest.approx(rec["e_sensor"], rel=0.02)
+    assert rec["zf"] == pytest.approx(rec["e_sensor"] * 0.015e-12 * 1e21, rel=1e-9)
+    # offset: the Pelgrom estimate and the 40-run MC both under the row
+    assert rec["offset3s"] <= sizing.OFFSET_TARGET
+    assert c["mc"]["figure"] <= sizing.OFFSET_LIMIT
+    assert len(c["mc"]["vos"]) == sizing.MC_RUNS
+    # a width above W_opt comes with its SNR penalty
+    assert rec["penalty_db"] >= 0
+    assert all(b["penalty_db"] >= a["penalty_db"] - 1e-9 for a, b in zip(rec["trade"], rec["trade"][1:]))
+    assert rec["trade"][-1]["offset3s"] < rec["trade"][0]["offset3s"]
+
+
+def test_drawn_pair_is_the_width_the_penalty_is_reported_for(rec):
+    """The schematic's input pair is what sizing calls drawn: W_REF at L = 0.5 um, nmos."""
+    import re
+    from pavo import schematic
+    m = re.search(r"^XM1 \S+ INP TAIL VSS sg13_hv_nmos w=(\S+)u l=(\S+)u", schematic.netlist("dda_in").read_text(), re.M)
+    assert m and float(m.group(1)) * 1e-6 == pytest.approx(sizing.W_REF) and float(m.group(2)) == 0.5
+    assert 0 < rec["drawn"]["penalty_db"] < 0.5

@@ -15,7 +15,7 @@ def test_spec_loads_every_brief_row(spec):
 def test_dda_in_budget(spec):
     rows = {r.id: r for r in spec.rows("dda_in")}
     assert (rows["gain"].min, rows["gain"].max) == (8.9, 11.9)
-    assert rows["noise"].max == 45 and rows["bandwidth"].min == 10
+    assert rows["noise"].max == 40 and rows["noise"].revised["from"] == 45 and rows["bandwidth"].min == 10
     assert rows["idd"].max == 120 and rows["offset"].max == 15
 
 

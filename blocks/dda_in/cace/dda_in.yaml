@@ -180,7 +180,7 @@ parameters:
         description: sensor-referred noise onoise / |V(outp,outn)/V(vm)| x 4 dC/(2 C0 + Cp) at fnoise
         unit: nV/√Hz
         maximum:
-          value: 45
+          value: 40
       vn_node:
         display: Sense-node noise density
         description: onoise / |V(outp,outn)/V(inp,inn)| (information; lowered by Miller feedback, never a limit)

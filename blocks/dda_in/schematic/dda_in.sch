@@ -29,8 +29,8 @@ C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=M3
 l=1u
-w=4u
-ng=1
+w=12u
+ng=3
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -40,8 +40,8 @@ C {lab_pin.sym} 20 -230 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=M4
 l=1u
-w=4u
-ng=1
+w=12u
+ng=3
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -51,8 +51,8 @@ C {lab_pin.sym} 220 -230 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -200 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 200 0 0 {name=M5
 l=2u
-w=8u
-ng=1
+w=32u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -62,8 +62,8 @@ C {lab_pin.sym} 120 230 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 200 0 0 {name=M6
 l=2u
-w=16u
-ng=2
+w=8u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
