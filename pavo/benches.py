@@ -41,6 +41,30 @@ Vcm vcm 0 {{vcm}}
 """
 
 
+def mc_control(mc_runs, seed):
+    """Input offset Monte Carlo over an ideal differential source `vid`: per sample
+    the output at vid = 0 and at 1 mV (flow.offset_stats reduces them)."""
+    return f""".control
+set num_threads=1
+* fixed seed, then reset before the first sample: every sample re-draws the mismatch
+setseed {seed}
+repeat {mc_runs}
+  reset
+  alter vid dc=0
+  op
+  let vd = v(outp)-v(outn)
+  echo PAVO_MC v0 $&vd
+  alter vid dc=1m
+  op
+  let vd = v(outp)-v(outn)
+  echo PAVO_MC v1 $&vd
+  destroy all
+end
+echo PAVO mc_done = 1
+.endc
+"""
+
+
 def _control(bench, s, mc_runs, seed):
     """The shared measurement of a bench: (control text, expected figures)."""
     if bench == "op":
@@ -111,25 +135,7 @@ write noise_spectrum.raw onoise_spectrum inoise_spectrum
 .endc
 """, ["onoise_nv", "noise_nv", "noise_inoise_nv", "noise_zf", "noise_node_nv"]
     if bench == "mc":
-        return f""".control
-set num_threads=1
-* fixed seed, then reset before the first sample: every sample re-draws the mismatch
-setseed {seed}
-repeat {mc_runs}
-  reset
-  alter vid dc=0
-  op
-  let vd = v(outp)-v(outn)
-  echo PAVO_MC v0 $&vd
-  alter vid dc=1m
-  op
-  let vd = v(outp)-v(outn)
-  echo PAVO_MC v1 $&vd
-  destroy all
-end
-echo PAVO mc_done = 1
-.endc
-""", ["mc_done"]
+        return mc_control(mc_runs, seed), ["mc_done"]
     raise ValueError(f"unknown bench '{bench}' (known: {', '.join(BENCHES)})")
 
 

@@ -58,7 +58,7 @@ import re
 import numpy as np
 
 from . import BUILD, ROOT
-from .benches import F_NOISE
+from .benches import F_NOISE, mc_control
 from .sensor import Sensor, k_oc, zf_per_nv
 
 KT = 1.380649e-23 * 300.15      # 27 C, the kit's nominal temperature
@@ -588,26 +588,7 @@ def _mc_deck(dev, l, i, w, ng, wl, ngl):
             f".lib cornerMOShv.lib mos_tt_mismatch\nVdd vdd 0 {VDD}\nVcm vcm 0 {_block().vcm:g}\n"
             f"Vid vid 0 0\nEp inp vcm vid 0 0.5\nEn inn vcm vid 0 -0.5\n"
             + _core(dev, l, i, wl, f"{w:.6g}", ng, ngl)
-            + f""".control
-set num_threads=1
-* fixed seed, then reset before the first sample: every sample re-draws the mismatch
-setseed {MC_SEED}
-repeat {MC_RUNS}
-  reset
-  alter vid dc=0
-  op
-  let vd = v(outp)-v(outn)
-  echo PAVO_MC v0 $&vd
-  alter vid dc=1m
-  op
-  let vd = v(outp)-v(outn)
-  echo PAVO_MC v1 $&vd
-  destroy all
-end
-echo PAVO mc_done = 1
-.endc
-.end
-""")
+            + mc_control(MC_RUNS, MC_SEED) + ".end\n")
 
 
 def check_design(rec, s=Sensor()):

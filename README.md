@@ -21,16 +21,20 @@ PAVO imports; the EDA tools and the kit are the machine's own):
     make study      # the main job
     make test       # what CI runs (.ci/run calls it, then prints the unmet list)
 
-`make help` lists the per-block targets: `make sim|layout|drc|lvs|pex|datasheet|faults BLOCK=dda_in`,
+`make help` lists the targets and the blocks: `make sim|layout|drc|lvs|pex|datasheet|faults BLOCK=dda_in`,
 `make full` (every cornerMOShv section x cap/res typ/bcs/wcs x 3.0/3.3/3.6 V, 40 Monte Carlo runs),
 `make unmet` (the one list of unmet figures; last line `unmet: N`), `make cases`
-(rewrites the bench decks in `tests/cases/`).
+(rewrites the bench decks in `tests/cases/`), `make bench` (prints the speed of each
+bench; no test asserts a time). Exit status of every step: 0 done, 1 a gate found a
+miss, 2 bad input (an unknown block, a bad spec row, a missing tool or kit, a
+failed run), with one line naming what and where.
 
 ## What is written where
 
 | what | where | committed |
 |---|---|---|
-| specification (every limit, the brief's figure beside it, the reason) | `spec/spec.yaml` | yes |
+| specification (every limit, the brief's figure beside it, the reason; the noise reference; cross-check tolerances) | `spec/spec.yaml` | yes |
+| what is specific to a block: pins, benches and their front ends, planted faults, layout faults, resistors | `blocks/<block>/block.yaml`, `blocks/<block>/bench/*.cir` | yes |
 | schematic and symbol (xschem) | `blocks/<block>/schematic/` | yes |
 | Magic layout script | `blocks/<block>/layout/` | yes (script and LEF) |
 | CACE datasheet and its xschem testbenches | `blocks/<block>/cace/` | yes |
@@ -40,48 +44,102 @@ PAVO imports; the EDA tools and the kit are the machine's own):
 | figures per corner | `build/<block>/results_{sch,pex}.json`, `build/<block>/signoff.json` | no |
 | datasheet, plots, layout picture, LEF, CACE summary | `docs/<block>.md`, `docs/*.png`, `docs/<block>.lef`, `docs/<block>_cace.md` | yes |
 
+## One noise reference
+
+Every input-referred noise figure of every topology is the output noise density
+divided by |dVout/dv_oc|, where v_oc = 4 dC Vm / (2 C0 + Cp) is the sensor's
+open-circuit differential voltage (the brief's Vsense with no amplifier load,
+both halves): a noise source in series with the unloaded sensor. The amplifier's
+input capacitance then costs noise as it costs signal, and topology B, which has
+no sense node, is measured the same way. The noise bench also prints the
+capacitance resolution (zF/rtHz = nV/rtHz x (2 C0 + Cp)/(4 Vm), at the bench's
+Vm = 1 V) and the old sense-node figure (output noise over the gain from the
+gate node) as information: Miller feedback through Cgd lowers that one (dda_in:
+9.8 against 25.1 nV/rtHz at tt), so it never holds a limit. The sense nodes are
+biased by a noisy 1 GOhm each (a stand-in for the periodic reset; its 4kT/R is
+the shot noise of a 52 pA leak, so the bench errs on the noisy side); alone it
+gives 15.3 nV/rtHz, 37 % of dda_in's noise power.
+
 ## dda_in today
 
 A fully differential stage: `sg13_hv_nmos` pair 40u/0.5u (4 fingers, ABBA with
-end dummies), `sg13_hv_pmos` diode loads 4u/1u (2x the input length: gain
-3.3 and the output level without CMFB), an nmos tail mirror 8u/2u fed from
-a 2:1 reference diode and 8 series `rppd` 0.5u x 48u (198 kOhm), and a 20x20 um
-`cap_cmim` on the bias node. 19.3 uA at 3.3 V; 24.85 x 50.61 um = 1258 um2.
-`docs/dda_in.md` holds the figures per corner, schematic and extracted.
+end dummies), `sg13_hv_pmos` diode loads 12u/1u (3 fingers; 2x the input
+length: gain 3.4 and the output level without CMFB), an nmos tail of four
+8u/2u units mirrored 4:1 from a one-unit reference diode fed by 8 series `rppd`
+0.5u x 48u (198 kOhm), and a 20x20 um `cap_cmim` on the bias node. 62 uA at
+3.3 V (49-78 uA over the 45 corners). `docs/dda_in.md` holds the figures per
+corner, schematic and extracted.
 
-`make sizing` (`pavo/sizing.py`) reproduces the capacitance-matching argument:
-the SNR optimum against the 20 fF sensor is W = 10 um (analytic and ngspice
-sweep agree on a 2 um grid), and W = 40 um costs 1.4 dB of SNR. The width is
-kept at 40 um for matching: at 10 um the offset row fails (16.0 mV at tt, 40
-runs, against 15 mV), at 40 um it holds with margin at every corner.
+`make sizing` (`pavo/sizing.py`) is the brief's first milestone. Against the
+20 fF sensor, on the v_oc reference, with the kit model's real gate load (Cgs,
+Cgb, Cgd with overlap and fringe; the Miller part A Cgd costs gain, not SNR:
+signal and the drain noise fed back through Cgd are divided alike) and the noisy
+bias, it sweeps W for the nmos and the pmos pair (loads of the other type at
+2 L, sized for gain 3.3), L = 0.5 and 1 um and 10-80 uA per side. Every
+(device, L, current) has its model optimum within one grid step (x1.19) of the
+ngspice sweep. The nmos pair at L = 0.5 um wins: at 20 uA/side W_opt = 23.8 um,
+25.0 nV/rtHz (0.375 zF/rtHz); 40 uA/side buys only 0.36 dB more, because the
+bias resistor sets a floor. The pmos pair, whose own 1/f share at 1 MHz is far
+lower (5-24 % against 29-64 % at 40 um), loses 2.7-4 dB: its nmos loads carry
+35-44 % of the output noise. The brief's formula gives W_opt = 16.8 um
+(2 grid steps low: its 2/3 L W Cox overstates the intrinsic Cgs, 51 fF against
+the model's 36 fF at the optimum; drawing it costs 0.08 dB). dda_in draws W =
+40 um: 0.23 dB of SNR against the optimum, Pelgrom 3 sigma 7.1 mV against 9.1,
+and no area (the bounding box is set by the resistor column). The table is
+confirmed: the stage row's 40 nV/rtHz on v_oc holds with 35 % margin.
 
 ## How a figure is held
 
-`python -m pavo check` prints, per row and corner, the limit, the brief's
-figure, the measured value (schematic `sch` and extracted `pex`), the margin and
-pass/fail, then the unmet list. A miss of a block row fails `make test`. No
-release (a `v*` tag) is cut while the list holds a row; once one exists, any
-unmet row fails CI.
+`python -m pavo check` (the CI gate) prints, per row, corner and view, the
+limit, the brief's figure, the measured value (schematic `sch` and extracted
+`pex`), the margin and pass/fail, then the unmet list. Four kinds of line are
+gated: spec rows (min and/or max), cross-checks (the noise total against the
+root sum of per-device densities; the sensor-referred figure by two paths,
+onoise/|dVout/dVm| and ngspice's inoise; tolerances in `spec/spec.yaml`), and
+sign-off rules (DRC errors 0, LVS match, layout pins equal the block's, every
+schematic resistor seen by the kit decks). A figure missing, or a corner of the
+run form not simulated, fails like a miss; a run that fails removes its view's
+old figures first. A miss exits 1 and fails `make test`. No release (a `v*`
+tag) is cut while the list holds a row; once one exists, any unmet row fails CI.
+`tests/test_gate.py` feeds the gate, for every row of every block and each side
+it has, a figure 0.1 % past the limit (exit 1) and 0.1 % inside (exit 0), in
+both views, and likewise each sign-off rule and cross-check.
+
+The datasheet's worst corner is the max of a max-limited row, the min of a
+min-limited one and the nearest to its limit for a window (`check.worst`).
 
 `make test` took 2 min 11 s on a clean clone held to 2 cores (`taskset -c 0,1`), set-up included
 (the DRC deck runs single-threaded: its threaded mode crashed here).
 
-Benches (`pavo/benches.py`): `op` (supply current), `ac` (gain at 1 MHz from
-the sense nodes, -3 dB bandwidth into 200 fF per output), `noise` (`.noise`
-through the sensor model at 1 MHz, referred to the sense nodes; the total is
-cross-checked against the sum of per-device densities), `mc` (input offset,
-`*_mismatch` libraries, `setseed 11` then `reset` before each sample). The
-short form (CI) runs tt/3.3 V/typ, ss/3.0 V/wcs and ff/3.6 V/bcs with 10
-Monte Carlo runs; the rppd corner follows the cap corner. One ngspice thread per
-run, runs spread over `nproc` processes (`PAVO_JOBS` overrides).
+Benches (`pavo/benches.py`; a deck is the shared head, the block's front end
+from `blocks/<block>/bench/` and the bench's measurement): `op` (supply
+current), `ac` (gain at 1 MHz from the inputs and from v_oc, -3 dB bandwidth
+into 200 fF per output), `noise` (`.noise` through the sensor model at 1 MHz,
+referred to v_oc, with the two cross-checks), `mc` (input offset, `*_mismatch`
+libraries, `setseed 11` then `reset` before each sample). The short form (CI)
+runs tt/3.3 V/typ, ss/3.0 V/wcs and ff/3.6 V/bcs with 40 Monte Carlo runs (10
+runs spread 6.4-14.7 mV over seeds for a 9 mV figure: too few to gate); the
+rppd corner follows the cap corner. One ngspice thread per run, runs spread over
+`nproc` processes (`PAVO_JOBS` overrides).
+
+A block is a folder: `blocks/<block>/block.yaml` (pins, benches and their front
+ends, the schematic faults with the instance each mis-sizes and the rows that
+must catch it, the layout faults with the check that must catch each, the rppd
+size), its schematic, layout script, CACE template and bench front ends. Adding
+one edits no shared module; the tests are parametrised over `blocks/*/block.yaml`.
 
 ## Tools, and where the brief's packages were replaced
 
 - ngspice 45, xschem, Magic 8.3, KLayout 0.30 (kit decks under `$PYTHON_EXE`), the IHP SG13G2 kit in `$PDK_ROOT`.
 - CACE 2.13 (from PyPI) runs the block's datasheet (`make datasheet`, and one test in `make test`):
-  `pavo/cace_sheet.py` writes `blocks/<block>/cace/<block>.yaml` from `spec/spec.yaml`, so CACE checks
-  the same limits with the xschem testbenches in `blocks/<block>/cace/templates/`. CACE enumerates
-  conditions as a product (27 sets in its short form). The spec gate itself runs plain
+  `pavo/cace_sheet.py` fills the block's template `blocks/<block>/cace/datasheet.in.yaml` (limits
+  written `spec:<row>.<min|max>`, corner lists `spec:corners.mos` ...) from `spec/spec.yaml` into
+  `blocks/<block>/cace/<block>.yaml`, so CACE checks the same limits with the xschem testbenches in
+  `blocks/<block>/cace/templates/`. CACE enumerates conditions as a product (27 sets in its short
+  form). `tests/test_cace.py` holds every figure CACE reports (idd, gain, bandwidth, noise, offset)
+  against the plain ngspice deck at the three CI corners within 2 % (seen: 0.05 % at worst, the CSV's
+  4 digits; the 40 offset samples agree one by one). CACE 2.13's CLI was seen to exit 2 on a failed
+  limit (KIT_NOTES says 0): both the exit code and summary.md's Status column are read. The spec gate itself runs plain
   ngspice decks, because CACE cannot: run the extracted netlist of our own flow (GDS marker fix before
   LVS, see below), cross-check the noise total against per-device densities, or hold figures per
   corner against `spec/spec.yaml` with the brief's figure beside them.
@@ -96,8 +154,10 @@ resistor of the schematic. The kit's files are left as they are.
 
 ## Planted faults (each one fails CI unless it is caught)
 
-- the tail device at a quarter of its width (a quarter of the tail current): the bandwidth row fails
-  (8.0 MHz against >= 10 MHz at tt);
+- the tail device at a quarter of its width (a quarter of the tail current): the gain row fails
+  (8.30 dB against 8.9..11.9 at tt); the noise rises 25 % to 31.3 nV/rtHz, inside its 40, and the
+  bandwidth falls to 40 MHz, far above 10: with the re-sized stage only the gain row catches it
+  at block level (the brief asks the noise or bandwidth row of the chain; that waits for the system benches);
 - OUTP strapped to OUTN in the layout: KLayout LVS reports a mismatch;
 - a metal spacing cut in the layout: the DRC deck reports M1.b;
 - an EXTBlock enclosure cut under the resistors: the DRC deck reports Rppd.d, the proof that it sees them.
