@@ -6,11 +6,15 @@
 #   fault   "" (clean) | short_out (OUTP-OUTN metal strap, LVS must fail)
 #           | spacing (M1 shape 0.10 um from the VSS ring, DRC M1.b must fail)
 #
-# Floorplan (um, origin = lower-left of the bounding box):
+# Floorplan (um, origin = lower-left of the bounding box; extent 0..24.85 x
+# -0.03..50.58, i.e. 24.85 x 50.61 set by the rppd column):
 #   x 0..9.1      8 x rppd 0.5/48 in one guard ring, wired in series (VDD top-left,
 #                 NB top-right, so both ends are at the top next to their nets)
-#   x 9.6..24.8   one p+ guard ring holding the tail/ref mirror row (bottom) and the
-#                 input pair row (above); hv PMOS diode loads above that ring
+#   x 9.6..24.8   one p+ guard ring (y 0..23.86) holding the mirror row T T R T T
+#                 of 8/2 units (bottom: tail M5 = 2 x 2-finger cells, reference
+#                 diode M6 in the middle) and the ABBA input pair row with end
+#                 dummies (above); the two 3-finger hv PMOS diode loads (12/1)
+#                 above that ring, mirror images about the array centre x 17.21
 #   cap_cmim      20x20 placed over the resistors/PMOS (BEOL only: M5/MIM/TM1 do not
 #                 compete with FEOL), so its 450 um2 costs no extra area.
 # Routing: M1/M2 inside the generators, M3 horizontal buses, M4 vertical jumps.
@@ -55,9 +59,10 @@ proc stack {x y lo hi} {
     for {set k $lo} {$k < $hi} {incr k} { C [lindex $vias $k] $x $y 0.3 }
 }
 # place generator cell so its own origin lands at (x,y)
-proc place {g inst x y} {
+# (orient: Magic getcell orientation, e.g. h = mirrored in x)
+proc place {g inst x y {orient ""}} {
     box values ${x}um ${y}um ${x}um ${y}um
-    getcell $g child 0 0 parent ${x}um ${y}um
+    getcell $g {*}$orient child 0 0 parent ${x}um ${y}um
     identify $inst
     select clear
 }
@@ -91,9 +96,12 @@ set gA [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 0.5 nf 2 topc 1 botc
 set gB [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 0.5 nf 2 topc 0 botc 1 viagate 0]
 # end dummies (1 finger each): same poly pitch environment for the outer fingers
 set gD [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 0.5 nf 1 topc 0 botc 1 viagate 0]
-# mirror unit 8/2: M6 = 2 units (ref), M5 = 1 unit (tail), order M6a M5 M6b
+# mirror row T T R T T of 8/2 units, every gate on top: the tail M5 is 4 units as
+# two 2-finger cells (columns VSS TAIL VSS), the reference diode M6 one unit
+set gT [magic::gencell_makecell sg13g2::sg13_hv_nmos w 8 l 2 nf 2 topc 1 botc 0 viagate 0]
 set gM [magic::gencell_makecell sg13g2::sg13_hv_nmos w 8 l 2 nf 1 topc 1 botc 0 viagate 0]
-set gP [magic::gencell_makecell sg13g2::sg13_hv_pmos w 4 l 1 nf 1 guard 1 viagate 0]
+# load 12/1 = 3 fingers of 4/1 (columns D S D S), own n+ guard ring
+set gP [magic::gencell_makecell sg13g2::sg13_hv_pmos w 4 l 1 nf 3 guard 1 viagate 0]
 # res_diff/end spacing 0.6: EXTBlock (added after GDS write) needs 0.31 to the ring pSD
 set gR [magic::gencell_makecell sg13g2::rppd w 0.5 l 48 nx 8 res_diff_spacing 0.6 end_spacing 0.6]
 set gC [magic::gencell_makecell sg13g2::cap_cmim w 20 l 20]
@@ -120,21 +128,24 @@ pring $nx1 $ny1 $nx2 $ny2
 # tie the two VSS rings together
 R m1 8.9 1.0 9.7 21.0
 
-# mirror row, origin y 5.355 (activ 1.26..9.26), centres 14.11 17.21 20.31
+# mirror row, origin y 5.355 (activ 1.26..9.26): T T R T T, symmetric about the
+# NMOS array centre 17.21. Tail cells (nf 2) at 13.04 / 21.38, columns c-2.38 VSS,
+# c TAIL, c+2.38 VSS; reference unit at 17.21, columns 16.02 NB (drain), 18.40 VSS.
+# Row activ x 10.51..23.91 with 0.30 gaps between the cells: 0.55 to the ring's
+# activ (TGO.b: the ThickGateOx edge 0.27 outside the devices, 0.27 from the ring).
 set my 5.355
-set mc {14.11 17.21 20.31}
-place $gM XM6A [lindex $mc 0] $my
-place $gM XM5  [lindex $mc 1] $my
-place $gM XM6B [lindex $mc 2] $my
-# NB gate strap (M1) on the top gate pads, 0.185 above the source columns
-R m1 [expr {[lindex $mc 0] - 1.34}] [expr {$my + 4.02}] [expr {[lindex $mc 2] + 0.94}] [expr {$my + 4.5}]
+set cT1 13.04 ; set cR 17.21 ; set cT2 21.38
+place $gT XM5A $cT1 $my
+place $gM XM6  $cR  $my
+place $gT XM5B $cT2 $my
+# NB gate strap (M1) on the top gate pads, 0.185 above the column ends
+R m1 [expr {$cT1 - 2.17}] [expr {$my + 4.02}] [expr {$cT2 + 2.17}] [expr {$my + 4.5}]
 # M6 diode: drain column (left) up into the strap
-foreach c [list [lindex $mc 0] [lindex $mc 2]] {
-    R m1 [expr {$c - 1.34}] [expr {$my + 3.7}] [expr {$c - 1.04}] [expr {$my + 4.3}]
-}
-# sources (right columns) down into the ring
-foreach c $mc {
-    R m1 [expr {$c + 1.04}] 0.1 [expr {$c + 1.34}] [expr {$my - 3.9}]
+R m1 [expr {$cR - 1.34}] [expr {$my + 3.7}] [expr {$cR - 1.04}] [expr {$my + 4.3}]
+# sources down into the ring: tail outer columns, reference right column
+foreach x [list [expr {$cT1 - 2.38}] [expr {$cT1 + 2.38}] [expr {$cR + 1.19}] \
+                [expr {$cT2 - 2.38}] [expr {$cT2 + 2.38}]] {
+    R m1 [expr {$x - 0.15}] 0.1 [expr {$x + 0.15}] [expr {$my - 3.9}]
 }
 
 # input row, origin y 15.955; units Dl A1 B1 B2 A2 Dr
@@ -172,55 +183,64 @@ foreach c [list $xB1 $xB2] {
     C via2 $c $yOP 0.2 0.4
 }
 
-# PMOS diode loads, centres symmetric about the NMOS array centre 17.21
+# PMOS diode loads, 3 fingers each (cell columns D S D S at -2.07 -0.69 0.69 2.07),
+# the left cell mirrored: the pair is a mirror image about the array centre 17.21,
+# drain columns innermost (15.93 / 18.49), nwells abutting at 17.21
 set py 28.4
-set pL 13.81 ; set pR 20.61
-place $gP XM3 $pL $py
+set pL 13.86 ; set pR 20.56
+place $gP XM3 $pL $py h
 place $gP XM4 $pR $py
-foreach c [list $pL $pR] {
-    # gate (top pad) to drain (left column)
-    R m1 [expr {$c - 0.84}] [expr {$py + 1.85}] [expr {$c - 0.2}] [expr {$py + 2.325}]
-    # source (right column) to the n+ guard ring = VDD
-    R m1 [expr {$c + 0.8}] [expr {$py - 1.0}] [expr {$c + 1.2}] [expr {$py + 1.0}]
-    # ring (M1 top edge py+2.51..2.67) up to the VDD M3 line; pads kept 0.18/0.21
-    # above the gate pad (py+2.325)
-    R m1 [expr {$c - 0.25}] [expr {$py + 2.51}] [expr {$c + 0.25}] [expr {$py + 3.1}]
-    R m2 [expr {$c - 0.25}] [expr {$py + 2.6}] [expr {$c + 0.25}] [expr {$py + 3.1}]
-    C via1 $c [expr {$py + 2.85}] 0.3
-    C via2 $c [expr {$py + 2.85}] 0.3
+# paint in a load cell's own frame: x mirrored by s = -1 (left) or 1 (right)
+proc RL {layer cx cy s x1 y1 x2 y2} {
+    set a [expr {$cx + $s * $x1}] ; set b [expr {$cx + $s * $x2}]
+    R $layer [expr {min($a, $b)}] [expr {$cy + $y1}] [expr {max($a, $b)}] [expr {$cy + $y2}]
 }
 set yVDD [expr {$py + 2.85}]
-R m3 0.86 [expr {$yVDD - 0.25}] [expr {$pR + 0.25}] [expr {$yVDD + 0.25}]
+foreach {c s} [list $pL -1 $pR 1] {
+    # gate strap over the three top gate pads (0.19 below the ring), drains up into it
+    RL m1 $c $py $s -2.22 2.14 1.86 2.32
+    RL m1 $c $py $s -2.22 1.85 -1.92 2.32
+    RL m1 $c $py $s 0.54 1.85 0.84 2.32
+    # sources: column M2 up over the gate pads to a via stack on the ring (VDD)
+    # and the VDD M3 line
+    foreach xs {-0.69 2.07} {
+        RL m2 $c $py $s [expr {$xs - 0.1}] 1.9 [expr {$xs + 0.1}] 2.85
+        stack [expr {$c + $s * $xs}] $yVDD 1 3
+    }
+}
+R m3 0.86 [expr {$yVDD - 0.25}] [expr {$pR + 2.07 + 0.25}] [expr {$yVDD + 0.25}]
 
-# OUTN: M3 from the bus straight up to the left load's drain column
-set xon [expr {$pL - 0.69}]
+# OUTN: M3 from the bus straight up to the left load's inner drain column
+set xon [expr {$pL + 2.07}]
 R m3 [expr {$xon - 0.25}] [expr {$yON - 0.25}] [expr {$xon + 0.25}] [expr {$py + 0.3}]
 C via2 $xon $py 0.2 0.4
-# OUTP: M4 from its bus (crosses TAIL/OUTN on M3) to the right load's drain
-set xop [expr {$pR - 0.69}]
+# OUTP: M4 from its bus (crosses TAIL/OUTN on M3) to the right load's inner drain
+set xop [expr {$pR - 2.07}]
 stack $xop $yOP 3 4
 R m4 [expr {$xop - 0.25}] [expr {$yOP - 0.25}] [expr {$xop + 0.25}] [expr {$py + 0.25}]
 C m3 $xop $py 0.5 0.6
 C via2 $xop $py 0.2 0.4
 C via3 $xop $py 0.3
-# TAIL: M5 drain column (left) up to the TAIL bus on M4
-set xt [expr {[lindex $mc 1] - 1.19}]
-C m3 $xt $my 0.5 0.6
-C via2 $xt $my 0.2 0.4
-C m4 $xt $my 0.5
-C via3 $xt $my 0.3
-R m4 [expr {$xt - 0.25}] $my [expr {$xt + 0.25}] $yT
-C m3 $xt $yT 0.5
-C via3 $xt $yT 0.3
+# TAIL: each tail cell's middle column up to the TAIL bus on M4
+foreach xt [list $cT1 $cT2] {
+    C m3 $xt $my 0.5 0.6
+    C via2 $xt $my 0.2 0.4
+    C m4 $xt $my 0.5
+    C via3 $xt $my 0.3
+    R m4 [expr {$xt - 0.25}] $my [expr {$xt + 0.25}] $yT
+    C m3 $xt $yT 0.5
+    C via3 $xt $yT 0.3
+}
 
-# NB: mirror strap -> M3 west -> M4 north over the resistors -> R8 top terminal,
-# cap top plate joins on the way (TopVia1 island)
+# NB: mirror strap -> M1 tab up to a via stack above the row -> M3 west -> M4
+# north over the resistors -> R8 top terminal, cap top plate joins on the way
+# (TopVia1 island)
 set xnb [rtx 7]
-set ynb [expr {$my + 4.26}]
-# strap extended west so the via stack clears the generator's column M2/via1
-R m1 11.0 [expr {$my + 4.02}] [expr {[lindex $mc 0]}] [expr {$my + 4.5}]
-stack 11.5 $ynb 1 3
-R m3 [expr {$xnb - 0.25}] [expr {$ynb - 0.25}] 11.5 [expr {$ynb + 0.25}]
+set xs [expr {$cT1 - 1.19}]
+set ynb [expr {$my + 5.0}]
+R m1 [expr {$xs - 0.25}] [expr {$my + 4.3}] [expr {$xs + 0.25}] $ynb
+stack $xs $ynb 1 3
+R m3 [expr {$xnb - 0.25}] [expr {$ynb - 0.25}] $xs [expr {$ynb + 0.25}]
 stack $xnb $ynb 3 4
 R m4 [expr {$xnb - 0.25}] $ynb [expr {$xnb + 0.25}] $rtop
 stack $xnb $rtop 2 4
@@ -267,8 +287,9 @@ if {$fault eq "short_out"} {
     R m3 [expr {$xon - 0.25}] 25.0 [expr {$xop + 0.25}] 25.5
     C via3 $xop 25.25 0.3
 } elseif {$fault eq "spacing"} {
-    # floating M1 0.10 um from the inner edge of the NMOS ring (M1.b = 0.18)
-    R m1 10.06 0.46 11.0 1.0
+    # floating M1 0.10 um from the inner edge of the NMOS ring (M1.b = 0.18),
+    # between the source straps of the left tail cell
+    R m1 11.5 0.46 12.4 1.0
 }
 
 # ---------------------------------------------------------------- outputs
