@@ -18,7 +18,7 @@ from pathlib import Path
 
 import yaml
 
-from . import ROOT
+from . import blocks
 from .spec import SpecError
 
 TEMPLATE = "datasheet.in.yaml"
@@ -32,7 +32,7 @@ class SheetError(SpecError):
 
 
 def cace_dir(block):
-    return ROOT / "blocks" / block / "cace"
+    return blocks.load(block).dir / "cace"
 
 
 def template_path(block):
@@ -161,7 +161,7 @@ def run(spec, block, form="short", jobs=3):
     cace = Path(sys.executable).parent / "cace"
     p = subprocess.run([str(cace), str(path(block, form)), "-s", "schematic", "-j", str(jobs),
                         "-p", *simulated(d), "--max-runs", "3", "--no-progress-bar"],
-                       cwd=ROOT / "blocks" / block, capture_output=True, text=True)
+                       cwd=cace_dir(block).parent, capture_output=True, text=True)
     new = sorted(set(runs.glob("RUN_*")) - before)
     if not new or not (new[-1] / "summary.md").exists():
         raise SheetError(f"{path(block, form)}: CACE failed (rc {p.returncode}), no summary.md: "

@@ -80,8 +80,8 @@ def datasheet(block, spec, form="short"):
            "Schematic (sch) and Magic-extracted (pex) figures side by side; worst corner per row "
            "(the max of a max-limited row, the min of a min-limited one, the nearest to its limit "
            "for a window); margin is the distance to the nearest limit as a fraction of it.", "",
-           f"Noise is referred to the sensor: output noise / |dVout/dv_oc|, v_oc = 4 dC Vm/(2C0+Cp) "
-           f"(`{spec.raw.get('noise_reference', '')}`).", ""]
+           "Noise is referred to the sensor (spec/spec.yaml `noise_reference`): output noise / "
+           f"|dVout/dv_oc|, {spec.raw.get('noise_reference', '')}.", ""]
     head = ["row", "limit", "unit", "brief", "worst sch", "worst pex"]
     if per_corner:
         head += [f"{c} {v}" for c in corners for v in ("sch", "pex")]
@@ -98,12 +98,13 @@ def datasheet(block, spec, form="short"):
             by = {(l.row, l.corner, l.view): l for l in lines}
             cells += [_cell(by.get((row.id, c, v))) for c in corners for v in ("sch", "pex")]
         out.append(f"| {row.id} | {row.limit_text()} | {row.unit} | {row.brief} | " + " | ".join(cells) + " |")
-    out += ["", "Information (no limit):", "", "| figure | unit | what | " +
-            " | ".join(f"{c} sch / pex" for c in corners[:3]) + " |", "|---" * (3 + len(corners[:3])) + "|"]
+    ci = [c.name for c in spec.corners("short")]       # typical and two extremes
+    out += ["", "Information (no limit), at the CI corners:", "", "| figure | unit | what | " +
+            " | ".join(f"{c} sch / pex" for c in ci) + " |", "|---" * (3 + len(ci)) + "|"]
     res = {v: check.load_json(BUILD / block / f"results_{v}.json") or {} for v in ("sch", "pex")}
     for fig, unit, what in INFO:
         vals = []
-        for c in corners[:3]:
+        for c in ci:
             a, b = (res[v].get(c, {}).get(fig) for v in ("sch", "pex"))
             vals.append(" / ".join("-" if x is None else f"{x:.4g}" for x in (a, b)))
         out.append(f"| {fig} | {unit} | {what} | " + " | ".join(vals) + " |")

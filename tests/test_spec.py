@@ -43,3 +43,9 @@ def test_nokit(monkeypatch):
     monkeypatch.setenv("PDK", "sky130A")
     with pytest.raises(specmod.KitError, match="nokit"):
         specmod.check_kit()
+
+
+def test_bad_cross_check_tolerance_names_file_and_field():
+    with pytest.raises(specmod.SpecError) as e:
+        specmod.load(BAD / "bad_checks_tolerance.yaml")
+    assert "bad_checks_tolerance.yaml" in str(e.value) and "checks.noise_sum_tol" in str(e.value)

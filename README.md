@@ -145,6 +145,29 @@ one edits no shared module; the tests are parametrised over `blocks/*/block.yaml
   corner against `spec/spec.yaml` with the brief's figure beside them.
 - Every Python package the brief names (numpy, scipy, pandas, matplotlib, pytest, cace) is served by PyPI; none was replaced.
 
+## Extraction: the hv model's pre_layout setting, measured
+
+The kit's hv MOS card has `pre_layout=1` (schematic: an outer fringe
+`cfrw = 1.2e-16/ng` and a 10 nm longer overlap) and `pre_layout=0` (post-layout:
+both left to the extractor). Magic does not extract them: on dda_in's INP it
+finds 2.2 fF of wiring, 0.7 fF of it gate to source/drain, while pre_layout=0
+takes 5.7 fF of overlap and fringe off each input device against the
+schematic's ng=4 device (cgsol+cgdol 23.65 fF; Magic writes four ng=1 devices:
+17.92 fF at pre_layout=0, 30.88 fF at pre_layout=1). Measured on dda_in,
+sensor-referred noise and bandwidth at tt / ss_3v0_wcs / ff_3v6_bcs:
+
+| view | noise nV/rtHz | bandwidth MHz |
+|---|---|---|
+| schematic | 25.13 / 26.05 / 24.35 | 89.5 / 76.6 / 103.9 |
+| extracted, pre_layout=0 | 25.12 / 26.06 / 24.33 | 86.7 / 74.1 / 100.7 |
+| extracted, pre_layout=1 | 26.91 / 28.03 / 25.97 | 83.2 / 71.2 / 96.7 |
+
+With pre_layout=0 the extracted noise comes out at or below the schematic's:
+the layout would seem to cost nothing. So extracted netlists keep
+`pre_layout=1` (`signoff.PEX_PRE_LAYOUT`), the conservative side (each ng=1
+finger carries the full fringe), and a test holds at every CI corner that
+extraction only costs bandwidth and adds sensor-referred noise.
+
 ## Kit fault handled in the flow
 
 Magic's GDS output has no EXTBlock over `rppd`, so KLayout neither extracts the
