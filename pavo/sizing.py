@@ -208,6 +208,9 @@ Vdd vdd 0 {VDD}
 Vcm vcm 0 {_block().vcm:g}
 Vg vg 0 dc 0 ac 1
 Cc vg g {cs:.6g}
+* noiseless by intent: this bench isolates the device's own noise; the gate's
+* DC path (1 Tohm) and the drain's 10 ohm sense resistor are bench parts, and
+* the stage sweep carries the real, noisy 1 Gohm bias
 Rg g vcm 1e12 noisy=0
 Vd dd 0 {vd:.6g}
 Rd dd d 10 noisy=0

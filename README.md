@@ -108,7 +108,7 @@ both views, and likewise each sign-off rule and cross-check.
 The datasheet's worst corner is the max of a max-limited row, the min of a
 min-limited one and the nearest to its limit for a window (`check.worst`).
 
-`make test` took 2 min 11 s on a clean clone held to 2 cores (`taskset -c 0,1`), set-up included
+`make test` took 2 min 57 s on a clean clone held to 2 cores (`taskset -c 0,1`), set-up included; `make full` (the study over 45 corners) 2 min 41 s on 8 cores; `make bench` prints each bench's time
 (the DRC deck runs single-threaded: its threaded mode crashed here).
 
 Benches (`pavo/benches.py`; a deck is the shared head, the block's front end
@@ -186,4 +186,4 @@ resistor of the schematic. The kit's files are left as they are.
 - an EXTBlock enclosure cut under the resistors: the DRC deck reports Rppd.d, the proof that it sees them.
 
 Inputs the project writes for its tests live in `tests/cases/` (bench decks, bad spec rows,
-runner faults); `tests/fixtures/` is for files taken from elsewhere and holds none yet.
+runner faults, a dda_in with no operating point, a bad cross-check tolerance); `tests/fixtures/` is for files taken from elsewhere and holds none yet.
