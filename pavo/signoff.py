@@ -217,6 +217,19 @@ def subckt_pins(netlist: Path, name: str) -> list[str]:
     return [t for t in m.group(1).split() if "=" not in t]
 
 
+def lvs_extracted(block: str, fault: str | None = None) -> Path | None:
+    """KLayout's netlist extracted from the layout by the last LVS run (None if none)."""
+    d = build_dir(block, "lvs", fault) / "run"
+    ext = sorted(d.glob("*_extracted.cir")) + sorted(d.glob("*.cir"))
+    return ext[0] if ext else None
+
+
+def layout_pins(block: str, fault: str | None = None) -> list[str]:
+    """The pins the last LVS run found in the layout ([] when it wrote no netlist)."""
+    ext = lvs_extracted(block, fault)
+    return subckt_pins(ext, block) if ext else []
+
+
 def lvs(block: str, gds: Path, cdl: Path, fault: str | None = None) -> tuple[bool, str]:
     """Kit LVS (deep).  match = netlists equal AND layout pins == schematic pins."""
     d = build_dir(block, "lvs", fault) / "run"
@@ -237,9 +250,8 @@ def lvs(block: str, gds: Path, cdl: Path, fault: str | None = None) -> tuple[boo
         verdict = False
     else:
         raise SignoffError(f"no LVS verdict found in the logs of {d}")
-    ext = sorted(d.glob("*_extracted.cir")) + sorted(d.glob("*.cir"))
     sch_pins = subckt_pins(cdl, block)
-    lay_pins = subckt_pins(ext[0], block) if ext else []
+    lay_pins = layout_pins(block, fault)
     pins_ok = sorted(sch_pins) == sorted(lay_pins)
     detail = (f"netlists {'match' if verdict else 'MISMATCH'}; schematic pins {sch_pins}; "
               f"layout pins {lay_pins}; run dir {d}")
@@ -360,11 +372,10 @@ def step_drc(block: str) -> int:
 def lvs_resistors(block: str, fault: str | None = None) -> list[tuple[float, float]]:
     """(w, l) in um of the rppd devices in KLayout's extracted netlist (series
     segments are merged by the deck, so 8 x 48 um shows as one l=384u)."""
-    d = build_dir(block, "lvs", fault) / "run"
-    cir = sorted(d.glob("*_extracted.cir"))
-    if not cir:
-        raise SignoffError(f"no extracted netlist in {d}")
-    text = re.sub(r"\n\+", " ", cir[0].read_text())
+    cir = lvs_extracted(block, fault)
+    if cir is None:
+        raise SignoffError(f"no extracted netlist in {build_dir(block, 'lvs', fault) / 'run'}")
+    text = re.sub(r"\n\+", " ", cir.read_text())
     out = []
     for m in re.finditer(r"^R\S*\s.*\brppd\b.*$", text, re.M):
         w = re.search(r"\bw=([0-9.]+)u", m.group(0))
@@ -377,10 +388,8 @@ def step_lvs(block: str) -> bool:
     cdl = schematic_cdl(block)
     ok, detail = lvs(block, _gds(block), cdl)
     pins = subckt_pins(cdl, block)
-    ext = sorted((build_dir(block, "lvs") / "run").glob("*_extracted.cir"))
-    lay_pins = subckt_pins(ext[0], block) if ext else []
     res = lvs_resistors(block)
-    _record(block, lvs_match=ok, lvs_detail=detail, pins=" ".join(pins), layout_pins=lay_pins,
+    _record(block, lvs_match=ok, lvs_detail=detail, pins=" ".join(pins), layout_pins=layout_pins(block),
             lvs_rppd=[f"w={w}u l={l}u" for w, l in res])
     print(f"{block}: LVS {'MATCH' if ok else 'FAIL'}: {detail}; rppd {res}")
     return ok
