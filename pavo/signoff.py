@@ -406,7 +406,7 @@ def step_pex(block: str) -> Path:
     spice = pex(block)
     op = pex_op(block)
     ncap = sum(1 for l in spice.read_text().splitlines() if re.match(r"^C\d", l))
-    _record(block, pex_netlist=str(spice.relative_to(ROOT)), pex_idd_ua=round(op["idd"] * 1e6, 3),
+    _record(block, pex_netlist=os.path.relpath(spice, ROOT), pex_idd_ua=round(op["idd"] * 1e6, 3),
             pex_vout=[op["voutp"], op["voutn"]], pex_caps=ncap)
     print(f"{block}: {spice} ({ncap} parasitic caps), op: I(VDD) = {op['idd'] * 1e6:.2f} uA, "
           f"OUTP/OUTN = {op['voutp']:.3f}/{op['voutn']:.3f} V")
