@@ -88,8 +88,14 @@ def cmd_datasheet(a, spec):
 
 
 def cmd_sizing(a, spec):
-    if not blocks.load(a.block).sizing:
-        print(f"{a.block}: no sizing study (block.yaml sizing: false)")
+    b = blocks.load(a.block)
+    own = b.dir / "sizing.py"
+    if own.exists():            # a block's own sizing study, beside its schematic
+        import runpy
+        runpy.run_path(str(own))["main"]()
+        return 0
+    if not b.sizing:
+        print(f"{a.block}: no sizing study (no sizing.py, block.yaml sizing: false)")
         return 0
     from . import sizing
     sizing.main()
@@ -102,10 +108,13 @@ def cmd_bench(a, spec):
     dut = schematic.netlist(a.block)
     print(f"xschem netlist: {time.perf_counter() - t0:.2f} s")
     tt = spec.corners("short")[0]
-    for bench in blocks.load(a.block).benches:
+    b = blocks.load(a.block)
+    for bench in b.benches:
         path = benches.case_path(a.block, bench, tt, spec.mc_runs["short"])
         t0 = time.perf_counter()
-        ngspice.run(path, dut, ngspice.run_dir(a.block, bench, tt.name, "bench"))
+        # the loop-gain bench runs on the DUT with the block's probe put in, as in the flow
+        run_dut = flow.probed(a.block, dut, "bench", b.probe) if b.probe.get("bench") == bench else dut
+        ngspice.run(path, run_dut, ngspice.run_dir(a.block, bench, tt.name, "bench"))
         dt = time.perf_counter() - t0
         extra = f" ({dt / spec.mc_runs['short'] * 1e3:.0f} ms per sample)" if bench == "mc" else ""
         print(f"{bench:<6} {tt.name}: {dt:.2f} s{extra}")

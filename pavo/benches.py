@@ -20,7 +20,7 @@ from . import CASES, blocks
 from .sensor import Sensor, k_oc, subckt, zf_per_nv
 
 F_NOISE = 1e6      # chopping frequency of topology A
-BENCHES = ("op", "ac", "noise", "mc")
+BENCHES = ("op", "ac", "noise", "mc", "cmloop")
 
 
 def _head(block, bench, corner, expect, mismatch=False):
@@ -65,10 +65,89 @@ echo PAVO mc_done = 1
 """
 
 
-def _control(bench, s, mc_runs, seed):
+def cmloop_control(net):
+    """Common-mode loop gain by double injection at the block's probe (block.yaml `probe`,
+    insert_probe), and the closed-loop CM sensitivity peak from a CM current into both
+    outputs (the front end's Icmp/Icmn) as its cross-check."""
+    NET = net.upper()
+    net = net.lower()
+    return f""".control
+set num_threads=1
+set filetype=ascii
+* Common-mode loop gain by Middlebrook's double injection (Tian's form): the DUT netlist
+* carries a probe between the probe net (driver side) and the moved terminals of the block's probe
+* instances ({NET}_PRB, load side): Vprobe {NET}_PRB {NET} (voltage injection), Iprobe into {NET}.
+* Run 1, voltage injection: Tv = -v(CS)/v(CS_PRB).
+ac dec 40 0.1 10g
+let tv = -v(x1.{net})/v(x1.{net}_prb)
+* Run 2, current injection: Ti = i(driver side)/i(load side), the load side's share
+* iy = -i(Vprobe) of the injected 1 A.
+alter @v.x1.vprobe[acmag] = 0
+alter @i.x1.iprobe[acmag] = 1
+ac dec 40 0.1 10g
+let iy = -i(v.x1.vprobe)
+let ti = (1 - iy)/iy
+* 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let tvdb = db(ac1.tv)
+let tvph = 180/pi*cph(ac1.tv)
+meas ac cm_t0_db find tdb at=0.1
+meas ac fu when tdb=0 fall=1
+meas ac phu find tph at=fu
+meas ac fuv when tvdb=0 fall=1
+meas ac phuv find tvph at=fuv
+let cm_pm_deg = 180 + phu
+let cm_pm_v_deg = 180 + phuv
+let cm_fu_mhz = fu/1e6
+* the CM sensitivity peak max|1/(1+T)|, to be held against the injection below
+let cm_peak_tian = vecmax(mag(1/(1+t)))
+write cmloop.raw tdb tph
+* Run 3, the loop closed (probe sources off): a CM current into both outputs; far above
+* the loop's crossover the outputs are bare capacitors, so |v_cm| w C_hf (C_hf from 10 GHz)
+* is the loop's sensitivity |1/(1+T)| measured without breaking anything
+alter @i.x1.iprobe[acmag] = 0
+alter @icmp[acmag] = 1
+alter @icmn[acmag] = 1
+ac dec 40 0.1 10g
+let zc = mag((v(outp)+v(outn))/2)
+let chf = 1/(2*pi*10e9*zc[length(zc)-1])
+let cm_peak_inj = vecmax(zc*2*pi*frequency*chf)
+echo PAVO cm_pm_deg = $&ac2.cm_pm_deg
+echo PAVO cm_fu_mhz = $&ac2.cm_fu_mhz
+echo PAVO cm_t0_db = $&ac2.cm_t0_db
+echo PAVO cm_pm_v_deg = $&ac2.cm_pm_v_deg
+echo PAVO cm_peak_tian = $&ac2.cm_peak_tian
+echo PAVO cm_peak_inj = $&cm_peak_inj
+* Run 4, DC: the loop gain from two operating points, the probe's source stepped by 10 mV:
+* T0 = -d v({NET})/d v({NET}_PRB), held against Tian's T at 1 kHz (a second analysis)
+alter @icmp[acmag] = 0
+alter @icmn[acmag] = 0
+* (the probe side moves by 10 mV/(1+T0), some uV: tight tolerances for these two points)
+option reltol=1e-7 vntol=1e-12 abstol=1e-16
+setplot const
+let pq = vector(2)
+op
+let pq[0] = v(x1.{net})
+let pq[1] = v(x1.{net}_prb)
+alter @v.x1.vprobe[dc] = 10m
+op
+let cm_t0_dc = -(v(x1.{net}) - pq[0])/(v(x1.{net}_prb) - pq[1])
+alter @v.x1.vprobe[dc] = 0
+echo PAVO cm_t0_dc = $&cm_t0_dc
+.endc
+"""
+
+
+def _control(bench, s, mc_runs, seed, probe_net=None, cm_ref=False):
     """The shared measurement of a bench: (control text, expected figures)."""
     if bench == "op":
-        return """.control
+        # a front end that names its output common-mode reference `vcmo` (a block with
+        # CMFB) also gets the CMFB's error against it
+        cm = ("* the CMFB's error: output common mode against the VCM reference it is told to hold\n"
+              "let cm_err_mv = abs(vout_cm - v(vcmo))*1e3\necho PAVO cm_err_mv = $&cm_err_mv\n") if cm_ref else ""
+        return f""".control
 set num_threads=1
 op
 let idd_ua = -i(vdd)*1e6
@@ -77,8 +156,8 @@ let vout_diff = v(outp)-v(outn)
 echo PAVO idd_ua = $&idd_ua
 echo PAVO vout_cm = $&vout_cm
 echo PAVO vout_diff = $&vout_diff
-.endc
-""", ["idd_ua", "vout_cm", "vout_diff"]
+{cm}.endc
+""", ["idd_ua", "vout_cm", "vout_diff"] + (["cm_err_mv"] if cm_ref else [])
     if bench == "ac":
         return f""".control
 set num_threads=1
@@ -136,6 +215,10 @@ write noise_spectrum.raw onoise_spectrum inoise_spectrum
 """, ["onoise_nv", "noise_nv", "noise_inoise_nv", "noise_zf", "noise_node_nv"]
     if bench == "mc":
         return mc_control(mc_runs, seed), ["mc_done"]
+    if bench == "cmloop":
+        if not probe_net:
+            raise ValueError("the cmloop bench needs the block's probe (block.yaml `probe`: bench, net, instances)")
+        return cmloop_control(probe_net), ['cm_pm_deg', 'cm_fu_mhz', 'cm_t0_db', 'cm_pm_v_deg', 'cm_peak_tian', 'cm_peak_inj', 'cm_t0_dc']
     raise ValueError(f"unknown bench '{bench}' (known: {', '.join(BENCHES)})")
 
 
@@ -155,7 +238,8 @@ def deck(block, bench, corner, mc_runs=40, seed=11, sensor=Sensor()):
         ctl = ctl.replace(expect.group(0), "").replace("{mc_runs}", str(mc_runs)).replace("{mc_seed}", str(seed))
         expect = expect.group(1).split()
     else:
-        ctl, expect = _control(bench, sensor, mc_runs, seed)
+        ctl, expect = _control(bench, sensor, mc_runs, seed, b.probe.get("net") if b.probe.get("bench") == bench else None,
+                               cm_ref=re.search(r"\bvcmo\b", b.front(bench)) is not None)
     front = b.front(bench)
     if "mems_sensor" in front:
         front = subckt(sensor) + front
@@ -169,26 +253,34 @@ def insert_probe(netlist_text, subckt_name, net, prefix, where="netlist"):
     Vprobe <net>_PRB <net> (voltage injection, ac 1) and Iprobe into <net> (current
     injection, ac 0) join the two sides. At DC and with both sources at ac 0 the circuit
     is unchanged. Works on the schematic and on the extracted netlist alike (the layout
-    names its instances and labels the net)."""
+    names its instances and labels the net).
+
+    `net` may be a list (a differential loop broken on both of its nets): each net gets
+    its own pair, Vprobe_<net> and Iprobe_<net>, all at ac 0 for the bench to drive."""
+    nets = [net] if isinstance(net, str) else list(net)
     lines = re.sub(r"\n\+", " ", netlist_text).split("\n")
-    inside, hits, out = False, 0, []
+    inside, hits, out = False, {n.lower(): 0 for n in nets}, []
     for line in lines:
         low = line.lower()
         if low.startswith(".subckt ") and low.split()[1] == subckt_name.lower():
             inside = True
         elif inside and low.startswith(".ends"):
-            if not hits:
-                raise blocks.BlockError(f"{where}: no instance '{prefix}*' of .subckt {subckt_name} "
-                                        f"connects to net {net}: the probe cannot be placed")
-            out += [f"Vprobe {net}_PRB {net} dc 0 ac 1", f"Iprobe 0 {net} dc 0 ac 0"]
+            for n in nets:
+                if not hits[n.lower()]:
+                    raise blocks.BlockError(f"{where}: no instance '{prefix}*' of .subckt {subckt_name} "
+                                            f"connects to net {n}: the probe cannot be placed")
+                if isinstance(net, str):
+                    out += [f"Vprobe {n}_PRB {n} dc 0 ac 1", f"Iprobe 0 {n} dc 0 ac 0"]
+                else:
+                    out += [f"Vprobe_{n} {n}_PRB {n} dc 0 ac 0", f"Iprobe_{n} 0 {n} dc 0 ac 0"]
             inside = False
         elif inside and low.startswith(prefix.lower()):
             tok = line.split()
             nodes = [i for i, x in enumerate(tok[1:], 1) if "=" not in x][:-1]   # the last is the model
             for i in nodes:
-                if tok[i].lower() == net.lower():
-                    tok[i] = f"{net}_PRB"
-                    hits += 1
+                if tok[i].lower() in hits:
+                    hits[tok[i].lower()] += 1
+                    tok[i] = f"{tok[i]}_PRB"
             line = " ".join(tok)
         out.append(line)
     return "\n".join(out)

@@ -48,6 +48,8 @@ class Block:
     probe: dict             # loop-gain probe: {bench, net, instances} (benches.insert_probe)
     cross: tuple            # cross-checks held for this block (check.CROSS ids)
     sizing: bool            # the capacitance-matching sizing study (pavo.sizing) is this block's
+    system: dict            # datasheet: {row id: spec system row id} the row is shown against
+    versus: dict            # datasheet: {row id: [subcell block, its row id, what the ratio is]}
 
     @property
     def schematic(self):
@@ -86,4 +88,5 @@ def load(name):
         raise BlockError(f"{path}: field 'probe' needs bench (one of the block's benches), net and instances")
     return Block(name, path.parent, tuple(d["pins"]), dict(d["benches"]), vcm, cload,
                  dict(d.get("faults") or {}), dict(d.get("layout") or {}), probe,
-                 tuple(d.get("cross") or ("noise_sum", "noise_path")), bool(d.get("sizing")))
+                 tuple(d.get("cross") or ("noise_sum", "noise_path")), bool(d.get("sizing")),
+                 dict(d.get("system") or {}), dict(d.get("versus") or {}))

@@ -21,7 +21,11 @@ CROSS = (("noise_sum", "noise_sum_dev", "noise_sum_tol"),
          ("noise_path", "noise_path_dev", "noise_path_tol"),
          ("gain_dc", "gain_dc_dev", "gain_dc_tol"),
          ("cm_peak", "cm_peak_dev", "cm_peak_tol"),
-         ("rr_dc", "rr_dc_dev", "rr_dc_tol"))
+         ("rr_dc", "rr_dc_dev", "rr_dc_tol"),
+         ("fint", "fint_dev", "fint_tol"),
+         ("cm_t0", "cm_t0_dev", "cm_t0_tol"),
+         ("hp", "hp_dev", "hp_tol"),
+         ("t1m", "t1m_dev", "t1m_tol"))
 
 
 @dataclass

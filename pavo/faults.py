@@ -1,8 +1,9 @@
 """Planted schematic faults: each must be caught by the spec check, or CI fails.
 
 A block lists its faults in blocks/<block>/block.yaml: the instance a fault
-mis-sizes, the factor on its width, the benches to run and the rows of which
-at least one must fail at tt (e.g. dda_in's tail device at a quarter of its
+mis-sizes (or a regex `instances` with their `count`), the factor on its width
+(or on `param: l`), the benches to run and the rows of which at least one must
+fail at tt (e.g. dda_in's tail device at a quarter of its
 width, a quarter of the tail current: noise or bandwidth must fail).
 Layout faults (a net shorted, a spacing cut) live in pavo.signoff."""
 import re
@@ -15,12 +16,13 @@ class FaultNotCaught(AssertionError):
     pass
 
 
-def scale_width(netlist_text, inst, factor):
-    """Scale the w= of one instance; exactly one line must match."""
-    pat = re.compile(rf"^({re.escape(inst)}\s.*?\bw=)([0-9.eE+-]+)(u?)", re.M | re.I)
+def scale_param(netlist_text, inst, factor, param="w", count=1):
+    """Scale the `param` (w or l) of the instances whose names match the regex `inst`
+    (anchored); exactly `count` lines must match, so a typo cannot plant nothing."""
+    pat = re.compile(rf"^((?:{inst})\s.*?\b{param}=)([0-9.eE+-]+)(u?)", re.M | re.I)
     hits = pat.findall(netlist_text)
-    if len(hits) != 1:
-        raise ValueError(f"fault: instance {inst} found {len(hits)} times in the netlist")
+    if len(hits) != count:
+        raise ValueError(f"fault: instance {inst} found {len(hits)} times in the netlist, expected {count}")
 
     def sub(m):
         val = float(m.group(2)) * (1e-6 if m.group(3) else 1.0) * factor
@@ -39,7 +41,14 @@ def plant(block, name, spec=None):
     d = BUILD / block / "faults" / name
     d.mkdir(parents=True, exist_ok=True)
     dut = d / "dut.spice"
-    dut.write_text(scale_width(schematic.netlist(block).read_text(), f["instance"], f["scale"]))
+    # `instance` names one device; `instances` (a regex) with `count` a set of them, e.g.
+    # every segment of a resistor string; `param` (w or l, default w) is the size scaled
+    text = schematic.netlist(block).read_text()
+    if "instances" in f:
+        text = scale_param(text, f["instances"], f["scale"], f.get("param", "w"), int(f["count"]))
+    else:
+        text = scale_param(text, re.escape(f["instance"]), f["scale"], f.get("param", "w"))
+    dut.write_text(text)
     tt = [c for c in spec.corners("short") if c.mos == "tt"]
     res = flow.simulate(block, dut, view=f"fault_{name}", corners=tt, spec=spec,
                         benches_run=tuple(f["benches"]))

@@ -89,6 +89,23 @@ def cross_figures(r):
         # the worst CMRR and PSRR over the Monte Carlo, from ac at 1 kHz and from DC steps
         out["rr_dc_dev"] = max(abs(10 ** ((r[a] - r[d]) / 20) - 1)
                                for a, d in (("cmrr_1k_db", "cmrr_dc_db"), ("psrr_1k_db", "psrr_dc_db")))
+    if all(k in r for k in ("f_int_khz", "gm_ua_v", "c_int_pf")):
+        # the integrator's unity-gain frequency (outputs free) against gm / (2 pi C), gm from
+        # the held-output bench and C from a differential current: three runs, one figure
+        f_hand = r["gm_ua_v"] * 1e-6 / (2 * math.pi * r["c_int_pf"] * 1e-12) / 1e3
+        out["fint_dev"] = abs(r["f_int_khz"] - f_hand) / f_hand
+    if "hp_khz" in r and "loop_fu_khz" in r:
+        # a servo loop: the closed-loop high-pass corner (ac bench) against the loop gain's
+        # unity crossing (loop bench), equal for a first-order loop; and |T| at 1 MHz
+        # against the corner over 1 MHz, the size of T where the gain_dev row reads it
+        out["hp_dev"] = abs(r["hp_khz"] - r["loop_fu_khz"]) / r["loop_fu_khz"]
+        if "loop_t1m" in r:
+            out["t1m_dev"] = abs(r["loop_t1m"] - r["hp_khz"] / 1e3) / (r["hp_khz"] / 1e3)
+    if "cm_t0_db" in r and "cm_t0_dc" in r:
+        # the CM loop's gain from Tian's T at 1 kHz against two DC operating points (signed:
+        # a loop that turned positive reads as a miss of over 100 %)
+        t0 = 10 ** (r["cm_t0_db"] / 20)
+        out["cm_t0_dev"] = abs(t0 - r["cm_t0_dc"]) / t0
     if "cm_peak_tian" in r and "cm_peak_inj" in r:
         out["cm_peak_dev"] = abs(r["cm_peak_tian"] - r["cm_peak_inj"]) / r["cm_peak_tian"]
     return out

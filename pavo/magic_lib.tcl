@@ -78,3 +78,69 @@ proc hw {nf l} { return [expr {$nf * ($l + 0.38) / 2.0 + 0.15}] }
 # rppd generator array of nx bodies placed at (x0, y0): terminal i sits at
 # x0 + (i - (nx-1)/2) 0.98 (body pitch 0.98 with res_diff_spacing 0.6), heads at y0 +- 24.24 (l 48)
 proc rppd_x {x0 nx i} { return [expr {$x0 + ($i - ($nx - 1) / 2.0) * 0.98}] }
+
+# A block script's opening: $outdir and $fault from the caller (or PAVO_OUTDIR /
+# PAVO_FAULT), an unknown fault refused, the subcells' .mag (drawn first by the
+# flow into the same folder) required, then the block's cell opened for painting.
+proc begin_cell {cell faults {subcells {}}} {
+    global outdir fault
+    if {![info exists outdir]} {
+        if {[info exists ::env(PAVO_OUTDIR)]} {set outdir $::env(PAVO_OUTDIR)} else {set outdir [pwd]}
+    }
+    if {![info exists fault]} {
+        if {[info exists ::env(PAVO_FAULT)]} {set fault $::env(PAVO_FAULT)} else {set fault ""}
+    }
+    if {[lsearch -exact [concat [list ""] $faults] $fault] < 0} {
+        puts stderr "PAVO-ERROR unknown fault '$fault'"
+        puts "PAVO-ERROR unknown fault '$fault'"
+        quit -noprompt
+    }
+    file mkdir $outdir
+    cd $outdir
+    foreach sub $subcells {
+        if {![file exists $sub.mag]} {
+            puts stderr "PAVO-ERROR no $sub.mag in $outdir (run its script first)"
+            puts "PAVO-ERROR no $sub.mag in $outdir (run its script first)"
+            quit -noprompt
+        }
+    }
+    tech unlock *
+    drc off
+    snap internal
+    cellname create $cell
+    load $cell
+}
+
+# A block script's end: the abstract pinned to the drawn extent (Magic's own bbox
+# holds well/implant halos and labels; the LEF SIZE is the area the study reports),
+# then extraction BEFORE writing: after `writeall`/`gds write` in the same session
+# the rppd cell re-extracted with no resistor devices (seen on magic 8.3.629).
+proc finish_cell {cell x1 y1 x2 y2} {
+    select top cell
+    puts "PAVO-BBOX [box values]"
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    units internal
+    property FIXED_BBOX [box values]
+    units microns
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice -o ${cell}_ext.spice
+    cellname delete (UNNAMED)
+    writeall force
+    gds write $cell.gds
+    lef write $cell.lef -hide
+    puts "PAVO-DONE"
+    quit -noprompt
+}
+
+# slim via stack landing on a 0.42-0.46 um M1 gate strap between rows (hi: top metal
+# 2..5): M2/M3 pads only 0.3 um tall (0.56 x 0.3 = 0.168 um2 >= Mn.d), so they keep
+# 0.21 from the generators' M2 columns just above/below; M4/M5 pads 0.5
+proc sstack {x y hi} {
+    C via1 $x $y 0.3
+    C m2 $x $y 0.56 0.3
+    if {$hi >= 3} { C via2 $x $y 0.3 ; C m3 $x $y 0.56 0.3 }
+    if {$hi >= 4} { C via3 $x $y 0.3 ; C m4 $x $y 0.5 }
+    if {$hi >= 5} { C via4 $x $y 0.3 ; C m5 $x $y 0.5 }
+}

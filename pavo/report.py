@@ -23,12 +23,25 @@ INFO = (("noise_zf", "zF/rtHz", "capacitance resolution: the sensor-referred noi
         ("cm_err3s_mv", "mV", "output CM error |mean|+3 sigma over the Monte Carlo"),
         ("gain_lf_db", "dB", "differential gain at 10 kHz"),
         ("cm_fu_mhz", "MHz", "CM loop crossover frequency"),
-        ("cm_t0_db", "dB", "CM loop gain at 1 kHz"),
+        ("cm_t0_db", "dB", "CM loop gain at 0.1 Hz"),
         ("cm_pm_v_deg", "deg", "CM phase margin from the voltage injection alone (Tian's form corrects its loading)"),
         ("cm_peak_tian", "", "CM sensitivity peak max|1/(1+T)| from the loop gain"),
         ("cm_peak_inj", "", "the same from a CM current injection, loop closed"),
         ("swing_pos_v", "V", "1 % compression point, positive output"),
-        ("swing_neg_v", "V", "1 % compression point, negative output"))
+        ("swing_neg_v", "V", "1 % compression point, negative output"),
+        ("cm_t0_dc", "", "CM loop gain from two DC operating points (the cm_t0 cross-check)"),
+        ("gm_ac_ua_v", "uA/V", "transconductance from an ac run at 1 kHz, outputs held"),
+        ("lin_pos_v", "V", "input where the current falls 10 % below gm vid, positive"),
+        ("lin_neg_v", "V", "the same, negative"),
+        ("out_pos_v", "V", "output range, positive"),
+        ("out_neg_v", "V", "output range, negative"),
+        ("offset_mean_mv", "mV", "offset mean of the Monte Carlo"),
+        ("gain_max_db", "dB", "maximum of the closed-loop response"),
+        ("loop_fu_khz", "kHz", "servo loop crossover frequency"),
+        ("loop_t0_db", "dB", "servo loop gain at 0.1 Hz"),
+        ("loop_pm_v_deg", "deg", "servo phase margin from the voltage injection alone"),
+        ("loop_peak", "", "servo sensitivity peak max|1/(1+T)|"),
+        ("loop_t1m", "", "|T| of the servo loop at 1 MHz"))
 
 
 def gain_noise_plot(block, spec, corner="tt_3v3_typ"):
@@ -80,7 +93,13 @@ def bench_plots(block, corner="tt_3v3_typ"):
               ("cmloop", "cmloop.raw", "frequency", (("tdb", "CM loop gain (dB)", "semilogx"), ("tph", "phase (deg)", "semilogx")),
                "CM loop gain T (double injection)"),
               ("swing", "swing.raw", "v(v-sweep)", (("vod", "Vout diff (V)", "plot"), ("ratio", "Vout / (A0 Vin)", "plot")),
-               "static transfer and gain compression")]
+               "static transfer and gain compression"),
+              ("loop", "loop.raw", "frequency", (("tdb", "loop gain (dB)", "semilogx"), ("tph", "phase (deg)", "semilogx")),
+               "servo loop gain T (differential double injection)"),
+              ("gm", "gm.raw", "v(v-sweep)", (("iint", "current into C (A)", "plot"), ("ratio", "I / (gm Vin)", "plot")),
+               "transconductor, outputs held"),
+              ("range", "range.raw", "v(v-sweep)", (("vod", "Vout diff (V)", "plot"), ("rel", "slope / peak slope", "plot")),
+               "integrator static transfer, outputs free")]
     out = []
     for bench, raw, xname, ys, title in panels:
         fig, axes = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
@@ -101,10 +120,16 @@ def bench_plots(block, corner="tt_3v3_typ"):
         if bench == "swing":
             axes[1].axhline(0.99, color="red", lw=0.6, label="1 % compression")
             axes[1].set_ylim(0.9, 1.02)
+        if bench == "gm":
+            axes[1].axhline(0.9, color="red", lw=0.6, label="10 % compression")
+            axes[1].set_ylim(0.8, 1.02)
+        if bench == "range":
+            axes[1].axhline(0.5, color="red", lw=0.6, label="half the peak slope")
+        if bench in ("swing", "gm", "range"):
             axes[1].set_xlabel("differential input (V)")
         else:
             axes[1].set_xlabel("frequency (Hz)")
-        if bench == "cmloop":
+        if bench in ("cmloop", "loop"):
             axes[0].axhline(0, color="grey", lw=0.6)
             axes[1].axhline(-135, color="red", lw=0.6, label="-135 deg (45 deg margin)")
         for ax in axes:
@@ -125,6 +150,71 @@ def _cell(l, corner=False):
     m = "" if l.margin is None else f" ({100 * l.margin:+.0f}%)"
     bad = "" if l.ok or l.kind not in check.GATED else " FAIL"
     return f"{l.value:.4g}{m}{bad}" + (f" at {l.corner}" if corner else "")
+
+
+def _worst_line(lines, row, view):
+    ls = {l.corner: l for l in lines if l.row == row.id and l.view == view}
+    w = check.worst(row, {c: l.value for c, l in ls.items()})
+    return ls[w[0]] if w else None
+
+
+def system_table(block, spec, lines):
+    """The block's rows beside the brief's system rows they stand for (block.yaml
+    `system`): the figures a whole front end will be held to, as far as they exist."""
+    pairs = blocks.load(block).system
+    if not pairs:
+        return []
+    sysrows = {r.id: r for r in spec.system}
+    rows = {r.id: r for r in spec.rows(block)}
+    out = ["", "## Against the brief's system rows", "",
+           "The block's own figures (worst corner over the form's corners) beside the system row they stand "
+           "for, with the margin against the system row; the system rows themselves are held by the whole "
+           "front end (`make unmet`).", "",
+           "| system row | brief | block row | worst sch | worst pex | note |", "|---|---|---|---|---|---|"]
+    for rid, sid in pairs.items():
+        sid, note = (sid, "") if isinstance(sid, str) else (sid[0], sid[1])
+        if rid not in rows or sid not in sysrows:
+            raise blocks.BlockError(f"{blocks.load(block).dir / 'block.yaml'}: system: {rid}: {sid} names no "
+                                    f"row of the block or no system row of {spec.path}")
+        row, srow = rows[rid], sysrows[sid]
+        scale = 1e-6 if (row.unit, srow.unit) == ("um2", "mm2") else 1.0
+        cells = []
+        for view in ("sch", "pex"):
+            if row.bench == "layout":
+                v = (check.load_json(BUILD / block / "signoff.json") or {}).get(row.figure) if view == "sch" else None
+                where = ""
+            else:
+                l = _worst_line(lines, row, view)
+                v, where = (l.value, f" at {l.corner}") if l and l.value is not None else (None, "")
+            if v is None:
+                cells.append("-")
+                continue
+            m = srow.margin(v * scale)
+            cells.append(f"{v * scale:.4g} {srow.unit}" + ("" if m is None else f" ({100 * m:+.0f}%)") + where)
+        out.append(f"| {sid} | {srow.brief} | {rid} | " + " | ".join(cells) + f" | {note} |")
+    return out
+
+
+def versus_lines(block, spec, lines):
+    """Ratios of the block's figures to a subcell's at the same corner and view (block.yaml
+    `versus`), e.g. the servo's offset suppression: the DDA's open-loop offset over the
+    closed loop's."""
+    out = []
+    for rid, (sub, sub_rid, what) in blocks.load(block).versus.items():
+        row = {r.id: r for r in spec.rows(block)}[rid]
+        srow = {r.id: r for r in spec.rows(sub)}[sub_rid]
+        out += ["", f"**{rid} against {sub}.{sub_rid}**: {what}", "",
+                "| corner | view | " + f"{sub}.{sub_rid} | {block}.{rid} | ratio | dB |", "|---|---|---|---|---|---|"]
+        for view in ("sch", "pex"):
+            theirs = check.load_json(BUILD / sub / f"results_{view}.json") or {}
+            ours = check.load_json(BUILD / block / f"results_{view}.json") or {}
+            for c in [c.name for c in spec.corners("short")]:
+                a, b = theirs.get(c, {}).get(srow.figure), ours.get(c, {}).get(row.figure)
+                if a is None or b is None or b == 0:
+                    continue
+                out.append(f"| {c} | {view} | {a:.4g} {srow.unit} | {b:.4g} {row.unit} | {a / b:.3g} | "
+                           f"{20 * math.log10(abs(a / b)):.1f} |")
+    return out
 
 
 def datasheet(block, spec, form="short"):
@@ -171,6 +261,7 @@ def datasheet(block, spec, form="short"):
             vals.append(" / ".join("-" if x is None else f"{x:.4g}" for x in (a, b)))
         if any(res[v].get(c, {}).get(fig) is not None for v in ("sch", "pex") for c in ci):
             out.append(f"| {fig} | {unit} | {what} | " + " | ".join(vals) + " |")
+    out += system_table(block, spec, lines) + versus_lines(block, spec, lines)
     xlines = [l for l in lines if l.kind == "cross"]
     out += ["", "## Cross-checks", "",
             *[f"- {rid}: worst {max((l.value for l in xlines if l.row == rid and l.value is not None), default=float('nan')):.2g} "
@@ -187,6 +278,9 @@ def datasheet(block, spec, form="short"):
     if plot:
         out += [f"![gain and noise]({plot.name})", ""]
     out += [f"![{png.stem}]({png.name})\n" for png in bench_plots(block)]
+    if (DOCS / f"{block}_sweep.png").exists():          # a block's own sizing study (sizing.py)
+        out += ["## Sizing sweep", "", f"`python -m pavo sizing --block {block}`:", "",
+                f"![sweep]({block}_sweep.png)", ""]
     if (DOCS / f"{block}_layout.png").exists():
         out += [f"![layout]({block}_layout.png)", ""]
     out += ["## Engineering reasons of the limits", ""]

@@ -140,14 +140,16 @@ def _magic(block: str, out: Path, fault: str) -> None:
 # ---------------------------------------------------------------- KIT FAULT fix
 def fix_gds(gds: Path, block: str | None = None, extb_enclosure: float = 0.20,
             out: Path | None = None) -> int:
-    """Add EXTBlock (111/0) over every rppd body Magic wrote without it.
+    """Add EXTBlock (111/0) over every rppd body Magic wrote without it (and, in
+    rhigh generator cells, EXTBlock + nSD: _kl_fix_rhigh).
 
     Without EXTBlock KLayout's decks do not recognise the resistor at all: LVS
     loses it and the Rppd/EXTB DRC rules never run (a false clean).  Edits the
     GDS in place (idempotent; or writes `out`) and returns the number of rppd
-    bodies the kit's recognition (PolyRes & EXTBlock & GatPoly, pSD, SalBlock)
-    then sees.  `extb_enclosure` below the 0.18 rule plants an Rppd.d fault,
-    which proves the DRC deck looks at the resistors.
+    and rhigh bodies the kit's recognition (PolyRes & EXTBlock & GatPoly, pSD,
+    SalBlock, and nSD for rhigh) then sees.  `extb_enclosure` below the 0.18 rule
+    plants an Rppd.d (rhigh: Rhi.e) fault, which proves the DRC deck looks at the
+    resistors.
     """
     gds = Path(gds)
     out = Path(out) if out else gds
@@ -220,11 +222,12 @@ def schematic_cdl(block: str) -> Path:
     return schematic.netlist(block, lvs=True)
 
 
-def schematic_resistors(block: str) -> int:
+def schematic_resistors(block: str, kind: str | None = None) -> int:
     """rppd/rhigh instances in the schematic's LVS netlist: the count the kit
-    decks must see in the layout."""
+    decks must see in the layout (`kind` "rppd" or "rhigh": that kind only)."""
     text = re.sub(r"\n\+", " ", schematic_cdl(block).read_text())
-    return len(re.findall(r"^R\S*\s.*\b(rppd|rhigh)\b", text, re.M | re.I))
+    kinds = [m.lower() for m in re.findall(r"^R\S*\s.*\b(rppd|rhigh)\b", text, re.M | re.I)]
+    return len(kinds) if kind is None else kinds.count(kind)
 
 
 def subckt_pins(netlist: Path, name: str) -> list[str]:
@@ -404,15 +407,17 @@ def step_drc(block: str) -> int:
     return n
 
 
-def lvs_resistors(block: str, fault: str | None = None) -> list[tuple[float, float]]:
-    """(w, l) in um of the rppd devices in KLayout's extracted netlist (series
-    segments are merged by the deck, so 8 x 48 um shows as one l=384u)."""
+def lvs_resistors(block: str, fault: str | None = None,
+                  kind: str | None = None) -> list[tuple[float, float]]:
+    """(w, l) in um of the rppd and rhigh devices in KLayout's extracted netlist
+    (`kind` "rppd" or "rhigh": that kind only). Series segments are merged by the
+    deck, so 8 x 48 um shows as one l=384u."""
     cir = lvs_extracted(block, fault)
     if cir is None:
         raise SignoffError(f"no extracted netlist in {build_dir(block, 'lvs', fault) / 'run'}")
     text = re.sub(r"\n\+", " ", cir.read_text())
     out = []
-    for m in re.finditer(r"^R\S*\s.*\brppd\b.*$", text, re.M):
+    for m in re.finditer(rf"^R\S*\s.*\b({kind or 'rppd|rhigh'})\b.*$", text, re.M):
         w = re.search(r"\bw=([0-9.]+)u", m.group(0))
         l = re.search(r"\bl=([0-9.]+)u", m.group(0))
         out.append((float(w.group(1)), float(l.group(1))))
@@ -423,10 +428,12 @@ def step_lvs(block: str) -> bool:
     cdl = schematic_cdl(block)
     ok, detail = lvs(block, _gds(block), cdl)
     pins = subckt_pins(cdl, block)
-    res = lvs_resistors(block)
+    res = lvs_resistors(block, kind="rppd")
+    rhigh = lvs_resistors(block, kind="rhigh")
     _record(block, lvs_match=ok, lvs_detail=detail, pins=" ".join(pins), layout_pins=layout_pins(block),
-            lvs_rppd=[f"w={w}u l={l}u" for w, l in res])
-    print(f"{block}: LVS {'MATCH' if ok else 'FAIL'}: {detail}; rppd {res}")
+            lvs_rppd=[f"w={w}u l={l}u" for w, l in res],
+            **({"lvs_rhigh": [f"w={w}u l={l}u" for w, l in rhigh]} if rhigh else {}))
+    print(f"{block}: LVS {'MATCH' if ok else 'FAIL'}: {detail}; rppd {res}" + (f"; rhigh {rhigh}" if rhigh else ""))
     return ok
 
 
@@ -468,8 +475,9 @@ def fault_layout(block: str, fault: str) -> str:
 
 
 def fault_rppd_blind(block: str) -> str:
-    """The KIT FAULT itself: Magic's raw GDS hides every rppd from the decks,
-    and a planted EXTBlock enclosure of 0.10 um (< 0.18) must raise Rppd.d."""
+    """The KIT FAULT itself: Magic's raw GDS hides every rppd/rhigh from the decks,
+    and a planted EXTBlock enclosure of 0.10 um (< 0.18) must raise Rppd.d (and
+    Rhi.e when the block has rhigh)."""
     lay = build_dir(block, "layout")
     _gds(block)
     raw = lay / f"{block}_magic.gds"
@@ -477,7 +485,8 @@ def fault_rppd_blind(block: str) -> str:
     planted = build_dir(block, "layout", "rppd_extb") / f"{block}.gds"
     n_pl = fix_gds(raw, block, extb_enclosure=0.10, out=planted)
     n, rules = drc(block, planted, "rppd_extb")
-    if n_raw != 0 or n_pl == 0 or "Rppd.d" not in rules:
+    want = [r for r, k in (("Rppd.d", "rppd"), ("Rhi.e", "rhigh")) if schematic_resistors(block, k)]
+    if n_raw != 0 or n_pl == 0 or not want or any(r not in rules for r in want):
         raise SignoffError(f"rppd visibility check failed: raw {n_raw}, planted {n_pl}, DRC {rules}")
     return f"raw Magic GDS: {n_raw} rppd seen; EXTBlock 0.10 um: {n_pl} seen, DRC {rules}"
 
@@ -499,14 +508,16 @@ def _kl_layers(ly):
 
 
 def _kl_rppd_bodies(ly, top, db) -> int:
-    """Count rppd bodies the way the kit LVS derives them (res_derivations.lvs)."""
+    """Count rppd and rhigh bodies the way the kit LVS derives them
+    (res_derivations.lvs: rhigh is rppd's marker set plus nSD)."""
     ly_ = _kl_layers(ly)
     reg = lambda k: db.Region(top.begin_shapes_rec(ly_[k])).merged()
     poly = reg("gatpoly")
     mk = reg("polyres") & reg("extblock")
     mk = mk.interacting(poly)
     body = (mk & reg("psd") & reg("salblock")) - reg("nsd")
-    return body.count()
+    rhigh = mk & reg("psd") & reg("nsd") & reg("salblock")
+    return body.count() + rhigh.count()
 
 
 def _kl_fix(gds: str, block: str = "", enclosure: str = "0.20", out: str = ""):
@@ -519,11 +530,18 @@ def _kl_fix(gds: str, block: str = "", enclosure: str = "0.20", out: str = ""):
     top = ly.cell(block) if block else ly.top_cell()
     L = _kl_layers(ly)
     dbu = ly.dbu
-    n_ext = n_psd = 0
+    n_ext = n_psd = n_rhigh = 0
     for ci in top.called_cells() + [top.cell_index()]:
         cell = ly.cell(ci)
         polyres = db.Region(cell.shapes(L["polyres"])).merged()
         if polyres.is_empty():
+            continue
+        # Magic writes rppd and rhigh alike (PolyRes, pSD, SalBlock): in the GDS only
+        # the generator cell's name (Magic's gencell prefix) tells an rhigh apart, and
+        # the rppd fix below would turn it into an rppd (no nSD)
+        if cell.name.startswith("rhigh_"):
+            n_ext += _kl_fix_rhigh(cell, L, polyres, float(enclosure), dbu, db)
+            n_rhigh += 1
             continue
         # resistor poly = body + contact heads (Rppd.d measures EXTBlock from the whole
         # GatPoly covering the body); 0.20 > the 0.18 enclosure rule, then close the
@@ -545,7 +563,27 @@ def _kl_fix(gds: str, block: str = "", enclosure: str = "0.20", out: str = ""):
             cell.shapes(L["psd"]).insert(missing)
     ly.write(out or gds)
     print(f"PAVO-RPPD {_kl_rppd_bodies(ly, top, db)}")
-    print(f"PAVO-EXTB-ADDED {n_ext} PSD-ADDED {n_psd}")
+    print(f"PAVO-EXTB-ADDED {n_ext} PSD-ADDED {n_psd}" + (f" RHIGH-CELLS {n_rhigh}" if n_rhigh else ""))
+
+
+def _kl_fix_rhigh(cell, L, polyres, enclosure, dbu, db) -> int:
+    """rhigh = PolyRes & EXTBlock & pSD & nSD & SalBlock (res_derivations.lvs): add
+    EXTBlock over the resistor poly (bodies + heads) sized `enclosure` (Rhi.e 0.18;
+    gaps < 0.40 closed: EXTB.b), nSD = that EXTBlock + 0.05 (Rhi.c wants pSD and nSD
+    0.18 around the poly), and pSD = pSD + nSD with notches < 0.32 closed (Rhi.b
+    wants the two implants identical over the resistor). Returns EXTBlock shapes added."""
+    um = lambda v: int(round(v / dbu))
+    gp = (db.Region(cell.shapes(L["gatpoly"])) + polyres).merged().interacting(polyres)
+    ext = gp.sized(um(enclosure)).sized(um(0.20)).sized(-um(0.20)).merged()
+    add = (ext - db.Region(cell.shapes(L["extblock"])).merged()).merged()
+    cell.shapes(L["extblock"]).insert(add)
+    nsd = ext.sized(um(0.05)).merged()
+    cell.shapes(L["nsd"]).insert((nsd - db.Region(cell.shapes(L["nsd"])).merged()).merged())
+    psd = (db.Region(cell.shapes(L["psd"])) + nsd).merged()
+    psd = psd.sized(um(0.16)).sized(-um(0.16)).merged()
+    cell.shapes(L["psd"]).clear()
+    cell.shapes(L["psd"]).insert(psd)
+    return add.count()
 
 
 def _kl_bbox(gds: str):

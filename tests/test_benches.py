@@ -59,8 +59,9 @@ def test_mc_deck_has_fixed_seed_then_reset(spec, block):
     assert text.index("setseed 11") < text.index("\n  reset") and "_mismatch" in text
 
 
-def test_noise_deck_is_sensor_referred_with_a_noisy_bias(spec, block):
-    text = benches.deck(block, "noise", spec.corners("short")[0])
+@pytest.mark.parametrize("nblock", [b for b in blocks.names() if "noise" in blocks.load(b).benches])
+def test_noise_deck_is_sensor_referred_with_a_noisy_bias(spec, nblock):
+    text = benches.deck(nblock, "noise", spec.corners("short")[0])
     assert "noisy=0" not in text
     assert "let noise_nv = onoise_spectrum/ac1.hvm_f0*0.0666667*1e9" in text
 

@@ -40,19 +40,38 @@ def test_double_injection_on_a_known_loop(spec, tmp_path):
     assert got["cm_pm_v_deg"] == pytest.approx(pm, abs=0.5)
     assert got["cm_peak_tian"] == pytest.approx(peak, rel=0.01)
     assert got["cm_peak_inj"] == pytest.approx(peak, rel=0.02)
+    # the DC loop gain from two operating points (the cm_t0 cross-check's second path)
+    assert got["cm_t0_dc"] == pytest.approx(abs(toy_t(0)), rel=0.01)
 
 
 @pytest.mark.parametrize("block", PROBED)
 def test_probe_moves_only_the_named_instances(block):
     p = blocks.load(block).probe
+    nets = [p["net"]] if isinstance(p["net"], str) else p["net"]
     text = schematic.netlist(block).read_text()
     out = benches.insert_probe(text, block, p["net"], p["instances"])
-    moved = [l for l in out.splitlines() if f"{p['net']}_PRB".lower() in l.lower().split() and not l.startswith("Vprobe")]
-    assert moved and all(l.lower().startswith(p["instances"].lower()) for l in moved)
-    assert f"Vprobe {p['net']}_PRB {p['net']} dc 0 ac 1" in out and f"Iprobe 0 {p['net']} dc 0 ac 0" in out
+    for net in nets:
+        moved = [l for l in out.splitlines() if f"{net}_PRB".lower() in l.lower().split()
+                 and not l.startswith(("Vprobe", "Iprobe"))]
+        assert moved and all(l.lower().startswith(p["instances"].lower()) for l in moved)
+    if isinstance(p["net"], str):
+        assert f"Vprobe {p['net']}_PRB {p['net']} dc 0 ac 1" in out and f"Iprobe 0 {p['net']} dc 0 ac 0" in out
+    else:       # a differential loop: one pair per net, all off for the bench to drive
+        for net in nets:
+            assert f"Vprobe_{net} {net}_PRB {net} dc 0 ac 0" in out and f"Iprobe_{net} 0 {net} dc 0 ac 0" in out
     # nothing else changed
     strip = lambda s: [l for l in s.splitlines() if not l.startswith(("Vprobe", "Iprobe"))]
     assert len(strip(out)) == len(strip(text.replace("\n+", " ")))
+
+
+def test_differential_probe_moves_each_net_once():
+    """A differential loop broken on two nets of one instance: both terminals move, the
+    other instances on those nets stay, and a missing net names itself."""
+    text = (".subckt top a b c\nXAMP a b c amp\nXSRV a b c srv\n.ends\n")
+    out = benches.insert_probe(text, "top", ["A", "B"], "XAMP")
+    assert "XAMP a_PRB b_PRB c amp" in out and "XSRV a b c srv" in out
+    with pytest.raises(blocks.BlockError, match="connects to net D"):
+        benches.insert_probe(text, "top", ["A", "D"], "XAMP", where="toy")
 
 
 def test_probe_without_its_instance_is_an_error():

@@ -16,10 +16,17 @@ def test_extracted_meets_every_row(spec, block, pex_results, corner):
 @pytest.mark.parametrize("corner", CI)
 def test_extraction_only_costs(sch_results, pex_results, corner):
     # wiring only adds capacitance: bandwidth may only drop and the sensor-referred
-    # noise may only rise (README: the hv model setting of extracted devices)
+    # noise may only rise (README: the hv model setting of extracted devices); a block without them (offset_loop) holds its integrating capacitance,
+    # which wiring can only grow (every block has at least one of the three)
     s, p = sch_results[corner], pex_results[corner]
-    assert p["bw_mhz"] <= s["bw_mhz"], (p["bw_mhz"], s["bw_mhz"])
-    assert p["noise_nv"] >= s["noise_nv"], (p["noise_nv"], s["noise_nv"])
+    held = [k for k in ("bw_mhz", "noise_nv", "c_int_pf") if k in s]
+    assert held
+    if "bw_mhz" in s:
+        assert p["bw_mhz"] <= s["bw_mhz"], (p["bw_mhz"], s["bw_mhz"])
+    if "noise_nv" in s:
+        assert p["noise_nv"] >= s["noise_nv"], (p["noise_nv"], s["noise_nv"])
+    if "c_int_pf" in s:
+        assert p["c_int_pf"] >= s["c_int_pf"], (p["c_int_pf"], s["c_int_pf"])
     # the same bias: extraction adds no DC path
     assert p["idd_ua"] == pytest.approx(s["idd_ua"], rel=0.01)
 

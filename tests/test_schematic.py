@@ -5,6 +5,9 @@ import pytest
 from pavo import blocks, check, faults, flow, schematic
 
 CI = ["tt_3v3_typ", "ss_3v0_wcs", "ff_3v6_bcs"]
+# blocks with the shared sensor-referred noise bench (offset_loop has none: its noise at
+# 1 MHz is integrated down by f_int/1 MHz and shows in amp_a's)
+NOISE_BLOCKS = [b for b in blocks.names() if "noise" in blocks.load(b).benches]
 
 
 def test_ci_corners_are_typical_and_two_extremes(short_corners):
@@ -17,14 +20,16 @@ def test_schematic_meets_every_row(spec, block, sch_results, corner):
     assert not miss, f"{corner}: " + "; ".join(miss)
 
 
+@pytest.mark.parametrize("block", NOISE_BLOCKS, scope="session")
 @pytest.mark.parametrize("corner", CI)
-def test_noise_total_matches_device_sum(spec, sch_results, corner):
+def test_noise_total_matches_device_sum(spec, block, sch_results, corner):
     # KIT_NOTES: an OSDI noise-summing fault is fixed only in ngspice 48
     assert sch_results[corner]["noise_sum_dev"] < spec.checks["noise_sum_tol"]
 
 
+@pytest.mark.parametrize("block", NOISE_BLOCKS, scope="session")
 @pytest.mark.parametrize("corner", CI)
-def test_sensor_referred_noise_two_paths(spec, sch_results, corner):
+def test_sensor_referred_noise_two_paths(spec, block, sch_results, corner):
     """onoise/|dVout/dVm| x k_oc from the ac sweep equals ngspice's inoise x k_oc;
     the sense-node figure is far lower (Miller), so it cannot stand in for it."""
     f = sch_results[corner]

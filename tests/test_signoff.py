@@ -25,10 +25,14 @@ def test_clean_layout_lvs_match_pins_and_sizes(block, signed_off, cdl):
     assert so.subckt_pins(cdl, block) == pins
     assert sorted(signed_off["layout_pins"]) == sorted(pins)
     # the deck merges series segments: the total length proves every segment is there
-    want = blocks.load(block).layout["rppd"]
-    res = so.lvs_resistors(block)
-    assert all(w == want["w"] for w, _ in res)
-    assert sum(l for _, l in res) == pytest.approx(signed_off["resistors_schematic"] * want["l"])
+    # (per resistor kind the block draws: block.yaml layout.rppd / layout.rhigh, w and l)
+    lay = blocks.load(block).layout
+    kinds = [k for k in ("rppd", "rhigh") if k in lay]
+    assert kinds or not signed_off["resistors_schematic"]
+    for kind in kinds:
+        res = so.lvs_resistors(block, kind=kind)
+        assert res and all(w == lay[kind]["w"] for w, _ in res)
+        assert sum(l for _, l in res) == pytest.approx(so.schematic_resistors(block, kind) * lay[kind]["l"])
 
 
 def test_lvs_compares_every_subcell_as_a_circuit(block, signed_off):
@@ -48,8 +52,12 @@ def test_every_rppd_seen_after_fix_and_none_before(block, gds, signed_off):
 
 
 def test_drc_deck_checks_the_resistors(block, gds):
-    """Planted EXTBlock enclosure 0.10 um (< 0.18): Rppd.d must fire."""
-    assert "Rppd.d" in so.fault_rppd_blind(block)
+    """Planted EXTBlock enclosure 0.10 um (< 0.18): Rppd.d must fire over rppd, Rhi.e
+    over rhigh."""
+    caught = so.fault_rppd_blind(block)
+    for rule, kind in (("Rppd.d", "rppd"), ("Rhi.e", "rhigh")):
+        if so.schematic_resistors(block, kind):
+            assert rule in caught, caught
 
 
 def test_raw_magic_gds_fails_lvs(block, gds, cdl):

@@ -57,3 +57,19 @@ def test_bad_cross_check_tolerance_names_file_and_field():
     with pytest.raises(specmod.SpecError) as e:
         specmod.load(BAD / "bad_checks_tolerance.yaml")
     assert "bad_checks_tolerance.yaml" in str(e.value) and "checks.noise_sum_tol" in str(e.value)
+
+
+def test_servo_budgets_add_up(spec):
+    """amp_a's rows are its parts' rows put together: the current is the dda's plus the
+    servo's, the closed-loop offset holds the servo's own, and the servo's filter corner
+    times the DDA's AUX1 gain (A k1 = 4.4 +-1.5 dB) lands in amp_a's high-pass window."""
+    amp = {r.id: r for r in spec.rows("amp_a")}
+    dda = {r.id: r for r in spec.rows("dda")}
+    ol = {r.id: r for r in spec.rows("offset_loop")}
+    assert amp["idd"].max == dda["idd"].max + ol["idd"].max
+    assert amp["offset_out"].max >= ol["offset"].max
+    ak1 = (10 ** ((4.4 - 1.5) / 20), 10 ** ((4.4 + 1.5) / 20))
+    assert ol["f_int"].min * ak1[0] >= amp["hp"].min
+    assert ol["f_int"].max * ak1[1] <= amp["hp"].max
+    # the DDA's AUX1 reach covers its own worst open-loop offset limit's use
+    assert dda["aux1_range"].min > 0.41

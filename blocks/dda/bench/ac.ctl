@@ -1,4 +1,4 @@
-* expect: gain_db gain_lf_db bw_mhz k1_db k2_db
+* expect: gain_db gain_lf_db bw_mhz k1_db k2_db aux1_range_v
 .control
 set num_threads=1
 set filetype=ascii
@@ -23,9 +23,17 @@ alter @vx1[acmag] = 0
 alter @vx2[acmag] = 1
 ac lin 1 1e6 1e6
 let k2_db = db((v(outp)-v(outn))/(v(a2p)-v(a2n))) - ac1.gain_db
+* AUX1's reach: the output shift with AUX1 driven far past the aux pair's range (+-1 V
+* differential); the pair's tail current times the load sets it, and the offset servo can
+* cancel no more DDA output offset than this
+alter @vx2[acmag] = 0
+dc vx1 -1 1 0.05
+let vod = v(outp)-v(outn)
+let aux1_range_v = min(vod[length(vod)-1], -vod[0])
 echo PAVO gain_db = $&ac1.gain_db
 echo PAVO gain_lf_db = $&ac1.gain_lf_db
 echo PAVO bw_mhz = $&ac1.bw_mhz
 echo PAVO k1_db = $&ac2.k1_db
-echo PAVO k2_db = $&k2_db
+echo PAVO k2_db = $&ac3.k2_db
+echo PAVO aux1_range_v = $&aux1_range_v
 .endc

@@ -11,7 +11,7 @@
 # An unknown key is an error. Every limit of a simulated result must be such a
 # reference (tests/test_cace.py); units are the spec row's (rtHz written as √Hz).
 # The benches are the plain ngspice decks (blocks/dda/bench/: direct and sensor
-# front ends, op/ac/mc/swing.ctl, the shared sensor-referred noise deck); the
+# front ends, ac/mc/swing.ctl, the shared op and sensor-referred noise decks); the
 # sensor, load and bias below are theirs (pavo/sensor.py Sensor(),
 # blocks/dda/block.yaml vcm and cload). The aux inputs A1P/A1N/A2P/A2N sit at
 # the DUT's own VCM output in every bench (ideal VCVS, as the plain front ends).
@@ -116,7 +116,7 @@ parameters:
     description: >-
       ideal differential drive of INP/INN (the plain ac deck): gain (v(outp)-v(outn))/(v(inp)-v(inn)) at
       fgain, -3 dB bandwidth, and the aux ports' gains against the main port at fgain,
-      out = A [(INP-INN) + k1 (A1P-A1N) + k2 (A2P-A2N)]
+      out = A [(INP-INN) + k1 (A1P-A1N) + k2 (A2P-A2N)]; then AUX1's reach, a DC sweep of A1P-A1N over +-1 V
     spec:
       gain_1m:
         display: Gain @1 MHz
@@ -147,12 +147,21 @@ parameters:
         description: differential gain at 10 kHz (the bandwidth's reference, information)
         unit: dB
         typical: {value: any}
+      aux1_range:
+        display: AUX1 reach
+        description: >-
+          output shift v(outp)-v(outn) with AUX1 driven to +-1 V differential (DC sweep of vx1, inputs at
+          Vcm), the smaller polarity: the most DDA output offset the servo can cancel
+        unit: V
+        minimum: {value: spec:aux1_range.min}
+      aux1_pos: {display: AUX1 reach (+1 V), unit: V, typical: {value: any}}
+      aux1_neg: {display: AUX1 reach (-1 V), unit: V, typical: {value: any}}
     tool:
       ngspice:
         template: tb_ac.sch
         format: ascii
         suffix: .data
-        variables: [null, gain_1m, bw, k1, k2, gain_lf]
+        variables: [null, gain_1m, bw, k1, k2, gain_lf, aux1_range, aux1_pos, aux1_neg]
     conditions:
       fgain: {description: gain frequency, display: f, unit: Hz, typical: 1.0e+6}
   noise:

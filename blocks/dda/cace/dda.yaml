@@ -176,7 +176,8 @@ parameters:
   gain:
     display: Differential gain
     description: 'ideal differential drive of INP/INN (the plain ac deck): gain (v(outp)-v(outn))/(v(inp)-v(inn)) at fgain,
-      -3 dB bandwidth, and the aux ports'' gains against the main port at fgain, out = A [(INP-INN) + k1 (A1P-A1N) + k2 (A2P-A2N)]'
+      -3 dB bandwidth, and the aux ports'' gains against the main port at fgain, out = A [(INP-INN) + k1 (A1P-A1N) + k2 (A2P-A2N)];
+      then AUX1''s reach, a DC sweep of A1P-A1N over +-1 V'
     spec:
       gain_1m:
         display: Gain @1 MHz
@@ -216,6 +217,23 @@ parameters:
         unit: dB
         typical:
           value: any
+      aux1_range:
+        display: AUX1 reach
+        description: 'output shift v(outp)-v(outn) with AUX1 driven to +-1 V differential (DC sweep of vx1, inputs at Vcm),
+          the smaller polarity: the most DDA output offset the servo can cancel'
+        unit: V
+        minimum:
+          value: 0.55
+      aux1_pos:
+        display: AUX1 reach (+1 V)
+        unit: V
+        typical:
+          value: any
+      aux1_neg:
+        display: AUX1 reach (-1 V)
+        unit: V
+        typical:
+          value: any
     tool:
       ngspice:
         template: tb_ac.sch
@@ -228,6 +246,9 @@ parameters:
         - k1
         - k2
         - gain_lf
+        - aux1_range
+        - aux1_pos
+        - aux1_neg
     conditions:
       fgain:
         description: gain frequency

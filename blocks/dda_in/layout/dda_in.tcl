@@ -19,28 +19,11 @@
 #                 compete with FEOL), so its 450 um2 costs no extra area.
 # Routing: M1/M2 inside the generators, M3 horizontal buses, M4 vertical jumps.
 
-if {![info exists outdir]} {
-    if {[info exists ::env(PAVO_OUTDIR)]} {set outdir $::env(PAVO_OUTDIR)} else {set outdir [pwd]}
-}
-if {![info exists fault]} {
-    if {[info exists ::env(PAVO_FAULT)]} {set fault $::env(PAVO_FAULT)} else {set fault ""}
-}
-if {[lsearch {"" none short_out spacing} $fault] < 0} {
-    puts stderr "PAVO-ERROR unknown fault '$fault'"
-    quit -noprompt
-}
-file mkdir $outdir
-cd $outdir
-
-tech unlock *
-drc off
-snap internal
-cellname create dda_in
-load dda_in
+source [file join [file dirname [file normalize [info script]]] .. .. .. pavo magic_lib.tcl]
+begin_cell dda_in {none short_out spacing}
 
 # ---------------------------------------------------------------- helpers
 # R C stack place pin ring: pavo/magic_lib.tcl
-source [file join [file dirname [file normalize [info script]]] .. .. .. pavo magic_lib.tcl]
 # p+ substrate guard ring (VSS): 0.36 activ/M1 ring with a contact row
 proc pring {x1 y1 x2 y2} { ring $x1 $y1 $x2 $y2 psd psc }
 
@@ -252,24 +235,4 @@ if {$fault eq "short_out"} {
 }
 
 # ---------------------------------------------------------------- outputs
-select top cell
-puts "PAVO-BBOX [box values]"
-# Magic's own bbox includes well/implant halos down to -0.28; pin the abstract
-# to the drawn extent (pSD of the rings, as in the GDS) so the LEF SIZE is the
-# area the study reports
-box values 0um -0.03um 24.85um 50.58um
-units internal
-property FIXED_BBOX [box values]
-units microns
-# extract BEFORE writing: after `writeall`/`gds write` in the same session the
-# rppd cell re-extracts with no resistor devices (seen on magic 8.3.629)
-extract all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice -o dda_in_ext.spice
-cellname delete (UNNAMED)
-writeall force
-gds write dda_in.gds
-lef write dda_in.lef -hide
-puts "PAVO-DONE"
-quit -noprompt
+finish_cell dda_in 0 -0.03 24.85 50.58

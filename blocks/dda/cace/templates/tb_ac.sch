@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dda CACE bench: gain, -3 dB bandwidth and aux-port gains k1, k2 (the plain ac deck)} -560 -760 0 0 0.4 0.4 {}
+T {dda CACE bench: gain, -3 dB bandwidth, aux-port gains k1, k2 and AUX1's reach (the plain ac deck)} -560 -760 0 0 0.4 0.4 {}
 C {vsource.sym} -500 -650 0 0 {name=Vdd value="CACE\{vdd\}" m=1 savecurrent=false}
 C {lab_pin.sym} -500 -680 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -500 -620 0 0 {name=l2 sig_type=std_logic lab=GND}
@@ -108,6 +108,16 @@ alter @vx1[acmag] = 0
 alter @vx2[acmag] = 1
 ac lin 1 CACE\{fgain\} CACE\{fgain\}
 let k2 = db((v(outp)-v(outn))/(v(a2p)-v(a2n))) - ac1.gain_1m
+* AUX1's reach (as ac.ctl): the output shift with AUX1 driven to +-1 V differential, a DC sweep
+* of vx1; the smaller polarity
+alter @vx2[acmag] = 0
+dc Vx1 -1 1 0.05
+let vod = v(outp)-v(outn)
+let aux1_pos = vod[length(vod)-1]
+let aux1_neg = vod[0]
+let aux1_range = min(aux1_pos, -aux1_neg)
+* ngspice numbers the plots with one counter (this one is dc3): keep its name
+set dcplot = $curplot
 * write from a one-point plot (in an ac plot wrdata repeats scalars per frequency)
 op
 let gain_1m = ac1.gain_1m
@@ -115,7 +125,10 @@ let gain_lf = ac1.gain_lf
 let bw = ac1.bw
 let k1 = ac2.k1
 let k2 = ac3.k2
-print gain_1m gain_lf bw k1 k2
-wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data gain_1m bw k1 k2 gain_lf
+let aux1_range = \{$dcplot\}.aux1_range
+let aux1_pos = \{$dcplot\}.aux1_pos
+let aux1_neg = \{$dcplot\}.aux1_neg
+print gain_1m gain_lf bw k1 k2 aux1_range aux1_pos aux1_neg
+wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data gain_1m bw k1 k2 gain_lf aux1_range aux1_pos aux1_neg
 .endc
 "}

@@ -90,7 +90,7 @@ C {code_shown.sym} 600 -700 0 0 {name=MODELS only_toplevel=false value=".lib cor
 C {code_shown.sym} 600 -450 0 0 {name=CONTROL only_toplevel=false value=".control
 set num_threads=1
 set wr_singlescale
-* as blocks/dda/bench/op.ctl
+* as the shared op deck (pavo/benches.py)
 op
 let idd = -i(Vdd)
 let vout_cm = (v(outp)+v(outn))/2

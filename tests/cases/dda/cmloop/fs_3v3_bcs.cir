@@ -1,5 +1,5 @@
 * PAVO dda bench=cmloop corner=fs_3v3_bcs (written by pavo.benches; regenerate, do not edit)
-* expect: cm_pm_deg cm_fu_mhz cm_t0_db cm_pm_v_deg cm_peak_tian cm_peak_inj
+* expect: cm_pm_deg cm_fu_mhz cm_t0_db cm_pm_v_deg cm_peak_tian cm_peak_inj cm_t0_dc
 .lib cornerMOShv.lib mos_fs
 .lib cornerRES.lib res_bcs
 .lib cornerCAP.lib cap_bcs
@@ -33,16 +33,16 @@ Icmn 0 outn dc 0 ac 0
 set num_threads=1
 set filetype=ascii
 * Common-mode loop gain by Middlebrook's double injection (Tian's form): the DUT netlist
-* carries a probe between the CS net (driver side: the gain resistors' centre tap) and the
-* CMFB pair's gate (CS_PRB, load side): Vprobe CS_PRB CS (voltage injection), Iprobe into CS.
+* carries a probe between the probe net (driver side) and the moved terminals of the block's probe
+* instances (CS_PRB, load side): Vprobe CS_PRB CS (voltage injection), Iprobe into CS.
 * Run 1, voltage injection: Tv = -v(CS)/v(CS_PRB).
-ac dec 40 1k 10g
+ac dec 40 0.1 10g
 let tv = -v(x1.cs)/v(x1.cs_prb)
 * Run 2, current injection: Ti = i(driver side)/i(load side), the load side's share
 * iy = -i(Vprobe) of the injected 1 A.
 alter @v.x1.vprobe[acmag] = 0
 alter @i.x1.iprobe[acmag] = 1
-ac dec 40 1k 10g
+ac dec 40 0.1 10g
 let iy = -i(v.x1.vprobe)
 let ti = (1 - iy)/iy
 * 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
@@ -51,7 +51,7 @@ let tdb = db(t)
 let tph = 180/pi*cph(t)
 let tvdb = db(ac1.tv)
 let tvph = 180/pi*cph(ac1.tv)
-meas ac cm_t0_db find tdb at=1e3
+meas ac cm_t0_db find tdb at=0.1
 meas ac fu when tdb=0 fall=1
 meas ac phu find tph at=fu
 meas ac fuv when tvdb=0 fall=1
@@ -68,7 +68,7 @@ write cmloop.raw tdb tph
 alter @i.x1.iprobe[acmag] = 0
 alter @icmp[acmag] = 1
 alter @icmn[acmag] = 1
-ac dec 40 1k 10g
+ac dec 40 0.1 10g
 let zc = mag((v(outp)+v(outn))/2)
 let chf = 1/(2*pi*10e9*zc[length(zc)-1])
 let cm_peak_inj = vecmax(zc*2*pi*frequency*chf)
@@ -78,5 +78,21 @@ echo PAVO cm_t0_db = $&ac2.cm_t0_db
 echo PAVO cm_pm_v_deg = $&ac2.cm_pm_v_deg
 echo PAVO cm_peak_tian = $&ac2.cm_peak_tian
 echo PAVO cm_peak_inj = $&cm_peak_inj
+* Run 4, DC: the loop gain from two operating points, the probe's source stepped by 10 mV:
+* T0 = -d v(CS)/d v(CS_PRB), held against Tian's T at 1 kHz (a second analysis)
+alter @icmp[acmag] = 0
+alter @icmn[acmag] = 0
+* (the probe side moves by 10 mV/(1+T0), some uV: tight tolerances for these two points)
+option reltol=1e-7 vntol=1e-12 abstol=1e-16
+setplot const
+let pq = vector(2)
+op
+let pq[0] = v(x1.cs)
+let pq[1] = v(x1.cs_prb)
+alter @v.x1.vprobe[dc] = 10m
+op
+let cm_t0_dc = -(v(x1.cs) - pq[0])/(v(x1.cs_prb) - pq[1])
+alter @v.x1.vprobe[dc] = 0
+echo PAVO cm_t0_dc = $&cm_t0_dc
 .endc
 .end

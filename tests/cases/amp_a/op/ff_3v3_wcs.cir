@@ -1,0 +1,42 @@
+* PAVO amp_a bench=op corner=ff_3v3_wcs (written by pavo.benches; regenerate, do not edit)
+* expect: idd_ua vout_cm vout_diff cm_err_mv
+.lib cornerMOShv.lib mos_ff
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
+.include dut.spice
+.param vdd=3.3 vcm=1.4 cload=3e-13
+* every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes
+* (KIT_NOTES), and schematic and extracted views must see the same bench
+.option rshunt=1e12
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vcm}
+* amp_a front end: ideal differential drive vid around Vcm at stage 1's inputs (op, ac,
+* offset, loop gain); the AUX2 port at the amplifier's own VCM output plus an ideal
+* differential source vx2 (the AC sensor-offset injection's port), AUX1 is internal
+Vid vid 0 0
+Ep inp vcm vid 0 0.5
+En inn vcm vid 0 -0.5
+Vx2 vx2 0 0
+Ea2p a2p vcmo vx2 0 0.5
+Ea2n a2n vcmo vx2 0 -0.5
+X1 vdd vss inp inn outp outn a2p a2n nb vcmo amp_a
+CLp outp 0 {cload}
+CLn outn 0 {cload}
+* common-mode current injection (a CM loop's cross-check), off unless a bench turns it on
+Icmp 0 outp dc 0 ac 0
+Icmn 0 outn dc 0 ac 0
+.control
+set num_threads=1
+op
+let idd_ua = -i(vdd)*1e6
+let vout_cm = (v(outp)+v(outn))/2
+let vout_diff = v(outp)-v(outn)
+echo PAVO idd_ua = $&idd_ua
+echo PAVO vout_cm = $&vout_cm
+echo PAVO vout_diff = $&vout_diff
+* the CMFB's error: output common mode against the VCM reference it is told to hold
+let cm_err_mv = abs(vout_cm - v(vcmo))*1e3
+echo PAVO cm_err_mv = $&cm_err_mv
+.endc
+.end

@@ -1,0 +1,109 @@
+* PAVO offset_loop bench=cmloop corner=tt_3v3_bcs (written by pavo.benches; regenerate, do not edit)
+* expect: cm_pm_deg cm_fu_mhz cm_t0_db cm_pm_v_deg cm_peak_tian cm_peak_inj cm_t0_dc
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
+.include dut.spice
+.param vdd=3.3 vcm=2.3 cload=3e-14
+* every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes
+* (KIT_NOTES), and schematic and extracted views must see the same bench
+.option rshunt=1e12
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vcm}
+* offset_loop front end, outputs free (the AUX1 gates of the DDA as the load): an ideal
+* differential drive vid around vcmo, the stand-in of the DDA's output common mode and of its
+* VCM pin (vdd - 1.0 V; the dda's VCM measured 1.98/2.30/2.61 V at ss 3.0/tt 3.3/ff 3.6 V).
+* NB comes from a replica of dda_in's reference (the same kit devices: 8 rppd 0.5u x 48u from
+* its own supply Vddr into an nmos diode 8u/2u), so it moves over corners as in amp_a and
+* Idd is the block's own.
+Vddr vddr 0 {vdd}
+XRB1 vddr rb1 vss rppd w=0.5e-6 l=48e-6 m=1 b=0
+XRB2 rb1 rb2 vss rppd w=0.5e-6 l=48e-6 m=1 b=0
+XRB3 rb2 rb3 vss rppd w=0.5e-6 l=48e-6 m=1 b=0
+XRB4 rb3 rb4 vss rppd w=0.5e-6 l=48e-6 m=1 b=0
+XRB5 rb4 rb5 vss rppd w=0.5e-6 l=48e-6 m=1 b=0
+XRB6 rb5 rb6 vss rppd w=0.5e-6 l=48e-6 m=1 b=0
+XRB7 rb6 rb7 vss rppd w=0.5e-6 l=48e-6 m=1 b=0
+XRB8 rb7 nb vss rppd w=0.5e-6 l=48e-6 m=1 b=0
+XMNB nb nb vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1
+Vcmo vcmo 0 {vdd-1.0}
+Vid vid 0 0
+Ep inp vcmo vid 0 0.5
+En inn vcmo vid 0 -0.5
+X1 vdd vss inp inn outp outn nb vcmo offset_loop
+CLp outp 0 {cload}
+CLn outn 0 {cload}
+* differential current (into OUTP, out of OUTN: the integrating capacitance) and common-mode
+* current (into both: the CM loop's cross-check), off unless a bench turns them on
+Icp 0 outp dc 0 ac 0
+Icn outn 0 dc 0 ac 0
+Icmp 0 outp dc 0 ac 0
+Icmn 0 outn dc 0 ac 0
+.control
+set num_threads=1
+set filetype=ascii
+* Common-mode loop gain by Middlebrook's double injection (Tian's form): the DUT netlist
+* carries a probe between the probe net (driver side) and the moved terminals of the block's probe
+* instances (PCM_PRB, load side): Vprobe PCM_PRB PCM (voltage injection), Iprobe into PCM.
+* Run 1, voltage injection: Tv = -v(CS)/v(CS_PRB).
+ac dec 40 0.1 10g
+let tv = -v(x1.pcm)/v(x1.pcm_prb)
+* Run 2, current injection: Ti = i(driver side)/i(load side), the load side's share
+* iy = -i(Vprobe) of the injected 1 A.
+alter @v.x1.vprobe[acmag] = 0
+alter @i.x1.iprobe[acmag] = 1
+ac dec 40 0.1 10g
+let iy = -i(v.x1.vprobe)
+let ti = (1 - iy)/iy
+* 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let tvdb = db(ac1.tv)
+let tvph = 180/pi*cph(ac1.tv)
+meas ac cm_t0_db find tdb at=0.1
+meas ac fu when tdb=0 fall=1
+meas ac phu find tph at=fu
+meas ac fuv when tvdb=0 fall=1
+meas ac phuv find tvph at=fuv
+let cm_pm_deg = 180 + phu
+let cm_pm_v_deg = 180 + phuv
+let cm_fu_mhz = fu/1e6
+* the CM sensitivity peak max|1/(1+T)|, to be held against the injection below
+let cm_peak_tian = vecmax(mag(1/(1+t)))
+write cmloop.raw tdb tph
+* Run 3, the loop closed (probe sources off): a CM current into both outputs; far above
+* the loop's crossover the outputs are bare capacitors, so |v_cm| w C_hf (C_hf from 10 GHz)
+* is the loop's sensitivity |1/(1+T)| measured without breaking anything
+alter @i.x1.iprobe[acmag] = 0
+alter @icmp[acmag] = 1
+alter @icmn[acmag] = 1
+ac dec 40 0.1 10g
+let zc = mag((v(outp)+v(outn))/2)
+let chf = 1/(2*pi*10e9*zc[length(zc)-1])
+let cm_peak_inj = vecmax(zc*2*pi*frequency*chf)
+echo PAVO cm_pm_deg = $&ac2.cm_pm_deg
+echo PAVO cm_fu_mhz = $&ac2.cm_fu_mhz
+echo PAVO cm_t0_db = $&ac2.cm_t0_db
+echo PAVO cm_pm_v_deg = $&ac2.cm_pm_v_deg
+echo PAVO cm_peak_tian = $&ac2.cm_peak_tian
+echo PAVO cm_peak_inj = $&cm_peak_inj
+* Run 4, DC: the loop gain from two operating points, the probe's source stepped by 10 mV:
+* T0 = -d v(PCM)/d v(PCM_PRB), held against Tian's T at 1 kHz (a second analysis)
+alter @icmp[acmag] = 0
+alter @icmn[acmag] = 0
+* (the probe side moves by 10 mV/(1+T0), some uV: tight tolerances for these two points)
+option reltol=1e-7 vntol=1e-12 abstol=1e-16
+setplot const
+let pq = vector(2)
+op
+let pq[0] = v(x1.pcm)
+let pq[1] = v(x1.pcm_prb)
+alter @v.x1.vprobe[dc] = 10m
+op
+let cm_t0_dc = -(v(x1.pcm) - pq[0])/(v(x1.pcm_prb) - pq[1])
+alter @v.x1.vprobe[dc] = 0
+echo PAVO cm_t0_dc = $&cm_t0_dc
+.endc
+.end

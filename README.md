@@ -8,11 +8,13 @@ lays each out with the kit's Magic device generators, signs each off with the
 kit's KLayout DRC and LVS decks, re-simulates the Magic-extracted netlist, and
 reports area against measured figures.
 
-Two blocks are carried through every step today: `dda_in`, the noise-optimised
-first stage of topology A's differential difference amplifier (seed paper
-`../shared/refs/000_*`), and `dda`, the whole two-stage, three-input DDA with
-`dda_in` as its first stage (a subcell in schematic and layout). The brief's
-system rows stand in the unmet list until the system benches exist.
+Four blocks are carried through every step today, all of topology A (seed paper
+`../shared/refs/000_*`): `dda_in`, the noise-optimised first stage of its
+differential difference amplifier; `dda`, the whole two-stage, three-input DDA with
+`dda_in` as its first stage; `offset_loop`, the DC-offset servo (an rhigh-degenerated
+gm-C integrator on cap_cmim); and `amp_a`, the DDA with the servo closed around it
+(each a subcell of the next in schematic and layout). The brief's system rows stand
+in the unmet list until the system benches exist.
 
 ## The two commands
 
@@ -37,6 +39,7 @@ failed run), with one line naming what and where.
 |---|---|---|
 | specification (every limit, the brief's figure beside it, the reason; the noise reference; cross-check tolerances) | `spec/spec.yaml` | yes |
 | what is specific to a block: pins, benches and their front ends (`*.cir`) and own measurements (`*.ctl`), a loop-gain probe, its cross-checks, planted faults, layout faults and subcells, resistors | `blocks/<block>/block.yaml`, `blocks/<block>/bench/` | yes |
+| a block's own sizing study (offset_loop: the capacitor against gm sweep) | `blocks/<block>/sizing.py` (`make sizing BLOCK=...`) | yes |
 | schematic and symbol (xschem) | `blocks/<block>/schematic/` | yes |
 | Magic layout script | `blocks/<block>/layout/` | yes (script and LEF) |
 | CACE datasheet and its xschem testbenches | `blocks/<block>/cace/` | yes |
@@ -98,11 +101,18 @@ confirmed: the stage row's 40 nV/rtHz on v_oc holds with 35 % margin.
   `dda_in` and of `dda`: every current of stage 2 mirrors it (one bias generator for
   both stages; the offset loop and the VGA will mirror it too).
 - **Stage 2** sums a main nmos pair (24u/1.5u, 4 fingers; S1P/S1N from stage 1) and two
-  auxiliary pairs (8u/2u: AUX1 for the DC-offset loop, AUX2 for the AC sensor-offset
+  auxiliary pairs (AUX1 4u/5u for the DC-offset loop, AUX2 8u/2u for the AC sensor-offset
   injection) into pmos cascode loads. The differential gain is gm x RL with RL two
   rppd 0.5u x 48u per side (49.6 kOhm); their centre tap CS is the common-mode sense.
-  Tails are cascoded nmos mirrors of NB (main 4 units, 50 uA; aux half a unit each),
-  the cascode gates NC/PC come from 1/4-size diodes. Stage 2 gives x10.5 (20.4 dB).
+  Tails are cascoded nmos mirrors of NB (main 4 units, 50 uA; AUX1 1.5 units, AUX2 half
+  a unit), the cascode gates NC/PC come from 1/4-size diodes. Stage 2 gives x10.5 (20.4 dB).
+- **AUX1's reach** (issue 7): the servo can cancel no more output offset than the AUX1
+  pair's tail current times the load. With the half-unit tail of issue 6 that was
+  0.23-0.30 V, under the DDA's own 3 sigma offset, and amp_a's Monte Carlo found the
+  servo railed in one of 40 samples (97 mV left at the output). The tail is now 1.5
+  units and the pair 4u/5u (a third of the W/L, so k1 stays at -26.5 to -27.2 dB): the
+  reach is 0.69-0.88 V (row `aux1_range` >= 0.55 V), for 12 uA more (158.9 -> 170.7 uA
+  at tt); the fixed loads grew to 20u to carry it (CM error 4-5 mV, CM margin 55-58 deg).
 - **CMFB**: an nmos pair compares CS with VCM; its pmos diode PBCM drives one fifth of
   each load (8u/2u beside a fixed 16u/2u on PB). With the whole load on PBCM the CM
   loop crossed at 25 MHz with 6 degrees of margin (the load gates' 0.5 pF put the
@@ -121,11 +131,11 @@ confirmed: the stage row's 40 nV/rtHz on v_oc holds with 35 % margin.
   would halve it; the chain row will tell whether it is needed.
 
 k1 and k2 follow the issue's form out = A [(INP-INN) + k1 (A1P-A1N) + k2 (A2P-A2N)]:
-both are -26.6 dB (the two aux pairs are the same), so the offset loop's +-0.5 V
-reaches 23 mV at the input, 2.3 times the DDA's 3 sigma input offset (9-10 mV).
+k2 is -26.6 dB, k1 -26.5 to -27.2 dB. The reach through AUX1 is not k1 times the
+servo's swing: the AUX1 pair saturates first (see above), so it has its own row.
 
-Benches of `dda` (its own `.ctl` files beside the front ends): `op` (current, CM
-error), `ac` (gain at 1 MHz, -3 dB bandwidth, k1, k2), the shared `noise`, `mc`
+Benches of `dda` (its own `.ctl` files beside the front ends; `op` and `cmloop` are
+shared): `op` (current, CM error), `ac` (gain at 1 MHz, -3 dB bandwidth, k1, k2, AUX1's reach), the shared `noise`, `mc`
 (output offset before the DC loop, input-referred offset, CMRR and PSRR at 1 kHz and
 1 MHz as the smallest over the 40 samples), `swing` (DC transfer, 1 % compression)
 and `cmloop`. The CM loop gain is Middlebrook's double injection in Tian's form:
@@ -144,6 +154,54 @@ common mode and VDD (`rr_dc`, 5 %; 0.5 % seen; per sample the two part where a
 sample's CM gain nearly cancels and the step's second order shows, so the reported
 worst is what is compared).
 
+## offset_loop today
+
+`offset_loop` is the DC-offset servo (seed paper: "DC feedback employing a narrow-band
+offset amplifier"; the lecture's Fang-Xie design: a low-gm gm-C low-pass, ~50 kHz, on an
+on-chip capacitor), signed off on its own (`docs/offset_loop.md`):
+
+- **Transconductor**: an nmos pair (10u/2u, ABBA) degenerated by two rhigh strings of
+  8 x 0.5u/43u (1.1 MOhm each) to one tail; gm = 1/(n Rs) with n the body-effect factor
+  (the sources sit ~1.4 V over the substrate): 0.35 uA/V at tt, 0.28-0.47 over the CI
+  corners, set by the rhigh corner (+-25 %). The tail (1.06 uA) makes I Rs = 1.07 V, so
+  the linear range (10 % compression) is 1.57-1.69 V: the DDA's full-scale chopped square
+  wave cannot clip it (clipped, its two half periods' currents cancel and the DC gain goes).
+- **Integrator**: a floating cap_cmim, two 25 x 25 um halves antiparallel (a floating
+  capacitor is 4 times the differential capacitance of two grounded ones per area):
+  1.98 pF measured; f_int = gm/(2 pi C) = 20-42 kHz (CI corners), DC gain 45 dB.
+- **Output common mode** at the DDA's VCM, so AUX1 needs no level shifter: loads are 3/4
+  fixed (2.5u/25u pmos, matched at high overdrive) and 1/4 from a two-pair CMFB against
+  VCM. With nothing more the CM loop had ~20 degrees (sensitivity peak 3.2); CC1/CC2
+  (10 x 10 um MIM) from the outputs to X, the sensing pairs' pmos diode (it moves -1 x
+  the output CM, and is quiet for a differential signal), double as Miller CM
+  capacitance: 95-102 degrees. Tying them to the CMFB mirror's gate instead gave the
+  same closed-loop peak but put right-half-plane poles into the broken loop (a
+  bootstrapped capacitor): its Bode margin meant nothing.
+- **The sweep** (`python -m pavo sizing --block offset_loop`, `docs/offset_loop_sweep.png`):
+  at a fixed f_int a smaller C needs a smaller gm, i.e. longer rhigh (I Rs held for the
+  linear range, so the current falls, the resistor grows). cap_cmim sits in Metal5/
+  TopMetal1 over the transistors and strings, so the block is the larger of two floors,
+  the capacitor's and the strings'+devices'. ngspice gives Rs for each gm; the least
+  silicon is at 2.5 pF (2240 um2 by the model), flat from 2 to 3 pF; the drawn 1.98 pF
+  is +7.8 % (the model gives 2415 um2, the layout's bounding box is 2416 um2). The
+  lecture's 20 pF would take about 14 000 um2.
+- **Layout**: 53.00 x 45.58 um = 2416 um2; the strings in two columns at the sides, the
+  transistors in the middle, the four MIM plates over both.
+
+## amp_a today
+
+`amp_a` is the DDA with the servo closed around it (`docs/amp_a.md`): XDDA's outputs
+feed XOL crossed (OUTN -> INP) and XOL drives AUX1. The closed loop is a high-pass at
+f_int x A k1: 31-71 kHz (CI corners), loop phase margin 90 degrees, and at the 1 MHz
+chopping frequency the gain moves by 0.002-0.021 dB (row: 0.1). With the loop closed the
+output offset is the servo's own input offset plus the DDA's over the loop gain (50 dB):
+18.5-20.7 mV |mean|+3 sigma over 40 runs, against the dda's 201-350 mV open loop (a
+suppression of 20-26 dB, printed in the datasheet). The servo's loop gain is a
+differential double injection: `block.yaml probe` names two nets (A1P, A1N) of the XDDA
+instance, `benches.insert_probe` puts a Vprobe/Iprobe pair on each, and the bench drives
+them antisymmetrically, so only the differential mode moves. Layout: the servo above
+the DDA, 58.93 x 98.86 um = 5826 um2 (the two cells 5542 um2).
+
 ## How a figure is held
 
 `python -m pavo check` (the CI gate) prints, per row, corner and view, the
@@ -152,7 +210,11 @@ limit, the brief's figure, the measured value (schematic `sch` and extracted
 gated: spec rows (min and/or max), cross-checks (the noise total against the
 root sum of per-device densities; the sensor-referred figure by two paths,
 onoise/|dVout/dVm| and ngspice's inoise; for dda the gain against the DC slope, the
-CM sensitivity peak and the worst CMRR/PSRR two ways; a block lists its own under `cross` in block.yaml;
+CM sensitivity peak and the worst CMRR/PSRR two ways; for every CM loop its gain from
+Tian's T against two DC operating points with the probe's source stepped (`cm_t0`); for
+offset_loop the filter corner against gm/(2 pi C) from the held-output gm and a measured
+C (`fint`); for amp_a the high-pass corner against the loop gain's unity crossing (`hp`)
+and |T(1 MHz)| against the corner over 1 MHz (`t1m`); a block lists its own under `cross` in block.yaml;
 tolerances in `spec/spec.yaml`), and
 sign-off rules (DRC errors 0, LVS match, layout pins equal the block's, every
 schematic resistor seen by the kit decks; a test also holds that LVS pairs every
@@ -173,7 +235,9 @@ min-limited one and the nearest to its limit for a window (`check.worst`).
 
 Benches (`pavo/benches.py`; a deck is the shared head, the block's front end
 from `blocks/<block>/bench/` and the bench's measurement): `op` (supply
-current), `ac` (gain at 1 MHz from the inputs and from v_oc, -3 dB bandwidth
+current; with a front end that names its CM reference `vcmo`, the CM error), `cmloop`
+(a CM loop's gain by double injection at the block's probe net, and its DC cross-check),
+`ac` (gain at 1 MHz from the inputs and from v_oc, -3 dB bandwidth
 into 200 fF per output), `noise` (`.noise` through the sensor model at 1 MHz,
 referred to v_oc, with the two cross-checks), `mc` (input offset, `*_mismatch`
 libraries, `setseed 11` then `reset` before each sample). The short form (CI)
@@ -183,9 +247,12 @@ rppd corner follows the cap corner. One ngspice thread per run, runs spread over
 `nproc` processes (`PAVO_JOBS` overrides).
 
 A block is a folder: `blocks/<block>/block.yaml` (pins, benches and their front
-ends, the schematic faults with the instance each mis-sizes and the rows that
+ends, the schematic faults with the instance each mis-sizes (or a regex of
+instances with their count, and `param: l` to scale a length) and the rows that
 must catch it, the layout faults with the check that must catch each, the subcells
-whose layout it places, the rppd size, the loop-gain probe and the cross-checks),
+whose layout it places, the rppd/rhigh sizes, the loop-gain probe (one net, or a
+list for a differential loop) and the cross-checks; for the datasheet the system
+rows its figures stand for and a ratio to a subcell's figure), an optional `sizing.py`,
 its schematic, layout script, CACE template, bench front ends and own measurements
 (`bench/<bench>.ctl`: an `* expect:` line naming the figures it prints, `{mc_runs}`
 and `{mc_seed}` filled from the spec). Adding one edits no shared module; the tests
@@ -238,8 +305,13 @@ extraction only costs bandwidth and adds sensor-referred noise.
 
 ## Kit fault handled in the flow
 
-Magic's GDS output has no EXTBlock over `rppd`, so KLayout neither extracts the
-resistors nor runs the Rppd/EXTB rules. `pavo/signoff.py` adds the marker layers
+Magic's GDS output has no EXTBlock over `rppd` or `rhigh`, and no nSD over `rhigh`, so
+KLayout neither extracts the resistors nor runs the Rppd/Rhi/EXTB rules (an rhigh with
+only EXTBlock added reads as an rppd). In the GDS only the generator cell's name tells
+the two apart: cells `rhigh_*` get EXTBlock (resistor poly + 0.20), nSD (EXTBlock +
+0.05, inside pSD, else Rhi.b) and the pSD merged over it. The rhigh generator's snake
+mode leaves a 0.13 um poly gap on its last head (an open): offset_loop draws b=0 bodies
+wired in series, and the deck merges them (8 x 43u = 344u), as for rppd. `pavo/signoff.py` adds the marker layers
 to the written GDS before DRC and LVS, in the cell that holds each resistor (the
 rppd generator cell), so that deep LVS of a hierarchical block finds every resistor
 in its own subcircuit; a test proves the decks see every resistor of the schematic.
@@ -260,6 +332,16 @@ The kit's files are left as they are.
   matches); paint the parent's own metal under every pin label. A plain (non-port)
   label on a metal text layer becomes a pin in KLayout's LVS: the net label CS sits on
   poly, which Magic keeps as the net name and writes no GDS text for.
+- ngspice: `$&vec` in `echo`/`set` prints 6 significant digits: a DC difference of a
+  few uV between two operating points taken that way was lost (a loop gain of 1400 read
+  as 800-4400); keep such values in a `const` vector. A negative `acmag` works (the
+  servo's antisymmetric injection). Plots share one counter across analysis types: a
+  `dc` after three `ac` runs is `dc4`-like, not `dc1`, so `op1.x` names nothing there
+  (read `$curplot` right after the analysis, or keep the value in `const`).
+- A CM current injection normalised by the output's 10 GHz capacitance measures
+  1/(1+T) only where that capacitance does not change with frequency; with Miller CM
+  compensation (offset_loop's CC to X) it read 1.0 against Tian's 1.29, so offset_loop
+  holds its CM loop by the DC cross-check instead.
 - KLayout's M1.e (0.22 um between wide M1) was seen to flag wide-to-narrow pairs only:
   the dda layout keeps 0.22 between wide M1 runs on its own.
 
@@ -276,7 +358,14 @@ The kit's files are left as they are.
   then carry more than the sinks and the CMFB runs out of range, the outputs sit at 3.19 V and the
   swing row fails (0.026 V against 0.4 at tt);
 - dda: the CMFB output PBCM opened between the CMFB diode and the loads' gates in the layout:
-  KLayout LVS reports a mismatch.
+  KLayout LVS reports a mismatch;
+- offset_loop: the degeneration strings at a quarter of their length (all 16 segments, the
+  brief's): gm 1.19 uA/V against 0.2..0.6 and f_int 95 kHz against 14..76 at tt;
+- offset_loop: a MIM plate moved to 0.5 um from its neighbour (the brief's cut MIM spacing):
+  the DRC deck reports MIM.b (and TM1.b); one rhigh string's TAIL end opened: LVS mismatch;
+  an EXTBlock enclosure cut: Rhi.c and Rhi.e;
+- amp_a: the servo's feedback net (XOL OUTP to the DDA's A1P) opened in the layout: LVS
+  reports a mismatch.
 
 Inputs the project writes for its tests live in `tests/cases/` (bench decks, bad spec rows,
 runner faults, a dda_in with no operating point, a bad cross-check tolerance, a toy common-mode loop of

@@ -2,59 +2,63 @@
 
 topology A's two-stage differential difference amplifier: dda_in, then a main pair and two auxiliary pairs summed into pmos cascode loads, gain set by rppd resistors, CMFB to a replica of stage 1's load (one bias generator, dda_in's NB)
 
-Written by `make datasheet` (full form: 45 corners) from the runs in build/. Schematic (sch) and Magic-extracted (pex) figures side by side; worst corner per row (the max of a max-limited row, the min of a min-limited one, the nearest to its limit for a window); margin is the distance to the nearest limit as a fraction of it.
+Written by `make datasheet` (short form: 3 corners) from the runs in build/. Schematic (sch) and Magic-extracted (pex) figures side by side; worst corner per row (the max of a max-limited row, the min of a min-limited one, the nearest to its limit for a window); margin is the distance to the nearest limit as a fraction of it.
 
 Noise is referred to the sensor (spec/spec.yaml `noise_reference`): output noise / |dVout/dv_oc|, sensor open-circuit voltage v_oc = 4 dC Vm / (2 C0 + Cp).
 
-| row | limit | unit | brief | worst sch | worst pex |
-|---|---|---|---|---|---|
-| gain | 29.5..32.5 | dB | 40 +-1.5 dB for the chain at the 40 dB setting | 29.7 (+1%) at sf_3v0_bcs | 29.68 (+1%) at sf_3v0_bcs |
-| k1 | -28..-24 | dB | a DC-offset loop with a low-gm gm-C filter (no figure) | -27.05 (+3%) at fs_3v6_bcs | -27.03 (+3%) at fs_3v6_bcs |
-| k2 | -31..-20 | dB | sensor-offset attenuation > 26 dB (stretch) | -27.05 (+13%) at fs_3v6_bcs | -27.03 (+13%) at fs_3v6_bcs |
-| bandwidth | >= 6 | MHz | >= 3 MHz unchopped for the chain | 9.386 (+56%) at ss_3v0_wcs | 8.535 (+42%) at ss_3v0_wcs |
-| noise | <= 45 | nV/rtHz | <= 60 nV/rtHz for the whole chain | 29.24 (+35%) at ss_3v0_wcs | 32.12 (+29%) at ss_3v0_wcs |
-| swing | >= 0.4 | V | the largest signal at the 40 dB setting plus the residual offset | 0.4368 (+9%) at ss_3v0_wcs | 0.4357 (+9%) at ss_3v0_wcs |
-| cm_err | <= 50 | mV | common-mode feedback (no figure) | 18.42 (+63%) at ff_3v6_wcs | 18.64 (+63%) at ff_3v6_wcs |
-| cm_pm | >= 45 | deg | a stable CMFB (no figure) | 51.83 (+15%) at ff_3v6_wcs | 50.49 (+12%) at ff_3v6_wcs |
-| offset_out | <= 600 | mV | <= 200 uV residual after chopping and the DC loop | 410 (+32%) at ff_3v6_wcs | 280.6 (+53%) at ff_3v6_wcs |
-| idd | <= 240 | uA | <= 400 uA for the chain | 200.7 (+16%) at ff_3v6_bcs | 200.4 (+17%) at ff_3v6_bcs |
-| psrr_1k | report | dB | PSRR, measured and printed | 49.48 .. 52.94 | 53.81 .. 56.83 |
-| psrr_1m | report | dB | PSRR, measured and printed | 49.49 .. 52.95 | 53.82 .. 56.83 |
-| cmrr_1k | report | dB | CMRR, measured and printed | 55.95 .. 58.27 | 63.34 .. 65.69 |
-| cmrr_1m | report | dB | CMRR, measured and printed | 55.94 .. 58.25 | 63.32 .. 65.66 |
+| row | limit | unit | brief | worst sch | worst pex | tt_3v3_typ sch | tt_3v3_typ pex | ss_3v0_wcs sch | ss_3v0_wcs pex | ff_3v6_bcs sch | ff_3v6_bcs pex |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain | 29.5..32.5 | dB | 40 +-1.5 dB for the chain at the 40 dB setting | 31.84 (+2%) at ff_3v6_bcs | 30.1 (+2%) at ss_3v0_wcs | 31.07 (+4%) | 31.02 (+5%) | 30.15 (+2%) | 30.1 (+2%) | 31.84 (+2%) | 31.79 (+2%) |
+| k1 | -28..-24 | dB | a DC-offset loop with a low-gm gm-C filter (no figure) | -27.18 (+3%) at ff_3v6_bcs | -26.83 (+4%) at ff_3v6_bcs | -26.84 (+4%) | -26.58 (+5%) | -26.45 (+6%) | -26.32 (+6%) | -27.18 (+3%) | -26.83 (+4%) |
+| k2 | -31..-20 | dB | sensor-offset attenuation > 26 dB (stretch) | -26.85 (+13%) at ff_3v6_bcs | -26.83 (+13%) at ff_3v6_bcs | -26.59 (+14%) | -26.58 (+14%) | -26.34 (+15%) | -26.32 (+15%) | -26.85 (+13%) | -26.83 (+13%) |
+| aux1_range | >= 0.55 | V | a DC-offset loop with a low-gm gm-C filter (no figure) | 0.6864 (+25%) at ss_3v0_wcs | - | 0.7851 (+43%) | - | 0.6864 (+25%) | - | 0.8792 (+60%) | - |
+| bandwidth | >= 6 | MHz | >= 3 MHz unchopped for the chain | 9.389 (+56%) at ss_3v0_wcs | 8.535 (+42%) at ss_3v0_wcs | 10.43 (+74%) | 9.49 (+58%) | 9.389 (+56%) | 8.535 (+42%) | 11.7 (+95%) | 10.65 (+77%) |
+| noise | <= 45 | nV/rtHz | <= 60 nV/rtHz for the whole chain | 29.37 (+35%) at ss_3v0_wcs | 32.12 (+29%) at ss_3v0_wcs | 27.96 (+38%) | 30.42 (+32%) | 29.37 (+35%) | 32.12 (+29%) | 26.76 (+41%) | 28.97 (+36%) |
+| swing | >= 0.4 | V | the largest signal at the 40 dB setting plus the residual offset | 0.4366 (+9%) at ss_3v0_wcs | 0.4357 (+9%) at ss_3v0_wcs | 0.4983 (+25%) | 0.4991 (+25%) | 0.4366 (+9%) | 0.4357 (+9%) | 0.5436 (+36%) | 0.5497 (+37%) |
+| cm_err | <= 50 | mV | common-mode feedback (no figure) | 4.896 (+90%) at ss_3v0_wcs | 13.71 (+73%) at ff_3v6_bcs | 4.376 (+91%) | 12.27 (+75%) | 4.896 (+90%) | 11.08 (+78%) | 3.684 (+93%) | 13.71 (+73%) |
+| cm_pm | >= 45 | deg | a stable CMFB (no figure) | 54.62 (+21%) at ff_3v6_bcs | 50.62 (+12%) at ff_3v6_bcs | 56.46 (+25%) | 52.52 (+17%) | 58.33 (+30%) | 54.44 (+21%) | 54.62 (+21%) | 50.62 (+12%) |
+| offset_out | <= 600 | mV | <= 200 uV residual after chopping and the DC loop | 349.7 (+42%) at ff_3v6_bcs | 268 (+55%) at ff_3v6_bcs | 267.9 (+55%) | 234 (+61%) | 201.3 (+66%) | 203.3 (+66%) | 349.7 (+42%) | 268 (+55%) |
+| idd | <= 240 | uA | <= 400 uA for the chain | 215.6 (+10%) at ff_3v6_bcs | 200.4 (+17%) at ff_3v6_bcs | 170.7 (+29%) | 158.7 (+34%) | 134.3 (+44%) | 124.9 (+48%) | 215.6 (+10%) | 200.4 (+17%) |
+| psrr_1k | report | dB | PSRR, measured and printed | 51.44 .. 51.62 | 54.92 .. 55.74 | 51.49 | 55.34 | 51.44 | 54.92 | 51.62 | 55.74 |
+| psrr_1m | report | dB | PSRR, measured and printed | 51.47 .. 51.63 | 54.93 .. 55.74 | 51.51 | 55.34 | 51.47 | 54.93 | 51.63 | 55.74 |
+| cmrr_1k | report | dB | CMRR, measured and printed | 56.6 .. 57.89 | 63.78 .. 65.15 | 57.22 | 64.43 | 56.6 | 63.78 | 57.89 | 65.15 |
+| cmrr_1m | report | dB | CMRR, measured and printed | 56.6 .. 57.88 | 63.75 .. 65.12 | 57.21 | 64.41 | 56.6 | 63.75 | 57.88 | 65.12 |
 
 Information (no limit), at the CI corners:
 
 | figure | unit | what | tt_3v3_typ sch / pex | ss_3v0_wcs sch / pex | ff_3v6_bcs sch / pex |
 |---|---|---|---|---|---|
-| noise_zf | zF/rtHz | capacitance resolution: the sensor-referred noise x (2C0+Cp)/(4 Vm), Vm = 1 V | 0.4179 / 0.4563 | 0.4387 / 0.4818 | 0.4002 / 0.4346 |
-| noise_node_nv | nV/rtHz | output noise / gain from the sense nodes: lowered by Miller feedback, not the reference | 10.85 / 9.957 | 11.67 / 10.76 | 10.17 / 9.281 |
-| offset_sigma_mv | mV | offset sigma of the Monte Carlo | 104.9 / 72.71 | 89.89 / 63.01 | 123.1 / 83.59 |
-| offset_in_mv | mV | input-referred offset |mean|+3 sigma (output offset over each sample's gain) | 9.395 / 6.544 | 8.93 / 6.309 | 10.1 / 6.872 |
-| vout_cm | V | output common mode at the operating point | 2.299 / 2.299 | 1.982 / 1.982 | 2.614 / 2.614 |
-| cm_err3s_mv | mV | output CM error |mean|+3 sigma over the Monte Carlo | 51.35 / 50.27 | 50.54 / 49.42 | 52.4 / 51.44 |
-| gain_lf_db | dB | differential gain at 10 kHz | 31.08 / 31.06 | 30.17 / 30.16 | 31.84 / 31.82 |
-| cm_fu_mhz | MHz | CM loop crossover frequency | 14.45 / 13.29 | 12.17 / 11.19 | 17.02 / 15.65 |
-| cm_t0_db | dB | CM loop gain at 1 kHz | 58.68 / 58.62 | 59.63 / 59.57 | 57.3 / 57.24 |
-| cm_pm_v_deg | deg | CM phase margin from the voltage injection alone (Tian's form corrects its loading) | 56.66 / 55.5 | 58.45 / 57.27 | 54.87 / 53.72 |
-| cm_peak_tian |  | CM sensitivity peak max|1/(1+T)| from the loop gain | 1.54 / 1.563 | 1.497 / 1.52 | 1.583 / 1.607 |
-| cm_peak_inj |  | the same from a CM current injection, loop closed | 1.44 / 1.451 | 1.402 / 1.412 | 1.479 / 1.49 |
-| swing_pos_v | V | 1 % compression point, positive output | 0.5004 / 0.4991 | 0.4368 / 0.4357 | 0.5511 / 0.5497 |
-| swing_neg_v | V | 1 % compression point, negative output | -0.5005 / -0.4991 | -0.4368 / -0.4357 | -0.5512 / -0.5497 |
+| noise_zf | zF/rtHz | capacitance resolution: the sensor-referred noise x (2C0+Cp)/(4 Vm), Vm = 1 V | 0.4194 / 0.4563 | 0.4406 / 0.4818 | 0.4015 / 0.4346 |
+| noise_node_nv | nV/rtHz | output noise / gain from the sense nodes: lowered by Miller feedback, not the reference | 10.89 / 9.957 | 11.72 / 10.76 | 10.2 / 9.281 |
+| offset_sigma_mv | mV | offset sigma of the Monte Carlo | 88.11 / 72.71 | 66.71 / 63.01 | 114.5 / 83.59 |
+| offset_in_mv | mV | input-referred offset |mean|+3 sigma (output offset over each sample's gain) | 7.472 / 6.544 | 6.226 / 6.309 | 8.943 / 6.872 |
+| vout_cm | V | output common mode at the operating point | 2.282 / 2.299 | 1.966 / 1.982 | 2.597 / 2.614 |
+| cm_err3s_mv | mV | output CM error |mean|+3 sigma over the Monte Carlo | 53.28 / 50.27 | 54.77 / 49.42 | 51.74 / 51.44 |
+| gain_lf_db | dB | differential gain at 10 kHz | 31.11 / 31.06 | 30.19 / 30.16 | 31.87 / 31.82 |
+| cm_fu_mhz | MHz | CM loop crossover frequency | 13.42 / 13.29 | 11.28 / 11.19 | 15.83 / 15.65 |
+| cm_t0_db | dB | CM loop gain at 1 kHz | 53.69 / 58.62 | 54.7 / 59.57 | 52.27 / 57.24 |
+| cm_pm_v_deg | deg | CM phase margin from the voltage injection alone (Tian's form corrects its loading) | 59.34 / 55.5 | 61.05 / 57.27 | 57.64 / 53.72 |
+| cm_peak_tian |  | CM sensitivity peak max|1/(1+T)| from the loop gain | 1.479 / 1.563 | 1.442 / 1.52 | 1.519 / 1.607 |
+| cm_peak_inj |  | the same from a CM current injection, loop closed | 1.367 / 1.451 | 1.336 / 1.412 | 1.401 / 1.49 |
+| swing_pos_v | V | 1 % compression point, positive output | 0.4983 / 0.4991 | 0.4366 / 0.4357 | 0.5436 / 0.5497 |
+| swing_neg_v | V | 1 % compression point, negative output | -0.4983 / -0.4991 | -0.4366 / -0.4357 | -0.5437 / -0.5497 |
+| cm_t0_dc |  | CM loop gain from two DC operating points (the cm_t0 cross-check) | 487.8 / - | 546.5 / - | 415.4 / - |
+| offset_mean_mv | mV | offset mean of the Monte Carlo | -3.56 / 15.81 | -1.177 / 14.24 | -6.225 / 17.26 |
 
 ## Cross-checks
 
-- noise_sum: worst 9.5e-16 (limit 0.01, relative)
-- noise_path: worst 3.3e-06 (limit 0.01, relative)
+- noise_sum: worst 4.4e-16 (limit 0.01, relative)
+- noise_path: worst 0 (limit 0.01, relative)
 - gain_dc: worst 5.6e-05 (limit 0.03, relative)
-- cm_peak: worst 0.073 (limit 0.15, relative)
-- rr_dc: worst 0.0061 (limit 0.05, relative)
+- cm_peak: worst 0.078 (limit 0.15, relative)
+- rr_dc: worst 0.0054 (limit 0.05, relative)
+- cm_t0: worst 0.011 (limit 0.05, relative)
 
 ## Sign-off
 
-- area (bounding box): 2984.2 um2 (58.93 x 50.64 um)
+- area (bounding box): 3125.9 um2 (58.93 x 53.05 um)
 - DRC, kit KLayout full deck (antenna on, density off): 0 errors
-- LVS, kit KLayout deck (deep): match; pins VDD VSS INP INN OUTP OUTN A1P A1N A2P A2N NB VCM; layout pins VSS NB INN OUTP OUTN A2P A1N INP A1P A2N VCM VDD
+- LVS, kit KLayout deck (deep): match; pins VDD VSS INP INN OUTP OUTN A1P A1N A2P A2N NB VCM; layout pins VSS NB INN OUTP OUTN A2P A2N INP VCM A1N A1P VDD
 - resistors seen by the DRC/LVS decks: 12 of 12 in the schematic
 
 ![gain and noise](dda_gain_noise.png)
@@ -70,14 +74,15 @@ Information (no limit), at the CI corners:
 ## Engineering reasons of the limits
 
 - **gain**: the DDA takes 31 dB of the chain's 40 (stage 1 x3.4 as the seed paper, stage 2 x10.5, inside the lecture's 10-20), the VGA ~9 dB as a capacitor ratio; the chain's +-1.5 dB is the DDA's, since the VGA's gain does not move over corners
-- **k1**: out = A [(INP-INN) + k1 (A1P-A1N) + k2 (A2P-A2N)]; k1 >= 0.04: the offset loop's +-0.5 V differential output must cancel twice the DDA's 3 sigma input offset (10 mV); k1 <= 0.063: the aux pair's noise referred to the input and the loop's high-pass corner grow with k1
+- **k1**: out = A [(INP-INN) + k1 (A1P-A1N) + k2 (A2P-A2N)]; k1 >= 0.04: the offset servo's output range (0.6 V, offset_loop out_range) through k1 must reach past the DDA's offset (the reach itself is the aux1_range row); k1 <= 0.063: the aux pair's noise referred to the input and the servo's high-pass corner grow with k1
 - **k2**: k2 >= 0.028: a 1 V injection cancels 1 fF of sensor mismatch (67 mV of v_oc, 29 mV at the sense nodes) through the switched attenuator; k2 <= 0.1 keeps the injection path's noise below a third of the input's
+- **aux1_range**: the offset servo cancels no more output offset than the AUX1 pair's tail current times the load: 0.55 V is the DDA's worst open-loop offset (410 mV, |mean|+3 sigma over 45 corners) plus a third. Added in issue 7: with the half-unit tail of issue 6 the reach was 0.23-0.30 V and amp_a's Monte Carlo found the servo saturated in a 3-sigma sample
 - **bandwidth**: with the VGA's pole also at >= 6 MHz the chain keeps >= 3.9 MHz (two poles), and the 1 MHz square wave's third harmonic passes at -1 dB
 - **noise**: stage 1 holds 40 (dda_in), stage 2 and its aux ports add 20.6 in power (45^2 - 40^2); the DDA takes 56 % of the chain's noise power, leaving 44 % to the reset network beyond the 1 Gohm stand-in, chopper residue, the demodulator and the VGA
 - **swing**: the chain's full scale is 1 V differential peak at its output at the 40 dB setting: 1 V over the VGA's ~9 dB is 0.35 V at the DDA output, plus 0.05 V of offset left by the DC loop (its own transconductor's offset appears at the output)
 - **cm_err**: VCM sits at stage 1's output level, so the main pair runs at Vgd ~ 0 and the pmos cascodes keep 1 V; 50 mV is an eighth of the 0.2 V each output swings
 - **cm_pm**: 45 degrees: the CM step settles with under 25 % overshoot and the CM sensitivity peaks below 2.5 dB, so chopper edges do not ring the output level
-- **offset_out**: the offset loop's +-0.5 V output through k1 (-26.6 dB against the DDA's 31 dB) cancels up to 0.83 V at the output; 600 mV keeps 30 % for the loop's own offset and drift
+- **offset_out**: the DC servo cancels it through AUX1, whose reach is the aux1_range row (>= 0.55 V); 600 mV was written against the servo's output range, which the AUX1 pair's saturation undercut (issue 7): the reach row now holds the margin
 - **idd**: 60 % of the chain's 400 uA, most of it in the two stages (seed paper: a large part to the output stage for bandwidth); 160 uA are left for the offset loop, the VGA, the clocks and the switches' drivers
 - **psrr_1k**: the brief's stretch row, no figure given: baseband, where chopping does not help
 - **psrr_1m**: the brief's stretch row: at the chopping frequency supply ripple is demodulated into the band

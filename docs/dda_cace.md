@@ -5,27 +5,30 @@
 
 |      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
 | :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
-| Idd                  | ngspice              | idd                  |               ​ |          ​ |            ​ |          ​ |       240 uA | 200.664 uA |   Pass ✅    |
-| CM error             | ngspice              | cm_err               |               ​ |          ​ |            ​ |          ​ |        50 mV |  18.418 mV |   Pass ✅    |
-| Vout,cm              | ngspice              | vout_cm              |               ​ |          ​ |          any |    2.299 V |            ​ |          ​ |   Pass ✅    |
+| Idd                  | ngspice              | idd                  |               ​ |          ​ |            ​ |          ​ |       240 uA | 215.560 uA |   Pass ✅    |
+| CM error             | ngspice              | cm_err               |               ​ |          ​ |            ​ |          ​ |        50 mV |  12.281 mV |   Pass ✅    |
+| Vout,cm              | ngspice              | vout_cm              |               ​ |          ​ |          any |    2.282 V |            ​ |          ​ |   Pass ✅    |
 | V(VCM)               | ngspice              | vcm_ref              |               ​ |          ​ |          any |    2.287 V |            ​ |          ​ |   Pass ✅    |
-| Gain @1 MHz          | ngspice              | gain_1m              |         29.5 dB |  29.699 dB |          any |  31.040 dB |      32.5 dB |  32.250 dB |   Pass ✅    |
-| -3 dB bandwidth      | ngspice              | bw                   |           6 MHz |  9.386 MHz |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| AUX1 gain k1         | ngspice              | k1                   |          -28 dB | -27.050 dB |            ​ |          ​ |       -24 dB | -26.136 dB |   Pass ✅    |
-| AUX2 gain k2         | ngspice              | k2                   |          -31 dB | -27.050 dB |            ​ |          ​ |       -20 dB | -26.136 dB |   Pass ✅    |
-| Gain @10 kHz         | ngspice              | gain_lf              |               ​ |          ​ |          any |  31.080 dB |            ​ |          ​ |   Pass ✅    |
-| Input noise density  | ngspice              | vn_in                |               ​ |          ​ |            ​ |          ​ |    45 nV/√Hz | 29.244 nV/√Hz |   Pass ✅    |
-| Sense-node noise density | ngspice              | vn_node              |               ​ |          ​ |          any | 10.861 nV/√Hz |            ​ |          ​ |   Pass ✅    |
-| Capacitance resolution | ngspice              | cn_in                |               ​ |          ​ |          any | 0.418 zF/√Hz |            ​ |          ​ |   Pass ✅    |
-| Output offset abs(mean)+3 sigma | ngspice              | offset_3s            |               ​ |          ​ |            ​ |          ​ |       600 mV | 410.038 mV |   Pass ✅    |
-| Output offset mean   | ngspice              | offset_mean          |               ​ |          ​ |          any | -19.348 mV |            ​ |          ​ |   Pass ✅    |
-| Output offset sigma  | ngspice              | offset_sigma         |               ​ |          ​ |          any | 104.913 mV |            ​ |          ​ |   Pass ✅    |
-| Input offset abs(mean)+3 sigma | ngspice              | offset_in_3s         |               ​ |          ​ |          any |   9.395 mV |            ​ |          ​ |   Pass ✅    |
-| CM error abs(mean)+3 sigma | ngspice              | cm_err_3s            |               ​ |          ​ |          any |  51.382 mV |            ​ |          ​ |   Pass ✅    |
+| Gain @1 MHz          | ngspice              | gain_1m              |         29.5 dB |  29.767 dB |          any |  31.067 dB |      32.5 dB |  32.221 dB |   Pass ✅    |
+| -3 dB bandwidth      | ngspice              | bw                   |           6 MHz |  9.389 MHz |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| AUX1 gain k1         | ngspice              | k1                   |          -28 dB | -27.335 dB |            ​ |          ​ |       -24 dB | -26.333 dB |   Pass ✅    |
+| AUX2 gain k2         | ngspice              | k2                   |          -31 dB | -26.887 dB |            ​ |          ​ |       -20 dB | -26.304 dB |   Pass ✅    |
+| Gain @10 kHz         | ngspice              | gain_lf              |               ​ |          ​ |          any |  31.106 dB |            ​ |          ​ |   Pass ✅    |
+| AUX1 reach           | ngspice              | aux1_range           |          0.55 V |    0.684 V |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| AUX1 reach (+1 V)    | ngspice              | aux1_pos             |               ​ |          ​ |          any |    0.785 V |            ​ |          ​ |   Pass ✅    |
+| AUX1 reach (-1 V)    | ngspice              | aux1_neg             |               ​ |          ​ |          any |   -0.785 V |            ​ |          ​ |   Pass ✅    |
+| Input noise density  | ngspice              | vn_in                |               ​ |          ​ |            ​ |          ​ |    45 nV/√Hz | 29.370 nV/√Hz |   Pass ✅    |
+| Sense-node noise density | ngspice              | vn_node              |               ​ |          ​ |          any | 10.905 nV/√Hz |            ​ |          ​ |   Pass ✅    |
+| Capacitance resolution | ngspice              | cn_in                |               ​ |          ​ |          any | 0.420 zF/√Hz |            ​ |          ​ |   Pass ✅    |
+| Output offset abs(mean)+3 sigma | ngspice              | offset_3s            |               ​ |          ​ |            ​ |          ​ |       600 mV | 363.524 mV |   Pass ✅    |
+| Output offset mean   | ngspice              | offset_mean          |               ​ |          ​ |          any |  -3.560 mV |            ​ |          ​ |   Pass ✅    |
+| Output offset sigma  | ngspice              | offset_sigma         |               ​ |          ​ |          any |  88.110 mV |            ​ |          ​ |   Pass ✅    |
+| Input offset abs(mean)+3 sigma | ngspice              | offset_in_3s         |               ​ |          ​ |          any |   7.472 mV |            ​ |          ​ |   Pass ✅    |
+| CM error abs(mean)+3 sigma | ngspice              | cm_err_3s            |               ​ |          ​ |          any |  53.280 mV |            ​ |          ​ |   Pass ✅    |
 | Swing at 1 % compression | ngspice              | swing                |           0.4 V |    0.437 V |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| Swing (positive)     | ngspice              | swing_pos            |               ​ |          ​ |          any |    0.500 V |            ​ |          ​ |   Pass ✅    |
-| Swing (negative)     | ngspice              | swing_neg            |               ​ |          ​ |          any |   -0.500 V |            ​ |          ​ |   Pass ✅    |
-| DC gain              | ngspice              | gain_dc              |               ​ |          ​ |          any |   35.80873 |            ​ |          ​ |   Pass ✅    |
+| Swing (positive)     | ngspice              | swing_pos            |               ​ |          ​ |          any |    0.497 V |            ​ |          ​ |   Pass ✅    |
+| Swing (negative)     | ngspice              | swing_neg            |               ​ |          ​ |          any |   -0.497 V |            ​ |          ​ |   Pass ✅    |
+| DC gain              | ngspice              | gain_dc              |               ​ |          ​ |          any |   35.91831 |            ​ |          ​ |   Pass ✅    |
 | Area                 | magic_area           | area                 |               ​ |          ​ |          any |          ​ |            ​ |          ​ |   Skip 🟧    |
 | Width                | magic_area           | width                |               ​ |          ​ |          any |          ​ |            ​ |          ​ |   Skip 🟧    |
 | Height               | magic_area           | height               |               ​ |          ​ |          any |          ​ |            ​ |          ​ |   Skip 🟧    |

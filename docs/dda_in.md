@@ -23,6 +23,7 @@ Information (no limit), at the CI corners:
 | gain_oc_db | dB | gain from the sensor's open-circuit voltage v_oc (input divider included) | 2.474 / 0.9434 | 2.367 / 0.8299 | 2.578 / 1.052 |
 | offset_sigma_mv | mV | offset sigma of the Monte Carlo | 3.017 / 2.99 | 2.761 / 2.836 | 3.324 / 3.16 |
 | vout_cm | V | output common mode at the operating point | 2.296 / 2.296 | 1.979 / 1.979 | 2.611 / 2.611 |
+| offset_mean_mv | mV | offset mean of the Monte Carlo | -0.3101 / 0.3396 | -0.2154 / 0.2789 | -0.3996 / 0.3972 |
 
 ## Cross-checks
 

@@ -7,7 +7,7 @@
   `spec/spec.yaml`:
   - limits: `maximum: {value: "spec:idd.max"}`, `minimum: {value: "spec:k1.min"}` (`spec:<row id>.<min|max>`
     of this block's rows: `idd.max`, `cm_err.max`, `gain.min|max`, `bandwidth.min`, `k1.min|max`, `k2.min|max`,
-    `noise.max`, `offset_out.max`, `swing.min`);
+    `aux1_range.min`, `noise.max`, `offset_out.max`, `swing.min`);
   - condition lists: `enumerate: spec:corners.mos`, `spec:corners.vdd`, `spec:corners.cap` (`spec:corners.res`
     is the same list: the rppd corner follows the cap corner);
   - Monte Carlo: `mc_samples: {typical: spec:mc_runs}` (the form's run count), `mc_seed: {typical: spec:mc_seed}`.
@@ -41,14 +41,18 @@
 | parameter | bench | result (unit) | spec row |
 |---|---|---|---|
 | idd | tb_op | `idd` (uA), `cm_err` = \|Vout,cm - V(VCM)\| (mV) | idd, cm_err |
-| gain | tb_ac | `gain_1m` (dB), `bw` (MHz), `k1`, `k2` (dB) | gain, bandwidth, k1, k2 |
+| gain | tb_ac | `gain_1m` (dB), `bw` (MHz), `k1`, `k2` (dB), `aux1_range` (V) | gain, bandwidth, k1, k2, aux1_range |
 | noise | tb_noise | `vn_in` (nV/√Hz) | noise |
 | offset | tb_mc_offset | `offset_3s` (mV, output offset) | offset_out |
 | swing | tb_swing | `swing` (V) | swing |
 
 - gain: `ac dec 40 1k 1g` with Vid at AC 1 (10 kHz and 1 MHz on grid points), gain at fgain = 1 MHz, `bw` where
   the gain falls 3 dB below its 10 kHz value; then `ac lin 1` at fgain with Vx1, then Vx2 at AC 1:
-  k1 = dB(Vout/V(a1p,a1n)) - gain_1m, k2 likewise (out = A [(INP-INN) + k1 (A1P-A1N) + k2 (A2P-A2N)]).
+  k1 = dB(Vout/V(a1p,a1n)) - gain_1m, k2 likewise (out = A [(INP-INN) + k1 (A1P-A1N) + k2 (A2P-A2N)]);
+  then, as `ac.ctl`, AUX1's reach: `dc Vx1 -1 1 0.05` (inputs at Vcm, AUX2 at vcmo), `aux1_range` =
+  min(Vout at +1 V, -Vout at -1 V) (`aux1_pos`, `aux1_neg` information): the most DDA output offset the
+  servo can cancel through AUX1. It rides on tb_ac (the plain deck's bench) rather than a testbench of its
+  own: one more analysis per condition set, no extra netlist.
 - swing: `dc Vid -60m 60m 0.5m`; A0 = slope at the origin; the 1 % compression point is where
   Vout/(A0 Vin) falls to 0.99; `swing` = the smaller of the two polarities (`swing_pos`, `-swing_neg`).
 - The stretch rows (`psrr_*`, `cmrr_*`) have no limits and are not measured here; `area` is a layout report
@@ -102,7 +106,7 @@ CACE netlists `schematic/dda.sch` from `blocks/dda/schematic`, so the subcell re
 `../../dda_in/schematic/dda_in.sym` resolves as in `pavo/schematic.py`. Outputs go to
 `build/dda/cace/{netlist,runs}`; summary: `build/dda/cace/runs/RUN_*/summary.md`, per parameter
 `parameters/<name>/simulation_summary.{md,csv}` (results in SI units, 4 digits), per condition set
-`parameters/<name>/run_NN/`. The short form took 184 s here (27 sets x 5 parameters, -j 3; one 40-sample
+`parameters/<name>/run_NN/`. The short form took 182 s here (27 sets x 5 parameters, -j 3; one 40-sample
 Monte Carlo set takes about 16 s). Read the Status column of summary.md, not only the exit code
 (`pavo.cace_sheet.run` checks both).
 
@@ -115,6 +119,7 @@ Monte Carlo set takes about 16 s). Read the Status column of summary.md, not onl
   enumerated ones;
 - sensor, load and bias conditions equal `pavo/sensor.py` and `blocks/dda/block.yaml` (vcm 1.4 V, cload 300 fF);
 - CACE's short form, run on the schematic, agrees within 2 % with the plain ngspice decks at the CI corners
-  (tt_3v3_typ, ss_3v0_wcs, ff_3v6_bcs): idd, cm_err, gain at 1 MHz, -3 dB bandwidth, k1, k2, vn_in, output
-  offset |mean|+3 sigma and swing (seen: 0.09 % at worst, the CSV's 4 digits). The table is written to
+  (tt_3v3_typ, ss_3v0_wcs, ff_3v6_bcs): idd, cm_err, gain at 1 MHz, -3 dB bandwidth, k1, k2, aux1_range, vn_in,
+  output offset |mean|+3 sigma and swing (seen: 0.15 % at worst, the output offset at ss_3v0_wcs; aux1_range
+  0.06 %; the CSV's 4 digits). The table is written to
   `RUN_*/plain_ngspice_compare.md`.
