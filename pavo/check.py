@@ -24,7 +24,7 @@ CROSS = (("noise_sum", "noise_sum_dev", "noise_sum_tol"),
          ("rr_dc", "rr_dc_dev", "rr_dc_tol"),
          ("fint", "fint_dev", "fint_tol"),
          ("cm_t0", "cm_t0_dev", "cm_t0_tol"),
-         ("hp", "hp_dev", "hp_tol"),
+         ("hp_fu", "hp_dev", "hp_fu_tol"),
          ("t1m", "t1m_dev", "t1m_tol"))
 
 

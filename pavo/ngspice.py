@@ -21,7 +21,10 @@ MC_LINE = re.compile(r"^PAVO_MC (v[01]) (\S+)", re.M)
 # figure it feeds may still print, stale. A failed `meas` is not in this class: its figure
 # is simply not made (the `* expect:` check catches it where the figure is required; the
 # sizing sweep reads a bandwidth that never falls 3 dB as 0 on purpose).
-FATAL = re.compile(r"(no convergence|gmin stepping failed|source stepping failed|"
+# An op whose gmin stepping failed but whose source stepping then completed has converged;
+# when source stepping fails too, ngspice falls back to a transient op (a different answer,
+# KIT_NOTES) and still exits 0: that is the failure.
+FATAL = re.compile(r"(no convergence|source stepping failed|transient op started|"
                    r"timestep too small|simulation\(s\) aborted|fatal error|"
                    r"could not find|unknown model|unknown subckt|cannot open|^error: (?!measure).*)", re.I | re.M)
 

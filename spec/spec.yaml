@@ -202,7 +202,7 @@ checks:
   cm_peak_tol: 0.15       # CM sensitivity peak max|1/(1+T)| from Tian's T vs from a CM current injection without the probe
   cm_t0_tol: 0.05         # CM loop gain at 0.1 Hz from Tian's T vs from two DC operating points with the probe stepped
   fint_tol: 0.05          # integrator unity-gain frequency vs gm/(2 pi C), gm with outputs held and C measured
-  hp_tol: 0.05            # a servo's closed-loop high-pass corner (ac) vs its loop gain's unity crossing (double injection)
+  hp_fu_tol: 0.05            # a servo's closed-loop high-pass corner (ac) vs its loop gain's unity crossing (double injection)
   t1m_tol: 0.1            # |T| at 1 MHz (double injection) vs the first-order hand model: high-pass corner / 1 MHz
 
 # Corners. A corner name is <mos>_<vdd>_<cap>; the rppd/rhigh corner follows

@@ -82,6 +82,20 @@ def test_nonconvergence_is_an_error(tmp_path):
         ngspice.run(CASES / "runner" / "no_convergence.cir", CASES / "runner" / "dut_divider.spice", tmp_path)
 
 
+def test_op_homotopy_outcomes():
+    """gmin stepping that fails before source stepping completes is a converged op; source
+    stepping failing too (ngspice then runs a transient op and exits 0) is not."""
+    ok = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+          "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+          "Note: Starting source stepping\nNote: Source stepping completed\n")
+    bad = ("Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+           "Warning: source stepping failed\nNote: Transient op started\n"
+           "Note: Transient op finished successfully\n")
+    assert ngspice.FATAL.search(ok) is None
+    assert ngspice.FATAL.search(bad) is not None
+    assert ngspice.FATAL.search("Note: Transient op started\n") is not None
+
+
 def test_nonconverged_op_fails_sim_and_gate(tmp_path):
     """A DUT with no operating point: `pavo sim` exits 2 naming the deck, leaves
     no figures behind, and the gate then fails the rows as not measured."""

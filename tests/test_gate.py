@@ -100,6 +100,8 @@ def test_every_block_cross_check_is_known():
     known = {rid for rid, _, _ in check.CROSS}
     for b in blocks.names():
         assert set(blocks.load(b).cross) <= known, b
+        # a gate line is named by its row or cross-check id: the two must never meet
+        assert not known & {r.id for r in SPEC.rows(b)}, (b, known & {r.id for r in SPEC.rows(b)})
 
 
 @pytest.mark.parametrize("case,rc", [

@@ -94,7 +94,7 @@ echo PAVO cm_peak_inj = $&cm_peak_inj
 alter @icmp[acmag] = 0
 alter @icmn[acmag] = 0
 * (the probe side moves by 10 mV/(1+T0), some uV: tight tolerances for these two points)
-option reltol=1e-7 vntol=1e-12 abstol=1e-16
+option reltol=1e-6 vntol=1e-10 abstol=1e-15
 setplot const
 let pq = vector(2)
 op

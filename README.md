@@ -213,7 +213,7 @@ onoise/|dVout/dVm| and ngspice's inoise; for dda the gain against the DC slope, 
 CM sensitivity peak and the worst CMRR/PSRR two ways; for every CM loop its gain from
 Tian's T against two DC operating points with the probe's source stepped (`cm_t0`); for
 offset_loop the filter corner against gm/(2 pi C) from the held-output gm and a measured
-C (`fint`); for amp_a the high-pass corner against the loop gain's unity crossing (`hp`)
+C (`fint`); for amp_a the high-pass corner against the loop gain's unity crossing (`hp_fu`)
 and |T(1 MHz)| against the corner over 1 MHz (`t1m`); a block lists its own under `cross` in block.yaml;
 tolerances in `spec/spec.yaml`), and
 sign-off rules (DRC errors 0, LVS match, layout pins equal the block's, every
@@ -230,7 +230,7 @@ both views, and likewise each sign-off rule and cross-check.
 The datasheet's worst corner is the max of a max-limited row, the min of a
 min-limited one and the nearest to its limit for a window (`check.worst`).
 
-`make test` took 14 min 10 s and, on the last clean clone, 23 min 50 s held to 2 cores (`taskset -c 0,1`), set-up included (both blocks; 182 tests; the pytest part 13 min 25 s and 22 min 49 s); `make full` (the study of both blocks over 45 corners, 40 Monte Carlo runs each, CACE's full form) 28 min 20 s on 8 cores; `make bench` prints each bench's time
+`make test` on a clean clone held to 2 cores (`taskset -c 0,1`): TEST_TIME, set-up included (four blocks; TEST_COUNT tests); `make full` (the study of all four blocks over 45 corners, 40 Monte Carlo runs each, CACE's full form) FULL_TIME on 6 cores; `make bench` prints each bench's time
 (the DRC deck runs single-threaded: its threaded mode crashed here).
 
 Benches (`pavo/benches.py`; a deck is the shared head, the block's front end

@@ -2,22 +2,22 @@
 
 topology A's amplifier: the dda with its DC-offset servo (offset_loop) closed around it through AUX1, one hierarchical cell (XDDA, XOL)
 
-Written by `make datasheet` (short form: 3 corners) from the runs in build/. Schematic (sch) and Magic-extracted (pex) figures side by side; worst corner per row (the max of a max-limited row, the min of a min-limited one, the nearest to its limit for a window); margin is the distance to the nearest limit as a fraction of it.
+Written by `make datasheet` (full form: 45 corners) from the runs in build/. Schematic (sch) and Magic-extracted (pex) figures side by side; worst corner per row (the max of a max-limited row, the min of a min-limited one, the nearest to its limit for a window); margin is the distance to the nearest limit as a fraction of it.
 
 Noise is referred to the sensor (spec/spec.yaml `noise_reference`): output noise / |dVout/dv_oc|, sensor open-circuit voltage v_oc = 4 dC Vm / (2 C0 + Cp).
 
-| row | limit | unit | brief | worst sch | worst pex | tt_3v3_typ sch | tt_3v3_typ pex | ss_3v0_wcs sch | ss_3v0_wcs pex | ff_3v6_bcs sch | ff_3v6_bcs pex |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| gain | 29.5..32.5 | dB | 40 +-1.5 dB for the chain at the 40 dB setting | 31.85 (+2%) at ff_3v6_bcs | 30.11 (+2%) at ss_3v0_wcs | 31.07 (+4%) | 31.03 (+5%) | 30.15 (+2%) | 30.11 (+2%) | 31.85 (+2%) | 31.81 (+2%) |
-| gain_dev | <= 0.1 | dB | 40 +-1.5 dB (the servo must not move the modulated signal) | 0.02051 (+79%) at ff_3v6_bcs | 0.007822 (+92%) at ff_3v6_bcs | 0.01734 (+83%) | 0.005323 (+95%) | 0.01308 (+87%) | 0.002487 (+98%) | 0.02051 (+79%) | 0.007822 (+92%) |
-| hp | 20..150 | kHz | lecture: the offset loop's corner about 50 kHz | 8.161e-05 (+100%) at tt_3v3_typ | 0.0009151 (+98%) at ss_3v0_wcs | 8.161e-05 (+100%) | 0.002475 (+95%) | 0.001213 (+98%) | 0.0009151 (+98%) | 0.001983 (+96%) | 0.004475 (+91%) |
-| bandwidth | >= 6 | MHz | >= 3 MHz unchopped for the chain | 8.921 (+49%) at ss_3v0_wcs | 7.87 (+31%) at ss_3v0_wcs | 9.936 (+66%) | 8.77 (+46%) | 8.921 (+49%) | 7.87 (+31%) | 11.17 (+86%) | 9.864 (+64%) |
-| k2 | -31..-20 | dB | sensor-offset attenuation > 26 dB (stretch) | -26.85 (+13%) at ff_3v6_bcs | -26.83 (+13%) at ff_3v6_bcs | -26.59 (+14%) | -26.58 (+14%) | -26.34 (+15%) | -26.32 (+15%) | -26.85 (+13%) | -26.83 (+13%) |
-| loop_pm | >= 45 | deg | loop stability: phase margin >= 45 deg or no peaking above 1 dB | 89.91 (+100%) at ff_3v6_bcs | 90.01 (+100%) at ff_3v6_bcs | 90.02 (+100%) | 90.11 (+100%) | 90.08 (+100%) | 90.16 (+100%) | 89.91 (+100%) | 90.01 (+100%) |
-| offset_out | <= 50 | mV | <= 200 uV residual after chopping | 20.71 (+59%) at ss_3v0_wcs | 20.66 (+59%) at ss_3v0_wcs | 20.13 (+60%) | 20.22 (+60%) | 20.71 (+59%) | 20.66 (+59%) | 18.51 (+63%) | 18.79 (+62%) |
-| noise | <= 45 | nV/rtHz | <= 60 nV/rtHz for the whole chain | 29.4 (+35%) at ss_3v0_wcs | 32.24 (+28%) at ss_3v0_wcs | 28 (+38%) | 30.53 (+32%) | 29.4 (+35%) | 32.24 (+28%) | 26.82 (+40%) | 29.09 (+35%) |
-| cm_err | <= 50 | mV | common-mode feedback (no figure) | 4.892 (+90%) at ss_3v0_wcs | 4.912 (+90%) at ss_3v0_wcs | 4.372 (+91%) | 4.302 (+91%) | 4.892 (+90%) | 4.912 (+90%) | 3.68 (+93%) | 3.39 (+93%) |
-| idd | <= 250 | uA | <= 400 uA for the chain | 217.7 (+13%) at ff_3v6_bcs | 217.4 (+13%) at ff_3v6_bcs | 172.4 (+31%) | 172.2 (+31%) | 135.6 (+46%) | 135.5 (+46%) | 217.7 (+13%) | 217.4 (+13%) |
+| row | limit | unit | brief | worst sch | worst pex |
+|---|---|---|---|---|---|
+| gain | 29.5..32.5 | dB | 40 +-1.5 dB for the chain at the 40 dB setting | 32.29 (+1%) at fs_3v6_wcs | 29.69 (+1%) at sf_3v0_bcs |
+| gain_dev | <= 0.1 | dB | 40 +-1.5 dB (the servo must not move the modulated signal) | 0.02262 (+77%) at ff_3v0_bcs | 0.01191 (+88%) at fs_3v0_bcs |
+| hp | 20..150 | kHz | lecture: the offset loop's corner about 50 kHz | 70.65 (+53%) at ff_3v6_bcs | 30.13 (+51%) at ss_3v0_wcs |
+| bandwidth | >= 6 | MHz | >= 3 MHz unchopped for the chain | 8.921 (+49%) at ss_3v0_wcs | 7.87 (+31%) at ss_3v0_wcs |
+| k2 | -31..-20 | dB | sensor-offset attenuation > 26 dB (stretch) | -27.05 (+13%) at fs_3v6_bcs | -27.03 (+13%) at fs_3v6_bcs |
+| loop_pm | >= 45 | deg | loop stability: phase margin >= 45 deg or no peaking above 1 dB | 89.91 (+100%) at ff_3v6_bcs | 90.01 (+100%) at ff_3v6_bcs |
+| offset_out | <= 50 | mV | <= 200 uV residual after chopping | 25.13 (+50%) at ff_3v6_wcs | 25.08 (+50%) at ff_3v6_wcs |
+| noise | <= 45 | nV/rtHz | <= 60 nV/rtHz for the whole chain | 29.4 (+35%) at ss_3v0_wcs | 32.24 (+28%) at ss_3v0_wcs |
+| cm_err | <= 50 | mV | common-mode feedback (no figure) | 12.28 (+75%) at ss_3v0_bcs | 12.22 (+76%) at ss_3v0_bcs |
+| idd | <= 250 | uA | <= 400 uA for the chain | 217.7 (+13%) at ff_3v6_bcs | 217.4 (+13%) at ff_3v6_bcs |
 
 Information (no limit), at the CI corners:
 
@@ -41,7 +41,7 @@ The block's own figures (worst corner over the form's corners) beside the system
 
 | system row | brief | block row | worst sch | worst pex | note |
 |---|---|---|---|---|---|
-| gain_40db | 40 +-1.5 dB | gain | 31.85 dB (-17%) at ff_3v6_bcs | 30.11 dB (-22%) at ss_3v0_wcs | the DDA's 31 dB: the VGA adds its ~9 dB |
+| gain_40db | 40 +-1.5 dB | gain | 32.29 dB (-16%) at fs_3v6_wcs | 29.69 dB (-23%) at sf_3v0_bcs | the DDA's 31 dB: the VGA adds its ~9 dB |
 | noise_1mhz | <= 60 nV/rtHz | noise | 29.4 nV/rtHz (+51%) at ss_3v0_wcs | 32.24 nV/rtHz (+46%) at ss_3v0_wcs | unchopped, .noise at 1 MHz; the chopped figure waits for front_a |
 | bw_unchopped | >= 3 MHz | bandwidth | 8.921 MHz (+197%) at ss_3v0_wcs | 7.87 MHz (+162%) at ss_3v0_wcs | amp_a alone; the VGA's pole comes later |
 | idd_total | <= 400 uA | idd | 217.7 uA (+46%) at ff_3v6_bcs | 217.4 uA (+46%) at ff_3v6_bcs | DDA and servo; clocks, switches and VGA come later |
@@ -54,16 +54,16 @@ The block's own figures (worst corner over the form's corners) beside the system
 | tt_3v3_typ | sch | 267.9 mV | 20.13 mV | 13.3 | 22.5 |
 | ss_3v0_wcs | sch | 201.3 mV | 20.71 mV | 9.72 | 19.8 |
 | ff_3v6_bcs | sch | 349.7 mV | 18.51 mV | 18.9 | 25.5 |
-| tt_3v3_typ | pex | 234 mV | 20.22 mV | 11.6 | 21.3 |
-| ss_3v0_wcs | pex | 203.3 mV | 20.66 mV | 9.84 | 19.9 |
-| ff_3v6_bcs | pex | 268 mV | 18.79 mV | 14.3 | 23.1 |
+| tt_3v3_typ | pex | 303.3 mV | 20.22 mV | 15 | 23.5 |
+| ss_3v0_wcs | pex | 264 mV | 20.66 mV | 12.8 | 22.1 |
+| ff_3v6_bcs | pex | 345.1 mV | 18.79 mV | 18.4 | 25.3 |
 
 ## Cross-checks
 
-- noise_sum: worst 3.1e-16 (limit 0.01, relative)
-- noise_path: worst 0 (limit 0.01, relative)
-- hp: worst 0.0045 (limit 0.05, relative)
-- t1m: worst 0.0042 (limit 0.1, relative)
+- noise_sum: worst 1e-15 (limit 0.01, relative)
+- noise_path: worst 0.003 (limit 0.01, relative)
+- hp_fu: worst 0.0047 (limit 0.05, relative)
+- t1m: worst 0.006 (limit 0.1, relative)
 
 ## Sign-off
 

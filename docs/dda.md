@@ -2,63 +2,63 @@
 
 topology A's two-stage differential difference amplifier: dda_in, then a main pair and two auxiliary pairs summed into pmos cascode loads, gain set by rppd resistors, CMFB to a replica of stage 1's load (one bias generator, dda_in's NB)
 
-Written by `make datasheet` (short form: 3 corners) from the runs in build/. Schematic (sch) and Magic-extracted (pex) figures side by side; worst corner per row (the max of a max-limited row, the min of a min-limited one, the nearest to its limit for a window); margin is the distance to the nearest limit as a fraction of it.
+Written by `make datasheet` (full form: 45 corners) from the runs in build/. Schematic (sch) and Magic-extracted (pex) figures side by side; worst corner per row (the max of a max-limited row, the min of a min-limited one, the nearest to its limit for a window); margin is the distance to the nearest limit as a fraction of it.
 
 Noise is referred to the sensor (spec/spec.yaml `noise_reference`): output noise / |dVout/dv_oc|, sensor open-circuit voltage v_oc = 4 dC Vm / (2 C0 + Cp).
 
-| row | limit | unit | brief | worst sch | worst pex | tt_3v3_typ sch | tt_3v3_typ pex | ss_3v0_wcs sch | ss_3v0_wcs pex | ff_3v6_bcs sch | ff_3v6_bcs pex |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| gain | 29.5..32.5 | dB | 40 +-1.5 dB for the chain at the 40 dB setting | 31.84 (+2%) at ff_3v6_bcs | 30.1 (+2%) at ss_3v0_wcs | 31.07 (+4%) | 31.02 (+5%) | 30.15 (+2%) | 30.1 (+2%) | 31.84 (+2%) | 31.79 (+2%) |
-| k1 | -28..-24 | dB | a DC-offset loop with a low-gm gm-C filter (no figure) | -27.18 (+3%) at ff_3v6_bcs | -26.83 (+4%) at ff_3v6_bcs | -26.84 (+4%) | -26.58 (+5%) | -26.45 (+6%) | -26.32 (+6%) | -27.18 (+3%) | -26.83 (+4%) |
-| k2 | -31..-20 | dB | sensor-offset attenuation > 26 dB (stretch) | -26.85 (+13%) at ff_3v6_bcs | -26.83 (+13%) at ff_3v6_bcs | -26.59 (+14%) | -26.58 (+14%) | -26.34 (+15%) | -26.32 (+15%) | -26.85 (+13%) | -26.83 (+13%) |
-| aux1_range | >= 0.55 | V | a DC-offset loop with a low-gm gm-C filter (no figure) | 0.6864 (+25%) at ss_3v0_wcs | - | 0.7851 (+43%) | - | 0.6864 (+25%) | - | 0.8792 (+60%) | - |
-| bandwidth | >= 6 | MHz | >= 3 MHz unchopped for the chain | 9.389 (+56%) at ss_3v0_wcs | 8.535 (+42%) at ss_3v0_wcs | 10.43 (+74%) | 9.49 (+58%) | 9.389 (+56%) | 8.535 (+42%) | 11.7 (+95%) | 10.65 (+77%) |
-| noise | <= 45 | nV/rtHz | <= 60 nV/rtHz for the whole chain | 29.37 (+35%) at ss_3v0_wcs | 32.12 (+29%) at ss_3v0_wcs | 27.96 (+38%) | 30.42 (+32%) | 29.37 (+35%) | 32.12 (+29%) | 26.76 (+41%) | 28.97 (+36%) |
-| swing | >= 0.4 | V | the largest signal at the 40 dB setting plus the residual offset | 0.4366 (+9%) at ss_3v0_wcs | 0.4357 (+9%) at ss_3v0_wcs | 0.4983 (+25%) | 0.4991 (+25%) | 0.4366 (+9%) | 0.4357 (+9%) | 0.5436 (+36%) | 0.5497 (+37%) |
-| cm_err | <= 50 | mV | common-mode feedback (no figure) | 4.896 (+90%) at ss_3v0_wcs | 13.71 (+73%) at ff_3v6_bcs | 4.376 (+91%) | 12.27 (+75%) | 4.896 (+90%) | 11.08 (+78%) | 3.684 (+93%) | 13.71 (+73%) |
-| cm_pm | >= 45 | deg | a stable CMFB (no figure) | 54.62 (+21%) at ff_3v6_bcs | 50.62 (+12%) at ff_3v6_bcs | 56.46 (+25%) | 52.52 (+17%) | 58.33 (+30%) | 54.44 (+21%) | 54.62 (+21%) | 50.62 (+12%) |
-| offset_out | <= 600 | mV | <= 200 uV residual after chopping and the DC loop | 349.7 (+42%) at ff_3v6_bcs | 268 (+55%) at ff_3v6_bcs | 267.9 (+55%) | 234 (+61%) | 201.3 (+66%) | 203.3 (+66%) | 349.7 (+42%) | 268 (+55%) |
-| idd | <= 240 | uA | <= 400 uA for the chain | 215.6 (+10%) at ff_3v6_bcs | 200.4 (+17%) at ff_3v6_bcs | 170.7 (+29%) | 158.7 (+34%) | 134.3 (+44%) | 124.9 (+48%) | 215.6 (+10%) | 200.4 (+17%) |
-| psrr_1k | report | dB | PSRR, measured and printed | 51.44 .. 51.62 | 54.92 .. 55.74 | 51.49 | 55.34 | 51.44 | 54.92 | 51.62 | 55.74 |
-| psrr_1m | report | dB | PSRR, measured and printed | 51.47 .. 51.63 | 54.93 .. 55.74 | 51.51 | 55.34 | 51.47 | 54.93 | 51.63 | 55.74 |
-| cmrr_1k | report | dB | CMRR, measured and printed | 56.6 .. 57.89 | 63.78 .. 65.15 | 57.22 | 64.43 | 56.6 | 63.78 | 57.89 | 65.15 |
-| cmrr_1m | report | dB | CMRR, measured and printed | 56.6 .. 57.88 | 63.75 .. 65.12 | 57.21 | 64.41 | 56.6 | 63.75 | 57.88 | 65.12 |
+| row | limit | unit | brief | worst sch | worst pex |
+|---|---|---|---|---|---|
+| gain | 29.5..32.5 | dB | 40 +-1.5 dB for the chain at the 40 dB setting | 32.28 (+1%) at fs_3v6_wcs | 29.7 (+1%) at sf_3v0_bcs |
+| k1 | -28..-24 | dB | a DC-offset loop with a low-gm gm-C filter (no figure) | -27.41 (+2%) at fs_3v6_bcs | -27.39 (+2%) at fs_3v6_bcs |
+| k2 | -31..-20 | dB | sensor-offset attenuation > 26 dB (stretch) | -27.05 (+13%) at fs_3v6_bcs | -27.03 (+13%) at fs_3v6_bcs |
+| aux1_range | >= 0.55 | V | a DC-offset loop with a low-gm gm-C filter (no figure) | 0.6844 (+24%) at ss_3v0_bcs | 0.6845 (+24%) at ss_3v0_bcs |
+| bandwidth | >= 6 | MHz | >= 3 MHz unchopped for the chain | 9.389 (+56%) at ss_3v0_wcs | 8.576 (+43%) at ss_3v0_wcs |
+| noise | <= 45 | nV/rtHz | <= 60 nV/rtHz for the whole chain | 29.37 (+35%) at ss_3v0_wcs | 32.28 (+28%) at ss_3v0_wcs |
+| swing | >= 0.4 | V | the largest signal at the 40 dB setting plus the residual offset | 0.4366 (+9%) at ss_3v0_wcs | 0.4355 (+9%) at ss_3v0_wcs |
+| cm_err | <= 50 | mV | common-mode feedback (no figure) | 12.28 (+75%) at ss_3v0_bcs | 12.22 (+76%) at ss_3v0_bcs |
+| cm_pm | >= 45 | deg | a stable CMFB (no figure) | 54.29 (+21%) at ff_3v6_wcs | 53.96 (+20%) at ff_3v6_wcs |
+| offset_out | <= 600 | mV | <= 200 uV residual after chopping and the DC loop | 363.5 (+39%) at ff_3v6_wcs | 361.4 (+40%) at ff_3v6_wcs |
+| idd | <= 240 | uA | <= 400 uA for the chain | 215.6 (+10%) at ff_3v6_bcs | 215.3 (+10%) at ff_3v6_bcs |
+| psrr_1k | report | dB | PSRR, measured and printed | 49.98 .. 53.01 | 53.18 .. 55.58 |
+| psrr_1m | report | dB | PSRR, measured and printed | 49.99 .. 53.03 | 53.21 .. 55.6 |
+| cmrr_1k | report | dB | CMRR, measured and printed | 56.15 .. 58.44 | 63.49 .. 65.7 |
+| cmrr_1m | report | dB | CMRR, measured and printed | 56.15 .. 58.43 | 63.48 .. 65.69 |
 
 Information (no limit), at the CI corners:
 
 | figure | unit | what | tt_3v3_typ sch / pex | ss_3v0_wcs sch / pex | ff_3v6_bcs sch / pex |
 |---|---|---|---|---|---|
-| noise_zf | zF/rtHz | capacitance resolution: the sensor-referred noise x (2C0+Cp)/(4 Vm), Vm = 1 V | 0.4194 / 0.4563 | 0.4406 / 0.4818 | 0.4015 / 0.4346 |
-| noise_node_nv | nV/rtHz | output noise / gain from the sense nodes: lowered by Miller feedback, not the reference | 10.89 / 9.957 | 11.72 / 10.76 | 10.2 / 9.281 |
-| offset_sigma_mv | mV | offset sigma of the Monte Carlo | 88.11 / 72.71 | 66.71 / 63.01 | 114.5 / 83.59 |
-| offset_in_mv | mV | input-referred offset |mean|+3 sigma (output offset over each sample's gain) | 7.472 / 6.544 | 6.226 / 6.309 | 8.943 / 6.872 |
-| vout_cm | V | output common mode at the operating point | 2.282 / 2.299 | 1.966 / 1.982 | 2.597 / 2.614 |
-| cm_err3s_mv | mV | output CM error |mean|+3 sigma over the Monte Carlo | 53.28 / 50.27 | 54.77 / 49.42 | 51.74 / 51.44 |
-| gain_lf_db | dB | differential gain at 10 kHz | 31.11 / 31.06 | 30.19 / 30.16 | 31.87 / 31.82 |
-| cm_fu_mhz | MHz | CM loop crossover frequency | 13.42 / 13.29 | 11.28 / 11.19 | 15.83 / 15.65 |
-| cm_t0_db | dB | CM loop gain at 1 kHz | 53.69 / 58.62 | 54.7 / 59.57 | 52.27 / 57.24 |
-| cm_pm_v_deg | deg | CM phase margin from the voltage injection alone (Tian's form corrects its loading) | 59.34 / 55.5 | 61.05 / 57.27 | 57.64 / 53.72 |
-| cm_peak_tian |  | CM sensitivity peak max|1/(1+T)| from the loop gain | 1.479 / 1.563 | 1.442 / 1.52 | 1.519 / 1.607 |
-| cm_peak_inj |  | the same from a CM current injection, loop closed | 1.367 / 1.451 | 1.336 / 1.412 | 1.401 / 1.49 |
-| swing_pos_v | V | 1 % compression point, positive output | 0.4983 / 0.4991 | 0.4366 / 0.4357 | 0.5436 / 0.5497 |
-| swing_neg_v | V | 1 % compression point, negative output | -0.4983 / -0.4991 | -0.4366 / -0.4357 | -0.5437 / -0.5497 |
-| cm_t0_dc |  | CM loop gain from two DC operating points (the cm_t0 cross-check) | 487.8 / - | 546.5 / - | 415.4 / - |
-| offset_mean_mv | mV | offset mean of the Monte Carlo | -3.56 / 15.81 | -1.177 / 14.24 | -6.225 / 17.26 |
+| noise_zf | zF/rtHz | capacitance resolution: the sensor-referred noise x (2C0+Cp)/(4 Vm), Vm = 1 V | 0.4194 / 0.4583 | 0.4406 / 0.4843 | 0.4015 / 0.4362 |
+| noise_node_nv | nV/rtHz | output noise / gain from the sense nodes: lowered by Miller feedback, not the reference | 10.89 / 10 | 11.72 / 10.81 | 10.2 / 9.316 |
+| offset_sigma_mv | mV | offset sigma of the Monte Carlo | 88.11 / 92.19 | 66.71 / 79.84 | 114.5 / 105.4 |
+| offset_in_mv | mV | input-referred offset |mean|+3 sigma (output offset over each sample's gain) | 7.472 / 8.516 | 6.226 / 8.239 | 8.943 / 8.867 |
+| vout_cm | V | output common mode at the operating point | 2.282 / 2.282 | 1.966 / 1.966 | 2.597 / 2.597 |
+| cm_err3s_mv | mV | output CM error |mean|+3 sigma over the Monte Carlo | 53.28 / 58.18 | 54.77 / 59.58 | 51.74 / 56.65 |
+| gain_lf_db | dB | differential gain at 10 kHz | 31.11 / 31.09 | 30.19 / 30.18 | 31.87 / 31.85 |
+| cm_fu_mhz | MHz | CM loop crossover frequency | 13.42 / 12.29 | 11.28 / 10.32 | 15.83 / 14.5 |
+| cm_t0_db | dB | CM loop gain at 0.1 Hz | 53.69 / 53.64 | 54.7 / 54.64 | 52.27 / 52.22 |
+| cm_pm_v_deg | deg | CM phase margin from the voltage injection alone (Tian's form corrects its loading) | 59.34 / 59.25 | 61.05 / 60.92 | 57.64 / 57.57 |
+| cm_peak_tian |  | CM sensitivity peak max|1/(1+T)| from the loop gain | 1.479 / 1.485 | 1.442 / 1.448 | 1.519 / 1.523 |
+| cm_peak_inj |  | the same from a CM current injection, loop closed | 1.367 / 1.368 | 1.336 / 1.334 | 1.401 / 1.401 |
+| swing_pos_v | V | 1 % compression point, positive output | 0.4983 / 0.497 | 0.4366 / 0.4355 | 0.5436 / 0.5423 |
+| swing_neg_v | V | 1 % compression point, negative output | -0.4983 / -0.4971 | -0.4366 / -0.4355 | -0.5437 / -0.5424 |
+| cm_t0_dc |  | CM loop gain from two DC operating points (the cm_t0 cross-check) | 487.8 / 484.9 | 546.5 / 543.3 | 415.4 / 413.1 |
+| offset_mean_mv | mV | offset mean of the Monte Carlo | -3.56 / 26.74 | -1.177 / 24.49 | -6.225 / 28.74 |
 
 ## Cross-checks
 
-- noise_sum: worst 4.4e-16 (limit 0.01, relative)
+- noise_sum: worst 7e-16 (limit 0.01, relative)
 - noise_path: worst 0 (limit 0.01, relative)
-- gain_dc: worst 5.6e-05 (limit 0.03, relative)
-- cm_peak: worst 0.078 (limit 0.15, relative)
-- rr_dc: worst 0.0054 (limit 0.05, relative)
+- gain_dc: worst 5.4e-05 (limit 0.03, relative)
+- cm_peak: worst 0.081 (limit 0.15, relative)
+- rr_dc: worst 0.005 (limit 0.05, relative)
 - cm_t0: worst 0.011 (limit 0.05, relative)
 
 ## Sign-off
 
 - area (bounding box): 3125.9 um2 (58.93 x 53.05 um)
 - DRC, kit KLayout full deck (antenna on, density off): 0 errors
-- LVS, kit KLayout deck (deep): match; pins VDD VSS INP INN OUTP OUTN A1P A1N A2P A2N NB VCM; layout pins VSS NB INN OUTP OUTN A2P A2N INP VCM A1N A1P VDD
+- LVS, kit KLayout deck (deep): match; pins VDD VSS INP INN OUTP OUTN A1P A1N A2P A2N NB VCM; layout pins VSS NB INN OUTP A2P OUTN A2N INP VCM A1N A1P VDD
 - resistors seen by the DRC/LVS decks: 12 of 12 in the schematic
 
 ![gain and noise](dda_gain_noise.png)

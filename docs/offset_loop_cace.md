@@ -14,7 +14,7 @@
 | Linear range (positive) | ngspice              | lin_pos              |               ​ |          ​ |          any |    1.687 V |            ​ |          ​ |   Pass ✅    |
 | Linear range (negative) | ngspice              | lin_neg              |               ​ |          ​ |          any |   -1.685 V |            ​ |          ​ |   Pass ✅    |
 | gm (ac, 1 kHz)       | ngspice              | gm_ac                |               ​ |          ​ |          any | 0.349 uA/V |            ​ |          ​ |   Pass ✅    |
-| Filter corner        | ngspice              | f_int                |          14 kHz | 20.119 kHz |            ​ |          ​ |       76 kHz | 41.767 kHz |   Pass ✅    |
+| Filter corner        | ngspice              | f_int                |          15 kHz | 20.119 kHz |            ​ |          ​ |       76 kHz | 41.767 kHz |   Pass ✅    |
 | DC gain              | ngspice              | a0                   |           34 dB |  44.354 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | Integrating capacitance | ngspice              | c_int                |               ​ |          ​ |          any |   1.984 pF |            ​ |          ​ |   Pass ✅    |
 | Output range         | ngspice              | out_range            |           0.6 V |    0.746 V |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
