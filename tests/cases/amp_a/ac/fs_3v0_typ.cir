@@ -26,6 +26,12 @@ CLn outn 0 {cload}
 * common-mode current injection (a CM loop's cross-check), off unless a bench turns it on
 Icmp 0 outp dc 0 ac 0
 Icmn 0 outn dc 0 ac 0
+* initial guesses for the DC solution: the outputs and the servo's AUX1 nets at about the
+* DDA's VCM (VDD - 1 V). From ngspice's zero start a mismatched sample at ss/3.0 V was seen
+* to fail gmin and source stepping and fall back to a transient op, whose answer the
+* servo's slow integrator left up to 1.4 mV off (the runner refuses it); with these the
+* Newton solve converges at every sample and corner
+.nodeset v(outp)={vdd-1.0} v(outn)={vdd-1.0} v(x1.a1p)={vdd-1.0} v(x1.a1n)={vdd-1.0}
 .control
 set num_threads=1
 set filetype=ascii
