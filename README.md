@@ -230,7 +230,7 @@ both views, and likewise each sign-off rule and cross-check.
 The datasheet's worst corner is the max of a max-limited row, the min of a
 min-limited one and the nearest to its limit for a window (`check.worst`).
 
-`make test` on a clean clone held to 2 cores (`taskset -c 0,1`): TEST_TIME, set-up included (four blocks; TEST_COUNT tests); `make full` (the study of all four blocks over 45 corners, 40 Monte Carlo runs each, CACE's full form) FULL_TIME on 6 cores; `make bench` prints each bench's time
+`make test` on a clean clone held to 2 cores (`taskset -c 0,1`): 22 min 12 s, set-up included (four blocks; 322 tests; the pytest part 21 min 30 s); `make full` (the study of all four blocks over 45 corners, 40 Monte Carlo runs each, CACE's full form) 40 min 05 s on 6 cores (`taskset -c 2-7`, PAVO_JOBS=6); `make bench` prints each bench's time
 (the DRC deck runs single-threaded: its threaded mode crashed here).
 
 Benches (`pavo/benches.py`; a deck is the shared head, the block's front end
@@ -338,6 +338,13 @@ The kit's files are left as they are.
   servo's antisymmetric injection). Plots share one counter across analysis types: a
   `dc` after three `ac` runs is `dc4`-like, not `dc1`, so `op1.x` names nothing there
   (read `$curplot` right after the analysis, or keep the value in `const`).
+- ngspice: after `reset` every Monte Carlo sample's op starts from zero. amp_a (a DC servo
+  of 50 dB loop gain around the DDA) then failed gmin and source stepping in 2 of 40
+  extracted samples at ss/3.0 V, and ngspice fell back to a transient op whose answer the
+  servo's slow integrator left up to 1.4 mV off; the runner refuses a transient-op
+  fallback (a gmin failure that source stepping recovers is a converged op). amp_a's
+  front end sets `.nodeset` on its outputs and AUX1 nets at VDD - 1 V (the CACE
+  testbenches too): every sample then solves by Newton.
 - A CM current injection normalised by the output's 10 GHz capacitance measures
   1/(1+T) only where that capacitance does not change with frequency; with Miller CM
   compensation (offset_loop's CC to X) it read 1.0 against Tian's 1.29, so offset_loop

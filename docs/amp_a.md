@@ -16,7 +16,7 @@ Noise is referred to the sensor (spec/spec.yaml `noise_reference`): output noise
 | loop_pm | >= 45 | deg | loop stability: phase margin >= 45 deg or no peaking above 1 dB | 89.91 (+100%) at ff_3v6_bcs | 90.01 (+100%) at ff_3v6_bcs |
 | offset_out | <= 50 | mV | <= 200 uV residual after chopping | 25.13 (+50%) at ff_3v6_wcs | 25.08 (+50%) at ff_3v6_wcs |
 | noise | <= 45 | nV/rtHz | <= 60 nV/rtHz for the whole chain | 29.4 (+35%) at ss_3v0_wcs | 32.24 (+28%) at ss_3v0_wcs |
-| cm_err | <= 50 | mV | common-mode feedback (no figure) | 12.28 (+75%) at ss_3v0_bcs | 12.22 (+76%) at ss_3v0_bcs |
+| cm_err | <= 50 | mV | common-mode feedback (no figure) | 12.27 (+75%) at ss_3v0_bcs | 12.22 (+76%) at ss_3v0_bcs |
 | idd | <= 250 | uA | <= 400 uA for the chain | 217.7 (+13%) at ff_3v6_bcs | 217.4 (+13%) at ff_3v6_bcs |
 
 Information (no limit), at the CI corners:
@@ -27,7 +27,7 @@ Information (no limit), at the CI corners:
 | noise_node_nv | nV/rtHz | output noise / gain from the sense nodes: lowered by Miller feedback, not the reference | 10.91 / 10.02 | 11.73 / 10.82 | 10.22 / 9.339 |
 | offset_sigma_mv | mV | offset sigma of the Monte Carlo | 6.544 / 6.639 | 6.721 / 6.779 | 6.035 / 6.174 |
 | vout_cm | V | output common mode at the operating point | 2.282 / 2.282 | 1.966 / 1.966 | 2.597 / 2.597 |
-| offset_mean_mv | mV | offset mean of the Monte Carlo | 0.5004 / -0.2992 | 0.5489 / -0.3286 | 0.4076 / -0.2626 |
+| offset_mean_mv | mV | offset mean of the Monte Carlo | 0.5004 / -0.2993 | 0.5489 / -0.3287 | 0.4076 / -0.2626 |
 | gain_max_db | dB | maximum of the closed-loop response | 31.09 / 31.05 | 30.18 / 30.15 | 31.85 / 31.81 |
 | loop_fu_khz | kHz | servo loop crossover frequency | 45.34 / 44.49 | 30.68 / 30.16 | 70.79 / 69.35 |
 | loop_t0_db | dB | servo loop gain at 0.1 Hz | 49.5 / 49.14 | 49.53 / 49.17 | 49.52 / 49.14 |
@@ -55,13 +55,13 @@ The block's own figures (worst corner over the form's corners) beside the system
 | ss_3v0_wcs | sch | 201.3 mV | 20.71 mV | 9.72 | 19.8 |
 | ff_3v6_bcs | sch | 349.7 mV | 18.51 mV | 18.9 | 25.5 |
 | tt_3v3_typ | pex | 303.3 mV | 20.22 mV | 15 | 23.5 |
-| ss_3v0_wcs | pex | 264 mV | 20.66 mV | 12.8 | 22.1 |
+| ss_3v0_wcs | pex | 264 mV | 20.67 mV | 12.8 | 22.1 |
 | ff_3v6_bcs | pex | 345.1 mV | 18.79 mV | 18.4 | 25.3 |
 
 ## Cross-checks
 
-- noise_sum: worst 1e-15 (limit 0.01, relative)
-- noise_path: worst 0.003 (limit 0.01, relative)
+- noise_sum: worst 8.9e-16 (limit 0.01, relative)
+- noise_path: worst 3.6e-06 (limit 0.01, relative)
 - hp_fu: worst 0.0047 (limit 0.05, relative)
 - t1m: worst 0.006 (limit 0.1, relative)
 

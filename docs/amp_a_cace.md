@@ -6,7 +6,7 @@
 |      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
 | :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
 | Idd                  | ngspice              | idd                  |               ​ |          ​ |            ​ |          ​ |       250 uA | 217.710 uA |   Pass ✅    |
-| CM error             | ngspice              | cm_err               |               ​ |          ​ |            ​ |          ​ |        50 mV |  12.276 mV |   Pass ✅    |
+| CM error             | ngspice              | cm_err               |               ​ |          ​ |            ​ |          ​ |        50 mV |  12.275 mV |   Pass ✅    |
 | Vout,cm              | ngspice              | vout_cm              |               ​ |          ​ |          any |    2.282 V |            ​ |          ​ |   Pass ✅    |
 | V(VCM)               | ngspice              | vcm_ref              |               ​ |          ​ |          any |    2.287 V |            ​ |          ​ |   Pass ✅    |
 | Gain @1 MHz          | ngspice              | gain_1m              |         29.5 dB |  29.732 dB |          any |  31.074 dB |      32.5 dB |  32.286 dB |   Pass ✅    |

@@ -47,7 +47,7 @@ Information (no limit), at the CI corners:
 
 ## Cross-checks
 
-- noise_sum: worst 7e-16 (limit 0.01, relative)
+- noise_sum: worst 6.8e-16 (limit 0.01, relative)
 - noise_path: worst 0 (limit 0.01, relative)
 - gain_dc: worst 5.4e-05 (limit 0.03, relative)
 - cm_peak: worst 0.081 (limit 0.15, relative)
