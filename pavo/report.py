@@ -239,13 +239,12 @@ def datasheet(block, spec, form="short"):
             continue
         cells = []
         for view in ("sch", "pex"):
-            ls = {l.corner: l for l in lines if l.row == row.id and l.view == view}
-            vals = [l.value for l in ls.values() if l.value is not None]
             if row.min is None and row.max is None:       # a stretch row: no worst side, the range
+                vals = [l.value for l in lines if l.row == row.id and l.view == view and l.value is not None]
                 cells.append(f"{min(vals):.4g} .. {max(vals):.4g}" if vals else "-")
                 continue
-            w = check.worst(row, {c: l.value for c, l in ls.items()})
-            cells.append(_cell(ls[w[0]], corner=True) if w else "-")
+            w = _worst_line(lines, row, view)
+            cells.append(_cell(w, corner=True) if w else "-")
         if per_corner:
             by = {(l.row, l.corner, l.view): l for l in lines}
             cells += [_cell(by.get((row.id, c, v))) for c in corners for v in ("sch", "pex")]

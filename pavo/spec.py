@@ -184,7 +184,8 @@ def load(path=SPEC_FILE):
         if len(set(ids)) != len(ids):
             raise SpecError(f"{path}: block '{b}': duplicate row ids {ids}")
     checks = raw.get("checks") or {}
-    for key in ("noise_sum_tol", "noise_path_tol", "gain_dc_tol", "cm_peak_tol", "rr_dc_tol", "fint_tol", "cm_t0_tol", "hp_fu_tol", "t1m_tol"):
+    from .check import CROSS      # here: check imports this module; the tolerances are those CROSS names
+    for key in [tol for _, _, tol in CROSS]:
         if not isinstance(checks.get(key), (int, float)) or not 0 < checks[key] < 1:
             raise SpecError(f"{path}: checks.{key} must be a number between 0 and 1, got {checks.get(key)!r}")
     c = raw["corners"]
