@@ -34,7 +34,7 @@ full: $(VENV)/.installed ## the full form: every corner (45), 40 Monte Carlo run
 sizing: $(VENV)/.installed ## capacitance matching: input width vs SNR, analytic and ngspice sweep
 	$(PAVO) sizing
 
-cases: $(VENV)/.installed ## write the bench decks to tests/cases/
+cases: $(VENV)/.installed ## the only step that writes tests/cases/ and the CACE sheets (commit them)
 	$(PAVO) cases
 
 sim: $(VENV)/.installed ## simulate the schematic at the corners of FORM
@@ -56,13 +56,13 @@ pex: $(VENV)/.installed ## Magic extraction, then the benches on the extracted n
 check: $(VENV)/.installed ## hold the figures against spec/spec.yaml (exit 1 on a block miss)
 	$(PAVO) check
 
-unmet: $(VENV)/.installed ## print the one list of unmet figures (last line 'unmet: N')
+unmet: $(VENV)/.installed ## the one list: unmet figures and brief items not built (last line counts both)
 	@$(PAVO) unmet
 
 faults: $(VENV)/.installed ## planted faults: each must be caught
 	$(PAVO) faults
 
-datasheet: $(VENV)/.installed ## docs/BLOCK.md with plots, layout picture, LEF and CACE datasheet
+datasheet: $(VENV)/.installed ## BLOCK.md with plots, layout picture, LEF and CACE summary: docs/ (FORM=full) or build/docs/ (short)
 	$(PAVO) datasheet
 
 bench: $(VENV)/.installed ## print the speed of each bench (nothing asserts a time)

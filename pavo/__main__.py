@@ -11,7 +11,7 @@ import argparse
 import sys
 import time
 
-from . import blocks, check, flow, schematic, spec as specmod, tools
+from . import BUILD, blocks, check, flow, schematic, spec as specmod, tools, validate
 from .ngspice import SimError
 
 
@@ -30,7 +30,7 @@ def cmd_sim(a, spec):
 
 def cmd_postsim(a, spec):
     from . import signoff
-    print(f"wrote {flow.run_view(a.block, signoff.pex_netlist(a.block), 'pex', a.form, spec=spec)}")
+    print(f"wrote {signoff.step_postsim(a.block, a.form, spec)}")
 
 
 def cmd_layout(a, spec):
@@ -57,33 +57,55 @@ def _lines(a, spec):
     return [l for b in a.names for l in check.lines(spec, b, a.form)]
 
 
+def _not_built(a, spec, lines):
+    """The brief's ledger items whose evidence is missing or failing; it reads every
+    block's lines, whatever --block asks to print."""
+    from . import ledger
+    if set(a.names) != set(blocks.names()):
+        lines = [l for b in blocks.names() for l in check.lines(spec, b, a.form)]
+    return ledger.not_built(ledger.load(), lines, ledger.outcomes())
+
+
 def cmd_check(a, spec):
     lines = _lines(a, spec)
+    not_built = _not_built(a, spec, lines)
     print(check.fmt_table(lines))
     print()
-    print(check.fmt_unmet(check.unmet(spec, lines)))
-    return check.gate(spec, lines)
+    print(check.fmt_unmet(check.unmet(spec, lines), not_built))
+    return check.gate(spec, lines, not_built)
 
 
 def cmd_unmet(a, spec):
-    print(check.fmt_unmet(check.unmet(spec, _lines(a, spec))))
+    lines = _lines(a, spec)
+    print(check.fmt_unmet(check.unmet(spec, lines), _not_built(a, spec, lines)))
     return 0
 
 
 def cmd_faults(a, spec):
+    """Every planted fault of the block; one that is not caught is a miss (exit 1), and
+    the others still run."""
     from . import faults, signoff
     b = blocks.load(a.block)
-    for name in b.faults:
-        print(f"{name} caught:", "; ".join(faults.plant(a.block, name, spec)))
-    for name in b.layout.get("faults", {}):
-        print(f"{name} caught:", signoff.fault_layout(a.block, name))
-    print("rppd seen by the DRC deck:", signoff.fault_rppd_blind(a.block))
+    rc = 0
+    planted = [(name, lambda n=name: "; ".join(faults.plant(a.block, n, spec))) for name in b.faults]
+    planted += [(name, lambda n=name: signoff.fault_layout(a.block, n)) for name in b.layout.get("faults", {})]
+    planted += [("rppd seen by the DRC deck", lambda: signoff.fault_rppd_blind(a.block))]
+    for name, run in planted:
+        try:
+            print(f"{name} caught:", run())
+        except (faults.FaultNotCaught, signoff.NotCaught) as e:
+            print(f"{name} NOT caught: {e}")
+            rc = 1
+    return rc
 
 
 def cmd_datasheet(a, spec):
     from . import cace_sheet, report
     summary = cace_sheet.run(spec, a.block, a.form)
-    (report.DOCS / f"{a.block}_cace.md").write_text(summary)
+    # beside the datasheet: docs/ for the full form, build/docs for the short one
+    folder = report.docs_dir(a.form)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{a.block}_cace.md").write_text(summary)
     print(f"wrote {report.datasheet(a.block, spec, a.form)}")
 
 
@@ -109,8 +131,10 @@ def cmd_bench(a, spec):
     print(f"xschem netlist: {time.perf_counter() - t0:.2f} s")
     tt = spec.corners("short")[0]
     b = blocks.load(a.block)
+    root = BUILD / "cases"          # the flow's own decks, never the committed ones
+    benches.write_cases(spec, a.block, "short", root=root)
     for bench in b.benches:
-        path = benches.case_path(a.block, bench, tt, spec.mc_runs["short"])
+        path = benches.case_path(a.block, bench, tt, spec.mc_runs["short"], root=root)
         t0 = time.perf_counter()
         # the loop-gain bench runs on the DUT with the block's probe put in, as in the flow
         run_dut = flow.probed(a.block, dut, "bench", b.probe) if b.probe.get("bench") == bench else dut
@@ -124,7 +148,9 @@ def cmd_bench(a, spec):
 
 
 def cmd_study(a, spec):
-    steps = ["sizing", "cases", "sim", "layout", "drc", "lvs", "pex", "postsim", "faults", "datasheet", "check"]
+    # no "cases": the flow writes its own decks under build/, and the committed
+    # tests/cases and CACE sheets change only by `make cases`
+    steps = ["sizing", "sim", "layout", "drc", "lvs", "pex", "postsim", "faults", "datasheet", "check"]
     rc = 0
     for s in steps:
         print(f"== {s}", flush=True)
@@ -153,8 +179,7 @@ def main(argv=None):
         specmod.check_kit()
         tools.require(a.step)
         spec = specmod.load()
-        for b in a.names:
-            spec.rows(b)
+        validate.check(spec)
         if a.step in ("check", "unmet") or len(a.names) == 1:
             a.block = a.names[0]
             return COMMANDS[a.step](a, spec) or 0

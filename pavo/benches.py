@@ -1,7 +1,9 @@
 """Bench generator: writes one ngspice deck per (block, bench, corner) into
-tests/cases/<block>/<bench>/. The decks include the device under test as
-`dut.spice`, which the runner places beside them (schematic or extracted
-netlist), so the same committed deck serves pre- and post-layout runs.
+<root>/<block>/<bench>/: the committed tests/cases (`make cases` only) or the
+flow's own build/cases, so that a run never rewrites a tracked file. The decks
+include the device under test as `dut.spice`, which the runner places beside
+them (schematic or extracted netlist), so the same deck serves pre- and
+post-layout runs.
 
 A deck is the shared head (corner libraries, supplies), the block's front end
 (blocks/<block>/bench/<front>.cir: sensor or direct drive, DUT instance,
@@ -286,19 +288,21 @@ def insert_probe(netlist_text, subckt_name, net, prefix, where="netlist"):
     return "\n".join(out)
 
 
-def case_path(block, bench, corner, mc_runs=None):
+def case_path(block, bench, corner, mc_runs=None, root=CASES):
+    """<root>/<block>/<bench>/<corner>[_n<runs>].cir; root is the committed tests/cases
+    (written by `make cases` alone) or the flow's own copy under build/."""
     suffix = f"_n{mc_runs}" if bench == "mc" else ""
-    return CASES / block / bench / f"{corner.name}{suffix}.cir"
+    return root / block / bench / f"{corner.name}{suffix}.cir"
 
 
-def write_cases(spec, block, form="short"):
-    """Write every deck of one run form; returns [(bench, corner, path)]."""
+def write_cases(spec, block, form="short", root=CASES):
+    """Write every deck of one run form under root; returns [(bench, corner, path)]."""
     b = blocks.load(block)
     out = []
     runs = spec.mc_runs[form]
     for corner in spec.corners(form):
         for bench in b.benches:
-            p = case_path(block, bench, corner, runs)
+            p = case_path(block, bench, corner, runs, root)
             p.parent.mkdir(parents=True, exist_ok=True)
             text = deck(b, bench, corner, mc_runs=runs, seed=spec.mc_seed)
             if not p.exists() or p.read_text() != text:

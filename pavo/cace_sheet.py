@@ -5,7 +5,8 @@ Everything specific to a block lives in its folder: the hand-written template
 blocks/<block>/cace/datasheet.in.yaml and the xschem testbenches in
 blocks/<block>/cace/templates/. Here a string "spec:<key>" anywhere in the
 template is replaced by the spec's value (see REFERENCES), and the result is
-written as blocks/<block>/cace/<block>.yaml (short form) and <block>_full.yaml.
+written as blocks/<block>/cace/<block>.yaml (short form) and <block>_full.yaml
+by `make cases` alone (they are committed); a CACE run refuses a stale one.
 
 CACE enumerates conditions as a product, so a short form of paired corners
 (tt/3.3/typ, ss/3.0/wcs, ff/3.6/bcs) becomes tt/ss/ff x 3.0/3.3/3.6 V x
@@ -118,18 +119,33 @@ def path(block, form):
     return cace_dir(block) / (f"{block}.yaml" if form == "short" else f"{block}_full.yaml")
 
 
+def text(spec, block, form):
+    """The sheet as committed: sheet() as YAML under a do-not-edit line."""
+    return (f"# CACE 2.13 datasheet for {block} ({form} form), written by pavo.cace_sheet from "
+            f"{TEMPLATE} and spec/spec.yaml: do not edit.\n"
+            + yaml.safe_dump(sheet(spec, form, block), sort_keys=False, allow_unicode=True,
+                             default_flow_style=False, width=120))
+
+
 def write(spec, block):
+    """Write both forms' sheets (`make cases` only: they are committed)."""
     out = []
     for form in ("short", "full"):
         p = path(block, form)
-        text = (f"# CACE 2.13 datasheet for {block} ({form} form), written by pavo.cace_sheet from "
-                f"{TEMPLATE} and spec/spec.yaml: do not edit.\n"
-                + yaml.safe_dump(sheet(spec, form, block), sort_keys=False, allow_unicode=True,
-                                 default_flow_style=False, width=120))
-        if not p.exists() or p.read_text() != text:
-            p.write_text(text)
+        t = text(spec, block, form)
+        if not p.exists() or p.read_text() != t:
+            p.write_text(t)
         out.append(p)
     return out
+
+
+def current(spec, block, form):
+    """Refuse a committed sheet that the spec or the template has moved past: CACE would
+    hold other limits than PAVO's. A run never rewrites it (it is tracked)."""
+    p = path(block, form)
+    if not p.exists() or p.read_text() != text(spec, block, form):
+        raise SheetError(f"{p}: stale: run `make cases` (the sheet differs from {TEMPLATE} "
+                         "and spec/spec.yaml) and commit it")
 
 
 def simulated(d):
@@ -152,8 +168,9 @@ def run(spec, block, form="short", jobs=3):
     """Run CACE's simulations on the schematic; returns the summary.md text
     (a Summary: .run_dir is the run folder). The Status column of summary.md
     is read (a Fail or Error is an error whatever CACE's exit code; CACE 2.13's
-    CLI was seen to exit 2 on a failed limit), and a non-zero exit is an error too."""
-    write(spec, block)
+    CLI was seen to exit 2 on a failed limit), and a non-zero exit is an error too.
+    A committed sheet that differs from the spec's is refused, never rewritten."""
+    current(spec, block, form)
     d = sheet(spec, form, block)
     runs = runs_dir(block, d)
     before = set(runs.glob("RUN_*")) if runs.exists() else set()

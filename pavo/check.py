@@ -1,31 +1,21 @@
 """Hold every measured figure against the specification table: the CI gate.
 
 Prints, per row, corner and view: limit, the brief's figure, measured value,
-margin, pass/fail; then the one list of unmet rows. A line is one of four
+margin, pass/fail; then the one list (unmet figures, and the brief's items not built). A line is one of four
 kinds of gate: a spec row (min and/or max), a cross-check (a figure rebuilt by
 an independent path agrees within its tolerance), a sign-off rule (DRC count,
 LVS verdict, pins, resistors the decks see) or a report. A figure that is
 missing, at a corner of the run form that was not simulated, fails like a miss.
 The brief's system rows, which no block measures yet, stand in the unmet list
 as 'not measured'."""
-import json
 import subprocess
 from dataclasses import dataclass
 
-from . import BUILD, ROOT, blocks
+from . import BUILD, ROOT, blocks, schema, signoff
+from .schema import SpecError, finite
+from .spec import CROSS, parse_corner
 
 VIEWS = {"sch": "schematic", "pex": "extracted"}
-# figures rebuilt by a second path: (line id, figure, spec.checks tolerance key); a block
-# holds those its block.yaml lists under `cross` (default: the two noise checks)
-CROSS = (("noise_sum", "noise_sum_dev", "noise_sum_tol"),
-         ("noise_path", "noise_path_dev", "noise_path_tol"),
-         ("gain_dc", "gain_dc_dev", "gain_dc_tol"),
-         ("cm_peak", "cm_peak_dev", "cm_peak_tol"),
-         ("rr_dc", "rr_dc_dev", "rr_dc_tol"),
-         ("fint", "fint_dev", "fint_tol"),
-         ("cm_t0", "cm_t0_dev", "cm_t0_tol"),
-         ("hp_fu", "hp_dev", "hp_fu_tol"),
-         ("t1m", "t1m_dev", "t1m_tol"))
 
 
 @dataclass
@@ -41,10 +31,31 @@ class Line:
     margin: float | None
     ok: bool
     kind: str
+    note: str = ""          # why a value is missing or refused (stale evidence, not finite)
 
 
-def load_json(path):
-    return json.loads(path.read_text()) if path.exists() else None
+# results_<view>.json: {corner: {figure: number}}; these few entries are text for the datasheet
+TEXT_FIGURES = ("noise_top",)
+
+
+def load_results(block, view):
+    """build/<block>/results_<view>.json, checked ({} when absent): a truncated file, a
+    corner that is not one, or a figure that is not a number is bad input (SpecError)."""
+    path = BUILD / block / f"results_{view}.json"
+    res = schema.read_json(path)
+    if res is None:
+        return {}
+    if not isinstance(res, dict):
+        raise SpecError(f"{path}: expected {{corner: {{figure: value}}}}, got {type(res).__name__}")
+    for corner, figs in res.items():
+        parse_corner(corner, f"{path}: {corner}")
+        if not isinstance(figs, dict):
+            raise SpecError(f"{path}: {corner}: expected {{figure: value}}, got {type(figs).__name__}")
+        for fig, v in figs.items():
+            ok = schema.strings(v) if fig in TEXT_FIGURES else schema.number(v)
+            if not ok:
+                raise SpecError(f"{path}: {corner}.{fig}: expected a number, got {v!r}")
+    return res
 
 
 def misses(spec, block, figs):
@@ -54,73 +65,109 @@ def misses(spec, block, figs):
             and not r.passes(figs.get(r.figure))]
 
 
-def signoff_rows(block):
+def evidence(block):
+    """signoff.json with every verdict that judged another layout (or, for LVS, another
+    schematic) than today's removed, and why: ({key: value}, {step: note}). A verdict
+    belongs to the layout it judged, never to the one drawn since."""
+    so = signoff.read(block)
+    now, sch = signoff.layout_sha(block), signoff.schematic_sha(block)
+    stale = {}
+    judged = {"layout": so.get("layout_sha"), "drc": so.get("drc_sha"), "lvs": so.get("lvs_sha"),
+              "pex": so.get("pex_sha"), "postsim": so.get("postsim_sha")}
+    target = {"layout": "layout", "drc": "drc", "lvs": "lvs", "pex": "pex", "postsim": "pex"}
+    for step, h in judged.items():
+        if now is None:
+            stale[step] = "no layout in build/ (make layout)"
+        elif h is None:
+            stale[step] = f"no {step} verdict for this layout (make {target[step]})"
+        elif h != now:
+            stale[step] = f"stale: {step} judged another layout (make {target[step]})"
+    if "lvs" not in stale and so.get("lvs_sch_sha") != sch:
+        stale["lvs"] = "stale: judged another schematic (make lvs)"
+    keys = {"layout": ("area_um2", "bbox", "bbox_um", "resistors_seen", "resistors_schematic")}
+    keys.update(signoff.STEP_KEYS)
+    fresh = {k: v for k, v in so.items() if not any(k in keys.get(step, ()) for step in stale)}
+    return fresh, stale
+
+
+def signoff_rows(block, so=None, stale=None):
     """Physical checks are pass/fail rules, not limits: zero DRC errors, LVS
     match, the layout's pins equal to the block's, every schematic resistor
-    seen by the kit decks (Magic's GDS hides them: KIT_NOTES)."""
-    so = load_json(BUILD / block / "signoff.json") or {}
-    pins = list(blocks.load(block).pins)
-    line = lambda rid, limit, brief, v, unit, ok: Line(block, rid, "-", "layout", limit, brief, v,
-                                                       unit, None, ok, "signoff")
+    seen by the kit decks (Magic's GDS hides them: KIT_NOTES), each judged on
+    today's layout. A block whose block.yaml draws rppd or rhigh has at least one."""
+    if so is None:
+        so, stale = evidence(block)
+    b = blocks.load(block)
+    pins = list(b.pins)
+
+    def line(rid, step, limit, brief, v, unit, ok):
+        note = stale.get(step, "")
+        return Line(block, rid, "-", "layout", limit, brief, v, unit, None, ok and not note, "signoff", note)
     drc = so.get("drc_errors")
     lvs = so.get("lvs_match")
     lay_pins = so.get("layout_pins")
     seen, want = so.get("resistors_seen"), so.get("resistors_schematic")
+    drawn = any(k in b.layout for k in ("rppd", "rhigh"))
     return [
-        line("drc", "0 errors", "kit full deck, zero errors", drc, "errors", drc == 0),
-        line("lvs", "match", "match with pins and sizes", None if lvs is None else float(bool(lvs)),
+        line("drc", "drc", "0 errors", "kit full deck, zero errors", drc, "errors", drc == 0),
+        line("lvs", "lvs", "match", "match with pins and sizes", None if lvs is None else float(lvs),
              "match", lvs is True),
-        line("pins", " ".join(pins), "layout pins = schematic pins",
+        line("pins", "lvs", " ".join(pins), "layout pins = schematic pins",
              None if lay_pins is None else float(sorted(lay_pins) == sorted(pins)), "match",
              lay_pins is not None and sorted(lay_pins) == sorted(pins)),
-        line("rppd_seen", f"= {want}", "every resistor seen by DRC/LVS", seen, "devices",
-             seen is not None and want is not None and seen == want),
+        line("rppd_seen", "layout", f"= {want}" + (" (>= 1)" if drawn else " (none drawn)"),
+             "every resistor seen by DRC/LVS", seen, "devices",
+             seen is not None and seen == want and (want >= 1) == drawn),
     ]
 
 
 def lines(spec, block, form="short", views=("sch", "pex")):
     out = []
-    so = load_json(BUILD / block / "signoff.json") or {}
+    so, stale = evidence(block)
     corners = [c.name for c in spec.corners(form)]
     held = blocks.load(block).cross
     for view in views:
-        res = load_json(BUILD / block / f"results_{view}.json") or {}
+        res = load_results(block, view)
+        # extracted figures count for the layout they were extracted from only
+        note = stale.get("postsim", "") if view == "pex" else ""
+        if note:
+            res = {}
         for row in spec.rows(block):
             if row.bench == "layout":
                 if view == views[0]:
                     v = so.get(row.figure)
-                    out.append(Line(block, row.id, "-", "layout", row.limit_text(), row.brief, v,
-                                    row.unit, None, v is not None, row.kind))
+                    ok = row.passes(v) if row.min is not None or row.max is not None else finite(v)
+                    out.append(Line(block, row.id, "-", "layout", row.limit_text(), row.brief, v, row.unit,
+                                    row.margin(v), ok, row.kind, stale.get("layout", "")))
                 continue
             for corner in corners:
                 v = res.get(corner, {}).get(row.figure)
                 out.append(Line(block, row.id, corner, view, row.limit_text(), row.brief, v, row.unit,
-                                None if v is None else row.margin(v), row.passes(v), row.kind))
+                                row.margin(v), row.passes(v), row.kind, note))
         for rid, fig, tol in CROSS:
             if rid not in held:
                 continue
             lim = spec.checks[tol]
             for corner in corners:
                 v = res.get(corner, {}).get(fig)
+                ok = finite(v) and v <= lim
                 out.append(Line(block, rid, corner, view, f"<= {lim:g}", "cross-check", v, "rel",
-                                None if v is None else (lim - v) / lim, v is not None and v <= lim,
-                                "cross"))
-    return out + signoff_rows(block)
+                                (lim - v) / lim if ok else None, ok, "cross", note))
+    return out + signoff_rows(block, so, stale)
 
 
 GATED = ("binding", "cross", "signoff")
 
 
 def unmet(spec, all_lines):
-    """[(id, why)]: failing gated lines of blocks, then unmeasured system rows."""
+    """[(id, why)]: the failing gated lines, figures and verdicts not met. The brief's
+    system rows and all else it asks that is not built yet are the ledger's (pavo.ledger)."""
     rows = []
     for l in all_lines:
         if l.kind in GATED and not l.ok:
-            why = "not measured" if l.value is None else f"{l.value:.4g} {l.unit} vs {l.limit}"
+            why = (l.note or "not measured") if l.value is None else (
+                f"{l.value} {l.unit} is not a finite number" if not finite(l.value) else f"{l.value:.4g} {l.unit} vs {l.limit}")
             rows.append((f"{l.block}.{l.row}@{l.corner}/{l.view}", why))
-    for r in spec.system:
-        if r.kind == "binding":
-            rows.append((f"system.{r.id}", f"not measured (brief: {r.brief})"))
     return rows
 
 
@@ -136,10 +183,13 @@ def fmt_table(all_lines):
     return "\n".join(out)
 
 
-def fmt_unmet(rows):
-    out = ["unmet figures (binding rows not yet met):"]
+def fmt_unmet(rows, not_built=()):
+    """The one list: unmet figures, then the brief's items not built; the last line counts both."""
+    out = ["unmet figures (gated lines not met):"]
     out += [f"  {rid:<40} {why}" for rid, why in rows]
-    out.append(f"unmet: {len(rows)}")
+    out += ["not built (the brief's ledger, spec/ledger.yaml):"]
+    out += [f"  {iid:<40} {why}" for iid, why in not_built]
+    out.append(f"unmet: {len(rows) + len(not_built)} ({len(rows)} figures, {len(not_built)} not built)")
     return "\n".join(out)
 
 
@@ -149,11 +199,12 @@ def released():
     return bool(p.stdout.strip())
 
 
-def gate(spec, all_lines):
-    """Exit status for CI: a block line missed fails; after a release, any unmet row fails."""
+def gate(spec, all_lines, not_built=()):
+    """Exit status for CI: a block line missed fails; after a release, anything on the
+    one list (an unmet figure, an item of the brief not built) fails."""
     if any(l.kind in GATED and not l.ok for l in all_lines):
         return 1
-    if released() and unmet(spec, all_lines):
+    if released() and (unmet(spec, all_lines) or not_built):
         return 1
     return 0
 

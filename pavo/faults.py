@@ -31,13 +31,26 @@ def scale_param(netlist_text, inst, factor, param="w", count=1):
 
 
 def plant(block, name, spec=None):
-    """Run a planted schematic fault at the tt corner of the short form;
-    returns the rows it fails, or raises FaultNotCaught."""
+    """Run a planted schematic fault at the tt corner of the short form; returns
+    every binding row of the benches it ran that fails there ("<row>@<corner>:
+    <value> <unit>"), so a test can hold each against the clean schematic; raises
+    FaultNotCaught when none of the fault's `catch` rows fails."""
     spec = spec or specmod.load()
     b = blocks.load(block)
+    where = b.dir / "block.yaml"
     if name not in b.faults:
-        raise blocks.BlockError(f"{b.dir / 'block.yaml'}: no fault '{name}' (known: {', '.join(b.faults)})")
+        raise blocks.BlockError(f"{where}: no fault '{name}' (known: {', '.join(b.faults)})")
     f = b.faults[name]
+    # a misspelt bench or row would otherwise catch nothing, or fail as a KeyError;
+    # a `catch` row must be a binding row that one of the fault's benches measures
+    def known(field, names):
+        bad = [x for x in f.get(field) or [] if x not in names]
+        if bad or not f.get(field):
+            raise blocks.BlockError(f"{where}: faults.{name}.{field}: {', '.join(bad) or 'empty'}"
+                                    f" (known: {', '.join(names)})")
+    known("benches", b.benches)
+    held = [r for r in spec.rows(block) if r.kind == "binding" and r.bench in f["benches"]]
+    known("catch", [r.id for r in held])
     d = BUILD / block / "faults" / name
     d.mkdir(parents=True, exist_ok=True)
     dut = d / "dut.spice"
@@ -52,13 +65,14 @@ def plant(block, name, spec=None):
     tt = [c for c in spec.corners("short") if c.mos == "tt"]
     res = flow.simulate(block, dut, view=f"fault_{name}", corners=tt, spec=spec,
                         benches_run=tuple(f["benches"]))
-    rows = {r.id: r for r in spec.rows(block)}
+    # every binding row the benches measure, not only `catch`: what else the
+    # fault breaks is reported, and a test holds each against the clean schematic
     failed = []
     for cname, figs in res.items():
-        for rid in f["catch"]:
-            v = figs.get(rows[rid].figure)
-            if not rows[rid].passes(v):
-                failed.append(f"{rid}@{cname}: {v:.4g} {rows[rid].unit}")
-    if not failed:
+        for r in held:
+            v = figs.get(r.figure)
+            if not r.passes(v):
+                failed.append(f"{r.id}@{cname}: {'missing' if v is None else f'{v:.4g}'} {r.unit}")
+    if not any(x.split("@")[0] in f["catch"] for x in failed):
         raise FaultNotCaught(f"{block}: fault {name} passed {', '.join(f['catch'])}: {res}")
     return failed

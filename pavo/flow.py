@@ -12,6 +12,10 @@ from . import benches, blocks, ngspice, spec as specmod
 NOISE_PARTS = ("_flicker", "_ibd", "_ibs", "_idid", "_ididedge", "_igd", "_igig", "_igs",
                "_rbulk", "_rdrain", "_rgate", "_rjund", "_rjuns", "_rsource", "_rwell",
                "_body", "_end", "_1overf", "_thermal")
+# figures the flow derives from a deck's output: a Monte Carlo's per-sample lines
+# (PAVO_MC) reduce to the offset statistics, the shared noise bench to its cross-checks
+MC_FIGURES = ("offset_mv", "offset_mean_mv", "offset_sigma_mv", "mc_runs")
+NOISE_FIGURES = ("noise_sum_dev", "noise_path_dev", "noise_top")
 
 
 def noise_device_sum(raw_path, f0=benches.F_NOISE):
@@ -38,7 +42,9 @@ def offset_stats(samples):
 def simulate(block, dut, view="sch", form="short", corners=None, spec=None, benches_run=None):
     """Run the block's benches on netlist `dut`; returns {corner: {figure: value}}."""
     spec = spec or specmod.load()
-    cases = benches.write_cases(spec, block, form)
+    # the decks go under build/: a run must not rewrite the committed tests/cases
+    # (`make cases` writes those, and a test holds them to the generator)
+    cases = benches.write_cases(spec, block, form, root=BUILD / "cases")
     wanted = set(c.name for c in corners) if corners else None
     # the loop-gain bench runs on the DUT with the block's probe put in (written once)
     probe = blocks.load(block).probe

@@ -27,6 +27,11 @@ MC_LINE = re.compile(r"^PAVO_MC (v[01]) (\S+)", re.M)
 FATAL = re.compile(r"(no convergence|source stepping failed|transient op started|"
                    r"timestep too small|simulation\(s\) aborted|fatal error|"
                    r"could not find|unknown model|unknown subckt|cannot open|^error: (?!measure).*)", re.I | re.M)
+# the lines that tell how an operating point was (not) found: a failed op is reported by
+# these, not by the first symptom downstream (`&idd_ua: no such variable`)
+OP_STEPS = re.compile(r"^.*(stepping (failed|completed)|transient op (started|finished)|no convergence|"
+                      r"timestep too small).*$", re.I | re.M)
+NONCONVERGED = re.compile(r"no convergence|source stepping failed|transient op started|timestep too small", re.I)
 
 
 class SimError(RuntimeError):
@@ -60,6 +65,9 @@ def run(deck_path, dut_netlist, rundir):
     where = f"{deck_path} (run in {rundir})"
     if p.returncode != 0:
         raise SimError(f"{where}: ngspice exited {p.returncode}: {_tail(out)}")
+    if NONCONVERGED.search(out):
+        steps = "; ".join(dict.fromkeys(m.group(0).strip() for m in OP_STEPS.finditer(out)))
+        raise SimError(f"{where}: the operating point did not converge ({steps})")
     bad = FATAL.search(out)
     if bad:
         raise SimError(f"{where}: ngspice reported '{bad.group(0)}': {_tail(out)}")

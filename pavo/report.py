@@ -1,7 +1,10 @@
-"""Datasheet of a block: docs/<block>.md with the spec table (schematic and
+"""Datasheet of a block: <block>.md with the spec table (schematic and
 extracted side by side, worst corner per row), the information figures, the
-sign-off, a gain/noise plot and the layout picture."""
+sign-off, a gain/noise plot, the bench and sizing plots, the layout picture and
+the LEF, all in one folder (docs_dir: docs/ for the full form, build/docs for
+the short one)."""
 import math
+import shutil
 
 import matplotlib
 matplotlib.use("Agg")
@@ -12,6 +15,15 @@ from . import blocks, check, ngspice
 from .sensor import Sensor, k_oc
 
 DOCS = ROOT / "docs"
+
+
+def docs_dir(form):
+    """The folder of a form's datasheet views. docs/ is committed and holds the full
+    form only (every corner); the short form (CI's three corners) is a run's output
+    and stays in build/docs, so that `make study` never replaces a committed sheet."""
+    return DOCS if form == "full" else BUILD / "docs"
+
+
 # figures printed beside the rows, never held: (figure, unit, what it is)
 INFO = (("noise_zf", "zF/rtHz", "capacitance resolution: the sensor-referred noise x (2C0+Cp)/(4 Vm), Vm = 1 V"),
         ("noise_node_nv", "nV/rtHz", "output noise / gain from the sense nodes: lowered by Miller feedback, "
@@ -44,7 +56,7 @@ INFO = (("noise_zf", "zF/rtHz", "capacitance resolution: the sensor-referred noi
         ("loop_t1m", "", "|T| of the servo loop at 1 MHz"))
 
 
-def gain_noise_plot(block, spec, corner="tt_3v3_typ"):
+def gain_noise_plot(block, spec, folder, corner="tt_3v3_typ"):
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     drawn = False
     koc = k_oc(Sensor())
@@ -78,13 +90,13 @@ def gain_noise_plot(block, spec, corner="tt_3v3_typ"):
         ax.legend(fontsize=7)
     ax1.set_title(f"{block}, {corner}, 20 fF sensor, Cp 20 fF")
     fig.tight_layout()
-    out = DOCS / f"{block}_gain_noise.png"
+    out = folder / f"{block}_gain_noise.png"
     fig.savefig(out, dpi=90)
     plt.close(fig)
     return out
 
 
-def bench_plots(block, corner="tt_3v3_typ"):
+def bench_plots(block, folder, corner="tt_3v3_typ"):
     """Plots of a block's own benches where their runs left waveforms: gain and phase
     (ac.raw), the CM loop gain (cmloop.raw), the static transfer and its compression
     (swing.raw); schematic solid, extracted dashed. Returns the PNG paths."""
@@ -137,7 +149,7 @@ def bench_plots(block, corner="tt_3v3_typ"):
             ax.legend(fontsize=7)
         axes[0].set_title(f"{block}, {corner}: {title}")
         fig.tight_layout()
-        png = DOCS / f"{block}_{bench}.png"
+        png = folder / f"{block}_{bench}.png"
         fig.savefig(png, dpi=90)
         plt.close(fig)
         out.append(png)
@@ -181,7 +193,7 @@ def system_table(block, spec, lines):
         cells = []
         for view in ("sch", "pex"):
             if row.bench == "layout":
-                v = (check.load_json(BUILD / block / "signoff.json") or {}).get(row.figure) if view == "sch" else None
+                v = check.evidence(block)[0].get(row.figure) if view == "sch" else None
                 where = ""
             else:
                 l = _worst_line(lines, row, view)
@@ -206,8 +218,8 @@ def versus_lines(block, spec, lines):
         out += ["", f"**{rid} against {sub}.{sub_rid}**: {what}", "",
                 "| corner | view | " + f"{sub}.{sub_rid} | {block}.{rid} | ratio | dB |", "|---|---|---|---|---|---|"]
         for view in ("sch", "pex"):
-            theirs = check.load_json(BUILD / sub / f"results_{view}.json") or {}
-            ours = check.load_json(BUILD / block / f"results_{view}.json") or {}
+            theirs = check.load_results(sub, view)
+            ours = check.load_results(block, view)
             for c in [c.name for c in spec.corners("short")]:
                 a, b = theirs.get(c, {}).get(srow.figure), ours.get(c, {}).get(row.figure)
                 if a is None or b is None or b == 0:
@@ -217,11 +229,29 @@ def versus_lines(block, spec, lines):
     return out
 
 
+def copy_built(block, folder):
+    """The layout picture, the LEF and the sizing plots of this build, copied from
+    build/<block>/{layout,sizing}/ into the datasheet's folder (the .md links them by
+    bare name): (picture, LEF, [plots]), None where the build has none. Only what the
+    build holds is shown: a picture an earlier run left in the folder is not this sheet's."""
+    def copy(p):
+        if not p.exists():
+            return None
+        shutil.copyfile(p, folder / p.name)
+        return folder / p.name
+    lay = BUILD / block / "layout"
+    return (copy(lay / f"{block}_layout.png"), copy(lay / f"{block}.lef"),
+            [copy(p) for p in sorted((BUILD / block / "sizing").glob("*.png"))])
+
+
 def datasheet(block, spec, form="short"):
-    DOCS.mkdir(exist_ok=True)
+    """Write <block>.md and its pictures into docs_dir(form); returns the .md path."""
+    folder = docs_dir(form)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout_png, lef, sizing = copy_built(block, folder)
     lines = check.lines(spec, block, form)
     corners = [c.name for c in spec.corners(form)]
-    so = check.load_json(BUILD / block / "signoff.json") or {}
+    so = check.evidence(block)[0]          # the verdicts of today's layout only
     per_corner = len(corners) <= 3
     out = [f"# {block}", "", spec.raw["blocks"][block].get("description", ""), "",
            f"Written by `make datasheet` ({form} form: {len(corners)} corners) from the runs in build/. "
@@ -252,7 +282,7 @@ def datasheet(block, spec, form="short"):
     ci = [c.name for c in spec.corners("short")]       # typical and two extremes
     out += ["", "Information (no limit), at the CI corners:", "", "| figure | unit | what | " +
             " | ".join(f"{c} sch / pex" for c in ci) + " |", "|---" * (3 + len(ci)) + "|"]
-    res = {v: check.load_json(BUILD / block / f"results_{v}.json") or {} for v in ("sch", "pex")}
+    res = {v: check.load_results(block, v) for v in ("sch", "pex")}
     for fig, unit, what in INFO:
         vals = []
         for c in ci:
@@ -272,19 +302,22 @@ def datasheet(block, spec, form="short"):
             f"- LVS, kit KLayout deck (deep): {'match' if so.get('lvs_match') else 'NO MATCH'}; "
             f"pins {so.get('pins', '-')}; layout pins {' '.join(so.get('layout_pins') or []) or '-'}",
             f"- resistors seen by the DRC/LVS decks: {so.get('resistors_seen', '-')} "
-            f"of {so.get('resistors_schematic', '-')} in the schematic", ""]
-    plot = gain_noise_plot(block, spec)
+            f"of {so.get('resistors_schematic', '-')} in the schematic"]
+    if lef:
+        out += [f"- abstract for placement: [{lef.name}]({lef.name})"]
+    out += [""]
+    plot = gain_noise_plot(block, spec, folder)
     if plot:
         out += [f"![gain and noise]({plot.name})", ""]
-    out += [f"![{png.stem}]({png.name})\n" for png in bench_plots(block)]
-    if (DOCS / f"{block}_sweep.png").exists():          # a block's own sizing study (sizing.py)
-        out += ["## Sizing sweep", "", f"`python -m pavo sizing --block {block}`:", "",
-                f"![sweep]({block}_sweep.png)", ""]
-    if (DOCS / f"{block}_layout.png").exists():
-        out += [f"![layout]({block}_layout.png)", ""]
+    out += [f"![{png.stem}]({png.name})\n" for png in bench_plots(block, folder)]
+    if sizing:                                         # the block's sizing study (pavo sizing)
+        out += ["## Sizing", "", f"`python -m pavo sizing --block {block}`:", ""]
+        out += [f"![{p.stem}]({p.name})\n" for p in sizing]
+    if layout_png:
+        out += [f"![layout]({layout_png.name})", ""]
     out += ["## Engineering reasons of the limits", ""]
     out += [f"- **{r.id}**: {r.reason}" + (f" (revised from {r.revised['from']}: {r.revised['reason']})"
                                            if r.revised else "") for r in spec.rows(block)]
-    path = DOCS / f"{block}.md"
+    path = folder / f"{block}.md"
     path.write_text("\n".join(out) + "\n")
     return path

@@ -60,6 +60,10 @@ class SignoffError(RuntimeError):
     pass
 
 
+class NotCaught(SignoffError):
+    """A planted layout fault the decks did not catch: a gate miss, not a tool failure."""
+
+
 def _env() -> dict:
     env = dict(os.environ)
     env["PDK"] = PDK  # machine default is sky130A
@@ -328,11 +332,17 @@ def pex(block: str, fault: str | None = None) -> Path:
 
 
 def pex_op(block: str) -> dict:
-    """Operating point of the extracted netlist through the committed tt op bench;
+    """Operating point of the extracted netlist through the op bench at tt (its deck written
+    under build/, as the flow's);
     the runner raises on non-convergence or a missing figure."""
-    from . import CASES, ngspice
+    from . import benches, ngspice, spec as specmod
     spice = pex(block)
-    figs = ngspice.run(CASES / block / "op" / "tt_3v3_typ.cir", spice, spice.parent / "op_tt")
+    spec = specmod.load()
+    tt = spec.corners("short")[0]
+    deck = benches.case_path(block, "op", tt, root=BUILD / "cases")
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(benches.deck(block, "op", tt, mc_runs=spec.mc_runs["short"], seed=spec.mc_seed))
+    figs = ngspice.run(deck, spice, spice.parent / "op_tt")
     half = figs["vout_diff"] / 2
     return {"idd": figs["idd_ua"] * 1e-6, "voutp": figs["vout_cm"] + half, "voutn": figs["vout_cm"] - half}
 
@@ -360,19 +370,83 @@ def render_png(gds: Path, png: Path, width: int = 500) -> Path:
 
 
 # ---------------------------------------------------------------- steps (python -m pavo <step>)
+# build/<block>/signoff.json: every figure and verdict of the layout steps, each with the
+# hash of the layout (and, for LVS, the schematic) it judged, so that a verdict can never
+# be read for another layout. Typed: a count is an int, a verdict a bool.
+FIELDS = {
+    # layout (step_layout): a new layout starts the file afresh
+    "layout_sha": str, "bbox": str, "bbox_um": "numbers", "area_um2": "number",
+    "resistors_seen": "integer", "resistors_schematic": "integer", "layout_png": str,
+    # DRC, full kit deck
+    "drc_sha": str, "drc_errors": "integer", "drc_rules": "strings",
+    # LVS, kit deck (deep), against the xschem netlist
+    "lvs_sha": str, "lvs_sch_sha": str, "lvs_match": bool, "lvs_detail": str, "pins": str,
+    "layout_pins": "strings", "lvs_rppd": "strings", "lvs_rhigh": "strings",
+    # Magic extraction and the benches on its netlist
+    "pex_sha": str, "pex_netlist": str, "pex_idd_ua": "number", "pex_vout": "numbers", "pex_caps": "integer",
+    "postsim_sha": str,
+    "times_s": dict}
+# what each step judged: its keys are forgotten before it runs, so a step that fails
+# leaves no verdict of an earlier run behind
+STEP_KEYS = {"drc": ("drc_sha", "drc_errors", "drc_rules"),
+             "lvs": ("lvs_sha", "lvs_sch_sha", "lvs_match", "lvs_detail", "pins", "layout_pins", "lvs_rppd", "lvs_rhigh"),
+             "pex": ("pex_sha", "pex_netlist", "pex_idd_ua", "pex_vout", "pex_caps"),
+             "postsim": ("postsim_sha",)}
+
+
 def _json_path(block: str) -> Path:
     return BUILD / block / "signoff.json"
 
 
-def _record(block: str, **kv) -> dict:
-    """Merge figures into build/<block>/signoff.json (read by pavo.check/report)."""
-    import json
+def sha(*paths: Path) -> str | None:
+    """sha256 over the files' contents (None when one is missing): the identity of the
+    layout or schematic a verdict judged."""
+    import hashlib
+    h = hashlib.sha256()
+    for p in paths:
+        if not Path(p).is_file():
+            return None
+        h.update(Path(p).read_bytes())
+    return h.hexdigest()
+
+
+def layout_sha(block: str) -> str | None:
+    """The layout as it is now: the marker-fixed GDS every layout step reads."""
+    return sha(BUILD / block / "layout" / f"{block}.gds")
+
+
+def schematic_sha(block: str) -> str | None:
+    """The schematics LVS compares against: the block's and every subcell's."""
+    from . import blocks
+    return sha(*[blocks.load(b).schematic for b in [block] + subcells(block)])
+
+
+def read(block: str) -> dict:
+    """build/<block>/signoff.json, checked against FIELDS ({} when absent); a truncated
+    file, an unknown key or a value of the wrong type is bad input (SpecError)."""
+    from . import schema
     path = _json_path(block)
-    so = json.loads(path.read_text()) if path.exists() else {}
+    so = schema.read_json(path)
+    if so is None:
+        return {}
+    kinds = {k: getattr(schema, v) if isinstance(v, str) else v for k, v in FIELDS.items()}
+    return schema.mapping(so, path, "", kinds)
+
+
+def _record(block: str, fresh: bool = False, forget: tuple = (), **kv) -> dict:
+    """Merge figures into build/<block>/signoff.json (read by pavo.check/report); `fresh`
+    starts the file anew, `forget` drops keys first."""
+    import json
+    so = {} if fresh else read(block)
+    for k in forget:
+        so.pop(k, None)
     so.update(kv)
-    so.setdefault("times_s", {}).update({k: round(v, 2) for k, v in TIMES.items()})
+    if TIMES:
+        so.setdefault("times_s", {}).update({k: round(v, 2) for k, v in TIMES.items()})
+    path = _json_path(block)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(so, indent=1, sort_keys=True) + "\n")
+    read(block)             # what was written is what the gate will accept
     return so
 
 
@@ -387,22 +461,27 @@ def _gds(block: str) -> Path:
 
 
 def step_layout(block: str) -> Path:
+    """Draw the layout. Every verdict and extracted figure of the last layout goes first:
+    they judged another layout. The picture and LEF stay in build/ (make datasheet copies them)."""
+    _record(block, fresh=True)
+    (BUILD / block / "results_pex.json").unlink(missing_ok=True)
     gds = draw(block)
     w, h = bbox_um(gds)
-    png = render_png(gds, ROOT / "docs" / f"{block}_layout.png")
-    # the abstract is a deliverable (committed with the picture); GDS stays in build/
-    shutil.copy(gds.parent / f"{block}.lef", ROOT / "docs" / f"{block}.lef")
+    png = render_png(gds, gds.parent / f"{block}_layout.png")
     seen = int((gds.parent / "resistors_seen").read_text())
-    _record(block, bbox=f"{w:.2f} x {h:.2f} um", bbox_um=[w, h], area_um2=round(w * h, 1),
-            resistors_seen=seen, resistors_schematic=schematic_resistors(block),
-            layout_png=str(png.relative_to(ROOT)))
+    _record(block, fresh=True, layout_sha=layout_sha(block), bbox=f"{w:.2f} x {h:.2f} um", bbox_um=[w, h],
+            area_um2=round(w * h, 1), resistors_seen=seen, resistors_schematic=schematic_resistors(block),
+            layout_png=os.path.relpath(png, ROOT))
     print(f"{block}: {gds} ({w:.2f} x {h:.2f} um = {w * h:.0f} um2), rppd seen by the decks: {seen}")
     return gds
 
 
 def step_drc(block: str) -> int:
-    n, rules = drc(block, _gds(block))
-    _record(block, drc_errors=n, drc_rules=rules)
+    _record(block, forget=STEP_KEYS["drc"])
+    gds = _gds(block)
+    judged = layout_sha(block)
+    n, rules = drc(block, gds)
+    _record(block, drc_sha=judged, drc_errors=n, drc_rules=rules)
     print(f"{block}: DRC {n} errors {rules}" + (f"; see {build_dir(block, 'drc')}" if n else ""))
     return n
 
@@ -425,13 +504,16 @@ def lvs_resistors(block: str, fault: str | None = None,
 
 
 def step_lvs(block: str) -> bool:
+    _record(block, forget=STEP_KEYS["lvs"])
     cdl = schematic_cdl(block)
-    ok, detail = lvs(block, _gds(block), cdl)
+    gds = _gds(block)
+    judged, sch = layout_sha(block), schematic_sha(block)
+    ok, detail = lvs(block, gds, cdl)
     pins = subckt_pins(cdl, block)
     res = lvs_resistors(block, kind="rppd")
     rhigh = lvs_resistors(block, kind="rhigh")
-    _record(block, lvs_match=ok, lvs_detail=detail, pins=" ".join(pins), layout_pins=layout_pins(block),
-            lvs_rppd=[f"w={w}u l={l}u" for w, l in res],
+    _record(block, lvs_sha=judged, lvs_sch_sha=sch, lvs_match=ok, lvs_detail=detail, pins=" ".join(pins),
+            layout_pins=layout_pins(block), lvs_rppd=[f"w={w}u l={l}u" for w, l in res],
             **({"lvs_rhigh": [f"w={w}u l={l}u" for w, l in rhigh]} if rhigh else {}))
     print(f"{block}: LVS {'MATCH' if ok else 'FAIL'}: {detail}; rppd {res}" + (f"; rhigh {rhigh}" if rhigh else ""))
     return ok
@@ -444,15 +526,29 @@ def pex_netlist(block: str) -> Path:
 
 
 def step_pex(block: str) -> Path:
+    _record(block, forget=STEP_KEYS["pex"])
     _gds(block)
+    judged = layout_sha(block)
     spice = pex(block)
     op = pex_op(block)
     ncap = sum(1 for l in spice.read_text().splitlines() if re.match(r"^C\d", l))
-    _record(block, pex_netlist=os.path.relpath(spice, ROOT), pex_idd_ua=round(op["idd"] * 1e6, 3),
+    _record(block, pex_sha=judged, pex_netlist=os.path.relpath(spice, ROOT), pex_idd_ua=round(op["idd"] * 1e6, 3),
             pex_vout=[op["voutp"], op["voutn"]], pex_caps=ncap)
     print(f"{block}: {spice} ({ncap} parasitic caps), op: I(VDD) = {op['idd'] * 1e6:.2f} uA, "
           f"OUTP/OUTN = {op['voutp']:.3f}/{op['voutn']:.3f} V")
     return spice
+
+
+def step_postsim(block: str, form: str, spec=None) -> Path:
+    """The block's benches on the extracted netlist (results_pex.json), recorded with the
+    layout they were extracted from: the gate takes them for that layout only."""
+    from . import flow
+    _record(block, forget=STEP_KEYS["postsim"])
+    spice = pex_netlist(block)
+    judged = layout_sha(block)
+    out = flow.run_view(block, spice, "pex", form, spec=spec)
+    _record(block, postsim_sha=judged)
+    return out
 
 
 def fault_layout(block: str, fault: str) -> str:
@@ -466,11 +562,11 @@ def fault_layout(block: str, fault: str) -> str:
     if catcher == "lvs":
         ok, detail = lvs(block, gds, schematic_cdl(block), fault)
         if ok:
-            raise SignoffError(f"planted {fault} NOT caught by LVS: {detail}")
+            raise NotCaught(f"planted {fault} NOT caught by LVS: {detail}")
         return f"LVS mismatch ({detail.split(';')[0]}; {detail.split(';')[2].strip()})"
     n, rules = drc(block, gds, fault)
     if n == 0 or catcher not in rules:
-        raise SignoffError(f"planted {fault} NOT caught by DRC rule {catcher}: {n} {rules}")
+        raise NotCaught(f"planted {fault} NOT caught by DRC rule {catcher}: {n} {rules}")
     return f"DRC {n} markers, rules {rules}"
 
 
@@ -487,7 +583,7 @@ def fault_rppd_blind(block: str) -> str:
     n, rules = drc(block, planted, "rppd_extb")
     want = [r for r, k in (("Rppd.d", "rppd"), ("Rhi.e", "rhigh")) if schematic_resistors(block, k)]
     if n_raw != 0 or n_pl == 0 or not want or any(r not in rules for r in want):
-        raise SignoffError(f"rppd visibility check failed: raw {n_raw}, planted {n_pl}, DRC {rules}")
+        raise NotCaught(f"rppd visibility check failed: raw {n_raw}, planted {n_pl}, DRC {rules}")
     return f"raw Magic GDS: {n_raw} rppd seen; EXTBlock 0.10 um: {n_pl} seen, DRC {rules}"
 
 

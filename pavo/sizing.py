@@ -50,14 +50,14 @@ processes by pavo.ngspice.run_many; everything under build/sizing/):
    a 40-run mismatch Monte Carlo of its input offset beside the Pelgrom
    estimate.
 
-Run `python -m pavo sizing` (table + docs/dda_in_sizing*.png)."""
+Run `python -m pavo sizing` (table + build/dda_in/sizing/dda_in_sizing*.png)."""
 import math
 import os
 import re
 
 import numpy as np
 
-from . import BUILD, ROOT
+from . import BUILD
 from .benches import F_NOISE, mc_control
 from .sensor import Sensor, k_oc, zf_per_nv
 
@@ -101,8 +101,10 @@ TAIL_W_PER_UA = {"nmos": 1.0e-6, "pmos": 3.0e-6}
 MC_RUNS, MC_SEED = 40, 11
 CORNERS = {"tt_3v3": ("tt", 3.3), "ss_3v0": ("ss", 3.0), "ff_3v6": ("ff", 3.6)}
 OUT = BUILD / "sizing"
-PNG = ROOT / "docs" / "dda_in_sizing.png"
-PNG_CURRENT = ROOT / "docs" / "dda_in_sizing_current.png"
+# the plots are a run's output, under build/ (never the committed docs/): `make datasheet`
+# copies them from build/dda_in/sizing/ into the datasheet's folder
+PNG = BUILD / "dda_in" / "sizing" / "dda_in_sizing.png"
+PNG_CURRENT = BUILD / "dda_in" / "sizing" / "dda_in_sizing_current.png"
 MODEL = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
 
@@ -755,6 +757,7 @@ def plot(r, path=PNG, path_current=PNG_CURRENT):
     rec = r["recommendation"]
     i = rec["i_side"]
     path.parent.mkdir(parents=True, exist_ok=True)
+    path_current.parent.mkdir(parents=True, exist_ok=True)
     colors = {("nmos", 0.5e-6): "C0", ("nmos", 1e-6): "C1", ("pmos", 0.5e-6): "C2", ("pmos", 1e-6): "C3"}
     fig, ax = plt.subplots(figsize=(9.0, 5.0))
     tops = []
@@ -891,7 +894,7 @@ def main():
     print(f"  offset MC ({MC_RUNS} runs, mos_tt_mismatch, seed {MC_SEED}, ideal tail): mean"
           f" {m['mean'] * 1e3:.2f} mV, sigma {m['sigma'] * 1e3:.2f} mV, |mean|+3 sigma {m['figure'] * 1e3:.2f} mV"
           f" (Pelgrom 3 sigma {rec['offset3s'] * 1e3:.1f} mV; row {OFFSET_LIMIT * 1e3:g} mV)")
-    print(f"{r['n_points']} ngspice points; {PNG.relative_to(ROOT)}, {PNG_CURRENT.relative_to(ROOT)} written;"
+    print(f"{r['n_points']} ngspice points; {PNG}, {PNG_CURRENT} written;"
           f" {time.time() - t0:.1f} s")
     return r
 

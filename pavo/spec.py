@@ -6,19 +6,29 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
-
 from . import ROOT
+from .schema import SpecError, finite, integer, mapping, number, numbers, read_yaml, strings
 
-SPEC_FILE = ROOT / "spec" / "spec.yaml"
+# PAVO_SPEC points the flow at another table (the gate's tests hold a changed copy)
+SPEC_FILE = Path(os.environ.get("PAVO_SPEC") or ROOT / "spec" / "spec.yaml")
 KNOWN_KITS = ("ihp-sg13g2",)
 MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
 ROW_KINDS = ("binding", "stretch", "report")
-
-
-class SpecError(ValueError):
-    """A malformed specification: the message names the file and the row."""
+# figures rebuilt by a second path: (line id, figure, spec.yaml `checks` tolerance key); a
+# block holds those its block.yaml lists under `cross`. Here, beside the tolerances they
+# name, so that loading the spec needs no other module.
+CROSS = (("noise_sum", "noise_sum_dev", "noise_sum_tol"),
+         ("noise_path", "noise_path_dev", "noise_path_tol"),
+         ("gain_dc", "gain_dc_dev", "gain_dc_tol"),
+         ("cm_peak", "cm_peak_dev", "cm_peak_tol"),
+         ("rr_dc", "rr_dc_dev", "rr_dc_tol"),
+         ("fint", "fint_dev", "fint_tol"),
+         ("cm_t0", "cm_t0_dev", "cm_t0_tol"),
+         ("hp_fu", "hp_dev", "hp_fu_tol"),
+         ("t1m", "t1m_dev", "t1m_tol"))
+ROW_FIELDS = {"id": str, "kind": str, "quantity": str, "unit": str, "brief": str, "reason": str,
+              "min": number, "max": number, "bench": str, "figure": str, "revised": dict}
 
 
 class KitError(RuntimeError):
@@ -50,7 +60,7 @@ class Row:
         return "report"
 
     def passes(self, value):
-        if value is None:
+        if not finite(value):          # missing, NaN, inf or not a number: never a pass
             return False
         if self.min is not None and value < self.min:
             return False
@@ -60,6 +70,8 @@ class Row:
 
     def margin(self, value):
         """Distance to the nearest limit, as a fraction of that limit (+ = inside)."""
+        if not finite(value):
+            return None
         m = []
         if self.min is not None:
             m.append((value - self.min) / abs(self.min or 1))
@@ -122,31 +134,27 @@ class Spec:
 def _row(d, path, where, block=None):
     if not isinstance(d, dict):
         raise SpecError(f"{path}: {where}: a row must be a mapping, got {d!r}")
-    for key in ("id", "kind", "quantity", "unit", "brief", "reason"):
-        if key not in d or d[key] in (None, ""):
-            raise SpecError(f"{path}: {where} (id={d.get('id', '?')}): missing field '{key}'")
+    where = f"{where} (id={d.get('id', '?')})"
+    mapping(d, path, where, ROW_FIELDS, required=("id", "kind", "quantity", "unit", "brief", "reason"))
     if d["kind"] not in ROW_KINDS:
-        raise SpecError(f"{path}: {where} (id={d['id']}): field 'kind' is '{d['kind']}', not one of {ROW_KINDS}")
-    known = {"id", "kind", "quantity", "unit", "brief", "reason", "min", "max", "bench", "figure", "revised"}
-    extra = set(d) - known
-    if extra:
-        raise SpecError(f"{path}: {where} (id={d['id']}): unknown field(s) {sorted(extra)}")
-    for key in ("min", "max"):
-        if d.get(key) is not None and not isinstance(d[key], (int, float)):
-            raise SpecError(f"{path}: {where} (id={d['id']}): field '{key}' is not a number: {d[key]!r}")
-    if d.get("min") is not None and d.get("max") is not None and d["min"] > d["max"]:
-        raise SpecError(f"{path}: {where} (id={d['id']}): min {d['min']} > max {d['max']}")
+        raise SpecError(f"{path}: {where}.kind: '{d['kind']}', not one of {ROW_KINDS}")
+    lo, hi = d.get("min"), d.get("max")
+    if d["kind"] == "binding" and lo is None and hi is None:
+        raise SpecError(f"{path}: {where}: a binding row needs a limit (min and/or max)")
+    if d["kind"] == "report" and (lo is not None or hi is not None):
+        raise SpecError(f"{path}: {where}: a report row holds no limit (make it binding or stretch)")
+    if lo is not None and hi is not None and lo > hi:
+        raise SpecError(f"{path}: {where}: min {lo} > max {hi}")
     if block is not None and (not d.get("bench") or not d.get("figure")):
-        raise SpecError(f"{path}: {where} (id={d['id']}): a block row needs 'bench' and 'figure'")
+        raise SpecError(f"{path}: {where}: a block row needs 'bench' and 'figure'")
     rev = d.get("revised")
     if rev is not None:
-        if not isinstance(rev, dict) or "from" not in rev or not rev.get("reason"):
-            raise SpecError(f"{path}: {where} (id={d['id']}): 'revised' needs 'from' and 'reason'")
-        new = d.get("max", d.get("min"))
+        mapping(rev, path, f"{where}.revised", {"from": number, "reason": str}, required=("from", "reason"))
+        new = hi if hi is not None else lo
         old = rev["from"]
         if not old or not new or not 0.5 <= new / old <= 2.0:
-            raise SpecError(f"{path}: {where} (id={d['id']}): a revision may move a limit by a factor of 2 at most")
-    return Row(block=block, **{k: d.get(k) for k in known})
+            raise SpecError(f"{path}: {where}.revised: a revision may move a limit by a factor of 2 at most")
+    return Row(block=block, **{k: d.get(k) for k in ROW_FIELDS})
 
 
 def check_kit():
@@ -160,35 +168,35 @@ def check_kit():
     return Path(root) / kit
 
 
-def load(path=SPEC_FILE):
-    path = Path(path)
-    try:
-        raw = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise SpecError(f"{path}: file not found")
-    except yaml.YAMLError as e:
-        raise SpecError(f"{path}: not valid YAML: {e}")
-    if not isinstance(raw, dict):
-        raise SpecError(f"{path}: top level must be a mapping")
-    for key in ("system", "blocks", "corners"):
-        if key not in raw:
-            raise SpecError(f"{path}: missing section '{key}'")
+TOP = {"noise_reference": str, "supply": dict, "system": list, "blocks": dict, "checks": dict, "corners": dict}
+
+
+def load(path=None):
+    path = Path(path or SPEC_FILE)
+    raw = read_yaml(path)
+    mapping(raw, path, "", TOP, required=("system", "blocks", "corners", "checks"))
+    mapping(raw.get("supply") or {}, path, "supply", {"vdd_nominal": number, "vdd_tolerance": number})
     system = [_row(d, path, f"system row {i + 1}") for i, d in enumerate(raw["system"])]
     blocks = {}
     for b, bd in raw["blocks"].items():
-        rows = bd.get("rows") if isinstance(bd, dict) else None
-        if not rows:
-            raise SpecError(f"{path}: block '{b}': no rows")
-        blocks[b] = [_row(d, path, f"block {b} row {i + 1}", block=b) for i, d in enumerate(rows)]
+        mapping(bd, path, f"blocks.{b}", {"description": str, "rows": list}, required=("rows",))
+        if not bd["rows"]:
+            raise SpecError(f"{path}: blocks.{b}.rows: no rows")
+        blocks[b] = [_row(d, path, f"blocks.{b} row {i + 1}", block=b) for i, d in enumerate(bd["rows"])]
         ids = [r.id for r in blocks[b]]
         if len(set(ids)) != len(ids):
-            raise SpecError(f"{path}: block '{b}': duplicate row ids {ids}")
-    checks = raw.get("checks") or {}
-    from .check import CROSS      # here: check imports this module; the tolerances are those CROSS names
-    for key in [tol for _, _, tol in CROSS]:
-        if not isinstance(checks.get(key), (int, float)) or not 0 < checks[key] < 1:
-            raise SpecError(f"{path}: checks.{key} must be a number between 0 and 1, got {checks.get(key)!r}")
-    c = raw["corners"]
+            raise SpecError(f"{path}: blocks.{b}: duplicate row ids {ids}")
+    tols = {tol: number for _, _, tol in CROSS}
+    checks = mapping(raw["checks"], path, "checks", tols, required=tuple(tols))
+    for key, v in checks.items():
+        if not 0 < v < 1:
+            raise SpecError(f"{path}: checks.{key} must be a number between 0 and 1, got {v!r}")
+    c = mapping(raw["corners"], path, "corners",
+                {"short": strings, "full": dict, "mc_runs": dict, "mc_seed": integer},
+                required=("short", "full", "mc_runs", "mc_seed"))
+    mapping(c["full"], path, "corners.full", {"mos": strings, "vdd": numbers, "cap": strings},
+            required=("mos", "vdd", "cap"))
+    mapping(c["mc_runs"], path, "corners.mc_runs", {"short": integer, "full": integer}, required=("short", "full"))
     short = [parse_corner(n, f"{path}: corners.short") for n in c["short"]]
     full = []
     for m in c["full"]["mos"]:

@@ -135,12 +135,16 @@ def test_bench_conditions_are_the_plain_decks(block):
     below would miss a small difference in these."""
     dc = cace_sheet.template(block)["default_conditions"]
     b, s = blocks.load(block), Sensor()
-    want = {"c0": s.c0, "dc": s.dc, "cp": s.cp, "vm": s.vm, "vcm": b.vcm, "cload": b.cload}
-    assert "vcm" in dc and "cload" in dc
+    want = {"vcm": b.vcm, "cload": b.cload}
+    # the sensor's values wherever a plain bench drives the block through the sensor
+    # model (offset_loop has no such bench: its inputs are driven directly)
+    if any("mems_sensor" in b.front(bench) for bench in b.benches):
+        want.update(c0=s.c0, dc=s.dc, cp=s.cp, vm=s.vm)
     for name, value in want.items():
-        if name in dc:
-            got = float(spice_unit_convert((dc[name].get("unit", ""), str(dc[name]["typical"]))))
-            assert got == pytest.approx(value, rel=1e-9), f"CACE condition {name} = {got}, plain decks {value}"
+        # every one is a condition: a testbench that hard-codes a value instead is not held here
+        assert name in dc, f"{cace_sheet.template_path(block)}: no default condition '{name}' (plain decks: {value})"
+        got = float(spice_unit_convert((dc[name].get("unit", ""), str(dc[name]["typical"]))))
+        assert got == pytest.approx(value, rel=1e-9, abs=0), f"CACE condition {name} = {got}, plain decks {value}"
 
 
 def test_unknown_reference_is_an_error(spec, block, tmp_path, monkeypatch):

@@ -53,5 +53,17 @@ def test_every_step_names_its_tools():
 
 
 def test_nokit_is_exit_2():
-    p = pavo("sim", PDK="sky130A")
-    assert p.returncode == 2 and "nokit" in p.stderr
+    # a made-up kit: the one line says nokit and names the kit it was given
+    p = pavo("sim", PDK="nokit")
+    assert p.returncode == 2 and "nokit:" in p.stderr and "'nokit'" in p.stderr, p.stderr
+    assert len(p.stderr.strip().splitlines()) == 1 and "Traceback" not in p.stderr
+
+
+@pytest.mark.parametrize("cmd,want", [(["ngspice", "-v"], r"ngspice-45\b"), (["magic", "--version"], r"^8\.3\."),
+                                      (["klayout", "-v"], r"KLayout 0\.30\."), (["xschem", "-v"], r"XSCHEM")])
+def test_tool_versions(cmd, want):
+    """The tools the brief names, in the versions the README and KIT_NOTES were measured on
+    (ngspice 45, Magic 8.3, KLayout 0.30): another version is a different flow to re-measure."""
+    import re
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    assert re.search(want, p.stdout + p.stderr, re.M), (cmd, (p.stdout + p.stderr)[:300])

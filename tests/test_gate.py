@@ -1,62 +1,110 @@
 """The CI gate itself (`python -m pavo check`, its exit status) at the edge of
-every limit: for every row of every block and each side it has, a figure just
-past the limit must exit 1 and one just inside must exit 0; likewise one DRC
-marker, an LVS mismatch, a missing pin, one resistor fewer than the schematic,
-each cross-check past its tolerance, and a missing figure or corner.
+every limit: for every row of every block and each side it has (simulated and
+layout rows alike), a figure just past the limit must exit 1 and one just inside
+must exit 0; likewise, per block with its own counts, one DRC marker, an LVS
+mismatch, a missing pin, one resistor fewer than the schematic, each cross-check
+past its tolerance, a figure that is missing or not finite, and a verdict that
+judged another layout or schematic.
 
 The figures are fed from a build folder of the test's own (PAVO_BUILD), made
-from the spec: every figure at a passing value, then one moved."""
+from the spec: every figure at a passing value, then one moved. Where a row must
+change kind or limit, the spec is a changed copy (PAVO_SPEC)."""
+import hashlib
 import json
 import os
 import subprocess
 import sys
+from functools import cache
 
 import pytest
+import yaml
 
-from pavo import ROOT, blocks, check, spec as specmod
+from pavo import ROOT, blocks, check, signoff, spec as specmod
 
 SPEC = specmod.load()
 EPS = 1e-3          # "just": 0.1 % of the limit
+GDS = b"a layout\n"  # the fake build's layout: its hash is what the verdicts judged
+
+
+@cache
+def resistors(block):
+    """The block's own count: rppd and rhigh instances of its schematic."""
+    return signoff.schematic_resistors(block)
 
 
 def passing(block):
     """A build folder's worth of figures that pass every gate of the block."""
     figs = {}
+    lay = {}
     for r in SPEC.rows(block):
-        if r.bench == "layout":
-            continue
         if r.min is not None and r.max is not None:
-            figs[r.figure] = (r.min + r.max) / 2
+            v = (r.min + r.max) / 2
         elif r.max is not None:
-            figs[r.figure] = r.max / 2
+            v = r.max / 2
         elif r.min is not None:
-            figs[r.figure] = r.min * 2
+            v = r.min * 2
+        else:
+            v = 1.0
+        (lay if r.bench == "layout" else figs)[r.figure] = v
     figs.update({fig: 0.0 for _, fig, _ in check.CROSS})
     res = {c.name: dict(figs) for c in SPEC.corners("short")}
-    so = {"drc_errors": 0, "lvs_match": True, "layout_pins": list(blocks.load(block).pins),
-          "resistors_seen": 8, "resistors_schematic": 8, "area_um2": 1000.0}
-    return {"sch": res, "pex": json.loads(json.dumps(res)), "signoff": so}
+    layout = hashlib.sha256(GDS).hexdigest()         # the verdicts name the layout they judged
+    n = resistors(block)
+    so = {"layout_sha": layout, "drc_sha": layout, "lvs_sha": layout, "pex_sha": layout,
+          "postsim_sha": layout, "lvs_sch_sha": signoff.schematic_sha(block),
+          "drc_errors": 0, "lvs_match": True, "layout_pins": list(blocks.load(block).pins),
+          "resistors_seen": n, "resistors_schematic": n, "area_um2": 1000.0, **lay}
+    return {"sch": res, "pex": json.loads(json.dumps(res)), "signoff": so, "gds": GDS}
 
 
-def gate(tmp_path, block, data):
+def write(tmp_path, block, data):
     d = tmp_path / block
-    d.mkdir(parents=True, exist_ok=True)
+    (d / "layout").mkdir(parents=True, exist_ok=True)
     for view in ("sch", "pex"):
-        (d / f"results_{view}.json").write_text(json.dumps(data[view]))
+        if data[view] is not None:
+            (d / f"results_{view}.json").write_text(json.dumps(data[view]))
     (d / "signoff.json").write_text(json.dumps(data["signoff"]))
+    gds = d / "layout" / f"{block}.gds"
+    gds.unlink(missing_ok=True)
+    if data["gds"] is not None:
+        gds.write_bytes(data["gds"])
+
+
+def pavo(tmp_path, step, block, spec=None):
     env = dict(os.environ, PAVO_BUILD=str(tmp_path), PDK="ihp-sg13g2")
-    p = subprocess.run([sys.executable, "-m", "pavo", "check", "--block", block],
-                       cwd=ROOT, env=env, capture_output=True, text=True)
+    if spec is not None:
+        env["PAVO_SPEC"] = str(spec)
+    return subprocess.run([sys.executable, "-m", "pavo", step, "--block", block],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def gate(tmp_path, block, data, spec=None):
+    write(tmp_path, block, data)
+    p = pavo(tmp_path, "check", block, spec)
     assert p.returncode in (0, 1), p.stderr
     return p.returncode
 
 
+def spec_copy(tmp_path, block, row_id, **changes):
+    """spec/spec.yaml with one row of a block changed (None removes a field)."""
+    raw = yaml.safe_load(SPEC.path.read_text())
+    row = next(r for r in raw["blocks"][block]["rows"] if r["id"] == row_id)
+    for k, v in changes.items():
+        if v is None:
+            row.pop(k, None)
+        else:
+            row[k] = v
+    out = tmp_path / "spec.yaml"
+    out.write_text(yaml.safe_dump(raw, sort_keys=False))
+    return out
+
+
 def edges():
-    """(block, row, side, just past, just inside) for every limit of every row."""
+    """(block, row, side, just past, just inside) for every limit of every binding row."""
     out = []
     for b in blocks.names():
         for r in SPEC.rows(b):
-            if r.bench == "layout" or r.kind != "binding":
+            if r.kind != "binding":
                 continue
             if r.min is not None:
                 out.append((b, r.id, "min", r.min - EPS * abs(r.min), r.min + EPS * abs(r.min)))
@@ -67,7 +115,7 @@ def edges():
 
 def test_every_binding_row_has_an_edge_case():
     have = {(b, r) for b, r, *_ in edges()}
-    want = {(b, r.id) for b in blocks.names() for r in SPEC.rows(b) if r.kind == "binding" and r.bench != "layout"}
+    want = {(b, r.id) for b in blocks.names() for r in SPEC.rows(b) if r.kind == "binding"}
     assert have == want and want
 
 
@@ -82,15 +130,65 @@ def test_row_edge(tmp_path, block, row, side, past, inside, view):
     r = {x.id: x for x in SPEC.rows(block)}[row]
     for value, rc in ((past, 1), (inside, 0)):
         data = passing(block)
-        data[view]["ss_3v0_wcs"][r.figure] = value
+        if r.bench == "layout":
+            data["signoff"][r.figure] = value
+        else:
+            data[view]["ss_3v0_wcs"][r.figure] = value
         assert gate(tmp_path, block, data) == rc, f"{row} {side} = {value} ({view}) should exit {rc}"
+
+
+LAYOUT_ROWS = [(b, r.id) for b in blocks.names() for r in SPEC.rows(b) if r.bench == "layout"]
+
+
+@pytest.mark.parametrize("block,row", LAYOUT_ROWS)
+@pytest.mark.parametrize("side", ["min", "max"])
+def test_layout_row_edge_when_binding(tmp_path, block, row, side):
+    """A layout row made binding (the issue's `area: kind: binding, max: 1`) is held to
+    its limit on each side, like every simulated row."""
+    r = {x.id: x for x in SPEC.rows(block)}[row]
+    lim = 1000.0
+    spec = spec_copy(tmp_path, block, row, kind="binding", **{side: lim})
+    past, inside = (lim * (1 + EPS), lim * (1 - EPS)) if side == "max" else (lim * (1 - EPS), lim * (1 + EPS))
+    for value, rc in ((past, 1), (inside, 0)):
+        data = passing(block)
+        data["signoff"][r.figure] = value
+        assert gate(tmp_path, block, data, spec) == rc, f"{block}.{row} {side} {lim}: {value} should exit {rc}"
+
+
+def test_stretch_rows_gate_nothing(tmp_path):
+    """A stretch row is measured and printed: far past its limit, or not finite, the gate
+    still passes (and prints it)."""
+    stretch = [(b, r) for b in blocks.names() for r in SPEC.rows(b) if r.kind == "stretch"]
+    assert stretch
+    b, r = stretch[0]
+    spec = spec_copy(tmp_path, b, r.id, min=100.0)
+    for value in (0.0, float("nan")):
+        data = passing(b)
+        data["sch"]["tt_3v3_typ"][r.figure] = value
+        write(tmp_path, b, data)
+        p = pavo(tmp_path, "check", b, spec)
+        assert p.returncode == 0, p.stdout[-2000:]
+        assert f"{b}.{r.id}" in p.stdout
+
+
+@pytest.mark.parametrize("block", blocks.names())
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf")])
+def test_a_figure_that_is_not_finite_fails(tmp_path, block, value):
+    """NaN once printed `nan ... pass` and exited 0: every binding row, every view."""
+    for row in [r for r in SPEC.rows(block) if r.kind == "binding"]:
+        data = passing(block)
+        if row.bench == "layout":
+            data["signoff"][row.figure] = value
+        else:
+            data["pex"]["tt_3v3_typ"][row.figure] = value
+        assert gate(tmp_path, block, data) == 1, (row.id, value)
 
 
 @pytest.mark.parametrize("block,rid,fig,tol", [(b, *c) for b in blocks.names() for c in check.CROSS
                                                 if c[0] in blocks.load(b).cross])
 def test_cross_check_edge(tmp_path, block, rid, fig, tol):
     lim = SPEC.checks[tol]
-    for value, rc in ((lim * (1 + EPS), 1), (lim * (1 - EPS), 0)):
+    for value, rc in ((lim * (1 + EPS), 1), (lim * (1 - EPS), 0), (float("nan"), 1)):
         data = passing(block)
         data["pex"]["ff_3v6_bcs"][fig] = value
         assert gate(tmp_path, block, data) == rc, (rid, value)
@@ -104,42 +202,92 @@ def test_every_block_cross_check_is_known():
         assert not known & {r.id for r in SPEC.rows(b)}, (b, known & {r.id for r in SPEC.rows(b)})
 
 
-@pytest.mark.parametrize("case,rc", [
-    ({"drc_errors": 1}, 1), ({"drc_errors": 0}, 0),
-    ({"lvs_match": False}, 1), ({"lvs_match": True}, 0),
-    ({"layout_pins": ["VDD", "VSS", "INP", "INN", "OUTP"]}, 1),
-    ({"layout_pins": ["NB", "VSS", "INN", "OUTP", "OUTN", "INP", "VDD"]}, 0),     # order is free
-    ({"resistors_seen": 7}, 1), ({"resistors_seen": 8}, 0),
-    ({"drc_errors": None}, 1), ({"lvs_match": None}, 1)])
-def test_signoff_edge(tmp_path, case, rc):
-    data = passing("dda_in")
-    data["signoff"].update(case)
-    assert gate(tmp_path, "dda_in", data) == rc, case
+def signoff_cases(block):
+    """(change, exit code) pairs at each sign-off rule's edge, with the block's own counts."""
+    pins = list(blocks.load(block).pins)
+    n = resistors(block)
+    return [({"drc_errors": 1}, 1), ({"drc_errors": 0}, 0),
+            ({"lvs_match": False}, 1), ({"lvs_match": True}, 0),
+            ({"layout_pins": pins[:-1]}, 1), ({"layout_pins": pins + ["EXTRA"]}, 1),
+            ({"layout_pins": list(reversed(pins))}, 0),                       # order is free
+            ({"resistors_seen": n - 1}, 1), ({"resistors_seen": n + 1}, 1), ({"resistors_seen": n}, 0),
+            # a block that draws resistors has some: 0 seen of 0 is a blind deck, not a match
+            ({"resistors_seen": 0, "resistors_schematic": 0}, 1),
+            ({"drc_errors": None}, 1), ({"lvs_match": None}, 1)]
+
+
+@pytest.mark.parametrize("block", blocks.names())
+def test_signoff_edge(tmp_path, block):
+    assert resistors(block) >= 1      # every block today draws rppd or rhigh (block.yaml layout)
+    for case, rc in signoff_cases(block):
+        data = passing(block)
+        data["signoff"].update({k: v for k, v in case.items() if v is not None})
+        for k in [k for k, v in case.items() if v is None]:
+            del data["signoff"][k]
+        assert gate(tmp_path, block, data) == rc, (block, case)
+
+
+@pytest.mark.parametrize("block", blocks.names())
+def test_a_verdict_belongs_to_the_layout_it_judged(tmp_path, block):
+    """The layout drawn again (`make layout` after an edit) voids every verdict and extracted
+    figure of the old one until its own step runs; a changed schematic voids LVS."""
+    data = passing(block)
+    data["gds"] = GDS + b"strapped OUTP to OUTN\n"
+    assert gate(tmp_path, block, data) == 1
+    for step in ("drc_sha", "lvs_sha", "postsim_sha", "layout_sha"):
+        data = passing(block)
+        data["signoff"][step] = "0" * 64
+        assert gate(tmp_path, block, data) == 1, step
+        del data["signoff"][step]
+        assert gate(tmp_path, block, data) == 1, step
+    data = passing(block)
+    data["signoff"]["lvs_sch_sha"] = "0" * 64
+    assert gate(tmp_path, block, data) == 1
+    data = passing(block)
+    data["gds"] = None
+    write(tmp_path, block, data)
+    p = pavo(tmp_path, "check", block)
+    assert p.returncode == 1 and "no layout in build/" in p.stdout
 
 
 def test_missing_figure_and_missing_corner_fail(tmp_path):
-    data = passing("dda_in")
-    del data["sch"]["tt_3v3_typ"]["noise_nv"]
-    assert gate(tmp_path, "dda_in", data) == 1
-    data = passing("dda_in")
-    del data["pex"]["ff_3v6_bcs"]
-    assert gate(tmp_path, "dda_in", data) == 1
+    for b in blocks.names():
+        data = passing(b)
+        del data["sch"]["tt_3v3_typ"][SPEC.rows(b)[0].figure]
+        assert gate(tmp_path, b, data) == 1
+        data = passing(b)
+        del data["pex"]["ff_3v6_bcs"]
+        assert gate(tmp_path, b, data) == 1
 
 
 def test_unmet_list_counts_and_release_rule(tmp_path):
-    """The unmet list holds the system rows (not measured) and every block miss;
-    its last line is the count."""
+    """The unmet list holds every block miss, each unmeasured system row and every ledger
+    item not built; its last line counts them."""
     data = passing("dda_in")
     data["sch"]["tt_3v3_typ"]["idd_ua"] = 1e6
-    lines = []
-    env = dict(os.environ, PAVO_BUILD=str(tmp_path), PDK="ihp-sg13g2")
-    gate(tmp_path, "dda_in", data)
-    p = subprocess.run([sys.executable, "-m", "pavo", "unmet", "--block", "dda_in"],
-                       cwd=ROOT, env=env, capture_output=True, text=True)
+    write(tmp_path, "dda_in", data)
+    p = pavo(tmp_path, "unmet", "dda_in")
     lines = p.stdout.strip().splitlines()
-    n_sys = sum(1 for r in SPEC.system if r.kind == "binding")
-    assert lines[-1] == f"unmet: {n_sys + 1}"
+    assert p.returncode == 0, p.stderr
     assert any("dda_in.idd@tt_3v3_typ/sch" in l for l in lines)
+    n = sum(1 for l in lines if l.startswith("  "))
+    assert lines[-1].startswith(f"unmet: {n} ") and n > 1
+
+
+def test_release_rule(monkeypatch):
+    """Before the first release (a v* tag) the gate holds block lines only; from it on,
+    anything on the one list (an unmet figure, an item of the brief not built) fails CI."""
+    ok = [check.Line("b", "r", "-", "sch", "", "", 1.0, "", 0.5, True, "binding")]
+    miss = [check.Line("b", "s", "-", "sch", "<= 1", "", 2.0, "", -1.0, False, "binding")]
+    stretch = [check.Line("b", "t", "-", "sch", ">= 3", "", 2.0, "", -0.3, False, "stretch")]
+    not_built = [("vga", "block: vga: no block")]
+    monkeypatch.setattr(check, "released", lambda: False)
+    assert check.gate(SPEC, ok + stretch, not_built) == 0
+    assert check.gate(SPEC, ok + miss) == 1
+    monkeypatch.setattr(check, "released", lambda: True)
+    assert check.gate(SPEC, ok + stretch) == 0
+    assert check.gate(SPEC, ok, not_built) == 1
+    assert check.gate(SPEC, ok + miss) == 1
 
 
 def test_worst_is_max_of_max_rows_and_min_of_min_rows():

@@ -31,10 +31,12 @@ def test_extraction_only_costs(sch_results, pex_results, corner):
     assert p["idd_ua"] == pytest.approx(s["idd_ua"], rel=0.01)
 
 
-def test_gate_passes_and_unmet_holds_only_system_rows(spec, block, sch_results, pex_results, signed_off):
+def test_gate_passes_and_no_figure_is_unmet(spec, block, sch_results, pex_results, signed_off):
+    """Signed off and simulated in both views, the block's every gated line passes: the
+    gate exits 0 and the block leaves nothing on the list of unmet figures (what the
+    brief asks beyond it is the ledger's)."""
     lines = check.lines(spec, block)
     print(check.fmt_table(lines))
-    assert check.gate(spec, lines) == 0
-    rows = check.unmet(spec, lines)
-    assert rows and all(rid.startswith("system.") for rid, _ in rows)
-    assert check.fmt_unmet(rows).splitlines()[-1] == f"unmet: {len(rows)}"
+    assert lines and check.gate(spec, lines) == 0
+    assert check.unmet(spec, lines) == []
+    assert check.fmt_unmet([]).splitlines()[-1] == "unmet: 0 (0 figures, 0 not built)"

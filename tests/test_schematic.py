@@ -1,5 +1,7 @@
 """Every block on its schematic at the CI corners: every row of its budget
 holds, the figures are rebuilt by independent paths, the planted faults fail."""
+from dataclasses import replace
+
 import pytest
 
 from pavo import blocks, check, faults, flow, schematic
@@ -35,8 +37,6 @@ def test_sensor_referred_noise_two_paths(spec, block, sch_results, corner):
     f = sch_results[corner]
     assert f["noise_path_dev"] < spec.checks["noise_path_tol"]
     assert f["noise_node_nv"] < 0.8 * f["noise_nv"]
-    # zF/rtHz = nV/rtHz x (2 C0 + Cp) / (4 Vm) = x 60 fF / 4 V
-    assert f["noise_zf"] == pytest.approx(f["noise_nv"] * 0.015, rel=1e-4)
 
 
 def test_monte_carlo_is_repeatable(spec, block, sch_results):
@@ -48,7 +48,60 @@ def test_monte_carlo_is_repeatable(spec, block, sch_results):
     assert sch_results[CI[0]]["mc_runs"] == spec.mc_runs["short"] == 40
 
 
-def test_planted_schematic_faults_are_caught(spec, block):
+def test_planted_schematic_faults_are_caught(spec, block, sch_results):
+    """plant() reports every binding row of the fault's benches that fails at tt:
+    one of them is a row block.yaml names to catch it, and each passes on the
+    clean schematic at the same corner, so every miss is the fault's."""
+    rows = {r.id: r for r in spec.rows(block)}
     for name, f in blocks.load(block).faults.items():
-        caught = faults.plant(block, name, spec)
-        assert caught and all(c.split("@")[0] in f["catch"] for c in caught), caught
+        failed = faults.plant(block, name, spec)
+        at = [(x.split("@")[0], x.split("@")[1].split(":")[0]) for x in failed]
+        assert {rid for rid, _ in at} & set(f["catch"]), f"{name}: {failed}, none of {f['catch']}"
+        for rid, corner in at:
+            clean = sch_results[corner].get(rows[rid].figure)
+            assert rows[rid].passes(clean), f"{name}: {rid} fails on the clean schematic too ({clean} at {corner})"
+
+
+@pytest.mark.parametrize("field, value", [("catch", ["gain", "no_such_row"]), ("benches", ["op", "no_such_bench"]),
+                                          ("catch", ["offset"])])
+def test_fault_names_are_checked(spec, monkeypatch, field, value):
+    """A `catch` row or `benches` name the block does not have (or a row none of the
+    fault's benches measures: dda_in's offset is the mc bench's) is bad input naming
+    block.yaml and the field, before anything runs."""
+    b = blocks.load("dda_in")
+    bad = {"tail_quarter": dict(b.faults["tail_quarter"], **{field: value})}
+    monkeypatch.setattr(blocks, "load", lambda name: replace(b, faults=bad))
+    with pytest.raises(blocks.BlockError, match=rf"dda_in/block\.yaml: faults\.tail_quarter\.{field}: "):
+        faults.plant("dda_in", "tail_quarter", spec)
+
+
+KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd", "rhigh"}
+
+
+@pytest.mark.parametrize("block", blocks.names())
+def test_only_kit_devices_and_own_cells(block):
+    """A signed-off block holds the kit's hv MOS, cap_cmim, rppd and rhigh and the project's
+    own cells, nothing else: no ideal source, resistor or capacitor (bias from transistors
+    and kit resistors), no kit macro or standard cell, and so no memory either (PAVO draws
+    none: the brief's pattern test for memories has nothing to run on)."""
+    text = schematic.netlist(block).read_text().replace("\n+", " ")
+    own = set(blocks.names())
+    elements = [l.split() for l in text.splitlines() if l.strip() and l.strip()[0] not in "*.+"]
+    assert elements
+    for tok in elements:
+        assert tok[0][0].upper() == "X", f"{block}: an element that is not a subcircuit instance: {' '.join(tok)}"
+        model = [t for t in tok[1:] if "=" not in t][-1]
+        assert model in KIT_DEVICES | own, f"{block}: {tok[0]} is a '{model}', not a kit device or a PAVO cell"
+
+
+def test_dda_in_loads_twice_the_pair_length():
+    """Seed paper: the load devices have 2x the input pair's channel length (their 1/f noise
+    falls with W L); dda_in's pmos diode loads XM3/XM4 against its nmos pair XM1/XM2."""
+    import re
+    text = schematic.netlist("dda_in").read_text()
+    dev = {m.group(1): (m.group(2), float(m.group(3))) for m in
+           re.finditer(r"^(XM[1-4]) .*?(sg13_hv_[np]mos) w=\S+ l=([0-9.]+)u", text, re.M)}
+    assert set(dev) == {"XM1", "XM2", "XM3", "XM4"}, dev
+    assert {dev["XM1"][0], dev["XM2"][0]} == {"sg13_hv_nmos"} and {dev["XM3"][0], dev["XM4"][0]} == {"sg13_hv_pmos"}
+    assert dev["XM1"][1] == dev["XM2"][1] and dev["XM3"][1] == dev["XM4"][1]
+    assert dev["XM3"][1] == pytest.approx(2 * dev["XM1"][1])

@@ -8,7 +8,6 @@ import numpy as np
 import pytest
 
 from pavo import sizing
-from pavo.sensor import k_oc
 
 
 @pytest.fixture(scope="module")
@@ -64,13 +63,29 @@ def test_brief_formula_optimum_and_error_reported(rec, result):
                  "cap_true", "cap_formula"):
         assert math.isfinite(fo[name]), name
     assert fo["w_opt"] in sizing.W_GRID
-    assert fo["steps"] == fo["k"] - result["models"][result["key"]]["k"]
-    assert fo["cost_db"] >= 0
     # the formula's strong-inversion 2/3 W L Cox overstates the gate load of
-    # this pair even though it leaves out Cgb (seen: 51 vs 36 fF at 23.8/0.5)
+    # this pair even though it leaves out Cgb (README: 51 vs 36 fF at 23.8/0.5,
+    # held to the fF it is quoted in)
     assert fo["cap_formula"] > fo["cap_true"]
-    d = result["models"][result["key"]]["d"]
-    k = result["models"][result["key"]]["k"]
+    assert fo["cap_formula"] == pytest.approx(51e-15, abs=0.5e-15)
+    assert fo["cap_true"] == pytest.approx(36e-15, abs=0.5e-15)
+    # so it puts the optimum low: more gate load per um matches the sensor at a
+    # smaller W. README: 16.8 um, 2 grid steps below the model's 23.8 um, counted
+    # from the widths; and below the ngspice sweep's optimum too
+    assert fo["w_opt"] == pytest.approx(16.8e-6, abs=0.05e-6)
+    assert fo["w_opt_model"] == pytest.approx(23.8e-6, abs=0.05e-6)
+    assert math.log(fo["w_opt_model"] / fo["w_opt"]) / math.log(sizing.W_STEP) == pytest.approx(2, abs=0.01)
+    assert fo["w_opt"] < fo["w_opt_sweep"]
+    # drawing it costs 0.08 dB (README): read off the model's e(W) at the two
+    # widths, and off the ngspice sweep (which reaches the formula's width)
+    mo, st = result["models"][result["key"]], result["sweeps"][result["key"]]
+    at = lambda w, ws: int(np.argmin(abs(ws - w)))
+    cost_model = 20 * math.log10(mo["e"][at(fo["w_opt"], sizing.W_GRID)] / mo["e"].min())
+    cost_sweep = 20 * math.log10(st["e"][at(fo["w_opt"], st["w"])] / st["e"].min())
+    assert fo["cost_db"] == pytest.approx(cost_model, abs=1e-9)
+    assert cost_model == pytest.approx(0.08, abs=0.005)
+    assert cost_sweep == pytest.approx(cost_model, abs=0.02)        # seen: 0.077 against 0.083
+    d, k = mo["d"], mo["k"]
     dev, l = result["key"][0], result["key"][1]
     cox = sizing.EPS_OX / sizing.CARD[dev]["tox"]
     assert d["cgs"][k] < 2 / 3 * d["w"][k] * l * cox
@@ -78,9 +93,7 @@ def test_brief_formula_optimum_and_error_reported(rec, result):
 
 def test_sensor_referred_figure_two_ways(result):
     # inoise(Vm) x k_oc against onoise / |dVout/dVm| x k_oc, every swept point
-    s = result["sensor"]
     for key, st in result["sweeps"].items():
-        assert np.allclose(st["e"], st["nvm"] * k_oc(s), rtol=1e-12)
         assert np.max(np.abs(st["e_cross"] / st["e"] - 1)) < 1e-3, key
         # per-device densities add up to ngspice's total (KIT_NOTES: OSDI summing)
         assert np.max(np.abs(st["nsum"] / st["onoise"] - 1)) < 0.01, key
@@ -138,21 +151,29 @@ def test_recommended_design(rec):
         assert x["idd"] <= sizing.IDD_MAX, corner
     # the model's expectation holds in ngspice at tt
     assert c["tt_3v3"]["e"] == pytest.approx(rec["e_sensor"], rel=0.02)
-    assert rec["zf"] == pytest.approx(rec["e_sensor"] * 0.015e-12 * 1e21, rel=1e-9)
     # offset: the Pelgrom estimate and the 40-run MC both under the row
     assert rec["offset3s"] <= sizing.OFFSET_TARGET
     assert c["mc"]["figure"] <= sizing.OFFSET_LIMIT
     assert len(c["mc"]["vos"]) == sizing.MC_RUNS
-    # a width above W_opt comes with its SNR penalty
-    assert rec["penalty_db"] >= 0
+    # a width above W_opt comes with its SNR penalty, rising with the width
     assert all(b["penalty_db"] >= a["penalty_db"] - 1e-9 for a, b in zip(rec["trade"], rec["trade"][1:]))
     assert rec["trade"][-1]["offset3s"] < rec["trade"][0]["offset3s"]
 
 
-def test_drawn_pair_is_the_width_the_penalty_is_reported_for(rec):
+def test_drawn_pair_is_the_width_the_penalty_is_reported_for(rec, result):
     """The schematic's input pair is what sizing calls drawn: W_REF at L = 0.5 um, nmos."""
     import re
     from pavo import schematic
     m = re.search(r"^XM1 \S+ INP TAIL VSS sg13_hv_nmos w=(\S+)u l=(\S+)u", schematic.netlist("dda_in").read_text(), re.M)
     assert m and float(m.group(1)) * 1e-6 == pytest.approx(sizing.W_REF) and float(m.group(2)) == 0.5
-    assert 0 < rec["drawn"]["penalty_db"] < 0.5
+    # README: drawing 40 um costs 0.23 dB of SNR against the optimum (model, the
+    # load re-sized for gain 3.3 at 40 um). The ngspice sweep keeps the optimum's
+    # load, so at 40 um it has more gain, relatively less load noise, and must
+    # show a smaller but real penalty (seen: 0.18 dB)
+    pen = rec["drawn"]["penalty_db"]
+    assert pen == pytest.approx(0.23, abs=0.005)
+    st = result["sweeps"][result["key"]]
+    j = int(np.argmin(abs(st["w"] - sizing.W_REF)))
+    assert st["w"][j] == pytest.approx(sizing.W_REF)
+    pen_sweep = 20 * math.log10(st["e"][j] / st["e"].min())
+    assert 0.1 < pen_sweep < pen

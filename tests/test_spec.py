@@ -48,8 +48,9 @@ def test_unknown_corner_is_an_error():
 
 
 def test_nokit(monkeypatch):
-    monkeypatch.setenv("PDK", "sky130A")
-    with pytest.raises(specmod.KitError, match="nokit"):
+    # a made-up kit, not a real one another flow may well have installed
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(specmod.KitError, match=r"^nokit: .*'nokit'"):
         specmod.check_kit()
 
 

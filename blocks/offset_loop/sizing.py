@@ -18,14 +18,15 @@ from ngspice: the pair (10u/2u, the drawn size) with rhigh strings of each
 length on a grid, its tail at V_LIN / Rs, outputs held, gm from a 10 mV step;
 gm against Rs is interpolated (log-log) at gm = 2 pi f_int C.
 
-Run: `python -m pavo sizing --block offset_loop` (table, docs/offset_loop_sweep.png,
-build/offset_loop/sizing/sweep.json)."""
+Run: `python -m pavo sizing --block offset_loop` (table,
+build/offset_loop/sizing/offset_loop_sweep.png and sweep.json; `make datasheet`
+copies the plot beside the datasheet)."""
 import json
 import math
 
 import numpy as np
 
-from pavo import BUILD, ROOT, ngspice
+from pavo import BUILD, ngspice
 
 F_INT = 28e3            # Hz: the drawn design's filter corner at tt (spec f_int row: 14-76 kHz)
 V_LIN = 1.07            # V: I Rs of the drawn design (tail 1.06 uA, Rs 2 x 1.02 MOhm)
@@ -38,7 +39,8 @@ A_DEV = 1588.0          # um2 under the caps besides the strings: transistors, r
 L_GRID = [40e-6, 80e-6, 160e-6, 344e-6, 600e-6, 1000e-6, 1600e-6, 2500e-6]   # rhigh per string
 C_GRID = [0.5e-12, 0.75e-12, 1e-12, 1.5e-12, 2e-12, 2.5e-12, 3e-12, 4e-12, 5e-12, 8e-12, 12e-12]
 OUT = BUILD / "offset_loop" / "sizing"
-PNG = ROOT / "docs" / "offset_loop_sweep.png"
+# a run's output stays under build/ (never the committed docs/): `make datasheet` copies it
+PNG = OUT / "offset_loop_sweep.png"
 DRAWN = {"c_pf": 1.98, "gm_ua_v": 0.349, "r_mohm": 2.23}   # at tt: C and gm from the ac and gm benches, Rs from this sweep at 344u
 
 BENCH = """* PAVO offset_loop sizing: degenerated pair, rhigh strings of {l:.4g} m, tail {i:.4g} A (written by blocks/offset_loop/sizing.py)
@@ -132,10 +134,8 @@ def plot(rows, best):
     ax1.semilogx(c, [r["a_r"] for r in rows], "g--", label="rhigh strings + devices floor")
     a_drawn = area(DRAWN["c_pf"] * 1e-12, DRAWN["r_mohm"] * 1e6)[2]
     ax1.semilogx([DRAWN["c_pf"]], [a_drawn], "r*", ms=12, label=f"drawn: {DRAWN['c_pf']} pF (model)")
-    so = BUILD / "offset_loop" / "signoff.json"
-    if so.exists() and json.loads(so.read_text()).get("area_um2"):
-        ax1.semilogx([DRAWN["c_pf"]], [json.loads(so.read_text())["area_um2"]], "rx", ms=10,
-                     label="drawn: the layout's bounding box")
+    if drawn_area():
+        ax1.semilogx([DRAWN["c_pf"]], [drawn_area()], "rx", ms=10, label="drawn: the layout's bounding box")
     ax1.axvline(best["c_pf"], color="grey", lw=0.6)
     ax1.set_ylabel("area (um2)")
     ax1.set_title(f"offset_loop: silicon at f_int = {F_INT / 1e3:g} kHz, I Rs = {V_LIN} V (tt)")
@@ -147,8 +147,15 @@ def plot(rows, best):
         ax.grid(True, which="both", lw=0.3)
         ax.legend(fontsize=7)
     fig.tight_layout()
+    PNG.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(PNG, dpi=90)
     plt.close(fig)
+
+
+def drawn_area():
+    """The drawn layout's bounding box, when signoff.json holds one for today's layout."""
+    from pavo import check
+    return check.evidence("offset_loop")[0].get("area_um2")
 
 
 def main():
@@ -166,9 +173,8 @@ def main():
               f"{r['a_cap']:8.0f} {r['a_r']:9.0f} {r['a_total']:9.0f}" + ("  <- least" if r is best else ""))
     print(f"drawn: C {DRAWN['c_pf']} pF, gm {DRAWN['gm_ua_v']} uA/V, Rs {DRAWN['r_mohm']} MOhm: "
           f"{a_drawn:.0f} um2 by the model, {100 * (a_drawn / best['a_total'] - 1):+.1f} % over the least")
-    so = BUILD / "offset_loop" / "signoff.json"
-    if so.exists() and json.loads(so.read_text()).get("area_um2"):
-        print(f"drawn layout (bounding box): {json.loads(so.read_text())['area_um2']:.0f} um2")
+    if drawn_area():
+        print(f"drawn layout (bounding box): {drawn_area():.0f} um2")
     plot(rows, best)
     (OUT / "sweep.json").write_text(json.dumps({"points": points, "rows": rows, "best": best,
                                                 "drawn_model_um2": a_drawn}, indent=1))

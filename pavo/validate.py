@@ -1,0 +1,81 @@
+"""What one input file names must exist in another: every spec row's bench is one of its
+block's benches and its figure one that bench prints; every block.yaml fault, datasheet
+pairing and subcell names a row, bench or block that is there. A name that points
+nowhere is bad input (one line naming the file and field, exit 2): `bench: acx` once
+loaded in silence, and its row then failed as 'not measured' at every corner."""
+import re
+
+from . import benches, blocks, flow, signoff
+from .schema import SpecError
+
+DRC_RULE = re.compile(r"^[A-Za-z0-9]+\.[A-Za-z0-9_]+$")      # e.g. M1.b, MIM.b, Rppd.d
+# layout rows read their figure from signoff.json: its numbers
+LAYOUT_FIGURES = tuple(k for k, v in signoff.FIELDS.items() if v in ("number", "integer"))
+
+
+def figures(block, bench, spec):
+    """The figures a bench of a block gives: its deck's `* expect:` line, and what the
+    flow derives from its output (the Monte Carlo's offset statistics, the noise
+    cross-check deviations)."""
+    if bench == "layout":
+        return set(LAYOUT_FIGURES)
+    text = benches.deck(block, bench, spec.corners("short")[0], mc_runs=spec.mc_runs["short"], seed=spec.mc_seed)
+    names = set(re.search(r"^\* expect: (.*)$", text, re.M).group(1).split())
+    if "PAVO_MC" in text:
+        names |= set(flow.MC_FIGURES)
+    if bench == "noise":
+        names |= set(flow.NOISE_FIGURES)
+    return names
+
+
+def check(spec):
+    """Raise SpecError at the first name that points nowhere (spec/spec.yaml, block.yaml)."""
+    have = blocks.names()
+    for b in spec.blocks:
+        if b not in have:
+            raise SpecError(f"{spec.path}: blocks.{b}: no folder blocks/{b}/ with a block.yaml")
+    for b in have:
+        blk = blocks.load(b)
+        src = blk.dir / "block.yaml"
+        if b not in spec.blocks:
+            raise SpecError(f"{src}: block {b} has no rows in {spec.path} (blocks.{b}.rows)")
+        for bench, front in blk.benches.items():
+            if bench not in benches.BENCHES and not (blk.dir / "bench" / f"{bench}.ctl").exists():
+                raise SpecError(f"{src}: benches.{bench}: neither a shared bench ({', '.join(benches.BENCHES)}) "
+                                f"nor a bench of the block's own (bench/{bench}.ctl)")
+            if not (blk.dir / "bench" / f"{front}.cir").exists():
+                raise SpecError(f"{src}: benches.{bench}: no front end bench/{front}.cir")
+        rows = {r.id: r for r in spec.rows(b)}
+        printed = {}
+        for r in rows.values():
+            where = f"{spec.path}: blocks.{b} row {r.id}"
+            if r.bench != "layout" and r.bench not in blk.benches:
+                raise SpecError(f"{where}: bench '{r.bench}' is not one of block {b}'s benches "
+                                f"({', '.join(blk.benches)}, or layout)")
+            if r.bench not in printed:
+                printed[r.bench] = figures(b, r.bench, spec)
+            if r.figure not in printed[r.bench]:
+                raise SpecError(f"{where}: figure '{r.figure}' is not given by bench '{r.bench}' "
+                                f"(it gives: {', '.join(sorted(printed[r.bench]))})")
+        for name, f in blk.faults.items():
+            for bench in f["benches"]:
+                if bench not in blk.benches:
+                    raise SpecError(f"{src}: faults.{name}.benches: '{bench}' is not one of the block's benches")
+            for rid in f["catch"]:
+                if rid not in rows:
+                    raise SpecError(f"{src}: faults.{name}.catch: '{rid}' is not a spec row of block {b}")
+        for sub in blk.layout.get("subcells", []):
+            if sub not in have or sub == b:
+                raise SpecError(f"{src}: layout.subcells: '{sub}' is not another block")
+        for name, catcher in blk.layout.get("faults", {}).items():
+            if catcher != "lvs" and not DRC_RULE.match(catcher):
+                raise SpecError(f"{src}: layout.faults.{name}: '{catcher}' is neither lvs nor a DRC rule name")
+        system = {r.id for r in spec.system}
+        for rid, sid in blk.system.items():
+            sid = sid if isinstance(sid, str) else sid[0]
+            if rid not in rows or sid not in system:
+                raise SpecError(f"{src}: system.{rid}: '{rid}' must be a spec row of block {b} and '{sid}' "
+                                f"a system row of {spec.path}")
+        for rid, (sub, sub_rid, _) in blk.versus.items():
+            if rid not in rows or sub not in spec.blocks or sub_rid not in {r.id for r in spec.rows(sub)}:
+                raise SpecError(f"{src}: versus.{rid}: needs a row of block {b} and a row of block '{sub}'")

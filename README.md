@@ -27,9 +27,14 @@ PAVO imports; the EDA tools and the kit are the machine's own):
 `make help` lists the targets and the blocks: `make sim|layout|drc|lvs|pex|datasheet|faults BLOCK=dda_in`
 (every block, subcells first, when BLOCK is not given; `check` and `unmet` then hold one list over all blocks),
 `make full` (every cornerMOShv section x cap/res typ/bcs/wcs x 3.0/3.3/3.6 V, 40 Monte Carlo runs),
-`make unmet` (the one list of unmet figures; last line `unmet: N`), `make cases`
-(rewrites the bench decks in `tests/cases/`), `make bench` (prints the speed of each
-bench; no test asserts a time). Exit status of every step: 0 done, 1 a gate found a
+`make unmet` (the one list: unmet figures, then every item of the brief's ledger not
+built; last line `unmet: N (F figures, B not built)`), `make cases` (the only step
+that writes `tests/cases/` and the CACE sheets `blocks/<b>/cace/<b>{,_full}.yaml`:
+commit what it changes), `make bench` (prints the speed of each bench; no test
+asserts a time). No other run writes a tracked file: `make sim`, `make test` and
+`make study` leave `git status` as they found it (the last test of `make test`
+holds that), and only the full form's datasheet (`make full`, `make datasheet
+FORM=full`) writes `docs/`. Exit status of every step: 0 done, 1 a gate found a
 miss, 2 bad input (an unknown block, a bad spec row, a missing tool or kit, a
 failed run), with one line naming what and where.
 
@@ -43,11 +48,35 @@ failed run), with one line naming what and where.
 | schematic and symbol (xschem) | `blocks/<block>/schematic/` | yes |
 | Magic layout script | `blocks/<block>/layout/` | yes (script and LEF) |
 | CACE datasheet and its xschem testbenches | `blocks/<block>/cace/` | yes |
-| bench decks (ngspice), one per bench and corner | `tests/cases/<block>/<bench>/<corner>.cir` | yes |
+| bench decks (ngspice), one per bench and corner: the committed copy (`make cases` only, held equal to the generator by a test) and the flow's own | `tests/cases/<block>/<bench>/<corner>.cir`, `build/cases/<block>/<bench>/<corner>.cir` | yes / no |
+| the brief's ledger: every requirement of `../shared/BRIEF.md` as one item naming its evidence | `spec/ledger.yaml` | yes |
 | runs: one folder per bench, corner and view | `build/<block>/<bench>/<corner>/<view>/` | no |
-| netlists, GDS, DRC/LVS reports, extraction | `build/<block>/{netlist,layout,drc,lvs,pex}/` | no |
-| figures per corner | `build/<block>/results_{sch,pex}.json`, `build/<block>/signoff.json` | no |
-| datasheet, plots, layout picture, LEF, CACE summary | `docs/<block>.md`, `docs/*.png`, `docs/<block>.lef`, `docs/<block>_cace.md` | yes |
+| netlists, GDS, layout picture and LEF, DRC/LVS reports, extraction | `build/<block>/{netlist,layout,drc,lvs,pex}/` | no |
+| figures per corner; sign-off verdicts with the hash of the layout each judged | `build/<block>/results_{sch,pex}.json`, `build/<block>/signoff.json` | no |
+| sizing plots and data | `build/<block>/sizing/` (`dda_in_sizing*.png`, `offset_loop_sweep.png`), `build/sizing/` | no |
+| the last pytest run's outcome per test (the ledger's test evidence) | `build/pytest_outcomes.json` | no |
+| datasheet of the full form: figures, plots, layout picture, LEF, sizing plots, CACE summary (`make full` or `make datasheet FORM=full`) | `docs/<block>.md`, `docs/*.png`, `docs/<block>.lef`, `docs/<block>_cace.md` | yes |
+| the same for the short form (`make study`, `make datasheet`) | `build/docs/` | no |
+
+## The brief's ledger
+
+`spec/ledger.yaml` turns every requirement of the brief into one item (67 today),
+each naming its evidence: a spec row measured and met at every line (`row:
+system.noise_1mhz`, `row: front_a.noise_chopped`), a block whose every gated
+line passes (`block: vga`), a test that passed in the last pytest run (`test:
+tests/test_signoff.py::test_clean_layout_drc_zero`, all its parametrisations),
+a file make builds (`file: docs/comparison.md`) or a pattern in a file. `make
+unmet` lists every item whose evidence is missing or failing as `not built`,
+with the first evidence that fails, beside the unmet figures; the brief's
+system rows are items there (no chain bench measures them yet). Names of what
+is not built yet (`front_a`, `chop_mod`, `clkgen`, `vga`, `atten`, `amp_b`, ...)
+are proposals the issue that builds it may rename in the ledger.
+`tests/test_ledger.py` holds the mechanism for every item: in a copy where all
+its evidence holds the item is built, and with each piece removed in turn it is
+listed again, naming that piece. The test evidence is `build/pytest_outcomes.json`,
+written by `tests/conftest.py` at the end of each pytest run (overwritten: a run of
+one file leaves the others `not run`), so `make unmet` after `make test` (as
+`.ci/run` does) is the one that counts.
 
 ## One noise reference
 
@@ -219,13 +248,39 @@ tolerances in `spec/spec.yaml`), and
 sign-off rules (DRC errors 0, LVS match, layout pins equal the block's, every
 schematic resistor seen by the kit decks; a test also holds that LVS pairs every
 subcell with its schematic circuit). Stretch rows (PSRR, CMRR) are printed and gate
-nothing. A figure missing, or a corner of the
+nothing. A figure missing, not a finite number (NaN, inf), or a corner of the
 run form not simulated, fails like a miss; a run that fails removes its view's
-old figures first. A miss exits 1 and fails `make test`. No release (a `v*`
+old figures first. A binding row is held to its limit whatever its bench, layout
+rows (area) included. A miss exits 1 and fails `make test`. No release (a `v*`
 tag) is cut while the list holds a row; once one exists, any unmet row fails CI.
 `tests/test_gate.py` feeds the gate, for every row of every block and each side
 it has, a figure 0.1 % past the limit (exit 1) and 0.1 % inside (exit 0), in
-both views, and likewise each sign-off rule and cross-check.
+both views; each block's layout rows made binding (a changed spec copy through
+`PAVO_SPEC`), on each side; each sign-off rule per block with its own resistor
+count; each cross-check; NaN and inf in every binding row.
+
+**Fresh evidence only.** Each step records in `build/<block>/signoff.json` the
+sha256 of the layout it judged (`layout_sha`, `drc_sha`, `lvs_sha`, `pex_sha`,
+`postsim_sha` for the extracted figures) and, for LVS, of the schematics
+(`lvs_sch_sha`: the block's and its subcells' `.sch`). The gate hashes today's
+`build/<block>/layout/<block>.gds` and schematics and refuses a verdict or an
+extracted figure that judged another (the line says `stale: ... (make lvs)`). A
+step forgets its own old verdict before it runs, so one that crashes leaves none;
+`make layout` starts the file afresh and deletes `results_pex.json`.
+(`tests/test_evidence.py`, `tests/test_gate.py`.)
+
+**Bad input is one line, exit 2.** `spec/spec.yaml`, every `block.yaml`, the
+results and sign-off files are checked against their shape (`pavo/schema.py`,
+`spec.py`, `blocks.py`, `check.load_results`, `signoff.read`): an unknown key (a
+typo such as `cros:` or `fautls:`), a value of the wrong type (`drc_errors: false`,
+a figure written as text, `cload: 300e-15`, which YAML reads as text: write
+`300.0e-15`), a binding row without a limit, a report row with one, a truncated
+JSON file. `pavo/validate.py` then checks that every name points somewhere: a
+row's bench is one of its block's benches and its figure one that bench's deck
+declares (`* expect:`) or the flow derives; fault `catch` rows, datasheet pairings
+and subcells exist. A non-converged operating point names the deck and the
+stepping lines (`the operating point did not converge (... source stepping
+failed; Note: Transient op started ...)`). `tests/test_bad_input.py` holds each.
 
 The datasheet's worst corner is the max of a max-limited row, the min of a
 min-limited one and the nearest to its limit for a window (`check.worst`).
