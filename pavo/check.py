@@ -84,9 +84,7 @@ def evidence(block):
             stale[step] = f"stale: {step} judged another layout (make {target[step]})"
     if "lvs" not in stale and so.get("lvs_sch_sha") != sch:
         stale["lvs"] = "stale: judged another schematic (make lvs)"
-    keys = {"layout": ("area_um2", "bbox", "bbox_um", "resistors_seen", "resistors_schematic")}
-    keys.update(signoff.STEP_KEYS)
-    fresh = {k: v for k, v in so.items() if not any(k in keys.get(step, ()) for step in stale)}
+    fresh = {k: v for k, v in so.items() if not any(k in signoff.STEP_KEYS[step] for step in stale)}
     return fresh, stale
 
 
@@ -179,7 +177,7 @@ def fmt_table(all_lines):
         m = "" if l.margin is None else f"{100 * l.margin:+.0f}%"
         verdict = "pass" if l.ok else ("FAIL" if l.kind in GATED else "info")
         out.append(f"{l.block + '.' + l.row:<20}{l.corner:<13}{l.view:<8}{l.limit:<14}{v:>12} "
-                   f"{l.unit:<9}{m:>8}  {verdict:<5}{l.brief}")
+                   f"{l.unit:<9}{m:>8}  {verdict:<5}{l.brief}" + (f"  [{l.note}]" if l.note else ""))
     return "\n".join(out)
 
 

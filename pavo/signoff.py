@@ -387,8 +387,10 @@ FIELDS = {
     "postsim_sha": str,
     "times_s": dict}
 # what each step judged: its keys are forgotten before it runs, so a step that fails
-# leaves no verdict of an earlier run behind
-STEP_KEYS = {"drc": ("drc_sha", "drc_errors", "drc_rules"),
+# leaves no verdict of an earlier run behind (the layout step starts the file afresh)
+STEP_KEYS = {"layout": ("layout_sha", "bbox", "bbox_um", "area_um2", "resistors_seen", "resistors_schematic",
+                        "layout_png"),
+             "drc": ("drc_sha", "drc_errors", "drc_rules"),
              "lvs": ("lvs_sha", "lvs_sch_sha", "lvs_match", "lvs_detail", "pins", "layout_pins", "lvs_rppd", "lvs_rhigh"),
              "pex": ("pex_sha", "pex_netlist", "pex_idd_ua", "pex_vout", "pex_caps"),
              "postsim": ("postsim_sha",)}

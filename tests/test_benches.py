@@ -104,7 +104,10 @@ def test_nonconverged_op_fails_sim_and_gate(tmp_path):
                                     cwd=ROOT, env=env, capture_output=True, text=True)
     p = run("sim", "--netlist", str(CASES / "runner" / "dda_in_no_op.spice"))
     assert p.returncode == 2, p.stderr
-    assert p.stderr.startswith("error: ") and ".cir" in p.stderr and "stepping failed" in p.stderr, p.stderr
+    # the cause, not its symptom downstream (`&idd_ua: no such variable`): the deck and the stepping
+    assert p.stderr.startswith("error: ") and "op/tt_3v3_typ.cir" in p.stderr, p.stderr
+    assert "the operating point did not converge" in p.stderr and "source stepping failed" in p.stderr, p.stderr
+    assert "no such variable" not in p.stderr and len(p.stderr.strip().splitlines()) == 1, p.stderr
     assert not (tmp_path / "dda_in" / "results_sch.json").exists()
     p = run("check")
     assert p.returncode == 1 and "not measured" in p.stdout

@@ -285,7 +285,7 @@ failed; Note: Transient op started ...)`). `tests/test_bad_input.py` holds each.
 The datasheet's worst corner is the max of a max-limited row, the min of a
 min-limited one and the nearest to its limit for a window (`check.worst`).
 
-`make test` on a clean clone held to 2 cores (`taskset -c 0,1`): 22 min 12 s, set-up included (four blocks; 322 tests; the pytest part 21 min 30 s); `make full` (the study of all four blocks over 45 corners, 40 Monte Carlo runs each, CACE's full form) 40 min 05 s on 6 cores (`taskset -c 2-7`, PAVO_JOBS=6); `make bench` prints each bench's time
+`make test` on a clean clone held to 2 cores (`taskset -c 0,1`, `.ci/run` with an empty HOME): 21 min 18 s, set-up included (four blocks; 504 tests; the pytest part 20 min 53 s); `make study` (short form) 12 min 38 s on 5 cores (`taskset -c 3-7`, PAVO_JOBS=5), leaving `git status` clean; `make full` (the study of all four blocks over 45 corners, 40 Monte Carlo runs each, CACE's full form) 40 min 05 s on 6 cores (`taskset -c 2-7`, PAVO_JOBS=6, measured before issue 14); `make bench` prints each bench's time
 (the DRC deck runs single-threaded: its threaded mode crashed here).
 
 Benches (`pavo/benches.py`; a deck is the shared head, the block's front end
@@ -408,6 +408,12 @@ The kit's files are left as they are.
   the dda layout keeps 0.22 between wide M1 runs on its own.
 
 ## Planted faults (each one fails CI unless it is caught)
+
+`make faults` runs every planted fault of a block and prints what caught it; a fault
+that nothing catches is a miss (exit 1, the other faults still run). A schematic
+fault reports every binding row of its benches that fails at tt, and
+`tests/test_schematic.py` holds each of those rows passing on the clean schematic,
+so every miss it reports is the fault's.
 
 - dda_in: the tail device at a quarter of its width (a quarter of the tail current): the gain row fails
   (8.30 dB against 8.9..11.9 at tt); the noise rises 25 % to 31.3 nV/rtHz, inside its 40, and the
