@@ -1,13 +1,14 @@
 """Hold every measured figure against the specification table: the CI gate.
 
 Prints, per row, corner and view: limit, the brief's figure, measured value,
-margin, pass/fail; then the one list (unmet figures, and the brief's items not built). A line is one of four
-kinds of gate: a spec row (min and/or max), a cross-check (a figure rebuilt by
-an independent path agrees within its tolerance), a sign-off rule (DRC count,
-LVS verdict, pins, resistors the decks see) or a report. A figure that is
-missing, at a corner of the run form that was not simulated, fails like a miss.
-The brief's system rows, which no block measures yet, stand in the unmet list
-as 'not measured'."""
+margin, pass/fail; then the one list: unmet figures, and the brief's items not
+built (pavo.ledger; the brief's system rows are among them until a chain bench
+measures them). A line is one of four kinds of gate: a spec row (min and/or max,
+layout rows included), a cross-check (a figure rebuilt by an independent path
+agrees within its tolerance), a sign-off rule (DRC count, LVS verdict, pins,
+resistors the decks see, each judged on today's layout) or a report. A figure
+that is missing or not finite, at a corner of the run form that was not
+simulated, fails like a miss."""
 import subprocess
 from dataclasses import dataclass
 
@@ -72,16 +73,15 @@ def evidence(block):
     so = signoff.read(block)
     now, sch = signoff.layout_sha(block), signoff.schematic_sha(block)
     stale = {}
-    judged = {"layout": so.get("layout_sha"), "drc": so.get("drc_sha"), "lvs": so.get("lvs_sha"),
-              "pex": so.get("pex_sha"), "postsim": so.get("postsim_sha")}
-    target = {"layout": "layout", "drc": "drc", "lvs": "lvs", "pex": "pex", "postsim": "pex"}
-    for step, h in judged.items():
+    target = {"postsim": "pex"}                 # the make target that runs a step, where it differs
+    for step in signoff.STEP_KEYS:
+        h = so.get(f"{step}_sha")
         if now is None:
             stale[step] = "no layout in build/ (make layout)"
         elif h is None:
-            stale[step] = f"no {step} verdict for this layout (make {target[step]})"
+            stale[step] = f"no {step} verdict for this layout (make {target.get(step, step)})"
         elif h != now:
-            stale[step] = f"stale: {step} judged another layout (make {target[step]})"
+            stale[step] = f"stale: {step} judged another layout (make {target.get(step, step)})"
     if "lvs" not in stale and so.get("lvs_sch_sha") != sch:
         stale["lvs"] = "stale: judged another schematic (make lvs)"
     fresh = {k: v for k, v in so.items() if not any(k in signoff.STEP_KEYS[step] for step in stale)}
