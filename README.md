@@ -285,7 +285,7 @@ failed; Note: Transient op started ...)`). `tests/test_bad_input.py` holds each.
 The datasheet's worst corner is the max of a max-limited row, the min of a
 min-limited one and the nearest to its limit for a window (`check.worst`).
 
-`make test` on a clean clone held to 2 cores (`taskset -c 0,1`, `.ci/run` with an empty HOME): 21 min 18 s, set-up included (four blocks; 504 tests; the pytest part 20 min 53 s); `make study` (short form) 12 min 38 s on 5 cores (`taskset -c 3-7`, PAVO_JOBS=5), leaving `git status` clean; `make full` (the study of all four blocks over 45 corners, 40 Monte Carlo runs each, CACE's full form) 40 min 05 s on 6 cores (`taskset -c 2-7`, PAVO_JOBS=6, measured before issue 14); `make bench` prints each bench's time
+`make test` on a clean clone held to 2 cores (`taskset -c 0,1`, `.ci/run` with an empty HOME): 24 min 09 s, set-up included (four blocks; 504 tests; the pytest part 23 min 39 s; 21 min 18 s on an earlier run of the same suite); `make study` (short form) 12 min 38 s on 5 cores (`taskset -c 3-7`, PAVO_JOBS=5), leaving `git status` clean; `make full` (the study of all four blocks over 45 corners, 40 Monte Carlo runs each, CACE's full form) 40 min 05 s on 6 cores (`taskset -c 2-7`, PAVO_JOBS=6, measured before issue 14); `make bench` prints each bench's time
 (the DRC deck runs single-threaded: its threaded mode crashed here).
 
 Benches (`pavo/benches.py`; a deck is the shared head, the block's front end
