@@ -134,9 +134,8 @@ def lines(spec, block, form="short", views=("sch", "pex")):
             if row.bench == "layout":
                 if view == views[0]:
                     v = so.get(row.figure)
-                    ok = row.passes(v) if row.min is not None or row.max is not None else finite(v)
                     out.append(Line(block, row.id, "-", "layout", row.limit_text(), row.brief, v, row.unit,
-                                    row.margin(v), ok, row.kind, stale.get("layout", "")))
+                                    row.margin(v), row.passes(v), row.kind, stale.get("layout", "")))
                 continue
             for corner in corners:
                 v = res.get(corner, {}).get(row.figure)
