@@ -9,10 +9,10 @@ PAVO := $(PY) -m pavo --block $(BLOCK) --form $(FORM)
 
 BLOCKS := $(sort $(notdir $(patsubst %/block.yaml,%,$(wildcard blocks/*/block.yaml))))
 
-.PHONY: help study test full sizing sim layout drc lvs pex postsim check unmet faults datasheet bench cases clean
+.PHONY: help study test test-times full sizing sim layout drc lvs pex postsim check unmet faults datasheet bench cases clean
 
 help: ## list the targets and the blocks
-	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 12
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 12
 	@echo
 	@echo "blocks (BLOCK=..., default all): $(BLOCKS)"
 
@@ -27,6 +27,10 @@ study: $(VENV)/.installed ## the main job: size, simulate, lay out, sign off, ex
 
 test: $(VENV)/.installed ## what CI runs: short benches, sign-off, planted faults, spec gate
 	$(PY) -m pytest -q -ra tests
+
+test-times: $(VENV)/.installed ## make test held to 2 cores (taskset -c 0,1), then each test's and each tier's time
+	-taskset -c 0,1 env PAVO_JOBS=2 $(PY) -m pytest -q -ra tests
+	$(PY) -m pavo.testtimes
 
 full: $(VENV)/.installed ## the full form: every corner (45), 40 Monte Carlo runs
 	$(MAKE) study FORM=full

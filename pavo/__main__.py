@@ -89,7 +89,8 @@ def cmd_faults(a, spec):
     rc = 0
     planted = [(name, lambda n=name: "; ".join(faults.plant(a.block, n, spec))) for name in b.faults]
     planted += [(name, lambda n=name: signoff.fault_layout(a.block, n)) for name in b.layout.get("faults", {})]
-    planted += [("rppd seen by the DRC deck", lambda: signoff.fault_rppd_blind(a.block))]
+    if b.resistors:             # the kit fault (KIT_NOTES): only where the block draws resistors
+        planted += [("rppd seen by the DRC deck", lambda: signoff.fault_rppd_blind(a.block))]
     for name, run in planted:
         try:
             print(f"{name} caught:", run())
@@ -110,17 +111,14 @@ def cmd_datasheet(a, spec):
 
 
 def cmd_sizing(a, spec):
+    """A block's own sizing study, beside its schematic (blocks/<block>/sizing.py main())."""
     b = blocks.load(a.block)
-    own = b.dir / "sizing.py"
-    if own.exists():            # a block's own sizing study, beside its schematic
-        import runpy
-        runpy.run_path(str(own))["main"]()
+    if not b.sizing_script:
+        print(f"{a.block}: no sizing study (no blocks/{a.block}/sizing.py)")
         return 0
-    if not b.sizing:
-        print(f"{a.block}: no sizing study (no sizing.py, block.yaml sizing: false)")
-        return 0
-    from . import sizing
-    sizing.main()
+    import runpy
+    runpy.run_path(str(b.sizing_script))["main"]()
+    return 0
 
 
 def cmd_bench(a, spec):
@@ -132,18 +130,18 @@ def cmd_bench(a, spec):
     tt = spec.corners("short")[0]
     b = blocks.load(a.block)
     root = BUILD / "cases"          # the flow's own decks, never the committed ones
-    benches.write_cases(spec, a.block, "short", root=root)
+    benches.write_cases(spec, b, "short", root=root)
     for bench in b.benches:
         path = benches.case_path(a.block, bench, tt, spec.mc_runs["short"], root=root)
         t0 = time.perf_counter()
         # the loop-gain bench runs on the DUT with the block's probe put in, as in the flow
-        run_dut = flow.probed(a.block, dut, "bench", b.probe) if b.probe.get("bench") == bench else dut
+        run_dut = flow.probed(b, dut, "bench") if b.probe.get("bench") == bench else dut
         ngspice.run(path, run_dut, ngspice.run_dir(a.block, bench, tt.name, "bench"))
         dt = time.perf_counter() - t0
         extra = f" ({dt / spec.mc_runs['short'] * 1e3:.0f} ms per sample)" if bench == "mc" else ""
         print(f"{bench:<6} {tt.name}: {dt:.2f} s{extra}")
     t0 = time.perf_counter()
-    flow.simulate(a.block, dut, "bench", "short", spec=spec)
+    flow.simulate(b, dut, "bench", "short", spec=spec)
     print(f"short form, every bench and corner over the process pool: {time.perf_counter() - t0:.2f} s")
 
 

@@ -19,20 +19,23 @@ sensor's open-circuit differential voltage 4 dC Vm / (2 C0 + Cp)."""
 import re
 
 from . import CASES, blocks
+from .kinds import SHARED_BENCHES as BENCHES
 from .sensor import Sensor, k_oc, subckt, zf_per_nv
 
 F_NOISE = 1e6      # chopping frequency of topology A
-BENCHES = ("op", "ac", "noise", "mc", "cmloop")
 
 
 def _head(block, bench, corner, expect, mismatch=False):
+    """Corner libraries (block.yaml `libs`, the kit's hv MOS, res and cap by default;
+    `_mismatch` sections for a Monte Carlo), the DUT, the parameters and the supplies
+    (vdd, vss and vcm, and the block's `supplies`)."""
     mm = "_mismatch" if mismatch else ""
+    libs = "".join(f".lib {lib} {section}_{getattr(corner, section)}{mm}\n"
+                   for lib, section in (blocks.LIBS[k] for k in block.libs))
+    extra = "".join(f"V{net} {net.lower()} 0 {value}\n" for net, value in block.supplies.items())
     return f"""* PAVO {block.name} bench={bench} corner={corner.name} (written by pavo.benches; regenerate, do not edit)
 * expect: {' '.join(expect)}
-.lib cornerMOShv.lib mos_{corner.mos}{mm}
-.lib cornerRES.lib res_{corner.res}{mm}
-.lib cornerCAP.lib cap_{corner.cap}{mm}
-.include dut.spice
+{libs}.include dut.spice
 .param vdd={corner.vdd:g} vcm={block.vcm:g} cload={block.cload:g}
 * every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes
 * (KIT_NOTES), and schematic and extracted views must see the same bench
@@ -40,12 +43,24 @@ def _head(block, bench, corner, expect, mismatch=False):
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Vcm vcm 0 {{vcm}}
-"""
+{extra}"""
 
 
-def mc_control(mc_runs, seed):
+def output(block):
+    """The output the shared benches read: v(outp)-v(outn) for a differential block, v(out)
+    for a single-ended one (block.yaml `outputs`; bench nets are the pins in lower case)."""
+    nets = [o.lower() for o in block.outputs]
+    return f"v({nets[0]})-v({nets[1]})" if len(nets) == 2 else f"v({nets[0]})"
+
+
+def noise_output(block):
+    """The same output as ngspice's .noise names it: v(p,n) or v(out)."""
+    return f"v({','.join(o.lower() for o in block.outputs)})"
+
+
+def mc_control(mc_runs, seed, out="v(outp)-v(outn)"):
     """Input offset Monte Carlo over an ideal differential source `vid`: per sample
-    the output at vid = 0 and at 1 mV (flow.offset_stats reduces them)."""
+    the output `out` at vid = 0 and at 1 mV (flow.offset_stats reduces them)."""
     return f""".control
 set num_threads=1
 * fixed seed, then reset before the first sample: every sample re-draws the mismatch
@@ -54,11 +69,11 @@ repeat {mc_runs}
   reset
   alter vid dc=0
   op
-  let vd = v(outp)-v(outn)
+  let vd = {out}
   echo PAVO_MC v0 $&vd
   alter vid dc=1m
   op
-  let vd = v(outp)-v(outn)
+  let vd = {out}
   echo PAVO_MC v1 $&vd
   destroy all
 end
@@ -142,29 +157,35 @@ echo PAVO cm_t0_dc = $&cm_t0_dc
 """
 
 
-def _control(bench, s, mc_runs, seed, probe_net=None, cm_ref=False):
-    """The shared measurement of a bench: (control text, expected figures)."""
-    if bench == "op":
-        # a front end that names its output common-mode reference `vcmo` (a block with
-        # CMFB) also gets the CMFB's error against it
-        cm = ("* the CMFB's error: output common mode against the VCM reference it is told to hold\n"
-              "let cm_err_mv = abs(vout_cm - v(vcmo))*1e3\necho PAVO cm_err_mv = $&cm_err_mv\n") if cm_ref else ""
-        return f""".control
+def _op(b, cm_ref):
+    """Supply current and the output level at the operating point: common mode and
+    difference of a differential block, the level of a single-ended one."""
+    if b.differential:
+        p, n = (o.lower() for o in b.outputs)
+        levels = (f"let vout_cm = (v({p})+v({n}))/2\nlet vout_diff = {output(b)}\n"
+                  "echo PAVO vout_cm = $&vout_cm\necho PAVO vout_diff = $&vout_diff\n")
+        figs = ["vout_cm", "vout_diff"]
+    else:
+        levels = f"let vout = {output(b)}\necho PAVO vout = $&vout\n"
+        figs = ["vout"]
+    # a front end that names its output common-mode reference `vcmo` (a block with
+    # CMFB) also gets the CMFB's error against it
+    cm = ("* the CMFB's error: output common mode against the VCM reference it is told to hold\n"
+          "let cm_err_mv = abs(vout_cm - v(vcmo))*1e3\necho PAVO cm_err_mv = $&cm_err_mv\n") if cm_ref else ""
+    return f""".control
 set num_threads=1
 op
 let idd_ua = -i(vdd)*1e6
-let vout_cm = (v(outp)+v(outn))/2
-let vout_diff = v(outp)-v(outn)
 echo PAVO idd_ua = $&idd_ua
-echo PAVO vout_cm = $&vout_cm
-echo PAVO vout_diff = $&vout_diff
-{cm}.endc
-""", ["idd_ua", "vout_cm", "vout_diff"] + (["cm_err_mv"] if cm_ref else [])
-    if bench == "ac":
-        return f""".control
+{levels}{cm}.endc
+""", ["idd_ua"] + figs + (["cm_err_mv"] if cm_ref else [])
+
+
+def _ac(b, s):
+    return f""".control
 set num_threads=1
 ac dec 40 10k 1g
-let vo = v(outp)-v(outn)
+let vo = {output(b)}
 let vi = v(inp)-v(inn)
 * the stage's voltage gain from its inputs, and from the sensor's v_oc (input divider included)
 let adb = db(vo/vi)
@@ -180,19 +201,22 @@ let bw_mhz = bw/1e6
 echo PAVO bw_mhz = $&bw_mhz
 .endc
 """, ["gain_db", "gain_oc_db", "bw_mhz"]
-    if bench == "noise":
-        return f""".control
+
+
+def _noise(b, s):
+    vo, nout = output(b), noise_output(b)
+    return f""".control
 set num_threads=1
 set filetype=ascii
 ac dec 10 1k 100meg
 * |dVout/dVm| and the gain from the sense nodes (information only)
-let hvm = mag((v(outp)-v(outn))/v(vm))
-let hnode = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
+let hvm = mag(({vo})/v(vm))
+let hnode = mag(({vo})/(v(inp)-v(inn)))
 meas ac hvm_f0 find hvm at={F_NOISE:g}
 meas ac hnode_f0 find hnode at={F_NOISE:g}
 write ac.raw hvm hnode
 * one point at f0 with per-device densities, for the cross-check against the total
-noise v(outp,outn) vm lin 1 {F_NOISE:g} {F_NOISE:g} 1
+noise {nout} vm lin 1 {F_NOISE:g} {F_NOISE:g} 1
 setplot noise1
 write noise.raw
 let onoise_nv = onoise_spectrum*1e9
@@ -210,22 +234,40 @@ echo PAVO noise_inoise_nv = $&noise_inoise_nv
 echo PAVO noise_zf = $&noise_zf
 echo PAVO noise_node_nv = $&noise_node_nv
 * the spectrum, for the datasheet plot
-noise v(outp,outn) vm dec 10 1k 100meg
+noise {nout} vm dec 10 1k 100meg
 setplot noise2
 write noise_spectrum.raw onoise_spectrum inoise_spectrum
 .endc
 """, ["onoise_nv", "noise_nv", "noise_inoise_nv", "noise_zf", "noise_node_nv"]
+
+
+CMLOOP_FIGURES = ["cm_pm_deg", "cm_fu_mhz", "cm_t0_db", "cm_pm_v_deg", "cm_peak_tian", "cm_peak_inj", "cm_t0_dc"]
+
+
+def _control(bench, b, s, mc_runs, seed):
+    """The shared measurement of a bench for block b: (control text, expected figures)."""
+    where = b.dir / "block.yaml"
+    if bench == "op":
+        return _op(b, re.search(r"\bvcmo\b", b.front(bench)) is not None)
+    if bench == "ac":
+        return _ac(b, s)
+    if bench == "noise":
+        return _noise(b, s)
     if bench == "mc":
-        return mc_control(mc_runs, seed), ["mc_done"]
+        return mc_control(mc_runs, seed, output(b)), ["mc_done"]
     if bench == "cmloop":
-        if not probe_net:
-            raise ValueError("the cmloop bench needs the block's probe (block.yaml `probe`: bench, net, instances)")
-        return cmloop_control(probe_net), ['cm_pm_deg', 'cm_fu_mhz', 'cm_t0_db', 'cm_pm_v_deg', 'cm_peak_tian', 'cm_peak_inj', 'cm_t0_dc']
-    raise ValueError(f"unknown bench '{bench}' (known: {', '.join(BENCHES)})")
+        if b.probe.get("bench") != "cmloop":
+            raise blocks.BlockError(f"{where}: the cmloop bench needs the block's probe (probe: bench cmloop, net, instances)")
+        if not b.differential:
+            raise blocks.BlockError(f"{where}: the cmloop bench measures a common-mode loop: outputs must be two pins")
+        return cmloop_control(b.probe["net"]), list(CMLOOP_FIGURES)
+    raise blocks.BlockError(f"{where}: benches.{bench}: neither a shared bench ({', '.join(BENCHES)}) "
+                            f"nor a bench of the block's own (bench/{bench}.ctl)")
 
 
 def deck(block, bench, corner, mc_runs=40, seed=11, sensor=Sensor()):
-    b = blocks.load(block) if isinstance(block, str) else block
+    """The deck text of one bench of a block (a Block or its name) at one corner."""
+    b = blocks.get(block)
     if bench not in b.benches:
         raise blocks.BlockError(f"{b.dir / 'block.yaml'}: block {b.name} has no bench '{bench}' "
                                 f"(its benches: {', '.join(b.benches)})")
@@ -240,8 +282,7 @@ def deck(block, bench, corner, mc_runs=40, seed=11, sensor=Sensor()):
         ctl = ctl.replace(expect.group(0), "").replace("{mc_runs}", str(mc_runs)).replace("{mc_seed}", str(seed))
         expect = expect.group(1).split()
     else:
-        ctl, expect = _control(bench, sensor, mc_runs, seed, b.probe.get("net") if b.probe.get("bench") == bench else None,
-                               cm_ref=re.search(r"\bvcmo\b", b.front(bench)) is not None)
+        ctl, expect = _control(bench, b, sensor, mc_runs, seed)
     front = b.front(bench)
     if "mems_sensor" in front:
         front = subckt(sensor) + front
@@ -296,13 +337,14 @@ def case_path(block, bench, corner, mc_runs=None, root=CASES):
 
 
 def write_cases(spec, block, form="short", root=CASES):
-    """Write every deck of one run form under root; returns [(bench, corner, path)]."""
-    b = blocks.load(block)
+    """Write every deck of one run form of a block (a Block or its name) under root;
+    returns [(bench, corner, path)]."""
+    b = blocks.get(block)
     out = []
     runs = spec.mc_runs[form]
     for corner in spec.corners(form):
         for bench in b.benches:
-            p = case_path(block, bench, corner, runs, root)
+            p = case_path(b.name, bench, corner, runs, root)
             p.parent.mkdir(parents=True, exist_ok=True)
             text = deck(b, bench, corner, mc_runs=runs, seed=spec.mc_seed)
             if not p.exists() or p.read_text() != text:

@@ -1,13 +1,27 @@
-"""What is specific to a block: blocks/<block>/block.yaml (pins, bench front
-ends, the device each planted fault mis-sizes, layout faults and resistors).
-Adding a block adds a folder; no shared module is edited."""
-from dataclasses import dataclass
+"""What is specific to a block: blocks/<block>/block.yaml declares what the block has
+(pins, outputs, benches, resistor kinds, a loop-gain probe, the cross-checks it holds,
+what extraction may only move one way, planted faults, layout and subcells), and an
+optional blocks/<block>/figures.py holds the formulas of its own benches (derived
+figures and their cross-checks, information figures, plot panels). Shared steps and
+tests follow the declaration; adding a block adds a folder and edits no shared module.
+
+PAVO_BLOCKS points the flow at another folder of blocks (a test's minimal block)."""
+import importlib.util
+import os
+from dataclasses import dataclass, field
 from pathlib import Path
+from types import ModuleType
 
-from . import ROOT, schema
-from .spec import CROSS, SpecError
+from . import ROOT, kinds, schema
+from .schema import SpecError
 
-BLOCKS_DIR = ROOT / "blocks"
+BLOCKS_DIR = Path(os.environ.get("PAVO_BLOCKS") or ROOT / "blocks")
+RESISTOR_KINDS = ("rppd", "rhigh")
+# corner libraries a deck may load (spec corner -> section): the kit's hv MOS, its lv MOS,
+# the resistor and capacitor corners
+LIBS = {"mos_hv": ("cornerMOShv.lib", "mos"), "mos_lv": ("cornerMOSlv.lib", "mos"),
+        "res": ("cornerRES.lib", "res"), "cap": ("cornerCAP.lib", "cap")}
+DEFAULT_LIBS = ("mos_hv", "res", "cap")
 
 
 class BlockError(SpecError):
@@ -38,16 +52,22 @@ class Block:
     name: str
     dir: Path
     pins: tuple
+    outputs: tuple          # the output pins the shared benches read: two = differential, one = single-ended
     benches: dict           # bench -> front end (bench/<front>.cir)
     vcm: float
     cload: float
-    faults: dict
-    layout: dict
-    probe: dict             # loop-gain probe: {bench, net, instances} (benches.insert_probe)
-    cross: tuple            # cross-checks held for this block (spec.CROSS ids)
-    sizing: bool            # the capacitance-matching sizing study (pavo.sizing) is this block's
-    system: dict            # datasheet: {row id: spec system row id} the row is shown against
-    versus: dict            # datasheet: {row id: [subcell block, its row id, what the ratio is]}
+    resistors: dict         # kit resistor kinds drawn: {rppd|rhigh: {w, l}}, {} for none
+    cross: tuple            # cross-checks held for this block (kinds.CROSS or figures.py CROSS ids)
+    faults: dict = field(default_factory=dict)
+    layout: dict = field(default_factory=dict)
+    probe: dict = field(default_factory=dict)   # loop-gain probe: {bench, net, instances} (benches.insert_probe)
+    extraction: dict = field(default_factory=dict)  # {figure: falls|rises}: what wiring may only move one way
+    edges: dict = field(default_factory=dict)   # {bench: {raw, figures}}: the transient kind (pavo.edges)
+    libs: tuple = DEFAULT_LIBS                   # corner libraries of its decks (LIBS)
+    supplies: dict = field(default_factory=dict)  # extra supplies {net: value expression} beside vdd/vss
+    system: dict = field(default_factory=dict)  # datasheet: {row id: spec system row id} the row is shown against
+    versus: dict = field(default_factory=dict)  # datasheet: {row id: [subcell block, its row id, what the ratio is]}
+    own: ModuleType | None = None                # blocks/<block>/figures.py, when there is one
 
     @property
     def schematic(self):
@@ -56,6 +76,35 @@ class Block:
     @property
     def layout_script(self):
         return self.dir / "layout" / f"{self.name}.tcl"
+
+    @property
+    def differential(self):
+        return len(self.outputs) == 2
+
+    @property
+    def has_mc(self):
+        return "mc" in self.benches
+
+    @property
+    def sizing_script(self):
+        p = self.dir / "sizing.py"
+        return p if p.exists() else None
+
+    def cross_table(self):
+        """{id: (figure, tolerance key)} of every cross-check this block can hold: the
+        shared kinds' and its own (figures.py CROSS)."""
+        return {**kinds.CROSS, **dict(getattr(self.own, "CROSS", {}) or {})}
+
+    def derive(self, figs):
+        """The block's own derived figures from one corner's figures (figures.py derive)."""
+        fn = getattr(self.own, "derive", None)
+        return fn(figs) if fn else {}
+
+    def info(self):
+        return tuple(kinds.INFO) + tuple(getattr(self.own, "INFO", ()) or ())
+
+    def plots(self):
+        return tuple(kinds.PLOTS) + tuple(getattr(self.own, "PLOTS", ()) or ())
 
     def front(self, bench):
         """The bench's front end: sources, sensor, DUT instance and loads."""
@@ -71,31 +120,37 @@ SIZE = {"w": schema.number, "l": schema.number}
 NETS = (lambda v: isinstance(v, str) or (schema.strings(v) and len(v) > 0), "a net or a list of nets")
 SYSTEM = (lambda v: isinstance(v, str) or (schema.strings(v) and len(v) == 2), "a system row id or [id, note]")
 VERSUS = (lambda v: schema.strings(v) and len(v) == 3, "[subcell block, its row id, what the ratio is]")
-FIELDS = {"pins": schema.strings, "benches": dict, "vcm": schema.number, "cload": schema.number,
-          "faults": dict, "layout": dict, "probe": dict, "cross": schema.strings, "sizing": bool,
+FIELDS = {"pins": schema.strings, "outputs": schema.strings, "benches": dict, "vcm": schema.number,
+          "cload": schema.number, "resistors": dict, "cross": schema.strings, "faults": dict, "layout": dict,
+          "probe": dict, "extraction": dict, "edges": dict, "libs": schema.strings, "supplies": dict,
           "system": dict, "versus": dict}
+REQUIRED = ("pins", "outputs", "benches", "vcm", "cload", "resistors", "cross")
 
 
-def _check(d, path):
+def _check(d, path, cross_ids=tuple(kinds.CROSS)):
     """block.yaml's shape: known keys of the right types (what it names is checked
     against the spec and the bench folder by pavo.validate)."""
-    schema.mapping(d, path, "", FIELDS, required=("pins", "benches", "vcm", "cload", "cross"))
-    if not d["pins"] or not d["benches"]:
-        raise BlockError(f"{path}: {'pins' if not d['pins'] else 'benches'}: empty")
+    schema.mapping(d, path, "", FIELDS, required=REQUIRED)
+    for key in ("pins", "benches"):
+        if not d[key]:
+            raise BlockError(f"{path}: {key}: empty")
+    if not 1 <= len(d["outputs"]) <= 2 or any(o not in d["pins"] for o in d["outputs"]):
+        raise BlockError(f"{path}: outputs: one pin (single-ended) or two (differential, + then -) "
+                         f"of the block's pins, got {d['outputs']!r}")
     for bench, front in d["benches"].items():
         if not isinstance(front, str):
             raise BlockError(f"{path}: benches.{bench}: expected the name of a front end (bench/<front>.cir), got {front!r}")
+    for kind in d["resistors"]:
+        if kind not in RESISTOR_KINDS:
+            raise BlockError(f"{path}: resistors.{kind}: not a kit resistor kind ({', '.join(RESISTOR_KINDS)})")
+        schema.mapping(d["resistors"][kind], path, f"resistors.{kind}", SIZE, required=("w", "l"))
     for name, f in (d.get("faults") or {}).items():
         schema.mapping(f, path, f"faults.{name}", FAULT, required=("scale", "benches", "catch"))
         if ("instance" in f) == ("instances" in f) or ("instances" in f) != ("count" in f):
             raise BlockError(f"{path}: faults.{name}: give either instance, or instances with count")
         if f.get("param", "w") not in ("w", "l"):
             raise BlockError(f"{path}: faults.{name}.param: 'w' or 'l', got {f['param']!r}")
-    lay = schema.mapping(d.get("layout") or {}, path, "layout",
-                         {"subcells": schema.strings, "faults": dict, "rppd": dict, "rhigh": dict})
-    for kind in ("rppd", "rhigh"):
-        if kind in lay:
-            schema.mapping(lay[kind], path, f"layout.{kind}", SIZE, required=("w", "l"))
+    lay = schema.mapping(d.get("layout") or {}, path, "layout", {"subcells": schema.strings, "faults": dict})
     for name, catcher in (lay.get("faults") or {}).items():
         if not isinstance(catcher, str):
             raise BlockError(f"{path}: layout.faults.{name}: expected 'lvs' or a DRC rule name, got {catcher!r}")
@@ -104,21 +159,72 @@ def _check(d, path):
                        required=("bench", "net", "instances"))
         if d["probe"]["bench"] not in d["benches"]:
             raise BlockError(f"{path}: probe.bench: '{d['probe']['bench']}' is not one of the block's benches")
-    known = [rid for rid, _, _ in CROSS]
     for rid in d["cross"]:
-        if rid not in known:
-            raise BlockError(f"{path}: cross: unknown cross-check '{rid}' (known: {', '.join(known)})")
+        if rid not in cross_ids:
+            raise BlockError(f"{path}: cross: unknown cross-check '{rid}' (known: {', '.join(cross_ids)})")
+    for fig, way in (d.get("extraction") or {}).items():
+        if way not in ("falls", "rises"):
+            raise BlockError(f"{path}: extraction.{fig}: 'falls' or 'rises', got {way!r}")
+    for bench, e in (d.get("edges") or {}).items():
+        schema.mapping(e, path, f"edges.{bench}", {"raw": str, "figures": dict}, required=("raw", "figures"))
+        if bench not in d["benches"]:
+            raise BlockError(f"{path}: edges.{bench}: not one of the block's benches")
+        from . import edges         # numpy: only for a block that reads a transient
+        edges.check(e["figures"], f"{path}: edges.{bench}.figures")
+    for lib in d.get("libs") or ():
+        if lib not in LIBS:
+            raise BlockError(f"{path}: libs: '{lib}' is not a corner library ({', '.join(LIBS)})")
+    for net, value in (d.get("supplies") or {}).items():
+        if net.lower() in ("vdd", "vss") or not isinstance(value, (str, int, float)) or isinstance(value, bool):
+            raise BlockError(f"{path}: supplies.{net}: an extra supply net (not vdd/vss) with a value or "
+                             f"an expression such as '{{vdd}}', got {value!r}")
     schema.mapping(d.get("system") or {}, path, "system", {k: SYSTEM for k in d.get("system") or {}})
     schema.mapping(d.get("versus") or {}, path, "versus", {k: VERSUS for k in d.get("versus") or {}})
 
 
+def _own(name, folder):
+    """blocks/<block>/figures.py as a module (None when the block has none)."""
+    p = folder / "figures.py"
+    if not p.exists():
+        return None
+    spec = importlib.util.spec_from_file_location(f"pavo_block_{name}_figures", p)
+    mod = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(mod)
+    except Exception as e:          # a broken block file is bad input naming it
+        raise BlockError(f"{p}: {type(e).__name__}: {e}")
+    cross = getattr(mod, "CROSS", {}) or {}
+    if not isinstance(cross, dict) or not all(isinstance(v, tuple) and len(v) == 2 for v in cross.values()):
+        raise BlockError(f"{p}: CROSS: expected {{id: (figure, tolerance key)}}")
+    return mod
+
+
+_CACHE = {}
+
+
 def load(name):
+    """The block, parsed once per content of its block.yaml and figures.py (a run loads a
+    block once; the object is passed on from there)."""
     path = BLOCKS_DIR / name / "block.yaml"
     if not path.exists():
         raise BlockError(f"unknown block '{name}' (known: {', '.join(names()) or 'none'}); "
                          f"a block is a folder blocks/<name>/ with a block.yaml")
+    own_path = path.parent / "figures.py"
+    key = (path, path.stat().st_mtime_ns, own_path.stat().st_mtime_ns if own_path.exists() else None)
+    if key in _CACHE:
+        return _CACHE[key]
     d = schema.read_yaml(path)
-    _check(d, path)
-    return Block(name, path.parent, tuple(d["pins"]), dict(d["benches"]), float(d["vcm"]), float(d["cload"]),
-                 dict(d.get("faults") or {}), dict(d.get("layout") or {}), dict(d.get("probe") or {}),
-                 tuple(d["cross"]), bool(d.get("sizing")), dict(d.get("system") or {}), dict(d.get("versus") or {}))
+    own = _own(name, path.parent)
+    _check(d, path, list(kinds.CROSS) + list(getattr(own, "CROSS", {}) or {}))
+    b = Block(name, path.parent, tuple(d["pins"]), tuple(d["outputs"]), dict(d["benches"]), float(d["vcm"]),
+              float(d["cload"]), dict(d["resistors"]), tuple(d["cross"]), dict(d.get("faults") or {}),
+              dict(d.get("layout") or {}), dict(d.get("probe") or {}), dict(d.get("extraction") or {}),
+              dict(d.get("edges") or {}), tuple(d.get("libs") or DEFAULT_LIBS), dict(d.get("supplies") or {}),
+              dict(d.get("system") or {}), dict(d.get("versus") or {}), own)
+    _CACHE[key] = b
+    return b
+
+
+def get(block):
+    """A Block from a Block or a name."""
+    return block if isinstance(block, Block) else load(block)

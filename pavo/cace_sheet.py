@@ -8,9 +8,14 @@ template is replaced by the spec's value (see REFERENCES), and the result is
 written as blocks/<block>/cace/<block>.yaml (short form) and <block>_full.yaml
 by `make cases` alone (they are committed); a CACE run refuses a stale one.
 
-CACE enumerates conditions as a product, so a short form of paired corners
-(tt/3.3/typ, ss/3.0/wcs, ff/3.6/bcs) becomes tt/ss/ff x 3.0/3.3/3.6 V x
-typ/wcs/bcs: 27 sets, a superset of the paired CI corners."""
+CACE enumerates conditions as a product, so the short form's committed sheet, whose
+lists are those of the paired CI corners (tt/3.3/typ, ss/3.0/wcs, ff/3.6/bcs), would be
+tt/ss/ff x 3.0/3.3/3.6 V x typ/wcs/bcs: 27 sets for 3 corners. A run therefore reads the
+committed sheet and runs, per CI corner, a copy of it whose three corner lists hold that
+corner's values only (run_sheets): the plain decks' corners and nothing else. The full
+form runs the committed full sheet's whole product (45 sets, `make full`). Every run's
+sheet is written under build/<block>/cace/ with absolute paths, so that CACE's netlists
+and runs follow PAVO_BUILD and never land in the source tree."""
 import copy
 import csv
 import subprocess
@@ -19,7 +24,7 @@ from pathlib import Path
 
 import yaml
 
-from . import blocks
+from . import BUILD, blocks
 from .spec import SpecError
 
 TEMPLATE = "datasheet.in.yaml"
@@ -153,46 +158,105 @@ def simulated(d):
     return [n for n, p in d["parameters"].items() if isinstance(p.get("tool"), dict) and "ngspice" in p["tool"]]
 
 
-def runs_dir(block, d=None):
-    """Where CACE writes its RUN_* folders: paths.runs under paths.root, from the sheet's folder."""
-    d = d or template(block)
-    return (cace_dir(block) / d["paths"].get("root", ".") / d["paths"]["runs"]).resolve()
+def runs_dir(block):
+    """Where CACE writes its RUN_* folders: build/<block>/cace/runs."""
+    return BUILD / blocks.get(block).name / "cace" / "runs"
+
+
+# the condition of each corner list, found through the template's spec: references
+CORNER_KEYS = {"corners.mos": "mos", "corners.vdd": "vdd", "corners.cap": "cap"}
+
+
+def run_sheets(spec, block, form):
+    """The sheets a CACE run of this form runs, written under build/<block>/cace/sheets:
+    [(label, path)]. Each is the committed sheet with absolute paths (root: the block's
+    folder; netlist and runs: build/<block>/cace; layout: build/<block>/layout); for the
+    short form one per CI corner, its corner lists narrowed to that corner's values."""
+    b = blocks.get(block)
+    tmpl = template(b.name)
+    committed = yaml.safe_load(path(b.name, form).read_text())
+    root = (cace_dir(b.name) / tmpl["paths"].get("root", ".")).resolve()
+    committed["paths"] = {**committed["paths"], "root": str(root),
+                          "netlist": str(BUILD / b.name / "cace" / "netlist"),
+                          "runs": str(runs_dir(b) / form), "layout": str(BUILD / b.name / "layout")}
+    for key in ("schematic", "templates"):
+        committed["paths"][key] = str(root / committed["paths"][key])
+    folder = BUILD / b.name / "cace" / "sheets"
+    folder.mkdir(parents=True, exist_ok=True)
+    if form == "full":
+        out = folder / f"{b.name}_full.yaml"
+        out.write_text(yaml.safe_dump(committed, sort_keys=False, allow_unicode=True))
+        return [("full", out)]
+    conds = {key: cond for where, key in references(tmpl)
+             if where[:1] == ("default_conditions",) and where[-1] == "enumerate" and key in CORNER_KEYS
+             for cond in [where[1]]}
+    missing = [k for k in CORNER_KEYS if k not in conds]
+    if missing:
+        raise SheetError(f"{template_path(b.name)}: no default condition enumerates "
+                         f"{', '.join('spec:' + k for k in missing)}")
+    sheets = []
+    for corner in spec.corners(form):
+        d = copy.deepcopy(committed)
+        for key, attr in CORNER_KEYS.items():
+            d["default_conditions"][conds[key]]["enumerate"] = [getattr(corner, attr)]
+        # a run folder of its own: the sheets of one run start together, and CACE names
+        # its RUN_* folders by the second
+        d["paths"]["runs"] = str(runs_dir(b) / corner.name)
+        out = folder / f"{b.name}_{corner.name}.yaml"
+        out.write_text(yaml.safe_dump(d, sort_keys=False, allow_unicode=True))
+        sheets.append((corner.name, out))
+    return sheets
 
 
 class Summary(str):
-    """summary.md of one CACE run; .run_dir is its RUN_* folder."""
-    run_dir: Path
+    """summary.md of one CACE run (a section per sheet); .runs is {sheet label: its RUN_*
+    folder}, the label a CI corner's name in the short form, "full" in the full form."""
+    runs: dict
 
 
-def run(spec, block, form="short", jobs=3):
-    """Run CACE's simulations on the schematic; returns the summary.md text
-    (a Summary: .run_dir is the run folder). The Status column of summary.md
-    is read (a Fail or Error is an error whatever CACE's exit code; CACE 2.13's
-    CLI was seen to exit 2 on a failed limit), and a non-zero exit is an error too.
-    A committed sheet that differs from the spec's is refused, never rewritten."""
+def run(spec, block, form="short", jobs=2):
+    """Run CACE's simulations on the schematic; returns the summary.md texts, one section
+    per sheet (a Summary: .run_dirs are the run folders). The sheets of one run go
+    together (one CACE process each). The Status column of summary.md is read (a Fail or
+    Error is an error whatever CACE's exit code; CACE 2.13's CLI was seen to exit 2 on a
+    failed limit), and a non-zero exit is an error too. A committed sheet that differs from
+    the spec's is refused, never rewritten."""
     current(spec, block, form)
     d = sheet(spec, form, block)
-    runs = runs_dir(block, d)
-    before = set(runs.glob("RUN_*")) if runs.exists() else set()
     # the cace installed beside this Python (the venv is not activated under make)
     cace = Path(sys.executable).parent / "cace"
-    p = subprocess.run([str(cace), str(path(block, form)), "-s", "schematic", "-j", str(jobs),
-                        "-p", *simulated(d), "--max-runs", "3", "--no-progress-bar"],
-                       cwd=cace_dir(block).parent, capture_output=True, text=True)
-    new = sorted(set(runs.glob("RUN_*")) - before)
-    if not new or not (new[-1] / "summary.md").exists():
-        raise SheetError(f"{path(block, form)}: CACE failed (rc {p.returncode}), no summary.md: "
-                         f"{(p.stderr or p.stdout)[-600:]}")
-    summary = Summary((new[-1] / "summary.md").read_text())
-    summary.run_dir = new[-1]
-    # the last cell of a result row is its status: Pass, Fail, Skip (not run here) or Error
-    status = [(l, l.strip().strip("|").split("|")[-1].strip()) for l in summary.splitlines() if l.startswith("|")]
-    bad = [l for l, st in status if st.startswith(("Fail", "Error"))]
-    if bad:
-        raise SheetError(f"{path(block, form)}: CACE reports failures (run {new[-1]}):\n" + "\n".join(bad))
-    if p.returncode != 0:
-        raise SheetError(f"{path(block, form)}: CACE exited {p.returncode} (run {new[-1]}): {(p.stderr or p.stdout)[-600:]}")
-    return summary
+    procs = []
+    for label, sheet_path in run_sheets(spec, block, form):
+        runs = Path(yaml.safe_load(sheet_path.read_text())["paths"]["runs"])
+        runs.mkdir(parents=True, exist_ok=True)
+        before = set(runs.glob("RUN_*"))
+        p = subprocess.Popen([str(cace), str(sheet_path), "-s", "schematic", "-j", str(jobs),
+                              "-p", *simulated(d), "--max-runs", "3", "--no-progress-bar"],
+                             cwd=sheet_path.parent, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        procs.append((label, sheet_path, p, runs, before))
+    texts, dirs, errors = [], {}, []
+    for label, sheet_path, p, runs, before in procs:
+        out, err = p.communicate()
+        mine = sorted(r for r in set(runs.glob("RUN_*")) - before if (r / "summary.md").exists())
+        if not mine:
+            errors.append(f"{sheet_path}: CACE failed (rc {p.returncode}), no summary.md: {(err or out)[-600:]}")
+            continue
+        run_dir = mine[-1]
+        summary = (run_dir / "summary.md").read_text()
+        # the last cell of a result row is its status: Pass, Fail, Skip (not run here) or Error
+        status = [(l, l.strip().strip("|").split("|")[-1].strip()) for l in summary.splitlines() if l.startswith("|")]
+        bad = [l for l, st in status if st.startswith(("Fail", "Error"))]
+        if bad:
+            errors.append(f"{sheet_path}: CACE reports failures (run {run_dir}):\n" + "\n".join(bad))
+        elif p.returncode != 0:
+            errors.append(f"{sheet_path}: CACE exited {p.returncode} (run {run_dir}): {(err or out)[-600:]}")
+        texts.append(f"## {label}\n\n{summary}")
+        dirs[label] = run_dir
+    if errors:
+        raise SheetError("\n".join(errors))
+    s = Summary("\n".join(texts))
+    s.runs = dirs
+    return s
 
 
 def results(run_dir, parameter):

@@ -14,7 +14,7 @@ from dataclasses import dataclass
 
 from . import BUILD, ROOT, blocks, schema, signoff
 from .schema import SpecError, finite
-from .spec import CROSS, parse_corner
+from .spec import parse_corner
 
 VIEWS = {"sch": "schematic", "pex": "extracted"}
 
@@ -92,10 +92,11 @@ def signoff_rows(block, so=None, stale=None):
     """Physical checks are pass/fail rules, not limits: zero DRC errors, LVS
     match, the layout's pins equal to the block's, every schematic resistor
     seen by the kit decks (Magic's GDS hides them: KIT_NOTES), each judged on
-    today's layout. A block whose block.yaml draws rppd or rhigh has at least one."""
+    today's layout. A block whose block.yaml declares rppd or rhigh has at least one, and
+    one that declares none has none."""
     if so is None:
         so, stale = evidence(block)
-    b = blocks.load(block)
+    b = blocks.get(block)
     pins = list(b.pins)
 
     def line(rid, step, limit, brief, v, unit, ok):
@@ -105,7 +106,7 @@ def signoff_rows(block, so=None, stale=None):
     lvs = so.get("lvs_match")
     lay_pins = so.get("layout_pins")
     seen, want = so.get("resistors_seen"), so.get("resistors_schematic")
-    drawn = any(k in b.layout for k in ("rppd", "rhigh"))
+    drawn = bool(b.resistors)
     return [
         line("drc", "drc", "0 errors", "kit full deck, zero errors", drc, "errors", drc == 0),
         line("lvs", "lvs", "match", "match with pins and sizes", None if lvs is None else float(lvs),
@@ -123,7 +124,8 @@ def lines(spec, block, form="short", views=("sch", "pex")):
     out = []
     so, stale = evidence(block)
     corners = [c.name for c in spec.corners(form)]
-    held = blocks.load(block).cross
+    b = blocks.get(block)
+    table = b.cross_table()
     for view in views:
         res = load_results(block, view)
         # extracted figures count for the layout they were extracted from only
@@ -141,9 +143,8 @@ def lines(spec, block, form="short", views=("sch", "pex")):
                 v = res.get(corner, {}).get(row.figure)
                 out.append(Line(block, row.id, corner, view, row.limit_text(), row.brief, v, row.unit,
                                 row.margin(v), row.passes(v), row.kind, note))
-        for rid, fig, tol in CROSS:
-            if rid not in held:
-                continue
+        for rid in b.cross:
+            fig, tol = table[rid]
             lim = spec.checks[tol]
             for corner in corners:
                 v = res.get(corner, {}).get(fig)

@@ -3,8 +3,8 @@
 A block lists its faults in blocks/<block>/block.yaml: the instance a fault
 mis-sizes (or a regex `instances` with their `count`), the factor on its width
 (or on `param: l`), the benches to run and the rows of which at least one must
-fail at tt (e.g. dda_in's tail device at a quarter of its
-width, a quarter of the tail current: noise or bandwidth must fail).
+fail at tt (e.g. a tail device at a quarter of its width, a quarter of the
+tail current: the noise, bandwidth or gain row must fail).
 Layout faults (a net shorted, a spacing cut) live in pavo.signoff."""
 import re
 

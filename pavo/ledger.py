@@ -23,7 +23,7 @@ from pathlib import Path
 
 import yaml
 
-from . import BUILD, ROOT
+from . import BUILD, ROOT, schema
 from .check import GATED
 from .spec import SpecError
 
@@ -74,7 +74,7 @@ def load(path=LEDGER_FILE):
     """The ledger's items, validated; bad input raises SpecError naming the file, the item and the field."""
     path = Path(path)
     try:
-        raw = yaml.safe_load(path.read_text())
+        raw = yaml.load(path.read_text(), Loader=schema.LOADER)
     except FileNotFoundError:
         raise SpecError(f"{path}: file not found")
     except yaml.YAMLError as err:

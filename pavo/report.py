@@ -24,38 +24,6 @@ def docs_dir(form):
     return DOCS if form == "full" else BUILD / "docs"
 
 
-# figures printed beside the rows, never held: (figure, unit, what it is)
-INFO = (("noise_zf", "zF/rtHz", "capacitance resolution: the sensor-referred noise x (2C0+Cp)/(4 Vm), Vm = 1 V"),
-        ("noise_node_nv", "nV/rtHz", "output noise / gain from the sense nodes: lowered by Miller feedback, "
-                                     "not the reference"),
-        ("gain_oc_db", "dB", "gain from the sensor's open-circuit voltage v_oc (input divider included)"),
-        ("offset_sigma_mv", "mV", "offset sigma of the Monte Carlo"),
-        ("offset_in_mv", "mV", "input-referred offset |mean|+3 sigma (output offset over each sample's gain)"),
-        ("vout_cm", "V", "output common mode at the operating point"),
-        ("cm_err3s_mv", "mV", "output CM error |mean|+3 sigma over the Monte Carlo"),
-        ("gain_lf_db", "dB", "differential gain at 10 kHz"),
-        ("cm_fu_mhz", "MHz", "CM loop crossover frequency"),
-        ("cm_t0_db", "dB", "CM loop gain at 0.1 Hz"),
-        ("cm_pm_v_deg", "deg", "CM phase margin from the voltage injection alone (Tian's form corrects its loading)"),
-        ("cm_peak_tian", "", "CM sensitivity peak max|1/(1+T)| from the loop gain"),
-        ("cm_peak_inj", "", "the same from a CM current injection, loop closed"),
-        ("swing_pos_v", "V", "1 % compression point, positive output"),
-        ("swing_neg_v", "V", "1 % compression point, negative output"),
-        ("cm_t0_dc", "", "CM loop gain from two DC operating points (the cm_t0 cross-check)"),
-        ("gm_ac_ua_v", "uA/V", "transconductance from an ac run at 1 kHz, outputs held"),
-        ("lin_pos_v", "V", "input where the current falls 10 % below gm vid, positive"),
-        ("lin_neg_v", "V", "the same, negative"),
-        ("out_pos_v", "V", "output range, positive"),
-        ("out_neg_v", "V", "output range, negative"),
-        ("offset_mean_mv", "mV", "offset mean of the Monte Carlo"),
-        ("gain_max_db", "dB", "maximum of the closed-loop response"),
-        ("loop_fu_khz", "kHz", "servo loop crossover frequency"),
-        ("loop_t0_db", "dB", "servo loop gain at 0.1 Hz"),
-        ("loop_pm_v_deg", "deg", "servo phase margin from the voltage injection alone"),
-        ("loop_peak", "", "servo sensitivity peak max|1/(1+T)|"),
-        ("loop_t1m", "", "|T| of the servo loop at 1 MHz"))
-
-
 def gain_noise_plot(block, spec, folder, corner="tt_3v3_typ"):
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     drawn = False
@@ -97,59 +65,39 @@ def gain_noise_plot(block, spec, folder, corner="tt_3v3_typ"):
 
 
 def bench_plots(block, folder, corner="tt_3v3_typ"):
-    """Plots of a block's own benches where their runs left waveforms: gain and phase
-    (ac.raw), the CM loop gain (cmloop.raw), the static transfer and its compression
-    (swing.raw); schematic solid, extracted dashed. Returns the PNG paths."""
-    panels = [("ac", "ac.raw", "frequency", (("adb", "gain (dB)", "semilogx"), ("aph", "phase (deg)", "semilogx")),
-               "differential gain INP/INN to OUTP/OUTN"),
-              ("cmloop", "cmloop.raw", "frequency", (("tdb", "CM loop gain (dB)", "semilogx"), ("tph", "phase (deg)", "semilogx")),
-               "CM loop gain T (double injection)"),
-              ("swing", "swing.raw", "v(v-sweep)", (("vod", "Vout diff (V)", "plot"), ("ratio", "Vout / (A0 Vin)", "plot")),
-               "static transfer and gain compression"),
-              ("loop", "loop.raw", "frequency", (("tdb", "loop gain (dB)", "semilogx"), ("tph", "phase (deg)", "semilogx")),
-               "servo loop gain T (differential double injection)"),
-              ("gm", "gm.raw", "v(v-sweep)", (("iint", "current into C (A)", "plot"), ("ratio", "I / (gm Vin)", "plot")),
-               "transconductor, outputs held"),
-              ("range", "range.raw", "v(v-sweep)", (("vod", "Vout diff (V)", "plot"), ("rel", "slope / peak slope", "plot")),
-               "integrator static transfer, outputs free")]
+    """Plots of a block's benches where their runs left waveforms: the panels the shared
+    kinds and the block's figures.py declare (PLOTS: bench, raw file, x vector, two y
+    vectors with label and axis kind, optional reference lines and limits); schematic
+    solid, extracted dashed. Returns the PNG paths."""
+    b = blocks.get(block)
     out = []
-    for bench, raw, xname, ys, title in panels:
+    for panel in b.plots():
         fig, axes = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
         drawn = False
         for view, style in (("sch", "-"), ("pex", "--")):
-            path = ngspice.run_dir(block, bench, corner, view) / raw
+            path = ngspice.run_dir(b.name, panel["bench"], corner, view) / panel["raw"]
             if not path.exists():
                 continue
             d = ngspice.read_ascii_raw(path)
-            x = d.get(xname) or d[next(iter(d))]
-            for ax, (name, label, kind) in zip(axes, ys):
+            x = d.get(panel["x"]) or d[next(iter(d))]
+            for ax, (name, label, kind) in zip(axes, panel["ys"]):
                 getattr(ax, kind)(x, d[name], style, label=check.VIEWS[view])
                 ax.set_ylabel(label)
             drawn = True
         if not drawn:
             plt.close(fig)
             continue
-        if bench == "swing":
-            axes[1].axhline(0.99, color="red", lw=0.6, label="1 % compression")
-            axes[1].set_ylim(0.9, 1.02)
-        if bench == "gm":
-            axes[1].axhline(0.9, color="red", lw=0.6, label="10 % compression")
-            axes[1].set_ylim(0.8, 1.02)
-        if bench == "range":
-            axes[1].axhline(0.5, color="red", lw=0.6, label="half the peak slope")
-        if bench in ("swing", "gm", "range"):
-            axes[1].set_xlabel("differential input (V)")
-        else:
-            axes[1].set_xlabel("frequency (Hz)")
-        if bench in ("cmloop", "loop"):
-            axes[0].axhline(0, color="grey", lw=0.6)
-            axes[1].axhline(-135, color="red", lw=0.6, label="-135 deg (45 deg margin)")
+        for i, y, label in panel.get("hlines", ()):
+            axes[i].axhline(y, color="red" if label else "grey", lw=0.6, label=label)
+        for i, lo, hi in panel.get("ylim", ()):
+            axes[i].set_ylim(lo, hi)
+        axes[1].set_xlabel(panel["xlabel"])
         for ax in axes:
             ax.grid(True, which="both", lw=0.3)
             ax.legend(fontsize=7)
-        axes[0].set_title(f"{block}, {corner}: {title}")
+        axes[0].set_title(f"{b.name}, {corner}: {panel['title']}")
         fig.tight_layout()
-        png = folder / f"{block}_{bench}.png"
+        png = folder / f"{b.name}_{panel['bench']}.png"
         fig.savefig(png, dpi=90)
         plt.close(fig)
         out.append(png)
@@ -283,7 +231,7 @@ def datasheet(block, spec, form="short"):
     out += ["", "Information (no limit), at the CI corners:", "", "| figure | unit | what | " +
             " | ".join(f"{c} sch / pex" for c in ci) + " |", "|---" * (3 + len(ci)) + "|"]
     res = {v: check.load_results(block, v) for v in ("sch", "pex")}
-    for fig, unit, what in INFO:
+    for fig, unit, what in blocks.load(block).info():
         vals = []
         for c in ci:
             a, b = (res[v].get(c, {}).get(fig) for v in ("sch", "pex"))
@@ -292,10 +240,10 @@ def datasheet(block, spec, form="short"):
             out.append(f"| {fig} | {unit} | {what} | " + " | ".join(vals) + " |")
     out += system_table(block, spec, lines) + versus_lines(block, spec, lines)
     xlines = [l for l in lines if l.kind == "cross"]
-    out += ["", "## Cross-checks", "",
-            *[f"- {rid}: worst {max((l.value for l in xlines if l.row == rid and l.value is not None), default=float('nan')):.2g} "
-              f"(limit {spec.checks[tol]:g}, relative)" for rid, _, tol in check.CROSS
-              if rid in blocks.load(block).cross]]
+    table = blocks.load(block).cross_table()
+    out += ["", "## Cross-checks", ""]
+    out += [f"- {rid}: worst {max((l.value for l in xlines if l.row == rid and l.value is not None), default=float('nan')):.2g} "
+            f"(limit {spec.checks[table[rid][1]]:g}, relative)" for rid in blocks.load(block).cross] or ["- none held"]
     out += ["", "## Sign-off", "",
             f"- area (bounding box): {so.get('area_um2', '-')} um2 ({so.get('bbox', '-')})",
             f"- DRC, kit KLayout full deck (antenna on, density off): {so.get('drc_errors', '-')} errors",

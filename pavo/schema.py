@@ -73,10 +73,15 @@ def mapping(d, src, where, fields, required=()):
     return d
 
 
+# libyaml's loader where PyYAML has it: the same safe subset, ten times faster (every step
+# reads the spec and each block.yaml)
+LOADER = getattr(yaml, "CSafeLoader", yaml.SafeLoader)
+
+
 def read_yaml(path):
     path = Path(path)
     try:
-        return yaml.safe_load(path.read_text())
+        return yaml.load(path.read_text(), Loader=LOADER)
     except FileNotFoundError:
         raise SpecError(f"{path}: file not found")
     except yaml.YAMLError as e:

@@ -333,18 +333,24 @@ def pex(block: str, fault: str | None = None) -> Path:
 
 def pex_op(block: str) -> dict:
     """Operating point of the extracted netlist through the op bench at tt (its deck written
-    under build/, as the flow's);
-    the runner raises on non-convergence or a missing figure."""
-    from . import benches, ngspice, spec as specmod
+    under build/, as the flow's): the supply current and the output levels the block
+    declares (block.yaml `outputs`: {pin: volts}); the runner raises on non-convergence or
+    a missing figure."""
+    from . import benches, blocks, ngspice, spec as specmod
+    b = blocks.load(block)
     spice = pex(block)
     spec = specmod.load()
     tt = spec.corners("short")[0]
     deck = benches.case_path(block, "op", tt, root=BUILD / "cases")
     deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text(benches.deck(block, "op", tt, mc_runs=spec.mc_runs["short"], seed=spec.mc_seed))
+    deck.write_text(benches.deck(b, "op", tt, mc_runs=spec.mc_runs["short"], seed=spec.mc_seed))
     figs = ngspice.run(deck, spice, spice.parent / "op_tt")
-    half = figs["vout_diff"] / 2
-    return {"idd": figs["idd_ua"] * 1e-6, "voutp": figs["vout_cm"] + half, "voutn": figs["vout_cm"] - half}
+    if b.differential:
+        half = figs["vout_diff"] / 2
+        vout = {b.outputs[0]: figs["vout_cm"] + half, b.outputs[1]: figs["vout_cm"] - half}
+    else:
+        vout = {b.outputs[0]: figs["vout"]}
+    return {"idd": figs["idd_ua"] * 1e-6, "vout": vout}
 
 
 # ---------------------------------------------------------------- area, picture
@@ -535,9 +541,9 @@ def step_pex(block: str) -> Path:
     op = pex_op(block)
     ncap = sum(1 for l in spice.read_text().splitlines() if re.match(r"^C\d", l))
     _record(block, pex_sha=judged, pex_netlist=os.path.relpath(spice, ROOT), pex_idd_ua=round(op["idd"] * 1e6, 3),
-            pex_vout=[op["voutp"], op["voutn"]], pex_caps=ncap)
+            pex_vout=list(op["vout"].values()), pex_caps=ncap)
     print(f"{block}: {spice} ({ncap} parasitic caps), op: I(VDD) = {op['idd'] * 1e6:.2f} uA, "
-          f"OUTP/OUTN = {op['voutp']:.3f}/{op['voutn']:.3f} V")
+          + ", ".join(f"{pin} = {v:.3f} V" for pin, v in op["vout"].items()))
     return spice
 
 
@@ -575,7 +581,10 @@ def fault_layout(block: str, fault: str) -> str:
 def fault_rppd_blind(block: str) -> str:
     """The KIT FAULT itself: Magic's raw GDS hides every rppd/rhigh from the decks,
     and a planted EXTBlock enclosure of 0.10 um (< 0.18) must raise Rppd.d (and
-    Rhi.e when the block has rhigh)."""
+    Rhi.e when the block has rhigh). Only for a block that declares resistors."""
+    from . import blocks
+    if not blocks.load(block).resistors:
+        raise SignoffError(f"{block}: no kit resistor declared (block.yaml resistors): nothing for the decks to see")
     lay = build_dir(block, "layout")
     _gds(block)
     raw = lay / f"{block}_magic.gds"
@@ -723,7 +732,7 @@ if __name__ == "__main__":
         import argparse
         ap = argparse.ArgumentParser(description="PAVO layout sign-off (also: python -m pavo <step>)")
         ap.add_argument("step", choices=["layout", "drc", "lvs", "pex", "faults"])
-        ap.add_argument("block", nargs="?", default="dda_in")
+        ap.add_argument("block")
         a = ap.parse_args()
         sys.path.insert(0, str(ROOT))
         try:
@@ -731,7 +740,8 @@ if __name__ == "__main__":
                 from pavo import blocks
                 for f in blocks.load(a.block).layout.get("faults", {}):
                     print(f, "caught:", fault_layout(a.block, f))
-                print("rppd seen:", fault_rppd_blind(a.block))
+                if blocks.load(a.block).resistors:
+                    print("rppd seen:", fault_rppd_blind(a.block))
             else:
                 globals()["step_" + a.step](a.block)
         except SignoffError as e:

@@ -15,18 +15,6 @@ KNOWN_KITS = ("ihp-sg13g2",)
 MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
 ROW_KINDS = ("binding", "stretch", "report")
-# figures rebuilt by a second path: (line id, figure, spec.yaml `checks` tolerance key); a
-# block holds those its block.yaml lists under `cross`. Here, beside the tolerances they
-# name, so that loading the spec needs no other module.
-CROSS = (("noise_sum", "noise_sum_dev", "noise_sum_tol"),
-         ("noise_path", "noise_path_dev", "noise_path_tol"),
-         ("gain_dc", "gain_dc_dev", "gain_dc_tol"),
-         ("cm_peak", "cm_peak_dev", "cm_peak_tol"),
-         ("rr_dc", "rr_dc_dev", "rr_dc_tol"),
-         ("fint", "fint_dev", "fint_tol"),
-         ("cm_t0", "cm_t0_dev", "cm_t0_tol"),
-         ("hp_fu", "hp_dev", "hp_fu_tol"),
-         ("t1m", "t1m_dev", "t1m_tol"))
 ROW_FIELDS = {"id": str, "kind": str, "quantity": str, "unit": str, "brief": str, "reason": str,
               "min": number, "max": number, "bench": str, "figure": str, "revised": dict}
 
@@ -186,10 +174,12 @@ def load(path=None):
         ids = [r.id for r in blocks[b]]
         if len(set(ids)) != len(ids):
             raise SpecError(f"{path}: blocks.{b}: duplicate row ids {ids}")
-    tols = {tol: number for _, _, tol in CROSS}
-    checks = mapping(raw["checks"], path, "checks", tols, required=tuple(tols))
+    # the cross-checks' tolerances, by key: which block holds which is pavo.validate's
+    checks = raw["checks"]
+    if not isinstance(checks, dict):
+        raise SpecError(f"{path}: checks: expected {{tolerance key: number}}, got {checks!r}")
     for key, v in checks.items():
-        if not 0 < v < 1:
+        if not number(v) or not 0 < v < 1:
             raise SpecError(f"{path}: checks.{key} must be a number between 0 and 1, got {v!r}")
     c = mapping(raw["corners"], path, "corners",
                 {"short": strings, "full": dict, "mc_runs": dict, "mc_seed": integer},

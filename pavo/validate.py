@@ -5,7 +5,7 @@ nowhere is bad input (one line naming the file and field, exit 2): `bench: acx` 
 loaded in silence, and its row then failed as 'not measured' at every corner."""
 import re
 
-from . import benches, blocks, flow, signoff
+from . import benches, blocks, kinds, signoff
 from .schema import SpecError
 
 DRC_RULE = re.compile(r"^[A-Za-z0-9]+\.[A-Za-z0-9_]+$")      # e.g. M1.b, MIM.b, Rppd.d
@@ -14,23 +14,33 @@ LAYOUT_FIGURES = tuple(k for k, v in signoff.FIELDS.items() if v in ("number", "
 
 
 def figures(block, bench, spec):
-    """The figures a bench of a block gives: its deck's `* expect:` line, and what the
-    flow derives from its output (the Monte Carlo's offset statistics, the noise
-    cross-check deviations)."""
+    """The figures a bench of a block gives: its deck's `* expect:` line, what the flow
+    derives from a shared bench's output (the Monte Carlo's offset statistics, the noise
+    and CM-loop cross-check deviations), and the edges the block reads from its waveforms."""
+    b = blocks.get(block)
     if bench == "layout":
         return set(LAYOUT_FIGURES)
-    text = benches.deck(block, bench, spec.corners("short")[0], mc_runs=spec.mc_runs["short"], seed=spec.mc_seed)
+    text = benches.deck(b, bench, spec.corners("short")[0], mc_runs=spec.mc_runs["short"], seed=spec.mc_seed)
     names = set(re.search(r"^\* expect: (.*)$", text, re.M).group(1).split())
+    own = (b.dir / "bench" / f"{bench}.ctl").exists()
     if "PAVO_MC" in text:
-        names |= set(flow.MC_FIGURES)
-    if bench == "noise":
-        names |= set(flow.NOISE_FIGURES)
+        names |= set(kinds.MC_FIGURES)
+    if bench == "noise" and not own:
+        names |= set(kinds.NOISE_FIGURES)
+    if bench == "cmloop" and not own:
+        names |= set(kinds.CMLOOP_FIGURES)
+    names |= set(b.edges.get(bench, {}).get("figures", {}))
     return names
 
 
 def check(spec):
     """Raise SpecError at the first name that points nowhere (spec/spec.yaml, block.yaml)."""
     have = blocks.names()
+    used = {blocks.load(b).cross_table()[rid][1] for b in have for rid in blocks.load(b).cross}
+    for key in spec.checks:
+        if key not in used:
+            raise SpecError(f"{spec.path}: checks.{key}: unknown key: no block holds a cross-check to this "
+                            f"tolerance (block.yaml cross; known: {', '.join(sorted(used)) or 'none'})")
     for b in spec.blocks:
         if b not in have:
             raise SpecError(f"{spec.path}: blocks.{b}: no folder blocks/{b}/ with a block.yaml")
@@ -39,6 +49,11 @@ def check(spec):
         src = blk.dir / "block.yaml"
         if b not in spec.blocks:
             raise SpecError(f"{src}: block {b} has no rows in {spec.path} (blocks.{b}.rows)")
+        table = blk.cross_table()
+        for rid in blk.cross:
+            if table[rid][1] not in spec.checks:
+                raise SpecError(f"{src}: cross: {rid} is held to the tolerance '{table[rid][1]}', "
+                                f"which {spec.path} does not give (checks.{table[rid][1]})")
         for bench, front in blk.benches.items():
             if bench not in benches.BENCHES and not (blk.dir / "bench" / f"{bench}.ctl").exists():
                 raise SpecError(f"{src}: benches.{bench}: neither a shared bench ({', '.join(benches.BENCHES)}) "

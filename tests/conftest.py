@@ -5,6 +5,7 @@ import hashlib
 import json
 import os
 import subprocess
+import time
 
 import pytest
 
@@ -37,10 +38,45 @@ def tree_at_start():
     return _TREE_AT_START
 
 
+# Tiers of the suite, dearest first: a test belongs to the dearest tier of the session
+# fixtures it uses, or to the tier its module or function is marked with (pyproject.toml
+# registers the markers); the rest is `gate` (unit tests and the gate's own edges).
+# `pytest -m "not cace"` and the like select by tier; `make test-times` prints the time of
+# each test and each tier (conftest writes build/pytest_times.json).
+TIERS = ("cace", "pex", "signoff", "sim", "gate")
+FIXTURE_TIER = {"cace_short": "cace", "pex_results": "pex", "signed_off": "signoff", "gds": "signoff",
+                "sch_results": "sim"}
+
+
+def tier(item):
+    marked = {m.name for m in item.iter_markers()} & set(TIERS)
+    used = {FIXTURE_TIER[f] for f in item.fixturenames if f in FIXTURE_TIER}
+    return next((t for t in TIERS if t in marked | used), "gate")
+
+
 def pytest_collection_modifyitems(items):
-    """The tree check runs last, after every run of the session."""
+    """Every test carries its tier's marker; the tree check runs last, after every run of
+    the session."""
+    for i in items:
+        i.add_marker(getattr(pytest.mark, tier(i)))
     last = [i for i in items if i.name == "test_runs_leave_the_tree_as_found"]
     items[:] = [i for i in items if i not in last] + last
+
+
+# Time per test (setup + call + teardown), with the setup of a shared fixture counted in
+# the tier of that fixture (the first test to use sch_results does not pay for it alone)
+_TIMES = {}
+_FIXTURE_TIMES = []
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_fixture_setup(fixturedef, request):
+    t0 = time.perf_counter()
+    yield
+    if fixturedef.argname in FIXTURE_TIER:
+        param = getattr(request, "param", None)
+        _FIXTURE_TIMES.append((fixturedef.argname, param, FIXTURE_TIER[fixturedef.argname],
+                               time.perf_counter() - t0, request.node.nodeid))
 
 
 @pytest.fixture(scope="session")
@@ -64,15 +100,42 @@ def sch_results(spec, block):
     return json.loads(flow.run_view(block, schematic.netlist(block), "sch", "short", spec=spec).read_text())
 
 
-@pytest.fixture(scope="session")
-def signed_off(block):
-    """Layout, full-deck DRC, deep LVS and extraction, once; figures recorded in
-    build/<block>/signoff.json (the gate reads them)."""
+def _sign_off(block):
     from pavo import signoff
     signoff.step_layout(block)
     signoff.step_drc(block)
     signoff.step_lvs(block)
     signoff.step_pex(block)
+    return block
+
+
+_SIGNED = {}
+
+
+def _sign_off_every_block():
+    """Layout, DRC, LVS and extraction of every block at once, over PAVO_JOBS processes (or
+    the machine's cores): each block's chain runs on one thread (the DRC deck's threaded
+    mode crashed, signoff.DRC_THREADS), so on CI's two cores two blocks go side by side.
+    A block's failure is kept for that block's tests alone."""
+    from concurrent.futures import ProcessPoolExecutor
+    jobs = int(os.environ.get("PAVO_JOBS", 0)) or os.cpu_count() or 2
+    with ProcessPoolExecutor(max_workers=min(jobs, len(BLOCKS))) as ex:
+        # the dearest (hierarchical) first, so that the pool ends together
+        order = sorted(BLOCKS, key=lambda b: -len(blocks.load(b).layout.get("subcells", [])))
+        futures = {b: ex.submit(_sign_off, b) for b in order}
+    for b, f in futures.items():
+        _SIGNED[b] = f.exception()
+
+
+@pytest.fixture(scope="session")
+def signed_off(block):
+    """Layout, full-deck DRC, deep LVS and extraction, once (every block together, the first
+    time one is asked for); figures recorded in build/<block>/signoff.json (the gate reads them)."""
+    from pavo import signoff
+    if block not in _SIGNED:
+        _sign_off_every_block()
+    if _SIGNED[block] is not None:
+        raise _SIGNED[block]
     return signoff.read(block)
 
 
@@ -94,6 +157,7 @@ _OUTCOMES = {}
 def pytest_runtest_logreport(report):
     """The call phase's outcome; a failed setup or teardown counts as failed, a skip at
     setup as skipped."""
+    _TIMES[report.nodeid] = _TIMES.get(report.nodeid, 0.0) + report.duration
     if report.failed:
         _OUTCOMES[report.nodeid] = "failed"
     elif (report.when == "call" or report.skipped) and _OUTCOMES.get(report.nodeid) != "failed":
@@ -108,3 +172,13 @@ def pytest_sessionfinish(session, exitstatus):
     tmp = BUILD / "pytest_outcomes.json.tmp"
     tmp.write_text(json.dumps(_OUTCOMES, indent=1, sort_keys=True) + "\n")
     tmp.replace(BUILD / "pytest_outcomes.json")
+    # the times of this run: a test's own (its setup less the shared fixtures it built) and
+    # each shared fixture's, with their tiers (printed by `python -m pavo.testtimes`)
+    tiers = {i.nodeid: tier(i) for i in session.items}
+    fixtures = [{"fixture": f, "param": str(p), "tier": t, "s": round(s, 2), "first_user": n}
+                for f, p, t, s, n in _FIXTURE_TIMES]
+    own = dict(_TIMES)
+    for f in fixtures:
+        own[f["first_user"]] = own.get(f["first_user"], 0.0) - f["s"]
+    tests = [{"test": n, "tier": tiers.get(n, "gate"), "s": round(max(s, 0.0), 2)} for n, s in own.items()]
+    (BUILD / "pytest_times.json").write_text(json.dumps({"tests": tests, "fixtures": fixtures}, indent=1) + "\n")

@@ -34,7 +34,8 @@ def one_line_exit_2(p, *words):
         assert w in p.stderr, (w, p.stderr)
 
 
-TYPOS = [("cross", "cros"), ("faults", "fautls"), ("probe", "prbe"), ("layout", "layuot"), ("pins", "pin")]
+TYPOS = [("cross", "cros"), ("faults", "fautls"), ("probe", "prbe"), ("layout", "layuot"), ("pins", "pin"),
+         ("outputs", "output"), ("resistors", "resistor"), ("extraction", "extracton")]
 
 
 @pytest.mark.parametrize("block,key,typo", [(b, k, t) for b in blocks.names() for k, t in TYPOS
@@ -51,7 +52,12 @@ def test_a_misspelt_block_key_names_file_and_field(block, key, typo, tmp_path):
 @pytest.mark.parametrize("change,field", [
     (lambda d: d.update(cload="300e-15"), "cload"),               # YAML reads this as text
     (lambda d: d.update(cross=["noise_sum", "noise_sums"]), "noise_sums"),
-    (lambda d: d["layout"].update(rppd={"w": 0.5}), "layout.rppd.l"),
+    (lambda d: d["resistors"].update(rppd={"w": 0.5}), "resistors.rppd.l"),
+    (lambda d: d.update(resistors={"rpoly": {"w": 0.5, "l": 2.0}}), "resistors.rpoly"),
+    (lambda d: d.update(outputs=["OUTP", "NOPE"]), "outputs"),
+    (lambda d: d.update(outputs=[]), "outputs"),
+    (lambda d: d.update(extraction={"bw_mhz": "drops"}), "extraction.bw_mhz"),
+    (lambda d: d.update(libs=["mos_xx"]), "libs"),
     (lambda d: d.update(sizing="yes"), "sizing"),
     (lambda d: d.update(pins="VDD VSS"), "pins")])
 def test_a_wrong_block_value_names_file_and_field(change, field, tmp_path):

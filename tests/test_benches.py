@@ -38,9 +38,11 @@ def test_every_committed_deck_agrees_with_its_corner(spec, block):
             c = specmod.parse_corner(stem, str(path))
             mm = "_mismatch" if bench == "mc" else ""
             libs = re.findall(r"^\.lib (\S+) (\S+)$", text, re.M)
-            assert sorted(libs) == sorted([("cornerCAP.lib", f"cap_{c.cap}{mm}"),
-                                           ("cornerMOShv.lib", f"mos_{c.mos}{mm}"),
-                                           ("cornerRES.lib", f"res_{c.res}{mm}")]), path
+            # the corner pairs: the MOS section with the CAP/RES section of the corner's name
+            want = [(lib, f"{section}_{getattr(c, section)}{mm}")
+                    for lib, section in (blocks.LIBS[k] for k in blocks.load(block).libs)]
+            assert {"cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib"} <= {lib for lib, _ in want}
+            assert sorted(libs) == sorted(want), path
             vdd = re.search(r"^\.param vdd=(\S+) ", text, re.M)
             assert vdd and float(vdd.group(1)) == c.vdd, path
             assert re.search(r"^Vdd vdd 0 \{vdd\}$", text, re.M), path
@@ -54,6 +56,7 @@ def test_spec_corner_lists():
     assert [float(v) for v in raw["full"]["vdd"]] == [3.0, 3.3, 3.6]      # 3.3 V +-10 %
 
 
+@pytest.mark.parametrize("block", [b for b in blocks.names() if blocks.load(b).has_mc])
 def test_mc_deck_has_fixed_seed_then_reset(spec, block):
     text = benches.deck(block, "mc", spec.corners("short")[0], mc_runs=40, seed=11)
     assert text.index("setseed 11") < text.index("\n  reset") and "_mismatch" in text
@@ -111,3 +114,22 @@ def test_nonconverged_op_fails_sim_and_gate(tmp_path):
     assert not (tmp_path / "dda_in" / "results_sch.json").exists()
     p = run("check")
     assert p.returncode == 1 and "not measured" in p.stdout
+
+
+def test_deck_head_follows_the_blocks_libraries_and_supplies(spec):
+    """A block may load the kit's other corner libraries and hold several supplies
+    (block.yaml libs, supplies): the head writes each library at the corner's section and
+    each supply as a source, and a single-ended block's shared benches read its one output."""
+    from dataclasses import replace
+    b = replace(blocks.load("dda_in"), libs=("mos_hv", "mos_lv", "res", "cap"), supplies={"VDDA": "{vdd}", "VREF": 1.2},
+                outputs=("OUTP",))
+    c = spec.corners("short")[1]                                   # ss_3v0_wcs
+    text = benches.deck(b, "op", c)
+    libs = re.findall(r"^\.lib (\S+) (\S+)$", text, re.M)
+    assert libs == [("cornerMOShv.lib", "mos_ss"), ("cornerMOSlv.lib", "mos_ss"), ("cornerRES.lib", "res_wcs"),
+                    ("cornerCAP.lib", "cap_wcs")]
+    assert "\nVVDDA vdda 0 {vdd}\n" in text and "\nVVREF vref 0 1.2\n" in text
+    assert "let vout = v(outp)\n" in text and "vout_diff" not in text
+    mc = benches.deck(b, "mc", c)
+    assert "_mismatch" in mc and "let vd = v(outp)\n" in mc
+    assert "let vd = v(outp)-v(outn)\n" in benches.deck("dda_in", "mc", c)

@@ -12,6 +12,7 @@ top-level `not_in_cace: {<row id>: <reason>}` (CACE 2.13 ignores the key). It
 may name only limited rows of the block that no CACE result holds, each with a
 reason."""
 import re
+from pathlib import Path
 
 import pytest
 import yaml
@@ -116,7 +117,8 @@ def test_sheets_follow_spec(spec, block):
             assert len(got) == len(set(got)) and set(got) == want, f"{p}: {conds[key]} {got}, spec {sorted(want)}"
         assert {c.res for c in corners} == set(dc[conds["corners.cap"]]["enumerate"])
         mc = {n: c for prm in written["parameters"].values() for n, c in (prm.get("conditions") or {}).items()}
-        for key, want in (("mc_runs", spec.mc_runs[form]), ("mc_seed", spec.mc_seed)):
+        # a block with a Monte Carlo runs it in CACE with the spec's runs and seed
+        for key, want in (("mc_runs", spec.mc_runs[form]), ("mc_seed", spec.mc_seed)) if blocks.load(block).has_mc else ():
             assert key in conds, f"{cace_sheet.template_path(block)}: no condition refers to spec:{key}"
             assert mc[conds[key]]["typical"] == want, f"{p}: {conds[key]} {mc[conds[key]]['typical']}, spec {want}"
     # the corner conditions are the ones that pick the kit's corner libraries
@@ -189,22 +191,58 @@ def cace_short(spec, block):
     return cace_sheet.run(spec, block, "short")
 
 
-def cace_figures(spec, block, run_dir):
-    """{corner name: {row id: (CACE value in the datasheet unit, result name)}} at CACE's conditions."""
+def cace_figures(spec, block, runs):
+    """{corner name: {row id: (CACE value in the datasheet unit, result name)}} at CACE's
+    conditions, over the run folders of one run ({sheet label: folder}: one per CI corner in
+    the short form). CACE leaves a condition that holds one value out of its CSV: a corner
+    sheet's rows are then that sheet's corner."""
     d = cace_sheet.sheet(spec, "short", block)
     rows, conds = held(block)
     out = {}
-    for row_id, h in rows.items():
-        unit = d["parameters"][h["param"]]["spec"][h["result"]].get("unit", "")
-        for r in cace_sheet.results(run_dir, h["param"]):
-            name = Corner(r[conds["corners.mos"]], float(r[conds["corners.vdd"]]), r[conds["corners.cap"]]).name
-            out.setdefault(name, {})[row_id] = (spice_unit_unconvert((unit, float(r[h["result"]]))), h["result"])
+    for label, run_dir in runs.items():
+        for row_id, h in rows.items():
+            unit = d["parameters"][h["param"]]["spec"][h["result"]].get("unit", "")
+            for r in cace_sheet.results(run_dir, h["param"]):
+                keys = [conds[k] for k in ("corners.mos", "corners.vdd", "corners.cap")]
+                name = (Corner(r[keys[0]], float(r[keys[1]]), r[keys[2]]).name if all(k in r for k in keys)
+                        else label)
+                assert row_id not in out.get(name, {}), f"{name}: two CACE runs gave {row_id}"
+                out.setdefault(name, {})[row_id] = (spice_unit_unconvert((unit, float(r[h["result"]]))), h["result"])
     return out
+
+
+def test_short_run_is_the_plain_decks_corners(spec, block):
+    """The short form's CACE run is one sheet per CI corner: the committed sheet with its
+    corner lists narrowed to that corner (the paired corners of the plain decks, 3 condition
+    sets instead of CACE's product of 27), and every path under the build folder."""
+    from pavo import BUILD
+    sheets = cace_sheet.run_sheets(spec, block, "short")
+    corners = spec.corners("short")
+    assert [label for label, _ in sheets] == [c.name for c in corners]
+    committed = yaml.safe_load(cace_sheet.path(block, "short").read_text())
+    _, conds = held(block)
+    for (label, p), corner in zip(sheets, corners):
+        d = yaml.safe_load(p.read_text())
+        assert p.is_relative_to(BUILD)
+        for key, attr in (("corners.mos", "mos"), ("corners.vdd", "vdd"), ("corners.cap", "cap")):
+            assert d["default_conditions"][conds[key]]["enumerate"] == [getattr(corner, attr)], (label, key)
+        for key in ("netlist", "runs", "layout"):
+            assert Path(d["paths"][key]).is_relative_to(BUILD), (key, d["paths"][key])
+        # nothing else differs from the committed sheet
+        for key in ("parameters", "pins", "name"):
+            assert d[key] == committed[key], key
+        rest = {k: v for k, v in d["default_conditions"].items() if k not in conds.values()}
+        assert rest == {k: v for k, v in committed["default_conditions"].items() if k not in conds.values()}
+    # the full form runs the committed full sheet's whole product
+    full = cace_sheet.run_sheets(spec, block, "full")
+    assert len(full) == 1 and yaml.safe_load(full[0][1].read_text())["default_conditions"] == \
+        yaml.safe_load(cace_sheet.path(block, "full").read_text())["default_conditions"]
 
 
 def test_cace_agrees_with_plain_ngspice(spec, block, cace_short, sch_results):
     assert "Pass" in cace_short
-    got = cace_figures(spec, block, cace_short.run_dir)
+    got = cace_figures(spec, block, cace_short.runs)
+    assert list(cace_short.runs) == [c.name for c in spec.corners("short")]
     rows = {r.id: r for r in spec.rows(block)}
     held_rows = [rows[i] for i in held(block)[0]]
     lines = ["| corner | row | CACE result | CACE | plain ngspice (figure) | rel. diff |", "|---|---|---|---:|---:|---:|"]
@@ -221,5 +259,5 @@ def test_cace_agrees_with_plain_ngspice(spec, block, cace_short, sch_results):
                 bad.append(lines[-1])
     report = "\n".join(lines)
     print("\n" + report)
-    (cace_short.run_dir / "plain_ngspice_compare.md").write_text(report + "\n")
+    (cace_sheet.runs_dir(block) / "plain_ngspice_compare.md").write_text(report + "\n")
     assert not bad, f"CACE and plain ngspice differ by more than {TOL:.0%}:\n" + "\n".join(bad)

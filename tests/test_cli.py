@@ -67,3 +67,47 @@ def test_tool_versions(cmd, want):
     import re
     p = subprocess.run(cmd, capture_output=True, text=True)
     assert re.search(want, p.stdout + p.stderr, re.M), (cmd, (p.stdout + p.stderr)[:300])
+
+
+def import_graph(folder):
+    """{module: modules of the same package it imports at module level} (imports inside
+    functions, lazy for a tool or numpy, are not edges)."""
+    import ast
+    mods = {p.stem: p for p in folder.glob("*.py")}
+    graph = {}
+    for name, path in mods.items():
+        deps = set()
+        top = [n for n in ast.parse(path.read_text()).body if not isinstance(n, (ast.FunctionDef, ast.ClassDef))]
+        for node in ast.walk(ast.Module(body=top, type_ignores=[])):
+            if isinstance(node, ast.ImportFrom) and node.level == 1:
+                deps |= {node.module.split(".")[0]} if node.module else {a.name for a in node.names}
+        graph[name] = {d for d in deps if d in mods and d != name}
+    return graph
+
+
+def cycles(graph):
+    """Every import cycle of a graph, as 'a -> b -> a'."""
+    found = []
+
+    def visit(n, path):
+        for d in sorted(graph[n]):
+            if d in path:
+                found.append(" -> ".join(path[path.index(d):] + [d]))
+            else:
+                visit(d, path + [d])
+    for n in graph:
+        visit(n, [n])
+    return found
+
+
+def test_no_import_cycle(tmp_path):
+    """The package's modules import each other without a cycle (the spec loads without the
+    gate, the block loader without the spec); a planted cycle is found."""
+    graph = import_graph(ROOT / "pavo")
+    assert {"kinds", "schema"} <= graph["blocks"] and "spec" not in graph["blocks"], graph["blocks"]
+    assert cycles(graph) == []
+    (tmp_path / "a.py").write_text("from . import b\n")
+    (tmp_path / "b.py").write_text("def f():\n    from . import a\n")
+    assert cycles(import_graph(tmp_path)) == []               # a lazy import is no edge
+    (tmp_path / "b.py").write_text("from .a import x\n")
+    assert "a -> b -> a" in cycles(import_graph(tmp_path))

@@ -46,7 +46,8 @@ def passing(block):
         else:
             v = 1.0
         (lay if r.bench == "layout" else figs)[r.figure] = v
-    figs.update({fig: 0.0 for _, fig, _ in check.CROSS})
+    b = blocks.load(block)
+    figs.update({b.cross_table()[rid][0]: 0.0 for rid in b.cross})
     res = {c.name: dict(figs) for c in SPEC.corners("short")}
     layout = hashlib.sha256(GDS).hexdigest()         # the verdicts name the layout they judged
     n = resistors(block)
@@ -184,8 +185,8 @@ def test_a_figure_that_is_not_finite_fails(tmp_path, block, value):
         assert gate(tmp_path, block, data) == 1, (row.id, value)
 
 
-@pytest.mark.parametrize("block,rid,fig,tol", [(b, *c) for b in blocks.names() for c in check.CROSS
-                                                if c[0] in blocks.load(b).cross])
+@pytest.mark.parametrize("block,rid,fig,tol", [(b, rid, *blocks.load(b).cross_table()[rid])
+                                                for b in blocks.names() for rid in blocks.load(b).cross])
 def test_cross_check_edge(tmp_path, block, rid, fig, tol):
     lim = SPEC.checks[tol]
     for value, rc in ((lim * (1 + EPS), 1), (lim * (1 - EPS), 0), (float("nan"), 1)):
@@ -195,8 +196,8 @@ def test_cross_check_edge(tmp_path, block, rid, fig, tol):
 
 
 def test_every_block_cross_check_is_known():
-    known = {rid for rid, _, _ in check.CROSS}
     for b in blocks.names():
+        known = set(blocks.load(b).cross_table())
         assert set(blocks.load(b).cross) <= known, b
         # a gate line is named by its row or cross-check id: the two must never meet
         assert not known & {r.id for r in SPEC.rows(b)}, (b, known & {r.id for r in SPEC.rows(b)})
@@ -206,19 +207,25 @@ def signoff_cases(block):
     """(change, exit code) pairs at each sign-off rule's edge, with the block's own counts."""
     pins = list(blocks.load(block).pins)
     n = resistors(block)
-    return [({"drc_errors": 1}, 1), ({"drc_errors": 0}, 0),
-            ({"lvs_match": False}, 1), ({"lvs_match": True}, 0),
-            ({"layout_pins": pins[:-1]}, 1), ({"layout_pins": pins + ["EXTRA"]}, 1),
-            ({"layout_pins": list(reversed(pins))}, 0),                       # order is free
-            ({"resistors_seen": n - 1}, 1), ({"resistors_seen": n + 1}, 1), ({"resistors_seen": n}, 0),
-            # a block that draws resistors has some: 0 seen of 0 is a blind deck, not a match
-            ({"resistors_seen": 0, "resistors_schematic": 0}, 1),
-            ({"drc_errors": None}, 1), ({"lvs_match": None}, 1)]
+    cases = [({"drc_errors": 1}, 1), ({"drc_errors": 0}, 0),
+             ({"lvs_match": False}, 1), ({"lvs_match": True}, 0),
+             ({"layout_pins": pins[:-1]}, 1), ({"layout_pins": pins + ["EXTRA"]}, 1),
+             ({"layout_pins": list(reversed(pins))}, 0),                       # order is free
+             ({"resistors_seen": n + 1}, 1), ({"resistors_seen": n}, 0),
+             ({"drc_errors": None}, 1), ({"lvs_match": None}, 1)]
+    if blocks.load(block).resistors:
+        # a block that declares resistors has some: 0 seen of 0 is a blind deck, not a match
+        cases += [({"resistors_seen": n - 1}, 1), ({"resistors_seen": 0, "resistors_schematic": 0}, 1)]
+    else:
+        # one that declares none has none: a resistor in schematic and layout is undeclared
+        cases += [({"resistors_seen": 1, "resistors_schematic": 1}, 1)]
+    return cases
 
 
 @pytest.mark.parametrize("block", blocks.names())
 def test_signoff_edge(tmp_path, block):
-    assert resistors(block) >= 1      # every block today draws rppd or rhigh (block.yaml layout)
+    # the schematic's resistor count agrees with the declaration (block.yaml resistors)
+    assert (resistors(block) >= 1) == bool(blocks.load(block).resistors)
     for case, rc in signoff_cases(block):
         data = passing(block)
         data["signoff"].update({k: v for k, v in case.items() if v is not None})

@@ -19,6 +19,7 @@ def toy_t(f):
     return 10 / (1 + 1j * f / px) * 10 / (1 + 1j * f / po)
 
 
+@pytest.mark.sim
 def test_double_injection_on_a_known_loop(spec, tmp_path):
     """The dda's cmloop deck, run on a toy DUT of known T: DC loop gain, crossover,
     phase margin and the sensitivity peak from the closed-loop injection agree."""

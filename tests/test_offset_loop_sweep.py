@@ -9,13 +9,18 @@ import pytest
 
 from pavo import blocks
 
+pytestmark = pytest.mark.sim
+
 SWEEP = runpy.run_path(str(blocks.load("offset_loop").dir / "sizing.py"))
 
 
 @pytest.fixture(scope="module")
 def result():
+    """The study once (main() runs the sweep, tables and plots it); its points are read back
+    from the sweep.json it writes, not swept again."""
+    import json
     rows, best = SWEEP["main"]()
-    points = SWEEP["sweep"]()
+    points = [tuple(p) for p in json.loads((SWEEP["OUT"] / "sweep.json").read_text())["points"]]
     return rows, best, points
 
 
@@ -36,9 +41,9 @@ def test_pair_follows_the_degeneration_model(result):
 
 
 @pytest.mark.parametrize("block", ["offset_loop"], scope="session")
-def test_sweep_gm_is_the_blocks_gm(block, sch_results):
+def test_sweep_gm_is_the_blocks_gm(block, sch_results, result):
     """At the drawn string (8 x 43u = 344u) the sweep's pair and the block's gm bench (with
     its real mirrors and loads) agree within 5 % at tt."""
-    points = SWEEP["sweep"]()
+    points = result[2]
     gm = [g for l, g, _ in points if math.isclose(l, 344e-6)][0]
     assert gm * 1e6 == pytest.approx(sch_results["tt_3v3_typ"]["gm_ua_v"], rel=0.05)

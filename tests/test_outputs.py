@@ -11,16 +11,17 @@ from types import SimpleNamespace
 
 import pytest
 
-from pavo import BUILD, ROOT, benches, blocks, cace_sheet, check, flow, ngspice, report, sizing
+from pavo import BUILD, ROOT, benches, blocks, cace_sheet, check, flow, ngspice, report
 
 BLOCK = "dda_in"
 
-# a two-point ac sweep in ngspice's ascii raw form: enough for the datasheet's ac plot
-AC_RAW = """Title: fake
+# a two-point sweep in ngspice's ascii raw form: enough for the datasheet's CM-loop plot (a
+# panel of the shared kinds, pavo.kinds.PLOTS, drawn wherever a run left its waveform)
+CMLOOP_RAW = """Title: fake
 Variables:
 \t0\tfrequency\tfrequency
-\t1\tadb\tnotype
-\t2\taph\tnotype
+\t1\ttdb\tnotype
+\t2\ttph\tnotype
 Values:
  0\t1e4,0
 \t10,0
@@ -57,9 +58,9 @@ def fake_build(spec, build):
     (d / "layout" / f"{BLOCK}.lef").write_text("VERSION 5.7 ;\n")
     for name in ("dda_in_sizing.png", "dda_in_sizing_current.png"):
         (d / "sizing" / name).write_bytes(b"sizing plot")
-    ac = ngspice.run_dir(BLOCK, "ac", "tt_3v3_typ", "sch")
-    ac.mkdir(parents=True)
-    (ac / "ac.raw").write_text(AC_RAW)
+    run = ngspice.run_dir(BLOCK, "cmloop", "tt_3v3_typ", "sch")
+    run.mkdir(parents=True)
+    (run / "cmloop.raw").write_text(CMLOOP_RAW)
 
 
 def test_short_datasheet_stays_in_build(spec, folders):
@@ -74,7 +75,7 @@ def test_short_datasheet_stays_in_build(spec, folders):
         f"the short form wrote into the committed docs/: {sorted(folders.docs.iterdir())}"
     links = re.findall(r"\]\(([^)]+)\)", md.read_text())
     for name in (f"{BLOCK}_layout.png", f"{BLOCK}.lef", "dda_in_sizing.png",
-                 "dda_in_sizing_current.png", f"{BLOCK}_ac.png"):
+                 "dda_in_sizing_current.png", f"{BLOCK}_cmloop.png"):
         assert name in links, f"{md} does not link {name}"
     for name in links:
         assert (out / name).is_file(), f"{md} links {name}, not in {out}"
@@ -111,8 +112,9 @@ def test_simulate_writes_its_decks_under_build(spec, folders, monkeypatch):
 def test_sizing_plots_go_under_build(tmp_path, monkeypatch):
     """Both sizing studies draw into build/<block>/sizing/ (the datasheet copies from there),
     creating the folder."""
-    assert sizing.PNG == BUILD / "dda_in" / "sizing" / "dda_in_sizing.png"
-    assert sizing.PNG_CURRENT == BUILD / "dda_in" / "sizing" / "dda_in_sizing_current.png"
+    sizing = runpy.run_path(str(blocks.load("dda_in").dir / "sizing.py"))
+    assert sizing["PNG"] == BUILD / "dda_in" / "sizing" / "dda_in_sizing.png"
+    assert sizing["PNG_CURRENT"] == BUILD / "dda_in" / "sizing" / "dda_in_sizing_current.png"
     sweep = runpy.run_path(str(blocks.load("offset_loop").dir / "sizing.py"))
     assert sweep["PNG"] == BUILD / "offset_loop" / "sizing" / "offset_loop_sweep.png"
     # the sweep's plot makes its folder: a fresh build has none (run_path hands back a
@@ -133,7 +135,7 @@ def test_cace_refuses_a_stale_sheet(spec, tmp_path, monkeypatch):
 
     def no_run(*a, **k):
         raise AssertionError("CACE ran on a stale sheet")
-    monkeypatch.setattr(cace_sheet, "subprocess", SimpleNamespace(run=no_run))
+    monkeypatch.setattr(cace_sheet, "subprocess", SimpleNamespace(run=no_run, Popen=no_run))
     stale.write_text("# an older sheet\n")
     with pytest.raises(cace_sheet.SheetError, match=rf"{re.escape(str(stale))}: stale: run `make cases`"):
         cace_sheet.run(spec, BLOCK, "short")

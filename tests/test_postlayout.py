@@ -2,7 +2,7 @@
 extraction may only cost: bandwidth falls, sensor-referred noise rises."""
 import pytest
 
-from pavo import check
+from pavo import blocks, check
 
 CI = ["tt_3v3_typ", "ss_3v0_wcs", "ff_3v6_bcs"]
 
@@ -14,19 +14,15 @@ def test_extracted_meets_every_row(spec, block, pex_results, corner):
 
 
 @pytest.mark.parametrize("corner", CI)
-def test_extraction_only_costs(sch_results, pex_results, corner):
-    # wiring only adds capacitance: bandwidth may only drop and the sensor-referred
-    # noise may only rise (README: the hv model setting of extracted devices); a block without them (offset_loop) holds its integrating capacitance,
-    # which wiring can only grow (every block has at least one of the three)
+def test_extraction_only_costs(block, sch_results, pex_results, corner):
+    """Wiring only adds capacitance: what the block declares it may only move one way does
+    (block.yaml extraction, e.g. bandwidth falls, sensor-referred noise rises: README, the
+    hv model setting of extracted devices; an integrating capacitance rises)."""
     s, p = sch_results[corner], pex_results[corner]
-    held = [k for k in ("bw_mhz", "noise_nv", "c_int_pf") if k in s]
-    assert held
-    if "bw_mhz" in s:
-        assert p["bw_mhz"] <= s["bw_mhz"], (p["bw_mhz"], s["bw_mhz"])
-    if "noise_nv" in s:
-        assert p["noise_nv"] >= s["noise_nv"], (p["noise_nv"], s["noise_nv"])
-    if "c_int_pf" in s:
-        assert p["c_int_pf"] >= s["c_int_pf"], (p["c_int_pf"], s["c_int_pf"])
+    for fig, way in blocks.load(block).extraction.items():
+        assert fig in s and fig in p, f"{block}: extraction.{fig} names a figure the benches do not give"
+        ok = p[fig] <= s[fig] if way == "falls" else p[fig] >= s[fig]
+        assert ok, f"{block}: {fig} {way} under extraction, seen {s[fig]} -> {p[fig]} at {corner}"
     # the same bias: extraction adds no DC path
     assert p["idd_ua"] == pytest.approx(s["idd_ua"], rel=0.01)
 

@@ -39,6 +39,7 @@ def test_sensor_referred_noise_two_paths(spec, block, sch_results, corner):
     assert f["noise_node_nv"] < 0.8 * f["noise_nv"]
 
 
+@pytest.mark.parametrize("block", [b for b in blocks.names() if blocks.load(b).has_mc], scope="session")
 def test_monte_carlo_is_repeatable(spec, block, sch_results):
     """The same seed gives the same draws: every Monte Carlo figure comes out again."""
     again = flow.simulate(block, schematic.netlist(block), "sch_repeat", "short",

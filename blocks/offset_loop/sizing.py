@@ -28,7 +28,7 @@ import numpy as np
 
 from pavo import BUILD, ngspice
 
-F_INT = 28e3            # Hz: the drawn design's filter corner at tt (spec f_int row: 14-76 kHz)
+F_INT = 28e3            # Hz: the drawn design's filter corner at tt (inside the spec's f_int row)
 V_LIN = 1.07            # V: I Rs of the drawn design (tail 1.06 uA, Rs 2 x 1.02 MOhm)
 C_AREA = 1.5e-15        # F/um2, cap_cmim (cornerCAP.lib cap_typ)
 MIM_EDGE = 1.2          # um added to each plate side (the drawn 25 um plates' cells are 26.2 um)

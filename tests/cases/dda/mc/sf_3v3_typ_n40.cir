@@ -37,7 +37,7 @@ set num_threads=1
 * A second path to the 1 kHz figures: the same sample's DC shifts of the output for a
 * 20 mV step of the input common mode and of VDD (op, no ac), against the 1 mV
 * differential step; the smallest ratio over the samples (the reported figure) is
-* held against the ac one (flow.cross_figures: rr_dc). Per sample the two part where
+* held against the ac one (figures.py derive: rr_dc). Per sample the two part where
 * the CM or supply gain nearly cancels and the step's second order shows.
 setplot const
 let n = 40

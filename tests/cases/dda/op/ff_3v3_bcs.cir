@@ -33,9 +33,9 @@ Icmn 0 outn dc 0 ac 0
 set num_threads=1
 op
 let idd_ua = -i(vdd)*1e6
+echo PAVO idd_ua = $&idd_ua
 let vout_cm = (v(outp)+v(outn))/2
 let vout_diff = v(outp)-v(outn)
-echo PAVO idd_ua = $&idd_ua
 echo PAVO vout_cm = $&vout_cm
 echo PAVO vout_diff = $&vout_diff
 * the CMFB's error: output common mode against the VCM reference it is told to hold

@@ -22,9 +22,9 @@ CLn outn 0 {cload}
 set num_threads=1
 op
 let idd_ua = -i(vdd)*1e6
+echo PAVO idd_ua = $&idd_ua
 let vout_cm = (v(outp)+v(outn))/2
 let vout_diff = v(outp)-v(outn)
-echo PAVO idd_ua = $&idd_ua
 echo PAVO vout_cm = $&vout_cm
 echo PAVO vout_diff = $&vout_diff
 .endc

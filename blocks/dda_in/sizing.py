@@ -1,6 +1,8 @@
 """Input-pair sizing of dda_in: width, length, current and device type of the
 first stage, for the best SNR referred to the sensor's dC at the chopping
-frequency f0 = 1 MHz, at tt / 3.3 V.
+frequency f0 = 1 MHz, at tt / 3.3 V. Built on pavo.devices (the device and
+diode-load benches, interpolation, load sizing); dda_in's stage, its model,
+the screen and the report are here.
 
 Noise reference (spec/spec.yaml `noise_reference`, pavo/sensor.py): the
 stage's input-referred noise is its output noise over |dVout/dv_oc|,
@@ -30,16 +32,22 @@ strong-inversion capacitance: the pair sits in weak/moderate inversion where
 the intrinsic Cgs is far below 2/3 W L Cox, and Cgb, absent from the
 formula, is a large part of the gate load.
 
+Limits: the screen holds every candidate to dda_in's rows of spec/spec.yaml
+(gain, bandwidth, idd, offset), read at run time by `spec_limits`; nothing
+here copies them. The constants below are engineering targets inside those
+rows (GAIN_TARGET, OFFSET_TARGET, I_BIAS_ALLOW, SAT_MIN) and the study's grids.
+
 Steps (one ngspice thread per run, runs spread over PAVO_JOBS or min(3, cpu)
-processes by pavo.ngspice.run_many; everything under build/sizing/):
-1. device bench: each input device type and L at each per-side current, on a
-   coarse width grid (every other point of W_GRID), its gate driven through
-   the sensor's Cs as in the stage: op (gm, gds, cgs, cgb, cgd, cgsol,
-   cgdol), the gate's total capacitance Cgg from the AC divider (it also
-   holds the gate-bulk overlap, which PSP reports nowhere), the noise charge
-   at f0 and its 1/f part (v_pair = q / (Cs + Cgg));
-   load bench: the diode load (the other type, 2x L) on a width grid at each
-   current: gm + gds, drain-current noise at f0, diode voltage;
+processes by pavo.ngspice.run_many; every run under build/dda_in/sizing/runs/):
+1. device bench (pavo.devices): each input device type and L at each per-side
+   current, on a coarse width grid (every other point of W_GRID), its gate
+   driven through the sensor's Cs as in the stage: op (gm, gds, cgs, cgb,
+   cgd, cgsol, cgdol), the gate's total capacitance Cgg from the AC divider
+   (it also holds the gate-bulk overlap, which PSP reports nowhere), the
+   noise charge at f0 and its 1/f part (v_pair = q / (Cs + Cgg));
+   load bench (pavo.devices): the diode load (the other type, 2x L) on a
+   width grid at each current: gm + gds, drain-current noise at f0, diode
+   voltage;
 2. the model: device data interpolated to W_GRID, the load sized for gain
    GAIN_TARGET at the model's optimum (iterated), e_sensor(W) as above;
 3. an ngspice width sweep of the stage (sensor-driven, noisy 1 GOhm bias,
@@ -47,27 +55,23 @@ processes by pavo.ngspice.run_many; everything under build/sizing/):
    either side of the model's optimum: e_sensor two ways, gain, bandwidth;
 4. the recommended design, re-checked in ngspice at tt (noise, gain, BW), at
    ss_3v0 / ff_3v6 with a tail mirror (output CM level, tail headroom), and
-   a 40-run mismatch Monte Carlo of its input offset beside the Pelgrom
+   a MC_RUNS-run mismatch Monte Carlo of its input offset beside the Pelgrom
    estimate.
 
-Run `python -m pavo sizing` (table + build/dda_in/sizing/dda_in_sizing*.png)."""
+Run `python -m pavo sizing --block dda_in` (table +
+build/dda_in/sizing/dda_in_sizing*.png)."""
 import math
-import os
-import re
 
 import numpy as np
 
-from . import BUILD
-from .benches import F_NOISE, mc_control
-from .sensor import Sensor, k_oc, zf_per_nv
+from pavo import BUILD, devices
+from pavo.benches import F_NOISE, mc_control
+from pavo.devices import CARD, EPS_OX, KT, MODEL, device_on_grid, load_at
+from pavo.sensor import Sensor, k_oc, zf_per_nv
 
-KT = 1.380649e-23 * 300.15      # 27 C, the kit's nominal temperature
 VDD = 3.3
 R_BIAS = 1e9                    # noisy sense-node bias (bench stand-in for the reset)
-GAIN_TARGET = 3.3               # 10.4 dB; spec row 8.9..11.9 dB
-GAIN_WINDOW_DB = (8.9, 11.9)
-BW_MIN = 10e6
-IDD_MAX = 120e-6                # the stage's supply row
+GAIN_TARGET = 3.3               # 10.4 dB, the seed paper's stage gain; inside the spec's gain row
 I_BIAS_ALLOW = 20e-6            # kept for the tail mirror's reference branch
 DEVICES = ("nmos", "pmos")      # input pair type; the diode loads are the other type
 LENGTHS = (0.5e-6, 1.0e-6)
@@ -87,38 +91,55 @@ WL_MIN = 0.3e-6
 WL_GRID = np.round(WL_MIN * 2.0 ** np.arange(8), 9)
 # Pelgrom sigma(dVgs) [V m] (KIT_NOTES: diode-pair MC, 100 runs); pmos: upper end
 A_VT = {"nmos": 10e-3 * 1e-6, "pmos": 8.4e-3 * 1e-6}
-OFFSET_LIMIT = 15e-3            # spec row: |mean| + 3 sigma of 40 MC runs
-OFFSET_TARGET = 10e-3           # 3 sigma aimed at: a 40-run estimate scatters (KIT_NOTES)
+# 3 sigma aimed at, below the spec's offset row (|mean| + 3 sigma of the MC):
+# a 40-run estimate scatters (KIT_NOTES), so the Pelgrom figure keeps a margin
+OFFSET_TARGET = 10e-3
 SNR_TIE_DB = 0.5                # a lower current within this of the best is preferred
 SAT_MIN = 0.2                   # pair Vds - Vdsat at tt 3.3 V (model)
-# the brief's formula, card values (sg13g2_moshv_parm.lib, pre_layout=1):
-# toxo and lov of sg13g2_hv_nmos_psp / sg13g2_hv_pmos_psp
-EPS_OX = 3.9 * 8.8541878e-12
-CARD = {"nmos": dict(tox=7.4256e-9, lov=63.866e-9), "pmos": dict(tox=6.945e-9, lov=34.71e-9)}
 # tail mirror of the corner check: L = 2 um, width per uA of tail current
 TAIL_L = 2e-6
 TAIL_W_PER_UA = {"nmos": 1.0e-6, "pmos": 3.0e-6}
 MC_RUNS, MC_SEED = 40, 11
 CORNERS = {"tt_3v3": ("tt", 3.3), "ss_3v0": ("ss", 3.0), "ff_3v6": ("ff", 3.6)}
-OUT = BUILD / "sizing"
+RUNS = BUILD / "dda_in" / "sizing" / "runs"         # decks and run folders (pavo.devices)
 # the plots are a run's output, under build/ (never the committed docs/): `make datasheet`
 # copies them from build/dda_in/sizing/ into the datasheet's folder
 PNG = BUILD / "dda_in" / "sizing" / "dda_in_sizing.png"
 PNG_CURRENT = BUILD / "dda_in" / "sizing" / "dda_in_sizing_current.png"
-MODEL = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+# the spec rows the screen reads (spec/spec.yaml, block dda_in) and the unit each is read in
+LIMIT_ROWS = {"gain": "dB", "bandwidth": "MHz", "idd": "uA", "offset": "mV"}
 
 
 def _block():
-    from . import blocks
+    from pavo import blocks
     return blocks.load("dda_in")
 
 
+def spec_limits(spec=None):
+    """dda_in's limits from spec/spec.yaml (read now, never copied), in SI units:
+    gain_db (min, max) in dB, bw_min in Hz, idd_max in A, offset_max in V."""
+    from pavo import spec as specmod
+    sp = spec or specmod.load()
+    rows = {r.id: r for r in sp.rows("dda_in")}
+    for rid, unit in LIMIT_ROWS.items():
+        if rid not in rows:
+            raise KeyError(f"{sp.path}: block dda_in has no '{rid}' row (the sizing screen reads it)")
+        if rows[rid].unit != unit:
+            raise ValueError(f"{sp.path}: dda_in row '{rid}' is in {rows[rid].unit}, the sizing screen reads {unit}")
+    g, b, p, o = (rows[k] for k in LIMIT_ROWS)
+    lim = dict(gain_db=(float(g.min), float(g.max)), bw_min=float(b.min) * 1e6,
+               idd_max=float(p.max) / 1e6, offset_max=float(o.max) / 1e3)
+    # the targets are aims inside the rows: a spec change that crosses one is an error here
+    if not lim["gain_db"][0] <= 20 * math.log10(GAIN_TARGET) <= lim["gain_db"][1]:
+        raise ValueError(f"GAIN_TARGET {GAIN_TARGET} outside the spec's dda_in gain row ({g.limit_text()} dB)")
+    if OFFSET_TARGET > lim["offset_max"]:
+        raise ValueError(f"OFFSET_TARGET {OFFSET_TARGET * 1e3:g} mV above the spec's dda_in offset row "
+                         f"({o.limit_text()} mV)")
+    return lim
+
+
 def _other(dev):
-    return "pmos" if dev == "nmos" else "nmos"
-
-
-def _jobs():
-    return int(os.environ.get("PAVO_JOBS", 0)) or min(3, os.cpu_count() or 1)
+    return devices.other(dev)
 
 
 def _tag(dev, l, i):
@@ -130,141 +151,20 @@ def _combos():
 
 
 def _run_decks(name, decks):
-    """decks: [(tag, text)] -> {tag: {figure: value}}; one run folder each."""
-    from .ngspice import run_many
-    d = OUT / name
-    d.mkdir(parents=True, exist_ok=True)
-    dut = d / "dut.spice"
-    dut.write_text("* no dut: every deck is self-contained\n")
-    jobs = []
-    for tag, text in decks:
-        # every echoed figure is expected: a missing one fails naming the deck
-        names = re.findall(r"^echo PAVO (\w+) =", text, re.M)
-        head, rest = text.split("\n", 1)
-        p = d / f"{tag}.cir"
-        p.write_text(f"{head}\n* expect: {' '.join(names)}\n{rest}")
-        jobs.append((tag, p, dut, d / tag))
-    return run_many(jobs, workers=_jobs())
+    """decks: [(tag, text)] -> {tag: {figure: value}}, under RUNS / name."""
+    return devices._run_decks(RUNS, name, decks)
 
 
 def _points(figs, keys, n):
-    return {k: np.array([figs[f"{k}_{j}"] for j in range(n)]) for k in keys}
+    return devices.points(figs, keys, n)
 
 
 def _dev(name, inst="xm1"):
     # PSP instance inside the kit's subckt wrapper
-    return f"n.{inst}.n{name}"
+    return devices.inst(name, inst)
 
 
 # ------------------------------------------------------- step 1: benches
-DEV_KEYS = ("gm", "gds", "cgs", "cgb", "cgd", "cgsol", "cgdol", "vgs", "vds", "vdss",
-            "cac", "qn", "qfl")
-
-
-def _device_deck(dev, l, i, widths, vd, s):
-    """One input device at per-side current i, its gate driven as the stage's
-    is: through the sensor's Cs = 2 C0 + Cp from Vg (ac 1), biased at Vcm by a
-    noiseless 1 TOhm. Source held by an ideal current source (the tail), AC
-    grounded by 1 F; drain at the expected output level through 10 ohm
-    (noiseless, so no Miller): op, the gate's total capacitance from the
-    divider |v(g)/v(vg)| = Cs / (Cs + Cgg), and the noise charge at f0,
-    q = inoise(Vg) Cs, with its 1/f part. The capacitive drive matters: PSP's
-    induced-gate (igig) term is lower with a capacitive source than with an
-    ideal one (3 % at 40/0.5, 20 uA), and the stage's gate is capacitive."""
-    m, d = MODEL[dev], _dev(MODEL[dev])
-    cs = 2 * s.c0 + s.cp
-    if dev == "nmos":
-        fet = f"XM1 d g s 0 {m} w={{wn}} l={l:g} ng={NG}\nIs s 0 {i:.6g}"
-    else:       # well tied to the source: no body effect, as the pmos pair is drawn
-        fet = f"XM1 d g s s {m} w={{wn}} l={l:g} ng={NG}\nIs vdd s {i:.6g}"
-    body = []
-    for j, w in enumerate(widths):
-        body.append(f"""alterparam wn={w:.6g}
-reset
-op
-let gm = @{d}[gm]
-let gds = @{d}[gds]
-let cgs = @{d}[cgs]
-let cgb = @{d}[cgb]
-let cgd = @{d}[cgd]
-let cgsol = @{d}[cgsol]
-let cgdol = @{d}[cgdol]
-let vgs = abs(@{d}[vgs])
-let vds = abs(@{d}[vds])
-let vdss = abs(@{d}[vdss])
-""" + "".join(f"echo PAVO {k}_{j} = $&{k}\n" for k in DEV_KEYS[:10]) + f"""ac lin 1 {F_NOISE:g} {F_NOISE:g}
-let cac = {cs:.6g}*(1/mag(v(g)) - 1)
-echo PAVO cac_{j} = $&cac
-noise v(d) vg lin 1 {F_NOISE:g} {F_NOISE:g} 1
-setplot noise1
-let qn = inoise_spectrum*{cs:.6g}
-let g = onoise_spectrum/inoise_spectrum
-let qfl = onoise_n.xm1.n{m}_flicker/g*{cs:.6g}
-echo PAVO qn_{j} = $&qn
-echo PAVO qfl_{j} = $&qfl
-destroy all""")
-    return f"""* PAVO sizing: device bench {dev} L={l:g} I={i:g} (written by pavo.sizing)
-.lib cornerMOShv.lib mos_tt
-.param wn=40u
-Vdd vdd 0 {VDD}
-Vcm vcm 0 {_block().vcm:g}
-Vg vg 0 dc 0 ac 1
-Cc vg g {cs:.6g}
-* noiseless by intent: this bench isolates the device's own noise; the gate's
-* DC path (1 Tohm) and the drain's 10 ohm sense resistor are bench parts, and
-* the stage sweep carries the real, noisy 1 Gohm bias
-Rg g vcm 1e12 noisy=0
-Vd dd 0 {vd:.6g}
-Rd dd d 10 noisy=0
-{fet}
-Cs s 0 1
-.control
-set num_threads=1
-""" + "\n".join(body) + "\n.endc\n.end\n"
-
-
-LOAD_KEYS = ("gl", "inl", "infl", "vdiode", "cgg")
-
-
-def _load_deck(dev, l, i, widths):
-    """Diode load of type dev (the pair's other type) at length l and current i:
-    node conductance gm + gds, drain-current noise at f0 (onoise x conductance,
-    the node's capacitance is negligible at f0), its 1/f part, diode voltage."""
-    m, d = MODEL[dev], _dev(MODEL[dev], "xl")
-    if dev == "pmos":
-        fet = f"Vdd vdd 0 dc {VDD} ac 1\nXL d d vdd vdd {m} w={{wl}} l={l:g} ng=1\nIs d 0 {i:.6g}"
-        src = "vdd"
-    else:
-        fet = (f"Vdd vdd 0 dc {VDD}\nVs sl 0 dc 0 ac 1\nXL d d sl sl {m} w={{wl}} l={l:g} ng=1\n"
-               f"Is vdd d {i:.6g}")
-        src = "vs"
-    body = []
-    for j, w in enumerate(widths):
-        body.append(f"""alterparam wl={w:.6g}
-reset
-op
-let gl = @{d}[gm]+@{d}[gds]
-let vdiode = abs(@{d}[vgs])
-let cgg = @{d}[cgg]+@{d}[cgsol]+@{d}[cgdol]
-echo PAVO gl_{j} = $&gl
-echo PAVO vdiode_{j} = $&vdiode
-echo PAVO cgg_{j} = $&cgg
-noise v(d) {src} lin 1 {F_NOISE:g} {F_NOISE:g} 1
-setplot noise1
-let inl = onoise_spectrum*op1.gl
-let infl = onoise_n.xl.n{m}_flicker*op1.gl
-echo PAVO inl_{j} = $&inl
-echo PAVO infl_{j} = $&infl
-destroy all""")
-    return f"""* PAVO sizing: diode load bench {dev} L={l:g} I={i:g} (written by pavo.sizing)
-.lib cornerMOShv.lib mos_tt
-.param wl=1u
-{fet}
-.control
-set num_threads=1
-""" + "\n".join(body) + "\n.endc\n.end\n"
-
-
 def _vd_guess(dev):
     # the input device's drain at about the stage's output level (a diode load
     # of the other type at its gain-3.3 density): only gds and Cgd depend on it
@@ -272,69 +172,29 @@ def _vd_guess(dev):
 
 
 def benches(s=Sensor()):
-    """Step 1: device and load benches for every combination, in parallel."""
+    """Step 1: device and load benches (pavo.devices) for every combination, in
+    parallel; the device's gate driven through the sensor's Cs = 2 C0 + Cp."""
     wdev = W_GRID[::DEV_EVERY]
+    cs = 2 * s.c0 + s.cp
+    vcm = _block().vcm
     decks = []
     for dev, l, i in _combos():
         t = _tag(dev, l, i)
-        decks.append((f"dev_{t}", _device_deck(dev, l, i, wdev, _vd_guess(dev), s)))
-        decks.append((f"load_{t}", _load_deck(_other(dev), 2 * l, i, WL_GRID)))
+        decks.append((f"dev_{t}", devices.device_deck(dev, l, i, wdev, _vd_guess(dev), cs, F_NOISE, VDD, vcm, NG)))
+        decks.append((f"load_{t}", devices.load_deck(_other(dev), 2 * l, i, WL_GRID, F_NOISE, VDD)))
     f = _run_decks("bench", decks)
     out = {}
     for dev, l, i in _combos():
         t = _tag(dev, l, i)
-        out[(dev, l, i)] = dict(w=wdev, cs=2 * s.c0 + s.cp, **_points(f[f"dev_{t}"], DEV_KEYS, len(wdev)),
-                                load=dict(w=WL_GRID,
-                                          **_points(f[f"load_{t}"], LOAD_KEYS, len(WL_GRID))))
+        out[(dev, l, i)] = dict(devices.device_data(f[f"dev_{t}"], wdev, cs),
+                                load=devices.load_data(f[f"load_{t}"], WL_GRID))
     return out
 
 
 # ------------------------------------------------------- step 2: the model
-def _spline(x, y, xq, log_y=True):
-    from scipy.interpolate import CubicSpline
-    lx = np.log(np.asarray(x, float))
-    yy = np.log(np.asarray(y, float)) if log_y else np.asarray(y, float)
-    s = CubicSpline(lx, yy)(np.log(np.asarray(xq, float)))
-    return np.exp(s) if log_y else s
-
-
-def device_on_grid(b, w=W_GRID):
-    """Device data interpolated (cubic in log W) from the bench's coarse grid."""
-    cgdt = b["cgd"] + b["cgdol"]
-    return dict(w=np.asarray(w, float),
-                gm=_spline(b["w"], b["gm"], w), gds=_spline(b["w"], b["gds"], w),
-                ctot=_spline(b["w"], b["cac"], w),              # the gate's total Cgg
-                cgdt=_spline(b["w"], cgdt, w),                  # Cgd incl. cgdol: Miller
-                cgs=_spline(b["w"], b["cgs"] + b["cgsol"], w),  # Cgs incl. cgsol
-                cgb=_spline(b["w"], b["cgb"], w),
-                # the pair's noise as an equivalent gate voltage: q / (Cs + Cgg)
-                vn2=_spline(b["w"], (b["qn"] / (b["cs"] + b["cac"])) ** 2, w),
-                vfl2=_spline(b["w"], (b["qfl"] / (b["cs"] + b["cac"])) ** 2, w),
-                vgs=_spline(b["w"], b["vgs"], w, log_y=False),
-                vdss=_spline(b["w"], b["vdss"], w, log_y=False))
-
-
-def load_at(ld, wl):
-    """Load data at width wl (cubic in log W_L)."""
-    return {k: float(_spline(ld["w"], ld[k], wl, log_y=(k != "vdiode"))) for k in LOAD_KEYS}
-
-
 def size_load(ld, g_target, clip=False):
-    """Load width whose gm + gds equals g_target (monotone: cubic in log-log).
-    Below the narrowest load's conductance the narrowest load is drawn (the
-    gain then exceeds the target: the sweep reports it); above the bench's
-    widest, an error unless clip (first guesses only)."""
-    lg, lw = np.log(ld["gl"]), np.log(ld["w"])
-    if g_target <= ld["gl"][0]:
-        return float(ld["w"][0])
-    if clip:
-        g_target = min(g_target, float(ld["gl"][-1]))
-    if math.log(g_target) > lg[-1]:
-        raise ValueError(f"load conductance {g_target:.3g} S above the load bench's widest "
-                         f"({ld['gl'][-1]:.3g} S): extend WL_GRID")
-    from scipy.interpolate import CubicSpline
-    wl = float(np.exp(CubicSpline(lg, lw)(math.log(g_target))))
-    return max(WL_MIN, round(wl / 0.05e-6) * 0.05e-6)
+    """Load width for gm + gds = g_target (pavo.devices.size_load), at least WL_MIN."""
+    return devices.size_load(ld, g_target, clip=clip, w_min=WL_MIN)
 
 
 def e_sensor(d, lo, s=Sensor(), ctot=None, f=F_NOISE):
@@ -381,7 +241,7 @@ def model(b, dev, l, i, s=Sensor()):
     """The model on W_GRID for one (device, L, current): the load sized for
     GAIN_TARGET at the model's own optimum (iterated), e_sensor(W), the brief's
     formula's curve with the same noise."""
-    d = device_on_grid(b)
+    d = device_on_grid(b, W_GRID)
     ld = b["load"]
     # start: the load re-sized at every W (gain 3.3 everywhere) -> optimum
     g_t = d["gm"] / GAIN_TARGET - d["gds"]
@@ -441,7 +301,7 @@ def _core(dev, l, i, wl, wname="{wn}", ng=NG, ngl=1, tail="ideal"):
 
 def _sensor_front(s):
     """Sensor-driven sense nodes with the benches' noisy 1 GOhm bias to Vcm."""
-    from .sensor import subckt
+    from pavo.sensor import subckt
     return subckt(s) + f"""Vcm vcm 0 {_block().vcm:g}
 Vm vm 0 dc 0 ac 1
 Emn vmn 0 vm 0 -1
@@ -521,7 +381,7 @@ destroy all"""
 def _stage_deck(dev, l, i, wl, widths, s, title="width sweep"):
     body = [f"alterparam wn={w:.6g}\nreset\n" + _stage_point(dev, j, s) for j, w in enumerate(widths)]
     return (f"* PAVO sizing: stage {title} {dev} L={l:g} I={i:g}/side, load W={wl:.6g} "
-            f"(written by pavo.sizing)\n.lib cornerMOShv.lib mos_tt\n.param wn=40u\nVdd vdd 0 {VDD}\n"
+            f"(written by blocks/dda_in/sizing.py)\n.lib cornerMOShv.lib mos_tt\n.param wn=40u\nVdd vdd 0 {VDD}\n"
             + _sensor_front(s) + _core(dev, l, i, wl) + ".control\nset num_threads=1\n"
             + "\n".join(body) + "\n.endc\n.end\n")
 
@@ -561,7 +421,7 @@ def _corner_deck(dev, l, i, w, ng, wl, ngl, corner, s):
     mos, vdd = CORNERS[corner]
     m = MODEL[dev]
     d1, d3, d5 = _dev(m, "xm1"), _dev(MODEL[_other(dev)], "xm3"), _dev(m, "xm5")
-    return (f"* PAVO sizing: recommended stage at {corner}, tail mirror (written by pavo.sizing)\n"
+    return (f"* PAVO sizing: recommended stage at {corner}, tail mirror (written by blocks/dda_in/sizing.py)\n"
             f".lib cornerMOShv.lib mos_{mos}\nVdd vdd 0 {vdd:g}\n"
             + _sensor_front(s) + _core(dev, l, i, wl, f"{w:.6g}", ng, ngl, tail="mirror")
             + f""".control
@@ -589,7 +449,7 @@ echo PAVO load_vgs = $&load_vgs
 def _mc_deck(dev, l, i, w, ng, wl, ngl):
     """Input offset MC: the stage (ideal tail) driven by an ideal differential
     source around Vcm; per sample the output at vid = 0 and 1 mV."""
-    return (f"* PAVO sizing: recommended stage, input offset MC (written by pavo.sizing)\n"
+    return (f"* PAVO sizing: recommended stage, input offset MC (written by blocks/dda_in/sizing.py)\n"
             f".lib cornerMOShv.lib mos_tt_mismatch\nVdd vdd 0 {VDD}\nVcm vcm 0 {_block().vcm:g}\n"
             f"Vid vid 0 0\nEp inp vcm vid 0 0.5\nEn inn vcm vid 0 -0.5\n"
             + _core(dev, l, i, wl, f"{w:.6g}", ng, ngl)
@@ -643,12 +503,15 @@ def offset_trade(mo, dev, l, s=Sensor(), steps=8):
     return [design_point(mo, dev, l, W_GRID[k], s) for k in range(mo["k"], min(len(W_GRID), mo["k"] + steps + 1))]
 
 
-def screen(models, sw, s=Sensor()):
+def screen(models, sw, s=Sensor(), lim=None):
     """Per combination: the drawn width (W_opt, or the first grid width above it
     whose Pelgrom 3 sigma <= OFFSET_TARGET) and why a combination is out:
-    I budget (2 I + I_BIAS_ALLOW > IDD_MAX), G gain or B bandwidth outside the
-    rows at the sweep's optimum, S the pair's saturation margin < SAT_MIN,
-    O no width of the grid meets the offset target."""
+    I budget (2 I + I_BIAS_ALLOW over the spec's idd row), G gain or B bandwidth
+    outside the spec's rows at the sweep's optimum, S the pair's saturation
+    margin < SAT_MIN, O no width of the grid meets the offset target.
+    lim: spec_limits() (read from the spec when not given)."""
+    lim = lim or spec_limits()
+    lo_db, hi_db = lim["gain_db"]
     rows = {}
     for key, mo in models.items():
         dev, l, i = key
@@ -657,9 +520,9 @@ def screen(models, sw, s=Sensor()):
         trade = offset_trade(mo, dev, l, s)
         draw = next((p for p in trade if p["offset3s"] <= OFFSET_TARGET), None)
         why = ""
-        why += "I" if 2 * i + I_BIAS_ALLOW > IDD_MAX else ""
-        why += "G" if not GAIN_WINDOW_DB[0] <= st["gain"][j] <= GAIN_WINDOW_DB[1] else ""
-        why += "B" if st["bw"][j] < BW_MIN else ""
+        why += "I" if 2 * i + I_BIAS_ALLOW > lim["idd_max"] else ""
+        why += "G" if not lo_db <= st["gain"][j] <= hi_db else ""
+        why += "B" if st["bw"][j] < lim["bw_min"] else ""
         why += "S" if mo["sat"][mo["k"]] < SAT_MIN else ""
         why += "O" if draw is None else ""
         rows[key] = dict(key=key, ok=not why, why=why, trade=trade, draw=draw,
@@ -667,12 +530,14 @@ def screen(models, sw, s=Sensor()):
     return rows
 
 
-def recommend(models, sw, s=Sensor()):
+def recommend(models, sw, s=Sensor(), lim=None):
     """Among the combinations that pass `screen`, the lowest e_sensor at the
     drawn width; but the lowest current whose e_sensor is within SNR_TIE_DB of
     that (more current buys little once the bias resistor and 1/f dominate).
-    The drawn width is rounded to 0.1 um, the load re-sized at it."""
-    rows = screen(models, sw, s)
+    The drawn width is rounded to 0.1 um, the load re-sized at it.
+    lim: spec_limits() (read from the spec when not given)."""
+    lim = lim or spec_limits()
+    rows = screen(models, sw, s, lim)
     feas = [r for r in rows.values() if r["ok"]]
     if not feas:
         raise RuntimeError("no candidate meets budget, gain, bandwidth, saturation and offset")
@@ -690,7 +555,7 @@ def recommend(models, sw, s=Sensor()):
                 best=best["key"], trade=pick["trade"],
                 drawn=design_point(mo, dev, l, W_REF, s) if dev == "nmos" and l == 0.5e-6 else None,
                 reason=(f"lowest e_sensor at the drawn width among candidates with 2 I + "
-                        f"{I_BIAS_ALLOW * 1e6:g} uA <= {IDD_MAX * 1e6:g} uA, gain and BW in their rows, "
+                        f"{I_BIAS_ALLOW * 1e6:g} uA <= {lim['idd_max'] * 1e6:g} uA, gain and BW in their rows, "
                         f"pair saturated, 3 sigma offset <= {OFFSET_TARGET * 1e3:g} mV; then the lowest "
                         f"current within {SNR_TIE_DB} dB of that"))
 
@@ -698,8 +563,7 @@ def recommend(models, sw, s=Sensor()):
 # ------------------------------------------------------------------ report
 def device_flicker_share(b, w=W_REF):
     """1/f share of a device's own noise power at f0, at width w (bench grid)."""
-    k = int(np.argmin(abs(b["w"] - w)))
-    return float((b["qfl"][k] / b["qn"][k]) ** 2)
+    return devices.device_flicker_share(b, w)
 
 
 def analyse(s=Sensor()):
@@ -707,13 +571,14 @@ def analyse(s=Sensor()):
     device, W, L, ng, i_side, W_load / L_load / ng_load, e_sensor (model, and
     the ngspice check per corner), zF/rtHz, the SNR penalty of the drawn
     width, Pelgrom and MC offset, and the brief's formula's optimum and error."""
+    lim = spec_limits()         # the spec's rows first: a bad spec fails before any run
     b = benches(s)
     models = {}
     for key, bb in b.items():
         models[key] = model(bb, *key, s=s)
         models[key]["bench"] = bb
     sw = sweeps(models, s)
-    rec = recommend(models, sw, s)
+    rec = recommend(models, sw, s, lim)
     rec["check"] = check_design(rec, s)
     key = (rec["device"], rec["L"], rec["i_side"])
     mo, st = models[key], sw[key]
@@ -725,7 +590,7 @@ def analyse(s=Sensor()):
     rec["formula"] = fo
     n_points = (sum(len(bb["w"]) + len(bb["load"]["w"]) for bb in b.values())
                 + sum(len(v["w"]) for v in sw.values()) + len(CORNERS) + 2 * MC_RUNS)
-    return dict(benches=b, models=models, sweeps=sw, recommendation=rec, sensor=s,
+    return dict(benches=b, models=models, sweeps=sw, recommendation=rec, sensor=s, limits=lim,
                 n_points=n_points, key=key, table=table(models, sw, rec["screen"], s))
 
 
@@ -807,8 +672,9 @@ def plot(r, path=PNG, path_current=PNG_CURRENT):
     s = r["sensor"]
     rb = math.sqrt(2 * 4 * KT / R_BIAS) / (2 * math.pi * F_NOISE) / (2 * s.c0 + s.cp)
     ax.axhline(rb * 1e9, color="k", ls="--", lw=0.8, label="noisy 1 GOhm bias alone")
-    ax.axvline((IDD_MAX - I_BIAS_ALLOW) / 2 * 1e6, color="gray", ls=":", lw=0.9,
-               label=f"stage budget: 2 I + {I_BIAS_ALLOW * 1e6:g} uA <= {IDD_MAX * 1e6:g} uA")
+    idd_max = r["limits"]["idd_max"]
+    ax.axvline((idd_max - I_BIAS_ALLOW) / 2 * 1e6, color="gray", ls=":", lw=0.9,
+               label=f"stage budget: 2 I + {I_BIAS_ALLOW * 1e6:g} uA <= {idd_max * 1e6:g} uA")
     ax.plot(rec["i_side"] * 1e6, rec["check"]["tt_3v3"]["e"] * 1e9, "k*", ms=13, label="chosen (ngspice)")
     ax.set_xscale("log")
     ax.set_xticks([ii * 1e6 for ii in CURRENTS], [f"{ii * 1e6:g}" for ii in CURRENTS])
@@ -849,8 +715,8 @@ def main():
               f"{x['w_formula'] * 1e6:9.2f}{x['formula_cost_db']:5.2f}{x['w_draw'] * 1e6:6.1f}  {x['why'] or '-'}")
     print("  (3s off: Pelgrom 3 sigma input offset [mV] at W_opt, pair + load x gm_L/gm_in; shares of the"
           " output noise power at the sweep's optimum; dB: SNR lost by drawing the formula's W (model);"
-          " Wdraw: W_opt or the first grid W with 3 sigma <= 10 mV; out: I over budget, G gain, B bandwidth,"
-          " S pair saturation margin < 0.2 V, O offset)")
+          f" Wdraw: W_opt or the first grid W with 3 sigma <= {OFFSET_TARGET * 1e3:g} mV; out: I over budget,"
+          f" G gain, B bandwidth, S pair saturation margin < {SAT_MIN:g} V, O offset)")
     print("device 1/f share of its own noise at 1 MHz, W = 40 um (device bench, tt):")
     for l in LENGTHS:
         print(f"  L={l * 1e6:g}: " + ", ".join(
@@ -893,7 +759,7 @@ def main():
     m = c["mc"]
     print(f"  offset MC ({MC_RUNS} runs, mos_tt_mismatch, seed {MC_SEED}, ideal tail): mean"
           f" {m['mean'] * 1e3:.2f} mV, sigma {m['sigma'] * 1e3:.2f} mV, |mean|+3 sigma {m['figure'] * 1e3:.2f} mV"
-          f" (Pelgrom 3 sigma {rec['offset3s'] * 1e3:.1f} mV; row {OFFSET_LIMIT * 1e3:g} mV)")
+          f" (Pelgrom 3 sigma {rec['offset3s'] * 1e3:.1f} mV; row {r['limits']['offset_max'] * 1e3:g} mV)")
     print(f"{r['n_points']} ngspice points; {PNG}, {PNG_CURRENT} written;"
           f" {time.time() - t0:.1f} s")
     return r

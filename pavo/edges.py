@@ -1,0 +1,353 @@
+"""The edge kind of measurement: figures read from a transient's waveforms.
+
+A block's own bench (blocks/<block>/bench/<bench>.ctl) runs a transistor-level transient
+and writes an ascii raw file (`set filetype=ascii`, `write tran.raw v(clk) i(vs) ...`);
+the figures are then read here, in one place, from the waveforms, so that every block
+measures a period, a non-overlap or an injected charge the same way. The block declares
+them in its block.yaml:
+
+    edges:
+      tran:                      # the bench whose deck writes the raw file
+        raw: tran.raw
+        figures:
+          period_ns: {measure: period, signal: v(clk), level: 1.65, scale: 1.0e+9}
+          duty_min: {measure: duty, signal: v(p1), level: 1.65, stat: min}
+          nonoverlap_ns: {measure: nonoverlap, a: v(p1), b: v(p2), level: 1.65, scale: 1.0e+9}
+          qinj_fc: {measure: charge, signal: i(vs), at: v(en), level: 1.65, edge: fall,
+                    window: 100.0e-9, stat: maxabs, scale: 1.0e+15}
+
+Signals are named as ngspice writes them (`v(clk)`, `i(vs)`; case does not matter).
+Times are in seconds, voltages in volts, currents in amperes. A crossing of `level` is
+placed by linear interpolation between the two samples around it; a rise is a step from
+below `level` to at-or-above it, a fall the reverse.
+
+Each measure gives one value per edge, cycle or transition, in time order; `stat` folds
+them into the figure:
+
+  period      signal, level              time between successive rises            (mean)
+  duty        signal, level              per full cycle (rise to next rise): the
+                                         high time over the period                 (mean)
+  nonoverlap  a, b, level                two active-high phases: for each fall of a
+                                         the time to the next rise of b, for each
+                                         fall of b the time to the next rise of a;
+                                         where both are high at once, minus the
+                                         duration of that overlap instead           (min)
+  delay       a, b, level (or level_a    for each edge_a of a, the time to the next
+              and level_b), edge_a,      edge_b of b                               (max)
+              edge_b (rise|fall)
+  rise        signal, low, high          per transition, time from crossing low to
+                                         crossing high (absolute voltages)         (max)
+  fall        signal, low, high          per transition, time from high to low     (max)
+  count       signal, marker, level      rises of signal between successive rises
+                                         of marker (e.g. clocks between resets)    (min)
+  width       signal, level,             pulse widths: rise to fall (high) or fall
+              polarity (high|low)        to rise (low); polarity defaults to high  (min)
+  charge      signal (a current), at,    per edge of `at`, the integral of signal
+              level, edge (rise|fall),   over [t_edge, t_edge + window] (coulomb)  (maxabs)
+              window (s)
+  level       signal, t                  the value at time t                       (first)
+
+Every measure also takes
+  after   (s) ignore edges (and cycles, transitions, overlaps) before this time: start-up
+  stat    min | max | mean | maxabs (the largest magnitude, >= 0) | first | last |
+          count (how many values there were)
+  scale   the result is multiplied by it (1.0e+9 for ns, 1.0e+15 for fC: YAML wants the exponent signed); default 1
+
+An edge with nothing after it before the run ends (the last fall of a with no rise of b
+after it, a charge window that runs past the end) gives no value: the run simply stopped.
+A signal not in the raw file, or a measurement left with no value at all, is an error
+(pavo.ngspice.SimError) naming the figure and why: never a silent pass, never NaN.
+"""
+from collections import namedtuple
+
+import numpy as np
+
+from .ngspice import SimError
+from .schema import SpecError, number
+
+EDGES = ("rise", "fall")
+POLARITIES = ("high", "low")
+STATS = ("min", "max", "mean", "maxabs", "first", "last", "count")
+
+# every argument any measure takes, and what it must be
+ARGS = {"signal": str, "a": str, "b": str, "at": str, "marker": str,
+        "level": number, "level_a": number, "level_b": number, "low": number, "high": number,
+        "t": number, "window": number, "after": number, "scale": number,
+        "edge": EDGES, "edge_a": EDGES, "edge_b": EDGES, "polarity": POLARITIES, "stat": STATS}
+COMMON = ("after", "stat", "scale")
+
+Measure = namedtuple("Measure", "required optional stat fn")
+
+
+# --- reading the waves ---------------------------------------------------------------
+
+def _wave(waves, name, where):
+    """(time, values) of the vector `name`; ngspice lowercases its names."""
+    lower = {k.lower(): k for k in waves}
+    if name not in waves and name.lower() not in lower:
+        raise SimError(f"{where}: no vector '{name}' in the raw file (it has: {', '.join(waves)})")
+    if "time" not in lower:
+        raise SimError(f"{where}: the raw file has no 'time' vector: not a transient")
+    t = np.asarray(waves[lower["time"]], dtype=float)
+    y = np.asarray(waves[name if name in waves else lower[name.lower()]], dtype=float)
+    return t, y
+
+
+def crossings(t, y, level):
+    """(rise times, fall times) of y through level, linearly interpolated. A rise goes from
+    below level to at-or-above it; rises and falls therefore alternate."""
+    above = y >= level
+    i = np.nonzero(above[1:] != above[:-1])[0]            # the sample before each crossing
+    tc = t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+    rising = above[i + 1]
+    return tc[rising], tc[~rising]
+
+
+def _edges(waves, name, level, edge, where, after):
+    t, y = _wave(waves, name, where)
+    r, f = crossings(t, y, level)
+    e = r if edge == "rise" else f
+    return e[e >= after]
+
+
+def _next(times, after_each):
+    """For each time in after_each, the first of `times` at or after it (NaN when none)."""
+    k = np.searchsorted(times, after_each, side="left")
+    out = np.full(len(after_each), np.nan)
+    ok = k < len(times)
+    out[ok] = times[k[ok]]
+    return out
+
+
+def _high_intervals(t, y, level):
+    """(starts, ends) of the runs where y >= level; a run that starts or ends high is cut
+    at the ends of the record (a phase still high at the end overlaps until the end)."""
+    r, f = crossings(t, y, level)
+    starts = np.concatenate(([t[0]], r)) if y[0] >= level else r
+    ends = np.concatenate((f, [t[-1]])) if y[-1] >= level else f
+    return starts, ends
+
+
+def _is_high(intervals, times):
+    """For each time, whether it falls inside one of the (sorted, disjoint) intervals."""
+    starts, ends = intervals
+    k = np.searchsorted(starts, times, side="left") - 1     # started strictly before
+    return (k >= 0) & (ends[np.maximum(k, 0)] >= times) if len(starts) else np.zeros(len(times), bool)
+
+
+# --- the measures: each returns its values in time order -----------------------------
+
+def _period(waves, d, where, after):
+    # rise to rise: a duty-cycle error or a slow fall does not move it
+    r = _edges(waves, d["signal"], d["level"], "rise", where, after)
+    return np.diff(r)
+
+
+def _duty(waves, d, where, after):
+    # per full cycle, so a start-up half cycle or a truncated last one never counts
+    t, y = _wave(waves, d["signal"], where)
+    r, f = crossings(t, y, d["level"])
+    r, f = r[r >= after], f[f >= after]
+    out = []
+    for r0, r1 in zip(r[:-1], r[1:]):
+        fall = f[(f > r0) & (f < r1)]                     # exactly one: crossings alternate
+        out.append((fall[0] - r0) / (r1 - r0))
+    return np.array(out)
+
+
+def _nonoverlap(waves, d, where, after):
+    # Two active-high phases must never be high together (a switched-capacitor charge
+    # would leak through both switches). The margin on each side is the fall of one to the
+    # next rise of the other; when they do overlap, the figure is minus the overlap time,
+    # so a limit "nonoverlap >= x" fails on it rather than reading a gap a cycle later.
+    level = d["level"]
+    ta, ya = _wave(waves, d["a"], where)
+    tb, yb = _wave(waves, d["b"], where)
+    ra, fa = crossings(ta, ya, level)
+    rb, fb = crossings(tb, yb, level)
+    ia, ib = _high_intervals(ta, ya, level), _high_intervals(tb, yb, level)
+    times, values = [], []
+    for falls, other_rises, other_high in ((fa, rb, ib), (fb, ra, ia)):
+        falls = falls[falls >= after]
+        falls = falls[~_is_high(other_high, falls)]       # the other phase still high: an overlap, below
+        gap = _next(other_rises, falls) - falls
+        ok = ~np.isnan(gap)
+        times += list(falls[ok])
+        values += list(gap[ok])
+    # the overlaps: intersections of the two phases' high runs (both lists sorted)
+    (sa, ea), (sb, eb) = ia, ib
+    i = j = 0
+    while i < len(sa) and j < len(sb):
+        s, e = max(sa[i], sb[j], after), min(ea[i], eb[j])
+        if e > s:
+            times.append(e)
+            values.append(-(e - s))
+        if ea[i] < eb[j]:
+            i += 1
+        else:
+            j += 1
+    return np.array(values)[np.argsort(times, kind="stable")]
+
+
+def _delay(waves, d, where, after):
+    la = d.get("level_a", d.get("level"))
+    lb = d.get("level_b", d.get("level"))
+    ea = _edges(waves, d["a"], la, d["edge_a"], where, after)
+    eb = _edges(waves, d["b"], lb, d["edge_b"], where, -np.inf)
+    dt = _next(eb, ea) - ea
+    return dt[~np.isnan(dt)]
+
+
+def _transition(waves, d, where, after, rising):
+    # 10-90 style: from the first threshold to the second without going back across the
+    # first; a glitch that turns back before the second threshold is not a transition
+    t, y = _wave(waves, d["signal"], where)
+    lo_r, lo_f = crossings(t, y, d["low"])
+    hi_r, hi_f = crossings(t, y, d["high"])
+    start, end, back = (lo_r, hi_r, lo_f) if rising else (hi_f, lo_f, hi_r)
+    start = start[start >= after]
+    t_end, t_back = _next(end, start), _next(back, start)
+    ok = ~np.isnan(t_end) & (np.isnan(t_back) | (t_end < t_back))
+    return t_end[ok] - start[ok]
+
+
+def _rise(waves, d, where, after):
+    return _transition(waves, d, where, after, True)
+
+
+def _fall(waves, d, where, after):
+    return _transition(waves, d, where, after, False)
+
+
+def _count(waves, d, where, after):
+    # clocks between successive markers (resets, frame starts): a divider or counter
+    # that skips or adds a clock shows here as an off-by-one
+    s = _edges(waves, d["signal"], d["level"], "rise", where, after)
+    m = _edges(waves, d["marker"], d["level"], "rise", where, after)
+    return np.array([np.count_nonzero((s >= m0) & (s < m1)) for m0, m1 in zip(m[:-1], m[1:])], dtype=float)
+
+
+def _width(waves, d, where, after):
+    t, y = _wave(waves, d["signal"], where)
+    r, f = crossings(t, y, d["level"])
+    start, end = (r, f) if d.get("polarity", "high") == "high" else (f, r)
+    start = start[start >= after]
+    stop = _next(end, start)
+    ok = ~np.isnan(stop)
+    return stop[ok] - start[ok]
+
+
+def _integral(t, y, t0, t1):
+    """Trapezoid integral of y over [t0, t1], the ends interpolated linearly."""
+    inside = (t > t0) & (t < t1)
+    x = np.concatenate(([t0], t[inside], [t1]))
+    v = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(x)) / 2)
+
+
+def _charge(waves, d, where, after):
+    # charge a switch injects on its edge: the current integrated over a window long
+    # enough for the transient to settle, short enough to exclude the next edge
+    t, i = _wave(waves, d["signal"], where)
+    e = _edges(waves, d["at"], d["level"], d["edge"], where, after)
+    w = d["window"]
+    return np.array([_integral(t, i, te, te + w) for te in e if te + w <= t[-1]])
+
+
+def _level(waves, d, where, after):
+    t, y = _wave(waves, d["signal"], where)
+    if not t[0] <= d["t"] <= t[-1]:
+        raise SimError(f"{where}: t = {d['t']:g} s is outside the run ({t[0]:g} to {t[-1]:g} s)")
+    return np.array([np.interp(d["t"], t, y)])
+
+
+MEASURES = {
+    "period": Measure(("signal", "level"), (), "mean", _period),
+    "duty": Measure(("signal", "level"), (), "mean", _duty),
+    "nonoverlap": Measure(("a", "b", "level"), (), "min", _nonoverlap),
+    "delay": Measure(("a", "b", "edge_a", "edge_b"), ("level", "level_a", "level_b"), "max", _delay),
+    "rise": Measure(("signal", "low", "high"), (), "max", _rise),
+    "fall": Measure(("signal", "low", "high"), (), "max", _fall),
+    "count": Measure(("signal", "marker", "level"), (), "min", _count),
+    "width": Measure(("signal", "level"), ("polarity",), "min", _width),
+    "charge": Measure(("signal", "at", "level", "edge", "window"), (), "maxabs", _charge),
+    "level": Measure(("signal", "t"), (), "first", _level),
+}
+
+
+# --- declaration check ---------------------------------------------------------------
+
+def _at(where, *keys):
+    """`where` is the file, optionally followed by ': ' and the path down to the figures
+    (`blocks/clk/block.yaml: edges.tran.figures`); the keys are appended to it."""
+    return where + ("." if ": " in where else ": ") + ".".join(keys)
+
+
+def check(figures, where):
+    """Validate a declaration {figure: {measure: ..., ...}} statically; SpecError naming
+    `where`, the figure and the field."""
+    if not isinstance(figures, dict) or not figures:
+        raise SpecError(f"{where}: expected a mapping of figures, got {figures!r}")
+    for name, d in figures.items():
+        if not isinstance(d, dict):
+            raise SpecError(f"{_at(where, str(name))}: expected a mapping, got {d!r}")
+        m = d.get("measure")
+        if m not in MEASURES:
+            raise SpecError(f"{_at(where, str(name), 'measure')}: {m!r} is not one of {', '.join(MEASURES)}")
+        spec = MEASURES[m]
+        known = ("measure",) + spec.required + spec.optional + COMMON
+        for key, v in d.items():
+            at = _at(where, str(name), str(key))
+            if key not in known:
+                raise SpecError(f"{at}: unknown argument of '{m}' (known: {', '.join(known[1:])})")
+            kind = ARGS.get(key)
+            if v is None:
+                raise SpecError(f"{at}: no value")
+            if isinstance(kind, tuple) and v not in kind:
+                raise SpecError(f"{at}: {v!r} is not one of {', '.join(kind)}")
+            if kind is str and not isinstance(v, str):
+                raise SpecError(f"{at}: expected a vector name (a string), got {v!r}")
+            if kind is number and not (number(v) and np.isfinite(v)):
+                hint = " (YAML reads 1e9 and 1.0e9 as text: write 1.0e+9)" if isinstance(v, str) else ""
+                raise SpecError(f"{at}: expected a number, got {v!r}{hint}")
+        for key in spec.required:
+            if key not in d:
+                raise SpecError(f"{_at(where, str(name), key)}: missing (measure '{m}' needs "
+                                f"{', '.join(spec.required)})")
+        if m == "delay":
+            for key in ("level_a", "level_b"):
+                if key not in d and "level" not in d:
+                    raise SpecError(f"{_at(where, str(name), key)}: missing (give level, or level_a and level_b)")
+        if m in ("rise", "fall") and not d["low"] < d["high"]:
+            raise SpecError(f"{_at(where, str(name), 'high')}: {d['high']!r} is not above low ({d['low']!r})")
+        if m == "charge" and not d["window"] > 0:
+            raise SpecError(f"{_at(where, str(name), 'window')}: {d['window']!r} is not a positive time")
+    return figures
+
+
+# --- measuring -----------------------------------------------------------------------
+
+def _stat(values, stat):
+    return {"min": np.min, "max": np.max, "mean": np.mean, "maxabs": lambda v: np.max(np.abs(v)),
+            "first": lambda v: v[0], "last": lambda v: v[-1], "count": len}[stat](values)
+
+
+def measure(waves, name, d, where):
+    """One figure from the waves (the declaration already checked)."""
+    spec = MEASURES[d["measure"]]
+    at = f"{where}: {name} ({d['measure']})"
+    values = spec.fn(waves, d, at, d.get("after", 0.0))
+    if len(values) == 0:
+        args = ", ".join(f"{k}={d[k]}" for k in spec.required + spec.optional + ("after",) if k in d)
+        raise SimError(f"{at}: nothing to measure: no edge, cycle or transition found ({args})")
+    value = float(_stat(np.asarray(values, dtype=float), d.get("stat", spec.stat))) * d.get("scale", 1.0)
+    if not np.isfinite(value):
+        raise SimError(f"{at}: the value is {value}")
+    return value
+
+
+def measure_all(waves, figures, where):
+    """{figure: float} from the waves ({vector name: [values]}, pavo.ngspice.read_ascii_raw)
+    by the declaration `figures`; `where` names the run (the raw file) in every error."""
+    check(figures, where)
+    return {name: measure(waves, name, d, where) for name, d in figures.items()}

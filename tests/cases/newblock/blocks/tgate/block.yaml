@@ -1,0 +1,32 @@
+# tgate: one CMOS transmission gate (sg13_hv_nmos 2u/0.45u, sg13_hv_pmos 4u/0.45u) between A
+# and B, EN/ENB its complementary gates. The minimal block of a new kind for the flow's own
+# test (tests/cases/newblock): no resistor, no Monte Carlo, a single-ended output, a
+# transient bench read edge by edge. Adding it edits no shared module.
+pins: [VDD, VSS, A, B, EN, ENB]
+outputs: [B]             # single-ended: the shared op bench reads v(b)
+
+# op: the shared measurement; ron, tran: this block's own (bench/<bench>.ctl). `static`
+# holds the gate on (EN at vdd, ENB at 0) with A at vcm; `clocked` toggles it at 1 MHz.
+benches: {op: static, ron: static, tran: clocked}
+vcm: 1.4                 # A's level in the op and tran benches (dda_in's sense-node level)
+cload: 100.0e-15         # on B: a sampling capacitor's order
+resistors: {}            # none
+cross: []                # none
+
+# planted schematic fault: both devices at a quarter of their width; Ron rises 4x and the
+# ron row must fail at tt
+faults:
+  narrow: {instances: "XM[NP]", count: 2, scale: 0.25, benches: [ron], catch: [ron]}
+
+# layout fault the Magic script plants: A strapped to B in metal, LVS must fail
+layout:
+  faults: {short: lvs}
+
+# the transient kind (pavo.edges): figures read edge by edge from the bench's raw file
+# (exponents carry their sign: PyYAML reads 1.0e9 as a string, 1.0e+9 as a number)
+edges:
+  tran:
+    raw: tran.raw
+    figures:
+      period_ns: {measure: period, signal: v(en), level: 1.65, scale: 1.0e+9}
+      qinj_fc: {measure: charge, signal: i(vs), at: v(en), level: 1.65, edge: fall, window: 200.0e-9, stat: maxabs, scale: 1.0e+15}

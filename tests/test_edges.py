@@ -1,0 +1,374 @@
+"""The edge kind (pavo.edges): every measure against analytic PWL waveforms whose edges are
+known, tight enough that a swapped edge, a factor of 2 or a min taken for a max fails; bad
+declarations are SpecError naming the field; a missing signal or no edges is SimError; and
+one real ngspice transient (tests/cases/runner/pwl_edges.cir) read back through the raw file."""
+import numpy as np
+import pytest
+
+from pavo import CASES, edges, ngspice
+from pavo.ngspice import SimError
+from pavo.schema import SpecError
+
+NS, US, PC = 1e-9, 1e-6, 1e-12
+VH, MID = 3.3, 1.65
+T_END = 21.5 * US
+WHERE = "blocks/clk/block.yaml: edges.tran.figures"
+TIME = 1e-15            # 1 fs: the waveforms are exactly linear between samples
+
+# --- the analytic waveforms ----------------------------------------------------------
+# clk: 20 pulses, mid-level (1.65 V) rises at R, falls at F; periods 996..1004 ns and high
+# times 290/300/310 ns vary per cycle, rise 2.0..2.3 ns and fall 5.0..5.4 ns (0-100 %)
+K = np.arange(20)
+PER = (1000 + 2 * ((7 * K[:-1]) % 5 - 2)) * NS
+R = 0.5 * US + np.concatenate(([0.0], np.cumsum(PER)))
+HIGH = (300 + 10 * (K % 3 - 1)) * NS
+F = R + HIGH
+TR = (2.0 + 0.1 * (K % 4)) * NS
+TF = (5.0 + 0.2 * (K % 3)) * NS
+# p1/p2: two phases of 1 us cycles from C: p1 falls 8 ns before p2 rises, p2 falls 12 ns
+# before p1 rises again
+C = 0.3 * US + K * US
+P1 = [(c, c + 480 * NS) for c in C]
+P2 = [(c + 488 * NS, c + 988 * NS) for c in C]
+# q: high, falls D after each clk rise (20..29 ns), rises again 500 ns after the clk rise
+D = (20 + 3 * (K % 4)) * NS
+# bclk: 10 MHz, 70 rises at B; rst rises 30 ns after the bclk rises in MARKS
+B = 0.55 * US + np.arange(70) * 100 * NS
+MARKS = [0, 16, 32, 44, 60]                        # 16, 16, 12, 16 clocks between
+RST_END = np.array([70, 170, 70, 70, 70]) * NS     # the 2nd spans a clock: between falls, 17 and 15
+# en: high 1.2..1.5 us + 2k us; i(vs) after each en rise 5 pC; after each fall Q plus the
+# first half of a ramp pulse across the window's end (1.25 pC) plus 7 pC outside the window
+E = 1.2 * US + np.arange(4) * 2 * US
+G = E + 300 * NS
+Q = np.array([1.0, -5.0, 2.0, 1.5]) * PC
+WIN = 100 * NS
+Q_FALL = Q + 1.25 * PC
+
+
+def pulses(times, tr, tf, v=VH):
+    """PWL breakpoints of pulses given by their mid-level rise and fall times."""
+    times = list(times)
+    tr, tf = np.broadcast_to(tr, len(times)), np.broadcast_to(tf, len(times))
+    pts = [(0.0, 0.0)]
+    for (r, f), a, b in zip(times, tr, tf):
+        pts += [(r - a / 2, 0.0), (r + a / 2, v), (f - b / 2, v), (f + b / 2, 0.0)]
+    return pts
+
+
+def triangle(t0, width, area):
+    return [(t0, 0.0), (t0 + width / 2, 2 * area / width), (t0 + width, 0.0)]
+
+
+def build():
+    sig = {"v(clk)": pulses(zip(R, F), TR, TF),
+           "v(p1)": pulses(P1, 2 * NS, 2 * NS),
+           "v(p2)": pulses(P2, 2 * NS, 2 * NS),
+           "v(bclk)": pulses([(b, b + 50 * NS) for b in B], 2 * NS, 2 * NS),
+           "v(rst)": pulses([(B[m] + 30 * NS, B[m] + w) for m, w in zip(MARKS, RST_END)], 2 * NS, 2 * NS),
+           "v(en)": pulses(zip(E, G), 2 * NS, 2 * NS),
+           "v(flat)": [(0.0, 1.0)]}
+    # overlap: in cycle 3, p2 rises 5 ns before p1 falls; in cycle 6 p2 is a 40 ns pulse
+    # entirely inside p1's high time
+    p2x = list(P2)
+    p2x[3] = (P1[3][1] - 5 * NS, P2[3][1])
+    sig["v(p2x)"] = pulses(p2x, 2 * NS, 2 * NS)
+    p2y = list(P2)
+    p2y[6] = (P1[6][0] + 100 * NS, P1[6][0] + 140 * NS)
+    sig["v(p2y)"] = pulses(p2y, 2 * NS, 2 * NS)
+    q = [(0.0, VH)]
+    for r, d in zip(R, D):
+        q += [(r + d - NS, VH), (r + d + NS, 0.0), (r + 499 * NS, 0.0), (r + 501 * NS, VH)]
+    sig["v(q)"] = q
+    i = [(0.0, 0.0)]
+    for e, g, qk in zip(E, G, Q):
+        i += triangle(e + 10 * NS, 20 * NS, 5 * PC)
+        i += triangle(g + 10 * NS, 20 * NS, qk)
+        i += [(g + 95 * NS, 0.0), (g + 105 * NS, 1e-3), (g + 106 * NS, 0.0)]
+        i += triangle(g + 150 * NS, 20 * NS, 7 * PC)
+    sig["i(vs)"] = i
+    # the samples: a 0.1 ns grid plus every breakpoint (as a simulator's breakpoints), so
+    # each waveform is exactly linear between samples; edges fall between grid points
+    t = np.arange(0.0, T_END, 0.1 * NS)
+    for pts in sig.values():
+        t = np.union1d(t, [p[0] for p in pts])
+    waves = {"time": t}
+    for name, pts in sig.items():
+        x, y = np.array(pts).T
+        assert np.all(np.diff(x) > 0), name
+        waves[name] = np.interp(t, x, y)
+    return waves
+
+
+@pytest.fixture(scope="module")
+def waves():
+    return build()
+
+
+def one(waves, **d):
+    return edges.measure_all(waves, {"f": d}, "test")["f"]
+
+
+# --- crossings -----------------------------------------------------------------------
+
+def test_crossings_interpolate_and_at_level_counts_as_high():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    y = np.array([0.0, 1.0, 3.0, 1.65, 0.0, 3.3])
+    r, f = edges.crossings(t, y, MID)
+    assert r == pytest.approx([1.325, 4.5]) and f == pytest.approx([3.0 + 0.0])
+    # reaching the level exactly is a rise; staying at it is no fall
+    r, f = edges.crossings(np.arange(4.0), np.array([0.0, MID, MID, 3.3]), MID)
+    assert list(r) == [1.0] and len(f) == 0
+
+
+# --- each measure ----------------------------------------------------------------------
+
+def test_period(waves):
+    clk = dict(measure="period", signal="v(clk)", level=MID)
+    assert one(waves, **clk) == pytest.approx(np.mean(PER), abs=TIME)
+    assert one(waves, **clk, stat="min") == pytest.approx(996 * NS, abs=TIME)
+    assert one(waves, **clk, stat="max") == pytest.approx(1004 * NS, abs=TIME)
+    assert one(waves, **clk, stat="first") == pytest.approx(PER[0], abs=TIME)
+    assert one(waves, **clk, stat="last") == pytest.approx(PER[-1], abs=TIME)
+    assert one(waves, **clk, stat="count") == 19
+    assert one(waves, **clk, stat="first", scale=1e9) == pytest.approx(PER[0] / NS, abs=1e-6)
+    # after: the rises before it are not edges; the first period is then R[6] - R[5]
+    assert one(waves, **clk, stat="first", after=R[5] - NS) == pytest.approx(PER[5], abs=TIME)
+    assert one(waves, **clk, stat="count", after=R[5] - NS) == 14
+
+
+def test_duty(waves):
+    duty = HIGH[:-1] / PER                      # per full cycle: the last pulse has no next rise
+    d = dict(measure="duty", signal="v(clk)", level=MID)
+    assert one(waves, **d) == pytest.approx(np.mean(duty), rel=1e-9)
+    assert one(waves, **d, stat="min") == pytest.approx(duty.min(), rel=1e-9)
+    assert one(waves, **d, stat="max") == pytest.approx(duty.max(), rel=1e-9)
+    assert one(waves, **d, stat="count") == 19
+    # at 0.33 V the 10 % points: the high time grows by 0.4 (tr + tf), the period by the
+    # change of 0.4 tr from one rise to the next
+    lo = (HIGH[:-1] + 0.4 * (TR[:-1] + TF[:-1])) / (PER - 0.4 * np.diff(TR))
+    assert one(waves, signal="v(clk)", measure="duty", level=0.33, stat="first") == pytest.approx(lo[0], rel=1e-9)
+
+
+def test_nonoverlap_both_sides(waves):
+    d = dict(measure="nonoverlap", a="v(p1)", b="v(p2)", level=MID)
+    assert one(waves, **d) == pytest.approx(8 * NS, abs=TIME)                 # default min
+    assert one(waves, **d, stat="max") == pytest.approx(12 * NS, abs=TIME)
+    # 20 falls of p1 each followed by p2; 19 falls of p2 followed by p1 (the last is not)
+    assert one(waves, **d, stat="count") == 39
+    assert one(waves, **d, stat="mean") == pytest.approx((20 * 8 + 19 * 12) / 39 * NS, abs=TIME)
+    assert one(waves, **d, stat="first") == pytest.approx(8 * NS, abs=TIME)
+    # the same pair the other way round: the same set of gaps
+    assert one(waves, **dict(d, a="v(p2)", b="v(p1)"), stat="max") == pytest.approx(12 * NS, abs=TIME)
+
+
+def test_overlap_is_negative(waves):
+    d = dict(measure="nonoverlap", a="v(p1)", b="v(p2x)", level=MID)
+    assert one(waves, **d) == pytest.approx(-5 * NS, abs=TIME)
+    assert one(waves, **d, stat="max") == pytest.approx(12 * NS, abs=TIME)
+    assert one(waves, **d, stat="count") == 39           # the overlap replaces that cycle's gap
+    assert one(waves, **dict(d, a="v(p2x)", b="v(p1)")) == pytest.approx(-5 * NS, abs=TIME)
+    # a pulse of b entirely inside a's high time: minus its whole width
+    assert one(waves, **dict(d, b="v(p2y)")) == pytest.approx(-40 * NS, abs=TIME)
+    # after: the overlap is before it, so not counted
+    assert one(waves, **d, after=C[4]) == pytest.approx(8 * NS, abs=TIME)
+
+
+def test_delay(waves):
+    d = dict(measure="delay", a="v(clk)", b="v(q)", level=MID, edge_a="rise", edge_b="fall")
+    assert one(waves, **d) == pytest.approx(29 * NS, abs=TIME)               # default max
+    assert one(waves, **d, stat="min") == pytest.approx(20 * NS, abs=TIME)
+    assert one(waves, **d, stat="mean") == pytest.approx(np.mean(D), abs=TIME)
+    assert one(waves, **d, stat="count") == 20
+    # the other edge of b: q rises 500 ns after each clk rise
+    assert one(waves, **dict(d, edge_b="rise")) == pytest.approx(500 * NS, abs=TIME)
+    # the other edge of a: from each clk fall to the next q fall (the next cycle)
+    fall_to_q = R[1:] + D[1:] - F[:-1]
+    assert one(waves, **dict(d, edge_a="fall")) == pytest.approx(fall_to_q.max(), abs=TIME)
+    # separate levels: q's 10 % point is 0.8 ns after its mid-level (2 ns fall)
+    sep = dict(measure="delay", a="v(clk)", b="v(q)", level_a=MID, level_b=0.33, edge_a="rise", edge_b="fall")
+    assert one(waves, **sep) == pytest.approx(29.8 * NS, abs=TIME)
+
+
+def test_rise_and_fall(waves):
+    rise = dict(measure="rise", signal="v(clk)", low=0.33, high=2.97)
+    fall = dict(rise, measure="fall")
+    assert one(waves, **rise) == pytest.approx(0.8 * TR.max(), abs=TIME)     # default max
+    assert one(waves, **rise, stat="min") == pytest.approx(0.8 * TR.min(), abs=TIME)
+    assert one(waves, **rise, stat="count") == 20
+    assert one(waves, **fall) == pytest.approx(0.8 * TF.max(), abs=TIME)
+    assert one(waves, **fall, stat="min") == pytest.approx(0.8 * TF.min(), abs=TIME)
+    assert one(waves, **fall, stat="first") == pytest.approx(0.8 * TF[0], abs=TIME)
+    # 20-80 %: 0.6 of the ramp
+    assert one(waves, **dict(rise, low=0.66, high=2.64), stat="last") == pytest.approx(0.6 * TR[-1], abs=TIME)
+
+
+def test_count(waves):
+    d = dict(measure="count", signal="v(bclk)", marker="v(rst)", level=MID)
+    assert one(waves, **d) == 12                                               # default min
+    assert one(waves, **d, stat="max") == 16
+    assert one(waves, **d, stat="first") == 16
+    assert one(waves, **d, stat="mean") == pytest.approx(15.0)
+    assert one(waves, **d, stat="count") == 4
+
+
+def test_width(waves):
+    d = dict(measure="width", signal="v(clk)", level=MID)
+    assert one(waves, **d) == pytest.approx(290 * NS, abs=TIME)               # default min, high
+    assert one(waves, **d, stat="max") == pytest.approx(310 * NS, abs=TIME)
+    assert one(waves, **d, stat="count") == 20
+    low = R[1:] - F[:-1]
+    assert one(waves, **d, polarity="low") == pytest.approx(low.min(), abs=TIME)
+    assert one(waves, **d, polarity="low", stat="max") == pytest.approx(low.max(), abs=TIME)
+    assert one(waves, **d, polarity="low", stat="count") == 19
+
+
+def test_charge(waves):
+    d = dict(measure="charge", signal="i(vs)", at="v(en)", level=MID, edge="fall", window=WIN)
+    assert one(waves, **d) == pytest.approx(np.abs(Q_FALL).max(), rel=1e-9)   # default maxabs: 3.75 pC
+    assert one(waves, **d, stat="max") == pytest.approx(Q_FALL.max(), rel=1e-9)
+    assert one(waves, **d, stat="min") == pytest.approx(Q_FALL.min(), rel=1e-9)
+    assert one(waves, **d, stat="first") == pytest.approx(Q_FALL[0], rel=1e-9)
+    assert one(waves, **d, stat="last", scale=1e15) == pytest.approx(Q_FALL[-1] * 1e15, rel=1e-9)
+    assert one(waves, **d, stat="count") == 4
+    # the rise edges carry 5 pC each
+    assert one(waves, **dict(d, edge="rise"), stat="min") == pytest.approx(5 * PC, rel=1e-9)
+    # a window of 200 ns takes the whole straddling pulse (5 pC) and the 7 pC one
+    assert one(waves, **dict(d, window=2 * WIN), stat="first") == pytest.approx(Q[0] + 12 * PC, rel=1e-9)
+
+
+def test_level(waves):
+    t = R[3] + 0.4 * NS                                          # on the ramp, between samples
+    assert one(waves, measure="level", signal="v(clk)", t=t) == pytest.approx(MID + VH * 0.4 * NS / TR[3], rel=1e-9)
+    assert one(waves, measure="level", signal="v(clk)", t=R[3] + 100 * NS) == pytest.approx(VH)
+    assert one(waves, measure="level", signal="V(CLK)", t=0.1 * US) == 0.0    # ngspice names: case-blind
+
+
+def test_measure_all_several_figures(waves):
+    figs = {"period_ns": {"measure": "period", "signal": "v(clk)", "level": MID, "scale": 1.0e9},
+            "nonoverlap_ns": {"measure": "nonoverlap", "a": "v(p1)", "b": "v(p2)", "level": MID, "scale": 1.0e9},
+            "qinj_fc": {"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": MID, "edge": "fall",
+                        "window": WIN, "stat": "maxabs", "scale": 1.0e15}}
+    got = edges.measure_all({k: list(v) for k, v in waves.items()}, figs, "run")
+    assert set(got) == set(figs) and all(type(v) is float for v in got.values())
+    assert got["nonoverlap_ns"] == pytest.approx(8.0, abs=1e-6)
+    assert got["qinj_fc"] == pytest.approx(3750.0, rel=1e-9)
+
+
+# --- declarations ----------------------------------------------------------------------
+
+def test_check_accepts_the_documented_example():
+    figs = {"period_ns": {"measure": "period", "signal": "v(clk)", "level": 1.65, "scale": 1.0e9},
+            "duty_min": {"measure": "duty", "signal": "v(p1)", "level": 1.65, "stat": "min"},
+            "nonoverlap_ns": {"measure": "nonoverlap", "a": "v(p1)", "b": "v(p2)", "level": 1.65, "scale": 1.0e9},
+            "qinj_fc": {"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": 1.65, "edge": "fall",
+                        "window": 100.0e-9, "stat": "maxabs", "scale": 1.0e15},
+            "d": {"measure": "delay", "a": "v(a)", "b": "v(b)", "level_a": 1, "level_b": 2,
+                  "edge_a": "rise", "edge_b": "fall", "after": 1e-6},
+            "w": {"measure": "width", "signal": "v(a)", "level": 1, "polarity": "low"}}
+    assert edges.check(figs, WHERE) is figs
+
+
+@pytest.mark.parametrize("decl, field, says", [
+    ({"measure": "jitter", "signal": "v(clk)"}, "measure", "'jitter' is not one of period, duty"),
+    ({"signal": "v(clk)", "level": 1.65}, "measure", "None is not one of"),
+    ({"measure": "period", "signal": "v(clk)"}, "level", "missing"),
+    ({"measure": "period", "signal": "v(clk)", "level": 1.65, "edge": "rise"}, "edge", "unknown argument of 'period'"),
+    ({"measure": "period", "signal": "v(clk)", "level": "1.65"}, "level", "expected a number"),
+    ({"measure": "period", "signal": "v(clk)", "level": 1.65, "scale": "1e9"}, "scale", "write 1.0e+9"),
+    ({"measure": "period", "signal": "v(clk)", "level": True}, "level", "expected a number"),
+    ({"measure": "period", "signal": 3, "level": 1.65}, "signal", "expected a vector name"),
+    ({"measure": "duty", "signal": "v(p1)", "level": 1.65, "stat": "median"}, "stat",
+     "'median' is not one of min, max, mean, maxabs, first, last, count"),
+    ({"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": 1.65, "edge": "falling", "window": 1e-7},
+     "edge", "'falling' is not one of rise, fall"),
+    ({"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": 1.65, "edge": "fall", "window": -1e-7},
+     "window", "not a positive time"),
+    ({"measure": "width", "signal": "v(a)", "level": 1, "polarity": "up"}, "polarity", "'up' is not one of high, low"),
+    ({"measure": "delay", "a": "v(a)", "b": "v(b)", "edge_a": "rise", "edge_b": "up", "level": 1}, "edge_b",
+     "'up' is not one of rise, fall"),
+    ({"measure": "delay", "a": "v(a)", "b": "v(b)", "edge_a": "rise", "edge_b": "fall", "level_a": 1}, "level_b",
+     "missing"),
+    ({"measure": "rise", "signal": "v(a)", "low": 2.97, "high": 0.33}, "high", "not above low"),
+    ({"measure": "level", "signal": "v(a)", "t": 1e-6, "after": None}, "after", "no value"),
+])
+def test_check_rejects_naming_the_field(decl, field, says):
+    with pytest.raises(SpecError) as e:
+        edges.check({"fig": decl}, WHERE)
+    msg = str(e.value)
+    assert msg.startswith(f"{WHERE}.fig.{field}: "), msg
+    assert says in msg, msg
+
+
+def test_check_rejects_a_figure_that_is_no_mapping():
+    with pytest.raises(SpecError, match=r"^blocks/clk/block.yaml: fig: expected a mapping"):
+        edges.check({"fig": "period"}, "blocks/clk/block.yaml")
+
+
+# --- runs that cannot be measured ------------------------------------------------------
+
+def test_missing_signal_is_an_error(waves):
+    with pytest.raises(SimError, match=r"^run: f \(period\): no vector 'v\(clock\)'"):
+        edges.measure_all(waves, {"f": {"measure": "period", "signal": "v(clock)", "level": MID}}, "run")
+
+
+@pytest.mark.parametrize("decl", [
+    {"measure": "period", "signal": "v(flat)", "level": MID},                       # no edge at all
+    {"measure": "duty", "signal": "v(clk)", "level": 5.0},                          # level never reached
+    {"measure": "period", "signal": "v(rst)", "level": MID, "after": B[60]},        # one rise: no period
+    {"measure": "nonoverlap", "a": "v(flat)", "b": "v(p2)", "level": MID},
+    {"measure": "count", "signal": "v(bclk)", "marker": "v(flat)", "level": MID},
+    {"measure": "rise", "signal": "v(flat)", "low": 0.33, "high": 2.97},
+    {"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": MID, "edge": "fall", "window": 20 * US},
+])
+def test_nothing_to_measure_is_an_error(waves, decl):
+    with pytest.raises(SimError, match=r"^run: f \(\w+\): nothing to measure"):
+        edges.measure_all(waves, {"f": decl}, "run")
+
+
+def test_level_outside_the_run_is_an_error(waves):
+    with pytest.raises(SimError, match="outside the run"):
+        one(waves, measure="level", signal="v(clk)", t=1.0)
+
+
+# --- one real ngspice transient ------------------------------------------------------
+
+def test_ngspice_transient_edges(tmp_path):
+    """PWL sources of known edges (see the deck's header) through ngspice, `tran 1n 10u`;
+    the measures agree with the edges to a thousandth of the 1 ns step."""
+    deck = CASES / "runner" / "pwl_edges.cir"
+    rundir = tmp_path / "run"
+    assert ngspice.run(deck, CASES / "runner" / "dut_divider.spice", rundir) == {"done": 1.0}
+    waves = ngspice.read_ascii_raw(rundir / "tran.raw")
+    figs = {"period": {"measure": "period", "signal": "v(clk)", "level": MID},
+            "periods": {"measure": "period", "signal": "v(clk)", "level": MID, "stat": "count"},
+            "half_period": {"measure": "period", "signal": "v(half)", "level": MID / 2, "stat": "max"},
+            "duty": {"measure": "duty", "signal": "v(clk)", "level": MID, "stat": "min"},
+            "rise": {"measure": "rise", "signal": "v(clk)", "low": 0.33, "high": 2.97},
+            "fall": {"measure": "fall", "signal": "v(clk)", "low": 0.33, "high": 2.97},
+            "gap_min": {"measure": "nonoverlap", "a": "v(p1)", "b": "v(p2)", "level": MID},
+            "gap_max": {"measure": "nonoverlap", "a": "v(p1)", "b": "v(p2)", "level": MID, "stat": "max"},
+            "delay": {"measure": "delay", "a": "v(clk)", "b": "v(p1)", "level": MID, "edge_a": "rise",
+                      "edge_b": "fall"},
+            "q_first": {"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": MID, "edge": "fall",
+                        "window": 100e-9, "stat": "first"},
+            "q_max": {"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": MID, "edge": "fall",
+                      "window": 100e-9},
+            "width": {"measure": "width", "signal": "v(en)", "level": MID},
+            "level": {"measure": "level", "signal": "v(half)", "t": 0.5e-6}}
+    got = edges.measure_all(waves, figs, str(rundir / "tran.raw"))
+    step = 1 * NS
+    assert got["period"] == pytest.approx(1 * US, abs=1e-3 * step)
+    assert got["periods"] == 8
+    assert got["half_period"] == pytest.approx(1 * US, abs=1e-3 * step)
+    assert got["duty"] == pytest.approx(0.3, abs=1e-3 * step / US)
+    assert got["rise"] == pytest.approx(0.8 * 2 * NS, abs=1e-3 * step)
+    assert got["fall"] == pytest.approx(0.8 * 6 * NS, abs=1e-3 * step)
+    assert got["gap_min"] == pytest.approx(8 * NS, abs=1e-3 * step)
+    assert got["gap_max"] == pytest.approx(12 * NS, abs=1e-3 * step)
+    # each clk rise (k + 0.5 us) to the next p1 fall (k + 0.58 us)
+    assert got["delay"] == pytest.approx(80 * NS, abs=1e-3 * step)
+    # 1 V, 2 V, ... triangles of 20 ns into 1 kohm: 10 pC per volt, into the source's + end
+    assert got["q_first"] == pytest.approx(-10 * PC, rel=1e-6)
+    assert got["q_max"] == pytest.approx(20 * PC, rel=1e-6)
+    assert got["width"] == pytest.approx(300 * NS, abs=1e-3 * step)
+    assert got["level"] == pytest.approx(VH / 4, rel=1e-6)     # halfway up clk's first rise, halved by the DUT

@@ -43,8 +43,9 @@ failed run), with one line naming what and where.
 | what | where | committed |
 |---|---|---|
 | specification (every limit, the brief's figure beside it, the reason; the noise reference; cross-check tolerances) | `spec/spec.yaml` | yes |
-| what is specific to a block: pins, benches and their front ends (`*.cir`) and own measurements (`*.ctl`), a loop-gain probe, its cross-checks, planted faults, layout faults and subcells, resistors | `blocks/<block>/block.yaml`, `blocks/<block>/bench/` | yes |
-| a block's own sizing study (offset_loop: the capacitor against gm sweep) | `blocks/<block>/sizing.py` (`make sizing BLOCK=...`) | yes |
+| what a block has (its declaration): pins, outputs (two: differential, one: single-ended), benches and their front ends (`*.cir`) and own measurements (`*.ctl`), kit resistor kinds (or none), a loop-gain probe, the cross-checks it holds (or none), what extraction may only move one way, transient figures read edge by edge, corner libraries and extra supplies, planted faults, layout faults and subcells | `blocks/<block>/block.yaml`, `blocks/<block>/bench/` | yes |
+| the formulas of a block's own benches: derived figures and their cross-checks, information figures, plot panels | `blocks/<block>/figures.py` (optional) | yes |
+| a block's own sizing study (dda_in: the input pair against the sensor; offset_loop: the capacitor against gm sweep), on the shared device characterisation `pavo/devices.py` | `blocks/<block>/sizing.py` (`make sizing BLOCK=...`) | yes |
 | schematic and symbol (xschem) | `blocks/<block>/schematic/` | yes |
 | Magic layout script | `blocks/<block>/layout/` | yes (script and LEF) |
 | CACE datasheet and its xschem testbenches | `blocks/<block>/cace/` | yes |
@@ -53,7 +54,9 @@ failed run), with one line naming what and where.
 | runs: one folder per bench, corner and view | `build/<block>/<bench>/<corner>/<view>/` | no |
 | netlists, GDS, layout picture and LEF, DRC/LVS reports, extraction | `build/<block>/{netlist,layout,drc,lvs,pex}/` | no |
 | figures per corner; sign-off verdicts with the hash of the layout each judged | `build/<block>/results_{sch,pex}.json`, `build/<block>/signoff.json` | no |
-| sizing plots and data | `build/<block>/sizing/` (`dda_in_sizing*.png`, `offset_loop_sweep.png`), `build/sizing/` | no |
+| sizing plots and data | `build/<block>/sizing/` (`dda_in_sizing*.png`, `offset_loop_sweep.png`; dda_in's runs in `runs/`) | no |
+| CACE's sheets as run (absolute paths, one per CI corner in the short form), netlists and runs | `build/<block>/cace/{sheets,netlist,runs}/` | no |
+| the last pytest run's time per test and per shared fixture, with its tier (`make test-times` prints it) | `build/pytest_times.json` | no |
 | the last pytest run's outcome per test (the ledger's test evidence) | `build/pytest_outcomes.json` | no |
 | datasheet of the full form: figures, plots, layout picture, LEF, sizing plots, CACE summary (`make full` or `make datasheet FORM=full`) | `docs/<block>.md`, `docs/*.png`, `docs/<block>.lef`, `docs/<block>_cace.md` | yes |
 | the same for the short form (`make study`, `make datasheet`) | `build/docs/` | no |
@@ -104,7 +107,9 @@ length: gain 3.4 and the output level without CMFB), an nmos tail of four
 3.3 V (49-78 uA over the 45 corners). `docs/dda_in.md` holds the figures per
 corner, schematic and extracted.
 
-`make sizing` (`pavo/sizing.py`) is the brief's first milestone. Against the
+`make sizing BLOCK=dda_in` (`blocks/dda_in/sizing.py`, on the shared device benches of
+`pavo/devices.py`; its screen reads dda_in's gain, bandwidth, current and offset rows from
+the spec) is the brief's first milestone. Against the
 20 fF sensor, on the v_oc reference, with the kit model's real gate load (Cgs,
 Cgb, Cgd with overlap and fringe; the Miller part A Cgd costs gain, not SNR:
 signal and the drain noise fed back through Cgd are divided alike) and the noisy
@@ -301,19 +306,58 @@ runs spread 6.4-14.7 mV over seeds for a 9 mV figure: too few to gate); the
 rppd corner follows the cap corner. One ngspice thread per run, runs spread over
 `nproc` processes (`PAVO_JOBS` overrides).
 
-A block is a folder: `blocks/<block>/block.yaml` (pins, benches and their front
-ends, the schematic faults with the instance each mis-sizes (or a regex of
-instances with their count, and `param: l` to scale a length) and the rows that
-must catch it, the layout faults with the check that must catch each, the subcells
-whose layout it places, the rppd/rhigh sizes, the loop-gain probe (one net, or a
-list for a differential loop) and the cross-checks; for the datasheet the system
-rows its figures stand for and a ratio to a subcell's figure), an optional `sizing.py`,
-its schematic, layout script, CACE template, bench front ends and own measurements
-(`bench/<bench>.ctl`: an `* expect:` line naming the figures it prints, `{mc_runs}`
-and `{mc_seed}` filled from the spec). Adding one edits no shared module; the tests
-are parametrised over `blocks/*/block.yaml`. A hierarchical block's layout script
-runs after its subcells' scripts, in the same folder (`signoff.draw`), and loads
-their cells.
+A block is a folder, and it declares what it has; shared steps and tests follow the
+declaration, and no shared module names a block or one of its figures
+(`tests/test_newblock.py` holds that). `blocks/<block>/block.yaml` gives:
+
+- `pins`, and `outputs`: the pins the shared benches read, two for a differential block
+  (`v(outp)-v(outn)`, `.noise v(outp,outn)`, the op bench's CM and difference) or one for
+  a single-ended block (`v(out)`, the op bench's level);
+- `benches`: bench -> front end (`bench/<front>.cir`); a bench is a shared one (`op`, `ac`,
+  `noise`, `mc`, `cmloop`: `pavo/benches.py`, `pavo/kinds.py`) or the block's own
+  (`bench/<bench>.ctl`, with an `* expect:` line naming the figures it prints, `{mc_runs}`
+  and `{mc_seed}` filled from the spec); a block has a Monte Carlo when it has an `mc` bench;
+- `resistors`: the kit resistor kinds it draws with their segment size (`{rppd: {w, l}}`),
+  `{}` for none: the sign-off rule on the resistors the decks see and the kit fault's
+  proof follow it;
+- `cross`: the cross-checks it holds (possibly none), from the shared kinds' (`noise_sum`,
+  `noise_path`, `cm_t0`, `cm_peak`) or its own `figures.py`;
+- `extraction`: the figures wiring may only move one way (`{bw_mhz: falls, noise_nv: rises}`),
+  held schematic against extracted at every CI corner;
+- `edges`: figures read edge by edge from a transient (`pavo/edges.py`, below);
+- `libs` (default the kit's hv MOS, res and cap corner libraries; `mos_lv` too) and
+  `supplies` (extra sources beside vdd, vss and vcm);
+- `probe` (the loop-gain probe: one net, or a list for a differential loop), `faults`
+  (the schematic faults with the instance each mis-sizes, or a regex of instances with their
+  count, `param: l` to scale a length, and the rows that must catch it), `layout` (the
+  layout faults with the check that must catch each, the subcells whose layout it places),
+  and for the datasheet `system` and `versus`.
+
+Beside it: `figures.py` (optional: `CROSS` {id: (figure, tolerance key)}, `derive(figures)`,
+`INFO`, `PLOTS`), `sizing.py` (optional), the schematic, the layout script, the CACE
+template and the bench front ends. Adding a block edits no shared module; the tests are
+parametrised over `blocks/*/block.yaml` and over what each declares (the Monte Carlo tests
+over blocks with `mc`, the kit-fault tests over resistor kinds). A hierarchical block's
+layout script runs after its subcells' scripts, in the same folder (`signoff.draw`), and
+loads their cells.
+
+**The edge kind** (`pavo/edges.py`). A block's own `.ctl` runs a transistor-level
+transient with a fixed step and a stop given by counts (e.g. `tran 1n 64u`: 64 clocks of
+1000 steps) and writes an ascii raw file; block.yaml `edges.<bench>` names the figures
+Python reads from its waveforms: `period`, `duty`, `nonoverlap` (negative where two
+phases overlap), `delay`, `rise`, `fall`, `count` (e.g. clocks between resets), `width`,
+`charge` (a current integrated over a window after each edge) and `level`, each folded by
+a `stat` (min, max, mean, maxabs, first, last, count) and scaled. `tests/test_edges.py`
+holds every measure against an analytic waveform of known edges, built so that a swapped
+edge, a factor of 2 or a min taken for a max fails, and once through ngspice.
+
+**A block of a new kind**, `tests/cases/newblock/blocks/tgate` (one CMOS transmission
+gate: no resistor, no Monte Carlo, single-ended, a transient read by the edge kind; its
+rows in `tests/cases/newblock/spec_rows.yaml`), runs through `make study`'s every step
+(`PAVO_BLOCKS`, `PAVO_SPEC` and `PAVO_BUILD` point the flow at it) in
+`tests/test_newblock.py`: simulated in both views, DRC clean, LVS matched, its schematic
+and layout faults caught, its datasheet with CACE, and the gate holding it; nothing in
+`pavo/` names it.
 
 ## Tools, and where the brief's packages were replaced
 
@@ -322,8 +366,13 @@ their cells.
   `pavo/cace_sheet.py` fills the block's template `blocks/<block>/cace/datasheet.in.yaml` (limits
   written `spec:<row>.<min|max>`, corner lists `spec:corners.mos` ...) from `spec/spec.yaml` into
   `blocks/<block>/cace/<block>.yaml`, so CACE checks the same limits with the xschem testbenches in
-  `blocks/<block>/cace/templates/`. CACE enumerates conditions as a product (27 sets in its short
-  form). `tests/test_cace.py` holds every figure CACE reports (idd, gain, bandwidth, noise, offset)
+  `blocks/<block>/cace/templates/`. CACE enumerates conditions as a product: the short form's
+  lists (tt/ss/ff, 3.0/3.3/3.6 V, typ/wcs/bcs) would be 27 sets for the three CI corners, so a
+  run (`pavo.cace_sheet.run_sheets`) runs, per CI corner, a copy of the committed sheet with its
+  corner lists narrowed to that corner: the plain decks' paired corners and nothing else, 3
+  sets. The full form runs the committed full sheet's whole product (45 sets, `make full`).
+  The sheets as run carry absolute paths and go to `build/<block>/cace/`, with CACE's
+  netlists and runs. `tests/test_cace.py` holds every figure CACE reports (idd, gain, bandwidth, noise, offset)
   against the plain ngspice deck at the three CI corners within 2 % (seen: 0.05 % at worst, the CSV's
   4 digits; the 40 offset samples agree one by one). CACE 2.13's CLI was seen to exit 2 on a failed
   limit (KIT_NOTES says 0): both the exit code and summary.md's Status column are read. A limited row CACE
@@ -428,7 +477,7 @@ so every miss it reports is the fault's.
 - dda: the CMFB output PBCM opened between the CMFB diode and the loads' gates in the layout:
   KLayout LVS reports a mismatch;
 - offset_loop: the degeneration strings at a quarter of their length (all 16 segments, the
-  brief's): gm 1.19 uA/V against 0.2..0.6 and f_int 95 kHz against 14..76 at tt;
+  brief's): gm 1.19 uA/V and f_int 95 kHz at tt, both above their rows;
 - offset_loop: a MIM plate moved to 0.5 um from its neighbour (the brief's cut MIM spacing):
   the DRC deck reports MIM.b (and TM1.b); one rhigh string's TAIL end opened: LVS mismatch;
   an EXTBlock enclosure cut: Rhi.c and Rhi.e;

@@ -16,8 +16,8 @@
 - `not_in_cace` (top-level key of the template): the spec rows with limits that this sheet does not measure,
   each with its reason: `gain_dev` and `loop_pm` (see below). CACE 2.13 ignores top-level keys it does not
   know, so `pavo/cace_sheet.py` writes it through unchanged.
-- `amp_a.yaml` (short form: MOS tt/ss/ff x VDD 3.0/3.3/3.6 x cap/res typ/wcs/bcs = 27 condition sets, CACE
-  enumerates a product) and `amp_a_full.yaml` (full form: 45 sets): written by `pavo/cace_sheet.py` from the
+- `amp_a.yaml` (short form: MOS tt/ss/ff x VDD 3.0/3.3/3.6 x cap/res typ/wcs/bcs = 27 condition sets as CACE
+  enumerates a product; a run narrows it to the 3 CI corners, one sheet each) and `amp_a_full.yaml` (full form: 45 sets): written by `pavo/cace_sheet.py` from the
   template and the spec (`make cases`, `python -m pavo cases --block amp_a`). Do not edit them.
 - `templates/tb_op.sch`, `tb_ac.sch`, `tb_noise.sch`, `tb_mc_offset.sch`: xschem testbenches (CACE substitutes
   `CACE\{name\}` in the .sch, then netlists it with xschem). They are the plain ngspice decks of
@@ -85,9 +85,9 @@ From the project: `pavo.cace_sheet.run(spec, "amp_a", "short")`, or `python -m p
     ../../.venv/bin/cace cace/amp_a.yaml -s layout -p area drc lvs -j 3 --no-progress-bar   # needs build/amp_a/layout/amp_a.gds
 
 `-s schematic` is required for simulations: the CLI default (`best`) extracts an RC netlist from the layout first.
-Outputs go to `build/amp_a/cace/{netlist,runs}`; summary: `build/amp_a/cace/runs/RUN_*/summary.md`, per
+Outputs go to `build/amp_a/cace/{netlist,runs}`; summary: `build/amp_a/cace/runs/<corner>/RUN_*/summary.md` (the full form: `runs/full/`), per
 parameter `parameters/<name>/simulation_summary.{md,csv}` (results in SI units, 4 digits), per condition set
-`parameters/<name>/run_NN/`. The short form took 273 s here (27 sets x 4 parameters, -j 3; the 27 40-sample
+`parameters/<name>/run_NN/`. Before the paired runs, CACE's product of the short form took 273 s here (27 sets x 4 parameters, -j 3; the 27 40-sample
 Monte Carlo sets take most of it, about 30 s each). Read the Status column of summary.md, not only the
 exit code (`pavo.cace_sheet.run` checks both).
 
@@ -102,4 +102,4 @@ exit code (`pavo.cace_sheet.run` checks both).
 - CACE's short form, run on the schematic, agrees within 2 % with the plain ngspice decks at the CI corners
   (tt_3v3_typ, ss_3v0_wcs, ff_3v6_bcs): idd, cm_err, gain at 1 MHz, hp, bandwidth, k2, vn_in and the output
   offset |mean|+3 sigma (seen: 0.03 % at worst, idd; the CSV's 4 digits). The table is written to
-  `RUN_*/plain_ngspice_compare.md`.
+  `build/amp_a/cace/runs/plain_ngspice_compare.md`.

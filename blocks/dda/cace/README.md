@@ -16,8 +16,8 @@
 - `not_in_cace` (top-level key of the template): the spec rows with limits that this sheet does not measure,
   each with its reason. One row: `cm_pm` (see below). CACE 2.13 ignores top-level keys it does not know (the
   sheet was read and run with it, no warning), so `pavo/cace_sheet.py` writes it through unchanged.
-- `dda.yaml` (short form: MOS tt/ss/ff x VDD 3.0/3.3/3.6 x cap/res typ/wcs/bcs = 27 condition sets, CACE
-  enumerates a product) and `dda_full.yaml` (full form: tt/ss/ff/sf/fs x 3 x 3 = 45 sets): written by
+- `dda.yaml` (short form: MOS tt/ss/ff x VDD 3.0/3.3/3.6 x cap/res typ/wcs/bcs = 27 condition sets as CACE
+  enumerates a product; a run narrows it to the 3 CI corners, one sheet each) and `dda_full.yaml` (full form: tt/ss/ff/sf/fs x 3 x 3 = 45 sets): written by
   `pavo/cace_sheet.py` from the template and the spec (`make cases`, `python -m pavo cases --block dda`).
   Do not edit them.
 - `templates/tb_op.sch`, `tb_ac.sch`, `tb_noise.sch`, `tb_mc_offset.sch`, `tb_swing.sch`: xschem testbenches
@@ -104,9 +104,9 @@ By hand, from `blocks/dda`:
 `-s schematic` is required for simulations: the CLI default (`best`) extracts an RC netlist from the layout first.
 CACE netlists `schematic/dda.sch` from `blocks/dda/schematic`, so the subcell reference
 `../../dda_in/schematic/dda_in.sym` resolves as in `pavo/schematic.py`. Outputs go to
-`build/dda/cace/{netlist,runs}`; summary: `build/dda/cace/runs/RUN_*/summary.md`, per parameter
+`build/dda/cace/{netlist,runs}`; summary: `build/dda/cace/runs/<corner>/RUN_*/summary.md` (the full form: `runs/full/`), per parameter
 `parameters/<name>/simulation_summary.{md,csv}` (results in SI units, 4 digits), per condition set
-`parameters/<name>/run_NN/`. The short form took 182 s here (27 sets x 5 parameters, -j 3; one 40-sample
+`parameters/<name>/run_NN/`. Before the paired runs, CACE's product of the short form took 182 s here (27 sets x 5 parameters, -j 3; one 40-sample
 Monte Carlo set takes about 16 s). Read the Status column of summary.md, not only the exit code
 (`pavo.cace_sheet.run` checks both).
 
@@ -122,4 +122,4 @@ Monte Carlo set takes about 16 s). Read the Status column of summary.md, not onl
   (tt_3v3_typ, ss_3v0_wcs, ff_3v6_bcs): idd, cm_err, gain at 1 MHz, -3 dB bandwidth, k1, k2, aux1_range, vn_in,
   output offset |mean|+3 sigma and swing (seen: 0.15 % at worst, the output offset at ss_3v0_wcs; aux1_range
   0.06 %; the CSV's 4 digits). The table is written to
-  `RUN_*/plain_ngspice_compare.md`.
+  `build/dda/cace/runs/plain_ngspice_compare.md`.

@@ -12,8 +12,8 @@
   - Monte Carlo: `mc_samples: {typical: spec:mc_runs}` (the form's run count), `mc_seed: {typical: spec:mc_seed}`.
 
   An unknown reference (or a limit the spec row does not have) is an error naming the template and the key.
-- `dda_in.yaml` (short form: MOS tt/ss/ff x VDD 3.0/3.3/3.6 x cap/res typ/wcs/bcs = 27 condition sets, CACE
-  enumerates a product) and `dda_in_full.yaml` (full form: tt/ss/ff/sf/fs x 3 x 3 = 45 sets): written by
+- `dda_in.yaml` (short form: MOS tt/ss/ff x VDD 3.0/3.3/3.6 x cap/res typ/wcs/bcs = 27 condition sets as CACE
+  enumerates a product; a run narrows it to the 3 CI corners, one sheet each) and `dda_in_full.yaml` (full form: tt/ss/ff/sf/fs x 3 x 3 = 45 sets): written by
   `pavo/cace_sheet.py` from the template and the spec (`make cases`, `python -m pavo cases`). Do not edit them.
   `pavo/cace_sheet.py` knows nothing of dda_in: a new block adds its own `cace/` folder.
 - `templates/tb_op.sch`, `tb_ac.sch`, `tb_noise.sch`, `tb_mc_offset.sch`: xschem testbenches (CACE substitutes
@@ -58,7 +58,7 @@ By hand, from `blocks/dda_in`:
     ../../.venv/bin/cace cace/dda_in.yaml -s layout -p area drc lvs -j 3 --no-progress-bar   # needs build/dda_in/layout/dda_in.gds
 
 `-s schematic` is required for simulations: the CLI default (`best`) extracts an RC netlist from the layout first.
-Outputs go to `build/dda_in/cace/{netlist,runs}`; summary: `build/dda_in/cace/runs/RUN_*/summary.md`, per parameter
+Outputs go to `build/dda_in/cace/{netlist,runs}`; summary: `build/dda_in/cace/runs/<corner>/RUN_*/summary.md` (the full form: `runs/full/`), per parameter
 `parameters/<name>/simulation_summary.{md,csv}` (results in SI units), per condition set `parameters/<name>/run_NN/`
 (`conditions.yaml`, the `.data` file, ngspice output). Read the Status column of summary.md: CACE 2.13's CLI exited 2
 on a failed limit here, but an exit code is not a verdict (`pavo.cace_sheet.run` checks both).
@@ -70,5 +70,5 @@ on a failed limit here, but an exit code is not a verdict (`pavo.cace_sheet.run`
   the spec's; the conditions that pick the kit's corner libraries are the enumerated ones;
 - sensor, load and bias conditions equal `pavo/sensor.py` and `blocks/dda_in/block.yaml`;
 - CACE's short form, run on the schematic, agrees within 2 % with the plain ngspice decks at the CI corners
-  (tt_3v3_typ, ss_3v0_wcs, ff_3v6_bcs, all in CACE's 27 sets): idd, gain at 1 MHz, -3 dB bandwidth, vn_in and
-  offset |mean|+3 sigma. The table is written to `RUN_*/plain_ngspice_compare.md`.
+  (tt_3v3_typ, ss_3v0_wcs, ff_3v6_bcs, one CACE sheet each): idd, gain at 1 MHz, -3 dB bandwidth, vn_in and
+  offset |mean|+3 sigma. The table is written to `build/dda_in/cace/runs/plain_ngspice_compare.md`.

@@ -16,8 +16,8 @@
 - `not_in_cace` (top-level key of the template): the spec rows with limits that this sheet does not measure,
   each with its reason. One row: `cm_pm` (see below). CACE 2.13 ignores top-level keys it does not know, so
   `pavo/cace_sheet.py` writes it through unchanged.
-- `offset_loop.yaml` (short form: MOS tt/ss/ff x VDD 3.0/3.3/3.6 x cap/res typ/wcs/bcs = 27 condition sets,
-  CACE enumerates a product) and `offset_loop_full.yaml` (full form: 45 sets): written by `pavo/cace_sheet.py`
+- `offset_loop.yaml` (short form: MOS tt/ss/ff x VDD 3.0/3.3/3.6 x cap/res typ/wcs/bcs = 27 condition sets as
+  CACE enumerates a product; a run narrows it to the 3 CI corners, one sheet each) and `offset_loop_full.yaml` (full form: 45 sets): written by `pavo/cace_sheet.py`
   from the template and the spec (`make cases`, `python -m pavo cases --block offset_loop`). Do not edit them.
 - `templates/tb_op.sch`, `tb_gm.sch`, `tb_ac.sch`, `tb_range.sch`, `tb_mc_offset.sch`: xschem testbenches
   (CACE substitutes `CACE\{name\}` in the .sch, then netlists it with xschem). They are the plain ngspice decks
@@ -84,9 +84,9 @@ From the project: `pavo.cace_sheet.run(spec, "offset_loop", "short")`, or
     ../../.venv/bin/cace cace/offset_loop.yaml -s layout -p area drc lvs -j 3 --no-progress-bar   # needs build/offset_loop/layout/offset_loop.gds
 
 `-s schematic` is required for simulations: the CLI default (`best`) extracts an RC netlist from the layout first.
-Outputs go to `build/offset_loop/cace/{netlist,runs}`; summary: `build/offset_loop/cace/runs/RUN_*/summary.md`,
+Outputs go to `build/offset_loop/cace/{netlist,runs}`; summary: `build/offset_loop/cace/runs/<corner>/RUN_*/summary.md` (the full form: `runs/full/`),
 per parameter `parameters/<name>/simulation_summary.{md,csv}` (results in SI units, 4 digits), per condition
-set `parameters/<name>/run_NN/`. The short form took 65 s here (27 sets x 5 parameters, -j 3). Read the
+set `parameters/<name>/run_NN/`. Before the paired runs, CACE's product of the short form took 65 s here (27 sets x 5 parameters, -j 3). Read the
 Status column of summary.md, not only the exit code (`pavo.cace_sheet.run` checks both).
 
 ## Checks (tests/test_cace.py)
@@ -99,4 +99,4 @@ Status column of summary.md, not only the exit code (`pavo.cace_sheet.run` check
 - CACE's short form, run on the schematic, agrees within 2 % with the plain ngspice decks at the CI corners
   (tt_3v3_typ, ss_3v0_wcs, ff_3v6_bcs): idd, cm_err, gm, lin, f_int, a0, out_range and the input offset
   |mean|+3 sigma (seen: 0.06 % at worst, out_range; the CSV's 4 digits). The table is written to
-  `RUN_*/plain_ngspice_compare.md`.
+  `build/offset_loop/cace/runs/plain_ngspice_compare.md`.
