@@ -54,29 +54,58 @@ def tier(item):
     return next((t for t in TIERS if t in marked | used), "gate")
 
 
+def item_block(item):
+    """The block a test is parametrised with (None for a test of no block)."""
+    return getattr(getattr(item, "callspec", None), "params", {}).get("block")
+
+
+_SESSION_BLOCKS = []
+
+
 def pytest_collection_modifyitems(items):
     """Every test carries its tier's marker; the tree check runs last, after every run of
-    the session."""
+    the session. The blocks the selected tests ask for are the ones signed off."""
     for i in items:
         i.add_marker(getattr(pytest.mark, tier(i)))
     last = [i for i in items if i.name == "test_runs_leave_the_tree_as_found"]
     items[:] = [i for i in items if i not in last] + last
+    _SESSION_BLOCKS[:] = [b for b in BLOCKS if any(item_block(i) == b for i in items)]
 
 
-# Time per test (setup + call + teardown), with the setup of a shared fixture counted in
-# the tier of that fixture (the first test to use sch_results does not pay for it alone)
+# Time per test (setup + call + teardown), and of each shared fixture apart, in its tier
+# and with its block: the first test to use sch_results does not pay for it alone
 _TIMES = {}
 _FIXTURE_TIMES = []
 
 
-@pytest.hookimpl(hookwrapper=True)
-def pytest_fixture_setup(fixturedef, request):
-    t0 = time.perf_counter()
-    yield
-    if fixturedef.argname in FIXTURE_TIER:
-        param = getattr(request, "param", None)
-        _FIXTURE_TIMES.append((fixturedef.argname, param, FIXTURE_TIER[fixturedef.argname],
-                               time.perf_counter() - t0, request.node.nodeid))
+class _FixtureClock:
+    """A plugin of the whole session (a conftest hook sees only fixtures of nodes below it,
+    not the session-scoped ones); a fixture is set up in the setup of the test that first
+    needs it, whose time it is taken out of."""
+    test = None
+
+    @pytest.hookimpl(tryfirst=True)
+    def pytest_runtest_setup(self, item):
+        self.test = item.nodeid
+
+    @pytest.hookimpl(hookwrapper=True)
+    def pytest_fixture_setup(self, fixturedef, request):
+        t0 = time.perf_counter()
+        yield
+        if fixturedef.argname in FIXTURE_TIER:
+            _FIXTURE_TIMES.append((fixturedef.argname, _param_block(request), FIXTURE_TIER[fixturedef.argname],
+                                   time.perf_counter() - t0, self.test))
+
+
+def _param_block(request):
+    try:
+        return request.getfixturevalue("block")
+    except Exception:
+        return None
+
+
+def pytest_configure(config):
+    config.pluginmanager.register(_FixtureClock(), "pavo-fixture-clock")
 
 
 @pytest.fixture(scope="session")
@@ -102,35 +131,44 @@ def sch_results(spec, block):
 
 def _sign_off(block):
     from pavo import signoff
+    t0 = time.perf_counter()
     signoff.step_layout(block)
     signoff.step_drc(block)
     signoff.step_lvs(block)
     signoff.step_pex(block)
-    return block
+    return time.perf_counter() - t0
 
 
 _SIGNED = {}
+SIGNOFF_TIMES = {}          # block -> its chain's share of the pool's wall time (pytest_times.json)
 
 
 def _sign_off_every_block():
-    """Layout, DRC, LVS and extraction of every block at once, over PAVO_JOBS processes (or
-    the machine's cores): each block's chain runs on one thread (the DRC deck's threaded
-    mode crashed, signoff.DRC_THREADS), so on CI's two cores two blocks go side by side.
-    A block's failure is kept for that block's tests alone."""
+    """Layout, DRC, LVS and extraction of the session's blocks at once, over PAVO_JOBS
+    processes (or the machine's cores): each block's chain runs on one thread (the DRC
+    deck's threaded mode crashed, signoff.DRC_THREADS), so on CI's two cores two blocks go
+    side by side. A block's failure is kept for that block's tests alone."""
     from concurrent.futures import ProcessPoolExecutor
     jobs = int(os.environ.get("PAVO_JOBS", 0)) or os.cpu_count() or 2
-    with ProcessPoolExecutor(max_workers=min(jobs, len(BLOCKS))) as ex:
+    todo = _SESSION_BLOCKS or BLOCKS
+    t0 = time.perf_counter()
+    with ProcessPoolExecutor(max_workers=min(jobs, len(todo))) as ex:
         # the dearest (hierarchical) first, so that the pool ends together
-        order = sorted(BLOCKS, key=lambda b: -len(blocks.load(b).layout.get("subcells", [])))
+        order = sorted(todo, key=lambda b: -len(blocks.load(b).layout.get("subcells", [])))
         futures = {b: ex.submit(_sign_off, b) for b in order}
+    wall = time.perf_counter() - t0
+    chains = {b: f.result() for b, f in futures.items() if f.exception() is None}
     for b, f in futures.items():
         _SIGNED[b] = f.exception()
+        if b in chains:
+            SIGNOFF_TIMES[b] = wall * chains[b] / sum(chains.values())
 
 
 @pytest.fixture(scope="session")
 def signed_off(block):
-    """Layout, full-deck DRC, deep LVS and extraction, once (every block together, the first
-    time one is asked for); figures recorded in build/<block>/signoff.json (the gate reads them)."""
+    """Layout, full-deck DRC, deep LVS and extraction, once (every block of the session
+    together, the first time one is asked for); figures recorded in
+    build/<block>/signoff.json (the gate reads them)."""
     from pavo import signoff
     if block not in _SIGNED:
         _sign_off_every_block()
@@ -173,12 +211,18 @@ def pytest_sessionfinish(session, exitstatus):
     tmp.write_text(json.dumps(_OUTCOMES, indent=1, sort_keys=True) + "\n")
     tmp.replace(BUILD / "pytest_outcomes.json")
     # the times of this run: a test's own (its setup less the shared fixtures it built) and
-    # each shared fixture's, with their tiers (printed by `python -m pavo.testtimes`)
-    tiers = {i.nodeid: tier(i) for i in session.items}
-    fixtures = [{"fixture": f, "param": str(p), "tier": t, "s": round(s, 2), "first_user": n}
-                for f, p, t, s, n in _FIXTURE_TIMES]
+    # each shared fixture's, with their tiers and blocks (printed by `python -m pavo.testtimes`);
+    # the sign-off pool's wall time is shared out over its blocks by their chains' lengths
+    items = {i.nodeid: i for i in session.items}
+    fixtures = [{"fixture": f, "block": b, "tier": t, "s": round(s, 2), "first_user": n}
+                for f, b, t, s, n in _FIXTURE_TIMES]
     own = dict(_TIMES)
     for f in fixtures:
         own[f["first_user"]] = own.get(f["first_user"], 0.0) - f["s"]
-    tests = [{"test": n, "tier": tiers.get(n, "gate"), "s": round(max(s, 0.0), 2)} for n, s in own.items()]
+    for f in fixtures:
+        if f["fixture"] == "signed_off" and f["block"] in SIGNOFF_TIMES:
+            f["s"] = round(SIGNOFF_TIMES[f["block"]], 2)
+    tests = [{"test": n, "tier": tier(items[n]) if n in items else "gate",
+              "block": item_block(items[n]) if n in items else None, "s": round(max(s, 0.0), 2)}
+             for n, s in own.items()]
     (BUILD / "pytest_times.json").write_text(json.dumps({"tests": tests, "fixtures": fixtures}, indent=1) + "\n")
