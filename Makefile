@@ -35,7 +35,7 @@ test-times: $(VENV)/.installed ## make test held to 2 cores (taskset -c 0,1), th
 full: $(VENV)/.installed ## the full form: every corner (45), 40 Monte Carlo runs
 	$(MAKE) study FORM=full
 
-sizing: $(VENV)/.installed ## capacitance matching: input width vs SNR, analytic and ngspice sweep
+sizing: $(VENV)/.installed ## a block's own sizing study, blocks/BLOCK/sizing.py, where the block has one
 	$(PAVO) sizing
 
 cases: $(VENV)/.installed ## the only step that writes tests/cases/ and the CACE sheets (commit them)
