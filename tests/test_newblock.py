@@ -53,6 +53,37 @@ def test_no_shared_module_names_it():
     assert not (ROOT / "blocks" / NAME).exists()
 
 
+def code_words(path):
+    """The names and the string constants of a module's code: comments and docstrings left
+    out (they may cite a measurement made on a block, the reason of a setting)."""
+    import ast
+    tree = ast.parse(path.read_text())
+    docs = {id(n.body[0].value) for n in ast.walk(tree)
+            if isinstance(n, (ast.Module, ast.FunctionDef, ast.ClassDef)) and n.body
+            and isinstance(n.body[0], ast.Expr) and isinstance(n.body[0].value, ast.Constant)}
+    out = set()
+    for n in ast.walk(tree):
+        if isinstance(n, ast.Name):
+            out.add(n.id)
+        elif isinstance(n, ast.Attribute):
+            out.add(n.attr)
+        elif isinstance(n, ast.Constant) and isinstance(n.value, str) and id(n) not in docs:
+            out |= set(__import__("re").findall(r"\w+", n.value))
+    return out
+
+
+def test_shared_code_names_no_block(tmp_path):
+    """No name or string of the package's code is a block's name: what is specific to a
+    block lives in its folder (a planted one is found)."""
+    from pavo import blocks
+    names = set(blocks.names()) | {NAME}
+    for path in sorted((ROOT / "pavo").glob("*.py")):
+        assert not names & code_words(path), (path.name, names & code_words(path))
+    planted = tmp_path / "planted_module.py"
+    planted.write_text('"""dda_in in a docstring is prose."""\n# dda in a comment too\nx = load("dda_in")\n')
+    assert code_words(planted) & names == {"dda_in"}
+
+
 def test_every_step_passes(flow):
     p, build, _ = flow
     assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-2000:]

@@ -290,7 +290,54 @@ failed; Note: Transient op started ...)`). `tests/test_bad_input.py` holds each.
 The datasheet's worst corner is the max of a max-limited row, the min of a
 min-limited one and the nearest to its limit for a window (`check.worst`).
 
-`make test` on a clean clone held to 2 cores (`taskset -c 0,1`, `.ci/run` with an empty HOME): 24 min 09 s, set-up included (four blocks; 504 tests; the pytest part 23 min 39 s; 21 min 18 s on an earlier run of the same suite); `make study` (short form) 12 min 38 s on 5 cores (`taskset -c 3-7`, PAVO_JOBS=5), leaving `git status` clean; `make full` (the study of all four blocks over 45 corners, 40 Monte Carlo runs each, CACE's full form) 40 min 05 s on 6 cores (`taskset -c 2-7`, PAVO_JOBS=6, measured before issue 14); `make bench` prints each bench's time
+The study's times: `make study` (short form) 7 min 53 s on 5 cores (`taskset -c 3-7`, PAVO_JOBS=5), leaving `git status` clean; `make full` (the study of all four blocks over 45 corners, 40 Monte Carlo runs each, CACE's full form) 40 min 05 s on 6 cores (`taskset -c 2-7`, PAVO_JOBS=6, measured before issue 14); `make bench` prints each bench's time
+(the DRC deck runs single-threaded: its threaded mode crashed here).
+
+## CI's time
+
+CI (`.ci/run`: `make test`, then `make unmet`) must end within 60 minutes on a 2-core
+runner with every block. Measured on a clean clone held to 2 cores (`taskset -c 0,1`,
+`.ci/run` with an empty HOME): **10 min 39 s**, set-up included (four blocks and the
+minimal test block; 570 tests; the pytest part 10 min 05 s). Before issue 15 the same
+suite took 18 min 55 s in pytest (504 tests, measured the same way on ea2b5a3; 21-24 min
+for `.ci/run`).
+
+`make test-times` runs the suite held to 2 cores and prints the time of every test, of
+each shared fixture and of each tier and block (`tests/conftest.py` writes
+`build/pytest_times.json` on every run; nothing asserts a time). Every test is marked with
+its tier, so `pytest -m gate` (or `-m "not cace"`) selects by tier:
+
+| tier | what | tests | before (s) | after (s) |
+|---|---|---:|---:|---:|
+| gate | unit tests and the gate's own edges (`python -m pavo check` on fed figures) | 452 | 167 | 68 |
+| sim | schematic simulations: every block's short form, the Monte Carlo repeat, planted schematic faults, the sizing sweeps | 53 | 49 + the first schematic runs | 137 |
+| signoff | layout, full DRC, LVS, the planted layout faults, the kit fault, the new block's whole flow | 33 | 144 | 169 |
+| pex | the benches on the extracted netlist | 28 | 260 with layout, DRC, LVS and extraction | 175 |
+| cace | CACE's runs against the plain decks | 4 | 514 with the first schematic runs | 55 |
+
+What was cut, all of it repeated work: CACE ran the product of the short form's corner
+lists, 27 condition sets, to agree with 3 plain decks; it now runs the 3 paired corners
+(one narrowed sheet each, `cace_sheet.run_sheets`; the product stays in `make full`). The
+layout, DRC, LVS and extraction of the blocks run side by side (each chain is
+single-threaded), as do a block's planted layout faults. The kit fault's proof (Magic's raw
+GDS fails LVS; an EXTBlock cut raises Rppd.d or Rhi.e) runs once per resistor kind, on the
+smallest block that draws it (dda_in for rppd, offset_loop for rhigh), where it ran on every
+block; `make faults` still runs it on each. The offset loop's sweep runs once, not three
+times; YAML is read with libyaml. No bench lost its short form, no block left CI, no Monte
+Carlo has fewer runs.
+
+**The per-block budget.** Per block today, on 2 cores (its tests and fixtures of every
+tier, the sign-off pool shared out by the length of each chain): dda_in 61 s, offset_loop
+85 s, amp_a 156 s, dda 260 s; the tests of no block 43 s; set-up 34 s. Sixty minutes hold
+fifteen blocks and front_a's transient Monte Carlo when:
+
+- set-up and the block-free tests stay under 2 min;
+- front_a's chopped-transient Monte Carlo (40 runs at one corner) gets 12 min: 36 s per run
+  on each of the two cores, so its transient is made only as long as the offset figure needs;
+- every block stays within **3 min on average** (15 x 3 = 45 min) and none over 5 min
+  (dda, the dearest today, is at 4.3 min: a long Monte Carlo in both views plus its
+  repeat). A block over its share moves its extra benches into `make full`, or gets cheaper
+  benches; its short form never leaves CI.
 (the DRC deck runs single-threaded: its threaded mode crashed here).
 
 Benches (`pavo/benches.py`; a deck is the shared head, the block's front end
