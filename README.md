@@ -296,9 +296,9 @@ The study's times: `make study` (short form) 7 min 53 s on 5 cores (`taskset -c 
 ## CI's time
 
 CI (`.ci/run`: `make test`, then `make unmet`) must end within 60 minutes on a 2-core
-runner with every block. Measured on a clean clone held to 2 cores (`taskset -c 0,1`,
-`.ci/run` with an empty HOME): **10 min 39 s**, set-up included (four blocks and the
-minimal test block; 570 tests; the pytest part 10 min 05 s). Before issue 15 the same
+runner with every block. `make test` on a clean clone held to 2 cores (`taskset -c 0,1`,
+`.ci/run` with an empty HOME): CI_TIME, set-up included (four blocks and the minimal test
+block; 571 tests; the pytest part PYTEST_TIME). Before issue 15 the same
 suite took 18 min 55 s in pytest (504 tests, measured the same way on ea2b5a3; 21-24 min
 for `.ci/run`).
 
