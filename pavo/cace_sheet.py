@@ -170,8 +170,9 @@ CORNER_KEYS = {"corners.mos": "mos", "corners.vdd": "vdd", "corners.cap": "cap"}
 def run_sheets(spec, block, form):
     """The sheets a CACE run of this form runs, written under build/<block>/cace/sheets:
     [(label, path)]. Each is the committed sheet with absolute paths (root: the block's
-    folder; netlist and runs: build/<block>/cace; layout: build/<block>/layout); for the
-    short form one per CI corner, its corner lists narrowed to that corner's values."""
+    folder; netlist and runs: build/<block>/cace, a folder per sheet; layout:
+    build/<block>/layout); for the short form one per CI corner, its corner lists narrowed
+    to that corner's values."""
     b = blocks.get(block)
     tmpl = template(b.name)
     committed = yaml.safe_load(path(b.name, form).read_text())
@@ -199,9 +200,11 @@ def run_sheets(spec, block, form):
         d = copy.deepcopy(committed)
         for key, attr in CORNER_KEYS.items():
             d["default_conditions"][conds[key]]["enumerate"] = [getattr(corner, attr)]
-        # a run folder of its own: the sheets of one run start together, and CACE names
-        # its RUN_* folders by the second
+        # a run folder and a netlist folder of its own: the sheets of one run go together,
+        # CACE names its RUN_* folders by the second, and each CACE writes the DUT's netlist
+        # anew (a shared one was seen rewritten under another's running ngspice: "unknown subckt")
         d["paths"]["runs"] = str(runs_dir(b) / corner.name)
+        d["paths"]["netlist"] = str(BUILD / b.name / "cace" / "netlist" / corner.name)
         out = folder / f"{b.name}_{corner.name}.yaml"
         out.write_text(yaml.safe_dump(d, sort_keys=False, allow_unicode=True))
         sheets.append((corner.name, out))

@@ -228,6 +228,8 @@ def test_short_run_is_the_plain_decks_corners(spec, block):
             assert d["default_conditions"][conds[key]]["enumerate"] == [getattr(corner, attr)], (label, key)
         for key in ("netlist", "runs", "layout"):
             assert Path(d["paths"][key]).is_relative_to(BUILD), (key, d["paths"][key])
+        # each sheet of a run has its own netlist and run folders: they run side by side
+        assert Path(d["paths"]["netlist"]).name == Path(d["paths"]["runs"]).name == label
         # nothing else differs from the committed sheet
         for key in ("parameters", "pins", "name"):
             assert d[key] == committed[key], key
