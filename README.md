@@ -297,8 +297,8 @@ The study's times: `make study` (short form) 7 min 53 s on 5 cores (`taskset -c 
 
 CI (`.ci/run`: `make test`, then `make unmet`) must end within 60 minutes on a 2-core
 runner with every block. `make test` on a clean clone held to 2 cores (`taskset -c 0,1`,
-`.ci/run` with an empty HOME): CI_TIME, set-up included (four blocks and the minimal test
-block; 571 tests; the pytest part PYTEST_TIME). Before issue 15 the same
+`.ci/run` with an empty HOME): 11 min 39 s, set-up included (four blocks and the minimal test
+block; 571 tests; the pytest part 11 min 11 s). Before issue 15 the same
 suite took 18 min 55 s in pytest (504 tests, measured the same way on ea2b5a3; 21-24 min
 for `.ci/run`).
 
@@ -309,11 +309,11 @@ its tier, so `pytest -m gate` (or `-m "not cace"`) selects by tier:
 
 | tier | what | tests | before (s) | after (s) |
 |---|---|---:|---:|---:|
-| gate | unit tests and the gate's own edges (`python -m pavo check` on fed figures) | 452 | 167 | 68 |
-| sim | schematic simulations: every block's short form, the Monte Carlo repeat, planted schematic faults, the sizing sweeps | 53 | 49 + the first schematic runs | 137 |
-| signoff | layout, full DRC, LVS, the planted layout faults, the kit fault, the new block's whole flow | 33 | 144 | 169 |
-| pex | the benches on the extracted netlist | 28 | 260 with layout, DRC, LVS and extraction | 175 |
-| cace | CACE's runs against the plain decks | 4 | 514 with the first schematic runs | 55 |
+| gate | unit tests and the gate's own edges (`python -m pavo check` on fed figures) | 452 | 167 | 80 |
+| sim | schematic simulations: every block's short form, the Monte Carlo repeat, planted schematic faults, the sizing sweeps | 53 | 49 + the first schematic runs | 148 |
+| signoff | layout, full DRC, LVS, the planted layout faults, the kit fault, the new block's whole flow | 34 | 144 | 197 |
+| pex | the benches on the extracted netlist | 28 | 260 with layout, DRC, LVS and extraction | 184 |
+| cace | CACE's runs against the plain decks | 4 | 514 with the first schematic runs | 60 |
 
 What was cut, all of it repeated work: CACE ran the product of the short form's corner
 lists, 27 condition sets, to agree with 3 plain decks; it now runs the 3 paired corners
@@ -327,15 +327,16 @@ times; YAML is read with libyaml. No bench lost its short form, no block left CI
 Carlo has fewer runs.
 
 **The per-block budget.** Per block today, on 2 cores (its tests and fixtures of every
-tier, the sign-off pool shared out by the length of each chain): dda_in 61 s, offset_loop
-85 s, amp_a 156 s, dda 260 s; the tests of no block 43 s; set-up 34 s. Sixty minutes hold
+tier, the sign-off pool shared out by the length of each chain): dda_in 69 s, offset_loop
+97 s, amp_a 166 s, dda 289 s; the tests of no block 49 s; set-up 28 s. (Two other clean runs
+of the same suite took 10 min 39 s and 11 min 45 s: the runner's speed moves by about 10 %.) Sixty minutes hold
 fifteen blocks and front_a's transient Monte Carlo when:
 
 - set-up and the block-free tests stay under 2 min;
 - front_a's chopped-transient Monte Carlo (40 runs at one corner) gets 12 min: 36 s per run
   on each of the two cores, so its transient is made only as long as the offset figure needs;
 - every block stays within **3 min on average** (15 x 3 = 45 min) and none over 5 min
-  (dda, the dearest today, is at 4.3 min: a long Monte Carlo in both views plus its
+  (dda, the dearest today, is at 4.8 min: a long Monte Carlo in both views plus its
   repeat). A block over its share moves its extra benches into `make full`, or gets cheaper
   benches; its short form never leaves CI.
 (the DRC deck runs single-threaded: its threaded mode crashed here).
