@@ -100,6 +100,11 @@ class Block:
         fn = getattr(self.own, "derive", None)
         return fn(figs) if fn else {}
 
+    def derived(self, bench):
+        """Figures the block's formulas derive from a bench's figures (figures.py DERIVED:
+        {bench: names}), which a spec row may hold like the printed ones."""
+        return tuple((getattr(self.own, "DERIVED", {}) or {}).get(bench, ()))
+
     def info(self):
         return tuple(kinds.INFO) + tuple(getattr(self.own, "INFO", ()) or ())
 
@@ -115,7 +120,7 @@ class Block:
 
 
 FAULT = {"instance": str, "instances": str, "count": schema.integer, "param": str, "scale": schema.number,
-         "benches": schema.strings, "catch": schema.strings}
+         "nodes": dict, "benches": schema.strings, "catch": schema.strings}
 SIZE = {"w": schema.number, "l": schema.number}
 NETS = (lambda v: isinstance(v, str) or (schema.strings(v) and len(v) > 0), "a net or a list of nets")
 SYSTEM = (lambda v: isinstance(v, str) or (schema.strings(v) and len(v) == 2), "a system row id or [id, note]")
@@ -145,9 +150,16 @@ def _check(d, path, cross_ids=tuple(kinds.CROSS)):
             raise BlockError(f"{path}: resistors.{kind}: not a kit resistor kind ({', '.join(RESISTOR_KINDS)})")
         schema.mapping(d["resistors"][kind], path, f"resistors.{kind}", SIZE, required=("w", "l"))
     for name, f in (d.get("faults") or {}).items():
-        schema.mapping(f, path, f"faults.{name}", FAULT, required=("scale", "benches", "catch"))
-        if ("instance" in f) == ("instances" in f) or ("instances" in f) != ("count" in f):
-            raise BlockError(f"{path}: faults.{name}: give either instance, or instances with count")
+        # a mis-sized device (scale of w or l), or a mis-wired instance (nodes: {position: net})
+        schema.mapping(f, path, f"faults.{name}", FAULT, required=("benches", "catch"))
+        if ("scale" in f) == ("nodes" in f):
+            raise BlockError(f"{path}: faults.{name}: give either scale (a mis-sized device) or nodes (a mis-wired one)")
+        if ("instance" in f) == ("instances" in f) or ("instances" in f) != ("count" in f) \
+                or ("nodes" in f and "instance" not in f):
+            raise BlockError(f"{path}: faults.{name}: give either instance, or instances with count (nodes: instance)")
+        for pos, net in (f.get("nodes") or {}).items():
+            if not isinstance(pos, int) or isinstance(pos, bool) or pos < 1 or not isinstance(net, str):
+                raise BlockError(f"{path}: faults.{name}.nodes: {{position (1 = the first node): net}}, got {pos!r}: {net!r}")
         if f.get("param", "w") not in ("w", "l"):
             raise BlockError(f"{path}: faults.{name}.param: 'w' or 'l', got {f['param']!r}")
     lay = schema.mapping(d.get("layout") or {}, path, "layout", {"subcells": schema.strings, "faults": dict})

@@ -63,6 +63,12 @@ from collections import namedtuple
 import numpy as np
 
 from .ngspice import SimError
+
+
+class NoEdges(SimError):
+    """A waveform that gave nothing to measure: the circuit did not do what the figure reads
+    (no reset, no second phase). For a clean block an error like any failed run; a planted
+    fault that stops the circuit this way is caught by it (pavo.faults)."""
 from .schema import SpecError, number
 
 EDGES = ("rise", "fall")
@@ -339,7 +345,7 @@ def measure(waves, name, d, where):
     values = spec.fn(waves, d, at, d.get("after", 0.0))
     if len(values) == 0:
         args = ", ".join(f"{k}={d[k]}" for k in spec.required + spec.optional + ("after",) if k in d)
-        raise SimError(f"{at}: nothing to measure: no edge, cycle or transition found ({args})")
+        raise NoEdges(f"{at}: nothing to measure: no edge, cycle or transition found ({args})")
     value = float(_stat(np.asarray(values, dtype=float), d.get("stat", spec.stat))) * d.get("scale", 1.0)
     if not np.isfinite(value):
         raise SimError(f"{at}: the value is {value}")

@@ -9,7 +9,7 @@ Layout faults (a net shorted, a spacing cut) live in pavo.signoff."""
 import re
 
 from . import BUILD
-from . import blocks, flow, schematic, spec as specmod
+from . import blocks, edges, flow, schematic, spec as specmod
 
 
 class FaultNotCaught(AssertionError):
@@ -28,6 +28,23 @@ def scale_param(netlist_text, inst, factor, param="w", count=1):
         val = float(m.group(2)) * (1e-6 if m.group(3) else 1.0) * factor
         return f"{m.group(1)}{val:.6g}"
     return pat.sub(sub, netlist_text)
+
+
+def rewire(netlist_text, inst, nodes, where="fault"):
+    """The netlist with instance `inst`'s nodes moved: {position (1 = first node after the
+    name): new net}. The instance must be there once, and each position must hold a node."""
+    lines = netlist_text.split("\n")
+    hits = [i for i, l in enumerate(lines) if l.split()[:1] == [inst]]
+    if len(hits) != 1:
+        raise ValueError(f"{where}: instance {inst} found {len(hits)} times in the netlist, expected 1")
+    tok = lines[hits[0]].split()
+    last = max(i for i, x in enumerate(tok) if "=" not in x)      # the subckt or model name
+    for pos, net in nodes.items():
+        if not 1 <= int(pos) < last:
+            raise ValueError(f"{where}: {inst} has nodes 1..{last - 1}, not {pos}")
+        tok[int(pos)] = str(net)
+    lines[hits[0]] = " ".join(tok)
+    return "\n".join(lines)
 
 
 def plant(block, name, spec=None):
@@ -57,17 +74,24 @@ def plant(block, name, spec=None):
     # `instance` names one device; `instances` (a regex) with `count` a set of them, e.g.
     # every segment of a resistor string; `param` (w or l, default w) is the size scaled
     text = schematic.netlist(block).read_text()
-    if "instances" in f:
+    if "nodes" in f:            # a mis-wired instance: some of its nodes on other nets
+        text = rewire(text, f["instance"], f["nodes"], where=f"{where}: faults.{name}")
+    elif "instances" in f:
         text = scale_param(text, f["instances"], f["scale"], f.get("param", "w"), int(f["count"]))
     else:
         text = scale_param(text, re.escape(f["instance"]), f["scale"], f.get("param", "w"))
     dut.write_text(text)
     tt = [c for c in spec.corners("short") if c.mos == "tt"]
-    res = flow.simulate(block, dut, view=f"fault_{name}", corners=tt, spec=spec,
-                        benches_run=tuple(f["benches"]))
+    failed = []
+    try:
+        res = flow.simulate(block, dut, view=f"fault_{name}", corners=tt, spec=spec,
+                            benches_run=tuple(f["benches"]))
+    except edges.NoEdges:
+        # the fault stopped what a transient figure reads (no reset at all): every row of
+        # its benches is then unmeasured at tt, the fault's `catch` rows among them
+        res = {c.name: {} for c in tt}
     # every binding row the benches measure, not only `catch`: what else the
     # fault breaks is reported, and a test holds each against the clean schematic
-    failed = []
     for cname, figs in res.items():
         for r in held:
             v = figs.get(r.figure)

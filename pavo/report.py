@@ -66,13 +66,14 @@ def gain_noise_plot(block, spec, folder, corner="tt_3v3_typ"):
 
 def bench_plots(block, folder, corner="tt_3v3_typ"):
     """Plots of a block's benches where their runs left waveforms: the panels the shared
-    kinds and the block's figures.py declare (PLOTS: bench, raw file, x vector, two y
-    vectors with label and axis kind, optional reference lines and limits); schematic
-    solid, extracted dashed. Returns the PNG paths."""
+    kinds and the block's figures.py declare (PLOTS: bench, raw file, x vector, y vectors
+    with label and axis kind, one axis each; optional reference lines, y and x limits and
+    a name for the picture); schematic solid, extracted dashed. Returns the PNG paths."""
     b = blocks.get(block)
     out = []
     for panel in b.plots():
-        fig, axes = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+        n = len(panel["ys"])
+        fig, axes = plt.subplots(n, 1, figsize=(6.4, 5.2 if n <= 2 else 1.4 + 1.1 * n), sharex=True)
         drawn = False
         for view, style in (("sch", "-"), ("pex", "--")):
             path = ngspice.run_dir(b.name, panel["bench"], corner, view) / panel["raw"]
@@ -91,13 +92,15 @@ def bench_plots(block, folder, corner="tt_3v3_typ"):
             axes[i].axhline(y, color="red" if label else "grey", lw=0.6, label=label)
         for i, lo, hi in panel.get("ylim", ()):
             axes[i].set_ylim(lo, hi)
-        axes[1].set_xlabel(panel["xlabel"])
+        if panel.get("xlim"):
+            axes[-1].set_xlim(*panel["xlim"])
+        axes[-1].set_xlabel(panel["xlabel"])
         for ax in axes:
             ax.grid(True, which="both", lw=0.3)
             ax.legend(fontsize=7)
         axes[0].set_title(f"{b.name}, {corner}: {panel['title']}")
         fig.tight_layout()
-        png = folder / f"{b.name}_{panel['bench']}.png"
+        png = folder / f"{b.name}_{panel.get('name', panel['bench'])}.png"
         fig.savefig(png, dpi=90)
         plt.close(fig)
         out.append(png)

@@ -538,10 +538,16 @@ def step_pex(block: str) -> Path:
     _gds(block)
     judged = layout_sha(block)
     spice = pex(block)
-    op = pex_op(block)
     ncap = sum(1 for l in spice.read_text().splitlines() if re.match(r"^C\d", l))
-    _record(block, pex_sha=judged, pex_netlist=os.path.relpath(spice, ROOT), pex_idd_ua=round(op["idd"] * 1e6, 3),
-            pex_vout=list(op["vout"].values()), pex_caps=ncap)
+    _record(block, pex_sha=judged, pex_netlist=os.path.relpath(spice, ROOT), pex_caps=ncap)
+    from . import blocks
+    if "op" not in blocks.load(block).benches:
+        # a block with no operating-point bench (a clock: its figures are transient) is
+        # checked by its own benches on the extracted netlist (make postsim)
+        print(f"{block}: {spice} ({ncap} parasitic caps); no op bench")
+        return spice
+    op = pex_op(block)
+    _record(block, pex_idd_ua=round(op["idd"] * 1e6, 3), pex_vout=list(op["vout"].values()))
     print(f"{block}: {spice} ({ncap} parasitic caps), op: I(VDD) = {op['idd'] * 1e6:.2f} uA, "
           + ", ".join(f"{pin} = {v:.3f} V" for pin, v in op["vout"].items()))
     return spice

@@ -30,6 +30,7 @@ def figures(block, bench, spec):
     if bench == "cmloop" and not own:
         names |= set(kinds.CMLOOP_FIGURES)
     names |= set(b.edges.get(bench, {}).get("figures", {}))
+    names |= set(b.derived(bench))
     return names
 
 

@@ -66,13 +66,15 @@
   evidence:
     - block: rst_diode
     - block: clkgen
-    - row: clkgen.reset_period
+    - row: clkgen.clocks_min
+    - row: clkgen.clocks_max
 
 - id: a_interlock
   brief: "reset and modulation interlocked,"
   evidence:
     - block: clkgen
-    - row: clkgen.dead_time
+    - row: clkgen.t_a
+    - row: clkgen.t_b
 
 - id: a_dda
   brief: "and a two-stage differential difference amplifier."

@@ -194,6 +194,68 @@ blocks:
 
 # Cross-checks: each figure is rebuilt by an independent path, and the two
 # must agree within these tolerances (relative), at every corner and view.
+  clkgen:
+    description: "Topology A's clock: from one 4 MHz input clock, the 1 MHz chopper's two non-overlapping phases and complements for the modulator and the demodulator, and a reset every 16 chopper clocks with its complement, the modulation held around it (seed paper 000, Fig. 26.2.2)"
+    rows:
+      - {id: clocks_min, kind: binding, quantity: "chopper clocks (P1 rises) between two resets, the fewest over the transient", unit: clocks, min: 16, max: 16,
+         bench: tran, figure: clocks_min, brief: "seed paper: the sensing nodes reset to a DC level every 16 clock cycles",
+         reason: "exactly 16 at every reset: rst_diode's droop and the chopped signal's averaging are budgeted over a frame of 16 chopper clocks; one fewer or more is a counter fault"}
+      - {id: clocks_max, kind: binding, quantity: "chopper clocks between two resets, the most over the transient", unit: clocks, min: 16, max: 16,
+         bench: tran, figure: clocks_max, brief: "seed paper: every 16 clock cycles",
+         reason: "the other side of clocks_min: every interval of the transient holds exactly 16"}
+      - {id: period, kind: binding, quantity: chopper period (P1 rise to rise), unit: ns, min: 999, max: 1001,
+         bench: tran, figure: period_ns, brief: "chopping at 1 MHz (the noise row's frequency)",
+         reason: "four input clocks of 250 ns: the counter divides by four exactly, so the chopper sits at the 1 MHz where every noise and gain row is read"}
+      - {id: rst_width_min, kind: binding, quantity: "reset pulse width at mid-rail, the narrowest", unit: ns, min: 150,
+         bench: tran, figure: rst_w_min_ns, brief: "the sensing nodes reset to a DC level",
+         reason: "the reset must settle the sense node (60 fF of sensor and gate through a pMOS diode switch of tens of kOhm at most: tens of ns); 150 ns leaves margin for rst_diode's settling row"}
+      - {id: rst_width_max, kind: binding, quantity: "reset pulse width at mid-rail, the widest", unit: ns, max: 350,
+         bench: tran, figure: rst_w_max_ns, brief: "the modulation is disabled during the bias reset",
+         reason: "the reset and both interlock margins (t_a, t_b >= 50 ns) must fit in the one held half period of 500 ns"}
+      - {id: nol_mod_min, kind: binding, quantity: "non-overlap of the modulator's phases P1, P2 at mid-rail, the least", unit: ns, min: 1.5,
+         bench: tran, figure: nol_p_min_ns, brief: "square-wave modulation from transmission gates",
+         reason: "the two switch pairs of a drive electrode must never conduct together (they would short +Vm to -Vm): with edges of 1 ns at most (rise, fall rows) a gap of 1.5 ns at mid-rail keeps both gates below threshold between them"}
+      - {id: nol_mod_max, kind: binding, quantity: "non-overlap P2 fall to P1 rise at mid-rail, the largest (the other way spans the held half period)", unit: ns, max: 20,
+         bench: tran, figure: nol_p_max_ns, brief: "square-wave modulation",
+         reason: "while both are off the drive electrode floats: 20 ns is 2 % of the half period, and the duty rows hold what it costs"}
+      - {id: nol_demod_min, kind: binding, quantity: "non-overlap of the demodulator's phases D1, D2 at mid-rail, the least", unit: ns, min: 1.5,
+         bench: tran, figure: nol_d_min_ns, brief: "a passive mixer demodulates",
+         reason: "the cross-coupled gates of chop_demod must not short the DDA's two outputs: as nol_mod_min"}
+      - {id: nol_demod_max, kind: binding, quantity: "non-overlap D2 fall to D1 rise at mid-rail, the largest", unit: ns, max: 20,
+         bench: tran, figure: nol_d_max_ns, brief: "a passive mixer demodulates",
+         reason: "while both are off the next stage's input holds: as nol_mod_max"}
+      - {id: duty_p1, kind: binding, quantity: "P1 high time over the chopper period, mean", unit: "%", min: 48, max: 50.5,
+         bench: tran, figure: duty_p1_pct, brief: "square-wave modulation",
+         reason: "50 % less the non-overlap (at most 20 ns, 2 %): a square wave whose two halves the asymmetry rows hold to each other"}
+      - {id: duty_p2, kind: binding, quantity: "P2 high time over the chopper period, mean", unit: "%", min: 48, max: 50.5,
+         bench: tran, figure: duty_p2_pct, brief: "square-wave modulation", reason: "as duty_p1"}
+      - {id: duty_d1, kind: binding, quantity: "D1 high time over the chopper period, mean", unit: "%", min: 48, max: 50.5,
+         bench: tran, figure: duty_d1_pct, brief: "a passive mixer demodulates", reason: "as duty_p1"}
+      - {id: duty_d2, kind: binding, quantity: "D2 high time over the chopper period, mean", unit: "%", min: 48, max: 50.5,
+         bench: tran, figure: duty_d2_pct, brief: "a passive mixer demodulates", reason: "as duty_p1"}
+      - {id: duty_asym_demod, kind: binding, quantity: "|D1 - D2| high time over the period", unit: "%", max: 0.5,
+         bench: tran, figure: asym_d_pct, brief: "residual offset <= 200 uV (system row offset_mc40)",
+         reason: "a demodulator whose phases conduct for different times turns the amplifier's output offset into DC: amp_a's 50 mV (its offset_out row) times the asymmetry, over its ~16x gain from v_oc, must stay within a tenth of the 200 uV residual: 20 uV x 16 / 50 mV = 0.64 %"}
+      - {id: duty_asym_mod, kind: binding, quantity: "|P1 - P2| high time over the period", unit: "%", max: 0.5,
+         bench: tran, figure: asym_p_pct, brief: "square-wave modulation",
+         reason: "a modulator's asymmetry puts a DC part on the drive (the sensor's mismatch times it), which the demodulator moves away from DC; held as the demodulator's, the same generator draws both"}
+      - {id: t_a, kind: binding, quantity: "interlock before the reset: modulator gates off (P1 < 10 %, P1B > 90 %) to the reset gates turning on (RST > 10 %, RSTB < 90 %), the least", unit: ns, min: 50,
+         bench: tran, figure: t_a_ns, brief: "the modulation is disabled during the bias reset",
+         reason: "the last modulation edge's charge must have settled through the DDA (about 10 MHz: 3 time constants are 50 ns) before the reset samples the sense node"}
+      - {id: t_b, kind: binding, quantity: "interlock after the reset: reset gates off (RST < 10 %, RSTB > 90 %) to the modulator gates turning on again, the least", unit: ns, min: 50,
+         bench: tran, figure: t_b_ns, brief: "the reset is turned off before the modulation is turned on again",
+         reason: "the reset's release kicks charge into the sense node; it must be off and settled (as t_a) before the first modulation edge"}
+      - {id: rise, kind: binding, quantity: "10-90 % rise time of every output into its load, the slowest", unit: ns, max: 1.0,
+         bench: tran, figure: rise_ns, brief: "large CMOS transmission gates as the switches",
+         reason: "an edge must finish within the 1.5 ns least non-overlap, and the switches' charge injection is held with edges of about 1 ns (KIT_NOTES)"}
+      - {id: fall, kind: binding, quantity: "90-10 % fall time of every output into its load, the slowest", unit: ns, max: 1.0,
+         bench: tran, figure: fall_ns, brief: "large CMOS transmission gates as the switches", reason: "as rise"}
+      - {id: idd, kind: binding, quantity: "supply current, averaged over two chopper periods at 1 MHz", unit: uA, max: 30,
+         bench: tran, figure: idd_ua, brief: "<= 400 uA for the chain",
+         reason: "amp_a takes up to 250 of the chain's 400 uA; the clock is allowed a fifth of the rest (150 uA) for the VGA and the switches' own needs"}
+      - {id: area, kind: report, quantity: layout bounding box, unit: um2, bench: layout, figure: area_um2,
+         brief: "<= 0.08 mm2 for the front end", reason: "reported: the front end's area row holds the sum"}
+
 checks:
   noise_sum_tol: 0.01     # per-device RSS of .noise vs ngspice's total (KIT_NOTES: OSDI noise summing)
   noise_path_tol: 0.01    # onoise/|dVout/dVm| vs ngspice's inoise, both times k_oc
@@ -204,6 +266,7 @@ checks:
   fint_tol: 0.05          # integrator unity-gain frequency vs gm/(2 pi C), gm with outputs held and C measured
   hp_fu_tol: 0.05            # a servo's closed-loop high-pass corner (ac) vs its loop gain's unity crossing (double injection)
   t1m_tol: 0.1            # |T| at 1 MHz (double injection) vs the first-order hand model: high-pass corner / 1 MHz
+  clk_timing_tol: 0.1     # clkgen: chopper period, reset width and interlock margins vs the counter's hand model (4, 1 and 1/2 input clocks)
 
 # Corners. A corner name is <mos>_<vdd>_<cap>; the rppd/rhigh corner follows
 # the cap corner (typ/bcs/wcs) because both are the passives' process spread.

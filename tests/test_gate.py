@@ -107,10 +107,13 @@ def edges():
         for r in SPEC.rows(b):
             if r.kind != "binding":
                 continue
+            # just inside is 0.1 % in from the limit, or the limit itself for a row of one value
+            # (a count that must be exactly 16)
+            exact = r.min is not None and r.min == r.max
             if r.min is not None:
-                out.append((b, r.id, "min", r.min - EPS * abs(r.min), r.min + EPS * abs(r.min)))
+                out.append((b, r.id, "min", r.min - EPS * abs(r.min), r.min if exact else r.min + EPS * abs(r.min)))
             if r.max is not None:
-                out.append((b, r.id, "max", r.max + EPS * abs(r.max), r.max - EPS * abs(r.max)))
+                out.append((b, r.id, "max", r.max + EPS * abs(r.max), r.max if exact else r.max - EPS * abs(r.max)))
     return out
 
 

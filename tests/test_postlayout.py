@@ -23,8 +23,10 @@ def test_extraction_only_costs(block, sch_results, pex_results, corner):
         assert fig in s and fig in p, f"{block}: extraction.{fig} names a figure the benches do not give"
         ok = p[fig] <= s[fig] if way == "falls" else p[fig] >= s[fig]
         assert ok, f"{block}: {fig} {way} under extraction, seen {s[fig]} -> {p[fig]} at {corner}"
-    # the same bias: extraction adds no DC path
-    assert p["idd_ua"] == pytest.approx(s["idd_ua"], rel=0.01)
+    # the same bias: extraction adds no DC path (where the current is a DC figure; a block
+    # whose current is dynamic declares it under extraction)
+    if "idd_ua" in s and "idd_ua" not in blocks.load(block).extraction:
+        assert p["idd_ua"] == pytest.approx(s["idd_ua"], rel=0.01)
 
 
 def test_gate_passes_and_no_figure_is_unmet(spec, block, sch_results, pex_results, signed_off):

@@ -1,5 +1,6 @@
 """Every block on its schematic at the CI corners: every row of its budget
 holds, the figures are rebuilt by independent paths, the planted faults fail."""
+import re
 from dataclasses import replace
 
 import pytest
@@ -86,7 +87,9 @@ def test_only_kit_devices_and_own_cells(block):
     and kit resistors), no kit macro or standard cell, and so no memory either (PAVO draws
     none: the brief's pattern test for memories has nothing to run on)."""
     text = schematic.netlist(block).read_text().replace("\n+", " ")
-    own = set(blocks.names())
+    # the project's own cells: its blocks, and the subcircuits the block's schematic defines
+    # itself (a clock's logic gates); a kit cell would be an instance of something undefined here
+    own = set(blocks.names()) | set(re.findall(r"^\.subckt (\S+)", text, re.M))
     elements = [l.split() for l in text.splitlines() if l.strip() and l.strip()[0] not in "*.+"]
     assert elements
     for tok in elements:
@@ -98,7 +101,6 @@ def test_only_kit_devices_and_own_cells(block):
 def test_dda_in_loads_twice_the_pair_length():
     """Seed paper: the load devices have 2x the input pair's channel length (their 1/f noise
     falls with W L); dda_in's pmos diode loads XM3/XM4 against its nmos pair XM1/XM2."""
-    import re
     text = schematic.netlist("dda_in").read_text()
     dev = {m.group(1): (m.group(2), float(m.group(3))) for m in
            re.finditer(r"^(XM[1-4]) .*?(sg13_hv_[np]mos) w=\S+ l=([0-9.]+)u", text, re.M)}
@@ -106,3 +108,18 @@ def test_dda_in_loads_twice_the_pair_length():
     assert {dev["XM1"][0], dev["XM2"][0]} == {"sg13_hv_nmos"} and {dev["XM3"][0], dev["XM4"][0]} == {"sg13_hv_pmos"}
     assert dev["XM1"][1] == dev["XM2"][1] and dev["XM3"][1] == dev["XM4"][1]
     assert dev["XM3"][1] == pytest.approx(2 * dev["XM1"][1])
+
+
+def test_rewire_moves_only_the_named_nodes():
+    """A mis-wired planted fault (block.yaml faults: nodes) moves the named nodes of one
+    instance and nothing else; an instance that is not there once, or a position that is
+    no node, is an error before anything runs."""
+    text = "XF2 QB2 QB1 Q2 QB2 VDD VSS clkgen_dff\nXF3 QB3 QB2 Q3 QB3 VDD VSS clkgen_dff\nXM1 d g s b sg13_hv_nmos w=1u l=1u\n"
+    out = faults.rewire(text, "XF3", {2: "QB1"})
+    assert out.splitlines()[1] == "XF3 QB3 QB1 Q3 QB3 VDD VSS clkgen_dff"
+    assert out.splitlines()[0] == text.splitlines()[0] and out.splitlines()[2] == text.splitlines()[2]
+    assert faults.rewire(text, "XM1", {4: "VDD"}).splitlines()[2] == "XM1 d g s VDD sg13_hv_nmos w=1u l=1u"
+    with pytest.raises(ValueError, match="found 0 times"):
+        faults.rewire(text, "XF9", {2: "QB1"})
+    with pytest.raises(ValueError, match="nodes 1..6, not 7"):
+        faults.rewire(text, "XF3", {7: "QB1"})

@@ -112,6 +112,8 @@ def test_pex_runs_with_schematic_pins(block, gds, cdl, sch_results):
     spice = so.pex(block)
     assert so.subckt_pins(spice, block) == list(blocks.load(block).pins)
     assert f"pre_layout={so.PEX_PRE_LAYOUT}" in spice.read_text()
+    if "op" not in blocks.load(block).benches:
+        return          # no operating point to compare: its own benches run on the extracted netlist
     op = so.pex_op(block)
     sch = sch_results["tt_3v3_typ"]
     assert op["idd"] * 1e6 == pytest.approx(sch["idd_ua"], rel=0.01)

@@ -236,6 +236,54 @@ instance, `benches.insert_probe` puts a Vprobe/Iprobe pair on each, and the benc
 them antisymmetrically, so only the differential mode moves. Layout: the servo above
 the DDA, 58.93 x 98.86 um = 5826 um2 (the two cells 5542 um2).
 
+## clkgen today
+
+`clkgen` is topology A's clock (seed paper 000, Fig. 26.2.2: square-wave modulation from one
+digital clock, the sense nodes reset every 16 clock cycles, "the modulation is disabled during
+the bias reset, and the reset is turned off before the modulation is turned on again"), drawn
+from hv CMOS cells of its own (`blocks/clkgen/schematic/clkgen_*.sch`; the kit's 1.2 V
+standard cells are not used):
+
+- **Input** CLK at 4 MHz, four times the chopper: a six-stage ripple counter of toggle
+  flip-flops (true-single-phase, 13 transistors each with their static outputs) divides it.
+  Bit 1 is the chopper at exactly 50 % whatever CLK's duty, since both of its edges come
+  from CLK's rising edges.
+- **The frame** is 64 input clocks, 16 chopper periods. The first phase-2 half period of
+  each frame (count 2, 3) is held: phase 2 skips it, so the modulation stops for 500 ns. A
+  reset register clocked on CLK's falling edge puts the reset in its middle (count 2.5 to
+  3.5): the modulation has stopped half an input clock (125 ns) before the reset rises,
+  and the reset is off half an input clock before phase 1 resumes. P1 rises 16 times
+  between two resets.
+- **Non-overlap**: a cross-coupled NOR pair with two long-channel inverters (L 3 um) in
+  each feedback path, 2.6-3.6 ns at mid-rail over the CI corners.
+- **Drivers**: every output (P1, P1B, P2, P2B for the modulator, D1..D2B for the demodulator,
+  RST, RSTB) has its own 2u/4u inverter into 100 fF, the gates of the switches it drives (an
+  estimate, re-checked when chop_mod, rst_diode and chop_demod are drawn): 0.4-0.6 ns edges.
+- **Layout** (`blocks/clkgen/layout/clkgen.tcl`): one row of 34 cells of a common height
+  (9.5 um: VSS rail, nmos, a channel of Metal1 tracks, pmos in an nwell, VDD rail), each
+  cell its own Magic cell named as its subcircuit so that LVS pairs them one by one;
+  inter-cell nets on Metal3 tracks reached by Metal4. 132.82 x 9.83 um = 1306 um2.
+
+**Bench** (`bench/clocked.cir`, `bench/tran.ctl`): the transient runs 17 us (68 input clocks,
+two resets and one whole interval of 16 chopper clocks: the counter powers up from rest at
+count 0, where the frame starts) and is read edge by edge by the shared edge kind
+(`block.yaml edges`, waveforms written as fractions of VDD so that 10/50/90 % hold at every
+supply); `figures.py` derives duty, asymmetry, the interlock margins (the least of the four
+gate pairs each side) and the slowest edges, and holds the period, reset width and margins
+against the counter's hand model (4, 1 and 1/2 input clocks, `clk_timing`, 10 %). CLK comes
+from an ideal pulse through 1 kOhm into 1 pF (its pad and wire): an ideal edge straight onto
+the input inverter, or through 200 Ohm alone, made ngspice's step collapse at some corners
+("timestep too small" 0.3 ns into a clock edge); with the rounded edge and `trtol=1` every
+corner runs. Supply current: averaged over two chopper periods at 1 MHz (1-3 us, what CACE
+also measures); over a whole frame it is printed as information. CACE holds that one row;
+every other row is read edge by edge (`not_in_cace` names them with the reason).
+
+Planted faults: the fourth counter stage clocked from the second stage's output (a new kind
+of schematic fault, `nodes` in block.yaml: an instance's node moved to another net): the
+count between resets fails, or no reset comes and every row of the transient is unmeasured;
+an inter-cell net cut in the layout and one driver's nmos drawn at half width in the layout
+only: LVS reports a mismatch on each.
+
 ## How a figure is held
 
 `python -m pavo check` (the CI gate) prints, per row, corner and view, the
@@ -501,6 +549,14 @@ The kit's files are left as they are.
   1/(1+T) only where that capacitance does not change with frequency; with Miller CM
   compensation (offset_loop's CC to X) it read 1.0 against Tian's 1.29, so offset_loop
   holds its CM loop by the DC cross-check instead.
+- Magic (clkgen's cells): a via1-via3 area narrower than 0.2 um gets no cut in the GDS
+  (Magic's cut border is 0.005), while Magic's own extraction still joins it; shapes of the
+  same net still obey the spacing rules unless they overlap; ThickGateOx is grown and
+  bridged within each cell (0.86 um), so two cells whose nmos and pmos oxides sit exactly
+  0.86 apart left slivers (TGO.f; a 9.5 um row height is clean); an n+ tap strip run to the
+  nwell's outer edge breaks NW.e at a row's end. Extracted subcells of a hierarchical
+  layout carry extra ports where the parent's wires couple to their internal nets; the
+  netlist still simulates.
 - KLayout's M1.e (0.22 um between wide M1) was seen to flag wide-to-narrow pairs only:
   the dda layout keeps 0.22 between wide M1 runs on its own.
 
