@@ -245,7 +245,7 @@ blocks:
       - {id: t_b, kind: binding, quantity: "interlock after the reset: reset gates off (RST < 10 %, RSTB > 90 %) to the modulator gates turning on again, the least", unit: ns, min: 50,
          bench: tran, figure: t_b_ns, brief: "the reset is turned off before the modulation is turned on again",
          reason: "the reset's release kicks charge into the sense node; it must be off and settled (as t_a) before the first modulation edge"}
-      - {id: rise, kind: binding, quantity: "10-90 % rise time of every output into its load, the slowest", unit: ns, max: 1.0,
+      - {id: rise, kind: binding, quantity: "10-90 % rise time of every output into its load of 100 fF (block.yaml cload: the gates of the switches it drives, two 10u/0.45u transmission-gate devices and wiring; an estimate until chop_mod, rst_diode and chop_demod are drawn), the slowest", unit: ns, max: 1.0,
          bench: tran, figure: rise_ns, brief: "large CMOS transmission gates as the switches",
          reason: "an edge must finish within the 1.5 ns least non-overlap, and the switches' charge injection is held with edges of about 1 ns (KIT_NOTES)"}
       - {id: fall, kind: binding, quantity: "90-10 % fall time of every output into its load, the slowest", unit: ns, max: 1.0,

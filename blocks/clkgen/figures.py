@@ -54,7 +54,7 @@ INFO = (("w_p1_ns", "ns", "P1 high time, mean over the pulses"),
         ("w_d1_ns", "ns", "D1 high time, mean over the pulses"),
         ("w_d2_ns", "ns", "D2 high time, mean over the pulses"),
         ("period_ns", "ns", "chopper period (P1 rise to rise)"),
-        ("resets", "", "resets read after the first frame"),
+        ("resets", "", "resets in the transient (two: one whole interval)"),
         ("nol_p_max_ns", "ns", "largest modulator non-overlap"),
         ("nol_d_max_ns", "ns", "largest demodulator non-overlap"))
 
