@@ -58,11 +58,23 @@ after it, a charge window that runs past the end) gives no value: the run simply
 A signal not in the raw file, or a measurement left with no value at all, is an error
 (pavo.ngspice.SimError) naming the figure and why: never a silent pass, never NaN.
 """
+import math
 from collections import namedtuple
 
-import numpy as np
-
 from .ngspice import SimError
+
+
+class _Numpy:
+    """numpy, imported at the first measurement: checking a declaration (every run of the
+    CLI checks every block's) needs none of it, and the import is most of a gate call's time."""
+
+    def __getattr__(self, name):
+        import numpy
+        globals()["np"] = numpy
+        return getattr(numpy, name)
+
+
+np = _Numpy()
 
 
 class NoEdges(SimError):
@@ -313,7 +325,7 @@ def check(figures, where):
                 raise SpecError(f"{at}: {v!r} is not one of {', '.join(kind)}")
             if kind is str and not isinstance(v, str):
                 raise SpecError(f"{at}: expected a vector name (a string), got {v!r}")
-            if kind is number and not (number(v) and np.isfinite(v)):
+            if kind is number and not (number(v) and math.isfinite(v)):
                 hint = " (YAML reads 1e9 and 1.0e9 as text: write 1.0e+9)" if isinstance(v, str) else ""
                 raise SpecError(f"{at}: expected a number, got {v!r}{hint}")
         for key in spec.required:

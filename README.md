@@ -264,9 +264,9 @@ standard cells are not used):
   cell its own Magic cell named as its subcircuit so that LVS pairs them one by one;
   inter-cell nets on Metal3 tracks reached by Metal4. 132.82 x 9.83 um = 1306 um2.
 
-**Bench** (`bench/clocked.cir`, `bench/tran.ctl`): the transient runs 17 us (68 input clocks,
-two resets and one whole interval of 16 chopper clocks: the counter powers up from rest at
-count 0, where the frame starts) and is read edge by edge by the shared edge kind
+**Bench** (`bench/clocked.cir`, `bench/tran.ctl`): the transient runs 17.2 us (69 input
+clocks: two resets, the interlocks on both sides of each, one whole interval of 16 chopper
+clocks; the counter powers up from rest at count 0, where the frame starts) and is read edge by edge by the shared edge kind
 (`block.yaml edges`, waveforms written as fractions of VDD so that 10/50/90 % hold at every
 supply); `figures.py` derives duty, asymmetry, the interlock margins (the least of the four
 gate pairs each side) and the slowest edges, and holds the period, reset width and margins
@@ -345,115 +345,50 @@ The study's times: `make study` (short form) 7 min 53 s on 5 cores (`taskset -c 
 
 CI (`.ci/run`: `make test`, then `make unmet`) must end within 60 minutes on a 2-core
 runner with every block. `make test` on a clean clone held to 2 cores (`taskset -c 0,1`,
-`.ci/run` with an empty HOME): 11 min 39 s, set-up included (four blocks and the minimal test
-block; 571 tests; the pytest part 11 min 11 s). Before issue 15 the same
-suite took 18 min 55 s in pytest (504 tests, measured the same way on ea2b5a3; 21-24 min
-for `.ci/run`).
+`.ci/run` with an empty HOME): CI_TIME, set-up included (five blocks and the minimal
+test block; 673 tests; the pytest part PYTEST_TIME). Before issue 15 the suite of four
+blocks took 18 min 55 s in pytest (504 tests, measured the same way on ea2b5a3); after it,
+with the same four blocks, 11 min 11 s (10 min 39 s to 11 min 45 s over three clean runs:
+the runner's speed moves by about 10 %).
 
 `make test-times` runs the suite held to 2 cores and prints the time of every test, of
 each shared fixture and of each tier and block (`tests/conftest.py` writes
 `build/pytest_times.json` on every run; nothing asserts a time). Every test is marked with
 its tier, so `pytest -m gate` (or `-m "not cace"`) selects by tier:
 
-| tier | what | tests | before (s) | after (s) |
+| tier | what | before issue 15, 4 blocks (s) | after, 4 blocks (s) | now, 5 blocks (s) |
 |---|---|---:|---:|---:|
-| gate | unit tests and the gate's own edges (`python -m pavo check` on fed figures) | 452 | 167 | 80 |
-| sim | schematic simulations: every block's short form, the Monte Carlo repeat, planted schematic faults, the sizing sweeps | 53 | 49 + the first schematic runs | 148 |
-| signoff | layout, full DRC, LVS, the planted layout faults, the kit fault, the new block's whole flow | 34 | 144 | 197 |
-| pex | the benches on the extracted netlist | 28 | 260 with layout, DRC, LVS and extraction | 184 |
-| cace | CACE's runs against the plain decks | 4 | 514 with the first schematic runs | 60 |
+| gate | unit tests and the gate's own edges (`python -m pavo check` on fed figures) | 167 | 80 | T_GATE |
+| sim | schematic simulations: every block's short form, the Monte Carlo repeat, planted schematic faults, the sizing sweeps | 49 + the first schematic runs | 148 | T_SIM |
+| signoff | layout, full DRC, LVS, the planted layout faults, the kit fault, the new block's whole flow | 144 | 197 | T_SIGNOFF |
+| pex | the benches on the extracted netlist | 260 with layout, DRC, LVS and extraction | 184 | T_PEX |
+| cace | CACE's runs against the plain decks | 514 with the first schematic runs | 60 | T_CACE |
 
-What was cut, all of it repeated work: CACE ran the product of the short form's corner
-lists, 27 condition sets, to agree with 3 plain decks; it now runs the 3 paired corners
-(one narrowed sheet each, `cace_sheet.run_sheets`; the product stays in `make full`). The
-layout, DRC, LVS and extraction of the blocks run side by side (each chain is
+What was cut in issue 15, all of it repeated work: CACE ran the product of the short form's
+corner lists, 27 condition sets, to agree with 3 plain decks; it now runs the 3 paired
+corners (one narrowed sheet each, `cace_sheet.run_sheets`; the product stays in `make
+full`). The layout, DRC, LVS and extraction of the blocks run side by side (each chain is
 single-threaded), as do a block's planted layout faults. The kit fault's proof (Magic's raw
 GDS fails LVS; an EXTBlock cut raises Rppd.d or Rhi.e) runs once per resistor kind, on the
 smallest block that draws it (dda_in for rppd, offset_loop for rhigh), where it ran on every
 block; `make faults` still runs it on each. The offset loop's sweep runs once, not three
-times; YAML is read with libyaml. No bench lost its short form, no block left CI, no Monte
-Carlo has fewer runs.
+times; YAML is read with libyaml, and numpy is imported only when a transient is measured
+(each `pavo check` of the gate's tests runs in 0.2 s). No bench lost its short form, no
+block left CI, no Monte Carlo has fewer runs.
 
 **The per-block budget.** Per block today, on 2 cores (its tests and fixtures of every
-tier, the sign-off pool shared out by the length of each chain): dda_in 69 s, offset_loop
-97 s, amp_a 166 s, dda 289 s; the tests of no block 49 s; set-up 28 s. (Two other clean runs
-of the same suite took 10 min 39 s and 11 min 45 s: the runner's speed moves by about 10 %.) Sixty minutes hold
-fifteen blocks and front_a's transient Monte Carlo when:
+tier, the sign-off pool shared out by the length of each chain): BLOCK_TIMES; the tests of
+no block NOBLOCK s; set-up SETUP s. Sixty minutes hold fifteen blocks and front_a's
+transient Monte Carlo when:
 
 - set-up and the block-free tests stay under 2 min;
 - front_a's chopped-transient Monte Carlo (40 runs at one corner) gets 12 min: 36 s per run
   on each of the two cores, so its transient is made only as long as the offset figure needs;
-- every block stays within **3 min on average** (15 x 3 = 45 min) and none over 5 min
-  (dda, the dearest today, is at 4.8 min: a long Monte Carlo in both views plus its
-  repeat). A block over its share moves its extra benches into `make full`, or gets cheaper
-  benches; its short form never leaves CI.
-(the DRC deck runs single-threaded: its threaded mode crashed here).
+- the blocks stay within **3 min on average** (15 x 3 = 45 min) and none over 5 min. A block
+  over its share moves its extra benches into `make full`, or gets cheaper benches; its
+  short form never leaves CI.
 
-Benches (`pavo/benches.py`; a deck is the shared head, the block's front end
-from `blocks/<block>/bench/` and the bench's measurement): `op` (supply
-current; with a front end that names its CM reference `vcmo`, the CM error), `cmloop`
-(a CM loop's gain by double injection at the block's probe net, and its DC cross-check),
-`ac` (gain at 1 MHz from the inputs and from v_oc, -3 dB bandwidth
-into 200 fF per output), `noise` (`.noise` through the sensor model at 1 MHz,
-referred to v_oc, with the two cross-checks), `mc` (input offset, `*_mismatch`
-libraries, `setseed 11` then `reset` before each sample). The short form (CI)
-runs tt/3.3 V/typ, ss/3.0 V/wcs and ff/3.6 V/bcs with 40 Monte Carlo runs (10
-runs spread 6.4-14.7 mV over seeds for a 9 mV figure: too few to gate); the
-rppd corner follows the cap corner. One ngspice thread per run, runs spread over
-`nproc` processes (`PAVO_JOBS` overrides).
-
-A block is a folder, and it declares what it has; shared steps and tests follow the
-declaration, and no shared module names a block or one of its figures
-(`tests/test_newblock.py` holds that). `blocks/<block>/block.yaml` gives:
-
-- `pins`, and `outputs`: the pins the shared benches read, two for a differential block
-  (`v(outp)-v(outn)`, `.noise v(outp,outn)`, the op bench's CM and difference) or one for
-  a single-ended block (`v(out)`, the op bench's level);
-- `benches`: bench -> front end (`bench/<front>.cir`); a bench is a shared one (`op`, `ac`,
-  `noise`, `mc`, `cmloop`: `pavo/benches.py`, `pavo/kinds.py`) or the block's own
-  (`bench/<bench>.ctl`, with an `* expect:` line naming the figures it prints, `{mc_runs}`
-  and `{mc_seed}` filled from the spec); a block has a Monte Carlo when it has an `mc` bench;
-- `resistors`: the kit resistor kinds it draws with their segment size (`{rppd: {w, l}}`),
-  `{}` for none: the sign-off rule on the resistors the decks see and the kit fault's
-  proof follow it;
-- `cross`: the cross-checks it holds (possibly none), from the shared kinds' (`noise_sum`,
-  `noise_path`, `cm_t0`, `cm_peak`) or its own `figures.py`;
-- `extraction`: the figures wiring may only move one way (`{bw_mhz: falls, noise_nv: rises}`),
-  held schematic against extracted at every CI corner;
-- `edges`: figures read edge by edge from a transient (`pavo/edges.py`, below);
-- `libs` (default the kit's hv MOS, res and cap corner libraries; `mos_lv` too) and
-  `supplies` (extra sources beside vdd, vss and vcm);
-- `probe` (the loop-gain probe: one net, or a list for a differential loop), `faults`
-  (the schematic faults with the instance each mis-sizes, or a regex of instances with their
-  count, `param: l` to scale a length, and the rows that must catch it), `layout` (the
-  layout faults with the check that must catch each, the subcells whose layout it places),
-  and for the datasheet `system` and `versus`.
-
-Beside it: `figures.py` (optional: `CROSS` {id: (figure, tolerance key)}, `derive(figures)`,
-`INFO`, `PLOTS`), `sizing.py` (optional), the schematic, the layout script, the CACE
-template and the bench front ends. Adding a block edits no shared module; the tests are
-parametrised over `blocks/*/block.yaml` and over what each declares (the Monte Carlo tests
-over blocks with `mc`, the kit-fault tests over resistor kinds). A hierarchical block's
-layout script runs after its subcells' scripts, in the same folder (`signoff.draw`), and
-loads their cells.
-
-**The edge kind** (`pavo/edges.py`). A block's own `.ctl` runs a transistor-level
-transient with a fixed step and a stop given by counts (e.g. `tran 1n 64u`: 64 clocks of
-1000 steps) and writes an ascii raw file; block.yaml `edges.<bench>` names the figures
-Python reads from its waveforms: `period`, `duty`, `nonoverlap` (negative where two
-phases overlap), `delay`, `rise`, `fall`, `count` (e.g. clocks between resets), `width`,
-`charge` (a current integrated over a window after each edge) and `level`, each folded by
-a `stat` (min, max, mean, maxabs, first, last, count) and scaled. `tests/test_edges.py`
-holds every measure against an analytic waveform of known edges, built so that a swapped
-edge, a factor of 2 or a min taken for a max fails, and once through ngspice.
-
-**A block of a new kind**, `tests/cases/newblock/blocks/tgate` (one CMOS transmission
-gate: no resistor, no Monte Carlo, single-ended, a transient read by the edge kind; its
-rows in `tests/cases/newblock/spec_rows.yaml`), runs through `make study`'s every step
-(`PAVO_BLOCKS`, `PAVO_SPEC` and `PAVO_BUILD` point the flow at it) in
-`tests/test_newblock.py`: simulated in both views, DRC clean, LVS matched, its schematic
-and layout faults caught, its datasheet with CACE, and the gate holding it; nothing in
-`pavo/` names it.
+BUDGET_NOTE
 
 ## Tools, and where the brief's packages were replaced
 
