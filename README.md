@@ -338,15 +338,15 @@ failed; Note: Transient op started ...)`). `tests/test_bad_input.py` holds each.
 The datasheet's worst corner is the max of a max-limited row, the min of a
 min-limited one and the nearest to its limit for a window (`check.worst`).
 
-The study's times: `make study` (short form) 7 min 53 s on 5 cores (`taskset -c 3-7`, PAVO_JOBS=5), leaving `git status` clean; `make full` (the study of all four blocks over 45 corners, 40 Monte Carlo runs each, CACE's full form) 40 min 05 s on 6 cores (`taskset -c 2-7`, PAVO_JOBS=6, measured before issue 14); `make bench` prints each bench's time
+The study's times: `make study` (short form, the four blocks before clkgen) 7 min 53 s on 5 cores (`taskset -c 3-7`, PAVO_JOBS=5), leaving `git status` clean; `make full` (the study of all four blocks over 45 corners, 40 Monte Carlo runs each, CACE's full form) 40 min 05 s on 6 cores (`taskset -c 2-7`, PAVO_JOBS=6, measured before issue 14); `make bench` prints each bench's time
 (the DRC deck runs single-threaded: its threaded mode crashed here).
 
 ## CI's time
 
 CI (`.ci/run`: `make test`, then `make unmet`) must end within 60 minutes on a 2-core
 runner with every block. `make test` on a clean clone held to 2 cores (`taskset -c 0,1`,
-`.ci/run` with an empty HOME): CI_TIME, set-up included (five blocks and the minimal
-test block; 673 tests; the pytest part PYTEST_TIME). Before issue 15 the suite of four
+`.ci/run` with an empty HOME): 20 min 41 s, set-up included (five blocks and the minimal
+test block; 673 tests; the pytest part 20 min 09 s; another clean run of the same commit's code took 18 min 31 s). Before issue 15 the suite of four
 blocks took 18 min 55 s in pytest (504 tests, measured the same way on ea2b5a3); after it,
 with the same four blocks, 11 min 11 s (10 min 39 s to 11 min 45 s over three clean runs:
 the runner's speed moves by about 10 %).
@@ -358,11 +358,11 @@ its tier, so `pytest -m gate` (or `-m "not cace"`) selects by tier:
 
 | tier | what | before issue 15, 4 blocks (s) | after, 4 blocks (s) | now, 5 blocks (s) |
 |---|---|---:|---:|---:|
-| gate | unit tests and the gate's own edges (`python -m pavo check` on fed figures) | 167 | 80 | T_GATE |
-| sim | schematic simulations: every block's short form, the Monte Carlo repeat, planted schematic faults, the sizing sweeps | 49 + the first schematic runs | 148 | T_SIM |
-| signoff | layout, full DRC, LVS, the planted layout faults, the kit fault, the new block's whole flow | 144 | 197 | T_SIGNOFF |
-| pex | the benches on the extracted netlist | 260 with layout, DRC, LVS and extraction | 184 | T_PEX |
-| cace | CACE's runs against the plain decks | 514 with the first schematic runs | 60 | T_CACE |
+| gate | unit tests and the gate's own edges (`python -m pavo check` on fed figures) | 167 | 80 | 171 |
+| sim | schematic simulations: every block's short form, the Monte Carlo repeat, planted schematic faults, the sizing sweeps | 49 + the first schematic runs | 148 | 328 |
+| signoff | layout, full DRC, LVS, the planted layout faults, the kit fault, the new block's whole flow | 144 | 197 | 283 |
+| pex | the benches on the extracted netlist | 260 with layout, DRC, LVS and extraction | 184 | 338 |
+| cace | CACE's runs against the plain decks | 514 with the first schematic runs | 60 | 87 |
 
 What was cut in issue 15, all of it repeated work: CACE ran the product of the short form's
 corner lists, 27 condition sets, to agree with 3 plain decks; it now runs the 3 paired
@@ -377,8 +377,9 @@ times; YAML is read with libyaml, and numpy is imported only when a transient is
 block left CI, no Monte Carlo has fewer runs.
 
 **The per-block budget.** Per block today, on 2 cores (its tests and fixtures of every
-tier, the sign-off pool shared out by the length of each chain): BLOCK_TIMES; the tests of
-no block NOBLOCK s; set-up SETUP s. Sixty minutes hold fifteen blocks and front_a's
+tier, the sign-off pool shared out by the length of each chain): dda_in 94 s, offset_loop 146 s, amp_a 197 s,
+clkgen 345 s, dda 356 s; the tests of
+no block 68 s; set-up 32 s. Sixty minutes hold fifteen blocks and front_a's
 transient Monte Carlo when:
 
 - set-up and the block-free tests stay under 2 min;
@@ -388,7 +389,13 @@ transient Monte Carlo when:
   over its share moves its extra benches into `make full`, or gets cheaper benches; its
   short form never leaves CI.
 
-BUDGET_NOTE
+Today the five blocks take 19.1 min, 3.8 min each on average, and dda and clkgen are over
+5 min (clkgen: three 17.2 us transients per view and its fault's transient; dda: its
+40-sample Monte Carlo in both views, and the repeat of it). Fifteen blocks and the Monte
+Carlo still fit 60 minutes if the ten blocks to come average 2.7 min (the switches and the
+attenuator are small: an op or a short transient each). The next cuts, in order: dda's
+Monte Carlo repeat (25 s; CACE's agreement already re-runs the same seed through another
+tool) and clkgen's fault transient.
 
 ## Tools, and where the brief's packages were replaced
 
