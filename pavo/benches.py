@@ -33,14 +33,19 @@ def _head(block, bench, corner, expect, mismatch=False):
     libs = "".join(f".lib {lib} {section}_{getattr(corner, section)}{mm}\n"
                    for lib, section in (blocks.LIBS[k] for k in block.libs))
     extra = "".join(f"V{net} {net.lower()} 0 {value}\n" for net, value in block.supplies.items())
+    # 1 Tohm from every node: Magic leaves rppd bodies as capacitor-only nodes. A block whose
+    # figures are femtoamps (a reset switch's leakage) turns it off (block.yaml rshunt: false):
+    # at 1.4 V it would carry 1.4 pA, a hundred times what the switch leaks
+    shunt = ("* every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes\n"
+             "* (KIT_NOTES), and schematic and extracted views must see the same bench\n.option rshunt=1e12\n"
+             if block.rshunt else
+             "* no rshunt (block.yaml rshunt: false): the block's figures are femtoamps, which 1 Tohm\n"
+             "* from every node would swamp; it has no resistor body to float\n")
     return f"""* PAVO {block.name} bench={bench} corner={corner.name} (written by pavo.benches; regenerate, do not edit)
 * expect: {' '.join(expect)}
 {libs}.include dut.spice
 .param vdd={corner.vdd:g} vcm={block.vcm:g} cload={block.cload:g}
-* every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes
-* (KIT_NOTES), and schematic and extracted views must see the same bench
-.option rshunt=1e12
-Vdd vdd 0 {{vdd}}
+{shunt}Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Vcm vcm 0 {{vcm}}
 {extra}"""

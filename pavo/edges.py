@@ -46,6 +46,14 @@ them into the figure:
               level, edge (rise|fall),   over [t_edge, t_edge + window] (coulomb)  (maxabs)
               window (s)
   level       signal, t                  the value at time t                       (first)
+  settle      signal, at, level, edge,   per edge of `at`, the time from the edge to
+              band, window (s)           the last moment the signal is farther than
+                                         band from its value at t_edge + window
+                                         (0 when it never leaves the band)          (max)
+  step        signal, at, level, edge,   per edge of `at`, the signal at t_edge +
+              before, window (s)         window minus the signal at t_edge - before
+                                         (what an edge left on a node: a held
+                                         charge, a kick)                           (maxabs)
 
 Every measure also takes
   after   (s) ignore edges (and cycles, transitions, overlaps) before this time: start-up
@@ -90,7 +98,7 @@ STATS = ("min", "max", "mean", "maxabs", "first", "last", "count")
 # every argument any measure takes, and what it must be
 ARGS = {"signal": str, "a": str, "b": str, "at": str, "marker": str,
         "level": number, "level_a": number, "level_b": number, "low": number, "high": number,
-        "t": number, "window": number, "after": number, "scale": number,
+        "t": number, "window": number, "after": number, "scale": number, "band": number, "before": number,
         "edge": EDGES, "edge_a": EDGES, "edge_b": EDGES, "polarity": POLARITIES, "stat": STATS}
 COMMON = ("after", "stat", "scale")
 
@@ -279,6 +287,40 @@ def _level(waves, d, where, after):
     return np.array([np.interp(d["t"], t, y)])
 
 
+def _settle(waves, d, where, after):
+    # a switch's or a reset's settling: how long after the edge the node is still farther
+    # than `band` from where it ends up (its value a window later, before the next edge)
+    t, y = _wave(waves, d["signal"], where)
+    out = []
+    for te in _edges(waves, d["at"], d["level"], d["edge"], where, after):
+        t1 = te + d["window"]
+        if t1 > t[-1]:
+            continue
+        final = np.interp(t1, t, y)
+        inside = (t > te) & (t < t1)
+        x = np.concatenate(([te], t[inside]))
+        v = np.concatenate(([np.interp(te, t, y)], y[inside]))
+        far = np.nonzero(np.abs(v - final) > d["band"])[0]
+        if len(far) == 0:
+            out.append(0.0)
+            continue
+        k = far[-1]
+        # the band's crossing between the last far sample and the next one, interpolated
+        xn, vn = (x[k + 1], v[k + 1]) if k + 1 < len(x) else (t1, final)
+        edge = final + np.sign(v[k] - final) * d["band"]
+        out.append(x[k] + (edge - v[k]) * (xn - x[k]) / (vn - v[k]) - te if vn != v[k] else x[k] - te)
+    return np.array(out)
+
+
+def _step(waves, d, where, after):
+    # what an edge leaves on a node: its value a window after the edge against its value
+    # just before it (a charge held on a floating node, a reset's kick)
+    t, y = _wave(waves, d["signal"], where)
+    e = _edges(waves, d["at"], d["level"], d["edge"], where, after)
+    e = e[(e - d["before"] >= t[0]) & (e + d["window"] <= t[-1])]
+    return np.interp(e + d["window"], t, y) - np.interp(e - d["before"], t, y)
+
+
 MEASURES = {
     "period": Measure(("signal", "level"), (), "mean", _period),
     "duty": Measure(("signal", "level"), (), "mean", _duty),
@@ -290,6 +332,8 @@ MEASURES = {
     "width": Measure(("signal", "level"), ("polarity",), "min", _width),
     "charge": Measure(("signal", "at", "level", "edge", "window"), (), "maxabs", _charge),
     "level": Measure(("signal", "t"), (), "first", _level),
+    "settle": Measure(("signal", "at", "level", "edge", "band", "window"), (), "max", _settle),
+    "step": Measure(("signal", "at", "level", "edge", "before", "window"), (), "maxabs", _step),
 }
 
 
@@ -338,8 +382,10 @@ def check(figures, where):
                     raise SpecError(f"{_at(where, str(name), key)}: missing (give level, or level_a and level_b)")
         if m in ("rise", "fall") and not d["low"] < d["high"]:
             raise SpecError(f"{_at(where, str(name), 'high')}: {d['high']!r} is not above low ({d['low']!r})")
-        if m == "charge" and not d["window"] > 0:
-            raise SpecError(f"{_at(where, str(name), 'window')}: {d['window']!r} is not a positive time")
+        for key in ("window", "band", "before"):
+            if key in d and key in spec.required and not d[key] > 0:
+                what = "value" if key == "band" else "time"
+                raise SpecError(f"{_at(where, str(name), key)}: {d[key]!r} is not a positive {what}")
     return figures
 
 

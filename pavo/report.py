@@ -73,7 +73,10 @@ def bench_plots(block, folder, corner="tt_3v3_typ"):
     out = []
     for panel in b.plots():
         n = len(panel["ys"])
-        fig, axes = plt.subplots(n, 1, figsize=(6.4, 5.2 if n <= 2 else 1.4 + 1.1 * n), sharex=True)
+        # squeeze=False: a panel of one curve still gets a list of one axis
+        fig, axes = plt.subplots(n, 1, figsize=(6.4, 3.2 if n == 1 else 5.2 if n == 2 else 1.4 + 1.1 * n),
+                                 sharex=True, squeeze=False)
+        axes = axes[:, 0]
         drawn = False
         for view, style in (("sch", "-"), ("pex", "--")):
             path = ngspice.run_dir(b.name, panel["bench"], corner, view) / panel["raw"]

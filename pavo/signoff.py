@@ -325,9 +325,21 @@ def pex(block: str, fault: str | None = None) -> Path:
     # Magic leaves each rppd body as a node with capacitors only: without a DC path
     # gmin and source stepping fail and ngspice falls back to a transient op
     # (20.6 instead of 19.3 uA here) while still exiting 0.
-    out.write_text(f"* {block}: Magic extraction with parasitic caps (cthresh 0), pins in schematic order\n"
-                   "* rppd bodies are cap-only nodes: 1 Tohm shunts give them a DC path\n"
-                   ".option rshunt=1e12\n" + text)
+    from . import blocks
+    head = f"* {block}: Magic extraction with parasitic caps (cthresh 0), pins in schematic order\n"
+    if blocks.load(block).rshunt:
+        head += "* rppd bodies are cap-only nodes: 1 Tohm shunts give them a DC path\n.option rshunt=1e12\n"
+    else:
+        # a block whose figures are femtoamps (block.yaml rshunt: false) gets no 1 Tohm from
+        # every node: at 1.4 V it would carry 1.4 pA, and a leakage figure would read it. Its
+        # substrate, which Magic leaves as a cap-only node `sub` where the block draws no
+        # substrate tie, is the chip's ground
+        head += ("* no rshunt (block.yaml rshunt: false): femtoamp figures; the substrate `sub` "
+                 "is the chip's ground\n")
+        top = re.search(rf"^\.subckt\s+{block}\s.*?^\.ends", text, re.M | re.S)
+        body = re.sub(r"(?<=\s)sub(?=\s|$)", "0", top.group(0), flags=re.M)
+        text = text[:top.start()] + body + text[top.end():]
+    out.write_text(head + text)
     return out
 
 

@@ -245,7 +245,7 @@ blocks:
       - {id: t_b, kind: binding, quantity: "interlock after the reset: reset gates off (RST < 10 %, RSTB > 90 %) to the modulator gates turning on again, the least", unit: ns, min: 50,
          bench: tran, figure: t_b_ns, brief: "the reset is turned off before the modulation is turned on again",
          reason: "the reset's release kicks charge into the sense node; it must be off and settled (as t_a) before the first modulation edge"}
-      - {id: rise, kind: binding, quantity: "10-90 % rise time of every output into its load of 100 fF (block.yaml cload: the gates of the switches it drives, two 10u/0.45u transmission-gate devices and wiring; an estimate until chop_mod, rst_diode and chop_demod are drawn), the slowest", unit: ns, max: 1.0,
+      - {id: rise, kind: binding, quantity: "10-90 % rise time of every output into its load of 20 fF (block.yaml cload: the switches' gates, held to 10 fF per pin by chop_mod's and chop_demod's cg rows, and 10 fF of wiring; issue 16 held it into a 100 fF estimate), the slowest", unit: ns, max: 1.0,
          bench: tran, figure: rise_ns, brief: "large CMOS transmission gates as the switches",
          reason: "an edge must finish within the 1.5 ns least non-overlap, and the switches' charge injection is held with edges of about 1 ns (KIT_NOTES)"}
       - {id: fall, kind: binding, quantity: "90-10 % fall time of every output into its load, the slowest", unit: ns, max: 1.0,
@@ -253,6 +253,72 @@ blocks:
       - {id: idd, kind: binding, quantity: "supply current, averaged over two chopper periods at 1 MHz", unit: uA, max: 30,
          bench: tran, figure: idd_ua, brief: "<= 400 uA for the chain",
          reason: "amp_a takes up to 250 of the chain's 400 uA; the clock is allowed a fifth of the rest (150 uA) for the VGA and the switches' own needs"}
+      - {id: area, kind: report, quantity: layout bounding box, unit: um2, bench: layout, figure: area_um2,
+         brief: "<= 0.08 mm2 for the front end", reason: "reported: the front end's area row holds the sum"}
+
+  chop_mod:
+    description: "topology A's passive modulator: four CMOS transmission gates (nmos 2u/0.45, pmos 4u/0.4) switch the sensor's two drive electrodes VM, VMN between VH and VL (VR +- Vm) on clkgen's phases P1/P1B, P2/P2B (seed paper 000: square-wave modulation, large CMOS transmission gates)"
+    rows:
+      - {id: ron, kind: binding, quantity: "on-resistance of a conducting gate at VH and VL, 1 uA step, the largest", unit: kOhm, max: 10,
+         bench: ron, figure: ron_kohm, brief: "large CMOS transmission gates as the switches",
+         reason: "through 10 kOhm an electrode's 250 fF (its own 200 fF and the sensor) settles 0.1 % in 17 ns, inside the settle row's 25 ns; the gates are drawn 5-10x below it so that an electrode's parasitic, an estimate until front_a is drawn, may be several times larger"}
+      - {id: settle, kind: binding, quantity: "drive electrode settling into 2 mV (0.1 % of its 2 Vm step) after the incoming phase's mid-rail edge, the slowest of the four", unit: ns, max: 25,
+         bench: tran, figure: settle_ns, brief: "square-wave modulation at 1 MHz",
+         reason: "5 % of the 500 ns half period: the sense nodes carry the settled square wave for 95 % of each half, and the DDA (about 10 MHz) has settled it before the demodulator's next edge"}
+      - {id: q_sense, kind: binding, quantity: "charge an outgoing phase's edge leaves on a sense node while the electrodes float in the gap (140 fF x the node's move), the largest", unit: fC, max: 1.0,
+         bench: tran, figure: q_sense_fc, brief: "large CMOS transmission gates; the modulation is interlocked with the reset",
+         reason: "mostly common mode: 1 fC is 7 mV on the 140 fF node for the gap (<= 20 ns, clkgen) and the settling, a tenth of the DDA input pair's common-mode room; it returns when the incoming gate re-drives the electrode"}
+      - {id: q_mismatch, kind: binding, quantity: "differential charge per edge on the sense nodes, |mean| + 3 sigma over the mismatch Monte Carlo (sensor dC = 1 fF), the worse edge", unit: fC, max: 0.1,
+         bench: mc, figure: qdiff_mis_fc, brief: "residual offset <= 200 uV; the offset bench uses mismatch Monte Carlo on switches and pairs",
+         reason: "with a balanced bridge the electrodes' injection reaches the two sense nodes alike: what is differential scales with the sensor's dC (2 dC x the electrodes' difference) and alternates with the phase, as the signal does; 0.1 fC held for the gap is under 0.2 % of the 8 fC a 1 fF signal moves per edge"}
+      - {id: cg, kind: binding, quantity: "charge a clock pin draws per rise, per volt of its swing (its load on clkgen), the heaviest pin", unit: fF, max: 10,
+         bench: tran, figure: cg_max_ff, brief: "the phases come from one on-chip clock",
+         reason: "clkgen's rows are held into 20 fF per output (its cload): 10 fF of gates leaves 10 fF for the wiring"}
+      - {id: idd, kind: binding, quantity: "supply current: what VH delivers to raise the electrodes and VDD's, averaged over two chopper periods", unit: uA, max: 5,
+         bench: tran, figure: idd_ua, brief: "<= 400 uA for the chain",
+         reason: "4 f Vm C_e = 1 uA for the electrodes' 250 fF; 5 uA leaves room for an electrode parasitic five times the estimate, a few % of what amp_a leaves (150 uA) for the VGA, the clock and the switches"}
+      - {id: area, kind: report, quantity: layout bounding box, unit: um2, bench: layout, figure: area_um2,
+         brief: "<= 0.08 mm2 for the front end", reason: "reported: the front end's area row holds the sum"}
+
+  rst_diode:
+    description: "topology A's reset of the sense nodes: one hv pMOS 0.5u/0.4 per node, each in an n-well of its own with its body at its source, the reset level VR; gate RSTB from clkgen (seed paper 000: low-leakage pMOS diodes as the bias reset switches)"
+    rows:
+      - {id: leak, kind: binding, quantity: "leakage of an off switch into its sense node held 50 mV above or below VR, 27 C, the largest", unit: fA, max: 100,
+         bench: leak, figure: leak_fa, brief: "low-leakage pMOS diodes as the bias reset switches",
+         reason: "a tenth of what the droop row allows (1.25 pA: 1 % of the 1 fF signal over 16 us on 140 fF), and 1/500 of the 52 pA whose shot noise equals the 1 Gohm stand-in the DDA's noise rows were budgeted with"}
+      - {id: leak_hot, kind: binding, quantity: "the same at the hot end, 85 C (the top of the industrial range), the largest", unit: fA, max: 100,
+         bench: leak, figure: leak_hot_fa, brief: "low-leakage pMOS diodes; the shot noise of bias leakage current is one of the noise floor's terms (seed paper)",
+         reason: "as leak: the junction's leakage grows about 100x from 27 to 85 C, and the row holds at the hot end the same figure"}
+      - {id: droop, kind: binding, quantity: "sense-node droop over 16 chopper periods at 85 C from 50 mV off VR, as a share of the 1 fF signal at the node (14.3 mV)", unit: "%", max: 1,
+         bench: tran, figure: droop_pct, brief: "periodic reset of the sensing nodes every 16 clocks",
+         reason: "the node's drift between resets is a ramp the chopper sees as a slowly moving offset; 1 % of the smallest signal the brief reads keeps it far below the DC loop's reach"}
+      - {id: settle, kind: binding, quantity: "reset settling into 0.1 mV from 50 mV off, after RSTB's mid-rail fall, the slower node", unit: ns, max: 100,
+         bench: tran, figure: settle_ns, brief: "the sensing nodes reset to a DC level",
+         reason: "clkgen's narrowest reset is 150 ns (its rst_width_min row): 100 ns leaves a third of it"}
+      - {id: kickback, kind: binding, quantity: "charge kicked into a sense node at the release (140 fF x the node's move), the larger", unit: fC, max: 2,
+         bench: tran, figure: kick_fc, brief: "the kickback from reset is shown in a transient",
+         reason: "2 fC is 14 mV of common mode on the DDA's inputs at every reset, a tenth of its input pair's room; its differential part (the two switches' mismatch) is a DC the chopper moves away from the signal"}
+      - {id: noise, kind: binding, quantity: "the reset's noise at a sense node (held kT/C over 1 MHz +- 1 kHz and the off switch's own noise at 1 MHz) as an equivalent shunt resistance", unit: Gohm, min: 1,
+         bench: rnoise, figure: noise_req_gohm, brief: "<= 60 nV/rtHz; shot noise of bias leakage current (seed paper)",
+         reason: "the DDA's, dda_in's and amp_a's noise rows stand the reset in as a noisy 1 Gohm at each sense node: the real reset must be no noisier there, so that those rows hold with it in place"}
+      - {id: area, kind: report, quantity: layout bounding box, unit: um2, bench: layout, figure: area_um2,
+         brief: "<= 0.08 mm2 for the front end", reason: "reported: the front end's area row holds the sum"}
+
+  chop_demod:
+    description: "topology A's passive demodulator at the DDA's outputs: cross-coupled CMOS transmission gates (nmos 2u/0.45, pmos 4u/0.4) on clkgen's phases D1/D1B, D2/D2B (seed paper 000: a passive mixer demodulates)"
+    rows:
+      - {id: ron, kind: binding, quantity: "on-resistance of a conducting gate with the inputs at 1.8, 2.3 and 2.8 V, 1 uA step, the largest", unit: kOhm, max: 5,
+         bench: ron, figure: ron_kohm, brief: "a passive mixer demodulates",
+         reason: "into the VGA's 200 fF, 5 kOhm is a 1 ns time constant, 5 % of the DDA's own (67 kOhm x 300 fF): it costs the DDA what 15 fF would, a sixth of the demodulator's share (the load row)"}
+      - {id: load, kind: binding, quantity: "the demodulator's load on the DDA: the capacitance beside the VGA's 200 fF that gives the measured pole on the DDA's 67 kOhm (its junctions, wiring and Ron CL / 67 kOhm)", unit: fF, max: 100,
+         bench: ac, figure: c_eq_ff, brief: ">= 3 MHz unchopped for the chain",
+         reason: "the dda's and amp_a's bandwidth rows are held into 300 fF per output for the demodulator and the VGA's input: the VGA takes 200 fF, the demodulator the other 100"}
+      - {id: offset, kind: binding, quantity: "output offset from the switches' mismatch (|mean| + 3 sigma over the Monte Carlo, the DDA at rest), referred to the sensor's v_oc through the DDA's 15.4", unit: uV, max: 20,
+         bench: mc, figure: offset_uv, brief: "residual offset <= 200 uV over 40 fixed-seed Monte Carlo runs",
+         reason: "the demodulator's share of the 200 uV residual, a tenth: what it leaves is DC after the DC loop and goes straight to the output; one gate of a pair drawn 4x wide (the brief's planted fault) must fail here"}
+      - {id: cg, kind: binding, quantity: "charge a clock pin draws per rise, per volt of its swing (its load on clkgen), the heaviest pin", unit: fF, max: 10,
+         bench: tran, figure: cg_max_ff, brief: "the phases come from one on-chip clock",
+         reason: "as chop_mod's cg row: clkgen's 20 fF per output less 10 fF of wiring"}
       - {id: area, kind: report, quantity: layout bounding box, unit: um2, bench: layout, figure: area_um2,
          brief: "<= 0.08 mm2 for the front end", reason: "reported: the front end's area row holds the sum"}
 
@@ -267,6 +333,12 @@ checks:
   hp_fu_tol: 0.05            # a servo's closed-loop high-pass corner (ac) vs its loop gain's unity crossing (double injection)
   t1m_tol: 0.1            # |T| at 1 MHz (double injection) vs the first-order hand model: high-pass corner / 1 MHz
   clk_timing_tol: 0.1     # clkgen: chopper period, reset width and interlock margins vs the counter's hand model (4, 1 and 1/2 input clocks)
+  mod_q_tol: 0.02         # chop_mod: a sense node's charge (140 fF x its move) vs the charge its sensor caps carry in from the electrodes' moves
+  mod_idd_tol: 0.2        # chop_mod: supply current vs 4 f Vm C_e from the bench's parts (the switches' junctions and wiring on top)
+  mod_settle_tol: 0.3     # chop_mod: settling vs Ron C_e ln(2 Vm / band) + half the gate's edge
+  rst_droop_tol: 0.05     # rst_diode: the transient's droop vs the leakage x 16 us / 140 fF
+  rst_ktc_tol: 0.02       # rst_diode: the node's integrated noise with the switch on vs sqrt(kT/C)
+  demod_ron_tol: 0.15     # chop_demod: on-resistance from the ac bench's current at 10 MHz vs the op bench's 1 uA step
 
 # Corners. A corner name is <mos>_<vdd>_<cap>; the rppd/rhigh corner follows
 # the cap corner (typ/bcs/wcs) because both are the passives' process spread.

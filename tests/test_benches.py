@@ -133,3 +133,19 @@ def test_deck_head_follows_the_blocks_libraries_and_supplies(spec):
     mc = benches.deck(b, "mc", c)
     assert "_mismatch" in mc and "let vd = v(outp)\n" in mc
     assert "let vd = v(outp)-v(outn)\n" in benches.deck("dda_in", "mc", c)
+
+
+def test_rshunt_follows_the_block(spec):
+    """Every deck puts 1 Tohm from each node to ground (Magic's floating rppd bodies), except
+    a block that declares rshunt: false, whose figures are femtoamps (a reset switch's
+    leakage): there it would carry 1.4 pA at 1.4 V and be the figure."""
+    from dataclasses import replace
+    c = spec.corners("short")[0]
+    assert "\n.option rshunt=1e12\n" in benches.deck("dda_in", "op", c)
+    quiet = [b for b in blocks.names() if not blocks.load(b).rshunt]
+    assert quiet, "no block declares rshunt: false"
+    for b in quiet:
+        for bench in blocks.load(b).benches:
+            assert not re.search(r"^\.option.*rshunt", benches.deck(b, bench, c), re.M | re.I), (b, bench)
+    off = replace(blocks.load("dda_in"), rshunt=False)
+    assert not re.search(r"^\.option.*rshunt", benches.deck(off, "op", c), re.M | re.I)

@@ -43,6 +43,14 @@ G = E + 300 * NS
 Q = np.array([1.0, -5.0, 2.0, 1.5]) * PC
 WIN = 100 * NS
 Q_FALL = Q + 1.25 * PC
+# node: a switched node. Centred on each en rise it steps (2 ns) from L_PREV to 1.2 V, then
+# ramps down to 1.0 V over S (an overshoot settling); centred on each en fall it steps to L
+# and stays. Settling into a band of 0.05 V ends where the ramp passes 1.05 V: 1 ns +
+# 0.75 S after the edge
+S = np.array([20.0, 30.0, 40.0, 50.0]) * NS
+L = np.array([0.3, 0.5, 0.2, 0.4])
+L_PREV = np.concatenate(([0.0], L[:-1]))
+SETTLE = 1 * NS + 0.75 * S
 
 
 def pulses(times, tr, tf, v=VH):
@@ -86,6 +94,10 @@ def build():
         i += [(g + 95 * NS, 0.0), (g + 105 * NS, 1e-3), (g + 106 * NS, 0.0)]
         i += triangle(g + 150 * NS, 20 * NS, 7 * PC)
     sig["i(vs)"] = i
+    node = [(0.0, 0.0)]
+    for e, g, s_k, l_k in zip(E, G, S, L):
+        node += [(e - NS, node[-1][1]), (e + NS, 1.2), (e + NS + s_k, 1.0), (g - NS, 1.0), (g + NS, l_k)]
+    sig["v(node)"] = node
     # the samples: a 0.1 ns grid plus every breakpoint (as a simulator's breakpoints), so
     # each waveform is exactly linear between samples; edges fall between grid points
     t = np.arange(0.0, T_END, 0.1 * NS)
@@ -243,6 +255,35 @@ def test_level(waves):
     assert one(waves, measure="level", signal="V(CLK)", t=0.1 * US) == 0.0    # ngspice names: case-blind
 
 
+def test_settle(waves):
+    d = dict(measure="settle", signal="v(node)", at="v(en)", level=MID, edge="rise", band=0.05, window=200 * NS)
+    assert one(waves, **d) == pytest.approx(SETTLE.max(), rel=1e-6)        # default max: 38.5 ns
+    assert one(waves, **d, stat="min") == pytest.approx(SETTLE.min(), rel=1e-6)
+    assert one(waves, **d, stat="first", scale=1e9) == pytest.approx(16.0, rel=1e-6)
+    # a band of 0.25 V: the ramp stays inside it, the node settles as it crosses 0.75 V on
+    # the step (from 0 V on the first edge: 0.75/1.2 of the 2 ns step, 1 ns before the edge)
+    assert one(waves, **dict(d, band=0.25), stat="first") == pytest.approx(-1 * NS + 2 * NS * 0.75 / 1.2, abs=1e-13)
+    # never out of a band of 2 V: settled at the edge
+    assert one(waves, **dict(d, band=2.0)) == 0.0
+    # the falls: a flat step to L, settled within the step's 1 ns after the edge
+    assert one(waves, **dict(d, edge="fall"), stat="max") < 1.01 * NS
+
+
+def test_step(waves):
+    d = dict(measure="step", signal="v(node)", at="v(en)", level=MID, edge="fall", before=5 * NS, window=50 * NS)
+    falls = L - 1.0
+    assert one(waves, **d) == pytest.approx(np.abs(falls).max(), rel=1e-9)  # default maxabs: 0.8
+    assert one(waves, **d, stat="max") == pytest.approx(falls.max(), rel=1e-9)
+    assert one(waves, **d, stat="min") == pytest.approx(falls.min(), rel=1e-9)
+    assert one(waves, **d, stat="mean") == pytest.approx(falls.mean(), rel=1e-9)
+    # the rises: from the previous level to the ramp's end, 1.0 V
+    rises = 1.0 - L_PREV
+    assert one(waves, **dict(d, edge="rise", window=100 * NS), stat="first") == pytest.approx(rises[0], rel=1e-9)
+    assert one(waves, **dict(d, edge="rise", window=100 * NS), stat="min") == pytest.approx(rises.min(), rel=1e-9)
+    # a window that ends on the ramp (10 ns after the rise, S = 20 ns: 1.2 - 0.2 x 9/20)
+    assert one(waves, **dict(d, edge="rise", window=10 * NS), stat="first") == pytest.approx(1.11, rel=1e-9)
+
+
 def test_measure_all_several_figures(waves):
     figs = {"period_ns": {"measure": "period", "signal": "v(clk)", "level": MID, "scale": 1.0e9},
             "nonoverlap_ns": {"measure": "nonoverlap", "a": "v(p1)", "b": "v(p2)", "level": MID, "scale": 1.0e9},
@@ -284,6 +325,12 @@ def test_check_accepts_the_documented_example():
     ({"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": 1.65, "edge": "fall", "window": -1e-7},
      "window", "not a positive time"),
     ({"measure": "width", "signal": "v(a)", "level": 1, "polarity": "up"}, "polarity", "'up' is not one of high, low"),
+    ({"measure": "settle", "signal": "v(a)", "at": "v(en)", "level": 1, "edge": "rise", "band": 0, "window": 1e-7},
+     "band", "not a positive value"),
+    ({"measure": "settle", "signal": "v(a)", "at": "v(en)", "level": 1, "edge": "rise", "window": 1e-7}, "band",
+     "missing"),
+    ({"measure": "step", "signal": "v(a)", "at": "v(en)", "level": 1, "edge": "fall", "before": -1e-9, "window": 1e-7},
+     "before", "not a positive time"),
     ({"measure": "delay", "a": "v(a)", "b": "v(b)", "edge_a": "rise", "edge_b": "up", "level": 1}, "edge_b",
      "'up' is not one of rise, fall"),
     ({"measure": "delay", "a": "v(a)", "b": "v(b)", "edge_a": "rise", "edge_b": "fall", "level_a": 1}, "level_b",

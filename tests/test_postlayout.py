@@ -1,5 +1,7 @@
 """Every block after Magic extraction: the same benches, the same rows, and
 extraction may only cost: bandwidth falls, sensor-referred noise rises."""
+import re
+
 import pytest
 
 from pavo import blocks, check
@@ -38,3 +40,18 @@ def test_gate_passes_and_no_figure_is_unmet(spec, block, sch_results, pex_result
     assert lines and check.gate(spec, lines) == 0
     assert check.unmet(spec, lines) == []
     assert check.fmt_unmet([]).splitlines()[-1] == "unmet: 0 (0 figures, 0 not built)"
+
+
+def test_extracted_netlist_keeps_the_blocks_shunts(block, pex_results):
+    """The extracted netlist puts 1 Tohm from every node to ground (Magic's floating rppd
+    bodies) only where the block allows it: a block of femtoamp figures (block.yaml rshunt:
+    false) gets none, and its substrate, where it draws no tie, is ground, not a floating node."""
+    from pavo import signoff
+    text = signoff.pex_netlist(block).read_text()
+    top = text[text.index(f".subckt {block} "):]
+    top = top[:top.index(".ends")]
+    if blocks.load(block).rshunt:
+        assert "\n.option rshunt=1e12\n" in text
+    else:
+        assert not re.search(r"^\.option.*rshunt", text, re.M | re.I)
+        assert " sub " not in f" {top} ".replace("\n", " "), f"{block}: a floating substrate node in the extracted top cell"

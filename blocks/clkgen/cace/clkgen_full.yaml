@@ -168,7 +168,7 @@ default_conditions:
     description: load capacitance on every output
     display: CL
     unit: fF
-    typical: 100
+    typical: 20
 parameters:
   idd:
     display: Supply current

@@ -76,7 +76,7 @@ default_conditions:
     enumerate: spec:corners.cap
   temperature: {description: junction temperature, display: Temp, unit: °C, typical: 27}
   vcm: {description: unused (no analog input), display: Vcm, unit: V, typical: 1.65}
-  cload: {description: load capacitance on every output, display: CL, unit: fF, typical: 100}
+  cload: {description: load capacitance on every output, display: CL, unit: fF, typical: 20}
 parameters:
   idd:
     display: Supply current

@@ -4,7 +4,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include dut.spice
-.param vdd=3 vcm=1.65 cload=1e-13
+.param vdd=3 vcm=1.65 cload=2e-14
 * every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes
 * (KIT_NOTES), and schematic and extracted views must see the same bench
 .option rshunt=1e12

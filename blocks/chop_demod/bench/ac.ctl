@@ -1,0 +1,29 @@
+* expect: bw_mhz c_eq_ff ron_ac_kohm
+.control
+set num_threads=1
+set filetype=ascii
+* Phase 1 held (the clocks' values at t = 0): the DDA model through the demodulator into the
+* VGA's input, its -3 dB bandwidth. What the demodulator costs the DDA, as the capacitance
+* that would give the same pole on the DDA's 67 kohm beside the VGA's 200 fF (block.yaml
+* cload): its junctions, its wiring and its on-resistance (Ron CL / 67 kohm)
+ac dec 40 10k 1g
+let h = mag(v(outp)-v(outn))
+let hdb = db(h)
+meas ac h0 find hdb at=10e3
+let h3 = h0 - 3
+meas ac bw when hdb=h3 fall=1
+let bw_mhz = bw/1e6
+let c_eq_ff = (1/(2*pi*bw*67e3) - 200e-15)*1e15
+* a second path to the on-resistance: at 10 MHz the voltage across the conducting gate over
+* the current it carries into the load (jw CL v(outp); the gate's own junction at OUTP adds
+* its few fF to the current)
+let vsw = v(inp)-v(outp)
+let isw = v(outp)*2*pi*frequency*200e-15
+let rsw = mag(vsw/isw)
+meas ac ron_ac find rsw at=10e6
+let ron_ac_kohm = ron_ac/1e3
+write ac.raw hdb
+echo PAVO bw_mhz = $&bw_mhz
+echo PAVO c_eq_ff = $&c_eq_ff
+echo PAVO ron_ac_kohm = $&ron_ac_kohm
+.endc

@@ -1,0 +1,103 @@
+* PAVO chop_mod bench=mc corner=ss_3v6_bcs (written by pavo.benches; regenerate, do not edit)
+* expect: qdiff_mis_fc qdiff_mean_fc qdiff_sigma_fc qcm_mean_fc mc_runs
+.lib cornerMOShv.lib mos_ss_mismatch
+.lib cornerRES.lib res_bcs_mismatch
+.lib cornerCAP.lib cap_bcs_mismatch
+.include dut.spice
+.param vdd=3.6 vcm=1.4 cload=2e-13
+* every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes
+* (KIT_NOTES), and schematic and extracted views must see the same bench
+.option rshunt=1e12
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vcm}
+* MEMS sensor: differential half bridges C0+-dC, parasitic Cp (bench part)
+.subckt mems_sensor VM VMN SP SN
+Ca VM SP 2.1e-14
+Cb VMN SP 1.9e-14
+Cc VM SN 1.9e-14
+Cd VMN SN 2.1e-14
+Cps SP 0 2e-14
+Cpn SN 0 2e-14
+.ends mems_sensor
+* chop_mod front end: the modulator driving the MEMS sensor model (ports VM VMN SP SN).
+* References VH, VL = VR +- Vm around the sense nodes' reset level VR = {vcm}, Vm = 1 V (the
+* sensor model's amplitude, pavo.sensor). Phases as clkgen gives them: 1 MHz, 1 ns edges,
+* 6 ns between one phase's mid-rail fall and the other's rise (clkgen's least non-overlap
+* is 1.5 ns, its most 20 ns): P1 high from the start, falls at 499.5 ns, P2 rises at
+* 505.5 ns and falls at 999.5 ns, P1 rises again at 1005.5 ns.
+* Each drive electrode carries {cload} of its own (wiring, stator); each sense node the
+* DDA's input (80 fF, dda_in at tt) and the 1 Gohm stand-in for the reset (its time
+* constant, 140 us, holds the node over the few us the benches run).
+Vh vh 0 {vcm+1}
+Vl vl 0 {vcm-1}
+Vp1 p1 0 pulse({vdd} 0 499n 1n 1n 505n 1u)
+Vp1b p1b 0 pulse(0 {vdd} 499n 1n 1n 505n 1u)
+Vp2 p2 0 pulse(0 {vdd} 505n 1n 1n 493n 1u)
+Vp2b p2b 0 pulse({vdd} 0 505n 1n 1n 493n 1u)
+X1 vh vl p1 p1b p2 p2b vdd vss vm vmn chop_mod
+CLm vm 0 {cload}
+CLmn vmn 0 {cload}
+Xs vm vmn sp sn mems_sensor
+Cinp sp 0 80f
+Cinn sn 0 80f
+Rbp sp vcm 1e9
+Rbn sn vcm 1e9
+.control
+set num_threads=1
+* Mismatch Monte Carlo of the charge each modulation edge leaves on the sense nodes: per
+* sample one transient over a period from the operating point, and at each phase's fall
+* (P1 at 0.4995 us, P2 at 0.9995 us) the sense nodes' move from 1 ns before the edge to 5 ns
+* after it, while the electrodes float in the non-overlap gap (the other phase rises 6 ns
+* after), times the sense node's capacitance: 2 C0 + Cp + the DDA's input, 140 fF. The
+* difference SP - SN is what the DDA amplifies; the mean of the two, a common-mode kick.
+setplot const
+let n = 40
+let qd = vector(2*n)
+let qc = vector(2*n)
+let k = 0
+* fixed seed, then reset before the first sample: every sample re-draws the mismatch
+setseed 11
+repeat 40
+  reset
+  tran 0.2n 1.1u
+  meas tran sp_a find v(sp) at=0.4985u
+  meas tran sn_a find v(sn) at=0.4985u
+  meas tran sp_b find v(sp) at=0.5045u
+  meas tran sn_b find v(sn) at=0.5045u
+  meas tran sp_c find v(sp) at=0.9985u
+  meas tran sn_c find v(sn) at=0.9985u
+  meas tran sp_d find v(sp) at=1.0045u
+  meas tran sn_d find v(sn) at=1.0045u
+  let qd[2*k] = 140*((sp_b - sp_a) - (sn_b - sn_a))
+  let qd[2*k+1] = 140*((sp_d - sp_c) - (sn_d - sn_c))
+  let qc[2*k] = 140*((sp_b - sp_a) + (sn_b - sn_a))/2
+  let qc[2*k+1] = 140*((sp_d - sp_c) + (sn_d - sn_c))/2
+  let k = k + 1
+  destroy all
+end
+* in fC (140 fF x V x 1e15 = 140 per volt); the worse of the two edges' |mean| + 3 sigma
+let qd1 = vector(n)
+let qd2 = vector(n)
+let j = 0
+repeat 40
+  let qd1[j] = qd[2*j]
+  let qd2[j] = qd[2*j+1]
+  let j = j + 1
+end
+let m1 = mean(qd1)
+let m2 = mean(qd2)
+let s1 = sqrt(mean((qd1-m1)^2)*n/(n-1))
+let s2 = sqrt(mean((qd2-m2)^2)*n/(n-1))
+let qdiff_mis_fc = max(abs(m1)+3*s1, abs(m2)+3*s2)
+let qdiff_mean_fc = m1*(abs(m1) gt abs(m2)) + m2*(abs(m1) le abs(m2))
+let qdiff_sigma_fc = max(s1, s2)
+let qcm_mean_fc = mean(qc)
+let mc_runs = n
+echo PAVO qdiff_mis_fc = $&qdiff_mis_fc
+echo PAVO qdiff_mean_fc = $&qdiff_mean_fc
+echo PAVO qdiff_sigma_fc = $&qdiff_sigma_fc
+echo PAVO qcm_mean_fc = $&qcm_mean_fc
+echo PAVO mc_runs = $&mc_runs
+.endc
+.end

@@ -72,7 +72,7 @@ a file make builds (`file: docs/comparison.md`) or a pattern in a file. `make
 unmet` lists every item whose evidence is missing or failing as `not built`,
 with the first evidence that fails, beside the unmet figures; the brief's
 system rows are items there (no chain bench measures them yet). Names of what
-is not built yet (`front_a`, `chop_mod`, `clkgen`, `vga`, `atten`, `amp_b`, ...)
+is not built yet (`front_a`, `vga`, `atten`, `amp_b`, ...)
 are proposals the issue that builds it may rename in the ledger.
 `tests/test_ledger.py` holds the mechanism for every item: in a copy where all
 its evidence holds the item is built, and with each piece removed in turn it is
@@ -257,8 +257,10 @@ standard cells are not used):
 - **Non-overlap**: a cross-coupled NOR pair with two long-channel inverters (L 3 um) in
   each feedback path, 2.6-3.6 ns at mid-rail over the CI corners.
 - **Drivers**: every output (P1, P1B, P2, P2B for the modulator, D1..D2B for the demodulator,
-  RST, RSTB) has its own 2u/4u inverter into 100 fF, the gates of the switches it drives (an
-  estimate, re-checked when chop_mod, rst_diode and chop_demod are drawn): 0.4-0.6 ns edges.
+  RST, RSTB) has its own 2u/4u inverter into 20 fF: the switches' gates, which chop_mod's and
+  chop_demod's `cg` rows hold to 10 fF per pin (3.4-4.9 fF drawn), and 10 fF of wiring. Issue 16
+  held every row into a 100 fF estimate (0.5-0.7 ns edges over 45 corners); at 20 fF the edges
+  are 0.17-0.26 ns and the least non-overlap 2.6 ns (the NOR loop's inverters set it, not the load).
 - **Layout** (`blocks/clkgen/layout/clkgen.tcl`): one row of 34 cells of a common height
   (9.5 um: VSS rail, nmos, a channel of Metal1 tracks, pmos in an nwell, VDD rail), each
   cell its own Magic cell named as its subcircuit so that LVS pairs them one by one;
@@ -283,6 +285,72 @@ of schematic fault, `nodes` in block.yaml: an instance's node moved to another n
 count between resets fails, or no reset comes and every row of the transient is unmeasured;
 an inter-cell net cut in the layout and one driver's nmos drawn at half width in the layout
 only: LVS reports a mismatch on each.
+
+## The switches today: chop_mod, rst_diode, chop_demod
+
+Topology A's three switch blocks (seed paper 000: "large CMOS transmission gates are used as
+the switches", "low-leakage pMOS diodes are used as the bias reset switches because in an
+n-well process the well is biased at the source potential", "a passive mixer is used to
+demodulate"). Each is a folder of its own with its rows in the spec, its benches, its
+CACE sheet, its Magic script, and a datasheet in `docs/`.
+
+- **chop_mod**: four transmission gates (nmos 2u/0.45, pmos 4u/0.4) switch the sensor's
+  drive electrodes VM, VMN between VH and VL (VR +- Vm, 2.4 and 0.4 V): phase 1 VM = VH,
+  VMN = VL; phase 2 the reverse. The bench drives the sensor model with each electrode
+  loaded by 200 fF of its own (an estimate of its wiring and stator) and each sense node
+  by the DDA's 80 fF and the 1 Gohm stand-in; the phases are ideal pulses as clkgen makes
+  them (1 MHz, 1 ns edges, 6 ns gap). Rows: on-resistance (1.2-2.0 kOhm, 10 kOhm allowed),
+  the electrodes' settling into 2 mV (2.3-4.0 ns, 25 ns allowed: the gates are drawn large
+  on purpose, so that an electrode parasitic several times the estimate still settles),
+  the charge each edge leaves on a sense node while the electrodes float in the gap (new
+  edge measure `step` x 140 fF), its differential part over a 40-run mismatch Monte Carlo,
+  the clock pins' loads on clkgen and the supply current (what VH delivers, 4 f Vm C_e).
+  With a balanced bridge the electrodes' injection reaches both sense nodes alike: what is
+  differential scales with the sensor's dC and alternates with the phase as the signal does,
+  a gain error rather than an offset; the Monte Carlo's sigma (the switches' mismatch) is
+  0.0004 fC beside a 0.047 fC mean carried by the bench's dC = 1 fF.
+- **rst_diode**: one hv pMOS 0.5u/0.4 per sense node, each in an n-well of its own with its
+  body at its source (VR); gate RSTB. Its drain, the sense node, has one junction, to its own
+  well, at the few mV the node moves: 0.08-1.9 fA at 27 C and 9-16 fA at 85 C (the hot end
+  chosen: the top of the industrial range) with the node 50 mV off VR. With the well at VDD
+  the same device leaks 1 fA at 27 C and 200 fA at 85 C. Droop over 16 chopper periods at
+  85 C: 1.1-1.8 uV, 0.013 % of a 1 fF signal at the node (transient, and the leakage x 16 us /
+  140 fF by hand to 0.3 %). Reset settling into 0.1 mV 14-20 ns; kick at release 0.52-0.77 fC.
+  **Reset noise**: the release samples kT/C (172 uV on 140 fF: the node's noise with the
+  switch on, integrated, against sqrt(kT/C) to 0.1 %) and holds it for 16 us; the reset
+  comes every 16 chopper periods, so the held sample's density has a zero at 1 MHz and over
+  1 MHz +- 1 kHz (the signal band: the seed paper's tone is 400 Hz) it is that of a 135 Gohm
+  shunt. The off switch's own noise at 1 MHz is that of a 64-88 Tohm one. The figure the
+  front end's noise bench can use in place of the 1 Gohm stand-in is therefore a noisy
+  135 Gohm (the `noise` row holds it >= 1 Gohm: the DDA's noise rows were budgeted with the
+  stand-in). **No rshunt**: block.yaml `rshunt: false` drops the 1 Tohm from every node in
+  its decks and in its extracted netlist (1.4 pA at 1.4 V, a hundred times the leakage: with
+  it the extracted leakage read 1450 fA); the extracted top cell's floating substrate node
+  `sub` (the block draws no substrate tie) is written as ground.
+- **chop_demod**: cross-coupled transmission gates (as chop_mod's) at the DDA's outputs. The
+  DDA is a first-order source: 67 kOhm, amp_a's worst extracted bandwidth (7.87 MHz) into the
+  300 fF per output its bandwidth row is held into for "demodulator + VGA input"; the VGA's
+  input is 200 fF. Rows: on-resistance over 1.8-2.8 V (1.3-2.4 kOhm), the demodulator's load
+  on the DDA as the capacitance that gives the same pole (28 fF, 37 fF extracted, of the 100 fF
+  the DDA's row leaves it), the mismatch Monte Carlo's output offset referred to the sensor
+  through the DDA's 15.4 (0.3-0.5 uV of the 20 uV allowed), and the clock pins' loads.
+  **The brief's planted fault**, one gate of a pair (INP -> OUTP in D1, both devices) drawn
+  4x wide: its injection no longer matches the other three and the demodulated output
+  carries 36 uV referred to the sensor at tt (560 uV at the demodulator's output): the
+  offset row (20 uV) catches it. Against front_a's system row (200 uV over 40 runs) it is
+  18 % of the limit: it fails that row only if the chain's own |mean| + 3 sigma is above
+  164 uV, so front_a will hold the demodulator's share as its own row as well.
+
+**New kind of measurement**, for all three: `settle` (per edge, the time until a node stays
+within a band of where it ends up) and `step` (per edge, what the edge left on a node: its
+value a window after against just before), in `pavo/edges.py` beside the others, each held by
+`tests/test_edges.py` against analytic waveforms (a min taken for a max, a swapped edge, a
+factor of 2 fail).
+
+**Their loads on clkgen**: each clock pin draws 2.1-3.8 fF per volt of swing in the schematic
+and 4.4-4.9 fF extracted (chop_mod's and chop_demod's `cg` rows, 10 fF allowed); rst_diode's
+RSTB drives two 0.5u/0.4 gates, about 1 fF. clkgen's stated load moved from its 100 fF
+estimate to 20 fF (10 fF of gates and 10 fF of wiring), and its rows were run again there.
 
 ## How a figure is held
 
@@ -501,6 +569,21 @@ The kit's files are left as they are.
   netlist still simulates.
 - KLayout's M1.e (0.22 um between wide M1) was seen to flag wide-to-narrow pairs only:
   the dda layout keeps 0.22 between wide M1 runs on its own.
+- KLayout's M1.e also counts a guard ring's 0.36 um M1 as wide: a parallel track longer than
+  1 um keeps 0.22 um from it, not 0.18 (chop_mod, rst_diode).
+- Magic derives pSD inside each cell from that cell's own shapes: an n+ tap butted against a
+  generator device but drawn in the parent does not trim the device cell's pSD (Cnt.g1, Cnt.g2,
+  pSD.f). rst_diode flattens its devices (`flatten -doinplace`, then `erase labels`). A butted
+  n+ tap beside an hv pMOS source wants the p+ extended to 0.60 um from the gate centre
+  (pSD.i1), its contact 0.09 um from the pSD edge (Cnt.g1) and 0.30 um of width (pSD.f).
+- n-wells: NW.b is 0.62 um between wells of one net (the deck follows connectivity through
+  taps and metal), NW.b1 1.8 um between wells of different nets.
+- Two generator cells' ThickGateOx regions 0.70 um apart across a minimum nmos-pmos channel:
+  Magic's own THKOX bridging writes the filler in the parent and TGO.e is clean (chop_demod).
+- ngspice `meas ... find` keeps 7 digits: a 1 uV droop on a 1.45 V node read as 1.000 uV;
+  rst_diode's droop is the difference of the first and last samples instead. A transient
+  with `abstol=1e-17` collapsed its step at a supply's branch; 1e-16 ran (the droop agrees
+  with I T / C to 0.3 %).
 
 ## Planted faults (each one fails CI unless it is caught)
 
@@ -529,6 +612,14 @@ so every miss it reports is the fault's.
   an EXTBlock enclosure cut: Rhi.c and Rhi.e;
 - amp_a: the servo's feedback net (XOL OUTP to the DDA's A1P) opened in the layout: LVS
   reports a mismatch.
+- chop_demod: one gate of a pair drawn 4x wide (the brief's "one chopper switch of a pair drawn
+  4x wide must fail the offset row"): its offset row fails (36 uV referred to the sensor against
+  20 at tt); in the layout one pmos drawn 3u instead of 4u (LVS mismatch) and a metal2 shape
+  0.10 um from an output's column (DRC M2.b);
+- chop_mod: VM and VMN joined by a metal3 strap in the layout (the brief's "shorted modulator
+  net"): LVS mismatch; MN1 drawn 1u instead of 2u (LVS) and a metal1 shape 0.10 um inside the
+  substrate ring (DRC M1.b);
+- rst_diode: MP1 drawn 0.25u instead of 0.5u (LVS) and the two n-wells 0.32 um apart (DRC NW.b).
 
 Inputs the project writes for its tests live in `tests/cases/` (bench decks, bad spec rows,
 runner faults, a dda_in with no operating point, a bad cross-check tolerance, a toy common-mode loop of

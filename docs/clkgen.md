@@ -10,41 +10,41 @@ Noise is referred to the sensor (spec/spec.yaml `noise_reference`): output noise
 |---|---|---|---|---|---|
 | clocks_min | 16..16 | clocks | seed paper: the sensing nodes reset to a DC level every 16 clock cycles | 16 (+0%) at tt_3v0_typ | 16 (+0%) at tt_3v0_typ |
 | clocks_max | 16..16 | clocks | seed paper: every 16 clock cycles | 16 (+0%) at tt_3v0_typ | 16 (+0%) at tt_3v0_typ |
-| period | 999..1001 | ns | chopping at 1 MHz (the noise row's frequency) | 1000 (+0%) at ss_3v6_typ | 1000 (+0%) at sf_3v0_typ |
+| period | 999..1001 | ns | chopping at 1 MHz (the noise row's frequency) | 1000 (+0%) at fs_3v0_typ | 1000 (+0%) at ff_3v3_typ |
 | rst_width_min | >= 150 | ns | the sensing nodes reset to a DC level | 250.1 (+67%) at fs_3v0_typ | 250.1 (+67%) at fs_3v0_typ |
 | rst_width_max | <= 350 | ns | the modulation is disabled during the bias reset | 250.1 (+29%) at sf_3v6_typ | 250.2 (+29%) at sf_3v6_typ |
-| nol_mod_min | >= 1.5 | ns | square-wave modulation from transmission gates | 2.596 (+73%) at ff_3v6_typ | 3.061 (+104%) at ff_3v6_typ |
-| nol_mod_max | <= 20 | ns | square-wave modulation | 3.628 (+82%) at ss_3v0_typ | 4.712 (+76%) at ss_3v0_typ |
-| nol_demod_min | >= 1.5 | ns | a passive mixer demodulates | 2.596 (+73%) at ff_3v6_typ | 3.061 (+104%) at ff_3v6_typ |
-| nol_demod_max | <= 20 | ns | a passive mixer demodulates | 3.628 (+82%) at ss_3v0_typ | 4.712 (+76%) at ss_3v0_typ |
+| nol_mod_min | >= 1.5 | ns | square-wave modulation from transmission gates | 2.594 (+73%) at ff_3v6_typ | 3.064 (+104%) at ff_3v6_typ |
+| nol_mod_max | <= 20 | ns | square-wave modulation | 3.596 (+82%) at ss_3v0_typ | 4.69 (+77%) at ss_3v0_typ |
+| nol_demod_min | >= 1.5 | ns | a passive mixer demodulates | 2.594 (+73%) at ff_3v6_typ | 3.064 (+104%) at ff_3v6_typ |
+| nol_demod_max | <= 20 | ns | a passive mixer demodulates | 3.596 (+82%) at ss_3v0_typ | 4.689 (+77%) at ss_3v0_typ |
 | duty_p1 | 48..50.5 | % | square-wave modulation | 49.74 (+1%) at ff_3v6_typ | 49.67 (+2%) at ff_3v6_typ |
 | duty_p2 | 48..50.5 | % | square-wave modulation | 49.75 (+1%) at ff_3v6_typ | 49.71 (+2%) at ff_3v6_typ |
 | duty_d1 | 48..50.5 | % | a passive mixer demodulates | 49.74 (+1%) at ff_3v6_typ | 49.67 (+2%) at ff_3v6_typ |
 | duty_d2 | 48..50.5 | % | a passive mixer demodulates | 49.75 (+1%) at ff_3v6_typ | 49.71 (+2%) at ff_3v6_typ |
-| duty_asym_demod | <= 0.5 | % | residual offset <= 200 uV (system row offset_mc40) | 0.01204 (+98%) at sf_3v6_typ | 0.04923 (+90%) at sf_3v0_typ |
-| duty_asym_mod | <= 0.5 | % | square-wave modulation | 0.01204 (+98%) at sf_3v6_typ | 0.04923 (+90%) at sf_3v0_typ |
-| t_a | >= 50 | ns | the modulation is disabled during the bias reset | 123.5 (+147%) at ss_3v0_typ | 122.7 (+145%) at ss_3v0_typ |
-| t_b | >= 50 | ns | the reset is turned off before the modulation is turned on again | 125.1 (+150%) at fs_3v6_typ | 125.6 (+151%) at fs_3v6_typ |
-| rise | <= 1 | ns | large CMOS transmission gates as the switches | 0.6224 (+38%) at ss_3v0_typ | 0.699 (+30%) at ss_3v0_typ |
-| fall | <= 1 | ns | large CMOS transmission gates as the switches | 0.5356 (+46%) at ss_3v0_typ | 0.6519 (+35%) at ss_3v0_typ |
-| idd | <= 30 | uA | <= 400 uA for the chain | 7.558 (+75%) at ff_3v6_typ | 10.06 (+66%) at ff_3v6_typ |
+| duty_asym_demod | <= 0.5 | % | residual offset <= 200 uV (system row offset_mc40) | 0.01189 (+98%) at sf_3v6_typ | 0.04923 (+90%) at sf_3v0_typ |
+| duty_asym_mod | <= 0.5 | % | square-wave modulation | 0.01189 (+98%) at sf_3v6_typ | 0.04922 (+90%) at sf_3v0_typ |
+| t_a | >= 50 | ns | the modulation is disabled during the bias reset | 123.9 (+148%) at ss_3v0_typ | 123 (+146%) at ss_3v0_typ |
+| t_b | >= 50 | ns | the reset is turned off before the modulation is turned on again | 125.3 (+151%) at fs_3v6_typ | 125.7 (+151%) at ff_3v6_typ |
+| rise | <= 1 | ns | large CMOS transmission gates as the switches | 0.2323 (+77%) at ss_3v0_typ | 0.3023 (+70%) at ss_3v0_typ |
+| fall | <= 1 | ns | large CMOS transmission gates as the switches | 0.2594 (+74%) at ss_3v0_typ | 0.3635 (+64%) at ss_3v0_typ |
+| idd | <= 30 | uA | <= 400 uA for the chain | 5.677 (+81%) at ff_3v6_typ | 8.246 (+73%) at ff_3v6_typ |
 
 Information (no limit), at the CI corners:
 
 | figure | unit | what | tt_3v3_typ sch / pex | ss_3v0_wcs sch / pex | ff_3v6_bcs sch / pex |
 |---|---|---|---|---|---|
 | w_p1_ns | ns | P1 high time, mean over the pulses | 497 / 496.2 | 496.5 / 495.4 | 497.4 / 496.7 |
-| w_p2_ns | ns | P2 high time, mean over the pulses | 497.1 / 496.6 | 496.5 / 495.8 | 497.5 / 497.1 |
+| w_p2_ns | ns | P2 high time, mean over the pulses | 497.1 / 496.6 | 496.6 / 495.9 | 497.5 / 497.1 |
 | w_d1_ns | ns | D1 high time, mean over the pulses | 497 / 496.2 | 496.5 / 495.4 | 497.4 / 496.7 |
-| w_d2_ns | ns | D2 high time, mean over the pulses | 497.1 / 496.6 | 496.5 / 495.8 | 497.5 / 497.1 |
+| w_d2_ns | ns | D2 high time, mean over the pulses | 497.1 / 496.6 | 496.6 / 495.9 | 497.5 / 497.1 |
 | period_ns | ns | chopper period (P1 rise to rise) | 1000 / 1000 | 1000 / 1000 | 1000 / 1000 |
 | resets |  | resets in the transient (two: one whole interval) | 2 / 2 | 2 / 2 | 2 / 2 |
-| nol_p_max_ns | ns | largest modulator non-overlap | 3.028 / 3.897 | 3.628 / 4.712 | 2.601 / 3.318 |
-| nol_d_max_ns | ns | largest demodulator non-overlap | 3.028 / 3.897 | 3.628 / 4.712 | 2.601 / 3.318 |
+| nol_p_max_ns | ns | largest modulator non-overlap | 3.014 / 3.889 | 3.596 / 4.69 | 2.599 / 3.32 |
+| nol_d_max_ns | ns | largest demodulator non-overlap | 3.014 / 3.889 | 3.596 / 4.689 | 2.599 / 3.32 |
 
 ## Cross-checks
 
-- clk_timing: worst 0.019 (limit 0.1, relative)
+- clk_timing: worst 0.016 (limit 0.1, relative)
 
 ## Sign-off
 
