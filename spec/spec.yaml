@@ -274,7 +274,7 @@ blocks:
       - {id: cg, kind: binding, quantity: "charge a clock pin draws per rise, per volt of its swing (its load on clkgen), the heaviest pin", unit: fF, max: 10,
          bench: tran, figure: cg_max_ff, brief: "the phases come from one on-chip clock",
          reason: "clkgen's rows are held into 20 fF per output (its cload): 10 fF of gates leaves 10 fF for the wiring"}
-      - {id: idd, kind: binding, quantity: "supply current: what VH delivers to raise the electrodes and VDD's, averaged over two chopper periods", unit: uA, max: 5,
+      - {id: idd, kind: binding, quantity: "supply current: what VH delivers to raise the electrodes and VDD's, averaged over one chopper period", unit: uA, max: 5,
          bench: tran, figure: idd_ua, brief: "<= 400 uA for the chain",
          reason: "4 f Vm C_e = 1 uA for the electrodes' 250 fF; 5 uA leaves room for an electrode parasitic five times the estimate, a few % of what amp_a leaves (150 uA) for the VGA, the clock and the switches"}
       - {id: area, kind: report, quantity: layout bounding box, unit: um2, bench: layout, figure: area_um2,

@@ -72,8 +72,8 @@ INFO = (("ron_vh_kohm", "kOhm", "on-resistance of the gates to VH"),
 
 PLOTS = ({"bench": "tran", "name": "edges", "raw": "tran.raw", "x": "time", "xlabel": "time (s)",
           "ys": (("v(vm)", "VM (V)", "plot"), ("v(vmn)", "VMN (V)", "plot")),
-          "xlim": (0.49e-6, 0.53e-6),
+          "xlim": (0.04e-6, 0.08e-6),
           "title": "P1 falls, P2 rises 6 ns later"},
          {"bench": "tran", "raw": "tran.raw", "x": "time", "xlabel": "time (s)",
           "ys": (("v(sp)", "SP (V)", "plot"), ("v(sn)", "SN (V)", "plot")),
-          "title": "sense nodes, two periods (dC = 1 fF)"})
+          "title": "sense nodes over a period (dC = 1 fF)"})

@@ -3,7 +3,7 @@
 set num_threads=1
 * Mismatch Monte Carlo of the charge each modulation edge leaves on the sense nodes: per
 * sample one transient over a period from the operating point, and at each phase's fall
-* (P1 at 0.4995 us, P2 at 0.9995 us) the sense nodes' move from 1 ns before the edge to 5 ns
+* (P1 at 49.5 ns, P2 at 549.5 ns) the sense nodes' move from 1 ns before the edge to 5 ns
 * after it, while the electrodes float in the non-overlap gap (the other phase rises 6 ns
 * after), times the sense node's capacitance: 2 C0 + Cp + the DDA's input, 140 fF. The
 * difference SP - SN is what the DDA amplifies; the mean of the two, a common-mode kick.
@@ -16,15 +16,15 @@ let k = 0
 setseed {mc_seed}
 repeat {mc_runs}
   reset
-  tran 0.2n 1.1u
-  meas tran sp_a find v(sp) at=0.4985u
-  meas tran sn_a find v(sn) at=0.4985u
-  meas tran sp_b find v(sp) at=0.5045u
-  meas tran sn_b find v(sn) at=0.5045u
-  meas tran sp_c find v(sp) at=0.9985u
-  meas tran sn_c find v(sn) at=0.9985u
-  meas tran sp_d find v(sp) at=1.0045u
-  meas tran sn_d find v(sn) at=1.0045u
+  tran 0.2n 0.56u
+  meas tran sp_a find v(sp) at=0.0485u
+  meas tran sn_a find v(sn) at=0.0485u
+  meas tran sp_b find v(sp) at=0.0545u
+  meas tran sn_b find v(sn) at=0.0545u
+  meas tran sp_c find v(sp) at=0.5485u
+  meas tran sn_c find v(sn) at=0.5485u
+  meas tran sp_d find v(sp) at=0.5545u
+  meas tran sn_d find v(sn) at=0.5545u
   let qd[2*k] = 140*((sp_b - sp_a) - (sn_b - sn_a))
   let qd[2*k+1] = 140*((sp_d - sp_c) - (sn_d - sn_c))
   let qc[2*k] = 140*((sp_b - sp_a) + (sn_b - sn_a))/2

@@ -2,14 +2,15 @@
 .control
 set num_threads=1
 set filetype=ascii
-* Two chopper periods from the operating point (phase 1 on): P1 falls at 0.4995 and 1.4995 us,
-* P2 rises at 0.5055 and 1.5055 us and falls at 0.9995 us, P1 rises at 1.0055 us. The print
-* step (the largest internal step) is 0.1 ns, a count: 2.1 us / 0.1 ns.
-tran 0.1n 2.1u
+* One chopper period from the operating point (phase 1 on): P1 falls at 49.5 ns and 1049.5 ns,
+* P2 rises at 55.5 ns and falls at 549.5 ns, P1 rises at 555.5 ns. The print step (the largest
+* internal step) is 0.1 ns, a count: 1.06 us / 0.1 ns.
+tran 0.1n 1.06u
 * the supply current: what the references deliver to raise the electrodes (VH sources it; VL
-* sinks it to ground, which costs the supply nothing), and VDD's, over the two periods
-meas tran ivh avg i(vh) from=0.05u to=2.05u
-meas tran ivdd avg i(vdd) from=0.05u to=2.05u
+* sinks it to ground, which costs the supply nothing), and VDD's, over one whole period (P2's
+* rise to its next: each electrode raised once)
+meas tran ivh avg i(vh) from=0.0555u to=1.0555u
+meas tran ivdd avg i(vdd) from=0.0555u to=1.0555u
 let idd_ua = -(ivh + ivdd)*1e6
 echo PAVO idd_ua = $&idd_ua
 * the phases as fractions of VDD (one threshold at every supply); the charge each clock

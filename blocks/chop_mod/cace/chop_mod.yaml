@@ -17,15 +17,15 @@ paths:
   runs: ../../build/chop_mod/cace/runs
   layout: ../../build/chop_mod/layout
 not_in_cace:
-  settle: 'read edge by edge from the plain 2.1 us transient''s raw file by PAVO''s edge reader (pavo.edges: crossings of
+  settle: 'read edge by edge from the plain 1.06 us transient''s raw file by PAVO''s edge reader (pavo.edges: crossings of
     the phases interpolated, per edge, the worst over four); CACE 2.13 takes only the scalars a testbench writes'
-  q_sense: 'read edge by edge from the plain 2.1 us transient''s raw file by PAVO''s edge reader (pavo.edges: crossings of
+  q_sense: 'read edge by edge from the plain 1.06 us transient''s raw file by PAVO''s edge reader (pavo.edges: crossings of
     the phases interpolated, per edge, the worst over four); CACE 2.13 takes only the scalars a testbench writes'
-  cg: 'read edge by edge from the plain 2.1 us transient''s raw file by PAVO''s edge reader (pavo.edges: crossings of the
+  cg: 'read edge by edge from the plain 1.06 us transient''s raw file by PAVO''s edge reader (pavo.edges: crossings of the
     phases interpolated, per edge, the worst over four); CACE 2.13 takes only the scalars a testbench writes'
-  idd: 'a scalar of the plain tran deck (VH''s and VDD''s average current over two periods) that a CACE bench could write,
-    left to the plain deck here: this sheet runs one parameter, and the transient is the edge reader''s (a second 2.1 us transient
-    per corner)'
+  idd: 'a scalar of the plain tran deck (VH''s and VDD''s average current over one period) that a CACE bench could write,
+    left to the plain deck here: this sheet runs one parameter, and the transient is the edge reader''s (a second 1.06 us
+    transient per corner)'
 pins:
   VDD:
     description: positive supply (the gates' wells and the phases' high level)
@@ -170,8 +170,8 @@ parameters:
         - idd_static
   q_mismatch:
     display: Differential charge (MC)
-    description: 'mismatch Monte Carlo as the plain mc deck: setseed mc_seed, then per sample reset and one 1.1 us transient
-      of the sensor front end; at each phase''s fall (0.4995, 0.9995 us) the sense nodes'' move from 1 ns before to 5 ns after,
+    description: 'mismatch Monte Carlo as the plain mc deck: setseed mc_seed, then per sample reset and one 0.56 us transient
+      of the sensor front end; at each phase''s fall (49.5, 549.5 ns) the sense nodes'' move from 1 ns before to 5 ns after,
       times their 140 fF; per edge |mean|+3 sigma of SP - SN, the worse edge'
     spec:
       q_mis:

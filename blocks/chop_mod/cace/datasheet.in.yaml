@@ -31,15 +31,15 @@ paths:
 # (tests/test_cace.py); CACE 2.13 ignores the key.
 not_in_cace:
   settle: &edges >-
-    read edge by edge from the plain 2.1 us transient's raw file by PAVO's edge reader (pavo.edges:
+    read edge by edge from the plain 1.06 us transient's raw file by PAVO's edge reader (pavo.edges:
     crossings of the phases interpolated, per edge, the worst over four); CACE 2.13 takes only the
     scalars a testbench writes
   q_sense: *edges
   cg: *edges
   idd: >-
-    a scalar of the plain tran deck (VH's and VDD's average current over two periods) that a CACE
+    a scalar of the plain tran deck (VH's and VDD's average current over one period) that a CACE
     bench could write, left to the plain deck here: this sheet runs one parameter, and the transient
-    is the edge reader's (a second 2.1 us transient per corner)
+    is the edge reader's (a second 1.06 us transient per corner)
 pins:
   VDD: {description: positive supply (the gates' wells and the phases' high level), type: power, direction: inout, Vmin: 3.0, Vmax: 3.6}
   VSS: {description: ground, type: ground, direction: inout}
@@ -108,8 +108,8 @@ parameters:
   q_mismatch:
     display: Differential charge (MC)
     description: >-
-      mismatch Monte Carlo as the plain mc deck: setseed mc_seed, then per sample reset and one 1.1 us
-      transient of the sensor front end; at each phase's fall (0.4995, 0.9995 us) the sense nodes' move from
+      mismatch Monte Carlo as the plain mc deck: setseed mc_seed, then per sample reset and one 0.56 us
+      transient of the sensor front end; at each phase's fall (49.5, 549.5 ns) the sense nodes' move from
       1 ns before to 5 ns after, times their 140 fF; per edge |mean|+3 sigma of SP - SN, the worse edge
     spec:
       q_mis:

@@ -20,16 +20,16 @@ C {lab_pin.sym} -200 -620 0 0 {name=l8 sig_type=std_logic lab=GND}
 C {vsource.sym} -100 -650 0 0 {name=Vl value="\{vcm-1\}" m=1 savecurrent=false}
 C {lab_pin.sym} -100 -680 0 0 {name=l9 sig_type=std_logic lab=vl}
 C {lab_pin.sym} -100 -620 0 0 {name=l10 sig_type=std_logic lab=GND}
-C {vsource.sym} -500 -450 0 0 {name=Vp1 value="pulse(\{vdd\} 0 499n 1n 1n 505n 1u)" m=1 savecurrent=false}
+C {vsource.sym} -500 -450 0 0 {name=Vp1 value="pulse(\{vdd\} 0 49n 1n 1n 505n 1u)" m=1 savecurrent=false}
 C {lab_pin.sym} -500 -480 0 0 {name=l11 sig_type=std_logic lab=p1}
 C {lab_pin.sym} -500 -420 0 0 {name=l12 sig_type=std_logic lab=GND}
-C {vsource.sym} -400 -450 0 0 {name=Vp1b value="pulse(0 \{vdd\} 499n 1n 1n 505n 1u)" m=1 savecurrent=false}
+C {vsource.sym} -400 -450 0 0 {name=Vp1b value="pulse(0 \{vdd\} 49n 1n 1n 505n 1u)" m=1 savecurrent=false}
 C {lab_pin.sym} -400 -480 0 0 {name=l13 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} -400 -420 0 0 {name=l14 sig_type=std_logic lab=GND}
-C {vsource.sym} -300 -450 0 0 {name=Vp2 value="pulse(0 \{vdd\} 505n 1n 1n 493n 1u)" m=1 savecurrent=false}
+C {vsource.sym} -300 -450 0 0 {name=Vp2 value="pulse(0 \{vdd\} 55n 1n 1n 493n 1u)" m=1 savecurrent=false}
 C {lab_pin.sym} -300 -480 0 0 {name=l15 sig_type=std_logic lab=p2}
 C {lab_pin.sym} -300 -420 0 0 {name=l16 sig_type=std_logic lab=GND}
-C {vsource.sym} -200 -450 0 0 {name=Vp2b value="pulse(\{vdd\} 0 505n 1n 1n 493n 1u)" m=1 savecurrent=false}
+C {vsource.sym} -200 -450 0 0 {name=Vp2b value="pulse(\{vdd\} 0 55n 1n 1n 493n 1u)" m=1 savecurrent=false}
 C {lab_pin.sym} -200 -480 0 0 {name=l17 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} -200 -420 0 0 {name=l18 sig_type=std_logic lab=GND}
 C {chop_mod.sym} 0 0 0 0 {name=x1}
@@ -104,15 +104,15 @@ let k = 0
 setseed CACE\{mc_seed\}
 repeat CACE\{mc_samples\}
   reset
-  tran 0.2n 1.1u
-  meas tran sp_a find v(sp) at=0.4985u
-  meas tran sn_a find v(sn) at=0.4985u
-  meas tran sp_b find v(sp) at=0.5045u
-  meas tran sn_b find v(sn) at=0.5045u
-  meas tran sp_c find v(sp) at=0.9985u
-  meas tran sn_c find v(sn) at=0.9985u
-  meas tran sp_d find v(sp) at=1.0045u
-  meas tran sn_d find v(sn) at=1.0045u
+  tran 0.2n 0.56u
+  meas tran sp_a find v(sp) at=0.0485u
+  meas tran sn_a find v(sn) at=0.0485u
+  meas tran sp_b find v(sp) at=0.0545u
+  meas tran sn_b find v(sn) at=0.0545u
+  meas tran sp_c find v(sp) at=0.5485u
+  meas tran sn_c find v(sn) at=0.5485u
+  meas tran sp_d find v(sp) at=0.5545u
+  meas tran sn_d find v(sn) at=0.5545u
   let qd[2*k] = 140*((sp_b - sp_a) - (sn_b - sn_a))
   let qd[2*k+1] = 140*((sp_d - sp_c) - (sn_d - sn_c))
   let qc[2*k] = 140*((sp_b - sp_a) + (sn_b - sn_a))/2

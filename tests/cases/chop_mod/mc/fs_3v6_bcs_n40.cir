@@ -24,17 +24,18 @@ Cpn SN 0 2e-14
 * References VH, VL = VR +- Vm around the sense nodes' reset level VR = {vcm}, Vm = 1 V (the
 * sensor model's amplitude, pavo.sensor). Phases as clkgen gives them: 1 MHz, 1 ns edges,
 * 6 ns between one phase's mid-rail fall and the other's rise (clkgen's least non-overlap
-* is 1.5 ns, its most 20 ns): P1 high from the start, falls at 499.5 ns, P2 rises at
-* 505.5 ns and falls at 999.5 ns, P1 rises again at 1005.5 ns.
+* is 1.5 ns, its most 20 ns): P1 high from the start, falls at 49.5 ns (a short first half:
+* the operating point has nothing to settle), P2 rises at 55.5 ns and falls at 549.5 ns, P1
+* rises again at 555.5 ns and falls at 1049.5 ns.
 * Each drive electrode carries {cload} of its own (wiring, stator); each sense node the
 * DDA's input (80 fF, dda_in at tt) and the 1 Gohm stand-in for the reset (its time
 * constant, 140 us, holds the node over the few us the benches run).
 Vh vh 0 {vcm+1}
 Vl vl 0 {vcm-1}
-Vp1 p1 0 pulse({vdd} 0 499n 1n 1n 505n 1u)
-Vp1b p1b 0 pulse(0 {vdd} 499n 1n 1n 505n 1u)
-Vp2 p2 0 pulse(0 {vdd} 505n 1n 1n 493n 1u)
-Vp2b p2b 0 pulse({vdd} 0 505n 1n 1n 493n 1u)
+Vp1 p1 0 pulse({vdd} 0 49n 1n 1n 505n 1u)
+Vp1b p1b 0 pulse(0 {vdd} 49n 1n 1n 505n 1u)
+Vp2 p2 0 pulse(0 {vdd} 55n 1n 1n 493n 1u)
+Vp2b p2b 0 pulse({vdd} 0 55n 1n 1n 493n 1u)
 X1 vh vl p1 p1b p2 p2b vdd vss vm vmn chop_mod
 CLm vm 0 {cload}
 CLmn vmn 0 {cload}
@@ -47,7 +48,7 @@ Rbn sn vcm 1e9
 set num_threads=1
 * Mismatch Monte Carlo of the charge each modulation edge leaves on the sense nodes: per
 * sample one transient over a period from the operating point, and at each phase's fall
-* (P1 at 0.4995 us, P2 at 0.9995 us) the sense nodes' move from 1 ns before the edge to 5 ns
+* (P1 at 49.5 ns, P2 at 549.5 ns) the sense nodes' move from 1 ns before the edge to 5 ns
 * after it, while the electrodes float in the non-overlap gap (the other phase rises 6 ns
 * after), times the sense node's capacitance: 2 C0 + Cp + the DDA's input, 140 fF. The
 * difference SP - SN is what the DDA amplifies; the mean of the two, a common-mode kick.
@@ -60,15 +61,15 @@ let k = 0
 setseed 11
 repeat 40
   reset
-  tran 0.2n 1.1u
-  meas tran sp_a find v(sp) at=0.4985u
-  meas tran sn_a find v(sn) at=0.4985u
-  meas tran sp_b find v(sp) at=0.5045u
-  meas tran sn_b find v(sn) at=0.5045u
-  meas tran sp_c find v(sp) at=0.9985u
-  meas tran sn_c find v(sn) at=0.9985u
-  meas tran sp_d find v(sp) at=1.0045u
-  meas tran sn_d find v(sn) at=1.0045u
+  tran 0.2n 0.56u
+  meas tran sp_a find v(sp) at=0.0485u
+  meas tran sn_a find v(sn) at=0.0485u
+  meas tran sp_b find v(sp) at=0.0545u
+  meas tran sn_b find v(sn) at=0.0545u
+  meas tran sp_c find v(sp) at=0.5485u
+  meas tran sn_c find v(sn) at=0.5485u
+  meas tran sp_d find v(sp) at=0.5545u
+  meas tran sn_d find v(sn) at=0.5545u
   let qd[2*k] = 140*((sp_b - sp_a) - (sn_b - sn_a))
   let qd[2*k+1] = 140*((sp_d - sp_c) - (sn_d - sn_c))
   let qc[2*k] = 140*((sp_b - sp_a) + (sn_b - sn_a))/2

@@ -24,17 +24,18 @@ Cpn SN 0 2e-14
 * References VH, VL = VR +- Vm around the sense nodes' reset level VR = {vcm}, Vm = 1 V (the
 * sensor model's amplitude, pavo.sensor). Phases as clkgen gives them: 1 MHz, 1 ns edges,
 * 6 ns between one phase's mid-rail fall and the other's rise (clkgen's least non-overlap
-* is 1.5 ns, its most 20 ns): P1 high from the start, falls at 499.5 ns, P2 rises at
-* 505.5 ns and falls at 999.5 ns, P1 rises again at 1005.5 ns.
+* is 1.5 ns, its most 20 ns): P1 high from the start, falls at 49.5 ns (a short first half:
+* the operating point has nothing to settle), P2 rises at 55.5 ns and falls at 549.5 ns, P1
+* rises again at 555.5 ns and falls at 1049.5 ns.
 * Each drive electrode carries {cload} of its own (wiring, stator); each sense node the
 * DDA's input (80 fF, dda_in at tt) and the 1 Gohm stand-in for the reset (its time
 * constant, 140 us, holds the node over the few us the benches run).
 Vh vh 0 {vcm+1}
 Vl vl 0 {vcm-1}
-Vp1 p1 0 pulse({vdd} 0 499n 1n 1n 505n 1u)
-Vp1b p1b 0 pulse(0 {vdd} 499n 1n 1n 505n 1u)
-Vp2 p2 0 pulse(0 {vdd} 505n 1n 1n 493n 1u)
-Vp2b p2b 0 pulse({vdd} 0 505n 1n 1n 493n 1u)
+Vp1 p1 0 pulse({vdd} 0 49n 1n 1n 505n 1u)
+Vp1b p1b 0 pulse(0 {vdd} 49n 1n 1n 505n 1u)
+Vp2 p2 0 pulse(0 {vdd} 55n 1n 1n 493n 1u)
+Vp2b p2b 0 pulse({vdd} 0 55n 1n 1n 493n 1u)
 X1 vh vl p1 p1b p2 p2b vdd vss vm vmn chop_mod
 CLm vm 0 {cload}
 CLmn vmn 0 {cload}
@@ -46,14 +47,15 @@ Rbn sn vcm 1e9
 .control
 set num_threads=1
 set filetype=ascii
-* Two chopper periods from the operating point (phase 1 on): P1 falls at 0.4995 and 1.4995 us,
-* P2 rises at 0.5055 and 1.5055 us and falls at 0.9995 us, P1 rises at 1.0055 us. The print
-* step (the largest internal step) is 0.1 ns, a count: 2.1 us / 0.1 ns.
-tran 0.1n 2.1u
+* One chopper period from the operating point (phase 1 on): P1 falls at 49.5 ns and 1049.5 ns,
+* P2 rises at 55.5 ns and falls at 549.5 ns, P1 rises at 555.5 ns. The print step (the largest
+* internal step) is 0.1 ns, a count: 1.06 us / 0.1 ns.
+tran 0.1n 1.06u
 * the supply current: what the references deliver to raise the electrodes (VH sources it; VL
-* sinks it to ground, which costs the supply nothing), and VDD's, over the two periods
-meas tran ivh avg i(vh) from=0.05u to=2.05u
-meas tran ivdd avg i(vdd) from=0.05u to=2.05u
+* sinks it to ground, which costs the supply nothing), and VDD's, over one whole period (P2's
+* rise to its next: each electrode raised once)
+meas tran ivh avg i(vh) from=0.0555u to=1.0555u
+meas tran ivdd avg i(vdd) from=0.0555u to=1.0555u
 let idd_ua = -(ivh + ivdd)*1e6
 echo PAVO idd_ua = $&idd_ua
 * the phases as fractions of VDD (one threshold at every supply); the charge each clock

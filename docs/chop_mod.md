@@ -13,7 +13,7 @@ Noise is referred to the sensor (spec/spec.yaml `noise_reference`): output noise
 | q_sense | <= 1 | fC | large CMOS transmission gates; the modulation is interlocked with the reset | 0.1821 (+82%) at sf_3v0_typ | 0.1974 (+80%) at sf_3v0_typ |
 | q_mismatch | <= 0.1 | fC | residual offset <= 200 uV; the offset bench uses mismatch Monte Carlo on switches and pairs | 0.05154 (+48%) at ff_3v3_typ | 0.05133 (+49%) at ff_3v3_typ |
 | cg | <= 10 | fF | the phases come from one on-chip clock | 3.79 (+62%) at ff_3v6_typ | 4.907 (+51%) at ff_3v0_typ |
-| idd | <= 5 | uA | <= 400 uA for the chain | 0.995 (+80%) at ss_3v0_typ | 1 (+80%) at ff_3v0_typ |
+| idd | <= 5 | uA | <= 400 uA for the chain | 0.9892 (+80%) at ss_3v0_typ | 0.9935 (+80%) at ss_3v0_typ |
 
 Information (no limit), at the CI corners:
 
@@ -21,7 +21,7 @@ Information (no limit), at the CI corners:
 |---|---|---|---|---|---|
 | ron_vh_kohm | kOhm | on-resistance of the gates to VH | 1.813 / 1.813 | 2.041 / 2.041 | 1.203 / 1.203 |
 | ron_vl_kohm | kOhm | on-resistance of the gates to VL | 0.8038 / 0.8037 | 0.9284 / 0.9285 | 0.7048 / 0.7048 |
-| c_e_ff | fF | what each electrode drives, from the supply current (4 f Vm C_e) | 248.7 / 250 | 248.8 / 249.9 | 248.5 / 250 |
+| c_e_ff | fF | what each electrode drives, from the supply current (4 f Vm C_e) | 245.9 / 247.1 | 247.3 / 248.4 | 244 / 245.3 |
 | qcm_mean_fc | fC | common-mode charge per edge on the sense nodes, Monte Carlo mean | 0.1107 / 0.1279 | 0.1249 / 0.1411 | 0.08862 / 0.1065 |
 | qdiff_mean_fc | fC | differential charge per edge, Monte Carlo mean (the sensor's dC = 1 fF carries it) | 0.04743 / 0.0474 | 0.04459 / 0.04451 | 0.04796 / 0.04803 |
 | qdiff_sigma_fc | fC | differential charge per edge, Monte Carlo sigma (the switches' mismatch) | 0.0003704 / 0.0003545 | 0.0003573 / 0.0003458 | 0.0003869 / 0.0003738 |
@@ -32,7 +32,7 @@ Information (no limit), at the CI corners:
 ## Cross-checks
 
 - mod_q: worst 4.2e-05 (limit 0.02, relative)
-- mod_idd: worst 0.063 (limit 0.2, relative)
+- mod_idd: worst 0.057 (limit 0.2, relative)
 - mod_settle: worst 0.11 (limit 0.3, relative)
 
 ## Sign-off
