@@ -43,7 +43,7 @@ failed run), with one line naming what and where.
 | what | where | committed |
 |---|---|---|
 | specification (every limit, the brief's figure beside it, the reason; the noise reference; cross-check tolerances) | `spec/spec.yaml` | yes |
-| what a block has (its declaration): pins, outputs (two: differential, one: single-ended), benches and their front ends (`*.cir`) and own measurements (`*.ctl`), kit resistor kinds (or none), a loop-gain probe, the cross-checks it holds (or none), what extraction may only move one way, transient figures read edge by edge, corner libraries and extra supplies, planted faults, layout faults and subcells | `blocks/<block>/block.yaml`, `blocks/<block>/bench/` | yes |
+| what a block has (its declaration): pins, outputs (two: differential, one: single-ended), benches and their front ends (`*.cir`) and own measurements (`*.ctl`), kit resistor kinds (or none), a loop-gain probe, the cross-checks it holds (or none), what extraction may only move one way, transient figures read edge by edge, corner libraries and extra supplies, whether its decks and extracted netlist may carry the 1 Tohm shunts (`rshunt: false` for femtoamp figures), planted faults, layout faults and subcells | `blocks/<block>/block.yaml`, `blocks/<block>/bench/` | yes |
 | the formulas of a block's own benches: derived figures and their cross-checks, information figures, plot panels | `blocks/<block>/figures.py` (optional) | yes |
 | a block's own sizing study (dda_in: the input pair against the sensor; offset_loop: the capacitor against gm sweep), on the shared device characterisation `pavo/devices.py` | `blocks/<block>/sizing.py` (`make sizing BLOCK=...`) | yes |
 | schematic and symbol (xschem) | `blocks/<block>/schematic/` | yes |
@@ -413,24 +413,25 @@ The study's times: `make study` (short form, the four blocks before clkgen) 7 mi
 
 CI (`.ci/run`: `make test`, then `make unmet`) must end within 60 minutes on a 2-core
 runner with every block. `make test` on a clean clone held to 2 cores (`taskset -c 0,1`,
-`.ci/run` with an empty HOME): 20 min 41 s, set-up included (five blocks and the minimal
-test block; 673 tests; the pytest part 20 min 09 s; another clean run of the same commit's code took 18 min 31 s). Before issue 15 the suite of four
-blocks took 18 min 55 s in pytest (504 tests, measured the same way on ea2b5a3); after it,
-with the same four blocks, 11 min 11 s (10 min 39 s to 11 min 45 s over three clean runs:
-the runner's speed moves by about 10 %).
+`.ci/run` with an empty HOME): 31 min 10 s, set-up included (eight blocks and the minimal
+test block; 866 tests; the pytest part 30 min 36 s; a clean run of the commit before the
+chop_mod cut below took 29 min 55 s, the runner's speed moving by about 5 %). With five
+blocks (issue 16) it was 20 min 41 s; before issue 15 the suite of four blocks took
+18 min 55 s in pytest (504 tests, measured the same way on ea2b5a3); after it, with the
+same four blocks, 11 min 11 s (10 min 39 s to 11 min 45 s over three clean runs).
 
 `make test-times` runs the suite held to 2 cores and prints the time of every test, of
 each shared fixture and of each tier and block (`tests/conftest.py` writes
 `build/pytest_times.json` on every run; nothing asserts a time). Every test is marked with
 its tier, so `pytest -m gate` (or `-m "not cace"`) selects by tier:
 
-| tier | what | before issue 15, 4 blocks (s) | after, 4 blocks (s) | now, 5 blocks (s) |
-|---|---|---:|---:|---:|
-| gate | unit tests and the gate's own edges (`python -m pavo check` on fed figures) | 167 | 80 | 171 |
-| sim | schematic simulations: every block's short form, the Monte Carlo repeat, planted schematic faults, the sizing sweeps | 49 + the first schematic runs | 148 | 328 |
-| signoff | layout, full DRC, LVS, the planted layout faults, the kit fault, the new block's whole flow | 144 | 197 | 283 |
-| pex | the benches on the extracted netlist | 260 with layout, DRC, LVS and extraction | 184 | 338 |
-| cace | CACE's runs against the plain decks | 514 with the first schematic runs | 60 | 87 |
+| tier | what | before issue 15, 4 blocks (s) | after, 4 blocks (s) | 5 blocks (s) | now, 8 blocks (s) |
+|---|---|---:|---:|---:|---:|
+| gate | unit tests and the gate's own edges (`python -m pavo check` on fed figures) | 167 | 80 | 171 | 246 |
+| sim | schematic simulations: every block's short form, the Monte Carlo repeat, planted schematic faults, the sizing sweeps | 49 + the first schematic runs | 148 | 328 | 494 |
+| signoff | layout, full DRC, LVS, the planted layout faults, the kit fault, the new block's whole flow | 144 | 197 | 283 | 457 |
+| pex | the benches on the extracted netlist | 260 with layout, DRC, LVS and extraction | 184 | 338 | 485 |
+| cace | CACE's runs against the plain decks | 514 with the first schematic runs | 60 | 87 | 151 |
 
 What was cut in issue 15, all of it repeated work: CACE ran the product of the short form's
 corner lists, 27 condition sets, to agree with 3 plain decks; it now runs the 3 paired
@@ -445,10 +446,10 @@ times; YAML is read with libyaml, and numpy is imported only when a transient is
 block left CI, no Monte Carlo has fewer runs.
 
 **The per-block budget.** Per block today, on 2 cores (its tests and fixtures of every
-tier, the sign-off pool shared out by the length of each chain): dda_in 94 s, offset_loop 146 s, amp_a 197 s,
-clkgen 345 s, dda 356 s; the tests of
-no block 68 s; set-up 32 s. Sixty minutes hold fifteen blocks and front_a's
-transient Monte Carlo when:
+tier, the sign-off pool shared out by the length of each chain): rst_diode 66 s, chop_demod
+113 s, dda_in 115 s, chop_mod 162 s, offset_loop 164 s, amp_a 250 s, dda 426 s, clkgen
+456 s; the tests of no block 80 s; set-up 34 s. Sixty minutes hold fifteen blocks and
+front_a's transient Monte Carlo when:
 
 - set-up and the block-free tests stay under 2 min;
 - front_a's chopped-transient Monte Carlo (40 runs at one corner) gets 12 min: 36 s per run
@@ -457,13 +458,17 @@ transient Monte Carlo when:
   over its share moves its extra benches into `make full`, or gets cheaper benches; its
   short form never leaves CI.
 
-Today the five blocks take 19.1 min, 3.8 min each on average, and dda and clkgen are over
-5 min (clkgen: three 17.2 us transients per view and its fault's transient; dda: its
-40-sample Monte Carlo in both views, and the repeat of it). Fifteen blocks and the Monte
-Carlo still fit 60 minutes if the ten blocks to come average 2.7 min (the switches and the
-attenuator are small: an op or a short transient each). The next cuts, in order: dda's
-Monte Carlo repeat (25 s; CACE's agreement already re-runs the same seed through another
-tool) and clkgen's fault transient.
+Today the eight blocks take 29.2 min, 3.7 min each on average, and dda and clkgen are over
+5 min (clkgen: three 17.2 us transients per view and its fault's transient, a little dearer
+since its outputs are held into their real 20 fF: faster edges, smaller steps; dda: its
+40-sample Monte Carlo in both views, and the repeat of it). chop_mod's benches start their
+first edge at 50 ns instead of 500 (the operating point has nothing to settle): its transient
+and Monte Carlo halved, 223 s to 162 s. Fifteen blocks and the Monte Carlo fit 60 minutes
+if the seven blocks to come average 1.3 min; they will not all be that small (front_a, vga,
+amp_b), so the next cuts, in order: dda's Monte Carlo repeat (25 s; CACE's agreement already
+re-runs the same seed through another tool), clkgen's fault transient and its extracted
+transient at the two extreme corners (the typical corner's stays), and the gate tier's
+per-block parametrisations (246 s, grown with the blocks).
 
 ## Tools, and where the brief's packages were replaced
 
