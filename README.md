@@ -352,6 +352,35 @@ and 4.4-4.9 fF extracted (chop_mod's and chop_demod's `cg` rows, 10 fF allowed);
 RSTB drives two 0.5u/0.4 gates, about 1 fF. clkgen's stated load moved from its 100 fF
 estimate to 20 fF (10 fF of gates and 10 fF of wiring), and its rows were run again there.
 
+## front_a: desk figures ahead of the block (issue 18)
+
+Measured by hand on the chained schematic netlists (clkgen, chop_mod, the sensor model, rst_diode,
+amp_a, chop_demod into 200 fF), tt, 3.3 V, before front_a exists; to be redone by its benches:
+
+- **Run time of the chopped transient** (one ngspice thread, print step 2 ns): 7.4 s per us with
+  clkgen at transistor level, 1.1 s per us with ideal phases in its place, 2.2 s per us with
+  ideal phases and the extracted netlists of the four other blocks. clkgen's own edges are
+  85 % of the chain's time: a 40-run Monte Carlo fits the CI budget only with ideal phases
+  (clkgen's timing is held by its own rows).
+- **Offset, one mismatch sample** (seed 11, balanced sensor, ideal phases, a reset every 16 us):
+  the demodulated output averaged over 16 us windows starting at 0.3, 4.3, 12.3 and 20.3 us:
+  -1204, -128, -90 and -61 uV; the two halves of the last window -62 and -62 uV. From the
+  operating point it settles in about 20 us (the servo's time constant), so a run is ~36 us:
+  ~30 s, 40 runs ~10 min on 2 cores. Referred to the sensor (15.4): about -4 uV. The same
+  sample's DC at the DDA's output, before the demodulator: -8.4 mV (amp_a's offset_out
+  sigma is 6.5 mV): the chopper suppresses it about 140 times.
+- **The 4x switch in the chain** (chop_demod's D1 gate INP -> OUTP 4x wide, no mismatch,
+  balanced sensor): +198 uV at the demodulator's output, 13 uV at the sensor, a third of what
+  chop_demod's own bench (67 kOhm source) gives; the same 4x on a chop_mod gate: 0 (a balanced
+  bridge takes the electrodes' injection as common mode). Against the system row's 200 uV
+  the chain's offset row cannot catch it unless the chain's own figure sits within 13 uV of
+  the limit: chop_demod's offset row (20 uV, its own bench) is what catches it today.
+- **Static noise** (.noise with P1, D1 on, the reset switch off, no rshunt and no 1 Gohm
+  stand-in: the sense nodes sit at 1.3993 V by the off switch alone): 23.8 nV/rtHz referred to
+  the sensor at 1 MHz (44.8 at 100 kHz, 16.1 at 10 MHz); the gain from v_oc to the
+  demodulator's output 0.886 per volt of Vm (22.5 dB). With rshunt the floating sense nodes
+  sit at 0 V at DC and the gain collapses (0.015): front_a's decks cannot carry it.
+
 ## How a figure is held
 
 `python -m pavo check` (the CI gate) prints, per row, corner and view, the
