@@ -443,8 +443,9 @@ The study's times: `make study` (short form, the four blocks before clkgen) 7 mi
 CI (`.ci/run`: `make test`, then `make unmet`) must end within 60 minutes on a 2-core
 runner with every block. `make test` on a clean clone held to 2 cores (`taskset -c 0,1`,
 `.ci/run` with an empty HOME): 31 min 10 s, set-up included (eight blocks and the minimal
-test block; 866 tests; the pytest part 30 min 36 s; a clean run of the commit before the
-chop_mod cut below took 29 min 55 s, the runner's speed moving by about 5 %). With five
+test block; 866 tests; the pytest part 30 min 36 s). Four clean runs of issue 17's commits
+took 29 min 55 s (before the chop_mod cut below), 31 min 10 s, 31 min 32 s and 26 min 10 s
+(the last two with the same code): the runner's speed moves by up to 20 %. With five
 blocks (issue 16) it was 20 min 41 s; before issue 15 the suite of four blocks took
 18 min 55 s in pytest (504 tests, measured the same way on ea2b5a3); after it, with the
 same four blocks, 11 min 11 s (10 min 39 s to 11 min 45 s over three clean runs).
