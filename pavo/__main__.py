@@ -67,17 +67,20 @@ def _not_built(a, spec, lines):
 
 
 def cmd_check(a, spec):
+    from . import faults
     lines = _lines(a, spec)
     not_built = _not_built(a, spec, lines)
     print(check.fmt_table(lines))
     print()
-    print(check.fmt_unmet(check.unmet(spec, lines), not_built))
-    return check.gate(spec, lines, not_built)
+    missed = faults.missed()
+    print(check.fmt_unmet(check.unmet(spec, lines), not_built, missed))
+    return check.gate(spec, lines, not_built, missed)
 
 
 def cmd_unmet(a, spec):
+    from . import faults
     lines = _lines(a, spec)
-    print(check.fmt_unmet(check.unmet(spec, lines), _not_built(a, spec, lines)))
+    print(check.fmt_unmet(check.unmet(spec, lines), _not_built(a, spec, lines), faults.missed()))
     return 0
 
 
@@ -95,6 +98,10 @@ def cmd_faults(a, spec):
         try:
             print(f"{name} caught:", run())
         except (faults.FaultNotCaught, signoff.NotCaught) as e:
+            why = b.faults.get(name, {}).get("miss")
+            if why:                 # a listed miss (make unmet): it stays planted and run
+                print(f"{name} NOT caught, a listed miss ({why}): {e}")
+                continue
             print(f"{name} NOT caught: {e}")
             rc = 1
     return rc

@@ -33,14 +33,12 @@ def _head(block, bench, corner, expect, mismatch=False):
     libs = "".join(f".lib {lib} {section}_{getattr(corner, section)}{mm}\n"
                    for lib, section in (blocks.LIBS[k] for k in block.libs))
     extra = "".join(f"V{net} {net.lower()} 0 {value}\n" for net, value in block.supplies.items())
-    # 1 Tohm from every node: Magic leaves rppd bodies as capacitor-only nodes. A block whose
-    # figures are femtoamps (a reset switch's leakage) turns it off (block.yaml rshunt: false):
-    # at 1.4 V it would carry 1.4 pA, a hundred times what the switch leaks
-    shunt = ("* every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes\n"
-             "* (KIT_NOTES), and schematic and extracted views must see the same bench\n.option rshunt=1e12\n"
-             if block.rshunt else
-             "* no rshunt (block.yaml rshunt: false): the block's figures are femtoamps, which 1 Tohm\n"
-             "* from every node would swamp; it has no resistor body to float\n")
+    # no global shunt unless the block declares that it needs one (block.yaml rshunt: a
+    # clock whose bistable and dynamic nodes find no operating point without it): at 1.4 V
+    # 1 Tohm carries 1.4 pA, a hundred times what a reset switch leaks. An extracted netlist
+    # carries 1 Tohm on each of its capacitor-only nodes alone (pavo.signoff.add_shunts)
+    shunt = ("* block.yaml rshunt: true: 1 Tohm from every node to ground\n.option rshunt=1e12\n"
+             if block.rshunt else "")
     return f"""* PAVO {block.name} bench={bench} corner={corner.name} (written by pavo.benches; regenerate, do not edit)
 * expect: {' '.join(expect)}
 {libs}.include dut.spice

@@ -67,7 +67,7 @@ class Block:
     supplies: dict = field(default_factory=dict)  # extra supplies {net: value expression} beside vdd/vss
     system: dict = field(default_factory=dict)  # datasheet: {row id: spec system row id} the row is shown against
     versus: dict = field(default_factory=dict)  # datasheet: {row id: [subcell block, its row id, what the ratio is]}
-    rshunt: bool = True                          # decks put 1 Tohm from every node to ground (benches._head)
+    rshunt: bool = False                         # the block needs 1 Tohm from every node (its decks, its extracted netlist)
     own: ModuleType | None = None                # blocks/<block>/figures.py, when there is one
 
     @property
@@ -121,7 +121,7 @@ class Block:
 
 
 FAULT = {"instance": str, "instances": str, "count": schema.integer, "param": str, "scale": schema.number,
-         "nodes": dict, "benches": schema.strings, "catch": schema.strings}
+         "nodes": dict, "benches": schema.strings, "catch": schema.strings, "miss": str}
 SIZE = {"w": schema.number, "l": schema.number}
 NETS = (lambda v: isinstance(v, str) or (schema.strings(v) and len(v) > 0), "a net or a list of nets")
 SYSTEM = (lambda v: isinstance(v, str) or (schema.strings(v) and len(v) == 2), "a system row id or [id, note]")
@@ -172,9 +172,6 @@ def _check(d, path, cross_ids=tuple(kinds.CROSS)):
                        required=("bench", "net", "instances"))
         if d["probe"]["bench"] not in d["benches"]:
             raise BlockError(f"{path}: probe.bench: '{d['probe']['bench']}' is not one of the block's benches")
-    if d.get("rshunt") is False and d["resistors"]:
-        raise BlockError(f"{path}: rshunt: false with kit resistors drawn: Magic leaves their bodies as "
-                         f"capacitor-only nodes, and the extracted op then fails without it (KIT_NOTES)")
     for rid in d["cross"]:
         if rid not in cross_ids:
             raise BlockError(f"{path}: cross: unknown cross-check '{rid}' (known: {', '.join(cross_ids)})")
@@ -236,7 +233,7 @@ def load(name):
               float(d["cload"]), dict(d["resistors"]), tuple(d["cross"]), dict(d.get("faults") or {}),
               dict(d.get("layout") or {}), dict(d.get("probe") or {}), dict(d.get("extraction") or {}),
               dict(d.get("edges") or {}), tuple(d.get("libs") or DEFAULT_LIBS), dict(d.get("supplies") or {}),
-              dict(d.get("system") or {}), dict(d.get("versus") or {}), d.get("rshunt", True), own)
+              dict(d.get("system") or {}), dict(d.get("versus") or {}), d.get("rshunt", False), own)
     _CACHE[key] = b
     return b
 

@@ -181,13 +181,17 @@ def fmt_table(all_lines):
     return "\n".join(out)
 
 
-def fmt_unmet(rows, not_built=()):
-    """The one list: unmet figures, then the brief's items not built; the last line counts both."""
+def fmt_unmet(rows, not_built=(), missed=()):
+    """The one list: unmet figures, the brief's items not built, and the planted faults that
+    no check catches (listed misses); the last line counts all three."""
     out = ["unmet figures (gated lines not met):"]
     out += [f"  {rid:<40} {why}" for rid, why in rows]
     out += ["not built (the brief's ledger, spec/ledger.yaml):"]
     out += [f"  {iid:<40} {why}" for iid, why in not_built]
-    out.append(f"unmet: {len(rows) + len(not_built)} ({len(rows)} figures, {len(not_built)} not built)")
+    out += ["missed (planted faults no check catches, block.yaml faults.<name>.miss; they stay planted):"]
+    out += [f"  {fid:<40} {why}" for fid, why in missed]
+    n = len(rows) + len(not_built) + len(missed)
+    out.append(f"unmet: {n} ({len(rows)} figures, {len(not_built)} not built, {len(missed)} missed)")
     return "\n".join(out)
 
 
@@ -197,12 +201,12 @@ def released():
     return bool(p.stdout.strip())
 
 
-def gate(spec, all_lines, not_built=()):
+def gate(spec, all_lines, not_built=(), missed=()):
     """Exit status for CI: a block line missed fails; after a release, anything on the
-    one list (an unmet figure, an item of the brief not built) fails."""
+    one list (an unmet figure, an item of the brief not built, a listed missed fault) fails."""
     if any(l.kind in GATED and not l.ok for l in all_lines):
         return 1
-    if released() and (unmet(spec, all_lines) or not_built):
+    if released() and (unmet(spec, all_lines) or not_built or missed):
         return 1
     return 0
 

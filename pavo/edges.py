@@ -14,7 +14,7 @@ them in its block.yaml:
           duty_min: {measure: duty, signal: v(p1), level: 1.65, stat: min}
           nonoverlap_ns: {measure: nonoverlap, a: v(p1), b: v(p2), level: 1.65, scale: 1.0e+9}
           qinj_fc: {measure: charge, signal: i(vs), at: v(en), level: 1.65, edge: fall,
-                    window: 100.0e-9, stat: maxabs, scale: 1.0e+15}
+                    before: 2.0e-9, window: 100.0e-9, stat: maxabs, scale: 1.0e+15}
 
 Signals are named as ngspice writes them (`v(clk)`, `i(vs)`; case does not matter).
 Times are in seconds, voltages in volts, currents in amperes. A crossing of `level` is
@@ -35,17 +35,35 @@ them into the figure:
   delay       a, b, level (or level_a    for each edge_a of a, the time to the next
               and level_b), edge_a,      edge_b of b                               (max)
               edge_b (rise|fall)
-  rise        signal, low, high          per transition, time from crossing low to
-                                         crossing high (absolute voltages)         (max)
-  fall        signal, low, high          per transition, time from high to low     (max)
+  rise        signal, low, high;         per transition, time from crossing low to
+              points                     crossing high (absolute voltages); with
+                                         `points`, a transition with fewer samples
+                                         inside it is an error (an unresolved edge) (max)
+  fall        signal, low, high; points  per transition, time from high to low     (max)
   count       signal, marker, level      rises of signal between successive rises
                                          of marker (e.g. clocks between resets)    (min)
   width       signal, level,             pulse widths: rise to fall (high) or fall
               polarity (high|low)        to rise (low); polarity defaults to high  (min)
   charge      signal (a current), at,    per edge of `at`, the integral of signal
-              level, edge (rise|fall),   over [t_edge, t_edge + window] (coulomb)  (maxabs)
-              window (s)
+              level, edge (rise|fall),   over [t_edge - before, t_edge + window]
+              before, window (s)         (coulomb): the whole edge, from before it
+                                         starts until it has settled; integrating
+                                         from the level's crossing leaves out the
+                                         part of the edge below it (about half)    (maxabs)
+  balance     a, b, marker, level        per interval between successive rises of
+                                         marker (a frame), |sum of a's high times -
+                                         sum of b's| over their total, each high
+                                         time cut at the frame's ends: the share of
+                                         a DC that two alternating phases pass      (max)
   level       signal, t                  the value at time t                       (first)
+  sample      signal, at, level, edge,   per edge of `at`, the signal a window after
+              window (s)                 it (a held sample)                         (std)
+  density     signal, f, band, dt (s);   one-sided power density (V^2/Hz) of the
+              gate (a waveform, high     signal less its mean, times 1 where `gate`
+              at or above level)         is high and 0 elsewhere (no gate: 1), the
+                                         record resampled every dt after `after`,
+                                         averaged over f - band .. f + band: what a
+                                         chopper at f brings down to baseband       (first)
   settle      signal, at, level, edge,   per edge of `at`, the time from the edge to
               band, window (s)           the last moment the signal is farther than
                                          band from its value at t_edge + window
@@ -58,7 +76,7 @@ them into the figure:
 Every measure also takes
   after   (s) ignore edges (and cycles, transitions, overlaps) before this time: start-up
   stat    min | max | mean | maxabs (the largest magnitude, >= 0) | first | last |
-          count (how many values there were)
+          count (how many values there were) | std (their sample standard deviation)
   scale   the result is multiplied by it (1.0e+9 for ns, 1.0e+15 for fC: YAML wants the exponent signed); default 1
 
 An edge with nothing after it before the run ends (the last fall of a with no rise of b
@@ -93,12 +111,13 @@ from .schema import SpecError, number
 
 EDGES = ("rise", "fall")
 POLARITIES = ("high", "low")
-STATS = ("min", "max", "mean", "maxabs", "first", "last", "count")
+STATS = ("min", "max", "mean", "maxabs", "first", "last", "count", "std")
 
 # every argument any measure takes, and what it must be
 ARGS = {"signal": str, "a": str, "b": str, "at": str, "marker": str,
         "level": number, "level_a": number, "level_b": number, "low": number, "high": number,
         "t": number, "window": number, "after": number, "scale": number, "band": number, "before": number,
+        "f": number, "dt": number, "gate": str, "points": number,
         "edge": EDGES, "edge_a": EDGES, "edge_b": EDGES, "polarity": POLARITIES, "stat": STATS}
 COMMON = ("after", "stat", "scale")
 
@@ -234,6 +253,15 @@ def _transition(waves, d, where, after, rising):
     start = start[start >= after]
     t_end, t_back = _next(end, start), _next(back, start)
     ok = ~np.isnan(t_end) & (np.isnan(t_back) | (t_end < t_back))
+    if "points" in d:
+        # an edge drawn by too few samples reads slow (the crossings interpolated along a
+        # chord of a curve): the transient must limit its step so that each has enough
+        inside = np.searchsorted(t, t_end[ok], side="left") - np.searchsorted(t, start[ok], side="right")
+        thin = np.nonzero(inside < d["points"])[0]
+        if len(thin):
+            k = thin[0]
+            raise SimError(f"{where}: the {'rise' if rising else 'fall'} at {start[ok][k]:.6g} s has "
+                           f"{inside[k]} samples inside it, fewer than {d['points']:g}: unresolved")
     return t_end[ok] - start[ok]
 
 
@@ -272,12 +300,35 @@ def _integral(t, y, t0, t1):
 
 
 def _charge(waves, d, where, after):
-    # charge a switch injects on its edge: the current integrated over a window long
-    # enough for the transient to settle, short enough to exclude the next edge
+    # charge an edge draws or injects: the current integrated from `before` the edge's
+    # crossing of `level` (a gate starts to draw charge as soon as its edge starts, well
+    # below mid-rail) until a window after it, long enough for the transient to settle,
+    # short enough to exclude the next edge
     t, i = _wave(waves, d["signal"], where)
     e = _edges(waves, d["at"], d["level"], d["edge"], where, after)
-    w = d["window"]
-    return np.array([_integral(t, i, te, te + w) for te in e if te + w <= t[-1]])
+    b, w = d["before"], d["window"]
+    return np.array([_integral(t, i, te - b, te + w) for te in e if te - b >= t[0] and te + w <= t[-1]])
+
+
+def _balance(waves, d, where, after):
+    # a chopper's demodulator passes the share |sum a - sum b| / (sum a + sum b) of any DC
+    # at its input over a frame: the two phases must conduct for the same total time
+    # between two resets, whatever the count or width of their pulses
+    level = d["level"]
+    ta, ya = _wave(waves, d["a"], where)
+    tb, yb = _wave(waves, d["b"], where)
+    m = _edges(waves, d["marker"], level, "rise", where, after)
+    ia, ib = _high_intervals(ta, ya, level), _high_intervals(tb, yb, level)
+
+    def high(intervals, t0, t1):
+        s, e = intervals
+        return float(np.sum(np.clip(np.minimum(e, t1) - np.maximum(s, t0), 0.0, None)))
+    out = []
+    for m0, m1 in zip(m[:-1], m[1:]):
+        sa, sb = high(ia, m0, m1), high(ib, m0, m1)
+        if sa + sb > 0:
+            out.append(abs(sa - sb) / (sa + sb))
+    return np.array(out)
 
 
 def _level(waves, d, where, after):
@@ -321,17 +372,55 @@ def _step(waves, d, where, after):
     return np.interp(e + d["window"], t, y) - np.interp(e - d["before"], t, y)
 
 
+def _sample(waves, d, where, after):
+    # what a switch leaves held on a node: its value a window after the edge that opens it
+    t, y = _wave(waves, d["signal"], where)
+    e = _edges(waves, d["at"], d["level"], d["edge"], where, after)
+    e = e[e + d["window"] <= t[-1]]
+    return np.interp(e + d["window"], t, y)
+
+
+def _density(waves, d, where, after):
+    # one-sided density 2 |Y(f)|^2 / T of the record y (its mean over the gate removed: the
+    # density of what varies), y zero outside the gate; Y by an FFT of the record resampled
+    # every dt and padded to twice its length (bins every 1/(2 T)), averaged over the band
+    t, y = _wave(waves, d["signal"], where)
+    dt = d["dt"]
+    tu = np.arange(max(after, t[0]), t[-1], dt)
+    if len(tu) < 4 or 1 / (2 * dt) <= d["f"] + d["band"]:
+        return np.array([])
+    yu = np.interp(tu, t, y)
+    if "gate" in d:
+        tg, g = _wave(waves, d["gate"], where)
+        on = np.interp(tu, tg, g) >= d.get("level", 0.5)
+    else:
+        on = np.ones(len(tu), bool)
+    if not on.any():
+        return np.array([])
+    yu = np.where(on, yu - yu[on].mean(), 0.0)
+    span = len(tu) * dt
+    spec = np.fft.rfft(yu, 2 * len(tu)) * dt
+    fr = np.fft.rfftfreq(2 * len(tu), dt)
+    band = (fr >= d["f"] - d["band"]) & (fr <= d["f"] + d["band"])
+    if not band.any():
+        return np.array([])
+    return np.array([float(np.mean(2 * np.abs(spec[band]) ** 2 / span))])
+
+
 MEASURES = {
     "period": Measure(("signal", "level"), (), "mean", _period),
     "duty": Measure(("signal", "level"), (), "mean", _duty),
     "nonoverlap": Measure(("a", "b", "level"), (), "min", _nonoverlap),
     "delay": Measure(("a", "b", "edge_a", "edge_b"), ("level", "level_a", "level_b"), "max", _delay),
-    "rise": Measure(("signal", "low", "high"), (), "max", _rise),
-    "fall": Measure(("signal", "low", "high"), (), "max", _fall),
+    "rise": Measure(("signal", "low", "high"), ("points",), "max", _rise),
+    "fall": Measure(("signal", "low", "high"), ("points",), "max", _fall),
     "count": Measure(("signal", "marker", "level"), (), "min", _count),
     "width": Measure(("signal", "level"), ("polarity",), "min", _width),
-    "charge": Measure(("signal", "at", "level", "edge", "window"), (), "maxabs", _charge),
+    "charge": Measure(("signal", "at", "level", "edge", "before", "window"), (), "maxabs", _charge),
+    "balance": Measure(("a", "b", "marker", "level"), (), "max", _balance),
     "level": Measure(("signal", "t"), (), "first", _level),
+    "sample": Measure(("signal", "at", "level", "edge", "window"), (), "std", _sample),
+    "density": Measure(("signal", "f", "band", "dt"), ("gate", "level"), "first", _density),
     "settle": Measure(("signal", "at", "level", "edge", "band", "window"), (), "max", _settle),
     "step": Measure(("signal", "at", "level", "edge", "before", "window"), (), "maxabs", _step),
 }
@@ -382,9 +471,9 @@ def check(figures, where):
                     raise SpecError(f"{_at(where, str(name), key)}: missing (give level, or level_a and level_b)")
         if m in ("rise", "fall") and not d["low"] < d["high"]:
             raise SpecError(f"{_at(where, str(name), 'high')}: {d['high']!r} is not above low ({d['low']!r})")
-        for key in ("window", "band", "before"):
+        for key in ("window", "band", "before", "f", "dt"):
             if key in d and key in spec.required and not d[key] > 0:
-                what = "value" if key == "band" else "time"
+                what = {"band": "value", "f": "frequency"}.get(key, "time")
                 raise SpecError(f"{_at(where, str(name), key)}: {d[key]!r} is not a positive {what}")
     return figures
 
@@ -393,7 +482,8 @@ def check(figures, where):
 
 def _stat(values, stat):
     return {"min": np.min, "max": np.max, "mean": np.mean, "maxabs": lambda v: np.max(np.abs(v)),
-            "first": lambda v: v[0], "last": lambda v: v[-1], "count": len}[stat](values)
+            "first": lambda v: v[0], "last": lambda v: v[-1], "count": len,
+            "std": lambda v: np.std(v, ddof=1) if len(v) > 1 else np.nan}[stat](values)
 
 
 def measure(waves, name, d, where):

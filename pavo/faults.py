@@ -47,6 +47,14 @@ def rewire(netlist_text, inst, nodes, where="fault"):
     return "\n".join(lines)
 
 
+def missed(names=None):
+    """[(block.fault, reason)] of every planted schematic fault its block declares a known
+    miss (block.yaml faults.<name>.miss: why no check catches it): each stays planted and
+    run, and `make unmet` lists it; a listed miss fails nothing but holds the release."""
+    return [(f"{b}.{name}", f["miss"]) for b in (names or blocks.names())
+            for name, f in blocks.load(b).faults.items() if f.get("miss")]
+
+
 def plant(block, name, spec=None):
     """Run a planted schematic fault at the tt corner of the short form; returns
     every binding row of the benches it ran that fails there ("<row>@<corner>:

@@ -322,25 +322,116 @@ def pex(block: str, fault: str | None = None) -> Path:
     # the hv MOS model setting, written on every device (see PEX_PRE_LAYOUT)
     text = re.sub(r"^(X\S+\s.*\bsg13_hv_[np]mos\b.*)$", rf"\1 pre_layout={PEX_PRE_LAYOUT}", text, flags=re.M)
     out = build_dir(block, "pex", fault) / f"{block}_pex.spice"
-    # Magic leaves each rppd body as a node with capacitors only: without a DC path
-    # gmin and source stepping fail and ngspice falls back to a transient op
-    # (20.6 instead of 19.3 uA here) while still exiting 0.
+    # the substrate, which Magic leaves as a node `sub` in the top cell where the block draws
+    # no substrate tie, is the chip's ground
+    top = re.search(rf"^\.subckt\s+{block}\s.*?^\.ends", text, re.M | re.S)
+    body = re.sub(r"(?<=\s)sub(?=\s|$)", "0", top.group(0), flags=re.M)
+    text = text[:top.start()] + body + text[top.end():]
     from . import blocks
     head = f"* {block}: Magic extraction with parasitic caps (cthresh 0), pins in schematic order\n"
     if blocks.load(block).rshunt:
-        head += "* rppd bodies are cap-only nodes: 1 Tohm shunts give them a DC path\n.option rshunt=1e12\n"
+        # a block that declares it needs it (block.yaml rshunt: true; a clock whose bistable
+        # and dynamic nodes, the device models' inner nodes among them, find no operating
+        # point without it): 1 Tohm from every node, which only an option reaches
+        head += "* block.yaml rshunt: true: 1 Tohm from every node to ground\n.option rshunt=1e12\n"
     else:
-        # a block whose figures are femtoamps (block.yaml rshunt: false) gets no 1 Tohm from
-        # every node: at 1.4 V it would carry 1.4 pA, and a leakage figure would read it. Its
-        # substrate, which Magic leaves as a cap-only node `sub` where the block draws no
-        # substrate tie, is the chip's ground
-        head += ("* no rshunt (block.yaml rshunt: false): femtoamp figures; the substrate `sub` "
-                 "is the chip's ground\n")
-        top = re.search(rf"^\.subckt\s+{block}\s.*?^\.ends", text, re.M | re.S)
-        body = re.sub(r"(?<=\s)sub(?=\s|$)", "0", top.group(0), flags=re.M)
-        text = text[:top.start()] + body + text[top.end():]
+        # Magic leaves some nodes with capacitors alone on them (an rppd generator cell's inner
+        # nodes, an rppd body): with no DC path gmin and source stepping fail and ngspice falls
+        # back to a transient op while still exiting 0. Each such node, and only those, gets
+        # 1 Tohm to ground; no node with a real path carries a shunt (a chain deck that includes
+        # this netlist puts nothing on the sense nodes, whose leakage is femtoamps)
+        text, n = add_shunts(text)
+        head += (f"* {n} capacitor-only node(s) (no DC path: device gates, rppd bodies, capacitors) get "
+                 f"1 Tohm to ground each (Rshunt_*)\n")
     out.write_text(head + text)
     return out
+
+
+# device models whose terminals (by position) carry DC: MOS drain, source and bulk (not the
+# gate); a kit resistor's two ends (not its body); a MIM capacitor's none
+DC_TERMINALS = {"sg13_hv_nmos": (0, 2, 3), "sg13_hv_pmos": (0, 2, 3), "sg13_lv_nmos": (0, 2, 3),
+                "sg13_lv_pmos": (0, 2, 3), "rppd": (0, 1), "rhigh": (0, 1), "rsil": (0, 1), "cap_cmim": ()}
+
+
+def _subckts(text):
+    """{name: (ports, [(kind, nodes, model)])} of a netlist's subcircuits (continuation lines
+    joined): kind is the element's letter, nodes its nodes, model the last name of an X line."""
+    out, cur = {}, None
+    for line in re.sub(r"\n\+", " ", text).split("\n"):
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        low = tok[0].lower()
+        if low == ".subckt":
+            cur = tok[1]
+            out[cur] = ([t for t in tok[2:] if "=" not in t], [])
+        elif low.startswith(".ends"):
+            cur = None
+        elif cur and low[0] in "xcrmdlv":
+            names = [t for t in tok[1:] if "=" not in t]
+            if low[0] == "x":
+                out[cur][1].append(("x", names[:-1], names[-1]))
+            else:
+                out[cur][1].append((low[0], names[:2], None))
+    return out
+
+
+def cap_only_nodes(text):
+    """{subckt: [its own nodes with no DC path]}: a node is held at DC when it is a MOS
+    drain, source or bulk, a resistor's end, or a port of a subcircuit instance that is held
+    inside it; every other node of a subcircuit (not its ports: the parent's net decides)
+    touches only gates, capacitors and resistor bodies. An unknown model fails."""
+    subs = _subckts(text)
+    held_ports = {}
+
+    def held(name, stack=()):
+        if name in held_ports:
+            return held_ports[name]
+        if name in stack:
+            raise SignoffError(f"extracted netlist: subcircuit {name} instantiates itself")
+        ports, elems = subs[name]
+        nodes = set()
+        for kind, nn, model in elems:
+            if kind == "x":
+                if model in subs:
+                    inner_ports, _ = subs[model]
+                    hp = held(model, stack + (name,))
+                    nodes |= {n for n, p in zip(nn, inner_ports) if p in hp}
+                elif model in DC_TERMINALS:
+                    nodes |= {nn[i] for i in DC_TERMINALS[model] if i < len(nn)}
+                else:
+                    raise SignoffError(f"extracted netlist: unknown device model '{model}' in {name}: "
+                                       f"its DC terminals are not known (signoff.DC_TERMINALS)")
+            elif kind in "rlmdv":
+                nodes |= set(nn)
+        held_ports[name] = {p for p in ports if p in nodes}
+        held_ports[name + " nodes"] = nodes
+        return held_ports[name]
+    out = {}
+    for name, (ports, elems) in subs.items():
+        held(name)
+        every = {n for _, nn, _ in elems for n in nn}
+        out[name] = sorted(n for n in every - set(ports) - held_ports[name + " nodes"] if n != "0")
+    return out
+
+
+def add_shunts(text):
+    """The netlist with 1 Tohm to ground from each capacitor-only node (cap_only_nodes),
+    inside its own subcircuit, and how many were added."""
+    lonely = cap_only_nodes(text)
+    lines = text.split("\n")
+    out, cur, n = [], None, 0
+    for line in lines:
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            cur = tok[1]
+        elif tok and tok[0].lower().startswith(".ends") and cur:
+            for i, node in enumerate(lonely.get(cur, [])):
+                out.append(f"Rshunt_{i} {node} 0 1e12")
+                n += 1
+            cur = None
+        out.append(line)
+    return "\n".join(out), n
 
 
 def pex_op(block: str) -> dict:

@@ -236,6 +236,9 @@ blocks:
       - {id: duty_asym_demod, kind: binding, quantity: "|D1 - D2| high time over the period", unit: "%", max: 0.5,
          bench: tran, figure: asym_d_pct, brief: "residual offset <= 200 uV (system row offset_mc40)",
          reason: "a demodulator whose phases conduct for different times turns the amplifier's output offset into DC: amp_a's 50 mV (its offset_out row) times the asymmetry, over its ~16x gain from v_oc, must stay within a tenth of the 200 uV residual: 20 uV x 16 / 50 mV = 0.64 %"}
+      - {id: frame_leak, kind: binding, quantity: "the demodulator's DC leak over a frame: |sum of D1 high times - sum of D2 high times| / their total, between two resets, the largest", unit: "%", max: 0.5,
+         bench: tran, figure: frame_leak_pct, brief: "residual offset <= 200 uV (system row offset_mc40)",
+         reason: "over a frame the demodulator passes this share of any DC at its input (amp_a's output offset, the reset's held kT/C and kick): as duty_asym_demod, amp_a's 50 mV times the leak over its ~16x gain from v_oc must stay within a tenth of the 200 uV residual, 0.64 %, held at 0.5 %; a frame of 16 D1 and 15 D2 half periods passes 1/31 = 3.2 %"}
       - {id: duty_asym_mod, kind: binding, quantity: "|P1 - P2| high time over the period", unit: "%", max: 0.5,
          bench: tran, figure: asym_p_pct, brief: "square-wave modulation",
          reason: "a modulator's asymmetry puts a DC part on the drive (the sensor's mismatch times it), which the demodulator moves away from DC; held as the demodulator's, the same generator draws both"}
@@ -245,11 +248,11 @@ blocks:
       - {id: t_b, kind: binding, quantity: "interlock after the reset: reset gates off (RST < 10 %, RSTB > 90 %) to the modulator gates turning on again, the least", unit: ns, min: 50,
          bench: tran, figure: t_b_ns, brief: "the reset is turned off before the modulation is turned on again",
          reason: "the reset's release kicks charge into the sense node; it must be off and settled (as t_a) before the first modulation edge"}
-      - {id: rise, kind: binding, quantity: "10-90 % rise time of every output into its load of 20 fF (block.yaml cload: the switches' gates, held to 10 fF per pin by chop_mod's and chop_demod's cg rows, and 10 fF of wiring; issue 16 held it into a 100 fF estimate), the slowest", unit: ns, max: 1.0,
-         bench: tran, figure: rise_ns, brief: "large CMOS transmission gates as the switches",
+      - {id: rise, kind: binding, quantity: "10-90 % rise time, resolved (4 samples or more inside each edge), of every output into its load of 20 fF (block.yaml cload: the switches' gates, held to 10 fF per pin by chop_mod's and chop_demod's cg rows, and 10 fF of wiring; issue 16 held it into a 100 fF estimate), the slowest", unit: ns, max: 1.0,
+         bench: edges, figure: rise_ns, brief: "large CMOS transmission gates as the switches",
          reason: "an edge must finish within the 1.5 ns least non-overlap, and the switches' charge injection is held with edges of about 1 ns (KIT_NOTES)"}
-      - {id: fall, kind: binding, quantity: "90-10 % fall time of every output into its load, the slowest", unit: ns, max: 1.0,
-         bench: tran, figure: fall_ns, brief: "large CMOS transmission gates as the switches", reason: "as rise"}
+      - {id: fall, kind: binding, quantity: "90-10 % fall time, resolved, of every output into its load, the slowest", unit: ns, max: 1.0,
+         bench: edges, figure: fall_ns, brief: "large CMOS transmission gates as the switches", reason: "as rise"}
       - {id: idd, kind: binding, quantity: "supply current, averaged over two chopper periods at 1 MHz", unit: uA, max: 30,
          bench: tran, figure: idd_ua, brief: "<= 400 uA for the chain",
          reason: "amp_a takes up to 250 of the chain's 400 uA; the clock is allowed a fifth of the rest (150 uA) for the VGA and the switches' own needs"}
@@ -257,7 +260,7 @@ blocks:
          brief: "<= 0.08 mm2 for the front end", reason: "reported: the front end's area row holds the sum"}
 
   chop_mod:
-    description: "topology A's passive modulator: four CMOS transmission gates (nmos 2u/0.45, pmos 4u/0.4) switch the sensor's two drive electrodes VM, VMN between VH and VL (VR +- Vm) on clkgen's phases P1/P1B, P2/P2B (seed paper 000: square-wave modulation, large CMOS transmission gates)"
+    description: "topology A's passive modulator: four CMOS transmission gates (nmos 1.5u/0.45, pmos 2.5u/0.4) switch the sensor's two drive electrodes VM, VMN between VH and VL (VR +- Vm) on clkgen's phases P1/P1B, P2/P2B (seed paper 000: square-wave modulation, large CMOS transmission gates)"
     rows:
       - {id: ron, kind: binding, quantity: "on-resistance of a conducting gate at VH and VL, 1 uA step, the largest", unit: kOhm, max: 10,
          bench: ron, figure: ron_kohm, brief: "large CMOS transmission gates as the switches",
@@ -268,9 +271,12 @@ blocks:
       - {id: q_sense, kind: binding, quantity: "charge an outgoing phase's edge leaves on a sense node while the electrodes float in the gap (140 fF x the node's move), the largest", unit: fC, max: 1.0,
          bench: tran, figure: q_sense_fc, brief: "large CMOS transmission gates; the modulation is interlocked with the reset",
          reason: "mostly common mode: 1 fC is 7 mV on the 140 fF node for the gap (<= 20 ns, clkgen) and the settling, a tenth of the DDA input pair's common-mode room; it returns when the incoming gate re-drives the electrode"}
-      - {id: q_mismatch, kind: binding, quantity: "differential charge per edge on the sense nodes, |mean| + 3 sigma over the mismatch Monte Carlo (sensor dC = 1 fF), the worse edge", unit: fC, max: 0.1,
-         bench: mc, figure: qdiff_mis_fc, brief: "residual offset <= 200 uV; the offset bench uses mismatch Monte Carlo on switches and pairs",
-         reason: "with a balanced bridge the electrodes' injection reaches the two sense nodes alike: what is differential scales with the sensor's dC (2 dC x the electrodes' difference) and alternates with the phase, as the signal does; 0.1 fC held for the gap is under 0.2 % of the 8 fC a 1 fF signal moves per edge"}
+      - {id: q_mismatch, kind: binding, quantity: "differential charge per edge on the sense nodes from the switches' mismatch: |mean - the mismatch-free value| + 3 sigma over the mismatch Monte Carlo (sensor dC = 1 fF), the worse edge", unit: fC, max: 0.1,
+         bench: mc, figure: q_mismatch_fc, brief: "residual offset <= 200 uV; the offset bench uses mismatch Monte Carlo on switches and pairs",
+         reason: "with a balanced bridge the electrodes' injection reaches the two sense nodes alike: what is differential scales with the sensor's dC (2 dC x the electrodes' difference) and alternates with the phase, as the signal does; the switches' designed asymmetry (VM's gate to VH, VMN's to VL) is taken out with the mismatch-free value, so the row holds their mismatch; 0.1 fC held for the gap is under 0.2 % of the 8 fC a 1 fF signal moves per edge"}
+      - {id: q_resolved, kind: binding, quantity: "move of the q_mismatch Monte Carlo's |mean| + 3 sigma (first 10 samples) when the simulator's reltol is tightened from 1e-6 to 1e-7, the worse edge", unit: fC, max: 0.005,
+         bench: mc, figure: qdiff_conv_fc, brief: "the offset bench uses mismatch Monte Carlo on switches and pairs",
+         reason: "a figure read from a transient carries the simulator's integration error: 5 % of the q_mismatch limit, so that a tighter tolerance could not move its verdict"}
       - {id: cg, kind: binding, quantity: "charge a clock pin draws per rise, per volt of its swing (its load on clkgen), the heaviest pin", unit: fF, max: 10,
          bench: tran, figure: cg_max_ff, brief: "the phases come from one on-chip clock",
          reason: "clkgen's rows are held into 20 fF per output (its cload): 10 fF of gates leaves 10 fF for the wiring"}
@@ -298,14 +304,14 @@ blocks:
       - {id: kickback, kind: binding, quantity: "charge kicked into a sense node at the release (140 fF x the node's move), the larger", unit: fC, max: 2,
          bench: tran, figure: kick_fc, brief: "the kickback from reset is shown in a transient",
          reason: "2 fC is 14 mV of common mode on the DDA's inputs at every reset, a tenth of its input pair's room; its differential part (the two switches' mismatch) is a DC the chopper moves away from the signal"}
-      - {id: noise, kind: binding, quantity: "the reset's noise at a sense node (held kT/C over 1 MHz +- 1 kHz and the off switch's own noise at 1 MHz) as an equivalent shunt resistance", unit: Gohm, min: 1,
+      - {id: noise, kind: binding, quantity: "the reset's noise at a sense node as an equivalent shunt resistance: the held kT/C sample's one-sided density over 1 MHz +- 1 kHz, seen through the demodulator's window in clkgen's frame (15 us of each 16 us), with the off switch's own noise at 1 MHz", unit: Gohm, min: 1,
          bench: rnoise, figure: noise_req_gohm, brief: "<= 60 nV/rtHz; shot noise of bias leakage current (seed paper)",
          reason: "the DDA's, dda_in's and amp_a's noise rows stand the reset in as a noisy 1 Gohm at each sense node: the real reset must be no noisier there, so that those rows hold with it in place"}
       - {id: area, kind: report, quantity: layout bounding box, unit: um2, bench: layout, figure: area_um2,
          brief: "<= 0.08 mm2 for the front end", reason: "reported: the front end's area row holds the sum"}
 
   chop_demod:
-    description: "topology A's passive demodulator at the DDA's outputs: cross-coupled CMOS transmission gates (nmos 2u/0.45, pmos 4u/0.4) on clkgen's phases D1/D1B, D2/D2B (seed paper 000: a passive mixer demodulates)"
+    description: "topology A's passive demodulator at the DDA's outputs: cross-coupled CMOS transmission gates (nmos 2u/0.45, pmos 2.5u/0.4) on clkgen's phases D1/D1B, D2/D2B (seed paper 000: a passive mixer demodulates)"
     rows:
       - {id: ron, kind: binding, quantity: "on-resistance of a conducting gate with the inputs at 1.8, 2.3 and 2.8 V, 1 uA step, the largest", unit: kOhm, max: 5,
          bench: ron, figure: ron_kohm, brief: "a passive mixer demodulates",
@@ -315,7 +321,10 @@ blocks:
          reason: "the dda's and amp_a's bandwidth rows are held into 300 fF per output for the demodulator and the VGA's input: the VGA takes 200 fF, the demodulator the other 100"}
       - {id: offset, kind: binding, quantity: "output offset from the switches' mismatch (|mean| + 3 sigma over the Monte Carlo, the DDA at rest), referred to the sensor's v_oc through the DDA's 15.4", unit: uV, max: 20,
          bench: mc, figure: offset_uv, brief: "residual offset <= 200 uV over 40 fixed-seed Monte Carlo runs",
-         reason: "the demodulator's share of the 200 uV residual, a tenth: what it leaves is DC after the DC loop and goes straight to the output; one gate of a pair drawn 4x wide (the brief's planted fault) must fail here"}
+         reason: "the demodulator's share of the 200 uV residual, a tenth: what it leaves is DC after the DC loop and goes straight to the output"}
+      - {id: offset_resolved, kind: binding, quantity: "move of the offset Monte Carlo's |mean| + 3 sigma (first 10 samples) when the simulator's reltol is tightened from 1e-6 to 1e-7, referred to the sensor as the offset row", unit: uV, max: 1.0,
+         bench: mc, figure: offset_conv_sensor_uv, brief: "residual offset <= 200 uV over 40 fixed-seed Monte Carlo runs",
+         reason: "a few uV read from a transient carry the simulator's integration error (about 1 uV per sample at the default reltol 1e-3): 5 % of the offset row's 20 uV, so that a tighter tolerance could not move its verdict"}
       - {id: cg, kind: binding, quantity: "charge a clock pin draws per rise, per volt of its swing (its load on clkgen), the heaviest pin", unit: fF, max: 10,
          bench: tran, figure: cg_max_ff, brief: "the phases come from one on-chip clock",
          reason: "as chop_mod's cg row: clkgen's 20 fF per output less 10 fF of wiring"}
@@ -333,12 +342,21 @@ checks:
   hp_fu_tol: 0.05            # a servo's closed-loop high-pass corner (ac) vs its loop gain's unity crossing (double injection)
   t1m_tol: 0.1            # |T| at 1 MHz (double injection) vs the first-order hand model: high-pass corner / 1 MHz
   clk_timing_tol: 0.1     # clkgen: chopper period, reset width and interlock margins vs the counter's hand model (4, 1 and 1/2 input clocks)
+  clk_frame_tol: 0.05     # clkgen: chopper clocks per frame vs the reset's period over the chopper's; D pulses per frame alike in every frame; the frame leak vs pulses x mean widths (on the scale of its 0.5 % row)
+  clk_phases_tol: 0.02    # clkgen: least non-overlap vs the least gaps read as delays; the period vs one high time of each phase plus the two gaps
+  clk_edges_tol: 0.15     # clkgen: each output's 10-90 % edges resolved (20 ps steps) vs the long transient's few-sample ones (4-8 % slow seen)
   mod_q_tol: 0.02         # chop_mod: a sense node's charge (140 fF x its move) vs the charge its sensor caps carry in from the electrodes' moves
+  mod_qmis_tol: 0.3       # chop_mod: q_mismatch from the sense nodes vs 2 dC x the electrodes' differential move (charge conservation); the mismatch-free moves come from the tran bench at the default reltol, some uV off: 0.3-20 % seen on a 0.0008 fC figure
   mod_idd_tol: 0.2        # chop_mod: supply current vs 4 f Vm C_e from the bench's parts (the switches' junctions and wiring on top)
   mod_settle_tol: 0.3     # chop_mod: settling vs Ron C_e ln(2 Vm / band) + half the gate's edge
   rst_droop_tol: 0.05     # rst_diode: the transient's droop vs the leakage x 16 us / 140 fF
   rst_ktc_tol: 0.02       # rst_diode: the node's integrated noise with the switch on vs sqrt(kT/C)
+  rst_kick_tol: 0.05      # rst_diode: the kick at release as the node's move x 140 fF vs the charge its switch pushes in (the current through a 0 V source)
+  rst_settle_tol: 0.3     # rst_diode: reset settling vs Ron C ln(50 mV / 0.1 mV) + half the gate's edge
+  rst_held_tol: 0.3       # rst_diode: the held node's one-sided density (transient FFT, 64 random resets, 1 MHz +- 0.5 MHz) vs 2 s^2 T_w^2 sinc^2 / T with the samples' own s; 64 samples set its scatter (about 1/sqrt(64) = 12 %; up to 9 % seen): a one-sided/two-sided slip is 100 %
   demod_ron_tol: 0.15     # chop_demod: on-resistance from the ac bench's current at 10 MHz vs the op bench's 1 uA step
+  demod_load_tol: 0.1     # chop_demod: its load from the ac bench's pole vs its input capacitance at 100 kHz less the VGA's 200 fF plus Ron x 200 fF / 67 kOhm
+  cg_ac_tol: 0.05         # chop_mod, chop_demod: each clock pin's charge per volt over its whole edge (transient) vs its ac admittance Im(Y)/w averaged over the swing (1.1 % seen)
 
 # Corners. A corner name is <mos>_<vdd>_<cap>; the rppd/rhigh corner follows
 # the cap corner (typ/bcs/wcs) because both are the passives' process spread.

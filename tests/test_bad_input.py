@@ -60,9 +60,7 @@ def test_a_misspelt_block_key_names_file_and_field(block, key, typo, tmp_path):
     (lambda d: d.update(libs=["mos_xx"]), "libs"),
     (lambda d: d.update(sizing="yes"), "sizing"),
     (lambda d: d.update(pins="VDD VSS"), "pins"),
-    (lambda d: d.update(rshunt="no"), "rshunt"),
-    # dda_in draws rppd: its extracted bodies float without the 1 Tohm shunts
-    (lambda d: d.update(rshunt=False), "rshunt")])
+    (lambda d: d.update(rshunt="no"), "rshunt")])
 def test_a_wrong_block_value_names_file_and_field(change, field, tmp_path):
     d = block_yaml("dda_in")
     change(d)

@@ -136,16 +136,18 @@ def test_deck_head_follows_the_blocks_libraries_and_supplies(spec):
 
 
 def test_rshunt_follows_the_block(spec):
-    """Every deck puts 1 Tohm from each node to ground (Magic's floating rppd bodies), except
-    a block that declares rshunt: false, whose figures are femtoamps (a reset switch's
-    leakage): there it would carry 1.4 pA at 1.4 V and be the figure."""
+    """No deck puts 1 Tohm from every node to ground unless its block declares that it needs
+    it (block.yaml rshunt: true): at 1.4 V it would carry 1.4 pA, a hundred times what a
+    reset switch leaks, and a chain deck would put it on the sense nodes."""
     from dataclasses import replace
     c = spec.corners("short")[0]
-    assert "\n.option rshunt=1e12\n" in benches.deck("dda_in", "op", c)
-    quiet = [b for b in blocks.names() if not blocks.load(b).rshunt]
-    assert quiet, "no block declares rshunt: false"
-    for b in quiet:
-        for bench in blocks.load(b).benches:
-            assert not re.search(r"^\.option.*rshunt", benches.deck(b, bench, c), re.M | re.I), (b, bench)
-    off = replace(blocks.load("dda_in"), rshunt=False)
-    assert not re.search(r"^\.option.*rshunt", benches.deck(off, "op", c), re.M | re.I)
+    for b in blocks.names():
+        blk = blocks.load(b)
+        for bench in blk.benches:
+            has = re.search(r"^\.option.*rshunt", benches.deck(b, bench, c), re.M | re.I) is not None
+            assert has == blk.rshunt, (b, bench)
+    on = replace(blocks.load("dda_in"), rshunt=True)
+    assert "\n.option rshunt=1e12\n" in benches.deck(on, "op", c)
+    assert not re.search(r"rshunt", benches.deck("dda_in", "op", c), re.I)
+
+

@@ -51,6 +51,10 @@ S = np.array([20.0, 30.0, 40.0, 50.0]) * NS
 L = np.array([0.3, 0.5, 0.2, 0.4])
 L_PREV = np.concatenate(([0.0], L[:-1]))
 SETTLE = 1 * NS + 0.75 * S
+# i(vg): a gate pin's current on each en rise (its 2 ns edge from E - 1 ns to E + 1 ns): 4 pC
+# in the edge's first half, before its mid-level crossing, and 2 pC after it: the whole edge
+# draws 6 pC; integrated from the crossing it would read 2 pC
+Q_GATE, Q_GATE_AFTER = 6 * PC, 2 * PC
 
 
 def pulses(times, tr, tf, v=VH):
@@ -94,6 +98,7 @@ def build():
         i += [(g + 95 * NS, 0.0), (g + 105 * NS, 1e-3), (g + 106 * NS, 0.0)]
         i += triangle(g + 150 * NS, 20 * NS, 7 * PC)
     sig["i(vs)"] = i
+    sig["i(vg)"] = [(0.0, 0.0)] + [p for e in E for p in triangle(e - NS, NS, 4 * PC) + triangle(e + 1e-15, NS, 2 * PC)]
     node = [(0.0, 0.0)]
     for e, g, s_k, l_k in zip(E, G, S, L):
         node += [(e - NS, node[-1][1]), (e + NS, 1.2), (e + NS + s_k, 1.0), (g - NS, 1.0), (g + NS, l_k)]
@@ -235,7 +240,7 @@ def test_width(waves):
 
 
 def test_charge(waves):
-    d = dict(measure="charge", signal="i(vs)", at="v(en)", level=MID, edge="fall", window=WIN)
+    d = dict(measure="charge", signal="i(vs)", at="v(en)", level=MID, edge="fall", before=5 * NS, window=WIN)
     assert one(waves, **d) == pytest.approx(np.abs(Q_FALL).max(), rel=1e-9)   # default maxabs: 3.75 pC
     assert one(waves, **d, stat="max") == pytest.approx(Q_FALL.max(), rel=1e-9)
     assert one(waves, **d, stat="min") == pytest.approx(Q_FALL.min(), rel=1e-9)
@@ -246,6 +251,52 @@ def test_charge(waves):
     assert one(waves, **dict(d, edge="rise"), stat="min") == pytest.approx(5 * PC, rel=1e-9)
     # a window of 200 ns takes the whole straddling pulse (5 pC) and the 7 pC one
     assert one(waves, **dict(d, window=2 * WIN), stat="first") == pytest.approx(Q[0] + 12 * PC, rel=1e-9)
+
+
+def test_charge_counts_the_whole_edge(waves):
+    """A gate pin draws charge from the start of its edge: integrated from `before` the
+    crossing it is the whole 6 pC; from (just before) the crossing only the 2 pC after it."""
+    d = dict(measure="charge", signal="i(vg)", at="v(en)", level=MID, edge="rise", window=5 * NS)
+    assert one(waves, **d, before=2 * NS, stat="min") == pytest.approx(Q_GATE, rel=1e-9)
+    assert one(waves, **d, before=2 * NS, stat="max") == pytest.approx(Q_GATE, rel=1e-9)
+    assert one(waves, **d, before=2 * NS, stat="count") == 4
+    assert one(waves, **d, before=1e-15, stat="max") == pytest.approx(Q_GATE_AFTER, rel=1e-6)
+    # the falls draw nothing in this waveform
+    assert one(waves, **dict(d, edge="fall"), before=2 * NS) == pytest.approx(0.0, abs=1e-20)
+    # an edge whose `before` reaches back past the start of the run gives no value: the
+    # first rise (at 1.2 us) drops out when the integral would start before t = 0
+    assert one(waves, **d, before=E[0] + NS, stat="count") == 3
+
+
+def _high_time(pulses_, t0, t1):
+    """Time the (rise, fall) pulses are high inside [t0, t1], pulse by pulse."""
+    total = 0.0
+    for r, f in pulses_:
+        lo, hi = max(r, t0), min(f, t1)
+        if hi > lo:
+            total += hi - lo
+    return total
+
+
+def test_balance(waves):
+    """Per frame (between rises of rst) the share of DC two phases pass: each phase's high
+    time summed over the frame, cut at its ends; the frames hold 16, 16, 12 and 16 clocks."""
+    marks = [B[m] + 30 * NS for m in MARKS]
+    want = []
+    for m0, m1 in zip(marks[:-1], marks[1:]):
+        a, b = _high_time(P1, m0, m1), _high_time(P2, m0, m1)
+        want.append(abs(a - b) / (a + b))
+    want = np.array(want)
+    assert len(set(np.round(want, 6))) > 1                     # unequal frames: min and max differ
+    d = dict(measure="balance", a="v(p1)", b="v(p2)", marker="v(rst)", level=MID)
+    assert one(waves, **d) == pytest.approx(want.max(), rel=1e-6)          # default max
+    assert one(waves, **d, stat="min") == pytest.approx(want.min(), rel=1e-6)
+    assert one(waves, **d, stat="first") == pytest.approx(want[0], rel=1e-6)
+    assert one(waves, **d, stat="count") == 4
+    # the phases in the other order: the same shares
+    assert one(waves, **dict(d, a="v(p2)", b="v(p1)")) == pytest.approx(want.max(), rel=1e-6)
+    # one phase against itself: balanced in every frame
+    assert one(waves, **dict(d, b="v(p1)")) == 0.0
 
 
 def test_level(waves):
@@ -288,7 +339,7 @@ def test_measure_all_several_figures(waves):
     figs = {"period_ns": {"measure": "period", "signal": "v(clk)", "level": MID, "scale": 1.0e9},
             "nonoverlap_ns": {"measure": "nonoverlap", "a": "v(p1)", "b": "v(p2)", "level": MID, "scale": 1.0e9},
             "qinj_fc": {"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": MID, "edge": "fall",
-                        "window": WIN, "stat": "maxabs", "scale": 1.0e15}}
+                        "before": 5 * NS, "window": WIN, "stat": "maxabs", "scale": 1.0e15}}
     got = edges.measure_all({k: list(v) for k, v in waves.items()}, figs, "run")
     assert set(got) == set(figs) and all(type(v) is float for v in got.values())
     assert got["nonoverlap_ns"] == pytest.approx(8.0, abs=1e-6)
@@ -302,7 +353,7 @@ def test_check_accepts_the_documented_example():
             "duty_min": {"measure": "duty", "signal": "v(p1)", "level": 1.65, "stat": "min"},
             "nonoverlap_ns": {"measure": "nonoverlap", "a": "v(p1)", "b": "v(p2)", "level": 1.65, "scale": 1.0e9},
             "qinj_fc": {"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": 1.65, "edge": "fall",
-                        "window": 100.0e-9, "stat": "maxabs", "scale": 1.0e15},
+                        "before": 2.0e-9, "window": 100.0e-9, "stat": "maxabs", "scale": 1.0e15},
             "d": {"measure": "delay", "a": "v(a)", "b": "v(b)", "level_a": 1, "level_b": 2,
                   "edge_a": "rise", "edge_b": "fall", "after": 1e-6},
             "w": {"measure": "width", "signal": "v(a)", "level": 1, "polarity": "low"}}
@@ -320,10 +371,17 @@ def test_check_accepts_the_documented_example():
     ({"measure": "period", "signal": 3, "level": 1.65}, "signal", "expected a vector name"),
     ({"measure": "duty", "signal": "v(p1)", "level": 1.65, "stat": "median"}, "stat",
      "'median' is not one of min, max, mean, maxabs, first, last, count"),
-    ({"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": 1.65, "edge": "falling", "window": 1e-7},
+    ({"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": 1.65, "edge": "falling", "before": 1e-9,
+      "window": 1e-7},
      "edge", "'falling' is not one of rise, fall"),
-    ({"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": 1.65, "edge": "fall", "window": -1e-7},
-     "window", "not a positive time"),
+    ({"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": 1.65, "edge": "fall", "before": 1e-9,
+      "window": -1e-7}, "window", "not a positive time"),
+    # integrating from the edge's crossing leaves out the part of the edge before it
+    ({"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": 1.65, "edge": "fall", "window": 1e-7},
+     "before", "missing"),
+    ({"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": 1.65, "edge": "fall", "before": 0,
+      "window": 1e-7}, "before", "not a positive time"),
+    ({"measure": "balance", "a": "v(p1)", "b": "v(p2)", "level": 1.65}, "marker", "missing"),
     ({"measure": "width", "signal": "v(a)", "level": 1, "polarity": "up"}, "polarity", "'up' is not one of high, low"),
     ({"measure": "settle", "signal": "v(a)", "at": "v(en)", "level": 1, "edge": "rise", "band": 0, "window": 1e-7},
      "band", "not a positive value"),
@@ -365,7 +423,9 @@ def test_missing_signal_is_an_error(waves):
     {"measure": "nonoverlap", "a": "v(flat)", "b": "v(p2)", "level": MID},
     {"measure": "count", "signal": "v(bclk)", "marker": "v(flat)", "level": MID},
     {"measure": "rise", "signal": "v(flat)", "low": 0.33, "high": 2.97},
-    {"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": MID, "edge": "fall", "window": 20 * US},
+    {"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": MID, "edge": "fall", "before": NS,
+     "window": 20 * US},
+    {"measure": "balance", "a": "v(p1)", "b": "v(p2)", "marker": "v(flat)", "level": MID},
 ])
 def test_nothing_to_measure_is_an_error(waves, decl):
     with pytest.raises(SimError, match=r"^run: f \(\w+\): nothing to measure"):
@@ -397,9 +457,9 @@ def test_ngspice_transient_edges(tmp_path):
             "delay": {"measure": "delay", "a": "v(clk)", "b": "v(p1)", "level": MID, "edge_a": "rise",
                       "edge_b": "fall"},
             "q_first": {"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": MID, "edge": "fall",
-                        "window": 100e-9, "stat": "first"},
+                        "before": 5e-9, "window": 100e-9, "stat": "first"},
             "q_max": {"measure": "charge", "signal": "i(vs)", "at": "v(en)", "level": MID, "edge": "fall",
-                      "window": 100e-9},
+                      "before": 5e-9, "window": 100e-9},
             "width": {"measure": "width", "signal": "v(en)", "level": MID},
             "level": {"measure": "level", "signal": "v(half)", "t": 0.5e-6}}
     got = edges.measure_all(waves, figs, str(rundir / "tran.raw"))
@@ -419,3 +479,59 @@ def test_ngspice_transient_edges(tmp_path):
     assert got["q_max"] == pytest.approx(20 * PC, rel=1e-6)
     assert got["width"] == pytest.approx(300 * NS, abs=1e-3 * step)
     assert got["level"] == pytest.approx(VH / 4, rel=1e-6)     # halfway up clk's first rise, halved by the DUT
+
+
+# --- the noise measures: held samples and a density ------------------------------------
+
+def test_sample_reads_the_value_a_window_after_each_edge(waves):
+    """The node's value 50 ns after each en fall is L (it steps there and stays): the
+    default statistic is their sample standard deviation, the others as for every measure."""
+    d = dict(measure="sample", signal="v(node)", at="v(en)", level=MID, edge="fall", window=50 * NS)
+    assert one(waves, **d) == pytest.approx(np.std(L, ddof=1), rel=1e-9)
+    assert one(waves, **d, stat="mean") == pytest.approx(L.mean(), rel=1e-9)
+    assert one(waves, **d, stat="min") == pytest.approx(L.min(), rel=1e-9)
+    assert one(waves, **d, stat="max") == pytest.approx(L.max(), rel=1e-9)
+    assert one(waves, **d, stat="count") == 4
+
+
+def _noise_waves(seed=3, n=200_000, dt=10 * NS, sigma=1e-3):
+    """White samples of rms sigma every dt (one-sided density 2 sigma^2 dt), a 10 kHz gate of
+    50 % duty, and a 1 MHz sine of 2 mV."""
+    rng = np.random.default_rng(seed)
+    t = np.arange(n) * dt
+    return {"time": t, "v(w)": rng.normal(0.0, sigma, n),
+            "v(g)": ((t * 1e4) % 1.0 < 0.5).astype(float),
+            "v(s)": 2e-3 * np.sin(2 * np.pi * 1e6 * t)}
+
+
+def test_density_is_one_sided_and_gated():
+    """White noise of rms s sampled every dt has the one-sided density 2 s^2 dt; a gate
+    open half the time passes half of it; a sine of amplitude A puts A^2/2 into a band
+    that holds it (a factor of 2, a two-sided density or a gate ignored fail)."""
+    w = _noise_waves()
+    d = dict(measure="density", signal="v(w)", f=1e6, band=0.5e6, dt=10 * NS)
+    white = 2 * 1e-3 ** 2 * 10 * NS
+    assert edges.measure_all(w, {"f": d}, "t")["f"] == pytest.approx(white, rel=0.05)
+    assert edges.measure_all(w, {"f": dict(d, gate="v(g)")}, "t")["f"] == pytest.approx(white / 2, rel=0.05)
+    band = 50e3
+    got = edges.measure_all(w, {"f": dict(d, signal="v(s)", band=band)}, "t")["f"]
+    assert got == pytest.approx((2e-3) ** 2 / 2 / (2 * band), rel=0.05)
+
+
+def test_density_without_a_band_inside_the_record_is_unmeasured():
+    w = _noise_waves(n=1000)
+    for bad in (dict(f=1e9, band=1e6), dict(f=1.01e6, band=1.0)):    # past Nyquist; no bin in it
+        with pytest.raises(SimError, match="nothing to measure"):
+            edges.measure_all(w, {"f": dict(measure="density", signal="v(w)", dt=10 * NS, **bad)}, "t")
+
+
+def test_an_edge_with_too_few_samples_is_unresolved(waves):
+    """clk's rises take 2.0-2.3 ns and the samples lie 0.1 ns apart (plus the breakpoints):
+    about 16 inside each 10-90 % transition; asking for more than that is an error naming
+    the edge, never a value read along a chord."""
+    d = dict(measure="rise", signal="v(clk)", low=0.33, high=2.97)
+    assert one(waves, **d, points=10) == pytest.approx(one(waves, **d), rel=0)
+    with pytest.raises(SimError, match=r"the rise at .* samples inside it, fewer than 40: unresolved"):
+        one(waves, **d, points=40)
+    with pytest.raises(SimError, match=r"the fall at .* fewer than 100: unresolved"):
+        one(waves, **dict(d, measure="fall"), points=100)

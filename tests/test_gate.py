@@ -294,10 +294,29 @@ def test_release_rule(monkeypatch):
     monkeypatch.setattr(check, "released", lambda: False)
     assert check.gate(SPEC, ok + stretch, not_built) == 0
     assert check.gate(SPEC, ok + miss) == 1
+    assert check.gate(SPEC, ok, (), [("chop_demod.wide_switch", "why")]) == 0
     monkeypatch.setattr(check, "released", lambda: True)
     assert check.gate(SPEC, ok + stretch) == 0
     assert check.gate(SPEC, ok, not_built) == 1
     assert check.gate(SPEC, ok + miss) == 1
+    assert check.gate(SPEC, ok, (), [("chop_demod.wide_switch", "why")]) == 1
+
+
+def test_a_listed_missed_fault_is_on_the_unmet_list(monkeypatch):
+    """A planted fault its block declares a known miss (faults.<name>.miss) is listed with
+    its reason and counted on the last line; a block without one lists none."""
+    from dataclasses import replace
+    from pavo import blocks, faults
+    b = blocks.load("dda_in")
+    f = dict(b.faults["tail_quarter"], miss="the stage's gain row moves 0.4 dB")
+    monkeypatch.setattr(blocks, "load", lambda name: replace(b, faults={"tail_quarter": f}))
+    got = faults.missed(["dda_in"])
+    assert got == [("dda_in.tail_quarter", "the stage's gain row moves 0.4 dB")]
+    text = check.fmt_unmet([], [], got).splitlines()
+    assert any(l.startswith("  dda_in.tail_quarter") and "0.4 dB" in l for l in text)
+    assert text[-1] == "unmet: 1 (0 figures, 0 not built, 1 missed)"
+    monkeypatch.setattr(blocks, "load", lambda name: b)
+    assert faults.missed(["dda_in"]) == []
 
 
 def test_worst_is_max_of_max_rows_and_min_of_min_rows():

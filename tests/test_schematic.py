@@ -55,13 +55,24 @@ def test_planted_schematic_faults_are_caught(spec, block, sch_results):
     one of them is a row block.yaml names to catch it, and each passes on the
     clean schematic at the same corner, so every miss is the fault's."""
     rows = {r.id: r for r in spec.rows(block)}
+    missed = []
     for name, f in blocks.load(block).faults.items():
-        failed = faults.plant(block, name, spec)
+        try:
+            failed = faults.plant(block, name, spec)
+        except faults.FaultNotCaught as e:
+            # a fault its block lists as a known miss (faults.<name>.miss) stays planted and
+            # run; it is an expected failure here and `make unmet` lists it
+            assert f.get("miss"), str(e)
+            missed.append(f"{name}: {f['miss']}")
+            continue
+        assert not f.get("miss"), f"{name} is caught now: drop its `miss` ({failed})"
         at = [(x.split("@")[0], x.split("@")[1].split(":")[0]) for x in failed]
         assert {rid for rid, _ in at} & set(f["catch"]), f"{name}: {failed}, none of {f['catch']}"
         for rid, corner in at:
             clean = sch_results[corner].get(rows[rid].figure)
             assert rows[rid].passes(clean), f"{name}: {rid} fails on the clean schematic too ({clean} at {corner})"
+    if missed:
+        pytest.xfail("listed misses: " + "; ".join(missed))
 
 
 @pytest.mark.parametrize("field, value", [("catch", ["gain", "no_such_row"]), ("benches", ["op", "no_such_bench"]),

@@ -9,12 +9,17 @@ BAND = 2e-3             # the settling band of block.yaml's settle figures (V)
 C_NODE = 140e-15        # each sense node: 2 C0 + Cp + the DDA's 80 fF (bench/sensor.cir)
 EDGE_NS = 0.5           # the incoming gate conducts about half its 1 ns edge after mid-rail
 
-DERIVED = {"tran": ("settle_ns", "q_sense_fc", "cg_max_ff", "c_e_ff", "q_dev", "idd_dev", "settle_dev")}
+DERIVED = {"tran": ("settle_ns", "q_sense_fc", "cg_max_ff", "c_e_ff", "q_dev", "idd_dev", "settle_dev"),
+           "mc": ("q_mismatch_fc", "q_mismatch_hand_fc", "qmis_dev"),
+           "cgac": ("cgac_max_ff", "cg_dev")}
+PINS = ("p1", "p1b", "p2", "p2b")
 
 # {cross-check id: (figure, spec.yaml `checks` tolerance key)}
 CROSS = {"mod_q": ("q_dev", "mod_q_tol"),
          "mod_idd": ("idd_dev", "mod_idd_tol"),
-         "mod_settle": ("settle_dev", "mod_settle_tol")}
+         "mod_settle": ("settle_dev", "mod_settle_tol"),
+         "mod_cg": ("cg_dev", "cg_ac_tol"),
+         "mod_qmis": ("qmis_dev", "mod_qmis_tol")}
 
 
 def _c_electrode(s=Sensor()):
@@ -33,10 +38,34 @@ def derive(r):
     q = [r[k] for k in ("q_sp_p1_fc", "q_sp_p2_fc", "q_sn_p1_fc", "q_sn_p2_fc") if k in r]
     if q:
         out["q_sense_fc"] = max(q)
-    cg = [r[k] for k in ("cg_p1_ff", "cg_p1b_ff", "cg_p2_ff", "cg_p2b_ff") if k in r]
+    cg = [r[f"cg_{p}_ff"] for p in PINS if f"cg_{p}_ff" in r]
     if cg:
         out["cg_max_ff"] = max(cg)
+    cgac = [r[f"cgac_{p}_ff"] for p in PINS if f"cgac_{p}_ff" in r]
+    if cgac:
+        out["cgac_max_ff"] = max(cgac)
+    if all(f"cg_{p}_ff" in r and f"cgac_{p}_ff" in r for p in PINS):
+        # each pin's charge per volt from its edge (the transient) against its capacitance
+        # averaged over the swing (the ac admittance), pin by pin: the worst
+        out["cg_dev"] = max(abs(r[f"cg_{p}_ff"] - r[f"cgac_{p}_ff"]) / r[f"cgac_{p}_ff"] for p in PINS)
+    if all(k in r for k in ("qd1_mean_fc", "qd1_sigma_fc", "qd2_mean_fc", "qd2_sigma_fc", "qd_p1_fc", "qd_p2_fc")):
+        # the switches' mismatch alone: per edge, the Monte Carlo's mean less the same edge's
+        # mismatch-free differential charge (the sensor's dC times the switches' designed
+        # asymmetry), plus 3 sigma; the worse edge
+        out["q_mismatch_fc"] = max(abs(r["qd1_mean_fc"] - r["qd_p1_fc"]) + 3 * r["qd1_sigma_fc"],
+                                   abs(r["qd2_mean_fc"] - r["qd_p2_fc"]) + 3 * r["qd2_sigma_fc"])
     s = Sensor()
+    need = ("ed1_mean_mv", "ed1_sigma_mv", "ed2_mean_mv", "ed2_sigma_mv", "dvm_p1_mv", "dvmn_p1_mv",
+            "dvm_p2_mv", "dvmn_p2_mv")
+    if all(k in r for k in need) and "q_mismatch_fc" in out:
+        # the same figure from the electrodes: a sense node's differential charge is 2 dC times
+        # the electrodes' differential move (charge conservation on the floating nodes), so
+        # the mismatch figure is 2 dC (|mean move - mismatch-free move| + 3 sigma), worse edge
+        k_fc = 2 * s.dc * 1e-3 * 1e15          # fC per mV of VM - VMN
+        hand = max(abs(r["ed1_mean_mv"] - (r["dvm_p1_mv"] - r["dvmn_p1_mv"])) + 3 * r["ed1_sigma_mv"],
+                   abs(r["ed2_mean_mv"] - (r["dvm_p2_mv"] - r["dvmn_p2_mv"])) + 3 * r["ed2_sigma_mv"]) * k_fc
+        out["q_mismatch_hand_fc"] = hand
+        out["qmis_dev"] = abs(out["q_mismatch_fc"] - hand) / hand
     if all(k in r for k in ("dvm_p1_mv", "dvmn_p1_mv", "q_sp_p1_first_fc")):
         # charge conservation on the floating sense node SP: what its two sensor caps carried
         # in from the electrodes' moves in the gap, against its move times its capacitance
@@ -61,6 +90,7 @@ def derive(r):
 
 
 INFO = (("ron_vh_kohm", "kOhm", "on-resistance of the gates to VH"),
+        ("cgac_max_ff", "fF", "heaviest clock pin from its ac admittance averaged over the swing (second method)"),
         ("ron_vl_kohm", "kOhm", "on-resistance of the gates to VL"),
         ("c_e_ff", "fF", "what each electrode drives, from the supply current (4 f Vm C_e)"),
         ("qcm_mean_fc", "fC", "common-mode charge per edge on the sense nodes, Monte Carlo mean"),

@@ -6,12 +6,16 @@ Read by pavo.blocks."""
 OUTPUTS = ("p1", "p1b", "p2", "p2b", "d1", "d1b", "d2", "d2b", "rst", "rstb")
 CLK_NS = 250.0          # the bench's input clock period (bench/clocked.cir): 4 MHz
 
-# the figures derive() makes from the transient's edges: spec rows may hold them
+# the figures derive() makes from the transients' edges: spec rows may hold them
 DERIVED = {"tran": ("duty_p1_pct", "duty_p2_pct", "duty_d1_pct", "duty_d2_pct", "asym_p_pct", "asym_d_pct",
-                    "t_a_ns", "t_b_ns", "rise_ns", "fall_ns", "timing_dev")}
+                    "t_a_ns", "t_b_ns", "timing_dev", "frame_dev", "leak_hand_pct", "phase_dev"),
+           "edges": ("rise_ns", "fall_ns", "edge_dev")}
 
 # {cross-check id: (figure, spec.yaml `checks` tolerance key)}
-CROSS = {"clk_timing": ("timing_dev", "clk_timing_tol")}
+CROSS = {"clk_timing": ("timing_dev", "clk_timing_tol"),
+         "clk_frame": ("frame_dev", "clk_frame_tol"),
+         "clk_edges": ("edge_dev", "clk_edges_tol"),
+         "clk_phases": ("phase_dev", "clk_phases_tol")}
 
 
 def derive(r):
@@ -38,6 +42,41 @@ def derive(r):
         out["rise_ns"] = max(rises)
     if falls:
         out["fall_ns"] = max(falls)
+    need = [f"gap_{x}{y}_ns" for x in "pd" for y in ("12", "21")] + [f"w_{p}_ns" for p in ("p1", "p2", "d1", "d2")]
+    if all(k in r for k in need + ["nol_p_min_ns", "nol_d_min_ns", "period_ns"]):
+        # each pair of phases two ways: the least non-overlap against the lesser of the two
+        # least gaps read as delays; and the period against a cycle rebuilt from its parts,
+        # one high time of each phase and the two gaps between them (a width read on the
+        # wrong phase, halved or doubled, or a gap read across the held half period shows)
+        devs = []
+        for x in "pd":
+            gaps = (r[f"gap_{x}12_ns"], r[f"gap_{x}21_ns"])
+            devs.append(abs(r[f"nol_{x}_min_ns"] - min(gaps)) / min(gaps))
+            cycle = r[f"w_{x}1_ns"] + r[f"w_{x}2_ns"] + sum(gaps)
+            devs.append(abs(cycle - r["period_ns"]) / r["period_ns"])
+        out["phase_dev"] = max(devs)
+    pairs = [(r[f"{k}_{o}_ns"], r[f"{k}c_{o}_ns"]) for o in OUTPUTS for k in "rf"
+             if f"{k}_{o}_ns" in r and f"{k}c_{o}_ns" in r]
+    if len(pairs) == 2 * len(OUTPUTS):
+        # each edge resolved (bench edges) against the same edge as the long transient draws
+        # it with a few samples (a chord reads it slow by some %): output by output, the worst
+        out["edge_dev"] = max(abs(coarse - fine) / fine for fine, coarse in pairs)
+    if all(k in r for k in ("frame_ns", "period_ns", "clocks_min", "clocks_max", "d1_pulses", "d2_pulses",
+                            "d1_pulses_max", "d2_pulses_max", "w_d1_ns", "w_d2_ns", "frame_leak_pct")):
+        # the frame two ways: the chopper clocks counted between resets against the reset's
+        # period over the chopper's; and the demodulator's leak from its pulses per frame times
+        # their mean widths against the leak summed frame by frame (the balance measure): a
+        # pulse more or less, a width wrong by a factor, or one phase read twice shows
+        n1, n2 = r["d1_pulses"], r["d2_pulses"]
+        hand = 100 * abs(n1 * r["w_d1_ns"] - n2 * r["w_d2_ns"]) / (n1 * r["w_d1_ns"] + n2 * r["w_d2_ns"])
+        out["leak_hand_pct"] = hand
+        frames = r["frame_ns"] / r["period_ns"]
+        devs = [abs(r[k] - frames) / frames for k in ("clocks_min", "clocks_max")]
+        devs += [abs(r["d1_pulses_max"] - n1) / n1, abs(r["d2_pulses_max"] - n2) / n2]
+        # the leak: two ways to a share of about 0.03 %, compared on the scale of the frame_leak
+        # row's 0.5 % (a relative comparison of two near-zero shares would read their noise)
+        devs.append(abs(r["frame_leak_pct"] - hand) / 0.5)
+        out["frame_dev"] = max(devs)
     if all(k in r for k in ("period_ns", "rst_w_min_ns", "rst_w_max_ns")) and ta and tb:
         # the hand model: the chopper period is four input clocks, the reset register holds
         # for one (rising and falling on the input clock's falling edges), and the reset sits
@@ -49,7 +88,11 @@ def derive(r):
     return out
 
 
-INFO = (("w_p1_ns", "ns", "P1 high time, mean over the pulses"),
+INFO = (("d1_pulses", "", "D1 pulses per frame (between two resets), the fewest"),
+        ("d2_pulses", "", "D2 pulses per frame, the fewest"),
+        ("leak_hand_pct", "%", "the demodulator's frame leak from its pulses per frame times their mean widths"),
+        ("frame_ns", "ns", "the frame: the reset's period"),
+        ("w_p1_ns", "ns", "P1 high time, mean over the pulses"),
         ("w_p2_ns", "ns", "P2 high time, mean over the pulses"),
         ("w_d1_ns", "ns", "D1 high time, mean over the pulses"),
         ("w_d2_ns", "ns", "D2 high time, mean over the pulses"),

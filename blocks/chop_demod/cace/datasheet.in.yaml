@@ -36,6 +36,9 @@ not_in_cace:
     derived from the plain ac deck's -3 dB bandwidth (c_eq_ff: the capacitance beside the VGA's 200 fF that gives
     the pole on the DDA's 67 kOhm), a scalar a CACE bench could write, left to the plain deck here: this sheet
     runs one parameter (the ac deck also feeds the demod_ron cross-check against this sheet's ron)
+  offset_resolved: >-
+    the plain mc deck's second pass (its first 10 samples again at reltol 1e-7 against 1e-6): how far the
+    offset figure moves with the simulator's tolerance, a property of the plain deck this sheet repeats
 pins:
   VDD: {description: positive supply (the gates' wells and the phases' high level), type: power, direction: inout, Vmin: 3.0, Vmax: 3.6}
   VSS: {description: ground, type: ground, direction: inout}

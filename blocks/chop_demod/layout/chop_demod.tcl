@@ -3,16 +3,16 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/ihp-sg13g2.magicrc chop_demod.tcl
 # Inputs (Tcl variables set before sourcing, else env PAVO_OUTDIR / PAVO_FAULT):
 #   outdir  where chop_demod.mag/.gds/.lef/_ext.spice go (never the source tree)
-#   fault   "" (clean) | narrow (MP1 drawn 3u wide instead of 4u: in a private flat copy
-#             of the left pmos cell, hvpmos/hvpdiff of MP1's finger and INP column erased
-#             over the bottom 1 um, poly kept; everything else as clean: LVS must fail on
-#             MP1's W alone)
+#   fault   "" (clean) | narrow (MP1 drawn 2.0u wide instead of 2.5u: in a private flat
+#             copy of the left pmos cell, hvpmos/hvpdiff of MP1's finger and INP column
+#             erased over the bottom 0.5 um, poly kept; everything else as clean: LVS
+#             must fail on MP1's W alone)
 #           | spacing (floating M2 bar 0.10 um from the OUTP M2 column: DRC M2.b must fail)
 #
 # Circuit: four transmission gates, phase D1: INP->OUTP (MN1/MP1), INN->OUTN (MN2/MP2);
 # phase D2: INP->OUTN (MN3/MP3), INN->OUTP (MN4/MP4).
 #
-# Floorplan (um, origin lower-left; extent 0..5.30 x 0..9.46, nwell included):
+# Floorplan (um, origin lower-left; extent 0..5.30 x 0..7.96 = 42.2 um2, nwell included):
 #   Two 2-finger strips per row, the OUTP strip (left, centre cL) and the OUTN strip
 #   (right, centre cR), a mirror image of each other about x = 2.65 with INP<->INN swapped:
 #       left  strip columns  INP | OUTP | INN   gates  D1 (MN1) , D2 (MN4)
@@ -31,9 +31,9 @@
 #                    (both buses span x 0.495..4.805, over all six joints: each output
 #                    joint is crossed by both, alike; only the via2 differ)
 #     y 3.94..4.10   D2B strap (M1), pmos inner fingers
-#     y 4.24..8.24   pmos row (4u / 0.40, strips nf 2), nwell from y 3.62 (NW.c1/NW.d1 0.62)
-#     y 8.38..8.54   D1B strap (M1), pmos outer fingers
-#     y 8.85..9.21   VDD rail: M1 over an n+ tap strip; nwell to 9.46
+#     y 4.24..6.74   pmos row (2.5u/0.40, strips nf 2), nwell from y 3.62 (NW.c1/NW.d1 0.62)
+#     y 6.88..7.04   D1B strap (M1), pmos outer fingers
+#     y 7.35..7.71   VDD rail: M1 over an n+ tap strip; nwell to 7.96
 #   Every clock strap runs the full cell width (x 0..5.30), symmetric about the axis,
 #   and every S/D column joins its partner in the other row with one M2 joint through
 #   the channel: OUTP and OUTN cross the same straps with the same geometry.
@@ -50,7 +50,7 @@ proc RR {layer x1 y1 x2 y2} { R $layer [g $x1] [g $y1] [g $x2] [g $y2] }
 
 # ---------------------------------------------------------------- sizes, grid (um)
 set WN 2.0 ; set LN 0.45       ;# MN1..MN4
-set WP 4.0 ; set LP 0.40       ;# MP1..MP4
+set WP 2.5 ; set LP 0.40       ;# MP1..MP4
 set PN [expr {$LN + 0.38}]     ;# nmos column pitch 0.83
 set PP [expr {$LP + 0.38}]     ;# pmos column pitch 0.78
 set W  5.30                    ;# cell width (nwell 0.62 around the pmos activ)
@@ -67,14 +67,16 @@ set yNW1 [expr {$yPB - 0.62}] ; set yNW2 [expr {$yVDD2 + 0.25}]
 set gN [magic::gencell_makecell sg13g2::sg13_hv_nmos w $WN l $LN nf 2 topc 0 botc 0 guard 0 viagate 0]
 set gP [magic::gencell_makecell sg13g2::sg13_hv_pmos w $WP l $LP nf 2 topc 0 botc 0 guard 0 viagate 0]
 set gPL $gP
+set cutP 0.5                   ;# narrow fault: MP1 drawn WP - cutP = 2.0u
 if {$fault eq "narrow"} {
-    # a private copy of the pmos cell, MP1's channel (left finger) 1 um shorter at the
-    # bottom: hvpmos and the left column's diffusion erased there, the poly kept
+    # a private copy of the pmos cell, MP1's channel (left finger) cutP = 0.5 um shorter
+    # at the bottom (2.5u -> 2.0u): hvpmos and the left column's diffusion erased there,
+    # the poly kept
     load $gP
     flatten chop_demod_pnarrow
     load chop_demod_pnarrow
     set x1 [expr {-$PP - 0.15}] ; set x2 [expr {-$PP / 2.0 + $LP / 2.0}]
-    set y1 [expr {-$WP / 2.0}] ; set y2 [expr {$y1 + 1.0}]
+    set y1 [expr {-$WP / 2.0}] ; set y2 [expr {$y1 + $cutP}]
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     erase hvpmos
     erase hvpdiff
@@ -125,7 +127,7 @@ foreach y [list $yD1 $yD2 $yD2B $yD1B] {
 # ---------------------------------------------------------------- S/D columns
 # column k (0..2) of a strip: x = c + (k - 1) p; joint nmos <-> pmos column on M2
 set yj1 [expr {$yNT - 0.15}] ; set yj2 [expr {$yPB + 0.15}]
-if {$fault eq "narrow"} { set yj2L [expr {$yPB + 1.15}] } else { set yj2L $yj2 }
+if {$fault eq "narrow"} { set yj2L [expr {$yPB + $cutP + 0.15}] } else { set yj2L $yj2 }
 foreach c [list $cL $cR] {
     foreach k {0 1 2} {
         set xn [expr {$c + ($k - 1) * $PN}] ; set xp [expr {$c + ($k - 1) * $PP}]

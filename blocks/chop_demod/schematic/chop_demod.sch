@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MP1
 l=0.4u
-w=4u
+w=2.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -40,7 +40,7 @@ C {lab_pin.sym} 620 30 0 1 {name=l11 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP2
 l=0.4u
-w=4u
+w=2.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -62,7 +62,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=MP3
 l=0.4u
-w=4u
+w=2.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -84,7 +84,7 @@ C {lab_pin.sym} 620 230 0 1 {name=l27 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 620 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=MP4
 l=0.4u
-w=4u
+w=2.5u
 ng=1
 m=1
 model=sg13_hv_pmos

@@ -40,6 +40,13 @@ not_in_cace:
     a scalar of the plain tran deck (VH's and VDD's average current over one period) that a CACE
     bench could write, left to the plain deck here: this sheet runs one parameter, and the transient
     is the edge reader's (a second 1.06 us transient per corner)
+  q_mismatch: >-
+    the switches' mismatch alone: the Monte Carlo's mean less the mismatch-free differential charge of the same
+    edge, which the plain tran deck reads edge by edge (pavo.edges); this sheet's Monte Carlo prints the
+    differential charge's |mean| + 3 sigma with the sensor's dC in it (information)
+  q_resolved: >-
+    the plain mc deck's second pass (its first 10 samples again at reltol 1e-7 against 1e-6): how far the
+    figure moves with the simulator's tolerance, a property of the plain deck this sheet repeats
 pins:
   VDD: {description: positive supply (the gates' wells and the phases' high level), type: power, direction: inout, Vmin: 3.0, Vmax: 3.6}
   VSS: {description: ground, type: ground, direction: inout}
@@ -114,9 +121,11 @@ parameters:
     spec:
       q_mis:
         display: q diff abs(mean)+3 sigma
-        description: differential charge per edge on the sense nodes, |mean| + 3 sigma, the worse edge
+        description: >-
+          differential charge per edge on the sense nodes, |mean| + 3 sigma, the worse edge, the sensor's
+          dC = 1 fF carrying its mean (the q_mismatch row takes the mismatch-free value out: the plain decks)
         unit: fC
-        maximum: {value: spec:q_mismatch.max}
+        typical: {value: any}
       q_mean: {display: q diff mean, description: the mean of the edge with the larger one, unit: fC, typical: {value: any}}
       q_sigma: {display: q diff sigma, description: the larger sigma of the two edges (sample sigma), unit: fC, typical: {value: any}}
       q_cm: {display: q common mode, description: common-mode charge per edge, mean over both edges, unit: fC, typical: {value: any}}

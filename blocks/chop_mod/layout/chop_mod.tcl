@@ -3,9 +3,9 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/ihp-sg13g2.magicrc chop_mod.tcl
 # Inputs (Tcl variables set before sourcing, else env PAVO_OUTDIR / PAVO_FAULT):
 #   outdir  where chop_mod.mag/.gds/.lef/_ext.spice go (never the source tree)
-#   fault   "" (clean) | narrow (MN1 drawn 1u wide instead of 2u: the nmos row becomes
-#           a 1-finger w=1 cell for MN1 plus a 3-finger w=2 cell for MN2..MN4 sharing
-#           MN1's VM column: LVS must fail on the size)
+#   fault   "" (clean) | narrow (MN1 drawn 0.75u wide instead of 1.5u: the nmos row
+#           becomes a 1-finger w=0.75 cell for MN1 plus a 3-finger w=1.5 cell for MN2..MN4
+#           sharing MN1's VM column: LVS must fail on the size)
 #           | spacing (floating M1 0.10 um from the inner edge of the VSS ring:
 #           DRC M1.b must fail)
 #           | short_drive (the brief's "shorted modulator net": an M3 strap joins the VM
@@ -13,11 +13,11 @@
 #
 # Four transmission gates, drawn as two shared-diffusion 4-finger rows whose S/D
 # columns run, left to right, VH VM VL VMN VH:
-#   nmos row (2u/0.45 fingers)   MN1 MN2 MN3 MN4, gates P1  P2  P1  P2
-#   pmos row (4u/0.40 fingers)   MP1 MP2 MP3 MP4, gates P1B P2B P1B P2B
+#   nmos row (1.5u/0.45 fingers) MN1 MN2 MN3 MN4, gates P1  P2  P1  P2
+#   pmos row (2.5u/0.40 fingers) MP1 MP2 MP3 MP4, gates P1B P2B P1B P2B
 # VM and VMN are each an inner shared column between an outer VH column and the
 # centre VL column, with a phase-1 finger on its left and a phase-2 finger on its
-# right: the same junction (KLayout: 2 x 0.38 um2 nmos, 2 x 0.76 um2 pmos drain/source
+# right: the same junction (KLayout: 2 x 0.285 um2 nmos, 2 x 0.475 um2 pmos drain/source
 # area), the same overlaps, and the same wiring. The gate tracks span the whole row
 # (symmetric about the VL column) and VM/VMN leave the row on pads over their own
 # columns, so Magic's extraction (cthresh 0) gives VM and VMN identical wiring
@@ -25,29 +25,29 @@
 # P1B 0.046, P2 0.004, P2B 0.002 fF, equal to 1e-4 fF): a gate edge kicks both
 # electrodes alike (common mode).
 #
-# Floorplan (um, origin = lower-left, extent 0..5.70 x 0..11.67 = 66.5 um2):
-#   y 0.03..4.49   p+ guard ring (VSS), x 0.14..5.56, around the nmos row
-#                  (activ y 1.59..3.59; the ring's pSD reaches y 0); below the row
+# Floorplan (um, origin = lower-left, extent 0..5.70 x 0..9.67 = 55.1 um2):
+#   y 0.03..3.99   p+ guard ring (VSS), x 0.14..5.56, around the nmos row
+#                  (activ y 1.59..3.09; the ring's pSD reaches y 0); below the row
 #                  the two gate tracks (M1, x 1.405..4.295): P1 at y 1.24 (contacts
 #                  on fingers 1 and 3), P2 at y 0.76 (fingers 2 and 4: their poly
 #                  runs under the P1 track)
-#   y 4.73..11.67  nwell (VDD) with an n+ ring x 0.24..5.46, y 4.97..11.43, around
-#                  the pmos row (activ y 5.87..9.87); gate tracks above the row
-#                  (x 1.48..4.22): P1B y 10.22, P2B y 10.70 (mirror of the nmos side)
-#   channel        between the rows (y 3.59..5.87) only the four S/D nets: one M2
+#   y 4.23..9.67   nwell (VDD) with an n+ ring x 0.24..5.46, y 4.47..9.43, around
+#                  the pmos row (activ y 5.37..7.87); gate tracks above the row
+#                  (x 1.48..4.22): P1B y 8.22, P2B y 8.70 (mirror of the nmos side)
+#   channel        between the rows (y 3.09..5.37) only the four S/D nets: one M2
 #                  vertical per column from the nmos column to the pmos column (a
-#                  0.05 / 0.10 um jog at y 4.38: pitch 0.83 below, 0.78 above); no
+#                  0.05 / 0.10 um jog at y 3.88: pitch 0.83 below, 0.78 above); no
 #                  gate wire crosses it. M3 over it:
-#                  y 4.04 VM / VMN pads on columns 1 / 3,
-#                  y 4.73 VH (full width, via2 on columns 0 and 4),
-#                  y 5.42 VL (full width, via2 on column 2)
+#                  y 3.54 VM / VMN pads on columns 1 / 3,
+#                  y 4.23 VH (full width, via2 on columns 0 and 4),
+#                  y 4.92 VL (full width, via2 on column 2)
 # Rings: ring activ 0.54 from the device activ (TGO 0.27 + TGO.b 0.27); gate tracks
 # 0.22 from the ring M1 (M1.e: the 0.36 ring is a wide line); nwell 0.24 from the p+
 # ring (NW.f) and 0.24 around the n+ ring (NW.e).
 # Pins (ports in .subckt order): VH (M3, east end of its line), VL (M3, west end),
 # P1 / P2 (M2, bottom edge, x 1.605 / 4.095), P1B / P2B (M2, top edge, x 1.68 / 4.02),
 # VDD (n+ ring top band, M1), VSS (p+ ring bottom band, M1), VM / VMN (M3 pads
-# 0.5 x 0.5 at x 2.02 / 3.68, y 4.04, inside the cell: a parent lands on them with
+# 0.5 x 0.5 at x 2.02 / 3.68, y 3.54, inside the cell: a parent lands on them with
 # via3 from M4).
 # Gate wiring (Magic, cthresh 0): P1 1.2, P1B 1.2, P2 1.7, P2B 1.6 fF (P2/P2B: the
 # outer track, beside the ring; P1-P2 0.8 fF of it between the two tracks).
@@ -56,8 +56,8 @@ source [file join [file dirname [file normalize [info script]]] .. .. .. pavo ma
 begin_cell chop_mod {none narrow spacing short_drive}
 
 # ---------------------------------------------------------------- sizes and grid
-set WN 2.0 ; set LN 0.45      ;# nmos finger
-set WP 4.0 ; set LP 0.40      ;# pmos finger
+set WN 1.5 ; set LN 0.45      ;# nmos finger
+set WP 2.5 ; set LP 0.40      ;# pmos finger
 set W  5.70                   ;# cell width
 set cx [expr {$W / 2.0}]      ;# row centre (VL column)
 set pN [expr {$LN + 0.38}]    ;# column pitch 0.83
@@ -100,10 +100,10 @@ load chop_mod
 if {$fault eq "narrow"} {
     place $gN1 XMN1 [fxk $pN 0] $yNc
     place $gN3 XMN24 [expr {$cx + 0.5 * $pN}] $yNc
-    set wN {1.0 2.0 2.0 2.0}
+    set wN [list [expr {$WN / 2.0}] $WN $WN $WN]
 } else {
     place $gN XMN $cx $yNc
-    set wN {2.0 2.0 2.0 2.0}
+    set wN [list $WN $WN $WN $WN]
 }
 place $gP XMP $cx $yPc
 
@@ -188,8 +188,8 @@ pin VMN m3 [expr {[cxk $pN 3] - 0.25}] [expr {$yVM - 0.25}] [expr {[cxk $pN 3] +
 # ---------------------------------------------------------------- planted faults
 if {$fault eq "spacing"} {
     # floating M1 0.10 um inside the west band of the VSS ring (M1.b = 0.18), beside
-    # the nmos row (0.24 from its outer column's M1)
-    RR m1 0.60 2.00 0.80 2.60
+    # the nmos row (0.24 from its outer column's M1), y 2.04..2.64 (row centre +- 0.30)
+    RR m1 0.60 [expr {$yNc - 0.30}] 0.80 [expr {$yNc + 0.30}]
 }
 
 if {$fault eq "short_drive"} {

@@ -7,7 +7,7 @@ E {}
 T {chop_mod: the sensor drive's passive modulator (four transmission gates)} 0 -400 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1
 l=0.45u
-w=2u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MP1
 l=0.4u
-w=4u
+w=2.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -29,7 +29,7 @@ C {lab_pin.sym} 320 -30 0 1 {name=l7 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN2
 l=0.45u
-w=2u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -40,7 +40,7 @@ C {lab_pin.sym} 620 30 0 1 {name=l11 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP2
 l=0.4u
-w=4u
+w=2.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -51,7 +51,7 @@ C {lab_pin.sym} 920 -30 0 1 {name=l15 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 920 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MN3
 l=0.45u
-w=2u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -62,7 +62,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=MP3
 l=0.4u
-w=4u
+w=2.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -73,7 +73,7 @@ C {lab_pin.sym} 320 170 0 1 {name=l23 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 320 200 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MN4
 l=0.45u
-w=2u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -84,7 +84,7 @@ C {lab_pin.sym} 620 230 0 1 {name=l27 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 620 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=MP4
 l=0.4u
-w=4u
+w=2.5u
 ng=1
 m=1
 model=sg13_hv_pmos

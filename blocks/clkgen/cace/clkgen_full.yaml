@@ -73,6 +73,9 @@ not_in_cace:
   period: 'read edge by edge from the plain transient''s raw file by PAVO''s edge reader (pavo.edges: crossings linearly interpolated,
     counted, differenced and folded per figure); CACE 2.13 takes only the scalars a testbench writes, so it would need a second
     edge reader written in ngspice and a second 34 us transient per corner (about 80 s each)'
+  frame_leak: 'read edge by edge from the plain transient''s raw file by PAVO''s edge reader (pavo.edges: crossings linearly
+    interpolated, counted, differenced and folded per figure); CACE 2.13 takes only the scalars a testbench writes, so it
+    would need a second edge reader written in ngspice and a second 34 us transient per corner (about 80 s each)'
 pins:
   VDD:
     description: positive supply

@@ -46,6 +46,7 @@ not_in_cace:
   rise: *edges
   fall: *edges
   period: *edges
+  frame_leak: *edges
 pins:
   VDD: {description: positive supply, type: power, direction: inout, Vmin: 3.0, Vmax: 3.6}
   VSS: {description: ground, type: ground, direction: inout}

@@ -36,13 +36,16 @@
 # Row height H 9.5: set by the invx4/nor2 cells (4u pmos over 2u/1u nmos) and by TGO: the
 # kit's Magic writes ThickGateOx per cell (grow/bridge 0.86), and at H 9.3 an nmos and a
 # pmos TGO exactly 0.86 apart in neighbouring cells left 0.115 slivers (TGO.f).
-# Top: one row of 34 cells in signal order (clock inverters, the ripple counter F0..F5,
-# decode, the reset register FR and its drivers, the non-overlap generator, the phase
-# drivers) between two end caps. Inter-cell nets: one M3 horizontal track each (pitch
-# 0.52 over the whole height, first free track that clears every other net's access pad),
-# reached from each access by an M4 vertical (each access has its own x). Pins: VDD/VSS on
-# the M1 rails at the west end cap, the 11 signal pins on M4 at the bottom edge, straight
-# below their cell's access. Extent 0..132.82 x 0..9.8 (GDS bbox 132.82 x 9.83 um).
+# Top: one row of 38 cells in signal order (clock inverters, the ripple counter F0..F5,
+# decode, the reset register FR and its drivers, the SR latch L1/L2 that blanks D1 in the
+# phase-1 half after each reset, the non-overlap generator, the phase drivers; G5 gates D1's
+# drivers, G6 (second input tied to VSS) is D2's matched delay) between two end caps.
+# Inter-cell nets: one M3 horizontal track each (pitch 0.52 over the whole height, first
+# free track that clears every other net's access pad and the VSS tie's pad), reached from
+# each access by an M4 vertical (each access has its own x). G6's tied input: its access's
+# M4 down to the VSS rail, a via stack onto the rail's M1. Pins: VDD/VSS on the M1 rails at
+# the west end cap, the 11 signal pins on M4 at the bottom edge, straight below their
+# cell's access. Extent 0..144.46 x 0..9.8 (GDS bbox 144.46 x 9.83 um = 1420 um2).
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. pavo magic_lib.tcl]
 begin_cell clkgen {none open narrow}
@@ -393,6 +396,8 @@ set ROW [list \
     FR clkgen_dff {D C2 CK CKN Q R QB RN} \
     B50 clkgen_invx4 {A RN Y RST} \
     B51 clkgen_invx4 {A R Y RSTB} \
+    L1 clkgen_nor2 {A R B S Y SN} \
+    L2 clkgen_nor2 {A PH2 B SN Y S} \
     G2 clkgen_nand2 {A Q1 B N4 Y P2EN} \
     N1 clkgen_nor2 {A Q1 B DL2 Y PH1} \
     N2 clkgen_nor2 {A P2EN B DL1 Y PH2} \
@@ -403,15 +408,17 @@ set ROW [list \
     B10 clkgen_inv {A PH1 Y PA1} \
     B11 clkgen_invx4 {A PA1 Y P1} \
     B12 clkgen_invx4 {A PH1 Y P1B} \
-    B30 clkgen_inv {A PH1 Y DA3} \
+    G5 clkgen_nor2 {A PA1 B S Y PH1D} \
+    B30 clkgen_inv {A PH1D Y DA3} \
     B31 clkgen_invx4 {A DA3 Y D1} \
-    B32 clkgen_invx4 {A PH1 Y D1B} \
+    B32 clkgen_invx4 {A PH1D Y D1B} \
     B20 clkgen_inv {A PH2 Y PA2} \
     B21 clkgen_invx4 {A PA2 Y P2} \
     B22 clkgen_invx4 {A PH2 Y P2B} \
-    B40 clkgen_inv {A PH2 Y DA4} \
+    G6 clkgen_nor2 {A PA2 B VSS Y PH2D} \
+    B40 clkgen_inv {A PH2D Y DA4} \
     B41 clkgen_invx4 {A DA4 Y D2} \
-    B42 clkgen_invx4 {A PH2 Y D2B}]
+    B42 clkgen_invx4 {A PH2D Y D2B}]
 set EDGE {CLK P1 P1B P2 P2B D1 D1B D2 D2B RST RSTB}
 set E 0.8                   ;# end caps
 set x $E
@@ -450,6 +457,19 @@ foreach a $accs {
     if {![info exists NA($n)]} { lappend gnets $n ; set NA($n) {} }
     lappend NA($n) $a
 }
+# inputs tied low (XG6's B, the matched delay of D2's path): the access's M4 straight down to
+# the VSS rail, a via stack onto the rail's M1 (M2/M3 pads 0.5 x 0.3 along the rail); the
+# M3 pad is an obstacle to the global tracks
+set OBS3 {}
+foreach a $accs {
+    lassign $a an ax ay inst
+    if {$an ne "VSS"} { continue }
+    RR m4 [expr {$ax - 0.1}] 0.03 [expr {$ax + 0.1}] $ay
+    foreach v {via1 via2 via3} { RR $v [expr {$ax - 0.1}] 0.03 [expr {$ax + 0.1}] 0.33 }
+    RR m2 [expr {$ax - 0.25}] 0.03 [expr {$ax + 0.25}] 0.33
+    RR m3 [expr {$ax - 0.25}] 0.03 [expr {$ax + 0.25}] 0.33
+    lappend OBS3 [list [expr {$ax - 0.25}] 0.03 [expr {$ax + 0.25}] 0.33]
+}
 # global M3 tracks: first free track (y from the bottom) that clears every other net's
 # access pad (M3 0.3x0.5) by 0.21
 set GT {}
@@ -462,7 +482,7 @@ foreach n [lsort -command {apply {{a b} {
         set xb [tcl::mathfunc::min {*}[lmap t $NA($b) {lindex $t 1}]]
         expr {$xa < $xb ? -1 : ($xa > $xb ? 1 : 0)}}}} $gnets] {
     set al $NA($n)
-    if {[llength $al] < 2} { continue }
+    if {[llength $al] < 2 || $n eq "VSS"} { continue }
     set x1 [expr {[tcl::mathfunc::min {*}[lmap t $al {lindex $t 1}]] - 0.15}]
     set x2 [expr {[tcl::mathfunc::max {*}[lmap t $al {lindex $t 1}]] + 0.15}]
     set yy ""
@@ -473,6 +493,8 @@ foreach n [lsort -command {apply {{a b} {
             lassign $u uy ux1 ux2
             if {abs($uy - $yg) < 0.01 && $x1 < $ux2 + 0.25 && $ux1 < $x2 + 0.25} { set ok 0 ; break }
         }
+        if {!$ok} { continue }
+        foreach o $OBS3 { if {[near $seg $o 0.21]} { set ok 0 ; break } }
         if {!$ok} { continue }
         foreach a $accs {
             if {[lindex $a 0] eq $n} { continue }

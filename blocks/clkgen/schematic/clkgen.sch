@@ -158,7 +158,7 @@ C {lab_pin.sym} 410 780 0 1 {name=l124 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 410 800 0 1 {name=l125 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 410 820 0 1 {name=l126 sig_type=std_logic lab=VSS}
 C {clkgen_inv.sym} 600 800 0 0 {name=XB30}
-C {lab_pin.sym} 490 780 0 0 {name=l127 sig_type=std_logic lab=PH1}
+C {lab_pin.sym} 490 780 0 0 {name=l127 sig_type=std_logic lab=PH1D}
 C {lab_pin.sym} 710 780 0 1 {name=l128 sig_type=std_logic lab=DA3}
 C {lab_pin.sym} 710 800 0 1 {name=l129 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 710 820 0 1 {name=l130 sig_type=std_logic lab=VSS}
@@ -168,12 +168,12 @@ C {lab_pin.sym} 1010 780 0 1 {name=l132 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1010 800 0 1 {name=l133 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1010 820 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {clkgen_invx4.sym} 1200 800 0 0 {name=XB32}
-C {lab_pin.sym} 1090 780 0 0 {name=l135 sig_type=std_logic lab=PH1}
+C {lab_pin.sym} 1090 780 0 0 {name=l135 sig_type=std_logic lab=PH1D}
 C {lab_pin.sym} 1310 780 0 1 {name=l136 sig_type=std_logic lab=D1B}
 C {lab_pin.sym} 1310 800 0 1 {name=l137 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1310 820 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {clkgen_inv.sym} 1500 800 0 0 {name=XB40}
-C {lab_pin.sym} 1390 780 0 0 {name=l139 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 1390 780 0 0 {name=l139 sig_type=std_logic lab=PH2D}
 C {lab_pin.sym} 1610 780 0 1 {name=l140 sig_type=std_logic lab=DA4}
 C {lab_pin.sym} 1610 800 0 1 {name=l141 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1610 820 0 1 {name=l142 sig_type=std_logic lab=VSS}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 110 980 0 1 {name=l144 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 110 1000 0 1 {name=l145 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 110 1020 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {clkgen_invx4.sym} 300 1000 0 0 {name=XB42}
-C {lab_pin.sym} 190 980 0 0 {name=l147 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 190 980 0 0 {name=l147 sig_type=std_logic lab=PH2D}
 C {lab_pin.sym} 410 980 0 1 {name=l148 sig_type=std_logic lab=D2B}
 C {lab_pin.sym} 410 1000 0 1 {name=l149 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 410 1020 0 1 {name=l150 sig_type=std_logic lab=VSS}
@@ -197,6 +197,31 @@ C {lab_pin.sym} 790 980 0 0 {name=l155 sig_type=std_logic lab=R}
 C {lab_pin.sym} 1010 980 0 1 {name=l156 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 1010 1000 0 1 {name=l157 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1010 1020 0 1 {name=l158 sig_type=std_logic lab=VSS}
+T {demodulator phase gating: SR latch S set by R, cleared by PH2; D1 blanked while S (the P1 half after the reset); XG6 matches D2's delay} 0 1110 0 0 0.3 0.3 {}
+C {clkgen_nor2.sym} 0 1200 0 0 {name=XL1}
+C {lab_pin.sym} -110 1180 0 0 {name=l159 sig_type=std_logic lab=R}
+C {lab_pin.sym} -110 1200 0 0 {name=l160 sig_type=std_logic lab=S}
+C {lab_pin.sym} 110 1180 0 1 {name=l161 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 110 1200 0 1 {name=l162 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 110 1220 0 1 {name=l163 sig_type=std_logic lab=VSS}
+C {clkgen_nor2.sym} 300 1200 0 0 {name=XL2}
+C {lab_pin.sym} 190 1180 0 0 {name=l164 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 190 1200 0 0 {name=l165 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 410 1180 0 1 {name=l166 sig_type=std_logic lab=S}
+C {lab_pin.sym} 410 1200 0 1 {name=l167 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 410 1220 0 1 {name=l168 sig_type=std_logic lab=VSS}
+C {clkgen_nor2.sym} 600 1200 0 0 {name=XG5}
+C {lab_pin.sym} 490 1180 0 0 {name=l169 sig_type=std_logic lab=PA1}
+C {lab_pin.sym} 490 1200 0 0 {name=l170 sig_type=std_logic lab=S}
+C {lab_pin.sym} 710 1180 0 1 {name=l171 sig_type=std_logic lab=PH1D}
+C {lab_pin.sym} 710 1200 0 1 {name=l172 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 710 1220 0 1 {name=l173 sig_type=std_logic lab=VSS}
+C {clkgen_nor2.sym} 900 1200 0 0 {name=XG6}
+C {lab_pin.sym} 790 1180 0 0 {name=l174 sig_type=std_logic lab=PA2}
+C {lab_pin.sym} 790 1200 0 0 {name=l175 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1010 1180 0 1 {name=l176 sig_type=std_logic lab=PH2D}
+C {lab_pin.sym} 1010 1200 0 1 {name=l177 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1010 1220 0 1 {name=l178 sig_type=std_logic lab=VSS}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=CLK}

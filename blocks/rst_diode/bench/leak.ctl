@@ -1,4 +1,4 @@
-* expect: leak_fa leak_hot_fa leak_hot_pos_fa leak_hot_neg_fa droop_hand_pct
+* expect: leak_fa leak_hot_fa leak_hot_pos_fa leak_hot_neg_fa droop_hand_pct ron_on_kohm
 .control
 set num_threads=1
 * The current each sense node takes through its switch, off, with the node 50 mV above and
@@ -38,4 +38,13 @@ echo PAVO leak_hot_fa = $&leak_hot_fa
 echo PAVO leak_hot_pos_fa = $&leak_hot_pos_fa
 echo PAVO leak_hot_neg_fa = $&leak_hot_neg_fa
 echo PAVO droop_hand_pct = $&droop_hand_pct
+* the switch on (RSTB low), 27 C: its resistance from a 1 mV step of the node about VR, the
+* settling model's (figures.py: Ron x 140 fF x ln(50 mV / 0.1 mV))
+set temp = 27
+alter vrb dc=0
+let vs = const.vr0[0] + 1m
+alter vsp dc = $&vs
+op
+let ron_on_kohm = 1m/abs(i(vsp))/1e3
+echo PAVO ron_on_kohm = $&ron_on_kohm
 .endc

@@ -9,5 +9,9 @@ Emn vmn vcm vm vcm -1
 Xs vm vmn sp sn mems_sensor
 Cinp sp 0 {cload}
 Cinn sn 0 {cload}
-X1 vr rstb sp sn rst_diode
+* each node reaches its switch through a 0 V source: the current the switch takes from it,
+* integrated over the release, is the kick's charge a second way (the node's move x 140 fF)
+Visp sp spx 0
+Visn sn snx 0
+X1 vr rstb spx snx rst_diode
 .ic v(sp)={vcm+0.05} v(sn)={vcm-0.05}

@@ -21,6 +21,6 @@ echo PAVO droop_pct = $&droop_pct
 set temp = 27
 tran 0.5n 17.8u 16.9u
 let n_rstb = v(rstb)/v(vdd)
-write tran.raw n_rstb v(sp) v(sn) v(vr)
+write tran.raw n_rstb v(sp) v(sn) v(vr) i(visp) i(visn)
 echo PAVO tran_done = 1
 .endc

@@ -5,6 +5,9 @@
 * gm1 Rx = 10, gm2 Ro = 10, px = 1/(2 pi Rx Cx), po = 1/(2 pi Ro (Co + CL)).
 .subckt toy_gm d g s b
 G1 d s g s 1m
+* a gate's capacitance: Tian's current injection divides by the current the gate side takes
+* (with a bare controlled source it is exactly 0; the global rshunt once gave it 1 Tohm)
+Cg g s 1f
 .ends toy_gm
 .subckt dda VDD VSS INP INN OUTP OUTN A1P A1N A2P A2N NB VCM
 Vref VCM 0 1.5

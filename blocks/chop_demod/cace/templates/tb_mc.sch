@@ -70,8 +70,6 @@ C {code_shown.sym} 600 -700 0 0 {name=MODELS only_toplevel=false value=".lib cor
 .temp CACE\{temperature\}
 * the plain decks' parameters (pavo/benches.py)
 .param vdd=CACE\{vdd\} vcm=CACE\{vcm\} cload=CACE\{cload\}
-* every node gets 1 Tohm to ground, as in the plain ngspice decks (pavo/benches.py)
-.option rshunt=1e12
 "}
 C {code_shown.sym} 600 -350 0 0 {name=CONTROL only_toplevel=false value=".control
 set num_threads=1
@@ -85,6 +83,7 @@ let k = 0
 setseed CACE\{mc_seed\}
 repeat CACE\{mc_samples\}
   reset
+  option reltol=1e-6
   tran 2n 2.1u
   let vo = v(outp)-v(outn)
   meas tran vavg avg vo from=1.0055u to=2.0055u

@@ -57,8 +57,6 @@ C {code_shown.sym} 600 -500 0 0 {name=MODELS only_toplevel=false value=".lib cor
 .temp CACE\{temperature\}
 * the plain decks' parameters (pavo/benches.py)
 .param vdd=CACE\{vdd\} vcm=CACE\{vcm\} cload=CACE\{cload\}
-* every node gets 1 Tohm to ground, as in the plain ngspice decks (pavo/benches.py)
-.option rshunt=1e12
 "}
 C {code_shown.sym} 600 -250 0 0 {name=CONTROL only_toplevel=false value=".control
 set num_threads=1

@@ -88,8 +88,6 @@ C {code_shown.sym} 600 -700 0 0 {name=MODELS only_toplevel=false value=".lib cor
 * the plain decks' parameters (pavo/benches.py) and the sensor's (pavo/sensor.py)
 .param vdd=CACE\{vdd\} vcm=CACE\{vcm\} cload=CACE\{cload\}
 .param c0=CACE\{c0\} dc=CACE\{dc\} cp=CACE\{cp\}
-* every node gets 1 Tohm to ground, as in the plain ngspice decks (pavo/benches.py)
-.option rshunt=1e12
 "}
 C {code_shown.sym} 600 -350 0 0 {name=CONTROL only_toplevel=false value=".control
 set num_threads=1
@@ -104,6 +102,7 @@ let k = 0
 setseed CACE\{mc_seed\}
 repeat CACE\{mc_samples\}
   reset
+  option reltol=1e-6
   tran 0.2n 0.56u
   meas tran sp_a find v(sp) at=0.0485u
   meas tran sn_a find v(sn) at=0.0485u

@@ -70,7 +70,8 @@ C {code_shown.sym} 600 -500 0 0 {name=MODELS only_toplevel=false value=".lib cor
 .lib cornerCAP.lib cap_CACE\{rc_corner\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
-* every node gets 1 Tohm to ground, as in the plain ngspice decks (pavo/benches.py)
+* every node gets 1 Tohm to ground, as in the plain ngspice decks (block.yaml rshunt: the counter
+* finds no operating point without it)
 .option rshunt=1e12
 "}
 C {code_shown.sym} 600 -250 0 0 {name=CONTROL only_toplevel=false value=".control

@@ -159,8 +159,6 @@ C {code_shown.sym} 1000 -700 0 0 {name=MODELS only_toplevel=false value=".lib co
 .temp CACE\{temperature\}
 * the corner's supply as a parameter, as the plain decks' .param vdd (vcmo = vdd - 1.0)
 .param vdd=CACE\{vdd\}
-* every node gets 1 Tohm to ground, as in the plain ngspice decks (pavo/benches.py)
-.option rshunt=1e12
 "}
 C {code_shown.sym} 1000 -300 0 0 {name=CONTROL only_toplevel=false value=".control
 set num_threads=1

@@ -39,7 +39,7 @@ C {code_shown.sym} 600 -500 0 0 {name=MODELS only_toplevel=false value=".lib cor
 .temp CACE\{temperature\}
 * the plain decks' parameters (pavo/benches.py)
 .param vdd=CACE\{vdd\} vcm=CACE\{vcm\} cload=CACE\{cload\}
-* NO rshunt, as the plain decks of this block (block.yaml rshunt: false): the figure is femtoamps,
+* no rshunt, as in the plain decks: the figure is femtoamps,
 * and 1 Tohm from every node would carry 1.4 pA at 1.4 V
 "}
 C {code_shown.sym} 600 -250 0 0 {name=CONTROL only_toplevel=false value=".control

@@ -1,13 +1,10 @@
 * PAVO chop_demod bench=ac corner=sf_3v3_bcs (written by pavo.benches; regenerate, do not edit)
-* expect: bw_mhz c_eq_ff ron_ac_kohm
+* expect: bw_mhz c_eq_ff ron_ac_kohm c_in_ff
 .lib cornerMOShv.lib mos_sf
 .lib cornerRES.lib res_bcs
 .lib cornerCAP.lib cap_bcs
 .include dut.spice
 .param vdd=3.3 vcm=2.28 cload=2e-13
-* every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes
-* (KIT_NOTES), and schematic and extracted views must see the same bench
-.option rshunt=1e12
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm}
@@ -54,6 +51,14 @@ let isw = v(outp)*2*pi*frequency*200e-15
 let rsw = mag(vsw/isw)
 meas ac ron_ac find rsw at=10e6
 let ron_ac_kohm = ron_ac/1e3
+* what the demodulator and the VGA's input put on the DDA's output at 100 kHz, where the
+* gate's resistance costs nothing: the input's capacitance Im(I/V)/w, I through the DDA
+* model's 67 kohm (figures.py's second path to the load: C_in - 200 fF + Ron CL / 67 kohm)
+let yin = ((v(sp)-v(inp))/67e3)/v(inp)
+let cin = imag(yin)/(2*pi*frequency)
+meas ac c_in find cin at=100e3
+let c_in_ff = c_in*1e15
+echo PAVO c_in_ff = $&c_in_ff
 write ac.raw hdb
 echo PAVO bw_mhz = $&bw_mhz
 echo PAVO c_eq_ff = $&c_eq_ff

@@ -5,9 +5,6 @@
 .lib cornerCAP.lib cap_wcs
 .include dut.spice
 .param vdd=3.3 vcm=2.28 cload=2e-13
-* every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes
-* (KIT_NOTES), and schematic and extracted views must see the same bench
-.option rshunt=1e12
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm}

@@ -1,13 +1,10 @@
 * PAVO chop_mod bench=mc corner=sf_3v3_typ (written by pavo.benches; regenerate, do not edit)
-* expect: qdiff_mis_fc qdiff_mean_fc qdiff_sigma_fc qcm_mean_fc mc_runs
+* expect: qdiff_mis_fc qdiff_mean_fc qdiff_sigma_fc qd1_mean_fc qd1_sigma_fc qd2_mean_fc qd2_sigma_fc ed1_mean_mv ed1_sigma_mv ed2_mean_mv ed2_sigma_mv qcm_mean_fc qdiff_conv_fc mc_runs
 .lib cornerMOShv.lib mos_sf_mismatch
 .lib cornerRES.lib res_typ_mismatch
 .lib cornerCAP.lib cap_typ_mismatch
 .include dut.spice
 .param vdd=3.3 vcm=1.4 cload=2e-13
-* every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes
-* (KIT_NOTES), and schematic and extracted views must see the same bench
-.option rshunt=1e12
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm}
@@ -52,15 +49,23 @@ set num_threads=1
 * after it, while the electrodes float in the non-overlap gap (the other phase rises 6 ns
 * after), times the sense node's capacitance: 2 C0 + Cp + the DDA's input, 140 fF. The
 * difference SP - SN is what the DDA amplifies; the mean of the two, a common-mode kick.
+* With a balanced bridge the electrodes' moves reach both sense nodes alike: the differential
+* charge is 2 dC (dVM - dVMN), carried by the bench's dC = 1 fF. Its mean is mostly the
+* switches' designed asymmetry (VM's gate switches to VH, VMN's to VL); figures.py takes the
+* mismatch-free value (the tran bench's, same edges) out of it. A move of tens of uV read
+* from a transient needs a tolerance that resolves it: reltol 1e-6, set again after each
+* `reset` (which restores the default options).
 setplot const
 let n = 40
 let qd = vector(2*n)
 let qc = vector(2*n)
+let ed = vector(2*n)
 let k = 0
 * fixed seed, then reset before the first sample: every sample re-draws the mismatch
 setseed 11
 repeat 40
   reset
+  option reltol=1e-6
   tran 0.2n 0.56u
   meas tran sp_a find v(sp) at=0.0485u
   meas tran sn_a find v(sn) at=0.0485u
@@ -70,6 +75,16 @@ repeat 40
   meas tran sn_c find v(sn) at=0.5485u
   meas tran sp_d find v(sp) at=0.5545u
   meas tran sn_d find v(sn) at=0.5545u
+  meas tran vm_a find v(vm) at=0.0485u
+  meas tran vn_a find v(vmn) at=0.0485u
+  meas tran vm_b find v(vm) at=0.0545u
+  meas tran vn_b find v(vmn) at=0.0545u
+  meas tran vm_c find v(vm) at=0.5485u
+  meas tran vn_c find v(vmn) at=0.5485u
+  meas tran vm_d find v(vm) at=0.5545u
+  meas tran vn_d find v(vmn) at=0.5545u
+  let ed[2*k] = 1e3*((vm_b - vm_a) - (vn_b - vn_a))
+  let ed[2*k+1] = 1e3*((vm_d - vm_c) - (vn_d - vn_c))
   let qd[2*k] = 140*((sp_b - sp_a) - (sn_b - sn_a))
   let qd[2*k+1] = 140*((sp_d - sp_c) - (sn_d - sn_c))
   let qc[2*k] = 140*((sp_b - sp_a) + (sn_b - sn_a))/2
@@ -91,14 +106,83 @@ let m2 = mean(qd2)
 let s1 = sqrt(mean((qd1-m1)^2)*n/(n-1))
 let s2 = sqrt(mean((qd2-m2)^2)*n/(n-1))
 let qdiff_mis_fc = max(abs(m1)+3*s1, abs(m2)+3*s2)
+* the electrodes' differential move VM - VMN at the same edges, in mV (charge conservation:
+* the sense nodes' differential charge is 2 dC times it; figures.py's second path)
+let e1 = vector(n)
+let e2 = vector(n)
+let j = 0
+repeat 40
+  let e1[j] = ed[2*j]
+  let e2[j] = ed[2*j+1]
+  let j = j + 1
+end
+let ed1_mean_mv = mean(e1)
+let ed2_mean_mv = mean(e2)
+let ed1_sigma_mv = sqrt(mean((e1-ed1_mean_mv)^2)*n/(n-1))
+let ed2_sigma_mv = sqrt(mean((e2-ed2_mean_mv)^2)*n/(n-1))
+let qd1_mean_fc = m1
+let qd1_sigma_fc = s1
+let qd2_mean_fc = m2
+let qd2_sigma_fc = s2
 let qdiff_mean_fc = m1*(abs(m1) gt abs(m2)) + m2*(abs(m1) le abs(m2))
 let qdiff_sigma_fc = max(s1, s2)
 let qcm_mean_fc = mean(qc)
+* Resolved? The same seed again, the first 10 samples once more at a tolerance ten times
+* tighter (reltol 1e-7): the figure of those 10 at both tolerances, and how far it moved
+let nc = 10
+let qa = vector(2*nc)
+let k = 0
+setseed 11
+repeat 10
+  reset
+  option reltol=1e-7
+  tran 0.2n 0.56u
+  meas tran sp_a find v(sp) at=0.0485u
+  meas tran sn_a find v(sn) at=0.0485u
+  meas tran sp_b find v(sp) at=0.0545u
+  meas tran sn_b find v(sn) at=0.0545u
+  meas tran sp_c find v(sp) at=0.5485u
+  meas tran sn_c find v(sn) at=0.5485u
+  meas tran sp_d find v(sp) at=0.5545u
+  meas tran sn_d find v(sn) at=0.5545u
+  let qa[2*k] = 140*((sp_b - sp_a) - (sn_b - sn_a))
+  let qa[2*k+1] = 140*((sp_d - sp_c) - (sn_d - sn_c))
+  let k = k + 1
+  destroy all
+end
+let qb1 = vector(nc)
+let qb2 = vector(nc)
+let qt1 = vector(nc)
+let qt2 = vector(nc)
+let j = 0
+repeat 10
+  let qb1[j] = qd[2*j]
+  let qb2[j] = qd[2*j+1]
+  let qt1[j] = qa[2*j]
+  let qt2[j] = qa[2*j+1]
+  let j = j + 1
+end
+let mb1 = mean(qb1)
+let mb2 = mean(qb2)
+let mt1 = mean(qt1)
+let mt2 = mean(qt2)
+let fb = max(abs(mb1)+3*sqrt(mean((qb1-mb1)^2)*nc/(nc-1)), abs(mb2)+3*sqrt(mean((qb2-mb2)^2)*nc/(nc-1)))
+let ft = max(abs(mt1)+3*sqrt(mean((qt1-mt1)^2)*nc/(nc-1)), abs(mt2)+3*sqrt(mean((qt2-mt2)^2)*nc/(nc-1)))
+let qdiff_conv_fc = abs(fb - ft)
 let mc_runs = n
 echo PAVO qdiff_mis_fc = $&qdiff_mis_fc
 echo PAVO qdiff_mean_fc = $&qdiff_mean_fc
 echo PAVO qdiff_sigma_fc = $&qdiff_sigma_fc
+echo PAVO qd1_mean_fc = $&qd1_mean_fc
+echo PAVO qd1_sigma_fc = $&qd1_sigma_fc
+echo PAVO qd2_mean_fc = $&qd2_mean_fc
+echo PAVO qd2_sigma_fc = $&qd2_sigma_fc
+echo PAVO ed1_mean_mv = $&ed1_mean_mv
+echo PAVO ed1_sigma_mv = $&ed1_sigma_mv
+echo PAVO ed2_mean_mv = $&ed2_mean_mv
+echo PAVO ed2_sigma_mv = $&ed2_sigma_mv
 echo PAVO qcm_mean_fc = $&qcm_mean_fc
+echo PAVO qdiff_conv_fc = $&qdiff_conv_fc
 echo PAVO mc_runs = $&mc_runs
 .endc
 .end

@@ -5,9 +5,6 @@
 .lib cornerCAP.lib cap_wcs
 .include dut.spice
 .param vdd=3.3 vcm=1.4 cload=2e-13
-* every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes
-* (KIT_NOTES), and schematic and extracted views must see the same bench
-.option rshunt=1e12
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm}
@@ -49,7 +46,10 @@ set num_threads=1
 set filetype=ascii
 * One chopper period from the operating point (phase 1 on): P1 falls at 49.5 ns and 1049.5 ns,
 * P2 rises at 55.5 ns and falls at 549.5 ns, P1 rises at 555.5 ns. The print step (the largest
-* internal step) is 0.1 ns, a count: 1.06 us / 0.1 ns.
+* internal step) is 0.1 ns, a count: 1.06 us / 0.1 ns. reltol 1e-6, as the Monte Carlo's:
+* the mismatch-free differential charge it reads at each fall is what the Monte Carlo's mean
+* is held against (figures.py), a few uV on the sense nodes
+option reltol=1e-6
 tran 0.1n 1.06u
 * the supply current: what the references deliver to raise the electrodes (VH sources it; VL
 * sinks it to ground, which costs the supply nothing), and VDD's, over one whole period (P2's

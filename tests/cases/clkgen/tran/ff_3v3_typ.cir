@@ -5,8 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .include dut.spice
 .param vdd=3.3 vcm=1.65 cload=2e-14
-* every node gets 1 Tohm to ground: Magic leaves rppd bodies as capacitor-only nodes
-* (KIT_NOTES), and schematic and extracted views must see the same bench
+* block.yaml rshunt: true: 1 Tohm from every node to ground
 .option rshunt=1e12
 Vdd vdd 0 {vdd}
 Vss vss 0 0

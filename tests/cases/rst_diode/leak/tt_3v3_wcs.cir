@@ -1,12 +1,10 @@
 * PAVO rst_diode bench=leak corner=tt_3v3_wcs (written by pavo.benches; regenerate, do not edit)
-* expect: leak_fa leak_hot_fa leak_hot_pos_fa leak_hot_neg_fa droop_hand_pct
+* expect: leak_fa leak_hot_fa leak_hot_pos_fa leak_hot_neg_fa droop_hand_pct ron_on_kohm
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_wcs
 .lib cornerCAP.lib cap_wcs
 .include dut.spice
 .param vdd=3.3 vcm=1.4 cload=8e-14
-* no rshunt (block.yaml rshunt: false): the block's figures are femtoamps, which 1 Tohm
-* from every node would swamp; it has no resistor body to float
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm}
@@ -57,5 +55,14 @@ echo PAVO leak_hot_fa = $&leak_hot_fa
 echo PAVO leak_hot_pos_fa = $&leak_hot_pos_fa
 echo PAVO leak_hot_neg_fa = $&leak_hot_neg_fa
 echo PAVO droop_hand_pct = $&droop_hand_pct
+* the switch on (RSTB low), 27 C: its resistance from a 1 mV step of the node about VR, the
+* settling model's (figures.py: Ron x 140 fF x ln(50 mV / 0.1 mV))
+set temp = 27
+alter vrb dc=0
+let vs = const.vr0[0] + 1m
+alter vsp dc = $&vs
+op
+let ron_on_kohm = 1m/abs(i(vsp))/1e3
+echo PAVO ron_on_kohm = $&ron_on_kohm
 .endc
 .end

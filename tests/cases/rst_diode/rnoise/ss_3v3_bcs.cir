@@ -5,8 +5,6 @@
 .lib cornerCAP.lib cap_bcs
 .include dut.spice
 .param vdd=3.3 vcm=1.4 cload=8e-14
-* no rshunt (block.yaml rshunt: false): the block's figures are femtoamps, which 1 Tohm
-* from every node would swamp; it has no resistor body to float
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm}

@@ -5,8 +5,6 @@
 .lib cornerCAP.lib cap_wcs
 .include dut.spice
 .param vdd=3 vcm=1.4 cload=8e-14
-* no rshunt (block.yaml rshunt: false): the block's figures are femtoamps, which 1 Tohm
-* from every node would swamp; it has no resistor body to float
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm}
@@ -30,7 +28,11 @@ Emn vmn vcm vm vcm -1
 Xs vm vmn sp sn mems_sensor
 Cinp sp 0 {cload}
 Cinn sn 0 {cload}
-X1 vr rstb sp sn rst_diode
+* each node reaches its switch through a 0 V source: the current the switch takes from it,
+* integrated over the release, is the kick's charge a second way (the node's move x 140 fF)
+Visp sp spx 0
+Visn sn snx 0
+X1 vr rstb spx snx rst_diode
 .ic v(sp)={vcm+0.05} v(sn)={vcm-0.05}
 .control
 set num_threads=1
@@ -54,7 +56,7 @@ echo PAVO droop_pct = $&droop_pct
 set temp = 27
 tran 0.5n 17.8u 16.9u
 let n_rstb = v(rstb)/v(vdd)
-write tran.raw n_rstb v(sp) v(sn) v(vr)
+write tran.raw n_rstb v(sp) v(sn) v(vr) i(visp) i(visn)
 echo PAVO tran_done = 1
 .endc
 .end

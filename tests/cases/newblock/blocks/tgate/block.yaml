@@ -29,4 +29,5 @@ edges:
     raw: tran.raw
     figures:
       period_ns: {measure: period, signal: v(en), level: 1.65, scale: 1.0e+9}
-      qinj_fc: {measure: charge, signal: i(vs), at: v(en), level: 1.65, edge: fall, window: 200.0e-9, stat: maxabs, scale: 1.0e+15}
+      # the charge drawn after EN's mid-rail fall, as its row defines it (1 ps before the crossing)
+      qinj_fc: {measure: charge, signal: i(vs), at: v(en), level: 1.65, edge: fall, before: 1.0e-12, window: 200.0e-9, stat: maxabs, scale: 1.0e+15}
