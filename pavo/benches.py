@@ -33,10 +33,11 @@ def _head(block, bench, corner, expect, mismatch=False):
     libs = "".join(f".lib {lib} {section}_{getattr(corner, section)}{mm}\n"
                    for lib, section in (blocks.LIBS[k] for k in block.libs))
     extra = "".join(f"V{net} {net.lower()} 0 {value}\n" for net, value in block.supplies.items())
-    # no global shunt unless the block declares that it needs one (block.yaml rshunt: a
-    # clock whose bistable and dynamic nodes find no operating point without it): at 1.4 V
-    # 1 Tohm carries 1.4 pA, a hundred times what a reset switch leaks. An extracted netlist
-    # carries 1 Tohm on each of its capacitor-only nodes alone (pavo.signoff.add_shunts)
+    # no global shunt unless the block declares that its benches need one (block.yaml rshunt:
+    # a clock whose bistable and dynamic nodes, or a servo whose mismatched samples, find no
+    # operating point without it): at 1.4 V 1 Tohm carries 1.4 pA, a hundred times what a
+    # reset switch leaks. It goes in the block's own decks, never in its extracted netlist,
+    # which carries 1 Tohm on each of its capacitor-only nodes alone (pavo.signoff.add_shunts)
     shunt = ("* block.yaml rshunt: true: 1 Tohm from every node to ground\n.option rshunt=1e12\n"
              if block.rshunt else "")
     return f"""* PAVO {block.name} bench={bench} corner={corner.name} (written by pavo.benches; regenerate, do not edit)

@@ -67,7 +67,7 @@ class Block:
     supplies: dict = field(default_factory=dict)  # extra supplies {net: value expression} beside vdd/vss
     system: dict = field(default_factory=dict)  # datasheet: {row id: spec system row id} the row is shown against
     versus: dict = field(default_factory=dict)  # datasheet: {row id: [subcell block, its row id, what the ratio is]}
-    rshunt: bool = False                         # the block needs 1 Tohm from every node (its decks, its extracted netlist)
+    rshunt: bool = False                         # its benches need 1 Tohm from every node (their decks; pavo.benches)
     own: ModuleType | None = None                # blocks/<block>/figures.py, when there is one
 
     @property

@@ -329,20 +329,16 @@ def pex(block: str, fault: str | None = None) -> Path:
     text = text[:top.start()] + body + text[top.end():]
     from . import blocks
     head = f"* {block}: Magic extraction with parasitic caps (cthresh 0), pins in schematic order\n"
-    if blocks.load(block).rshunt:
-        # a block that declares it needs it (block.yaml rshunt: true; a clock whose bistable
-        # and dynamic nodes, the device models' inner nodes among them, find no operating
-        # point without it): 1 Tohm from every node, which only an option reaches
-        head += "* block.yaml rshunt: true: 1 Tohm from every node to ground\n.option rshunt=1e12\n"
-    else:
-        # Magic leaves some nodes with capacitors alone on them (an rppd generator cell's inner
-        # nodes, an rppd body): with no DC path gmin and source stepping fail and ngspice falls
-        # back to a transient op while still exiting 0. Each such node, and only those, gets
-        # 1 Tohm to ground; no node with a real path carries a shunt (a chain deck that includes
-        # this netlist puts nothing on the sense nodes, whose leakage is femtoamps)
-        text, n = add_shunts(text)
-        head += (f"* {n} capacitor-only node(s) (no DC path: device gates, rppd bodies, capacitors) get "
-                 f"1 Tohm to ground each (Rshunt_*)\n")
+    # Magic leaves some nodes with capacitors alone on them (an rppd generator cell's inner
+    # nodes, an rppd body): with no DC path gmin and source stepping fail and ngspice falls
+    # back to a transient op while still exiting 0. Each such node, and only those, gets
+    # 1 Tohm to ground; no node with a real path carries a shunt, and the netlist carries no
+    # global option: a chain deck that includes it puts nothing on the sense nodes, whose
+    # leakage is femtoamps (a block whose own benches need the option, block.yaml rshunt,
+    # gets it in their decks, pavo.benches)
+    text, n = add_shunts(text)
+    head += (f"* {n} capacitor-only node(s) (no DC path: device gates, rppd bodies, capacitors) get "
+             f"1 Tohm to ground each (Rshunt_*)\n")
     out.write_text(head + text)
     return out
 

@@ -43,18 +43,16 @@ def test_gate_passes_and_no_figure_is_unmet(spec, block, sch_results, pex_result
 
 
 def test_extracted_netlist_keeps_the_blocks_shunts(block, pex_results):
-    """The extracted netlist carries no global rshunt unless the block declares that it needs
-    one (clkgen); otherwise 1 Tohm to ground on its capacitor-only nodes alone (an rppd cell's
+    """The extracted netlist carries no global rshunt (a block whose benches need one gets it
+    in their decks), but 1 Tohm to ground on its capacitor-only nodes alone (an rppd cell's
     inner nodes, a body: no DC path) and on no node that a device holds at DC; the substrate,
     where the block draws no tie, is ground, not a floating node."""
     from pavo import signoff
     text = signoff.pex_netlist(block).read_text()
     top = text[text.index(f".subckt {block} "):]
     top = top[:top.index(".ends")]
-    assert bool(re.search(r"^\.option.*rshunt", text, re.M | re.I)) == blocks.load(block).rshunt
+    assert not re.search(r"^\.option.*rshunt", text, re.M | re.I)
     assert " sub " not in f" {top} ".replace("\n", " "), f"{block}: a floating substrate node in the extracted top cell"
-    if blocks.load(block).rshunt:
-        return
     # the nodes the shunts were put on, found again in the netlist without them
     lonely = signoff.cap_only_nodes("\n".join(l for l in text.splitlines() if not l.startswith("Rshunt_")))
     for sub, body in re.findall(r"^\.subckt (\S+)[^\n]*\n(.*?)^\.ends", text, re.M | re.S):

@@ -69,6 +69,9 @@ C {code_shown.sym} 600 -700 0 0 {name=MODELS only_toplevel=false value=".lib cor
 .lib cornerCAP.lib cap_CACE\{rc_corner\}_mismatch
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
+* every node gets 1 Tohm to ground, as in the plain ngspice decks (block.yaml rshunt: the servo's
+* mismatched samples find no operating point at ss/3.0 V without it)
+.option rshunt=1e12
 * initial guesses as the plain front end (blocks/amp_a/bench/direct.cir): outputs and AUX1 nets at VDD - 1 V
 .nodeset v(outp)='CACE\{vdd\}-1.0' v(outn)='CACE\{vdd\}-1.0' v(x1.a1p)='CACE\{vdd\}-1.0' v(x1.a1n)='CACE\{vdd\}-1.0'
 "}

@@ -79,6 +79,9 @@ C {code_shown.sym} 600 -700 0 0 {name=MODELS only_toplevel=false value=".lib cor
 .lib cornerCAP.lib cap_CACE\{rc_corner\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
+* every node gets 1 Tohm to ground, as in the plain ngspice decks (block.yaml rshunt: the servo's
+* mismatched samples find no operating point at ss/3.0 V without it)
+.option rshunt=1e12
 .param c0=CACE\{c0\} dc=CACE\{dc\} cp=CACE\{cp\}
 "}
 C {code_shown.sym} 600 -450 0 0 {name=CONTROL only_toplevel=false value=".control

@@ -5,6 +5,8 @@
 .lib cornerCAP.lib cap_bcs
 .include dut.spice
 .param vdd=3.6 vcm=1.4 cload=3e-13
+* block.yaml rshunt: true: 1 Tohm from every node to ground
+.option rshunt=1e12
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vcm}

@@ -47,7 +47,7 @@ failed run), with one line naming what and where.
 | what | where | committed |
 |---|---|---|
 | specification (every limit, the brief's figure beside it, the reason; the noise reference; cross-check tolerances) | `spec/spec.yaml` | yes |
-| what a block has (its declaration): pins, outputs (two: differential, one: single-ended), benches and their front ends (`*.cir`) and own measurements (`*.ctl`), kit resistor kinds (or none), a loop-gain probe, the cross-checks it holds (or none), what extraction may only move one way, transient figures read edge by edge, corner libraries and extra supplies, whether its decks and extracted netlist need 1 Tohm from every node (`rshunt: true`, clkgen alone; every other extracted netlist gets 1 Tohm on its capacitor-only nodes alone), planted faults and the known misses among them (`miss:`), layout faults and subcells | `blocks/<block>/block.yaml`, `blocks/<block>/bench/` | yes |
+| what a block has (its declaration): pins, outputs (two: differential, one: single-ended), benches and their front ends (`*.cir`) and own measurements (`*.ctl`), kit resistor kinds (or none), a loop-gain probe, the cross-checks it holds (or none), what extraction may only move one way, transient figures read edge by edge, corner libraries and extra supplies, whether its benches need 1 Tohm from every node for their operating points (`rshunt: true`: clkgen and amp_a; the option goes in their decks, never in an extracted netlist, which gets 1 Tohm on its capacitor-only nodes alone), planted faults and the known misses among them (`miss:`), layout faults and subcells | `blocks/<block>/block.yaml`, `blocks/<block>/bench/` | yes |
 | the formulas of a block's own benches: derived figures and their cross-checks, information figures, plot panels | `blocks/<block>/figures.py` (optional) | yes |
 | a block's own sizing study (dda_in: the input pair against the sensor; offset_loop: the capacitor against gm sweep), on the shared device characterisation `pavo/devices.py` | `blocks/<block>/sizing.py` (`make sizing BLOCK=...`) | yes |
 | schematic and symbol (xschem) | `blocks/<block>/schematic/` | yes |
@@ -294,11 +294,11 @@ read 5.6-8.9 % slower: they are the cross-check (`clk_edges`). CLK comes from an
 through 1 kOhm into 1 pF (its pad and wire). Supply current: averaged over two chopper
 periods at 1 MHz (1-3 us, what CACE also measures); over a whole frame it is printed as
 information. CACE holds that one row; every other row is read edge by edge (`not_in_cace`
-names them with the reason). clkgen's decks and extracted netlist carry `.option
-rshunt=1e12` (block.yaml `rshunt: true`): without it the counter, the non-overlap loop and
-the latch find no operating point (1 Tohm on the netlist's own nodes alone was tried, and on
-its pins: gmin and source stepping fail at ff_3v6_bcs; the option also reaches the device
-models' inner nodes).
+names them with the reason). clkgen's decks carry `.option rshunt=1e12` (block.yaml
+`rshunt: true`): without it the counter, the non-overlap loop and the latch find no operating
+point (1 Tohm on the netlist's own nodes alone was tried, and on its pins: gmin and source
+stepping fail at ff_3v6_bcs; the option also reaches the device models' inner nodes). Its
+extracted netlist carries no option: a chain deck that includes it chooses for itself.
 
 Planted faults: the fourth counter stage clocked from the second stage's output (`nodes` in
 block.yaml: an instance's node moved to another net): the count between resets fails, or no
@@ -706,7 +706,10 @@ The kit's files are left as they are.
 - ngspice: `.option rshunt` also reaches the device models' inner nodes. clkgen's operating
   point needs it: 1 Tohm on every node of its netlist, and on its pins, still failed gmin and
   source stepping at ff_3v6_bcs; `tran ... uic` instead started the counter at another count
-  (a 127 ns first reset). clkgen alone declares it (block.yaml `rshunt: true`).
+  (a 127 ns first reset). clkgen declares it (block.yaml `rshunt: true`), and amp_a, whose
+  Monte Carlo's mismatched samples at ss/3.0 V fell back to a transient op without it (24 of
+  40 at ss_3v0_bcs; `itl1=2000 gminsteps=200` still left 2). The option goes in their decks;
+  no extracted netlist carries it.
 - ngspice `meas ... find` keeps 7 digits: a 1 uV droop on a 1.45 V node read as 1.000 uV;
   rst_diode's droop is the difference of the first and last samples instead. A transient
   with `abstol=1e-17` collapsed its step at a supply's branch; 1e-16 ran (the droop agrees
