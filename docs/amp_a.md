@@ -25,9 +25,9 @@ Information (no limit), at the CI corners:
 |---|---|---|---|---|---|
 | noise_zf | zF/rtHz | capacitance resolution: the sensor-referred noise x (2C0+Cp)/(4 Vm), Vm = 1 V | 0.42 / 0.4579 | 0.441 / 0.4836 | 0.4023 / 0.4363 |
 | noise_node_nv | nV/rtHz | output noise / gain from the sense nodes: lowered by Miller feedback, not the reference | 10.91 / 10.02 | 11.73 / 10.82 | 10.22 / 9.339 |
+| offset_mean_mv | mV | offset mean of the Monte Carlo | 0.5004 / -0.2993 | 0.5489 / -0.3287 | 0.4076 / -0.2626 |
 | offset_sigma_mv | mV | offset sigma of the Monte Carlo | 6.544 / 6.639 | 6.721 / 6.779 | 6.035 / 6.174 |
 | vout_cm | V | output common mode at the operating point | 2.282 / 2.282 | 1.966 / 1.966 | 2.597 / 2.597 |
-| offset_mean_mv | mV | offset mean of the Monte Carlo | 0.5004 / -0.2993 | 0.5489 / -0.3287 | 0.4076 / -0.2626 |
 | gain_max_db | dB | maximum of the closed-loop response | 31.09 / 31.05 | 30.18 / 30.15 | 31.85 / 31.81 |
 | loop_fu_khz | kHz | servo loop crossover frequency | 45.34 / 44.49 | 30.68 / 30.16 | 70.79 / 69.35 |
 | loop_t0_db | dB | servo loop gain at 0.1 Hz | 49.5 / 49.14 | 49.53 / 49.17 | 49.52 / 49.14 |
@@ -60,7 +60,7 @@ The block's own figures (worst corner over the form's corners) beside the system
 
 ## Cross-checks
 
-- noise_sum: worst 8.9e-16 (limit 0.01, relative)
+- noise_sum: worst 7.3e-16 (limit 0.01, relative)
 - noise_path: worst 3.6e-06 (limit 0.01, relative)
 - hp_fu: worst 0.0047 (limit 0.05, relative)
 - t1m: worst 0.006 (limit 0.1, relative)
@@ -71,6 +71,7 @@ The block's own figures (worst corner over the form's corners) beside the system
 - DRC, kit KLayout full deck (antenna on, density off): 0 errors
 - LVS, kit KLayout deck (deep): match; pins VDD VSS INP INN OUTP OUTN A2P A2N NB VCM; layout pins VDD VSS INP INN OUTP OUTN A2P A2N VCM NB
 - resistors seen by the DRC/LVS decks: 28 of 28 in the schematic
+- abstract for placement: [amp_a.lef](amp_a.lef)
 
 ![gain and noise](amp_a_gain_noise.png)
 

@@ -1,3 +1,5 @@
+## full
+
 
 # CACE Summary for amp_a
 

@@ -15,7 +15,7 @@ Noise is referred to the sensor (spec/spec.yaml `noise_reference`): output noise
 | bandwidth | >= 6 | MHz | >= 3 MHz unchopped for the chain | 9.389 (+56%) at ss_3v0_wcs | 8.576 (+43%) at ss_3v0_wcs |
 | noise | <= 45 | nV/rtHz | <= 60 nV/rtHz for the whole chain | 29.37 (+35%) at ss_3v0_wcs | 32.28 (+28%) at ss_3v0_wcs |
 | swing | >= 0.4 | V | the largest signal at the 40 dB setting plus the residual offset | 0.4366 (+9%) at ss_3v0_wcs | 0.4355 (+9%) at ss_3v0_wcs |
-| cm_err | <= 50 | mV | common-mode feedback (no figure) | 12.28 (+75%) at ss_3v0_bcs | 12.22 (+76%) at ss_3v0_bcs |
+| cm_err | <= 50 | mV | common-mode feedback (no figure) | 12.28 (+75%) at ss_3v0_bcs | 12.23 (+76%) at ss_3v0_bcs |
 | cm_pm | >= 45 | deg | a stable CMFB (no figure) | 54.29 (+21%) at ff_3v6_wcs | 53.96 (+20%) at ff_3v6_wcs |
 | offset_out | <= 600 | mV | <= 200 uV residual after chopping and the DC loop | 363.5 (+39%) at ff_3v6_wcs | 361.4 (+40%) at ff_3v6_wcs |
 | idd | <= 240 | uA | <= 400 uA for the chain | 215.6 (+10%) at ff_3v6_bcs | 215.3 (+10%) at ff_3v6_bcs |
@@ -28,31 +28,31 @@ Information (no limit), at the CI corners:
 
 | figure | unit | what | tt_3v3_typ sch / pex | ss_3v0_wcs sch / pex | ff_3v6_bcs sch / pex |
 |---|---|---|---|---|---|
-| noise_zf | zF/rtHz | capacitance resolution: the sensor-referred noise x (2C0+Cp)/(4 Vm), Vm = 1 V | 0.4194 / 0.4583 | 0.4406 / 0.4843 | 0.4015 / 0.4362 |
-| noise_node_nv | nV/rtHz | output noise / gain from the sense nodes: lowered by Miller feedback, not the reference | 10.89 / 10 | 11.72 / 10.81 | 10.2 / 9.316 |
+| noise_zf | zF/rtHz | capacitance resolution: the sensor-referred noise x (2C0+Cp)/(4 Vm), Vm = 1 V | 0.4194 / 0.4582 | 0.4405 / 0.4842 | 0.4015 / 0.4362 |
+| noise_node_nv | nV/rtHz | output noise / gain from the sense nodes: lowered by Miller feedback, not the reference | 10.89 / 9.997 | 11.72 / 10.81 | 10.2 / 9.313 |
+| offset_mean_mv | mV | offset mean of the Monte Carlo | -3.56 / 26.74 | -1.177 / 24.49 | -6.225 / 28.74 |
 | offset_sigma_mv | mV | offset sigma of the Monte Carlo | 88.11 / 92.19 | 66.71 / 79.84 | 114.5 / 105.4 |
-| offset_in_mv | mV | input-referred offset |mean|+3 sigma (output offset over each sample's gain) | 7.472 / 8.516 | 6.226 / 8.239 | 8.943 / 8.867 |
 | vout_cm | V | output common mode at the operating point | 2.282 / 2.282 | 1.966 / 1.966 | 2.597 / 2.597 |
-| cm_err3s_mv | mV | output CM error |mean|+3 sigma over the Monte Carlo | 53.28 / 58.18 | 54.77 / 59.58 | 51.74 / 56.65 |
-| gain_lf_db | dB | differential gain at 10 kHz | 31.11 / 31.09 | 30.19 / 30.18 | 31.87 / 31.85 |
 | cm_fu_mhz | MHz | CM loop crossover frequency | 13.42 / 12.29 | 11.28 / 10.32 | 15.83 / 14.5 |
-| cm_t0_db | dB | CM loop gain at 0.1 Hz | 53.69 / 53.64 | 54.7 / 54.64 | 52.27 / 52.22 |
+| cm_t0_db | dB | CM loop gain at 0.1 Hz | 53.69 / 53.64 | 54.7 / 54.65 | 52.27 / 52.22 |
 | cm_pm_v_deg | deg | CM phase margin from the voltage injection alone (Tian's form corrects its loading) | 59.34 / 59.25 | 61.05 / 60.92 | 57.64 / 57.57 |
 | cm_peak_tian |  | CM sensitivity peak max|1/(1+T)| from the loop gain | 1.479 / 1.485 | 1.442 / 1.448 | 1.519 / 1.523 |
 | cm_peak_inj |  | the same from a CM current injection, loop closed | 1.367 / 1.368 | 1.336 / 1.334 | 1.401 / 1.401 |
+| cm_t0_dc |  | CM loop gain from two DC operating points (the cm_t0 cross-check) | 487.8 / 484.9 | 546.6 / 543.3 | 415.5 / 413.1 |
+| offset_in_mv | mV | input-referred offset |mean|+3 sigma (output offset over each sample's gain) | 7.472 / 8.516 | 6.226 / 8.239 | 8.943 / 8.867 |
+| cm_err3s_mv | mV | output CM error |mean|+3 sigma over the Monte Carlo | 53.28 / 58.18 | 54.77 / 59.59 | 51.74 / 56.66 |
+| gain_lf_db | dB | differential gain at 10 kHz | 31.11 / 31.09 | 30.19 / 30.18 | 31.87 / 31.85 |
 | swing_pos_v | V | 1 % compression point, positive output | 0.4983 / 0.497 | 0.4366 / 0.4355 | 0.5436 / 0.5423 |
-| swing_neg_v | V | 1 % compression point, negative output | -0.4983 / -0.4971 | -0.4366 / -0.4355 | -0.5437 / -0.5424 |
-| cm_t0_dc |  | CM loop gain from two DC operating points (the cm_t0 cross-check) | 487.8 / 484.9 | 546.5 / 543.3 | 415.4 / 413.1 |
-| offset_mean_mv | mV | offset mean of the Monte Carlo | -3.56 / 26.74 | -1.177 / 24.49 | -6.225 / 28.74 |
+| swing_neg_v | V | 1 % compression point, negative output | -0.4984 / -0.4971 | -0.4366 / -0.4355 | -0.5437 / -0.5424 |
 
 ## Cross-checks
 
-- noise_sum: worst 6.8e-16 (limit 0.01, relative)
-- noise_path: worst 0 (limit 0.01, relative)
-- gain_dc: worst 5.4e-05 (limit 0.03, relative)
+- noise_sum: worst 7.4e-16 (limit 0.01, relative)
+- noise_path: worst 3.6e-06 (limit 0.01, relative)
+- gain_dc: worst 5.6e-05 (limit 0.03, relative)
 - cm_peak: worst 0.081 (limit 0.15, relative)
-- rr_dc: worst 0.005 (limit 0.05, relative)
 - cm_t0: worst 0.011 (limit 0.05, relative)
+- rr_dc: worst 0.88 (limit 0.05, relative)
 
 ## Sign-off
 
@@ -60,12 +60,13 @@ Information (no limit), at the CI corners:
 - DRC, kit KLayout full deck (antenna on, density off): 0 errors
 - LVS, kit KLayout deck (deep): match; pins VDD VSS INP INN OUTP OUTN A1P A1N A2P A2N NB VCM; layout pins VSS NB INN OUTP A2P OUTN A2N INP VCM A1N A1P VDD
 - resistors seen by the DRC/LVS decks: 12 of 12 in the schematic
+- abstract for placement: [dda.lef](dda.lef)
 
 ![gain and noise](dda_gain_noise.png)
 
-![dda_ac](dda_ac.png)
-
 ![dda_cmloop](dda_cmloop.png)
+
+![dda_ac](dda_ac.png)
 
 ![dda_swing](dda_swing.png)
 

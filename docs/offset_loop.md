@@ -10,38 +10,38 @@ Noise is referred to the sensor (spec/spec.yaml `noise_reference`): output noise
 |---|---|---|---|---|---|
 | gm | 0.2..0.6 | uA/V | a low-gm gm-C filter (lecture: a few uA/V with 20 pF) | 0.4688 (+22%) at ff_3v6_bcs | 0.4694 (+22%) at ff_3v6_bcs |
 | f_int | 15..76 | kHz | lecture: a gm-C low-pass with its corner about 50 kHz | 20.12 (+34%) at ss_3v0_wcs | 19.85 (+32%) at ss_3v0_wcs |
-| a0 | >= 34 | dB | a DC-offset loop (no figure) | 44.35 (+30%) at ff_3v6_wcs | 44.02 (+29%) at ff_3v6_wcs |
+| a0 | >= 34 | dB | a DC-offset loop (no figure) | 44.36 (+30%) at ff_3v6_wcs | 44.03 (+29%) at ff_3v6_wcs |
 | lin | >= 0.45 | V | the largest signal at the 40 dB setting | 1.239 (+175%) at ss_3v0_bcs | 1.237 (+175%) at ss_3v0_bcs |
 | out_range | >= 0.6 | V | a DC-offset loop (no figure) | 0.7455 (+24%) at ff_3v0_bcs | 0.7408 (+23%) at ff_3v0_bcs |
-| cm_err | <= 50 | mV | level shifters keep the auxiliary input in range (lecture) | 6.9 (+86%) at ff_3v0_bcs | 6.92 (+86%) at ff_3v0_bcs |
-| cm_pm | >= 45 | deg | a stable CMFB (no figure) | 95.52 (+112%) at ff_3v6_bcs | 93.4 (+108%) at ff_3v6_bcs |
+| cm_err | <= 50 | mV | level shifters keep the auxiliary input in range (lecture) | 6.891 (+86%) at ff_3v0_bcs | 6.91 (+86%) at ff_3v0_bcs |
+| cm_pm | >= 45 | deg | a stable CMFB (no figure) | 95.52 (+112%) at ff_3v6_bcs | 93.39 (+108%) at ff_3v6_bcs |
 | offset | <= 40 | mV | <= 200 uV residual after chopping | 23.19 (+42%) at ff_3v6_wcs | 21.37 (+47%) at ff_3v6_wcs |
-| idd | <= 10 | uA | <= 400 uA for the chain | 2.15 (+79%) at ff_3v6_bcs | 2.15 (+79%) at ff_3v6_bcs |
+| idd | <= 10 | uA | <= 400 uA for the chain | 2.149 (+79%) at ff_3v6_bcs | 2.149 (+79%) at ff_3v6_bcs |
 | cap | report | pF | front end + VGA + filter capacitor <= 0.08 mm2 | 1.789 .. 2.179 | 1.822 .. 2.212 |
 
 Information (no limit), at the CI corners:
 
 | figure | unit | what | tt_3v3_typ sch / pex | ss_3v0_wcs sch / pex | ff_3v6_bcs sch / pex |
 |---|---|---|---|---|---|
+| offset_mean_mv | mV | offset mean of the Monte Carlo | 0.8973 / 0.9291 | 0.9289 / 1.037 | 0.8431 / 0.7301 |
 | offset_sigma_mv | mV | offset sigma of the Monte Carlo | 5.942 / 5.173 | 6.088 / 5.315 | 5.501 / 4.725 |
 | vout_cm | V | output common mode at the operating point | 2.295 / 2.295 | 1.996 / 1.996 | 2.593 / 2.593 |
 | cm_fu_mhz | MHz | CM loop crossover frequency | 1.095 / 0.8917 | 0.9038 / 0.7297 | 1.31 / 1.076 |
-| cm_t0_db | dB | CM loop gain at 0.1 Hz | 63.05 / 63.04 | 63.51 / 63.49 | 62.47 / 62.46 |
+| cm_t0_db | dB | CM loop gain at 0.1 Hz | 63.09 / 63.08 | 63.56 / 63.54 | 62.5 / 62.49 |
 | cm_pm_v_deg | deg | CM phase margin from the voltage injection alone (Tian's form corrects its loading) | 144.8 / 136.7 | 145.9 / 137.8 | 143.3 / 135.2 |
 | cm_peak_tian |  | CM sensitivity peak max|1/(1+T)| from the loop gain | 1.292 / 1.264 | 1.279 / 1.25 | 1.307 / 1.279 |
 | cm_peak_inj |  | the same from a CM current injection, loop closed | 1 / 1.025 | 1 / 1.016 | 1 / 1.032 |
-| cm_t0_dc |  | CM loop gain from two DC operating points (the cm_t0 cross-check) | 1400 / 1404 | 1468 / 1473 | 1311 / 1311 |
+| cm_t0_dc |  | CM loop gain from two DC operating points (the cm_t0 cross-check) | 1407 / 1406 | 1482 / 1482 | 1312 / 1317 |
 | gm_ac_ua_v | uA/V | transconductance from an ac run at 1 kHz, outputs held | 0.349 / 0.3495 | 0.2753 / 0.2757 | 0.4688 / 0.4694 |
 | lin_pos_v | V | input where the current falls 10 % below gm vid, positive | 1.687 / 1.683 | 1.695 / 1.691 | 1.571 / 1.571 |
 | lin_neg_v | V | the same, negative | -1.685 / -1.681 | -1.693 / -1.693 | -1.573 / -1.569 |
-| out_pos_v | V | output range, positive | 0.8566 / 0.8511 | 0.8514 / 0.8468 | 0.8565 / 0.8502 |
-| out_neg_v | V | output range, negative | -0.8567 / -0.8511 | -0.8513 / -0.8467 | -0.8565 / -0.8503 |
-| offset_mean_mv | mV | offset mean of the Monte Carlo | 0.8973 / 0.9292 | 0.9289 / 1.037 | 0.8431 / 0.7301 |
+| out_pos_v | V | output range, positive | 0.8566 / 0.8512 | 0.8513 / 0.8465 | 0.8565 / 0.8502 |
+| out_neg_v | V | output range, negative | -0.8567 / -0.8511 | -0.8514 / -0.8464 | -0.8565 / -0.8503 |
 
 ## Cross-checks
 
+- cm_t0: worst 0.022 (limit 0.05, relative)
 - fint: worst 0.0016 (limit 0.05, relative)
-- cm_t0: worst 0.024 (limit 0.05, relative)
 
 ## Sign-off
 
@@ -49,20 +49,21 @@ Information (no limit), at the CI corners:
 - DRC, kit KLayout full deck (antenna on, density off): 0 errors
 - LVS, kit KLayout deck (deep): match; pins VDD VSS INP INN OUTP OUTN NB VCM; layout pins VSS OUTP INN NB OUTN INP VCM VDD
 - resistors seen by the DRC/LVS decks: 16 of 16 in the schematic
-
-![offset_loop_ac](offset_loop_ac.png)
+- abstract for placement: [offset_loop.lef](offset_loop.lef)
 
 ![offset_loop_cmloop](offset_loop_cmloop.png)
+
+![offset_loop_ac](offset_loop_ac.png)
 
 ![offset_loop_gm](offset_loop_gm.png)
 
 ![offset_loop_range](offset_loop_range.png)
 
-## Sizing sweep
+## Sizing
 
 `python -m pavo sizing --block offset_loop`:
 
-![sweep](offset_loop_sweep.png)
+![offset_loop_sweep](offset_loop_sweep.png)
 
 ![layout](offset_loop_layout.png)
 

@@ -13,7 +13,7 @@ Noise is referred to the sensor (spec/spec.yaml `noise_reference`): output noise
 | droop | <= 1 | % | periodic reset of the sensing nodes every 16 clocks | 0.01283 (+99%) at ff_3v6_typ | 0.01282 (+99%) at ff_3v6_typ |
 | settle | <= 100 | ns | the sensing nodes reset to a DC level | 20.35 (+80%) at ss_3v6_typ | 20.36 (+80%) at ss_3v6_typ |
 | kickback | <= 2 | fC | the kickback from reset is shown in a transient | 0.6841 (+66%) at ff_3v6_typ | 0.7057 (+65%) at ff_3v6_typ |
-| noise | >= 1 | Gohm | <= 60 nV/rtHz; shot noise of bias leakage current (seed paper) | 135.1 (+13406%) at ss_3v0_typ | 135.1 (+13413%) at ss_3v0_typ |
+| noise | >= 1 | Gohm | <= 60 nV/rtHz; shot noise of bias leakage current (seed paper) | 72.1 (+7110%) at ss_3v0_typ | 72.14 (+7114%) at ss_3v0_typ |
 
 Information (no limit), at the CI corners:
 
@@ -24,14 +24,24 @@ Information (no limit), at the CI corners:
 | droop_uv | uV | droop over 16 us at 85 C from 50 mV off VR | 1.109 / 1.109 | 1.036 / 1.036 | 1.832 / 1.832 |
 | droop_hand_pct | % | the same from the leakage by hand (I T / C over 14.3 mV) | 0.007783 / 0.007783 | 0.007273 / 0.007273 | 0.01285 / 0.01285 |
 | vn_ktc_uv | uV | kT/C the release samples (node noise, switch on, integrated) | 172.2 / 172.2 | 172.2 / 172.2 | 172.2 / 172.2 |
-| req_ktc_gohm | Gohm | equivalent shunt of the held kT/C sample, 1 MHz +- 1 kHz | 135.4 / 135.4 | 135.3 / 135.4 | 135.4 / 135.4 |
+| req_ktc_gohm | Gohm | equivalent shunt of the held kT/C sample, 1 MHz +- 1 kHz, the demodulator's 15 us window | 72.18 / 72.22 | 72.18 / 72.22 | 72.19 / 72.22 |
+| req_fft_dem_gohm | Gohm | the same from the transient's FFT (64 random resets, scaled to kT/C) | 22.34 / 57.56 | 18.91 / 13.8 | 126 / 536.5 |
+| req_fft_old_gohm | Gohm | the same through the frame before issue 27 (31 half periods, 15.5 us) | 0.02832 / 0.1219 | 0.02943 / 0.02082 | 0.1892 / 0.7725 |
+| req_fft_hold_gohm | Gohm | the same through the whole 15.75 us hold (no window) | 0.05746 / 0.246 | 0.05964 / 0.04221 | 0.3834 / 1.566 |
+| hold_sigma_uv | uV | spread of the transient's held samples (1 mV rms at the reset level) | 763.8 / 824.9 | 754.3 / 787.3 | 778.4 / 757.4 |
 | req_shot_gohm | Gohm | equivalent shunt of the off switch's own noise at 1 MHz | 7.458e+04 / 7.465e+04 | 6.396e+04 / 6.403e+04 | 8.808e+04 / 8.817e+04 |
 | vn_shot_nv | nV/rtHz | the off switch's noise on the node at 1 MHz, 27 C | 0.01476 / 0.01475 | 0.01594 / 0.01593 | 0.01358 / 0.01357 |
+| ron_on_kohm | kOhm | the switch's on-resistance about VR, 27 C | 18.75 / 18.75 | 22.36 / 22.36 | 15.72 / 15.72 |
+| settle_hand_ns | ns | settling by hand: Ron x 140 fF x ln(50 mV / 0.1 mV) + half the gate's edge | 16.81 / 16.81 | 19.95 / 19.95 | 14.18 / 14.18 |
+| kick_q_sp_fc | fC | the kick at release as the charge the switch pushes into SP | 0.6006 / 0.6204 | 0.5233 / 0.5414 | 0.6841 / 0.7057 |
 
 ## Cross-checks
 
 - rst_droop: worst 0.0028 (limit 0.05, relative)
 - rst_ktc: worst 0.0011 (limit 0.02, relative)
+- rst_held: worst 0.093 (limit 0.3, relative)
+- rst_kick: worst 0.00019 (limit 0.05, relative)
+- rst_settle: worst 0.021 (limit 0.3, relative)
 
 ## Sign-off
 
