@@ -523,8 +523,11 @@ The study's times: `make study` (short form, the four blocks before clkgen) 7 mi
 
 CI (`.ci/run`: `make test`, then `make unmet`) must end within 60 minutes on a 2-core
 runner with every block. `make test` on a clean clone held to 2 cores (`taskset -c 0,1`,
-`.ci/run` with an empty HOME): 31 min 10 s, set-up included (eight blocks and the minimal
-test block; 866 tests; the pytest part 30 min 36 s). Four clean runs of issue 17's commits
+`.ci/run` with an empty HOME): 30 min 11 s, set-up included (eight blocks and the minimal
+test block; 896 tests: 895 passed, 1 expected failure, the listed miss; the pytest part
+29 min 40 s), on issue 27's commit 7597e0b with nothing else running on the machine (a run
+of the same code beside `make full` on the six other cores took 40 min 53 s). Four clean
+runs of issue 17's commits
 took 29 min 55 s (before the chop_mod cut below), 31 min 10 s, 31 min 32 s and 26 min 10 s
 (the last two with the same code): the runner's speed moves by up to 20 %. With five
 blocks (issue 16) it was 20 min 41 s; before issue 15 the suite of four blocks took
@@ -536,13 +539,13 @@ each shared fixture and of each tier and block (`tests/conftest.py` writes
 `build/pytest_times.json` on every run; nothing asserts a time). Every test is marked with
 its tier, so `pytest -m gate` (or `-m "not cace"`) selects by tier:
 
-| tier | what | before issue 15, 4 blocks (s) | after, 4 blocks (s) | 5 blocks (s) | now, 8 blocks (s) |
-|---|---|---:|---:|---:|---:|
-| gate | unit tests and the gate's own edges (`python -m pavo check` on fed figures) | 167 | 80 | 171 | 246 |
-| sim | schematic simulations: every block's short form, the Monte Carlo repeat, planted schematic faults, the sizing sweeps | 49 + the first schematic runs | 148 | 328 | 494 |
-| signoff | layout, full DRC, LVS, the planted layout faults, the kit fault, the new block's whole flow | 144 | 197 | 283 | 457 |
-| pex | the benches on the extracted netlist | 260 with layout, DRC, LVS and extraction | 184 | 338 | 485 |
-| cace | CACE's runs against the plain decks | 514 with the first schematic runs | 60 | 87 | 151 |
+| tier | what | before issue 15, 4 blocks (s) | after, 4 blocks (s) | 5 blocks (s) | 8 blocks, issue 17 (s) | 8 blocks, issue 27 (s) |
+|---|---|---:|---:|---:|---:|---:|
+| gate | unit tests and the gate's own edges (`python -m pavo check` on fed figures) | 167 | 80 | 171 | 246 | 186 |
+| sim | schematic simulations: every block's short form, the Monte Carlo repeat, planted schematic faults, the sizing sweeps | 49 + the first schematic runs | 148 | 328 | 494 | 577 |
+| signoff | layout, full DRC, LVS, the planted layout faults, the kit fault, the new block's whole flow | 144 | 197 | 283 | 457 | 361 |
+| pex | the benches on the extracted netlist | 260 with layout, DRC, LVS and extraction | 184 | 338 | 485 | 532 |
+| cace | CACE's runs against the plain decks | 514 with the first schematic runs | 60 | 87 | 151 | 121 |
 
 What was cut in issue 15, all of it repeated work: CACE ran the product of the short form's
 corner lists, 27 condition sets, to agree with 3 plain decks; it now runs the 3 paired
@@ -556,10 +559,10 @@ times; YAML is read with libyaml, and numpy is imported only when a transient is
 (each `pavo check` of the gate's tests runs in 0.2 s). No bench lost its short form, no
 block left CI, no Monte Carlo has fewer runs.
 
-**The per-block budget.** Per block today, on 2 cores (its tests and fixtures of every
-tier, the sign-off pool shared out by the length of each chain): rst_diode 66 s, chop_demod
-113 s, dda_in 115 s, chop_mod 162 s, offset_loop 164 s, amp_a 250 s, dda 426 s, clkgen
-456 s; the tests of no block 80 s; set-up 34 s. Sixty minutes hold fifteen blocks and
+**The per-block budget.** Per block on 7597e0b, on 2 cores (its tests and fixtures of every
+tier, the sign-off pool shared out by the length of each chain; `make test-times`): dda_in
+95 s, offset_loop 107 s, rst_diode 108 s, chop_demod 128 s, chop_mod 148 s, amp_a 200 s, dda
+353 s, clkgen 568 s; the tests of no block 70 s; set-up and the unmet list 30 s. Sixty minutes hold fifteen blocks and
 front_a's transient Monte Carlo when:
 
 - set-up and the block-free tests stay under 2 min;
@@ -569,10 +572,12 @@ front_a's transient Monte Carlo when:
   over its share moves its extra benches into `make full`, or gets cheaper benches; its
   short form never leaves CI.
 
-Today the eight blocks take 29.2 min, 3.7 min each on average, and dda and clkgen are over
-5 min (clkgen: three 17.2 us transients per view and its fault's transient, a little dearer
-since its outputs are held into their real 20 fF: faster edges, smaller steps; dda: its
-40-sample Monte Carlo in both views, and the repeat of it). chop_mod's benches start their
+Today the eight blocks take 28.5 min, 3.6 min each on average, and dda and clkgen are over
+5 min (clkgen: three 17.2 us transients per view and its fault's transient, and since issue
+27 its `edges` bench, 2.6 us on a 20 ps breakpoint grid, about a minute per corner and view:
+clkgen went from 456 to 568 s; dda: its 40-sample Monte Carlo in both views, and the repeat
+of it). Issue 27 also added chop_demod's and chop_mod's second Monte Carlo pass (10 samples
+at reltol 1e-7), their ac-admittance benches and rst_diode's 64-frame hold transient. chop_mod's benches start their
 first edge at 50 ns instead of 500 (the operating point has nothing to settle): its transient
 and Monte Carlo halved, 223 s to 162 s. Fifteen blocks and the Monte Carlo fit 60 minutes
 if the seven blocks to come average 1.3 min; they will not all be that small (front_a, vga,
