@@ -378,37 +378,29 @@ def cap_only_nodes(text):
     inside it; every other node of a subcircuit (not its ports: the parent's net decides)
     touches only gates, capacitors and resistor bodies. An unknown model fails."""
     subs = _subckts(text)
-    held_ports = {}
+    held_nodes = {}             # {subckt: its nodes held at DC, ports among them}
 
     def held(name, stack=()):
-        if name in held_ports:
-            return held_ports[name]
+        if name in held_nodes:
+            return held_nodes[name]
         if name in stack:
             raise SignoffError(f"extracted netlist: subcircuit {name} instantiates itself")
-        ports, elems = subs[name]
         nodes = set()
-        for kind, nn, model in elems:
-            if kind == "x":
-                if model in subs:
-                    inner_ports, _ = subs[model]
-                    hp = held(model, stack + (name,))
-                    nodes |= {n for n, p in zip(nn, inner_ports) if p in hp}
-                elif model in DC_TERMINALS:
-                    nodes |= {nn[i] for i in DC_TERMINALS[model] if i < len(nn)}
-                else:
+        for kind, nn, model in subs[name][1]:
+            if kind == "x" and model in subs:
+                inner = held(model, stack + (name,))
+                nodes |= {n for n, p in zip(nn, subs[model][0]) if p in inner}
+            elif kind == "x":
+                if model not in DC_TERMINALS:
                     raise SignoffError(f"extracted netlist: unknown device model '{model}' in {name}: "
                                        f"its DC terminals are not known (signoff.DC_TERMINALS)")
-            elif kind in "rlmdv":
+                nodes |= {nn[i] for i in DC_TERMINALS[model] if i < len(nn)}
+            elif kind != "c":
                 nodes |= set(nn)
-        held_ports[name] = {p for p in ports if p in nodes}
-        held_ports[name + " nodes"] = nodes
-        return held_ports[name]
-    out = {}
-    for name, (ports, elems) in subs.items():
-        held(name)
-        every = {n for _, nn, _ in elems for n in nn}
-        out[name] = sorted(n for n in every - set(ports) - held_ports[name + " nodes"] if n != "0")
-    return out
+        held_nodes[name] = nodes
+        return nodes
+    return {name: sorted({n for _, nn, _ in elems for n in nn} - set(ports) - held(name) - {"0"})
+            for name, (ports, elems) in subs.items()}
 
 
 def add_shunts(text):
