@@ -63,8 +63,8 @@ check: $(VENV)/.installed ## hold the figures against spec/spec.yaml (exit 1 on 
 unmet: $(VENV)/.installed ## the one list: unmet figures and brief items not built (last line counts both)
 	@$(PAVO) unmet
 
-faults: $(VENV)/.installed ## planted faults: each must be caught
-	$(PAVO) faults
+faults: $(VENV)/.installed ## planted faults (tests/faults/*/*.patch and the two LVS damages), each on a copy: each must be caught
+	$(PY) tests/faults/harness.py --block $(BLOCK)
 
 datasheet: $(VENV)/.installed ## BLOCK.md with plots, layout picture, LEF and CACE summary: docs/ (FORM=full) or build/docs/ (short)
 	$(PAVO) datasheet

@@ -3,10 +3,11 @@
 `--block all` (the default) runs a step for every block, subcells first; check and
 unmet then hold one list over all blocks.
 
-Steps: sizing, cases, sim, layout, drc, lvs, pex, postsim, check, unmet, faults,
+Steps: sizing, cases, sim, layout, drc, lvs, pex, postsim, check, unmet,
 datasheet, bench, study (everything in order). Exit 0 on success, 1 when a
-gate finds a miss (spec row, DRC, LVS, cross-check, planted fault not caught),
-2 on bad input (unknown block, bad spec row, missing tool, failed run)."""
+gate finds a miss (spec row, DRC, LVS, cross-check), 2 on bad input (unknown block,
+bad spec row, missing tool, failed run). Planted faults are the tests' (make faults:
+tests/faults/harness.py); `unmet` lists those their patches mark as known misses."""
 import argparse
 import sys
 import time
@@ -84,29 +85,6 @@ def cmd_unmet(a, spec):
     return 0
 
 
-def cmd_faults(a, spec):
-    """Every planted fault of the block; one that is not caught is a miss (exit 1), and
-    the others still run."""
-    from . import faults, signoff
-    b = blocks.load(a.block)
-    rc = 0
-    planted = [(name, lambda n=name: "; ".join(faults.plant(a.block, n, spec))) for name in b.faults]
-    planted += [(name, lambda n=name: signoff.fault_layout(a.block, n)) for name in b.layout.get("faults", {})]
-    if b.resistors:             # the kit fault (KIT_NOTES): only where the block draws resistors
-        planted += [("rppd seen by the DRC deck", lambda: signoff.fault_rppd_blind(a.block))]
-    for name, run in planted:
-        try:
-            print(f"{name} caught:", run())
-        except (faults.FaultNotCaught, signoff.NotCaught) as e:
-            why = b.faults.get(name, {}).get("miss")
-            if why:                 # a listed miss (make unmet): it stays planted and run
-                print(f"{name} NOT caught, a listed miss ({why}): {e}")
-                continue
-            print(f"{name} NOT caught: {e}")
-            rc = 1
-    return rc
-
-
 def cmd_datasheet(a, spec):
     from . import cace_sheet, report
     summary = cace_sheet.run(spec, a.block, a.form)
@@ -155,7 +133,7 @@ def cmd_bench(a, spec):
 def cmd_study(a, spec):
     # no "cases": the flow writes its own decks under build/, and the committed
     # tests/cases and CACE sheets change only by `make cases`
-    steps = ["sizing", "sim", "layout", "drc", "lvs", "pex", "postsim", "faults", "datasheet", "check"]
+    steps = ["sizing", "sim", "layout", "drc", "lvs", "pex", "postsim", "datasheet", "check"]
     rc = 0
     for s in steps:
         print(f"== {s}", flush=True)
@@ -165,7 +143,7 @@ def cmd_study(a, spec):
 
 COMMANDS = {"sizing": cmd_sizing, "cases": cmd_cases, "sim": cmd_sim, "postsim": cmd_postsim,
             "layout": cmd_layout, "drc": cmd_drc, "lvs": cmd_lvs, "pex": cmd_pex,
-            "check": cmd_check, "unmet": cmd_unmet, "faults": cmd_faults,
+            "check": cmd_check, "unmet": cmd_unmet,
             "datasheet": cmd_datasheet, "bench": cmd_bench, "study": cmd_study}
 
 

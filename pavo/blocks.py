@@ -1,6 +1,6 @@
 """What is specific to a block: blocks/<block>/block.yaml declares what the block has
 (pins, outputs, benches, resistor kinds, a loop-gain probe, the cross-checks it holds,
-what extraction may only move one way, planted faults, layout and subcells), and an
+what extraction may only move one way, layout subcells), and an
 optional blocks/<block>/figures.py holds the formulas of its own benches (derived
 figures and their cross-checks, information figures, plot panels). Shared steps and
 tests follow the declaration; adding a block adds a folder and edits no shared module.
@@ -58,7 +58,6 @@ class Block:
     cload: float
     resistors: dict         # kit resistor kinds drawn: {rppd|rhigh: {w, l}}, {} for none
     cross: tuple            # cross-checks held for this block (kinds.CROSS or figures.py CROSS ids)
-    faults: dict = field(default_factory=dict)
     layout: dict = field(default_factory=dict)
     probe: dict = field(default_factory=dict)   # loop-gain probe: {bench, net, instances} (benches.insert_probe)
     extraction: dict = field(default_factory=dict)  # {figure: falls|rises}: what wiring may only move one way
@@ -120,14 +119,12 @@ class Block:
         return p.read_text()
 
 
-FAULT = {"instance": str, "instances": str, "count": schema.integer, "param": str, "scale": schema.number,
-         "nodes": dict, "benches": schema.strings, "catch": schema.strings, "miss": str}
 SIZE = {"w": schema.number, "l": schema.number}
 NETS = (lambda v: isinstance(v, str) or (schema.strings(v) and len(v) > 0), "a net or a list of nets")
 SYSTEM = (lambda v: isinstance(v, str) or (schema.strings(v) and len(v) == 2), "a system row id or [id, note]")
 VERSUS = (lambda v: schema.strings(v) and len(v) == 3, "[subcell block, its row id, what the ratio is]")
 FIELDS = {"pins": schema.strings, "outputs": schema.strings, "benches": dict, "vcm": schema.number,
-          "cload": schema.number, "resistors": dict, "cross": schema.strings, "faults": dict, "layout": dict,
+          "cload": schema.number, "resistors": dict, "cross": schema.strings, "layout": dict,
           "probe": dict, "extraction": dict, "edges": dict, "libs": schema.strings, "supplies": dict,
           "system": dict, "versus": dict, "rshunt": bool}
 REQUIRED = ("pins", "outputs", "benches", "vcm", "cload", "resistors", "cross")
@@ -150,23 +147,8 @@ def _check(d, path, cross_ids=tuple(kinds.CROSS)):
         if kind not in RESISTOR_KINDS:
             raise BlockError(f"{path}: resistors.{kind}: not a kit resistor kind ({', '.join(RESISTOR_KINDS)})")
         schema.mapping(d["resistors"][kind], path, f"resistors.{kind}", SIZE, required=("w", "l"))
-    for name, f in (d.get("faults") or {}).items():
-        # a mis-sized device (scale of w or l), or a mis-wired instance (nodes: {position: net})
-        schema.mapping(f, path, f"faults.{name}", FAULT, required=("benches", "catch"))
-        if ("scale" in f) == ("nodes" in f):
-            raise BlockError(f"{path}: faults.{name}: give either scale (a mis-sized device) or nodes (a mis-wired one)")
-        if ("instance" in f) == ("instances" in f) or ("instances" in f) != ("count" in f) \
-                or ("nodes" in f and "instance" not in f):
-            raise BlockError(f"{path}: faults.{name}: give either instance, or instances with count (nodes: instance)")
-        for pos, net in (f.get("nodes") or {}).items():
-            if not isinstance(pos, int) or isinstance(pos, bool) or pos < 1 or not isinstance(net, str):
-                raise BlockError(f"{path}: faults.{name}.nodes: {{position (1 = the first node): net}}, got {pos!r}: {net!r}")
-        if f.get("param", "w") not in ("w", "l"):
-            raise BlockError(f"{path}: faults.{name}.param: 'w' or 'l', got {f['param']!r}")
-    lay = schema.mapping(d.get("layout") or {}, path, "layout", {"subcells": schema.strings, "faults": dict})
-    for name, catcher in (lay.get("faults") or {}).items():
-        if not isinstance(catcher, str):
-            raise BlockError(f"{path}: layout.faults.{name}: expected 'lvs' or a DRC rule name, got {catcher!r}")
+    # planted faults are patches the tests apply to a copy (tests/faults/), never the block's
+    schema.mapping(d.get("layout") or {}, path, "layout", {"subcells": schema.strings})
     if d.get("probe"):
         schema.mapping(d["probe"], path, "probe", {"bench": str, "net": NETS, "instances": str},
                        required=("bench", "net", "instances"))
@@ -230,7 +212,7 @@ def load(name):
     own = _own(name, path.parent)
     _check(d, path, list(kinds.CROSS) + list(getattr(own, "CROSS", {}) or {}))
     b = Block(name, path.parent, tuple(d["pins"]), tuple(d["outputs"]), dict(d["benches"]), float(d["vcm"]),
-              float(d["cload"]), dict(d["resistors"]), tuple(d["cross"]), dict(d.get("faults") or {}),
+              float(d["cload"]), dict(d["resistors"]), tuple(d["cross"]),
               dict(d.get("layout") or {}), dict(d.get("probe") or {}), dict(d.get("extraction") or {}),
               dict(d.get("edges") or {}), tuple(d.get("libs") or DEFAULT_LIBS), dict(d.get("supplies") or {}),
               dict(d.get("system") or {}), dict(d.get("versus") or {}), d.get("rshunt", False), own)

@@ -90,7 +90,8 @@ def evidence(block):
 
 def signoff_rows(block, so=None, stale=None):
     """Physical checks are pass/fail rules, not limits: zero DRC errors, LVS
-    match, the layout's pins equal to the block's, every schematic resistor
+    match, the layout's pins equal to the block's, one port order (symbol, schematic
+    netlist, layout, block.yaml) and one label per pin on its net, every schematic resistor
     seen by the kit decks (Magic's GDS hides them: KIT_NOTES), each judged on
     today's layout. A block whose block.yaml declares rppd or rhigh has at least one, and
     one that declares none has none."""
@@ -105,6 +106,7 @@ def signoff_rows(block, so=None, stale=None):
     drc = so.get("drc_errors")
     lvs = so.get("lvs_match")
     lay_pins = so.get("layout_pins")
+    order, labels = so.get("port_order"), so.get("pin_labels")
     seen, want = so.get("resistors_seen"), so.get("resistors_schematic")
     drawn = bool(b.resistors)
     return [
@@ -114,6 +116,12 @@ def signoff_rows(block, so=None, stale=None):
         line("pins", "lvs", " ".join(pins), "layout pins = schematic pins",
              None if lay_pins is None else float(sorted(lay_pins) == sorted(pins)), "match",
              lay_pins is not None and sorted(lay_pins) == sorted(pins)),
+        # the deck pairs pins by name: the order every instance line relies on and one
+        # label per pin on its net are sign-off's own (pavo.pins); an absent record fails
+        line("ports", "lvs", "one order", "symbol, schematic netlist, layout and block.yaml in one port order",
+             None if order is None else float(len(order)), "problems", order == []),
+        line("labels", "lvs", "one per pin", "one label per pin, on a net with devices; LEF ports on it",
+             None if labels is None else float(len(labels)), "problems", labels == []),
         line("rppd_seen", "layout", f"= {want}" + (" (>= 1)" if drawn else " (none drawn)"),
              "every resistor seen by DRC/LVS", seen, "devices",
              seen is not None and seen == want and (want >= 1) == drawn),
@@ -188,7 +196,7 @@ def fmt_unmet(rows, not_built=(), missed=()):
     out += [f"  {rid:<40} {why}" for rid, why in rows]
     out += ["not built (the brief's ledger, spec/ledger.yaml):"]
     out += [f"  {iid:<40} {why}" for iid, why in not_built]
-    out += ["missed (planted faults no check catches, block.yaml faults.<name>.miss; they stay planted):"]
+    out += ["missed (planted faults no check catches, `known miss:` in their patch, tests/faults/; they stay planted):"]
     out += [f"  {fid:<40} {why}" for fid, why in missed]
     n = len(rows) + len(not_built) + len(missed)
     out.append(f"unmet: {n} ({len(rows)} figures, {len(not_built)} not built, {len(missed)} missed)")

@@ -106,7 +106,7 @@ np = _Numpy()
 class NoEdges(SimError):
     """A waveform that gave nothing to measure: the circuit did not do what the figure reads
     (no reset, no second phase). For a clean block an error like any failed run; a planted
-    fault that stops the circuit this way is caught by it (pavo.faults)."""
+    fault that stops the circuit this way is caught by it (tests/faults)."""
 from .schema import SpecError, number
 
 EDGES = ("rise", "fall")

@@ -79,21 +79,14 @@ proc hw {nf l} { return [expr {$nf * ($l + 0.38) / 2.0 + 0.15}] }
 # x0 + (i - (nx-1)/2) 0.98 (body pitch 0.98 with res_diff_spacing 0.6), heads at y0 +- 24.24 (l 48)
 proc rppd_x {x0 nx i} { return [expr {$x0 + ($i - ($nx - 1) / 2.0) * 0.98}] }
 
-# A block script's opening: $outdir and $fault from the caller (or PAVO_OUTDIR /
-# PAVO_FAULT), an unknown fault refused, the subcells' .mag (drawn first by the
-# flow into the same folder) required, then the block's cell opened for painting.
-proc begin_cell {cell faults {subcells {}}} {
-    global outdir fault
+# A block script's opening: $outdir from the caller (or PAVO_OUTDIR, else the working
+# folder), the subcells' .mag (drawn first by the flow into the same folder) required,
+# then the block's cell opened for painting. A script draws the clean block alone:
+# planted faults are patches the tests apply to a copy (tests/faults/).
+proc begin_cell {cell {subcells {}}} {
+    global outdir
     if {![info exists outdir]} {
         if {[info exists ::env(PAVO_OUTDIR)]} {set outdir $::env(PAVO_OUTDIR)} else {set outdir [pwd]}
-    }
-    if {![info exists fault]} {
-        if {[info exists ::env(PAVO_FAULT)]} {set fault $::env(PAVO_FAULT)} else {set fault ""}
-    }
-    if {[lsearch -exact [concat [list ""] $faults] $fault] < 0} {
-        puts stderr "PAVO-ERROR unknown fault '$fault'"
-        puts "PAVO-ERROR unknown fault '$fault'"
-        quit -noprompt
     }
     file mkdir $outdir
     cd $outdir

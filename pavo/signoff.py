@@ -22,11 +22,13 @@ import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ET
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 if __package__:
     from . import BUILD
+    from . import pins as pins_mod
 else:       # run as a script by KLayout's Python: the _kl_* helpers need no build paths
     BUILD = None
 PDK = "ihp-sg13g2"
@@ -60,10 +62,6 @@ class SignoffError(RuntimeError):
     pass
 
 
-class NotCaught(SignoffError):
-    """A planted layout fault the decks did not catch: a gate miss, not a tool failure."""
-
-
 def _env() -> dict:
     env = dict(os.environ)
     env["PDK"] = PDK  # machine default is sky130A
@@ -82,10 +80,8 @@ def _run(cmd, cwd=None, log=None, timeout=1800, step=None) -> subprocess.Complet
     return p
 
 
-def build_dir(block: str, step: str, fault: str | None = None) -> Path:
+def build_dir(block: str, step: str) -> Path:
     d = BUILD / block / step
-    if fault:
-        d = d / fault
     d.mkdir(parents=True, exist_ok=True)
     return d
 
@@ -96,21 +92,17 @@ def layout_script(block: str) -> Path:
 
 
 # ---------------------------------------------------------------- draw
-def draw(block: str, fault: str | None = None) -> Path:
+def draw(block: str) -> Path:
     """Run the block's Magic script; returns the (already marker-fixed) GDS."""
-    from . import blocks
-    faults = blocks.load(block).layout.get("faults", {})
-    if fault and fault not in faults:
-        raise SignoffError(f"unknown fault {fault!r}, expected one of {sorted(faults)}")
-    out = build_dir(block, "layout", fault)
+    out = build_dir(block, "layout")
     for f in out.glob("*"):
         if f.is_file():
             f.unlink()
     # a hierarchical block places its subcells' own layouts: each subcell's script
     # runs first, clean, in the same folder, so the parent's `getcell` finds its .mag
     for sub in subcells(block):
-        _magic(sub, out, "")
-    _magic(block, out, fault)
+        _magic(sub, out)
+    _magic(block, out)
     gds = out / f"{block}.gds"
     # keep Magic's own output: tests show the decks are blind to rppd without the fix
     shutil.copy(gds, out / f"{block}_magic.gds")
@@ -128,22 +120,24 @@ def subcells(block: str) -> list[str]:
     return out
 
 
-def _magic(block: str, out: Path, fault: str) -> None:
+def _magic(block: str, out: Path) -> None:
     """Run one block's Magic script with outdir = out; its GDS must appear."""
     wrapper = out / f"run_{block}.tcl"
-    wrapper.write_text(
-        f"set outdir {{{out}}}\nset fault {{{fault or ''}}}\n"
-        f"source {{{layout_script(block)}}}\n")
+    wrapper.write_text(f"set outdir {{{out}}}\nsource {{{layout_script(block)}}}\n")
     p = _run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, wrapper],
-             cwd=out, log=out / f"magic_{block}.log", step=f"draw_{block}{'_' + fault if fault else ''}")
+             cwd=out, log=out / f"magic_{block}.log", step=f"draw_{block}")
     if p.returncode != 0 or "PAVO-DONE" not in p.stdout or not (out / f"{block}.gds").exists():
         err = [l for l in (p.stdout + p.stderr).splitlines() if "PAVO-ERROR" in l or "rror" in l]
         raise SignoffError(f"magic failed for {block} (rc {p.returncode}): {err[-5:]}; see {out / f'magic_{block}.log'}")
 
 
 # ---------------------------------------------------------------- KIT FAULT fix
-def fix_gds(gds: Path, block: str | None = None, extb_enclosure: float = 0.20,
-            out: Path | None = None) -> int:
+# EXTBlock drawn around each kit resistor's poly: 0.02 um over the decks' 0.18 enclosure
+# rule (Rppd.d, Rhi.e)
+EXTB_ENCLOSURE = 0.20
+
+
+def fix_gds(gds: Path, block: str | None = None, out: Path | None = None) -> int:
     """Add EXTBlock (111/0) over every rppd body Magic wrote without it (and, in
     rhigh generator cells, EXTBlock + nSD: _kl_fix_rhigh).
 
@@ -151,13 +145,13 @@ def fix_gds(gds: Path, block: str | None = None, extb_enclosure: float = 0.20,
     loses it and the Rppd/EXTB DRC rules never run (a false clean).  Edits the
     GDS in place (idempotent; or writes `out`) and returns the number of rppd
     and rhigh bodies the kit's recognition (PolyRes & EXTBlock & GatPoly, pSD,
-    SalBlock, and nSD for rhigh) then sees.  `extb_enclosure` below the 0.18 rule
-    plants an Rppd.d (rhigh: Rhi.e) fault, which proves the DRC deck looks at the
-    resistors.
+    SalBlock, and nSD for rhigh) then sees. The tests plant the kit fault on a copy
+    (tests/faults/_kit/): an enclosure below the 0.18 rule must raise Rppd.d (rhigh:
+    Rhi.e), and no EXTBlock at all must lose the resistors in LVS.
     """
     gds = Path(gds)
     out = Path(out) if out else gds
-    p = _run([KL_PYTHON, __file__, "_kl_fix", gds, block or "", str(extb_enclosure), out],
+    p = _run([KL_PYTHON, __file__, "_kl_fix", gds, block or "", out],
              log=out.with_suffix(".fix.log"), step="fix_gds")
     m = re.search(r"PAVO-RPPD (\d+)", p.stdout)
     if p.returncode != 0 or not m:
@@ -166,16 +160,16 @@ def fix_gds(gds: Path, block: str | None = None, extb_enclosure: float = 0.20,
 
 
 # ---------------------------------------------------------------- DRC
-def drc(block: str, gds: Path, fault: str | None = None) -> tuple[int, list[str]]:
+def drc(block: str, gds: Path) -> tuple[int, list[str]]:
     """Full kit deck (FEOL+BEOL+extra rules+antenna, no density on a block).
 
     Returns (number of markers, sorted list of violated rule names)."""
-    d = build_dir(block, "drc", fault)
+    d = build_dir(block, "drc")
     shutil.rmtree(d, ignore_errors=True)
     d.mkdir(parents=True)
     p = _run([KL_PYTHON, DRC_PY, f"--path={gds}", f"--topcell={block}", f"--run_dir={d}",
               "--antenna", "--no_density", f"--density_thr={DRC_THREADS}", "--mp=1"],
-             cwd=d, log=d / "run_drc.log", step=f"drc{'_' + fault if fault else ''}")
+             cwd=d, log=d / "run_drc.log", step="drc")
     out = p.stdout + p.stderr
     # run_drc.py exits 1 when it finds violations, so rc alone cannot tell a
     # finding from a crash: a finished run prints its total time and, with
@@ -243,19 +237,19 @@ def subckt_pins(netlist: Path, name: str) -> list[str]:
     return [t for t in m.group(1).split() if "=" not in t]
 
 
-def lvs_extracted(block: str, fault: str | None = None) -> Path | None:
+def lvs_extracted(block: str) -> Path | None:
     """KLayout's netlist extracted from the layout by the last LVS run (None if none)."""
-    d = build_dir(block, "lvs", fault) / "run"
+    d = build_dir(block, "lvs") / "run"
     ext = sorted(d.glob("*_extracted.cir")) + sorted(d.glob("*.cir"))
     return ext[0] if ext else None
 
 
-def lvs_circuits(block: str, fault: str | None = None) -> dict[str, tuple[str, bool]]:
+def lvs_circuits(block: str) -> dict[str, tuple[str, bool]]:
     """The circuit pairs of the last LVS run's cross-reference (.lvsdb `X(layout
     schematic status ...)` at the top of its xref section): {layout circuit:
     (schematic circuit, matched)}. A subcell compared as a circuit of its own, not
     flattened or black-boxed, appears here."""
-    d = build_dir(block, "lvs", fault) / "run"
+    d = build_dir(block, "lvs") / "run"
     db = sorted(d.glob("*.lvsdb"))
     if not db:
         raise SignoffError(f"no .lvsdb in {d}")
@@ -265,20 +259,43 @@ def lvs_circuits(block: str, fault: str | None = None) -> dict[str, tuple[str, b
             for m in re.finditer(r"^ X\((\S+) (\S+) (\d)", xref, re.M)}
 
 
-def layout_pins(block: str, fault: str | None = None) -> list[str]:
+def layout_pins(block: str) -> list[str]:
     """The pins the last LVS run found in the layout ([] when it wrote no netlist)."""
-    ext = lvs_extracted(block, fault)
+    ext = lvs_extracted(block)
     return subckt_pins(ext, block) if ext else []
 
 
-def lvs(block: str, gds: Path, cdl: Path, fault: str | None = None) -> tuple[bool, str]:
-    """Kit LVS (deep).  match = netlists equal AND layout pins == schematic pins."""
-    d = build_dir(block, "lvs", fault) / "run"
+@dataclass
+class LvsVerdict:
+    """LVS as sign-off judges it: the kit deck's comparison, which pairs pins by name, and
+    the two things it leaves open (pavo.pins): the port order every instance line relies
+    on, and one label per pin on its net."""
+    deck: bool                  # the kit deck: netlists match
+    pins: bool                  # the same pin names in layout and schematic
+    order: list                 # port-order problems (symbol, schematic netlist, layout, block.yaml)
+    labels: list                # pin-label problems
+    detail: str
+
+    @property
+    def ok(self) -> bool:
+        return self.deck and self.pins and not self.order and not self.labels
+
+
+def lvs(block: str, gds: Path, cdl: Path) -> LvsVerdict:
+    """Kit LVS (deep) of the GDS against the schematic netlist `cdl`, with the layout's
+    port order read from Magic's extraction and its labels from the LEF beside the GDS
+    (the layout folder the draw wrote)."""
+    from . import blocks
+    # the layout's port order and its LEF come from the draw's folder: without them the
+    # verdict would judge less than it says, so a missing one fails before the deck runs
+    magic = Path(gds).parent / f"{block}_ext.spice"
+    if not magic.exists():
+        raise SignoffError(f"no Magic extraction {magic} beside {gds}: the layout's port order is unknown")
+    d = build_dir(block, "lvs") / "run"
     shutil.rmtree(d, ignore_errors=True)
     d.mkdir(parents=True)
     p = _run([KL_PYTHON, LVS_PY, f"--layout={gds}", f"--netlist={cdl}", f"--topcell={block}",
-              "--run_mode=deep", f"--run_dir={d}"], cwd=d, log=d / "run_lvs.log",
-             step=f"lvs{'_' + fault if fault else ''}")
+              "--run_mode=deep", f"--run_dir={d}"], cwd=d, log=d / "run_lvs.log", step="lvs")
     logs = list(d.glob("*.log"))
     text = p.stdout + p.stderr + "".join(l.read_text(errors="replace") for l in logs)
     if p.returncode != 0:
@@ -286,26 +303,49 @@ def lvs(block: str, gds: Path, cdl: Path, fault: str | None = None) -> tuple[boo
     if not list(d.glob("*.lvsdb")):
         raise SignoffError(f"LVS wrote no .lvsdb in {d}")
     if "Congratulations! Netlists match" in text:
-        verdict = True
+        deck = True
     elif "ERROR : Netlists don't match" in text or "Netlists don't match" in text:
-        verdict = False
+        deck = False
     else:
         raise SignoffError(f"no LVS verdict found in the logs of {d}")
     sch_pins = subckt_pins(cdl, block)
-    lay_pins = layout_pins(block, fault)
+    lay_pins = layout_pins(block)
+    b = blocks.load(block)
+    # the symbol first: parents and benches place it, so each other list is judged against it
+    order = pins_mod.order_problems({"symbol": pins_mod.symbol_pins(b.schematic.with_suffix(".sym")),
+                                     "schematic netlist's .subckt line": sch_pins,
+                                     "layout's ports (Magic)": subckt_pins(magic, block),
+                                     "block.yaml pins": list(b.pins)})
+    labels = pin_labels(block, gds, list(b.pins))
     pins_ok = sorted(sch_pins) == sorted(lay_pins)
-    detail = (f"netlists {'match' if verdict else 'MISMATCH'}; schematic pins {sch_pins}; "
-              f"layout pins {lay_pins}; run dir {d}")
-    return verdict and pins_ok, detail
+    detail = (f"netlists {'match' if deck else 'MISMATCH'}; schematic pins {sch_pins}; layout pins {lay_pins}; "
+              f"port order: {'; '.join(order) or 'one order'}; labels: {'; '.join(labels) or 'one per pin, on its net'}"
+              f"; run dir {d}")
+    return LvsVerdict(deck, pins_ok, order, labels, detail)
+
+
+def pin_labels(block: str, gds: Path, pins: list[str]) -> list[str]:
+    """Pin-label problems of the layout (pavo.pins, run in KLayout's interpreter): a pin
+    named by more or fewer than one label, a label on a net that reaches no device, a LEF
+    port off the label's net."""
+    lef = Path(gds).parent / f"{block}.lef"
+    if not lef.exists():
+        raise SignoffError(f"no LEF {lef} beside {gds}: the pins' ports are unknown")
+    p = _run([KL_PYTHON, ROOT / "pavo" / "pins.py", "_kl_labels", gds, block, lef, " ".join(pins)])
+    got = dict(re.findall(r"^PAVO-LABEL (\S+) (.*)$", p.stdout, re.M))
+    if p.returncode != 0 or "PAVO-LABELS-DONE" not in p.stdout or sorted(got) != sorted(pins):
+        raise SignoffError(f"pin-label check did not finish on {gds} (rc {p.returncode}): "
+                           f"{(p.stdout + p.stderr)[-600:]}")
+    return [f"{pin}: {why}" for pin, why in got.items() if why != "ok"]
 
 
 # ---------------------------------------------------------------- PEX
-def pex(block: str, fault: str | None = None) -> Path:
-    """Magic-extracted netlist with parasitic caps, as `.subckt <block> <schematic pins>`.
+def pex(block: str) -> Path:
+    """Magic-extracted netlist with parasitic caps, `.subckt <block> <pins>`.
 
-    Magic orders ports by label index, which the script sets; we still reorder
-    against the schematic so a renumbered label can never swap pins silently."""
-    lay = build_dir(block, "layout", fault)
+    Magic orders ports by label index, which the script sets: the order must be the
+    schematic's (LVS holds it too); it is never rewritten, so a swapped port fails here."""
+    lay = build_dir(block, "layout")
     src = lay / f"{block}_ext.spice"
     if not src.exists():
         raise SignoffError(f"no Magic extraction {src}; run draw() first")
@@ -316,12 +356,11 @@ def pex(block: str, fault: str | None = None) -> Path:
     if not m:
         raise SignoffError(f"{src} has no top .subckt {block}")
     have = m.group(1).split()
-    if sorted(have) != sorted(order):
-        raise SignoffError(f"extracted pins {have} != schematic pins {order}")
-    text = text[:m.start()] + f".subckt {block} {' '.join(order)}" + text[m.end():]
+    if have != order:
+        raise SignoffError(f"{src}: extracted ports {' '.join(have)} are not the schematic's {' '.join(order)}")
     # the hv MOS model setting, written on every device (see PEX_PRE_LAYOUT)
     text = re.sub(r"^(X\S+\s.*\bsg13_hv_[np]mos\b.*)$", rf"\1 pre_layout={PEX_PRE_LAYOUT}", text, flags=re.M)
-    out = build_dir(block, "pex", fault) / f"{block}_pex.spice"
+    out = build_dir(block, "pex") / f"{block}_pex.spice"
     # the substrate, which Magic leaves as a node `sub` in the top cell where the block draws
     # no substrate tie, is the chip's ground
     top = re.search(rf"^\.subckt\s+{block}\s.*?^\.ends", text, re.M | re.S)
@@ -477,7 +516,8 @@ FIELDS = {
     # DRC, full kit deck
     "drc_sha": str, "drc_errors": "integer", "drc_rules": "strings",
     # LVS, kit deck (deep), against the xschem netlist
-    "lvs_sha": str, "lvs_sch_sha": str, "lvs_match": bool, "lvs_detail": str, "pins": str,
+    "lvs_sha": str, "lvs_sch_sha": str, "lvs_match": bool, "lvs_deck": bool, "port_order": "strings",
+    "pin_labels": "strings", "lvs_detail": str, "pins": str,
     "layout_pins": "strings", "lvs_rppd": "strings", "lvs_rhigh": "strings",
     # Magic extraction and the benches on its netlist
     "pex_sha": str, "pex_netlist": str, "pex_idd_ua": "number", "pex_vout": "numbers", "pex_caps": "integer",
@@ -488,7 +528,8 @@ FIELDS = {
 STEP_KEYS = {"layout": ("layout_sha", "bbox", "bbox_um", "area_um2", "resistors_seen", "resistors_schematic",
                         "layout_png"),
              "drc": ("drc_sha", "drc_errors", "drc_rules"),
-             "lvs": ("lvs_sha", "lvs_sch_sha", "lvs_match", "lvs_detail", "pins", "layout_pins", "lvs_rppd", "lvs_rhigh"),
+             "lvs": ("lvs_sha", "lvs_sch_sha", "lvs_match", "lvs_deck", "port_order", "pin_labels", "lvs_detail", "pins",
+                     "layout_pins", "lvs_rppd", "lvs_rhigh"),
              "pex": ("pex_sha", "pex_netlist", "pex_idd_ua", "pex_vout", "pex_caps"),
              "postsim": ("postsim_sha",)}
 
@@ -585,14 +626,13 @@ def step_drc(block: str) -> int:
     return n
 
 
-def lvs_resistors(block: str, fault: str | None = None,
-                  kind: str | None = None) -> list[tuple[float, float]]:
+def lvs_resistors(block: str, kind: str | None = None) -> list[tuple[float, float]]:
     """(w, l) in um of the rppd and rhigh devices in KLayout's extracted netlist
     (`kind` "rppd" or "rhigh": that kind only). Series segments are merged by the
     deck, so 8 x 48 um shows as one l=384u."""
-    cir = lvs_extracted(block, fault)
+    cir = lvs_extracted(block)
     if cir is None:
-        raise SignoffError(f"no extracted netlist in {build_dir(block, 'lvs', fault) / 'run'}")
+        raise SignoffError(f"no extracted netlist in {build_dir(block, 'lvs') / 'run'}")
     text = re.sub(r"\n\+", " ", cir.read_text())
     out = []
     for m in re.finditer(rf"^R\S*\s.*\b({kind or 'rppd|rhigh'})\b.*$", text, re.M):
@@ -607,15 +647,16 @@ def step_lvs(block: str) -> bool:
     cdl = schematic_cdl(block)
     gds = _gds(block)
     judged, sch = layout_sha(block), schematic_sha(block)
-    ok, detail = lvs(block, gds, cdl)
+    v = lvs(block, gds, cdl)
     pins = subckt_pins(cdl, block)
     res = lvs_resistors(block, kind="rppd")
     rhigh = lvs_resistors(block, kind="rhigh")
-    _record(block, lvs_sha=judged, lvs_sch_sha=sch, lvs_match=ok, lvs_detail=detail, pins=" ".join(pins),
+    _record(block, lvs_sha=judged, lvs_sch_sha=sch, lvs_match=v.ok, lvs_deck=v.deck, port_order=v.order,
+            pin_labels=v.labels, lvs_detail=v.detail, pins=" ".join(pins),
             layout_pins=layout_pins(block), lvs_rppd=[f"w={w}u l={l}u" for w, l in res],
             **({"lvs_rhigh": [f"w={w}u l={l}u" for w, l in rhigh]} if rhigh else {}))
-    print(f"{block}: LVS {'MATCH' if ok else 'FAIL'}: {detail}; rppd {res}" + (f"; rhigh {rhigh}" if rhigh else ""))
-    return ok
+    print(f"{block}: LVS {'MATCH' if v.ok else 'FAIL'}: {v.detail}; rppd {res}" + (f"; rhigh {rhigh}" if rhigh else ""))
+    return v.ok
 
 
 def pex_netlist(block: str) -> Path:
@@ -656,45 +697,6 @@ def step_postsim(block: str, form: str, spec=None) -> Path:
     return out
 
 
-def fault_layout(block: str, fault: str) -> str:
-    """A layout fault the block's Magic script plants (block.yaml layout.faults):
-    `lvs` must then report a mismatch, or the DRC deck must report the named rule."""
-    from . import blocks
-    catcher = blocks.load(block).layout.get("faults", {}).get(fault)
-    if catcher is None:
-        raise SignoffError(f"{block}: no layout fault {fault!r} in its block.yaml")
-    gds = draw(block, fault)
-    if catcher == "lvs":
-        ok, detail = lvs(block, gds, schematic_cdl(block), fault)
-        if ok:
-            raise NotCaught(f"planted {fault} NOT caught by LVS: {detail}")
-        return f"LVS mismatch ({detail.split(';')[0]}; {detail.split(';')[2].strip()})"
-    n, rules = drc(block, gds, fault)
-    if n == 0 or catcher not in rules:
-        raise NotCaught(f"planted {fault} NOT caught by DRC rule {catcher}: {n} {rules}")
-    return f"DRC {n} markers, rules {rules}"
-
-
-def fault_rppd_blind(block: str) -> str:
-    """The KIT FAULT itself: Magic's raw GDS hides every rppd/rhigh from the decks,
-    and a planted EXTBlock enclosure of 0.10 um (< 0.18) must raise Rppd.d (and
-    Rhi.e when the block has rhigh). Only for a block that declares resistors."""
-    from . import blocks
-    if not blocks.load(block).resistors:
-        raise SignoffError(f"{block}: no kit resistor declared (block.yaml resistors): nothing for the decks to see")
-    lay = build_dir(block, "layout")
-    _gds(block)
-    raw = lay / f"{block}_magic.gds"
-    n_raw = _count_rppd(raw)
-    planted = build_dir(block, "layout", "rppd_extb") / f"{block}.gds"
-    n_pl = fix_gds(raw, block, extb_enclosure=0.10, out=planted)
-    n, rules = drc(block, planted, "rppd_extb")
-    want = [r for r, k in (("Rppd.d", "rppd"), ("Rhi.e", "rhigh")) if schematic_resistors(block, k)]
-    if n_raw != 0 or n_pl == 0 or not want or any(r not in rules for r in want):
-        raise NotCaught(f"rppd visibility check failed: raw {n_raw}, planted {n_pl}, DRC {rules}")
-    return f"raw Magic GDS: {n_raw} rppd seen; EXTBlock 0.10 um: {n_pl} seen, DRC {rules}"
-
-
 def _count_rppd(gds: Path) -> int:
     p = _run([KL_PYTHON, __file__, "_kl_count", gds])
     m = re.search(r"PAVO-RPPD (\d+)", p.stdout)
@@ -724,7 +726,7 @@ def _kl_rppd_bodies(ly, top, db) -> int:
     return body.count() + rhigh.count()
 
 
-def _kl_fix(gds: str, block: str = "", enclosure: str = "0.20", out: str = ""):
+def _kl_fix(gds: str, block: str = "", out: str = ""):
     """Per cell that holds resistor poly itself (the rppd generator cells), so a
     hierarchical block keeps each marker in the cell of its resistor and deep LVS
     extracts every resistor in its own subcircuit."""
@@ -744,14 +746,14 @@ def _kl_fix(gds: str, block: str = "", enclosure: str = "0.20", out: str = ""):
         # the generator cell's name (Magic's gencell prefix) tells an rhigh apart, and
         # the rppd fix below would turn it into an rppd (no nSD)
         if cell.name.startswith("rhigh_"):
-            n_ext += _kl_fix_rhigh(cell, L, polyres, float(enclosure), dbu, db)
+            n_ext += _kl_fix_rhigh(cell, L, polyres, EXTB_ENCLOSURE, dbu, db)
             n_rhigh += 1
             continue
         # resistor poly = body + contact heads (Rppd.d measures EXTBlock from the whole
-        # GatPoly covering the body); 0.20 > the 0.18 enclosure rule, then close the
+        # GatPoly covering the body); EXTB_ENCLOSURE > the 0.18 enclosure rule, then close the
         # 0.08 gaps between neighbouring bodies so EXTB.b (0.31 space) cannot fire.
         gp = (db.Region(cell.shapes(L["gatpoly"])) + polyres).merged().interacting(polyres)
-        ext = gp.sized(int(round(float(enclosure) / dbu)))
+        ext = gp.sized(int(round(EXTB_ENCLOSURE / dbu)))
         close = int(round(0.20 / dbu))
         ext = ext.sized(close).sized(-close).merged()
         old = db.Region(cell.begin_shapes_rec(L["extblock"])).merged()
@@ -815,7 +817,7 @@ def _kl_render():
 
 if __name__ == "__main__":
     if len(sys.argv) > 1 and sys.argv[1] == "_kl_fix":
-        _kl_fix(*sys.argv[2:6])
+        _kl_fix(*sys.argv[2:5])
     elif len(sys.argv) > 1 and sys.argv[1] == "_kl_count":
         import klayout.db as _db
         _ly = _db.Layout()
@@ -828,19 +830,12 @@ if __name__ == "__main__":
     else:
         import argparse
         ap = argparse.ArgumentParser(description="PAVO layout sign-off (also: python -m pavo <step>)")
-        ap.add_argument("step", choices=["layout", "drc", "lvs", "pex", "faults"])
+        ap.add_argument("step", choices=["layout", "drc", "lvs", "pex"])
         ap.add_argument("block")
         a = ap.parse_args()
         sys.path.insert(0, str(ROOT))
         try:
-            if a.step == "faults":
-                from pavo import blocks
-                for f in blocks.load(a.block).layout.get("faults", {}):
-                    print(f, "caught:", fault_layout(a.block, f))
-                if blocks.load(a.block).resistors:
-                    print("rppd seen:", fault_rppd_blind(a.block))
-            else:
-                globals()["step_" + a.step](a.block)
+            globals()["step_" + a.step](a.block)
         except SignoffError as e:
             print(f"SIGNOFF FAILED: {e}", file=sys.stderr)
             sys.exit(1)

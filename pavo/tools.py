@@ -25,7 +25,6 @@ STEP_TOOLS = {"sizing": ("xschem", "ngspice"), "sim": ("xschem", "ngspice"), "be
               "lvs": ("xschem", "magic", "klayout", "kl_python"),
               "pex": ("xschem", "magic", "klayout", "kl_python", "ngspice"),
               "postsim": ("xschem", "magic", "klayout", "kl_python", "ngspice"),
-              "faults": ("xschem", "ngspice", "magic", "klayout", "kl_python"),
               "datasheet": ("xschem", "ngspice", "klayout"),
               "study": ("xschem", "ngspice", "magic", "klayout", "kl_python")}
 

@@ -1,6 +1,6 @@
 """What one input file names must exist in another: every spec row's bench is one of its
-block's benches and its figure one that bench prints; every block.yaml fault, datasheet
-pairing and subcell names a row, bench or block that is there. A name that points
+block's benches and its figure one that bench prints; every planted fault's header, datasheet
+pairing and subcell names a row, rule or block that is there. A name that points
 nowhere is bad input (one line naming the file and field, exit 2): `bench: acx` once
 loaded in silence, and its row then failed as 'not measured' at every corner."""
 import re
@@ -73,19 +73,21 @@ def check(spec):
             if r.figure not in printed[r.bench]:
                 raise SpecError(f"{where}: figure '{r.figure}' is not given by bench '{r.bench}' "
                                 f"(it gives: {', '.join(sorted(printed[r.bench]))})")
-        for name, f in blk.faults.items():
-            for bench in f["benches"]:
-                if bench not in blk.benches:
-                    raise SpecError(f"{src}: faults.{name}.benches: '{bench}' is not one of the block's benches")
-            for rid in f["catch"]:
-                if rid not in rows:
-                    raise SpecError(f"{src}: faults.{name}.catch: '{rid}' is not a spec row of block {b}")
+        # the planted faults' headers (tests/faults/): a row a patch must fail is a binding row
+        # of the block, a DRC rule looks like one
+        from . import faults
+        for f in faults.of_block(b):
+            if f.check == "rows":
+                bad = [x for x in f.args if x not in rows or rows[x].kind != "binding"]
+                if bad:
+                    raise SpecError(f"{f.path}: caught by: rows {' '.join(bad)}: not a binding row of block {b}")
+            if f.check == "drc":
+                bad = [x for x in f.args if not DRC_RULE.match(x.split("[")[0])]
+                if bad:
+                    raise SpecError(f"{f.path}: caught by: drc {' '.join(bad)}: not a DRC rule name")
         for sub in blk.layout.get("subcells", []):
             if sub not in have or sub == b:
                 raise SpecError(f"{src}: layout.subcells: '{sub}' is not another block")
-        for name, catcher in blk.layout.get("faults", {}).items():
-            if catcher != "lvs" and not DRC_RULE.match(catcher):
-                raise SpecError(f"{src}: layout.faults.{name}: '{catcher}' is neither lvs nor a DRC rule name")
         system = {r.id for r in spec.system}
         for rid, sid in blk.system.items():
             sid = sid if isinstance(sid, str) else sid[0]

@@ -253,27 +253,27 @@
 - id: fault_tail_quarter
   brief: "Planted faults: the topology A tail current cut to a quarter must fail the noise or bandwidth row;"
   evidence:
-    # the chain's fault, caught by noise or bandwidth rows only (dda_in's is caught by its gain row)
-    - pattern: {file: blocks/front_a/block.yaml, regex: '^\s*tail_quarter: \{.*\bscale: 0?\.25\b.*\bcatch: \[\s*(noise|bandwidth|bw)\w*(\s*,\s*(noise|bandwidth|bw)\w*)*\s*\]'}
-    - test: tests/test_schematic.py::test_planted_schematic_faults_are_caught[front_a]
+    # the chain's fault, a patch caught by noise or bandwidth rows only (dda_in's is caught by its gain row)
+    - pattern: {file: tests/faults/front_a/tail_quarter.patch, regex: '^# caught by: rows( (noise|bandwidth|bw)\w*)+\s*$'}
+    - test: tests/test_faults.py::test_fault_is_caught[front_a-tail_quarter]
 
 - id: fault_switch_4x
   brief: "one chopper switch of a pair drawn 4x wide must fail the offset row;"
   evidence:
-    - pattern: {file: blocks/front_a/block.yaml, regex: '^\s*\w*switch\w*: \{.*\bscale: 4(\.0)?\b.*\bcatch: \[\s*offset\w*(\s*,\s*offset\w*)*\s*\]'}
-    - test: tests/test_schematic.py::test_planted_schematic_faults_are_caught[front_a]
+    - pattern: {file: tests/faults/front_a/switch_4x.patch, regex: '^# caught by: rows( offset\w*)+\s*$'}
+    - test: tests/test_faults.py::test_fault_is_caught[front_a-switch_4x]
 
 - id: fault_modulator_short
   brief: "a shorted modulator net must fail LVS;"
   evidence:
-    - pattern: {file: blocks/chop_mod/block.yaml, regex: '^\s*faults: \{.*\bshort\w*: lvs\b'}
-    - test: tests/test_signoff.py::test_planted_layout_faults_are_caught[chop_mod]
+    - pattern: {file: tests/faults/chop_mod/short_drive.patch, regex: '^# caught by: lvs\s*$'}
+    - test: tests/test_faults.py::test_fault_is_caught[chop_mod-short_drive]
 
 - id: fault_mim_spacing
   brief: "a cut MIM spacing must fail DRC."
   evidence:
-    - pattern: {file: blocks/offset_loop/block.yaml, regex: '^\s*faults: \{.*\bmim_spacing: MIM\.b\b'}
-    - test: tests/test_signoff.py::test_planted_layout_faults_are_caught[offset_loop]
+    - pattern: {file: tests/faults/offset_loop/mim_spacing.patch, regex: '^# caught by: drc( \S+)* MIM\.b\b'}
+    - test: tests/test_faults.py::test_fault_is_caught[offset_loop-mim_spacing]
 
 - id: chosen_datasheet
   brief: "The datasheet, LEF and a Verilog-A model of the chosen topology are built by make. (the datasheet)"
@@ -365,8 +365,7 @@
 - id: ci_faults
   brief: "CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut), fails unless the specification, LVS and DRC checks catch them,"
   evidence:
-    - test: tests/test_schematic.py::test_planted_schematic_faults_are_caught
-    - test: tests/test_signoff.py::test_planted_layout_faults_are_caught
+    - test: tests/test_faults.py::test_fault_is_caught
 
 - id: ci_60min
   brief: "and ends within 60 minutes."

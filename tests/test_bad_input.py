@@ -34,7 +34,7 @@ def one_line_exit_2(p, *words):
         assert w in p.stderr, (w, p.stderr)
 
 
-TYPOS = [("cross", "cros"), ("faults", "fautls"), ("probe", "prbe"), ("layout", "layuot"), ("pins", "pin"),
+TYPOS = [("cross", "cros"), ("probe", "prbe"), ("layout", "layuot"), ("pins", "pin"),
          ("outputs", "output"), ("resistors", "resistor"), ("extraction", "extracton")]
 
 
@@ -68,10 +68,17 @@ def test_a_wrong_block_value_names_file_and_field(change, field, tmp_path):
         blocks._check(d, tmp_path / "block.yaml")
 
 
-def test_a_wrong_fault_names_the_fault():
+def test_a_planted_fault_in_block_yaml_is_refused():
+    """Planted faults are patches the tests apply to a copy (tests/faults/): a block.yaml
+    that still declares one, or a layout fault, is bad input naming the field."""
     d = block_yaml("dda_in")
-    d["faults"]["tail_quarter"]["scael"] = d["faults"]["tail_quarter"].pop("scale")
-    with pytest.raises(schema.SpecError, match=r"faults\.tail_quarter\.scael: unknown key"):
+    d["faults"] = {"tail_quarter": {"instance": "XM5", "scale": 0.25, "benches": ["op"], "catch": ["gain"]}}
+    with pytest.raises(schema.SpecError, match=r"block\.yaml: faults"):
+        blocks._check(d, "block.yaml")
+    d = block_yaml("dda")
+    d.pop("faults", None)
+    d["layout"]["faults"] = {"spacing": "M1.b"}
+    with pytest.raises(schema.SpecError, match=r"layout\.faults"):
         blocks._check(d, "block.yaml")
 
 

@@ -20,7 +20,7 @@ def build(tmp_path, monkeypatch):
     now = signoff.layout_sha(BLOCK)
     signoff._record(BLOCK, fresh=True, layout_sha=now, area_um2=1000.0, resistors_seen=8, resistors_schematic=8,
                     drc_sha=now, drc_errors=0, drc_rules=[], lvs_sha=now, lvs_sch_sha=signoff.schematic_sha(BLOCK),
-                    lvs_match=True, layout_pins=["VDD"], pex_sha=now, pex_caps=3, postsim_sha=now)
+                    lvs_match=True, lvs_deck=True, port_order=[], pin_labels=[], layout_pins=["VDD"], pex_sha=now, pex_caps=3, postsim_sha=now)
     (tmp_path / BLOCK / "results_pex.json").write_text("{}")
     monkeypatch.setattr(signoff, "schematic_cdl", lambda b: tmp_path / "x.cdl")
     return tmp_path
@@ -32,7 +32,7 @@ def crash(*a, **k):
 
 @pytest.mark.parametrize("step,tool,keys", [
     ("step_drc", "drc", ("drc_errors", "drc_sha")),
-    ("step_lvs", "lvs", ("lvs_match", "lvs_sha", "layout_pins")),
+    ("step_lvs", "lvs", ("lvs_match", "lvs_deck", "lvs_sha", "layout_pins", "port_order", "pin_labels")),
     ("step_pex", "pex", ("pex_caps", "pex_sha"))])
 def test_a_crashed_step_leaves_no_old_verdict(build, monkeypatch, step, tool, keys):
     assert all(k in signoff.read(BLOCK) for k in keys)
@@ -63,7 +63,7 @@ def test_drawing_again_voids_every_verdict(build, monkeypatch):
 
 
 def test_a_verdict_records_the_layout_it_judged(build, monkeypatch):
-    monkeypatch.setattr(signoff, "drc", lambda b, gds, fault=None: (0, []))
+    monkeypatch.setattr(signoff, "drc", lambda b, gds: (0, []))
     signoff.step_drc(BLOCK)
     judged = signoff.read(BLOCK)["drc_sha"]
     assert judged == signoff.sha(build / BLOCK / "layout" / f"{BLOCK}.gds")

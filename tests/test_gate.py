@@ -54,6 +54,7 @@ def passing(block):
     so = {"layout_sha": layout, "drc_sha": layout, "lvs_sha": layout, "pex_sha": layout,
           "postsim_sha": layout, "lvs_sch_sha": signoff.schematic_sha(block),
           "drc_errors": 0, "lvs_match": True, "layout_pins": list(blocks.load(block).pins),
+          "port_order": [], "pin_labels": [], "lvs_deck": True,
           "resistors_seen": n, "resistors_schematic": n, "area_um2": 1000.0, **lay}
     return {"sch": res, "pex": json.loads(json.dumps(res)), "signoff": so, "gds": GDS}
 
@@ -214,6 +215,9 @@ def signoff_cases(block):
              ({"lvs_match": False}, 1), ({"lvs_match": True}, 0),
              ({"layout_pins": pins[:-1]}, 1), ({"layout_pins": pins + ["EXTRA"]}, 1),
              ({"layout_pins": list(reversed(pins))}, 0),                       # order is free
+             ({"port_order": ["schematic netlist: ports VL and VH swapped"]}, 1), ({"port_order": []}, 0),
+             ({"pin_labels": ["P1: 2 labels of the name"]}, 1), ({"pin_labels": []}, 0),
+             ({"port_order": None}, 1), ({"pin_labels": None}, 1),
              ({"resistors_seen": n + 1}, 1), ({"resistors_seen": n}, 0),
              ({"drc_errors": None}, 1), ({"lvs_match": None}, 1)]
     if blocks.load(block).resistors:
@@ -303,20 +307,28 @@ def test_release_rule(monkeypatch):
 
 
 def test_a_listed_missed_fault_is_on_the_unmet_list(monkeypatch):
-    """A planted fault its block declares a known miss (faults.<name>.miss) is listed with
-    its reason and counted on the last line; a block without one lists none."""
-    from dataclasses import replace
-    from pavo import blocks, faults
-    b = blocks.load("dda_in")
-    f = dict(b.faults["tail_quarter"], miss="the stage's gain row moves 0.4 dB")
-    monkeypatch.setattr(blocks, "load", lambda name: replace(b, faults={"tail_quarter": f}))
+    """A planted fault whose patch says `known miss:` is listed with its reason and counted on
+    the last line; a block whose patches have none lists none."""
+    from pathlib import Path
+    from pavo import faults
+    caught = faults.Fault(Path("tail_quarter.patch"), "dda_in", "tail_quarter", "XM5 at a quarter", "rows",
+                          ("gain",), "")
+    listed = faults.Fault(Path("tail_quarter.patch"), "dda_in", "tail_quarter", "XM5 at a quarter", "rows",
+                          ("gain",), "the stage's gain row moves 0.4 dB")
+    monkeypatch.setattr(faults, "of_block", lambda b, folder=None: [listed])
     got = faults.missed(["dda_in"])
     assert got == [("dda_in.tail_quarter", "the stage's gain row moves 0.4 dB")]
     text = check.fmt_unmet([], [], got).splitlines()
     assert any(l.startswith("  dda_in.tail_quarter") and "0.4 dB" in l for l in text)
     assert text[-1] == "unmet: 1 (0 figures, 0 not built, 1 missed)"
-    monkeypatch.setattr(blocks, "load", lambda name: b)
+    monkeypatch.setattr(faults, "of_block", lambda b, folder=None: [caught])
     assert faults.missed(["dda_in"]) == []
+
+
+def test_the_listed_misses_are_the_patches_known_misses():
+    """Read from tests/faults/ as committed: chop_demod's 4x gate alone, today."""
+    from pavo import faults
+    assert [f for f, _ in faults.missed()] == ["chop_demod.wide_switch"]
 
 
 def test_worst_is_max_of_max_rows_and_min_of_min_rows():

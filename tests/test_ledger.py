@@ -39,12 +39,10 @@ EXAMPLES = {
     r"\bfront_b\b": "| front_b | 0.061 mm2 |",
     r"(?i)\bchosen\b": "Chosen: the one with the least silicon.",
     r"(?i)^\W*chosen\W+front_a\b": "**Chosen: front_a**",
-    r"^\s*tail_quarter: \{.*\bscale: 0?\.25\b.*\bcatch: \[\s*(noise|bandwidth|bw)\w*(\s*,\s*(noise|bandwidth|bw)\w*)*\s*\]":
-        "  tail_quarter: {instance: XA.XDDA.XM5, scale: 0.25, benches: [noise, ac], catch: [noise_chopped, bw_unchopped]}",
-    r"^\s*\w*switch\w*: \{.*\bscale: 4(\.0)?\b.*\bcatch: \[\s*offset\w*(\s*,\s*offset\w*)*\s*\]":
-        "  mod_switch_4x: {instance: XMOD.XS1, scale: 4, benches: [mc], catch: [offset_mc40]}",
-    r"^\s*faults: \{.*\bshort\w*: lvs\b": "  faults: {short_mod: lvs}",
-    r"^\s*faults: \{.*\bmim_spacing: MIM\.b\b": "  faults: {mim_spacing: MIM.b, open: lvs}",
+    r"^# caught by: rows( (noise|bandwidth|bw)\w*)+\s*$": "# caught by: rows noise_chopped bw_unchopped",
+    r"^# caught by: rows( offset\w*)+\s*$": "# caught by: rows offset_mc40",
+    r"^# caught by: lvs\s*$": "# caught by: lvs",
+    r"^# caught by: drc( \S+)* MIM\.b\b": "# caught by: drc MIM.b",
     r"^\s*module front_a\b": "module front_a(inp, inn, outp, outn);",
     r"^make test$": "make test",
     r"^make unmet$": "make unmet",

@@ -37,7 +37,7 @@ def spec_with_rows(folder):
 @pytest.fixture(scope="module")
 def flow(tmp_path_factory):
     """`python -m pavo study --block tgate` (sizing, sim, layout, drc, lvs, pex, postsim,
-    faults, datasheet, check) on the new block; returns (run, build folder, env)."""
+    datasheet, check) on the new block; returns (run, build folder, env)."""
     folder = tmp_path_factory.mktemp("newblock")
     env = dict(os.environ, PDK="ihp-sg13g2", PAVO_BLOCKS=str(BLOCKS), PAVO_SPEC=str(spec_with_rows(folder)),
                PAVO_BUILD=str(folder / "build"))
@@ -87,7 +87,7 @@ def test_shared_code_names_no_block(tmp_path):
 def test_every_step_passes(flow):
     p, build, _ = flow
     assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-2000:]
-    for step in ("sizing", "sim", "layout", "drc", "lvs", "pex", "postsim", "faults", "datasheet", "check"):
+    for step in ("sizing", "sim", "layout", "drc", "lvs", "pex", "postsim", "datasheet", "check"):
         assert f"== {step}" in p.stdout, step
 
 
@@ -112,11 +112,19 @@ def test_it_was_measured_in_both_views_and_signed_off(flow):
 
 
 def test_its_faults_are_caught_and_nothing_is_asked_of_it_that_it_lacks(flow):
-    """The schematic fault fails the ron row and the layout fault LVS; no resistor check
-    runs on a block that declares none (the kit fault's proof needs a resistor)."""
-    p, _, _ = flow
-    assert "narrow caught:" in p.stdout and "short caught: LVS mismatch" in p.stdout, p.stdout[-3000:]
-    assert "NOT caught" not in p.stdout and "rppd seen by the DRC deck" not in p.stdout
+    """`make faults` on it (its patches in tests/cases/newblock/faults, PAVO_FAULTS): the
+    schematic fault fails the ron row, the layout fault LVS, and both LVS damages every block
+    must fail are made for it by the same rule; no kit-resistor fault runs on a block that
+    declares no resistor."""
+    _, _, env = flow
+    p = subprocess.run([sys.executable, str(ROOT / "tests" / "faults" / "harness.py"), "--block", NAME], cwd=ROOT,
+                       env=dict(env, PAVO_FAULTS=str(CASE / "faults")), capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-2000:]
+    lines = p.stdout.splitlines()
+    for name, what in (("narrow", "rows failed: ron@"), ("short", "LVS deck: netlists do not match"),
+                       ("wl_step", "LVS deck: netlists do not match"), ("port_swap", "swapped")):
+        assert any(l.startswith(f"{NAME}.{name}: caught: ") and what in l for l in lines), (name, p.stdout)
+    assert len(lines) == 4 and not any("_kit" in l or "extb" in l for l in lines), p.stdout
 
 
 def test_the_gate_holds_it(flow):

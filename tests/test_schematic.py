@@ -1,11 +1,10 @@
 """Every block on its schematic at the CI corners: every row of its budget
-holds, the figures are rebuilt by independent paths, the planted faults fail."""
+holds, the figures are rebuilt by independent paths (the planted faults: test_faults)."""
 import re
-from dataclasses import replace
 
 import pytest
 
-from pavo import blocks, check, faults, flow, schematic
+from pavo import blocks, check, flow, schematic
 
 CI = ["tt_3v3_typ", "ss_3v0_wcs", "ff_3v6_bcs"]
 # blocks with the shared sensor-referred noise bench (offset_loop has none: its noise at
@@ -50,44 +49,6 @@ def test_monte_carlo_is_repeatable(spec, block, sch_results):
     assert sch_results[CI[0]]["mc_runs"] == spec.mc_runs["short"] == 40
 
 
-def test_planted_schematic_faults_are_caught(spec, block, sch_results):
-    """plant() reports every binding row of the fault's benches that fails at tt:
-    one of them is a row block.yaml names to catch it, and each passes on the
-    clean schematic at the same corner, so every miss is the fault's."""
-    rows = {r.id: r for r in spec.rows(block)}
-    missed = []
-    for name, f in blocks.load(block).faults.items():
-        try:
-            failed = faults.plant(block, name, spec)
-        except faults.FaultNotCaught as e:
-            # a fault its block lists as a known miss (faults.<name>.miss) stays planted and
-            # run; it is an expected failure here and `make unmet` lists it
-            assert f.get("miss"), str(e)
-            missed.append(f"{name}: {f['miss']}")
-            continue
-        assert not f.get("miss"), f"{name} is caught now: drop its `miss` ({failed})"
-        at = [(x.split("@")[0], x.split("@")[1].split(":")[0]) for x in failed]
-        assert {rid for rid, _ in at} & set(f["catch"]), f"{name}: {failed}, none of {f['catch']}"
-        for rid, corner in at:
-            clean = sch_results[corner].get(rows[rid].figure)
-            assert rows[rid].passes(clean), f"{name}: {rid} fails on the clean schematic too ({clean} at {corner})"
-    if missed:
-        pytest.xfail("listed misses: " + "; ".join(missed))
-
-
-@pytest.mark.parametrize("field, value", [("catch", ["gain", "no_such_row"]), ("benches", ["op", "no_such_bench"]),
-                                          ("catch", ["offset"])])
-def test_fault_names_are_checked(spec, monkeypatch, field, value):
-    """A `catch` row or `benches` name the block does not have (or a row none of the
-    fault's benches measures: dda_in's offset is the mc bench's) is bad input naming
-    block.yaml and the field, before anything runs."""
-    b = blocks.load("dda_in")
-    bad = {"tail_quarter": dict(b.faults["tail_quarter"], **{field: value})}
-    monkeypatch.setattr(blocks, "load", lambda name: replace(b, faults=bad))
-    with pytest.raises(blocks.BlockError, match=rf"dda_in/block\.yaml: faults\.tail_quarter\.{field}: "):
-        faults.plant("dda_in", "tail_quarter", spec)
-
-
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd", "rhigh"}
 
 
@@ -119,18 +80,3 @@ def test_dda_in_loads_twice_the_pair_length():
     assert {dev["XM1"][0], dev["XM2"][0]} == {"sg13_hv_nmos"} and {dev["XM3"][0], dev["XM4"][0]} == {"sg13_hv_pmos"}
     assert dev["XM1"][1] == dev["XM2"][1] and dev["XM3"][1] == dev["XM4"][1]
     assert dev["XM3"][1] == pytest.approx(2 * dev["XM1"][1])
-
-
-def test_rewire_moves_only_the_named_nodes():
-    """A mis-wired planted fault (block.yaml faults: nodes) moves the named nodes of one
-    instance and nothing else; an instance that is not there once, or a position that is
-    no node, is an error before anything runs."""
-    text = "XF2 QB2 QB1 Q2 QB2 VDD VSS clkgen_dff\nXF3 QB3 QB2 Q3 QB3 VDD VSS clkgen_dff\nXM1 d g s b sg13_hv_nmos w=1u l=1u\n"
-    out = faults.rewire(text, "XF3", {2: "QB1"})
-    assert out.splitlines()[1] == "XF3 QB3 QB1 Q3 QB3 VDD VSS clkgen_dff"
-    assert out.splitlines()[0] == text.splitlines()[0] and out.splitlines()[2] == text.splitlines()[2]
-    assert faults.rewire(text, "XM1", {4: "VDD"}).splitlines()[2] == "XM1 d g s VDD sg13_hv_nmos w=1u l=1u"
-    with pytest.raises(ValueError, match="found 0 times"):
-        faults.rewire(text, "XF9", {2: "QB1"})
-    with pytest.raises(ValueError, match="nodes 1..6, not 7"):
-        faults.rewire(text, "XF3", {7: "QB1"})

@@ -1,8 +1,12 @@
-"""Layout sign-off of every block with the kit decks: the clean layout passes,
-planted faults are caught, and the resistors are visible to the decks (KIT FAULT)."""
+"""Layout sign-off of every block with the kit decks: the clean layout passes, its
+ports are in one order and its pins labelled once on their nets, and the resistors are
+visible to the decks (KIT FAULT). The planted faults are test_faults.py's."""
+import shutil
+import subprocess
+
 import pytest
 
-from pavo import blocks, signoff as so
+from pavo import BUILD, blocks, pins, signoff as so
 
 
 @pytest.fixture(scope="module")
@@ -54,60 +58,6 @@ def test_every_rppd_seen_after_fix_and_none_before(block, gds, signed_off):
     assert so._count_rppd(gds.parent / f"{block}_magic.gds") == 0
 
 
-def per_resistor_kind():
-    """One block per kit resistor kind any block declares: the one with the fewest subcells
-    (then by name). The kit fault is the decks' blindness to a kind of resistor, so one
-    block of each kind proves the decks see it; every block's own count of resistors seen
-    is held by its rppd_seen line (check.signoff_rows) and by the test above."""
-    out = []
-    for kind in sorted({k for b in blocks.names() for k in blocks.load(b).resistors}):
-        have = [b for b in blocks.names() if kind in blocks.load(b).resistors]
-        pick = min(have, key=lambda b: (len(so.subcells(b)), b))
-        if pick not in out:
-            out.append(pick)
-    return out
-
-
-KIT_FAULT_BLOCKS = per_resistor_kind()
-
-
-def test_every_resistor_kind_has_its_kit_fault_block():
-    kinds = {k for b in blocks.names() for k in blocks.load(b).resistors}
-    assert kinds and kinds <= {k for b in KIT_FAULT_BLOCKS for k in blocks.load(b).resistors}, KIT_FAULT_BLOCKS
-
-
-@pytest.mark.parametrize("block", KIT_FAULT_BLOCKS, scope="session")
-def test_drc_deck_checks_the_resistors(block, gds):
-    """Planted EXTBlock enclosure 0.10 um (< 0.18): Rppd.d must fire over rppd, Rhi.e
-    over rhigh (`make faults` runs it on every block that declares resistors)."""
-    caught = so.fault_rppd_blind(block)
-    for rule, kind in (("Rppd.d", "rppd"), ("Rhi.e", "rhigh")):
-        if so.schematic_resistors(block, kind):
-            assert rule in caught, caught
-
-
-@pytest.mark.parametrize("block", KIT_FAULT_BLOCKS, scope="session")
-def test_raw_magic_gds_fails_lvs(block, gds, cdl):
-    """Magic's own GDS (no EXTBlock over the resistors) loses them in LVS: one block per
-    resistor kind."""
-    ok, detail = so.lvs(block, gds.parent / f"{block}_magic.gds", cdl, "raw_magic")
-    assert not ok, detail
-
-
-def test_planted_layout_faults_are_caught(block, gds):
-    """Each planted layout fault redrawn and judged by the check that must catch it, the
-    block's faults side by side (each is one Magic run and one single-threaded deck)."""
-    import os
-    from concurrent.futures import ProcessPoolExecutor
-    faults = blocks.load(block).layout["faults"]
-    jobs = int(os.environ.get("PAVO_JOBS", 0)) or os.cpu_count() or 2
-    with ProcessPoolExecutor(max_workers=min(jobs, len(faults))) as ex:
-        caught = dict(zip(faults, ex.map(so.fault_layout, [block] * len(faults), faults)))
-    for fault, catcher in faults.items():
-        msg = caught[fault]
-        assert ("LVS mismatch" in msg) if catcher == "lvs" else (catcher in msg), msg
-
-
 def test_pex_runs_with_schematic_pins(block, gds, cdl, sch_results):
     spice = so.pex(block)
     assert so.subckt_pins(spice, block) == list(blocks.load(block).pins)
@@ -135,6 +85,123 @@ def test_truncated_drc_report_is_an_error(tmp_path):
         so.parse_lyrdb(bad)
 
 
-def test_unknown_fault_is_an_error(block):
-    with pytest.raises(so.SignoffError):
-        so.draw(block, "no_such_fault")
+def test_the_product_has_no_fault_switch():
+    """Faults are patches on copies: the layout scripts, the Magic helpers and the sign-off
+    code take no fault argument and hold no fault branch."""
+    import inspect
+    from pavo import ROOT
+    for f in (so.draw, so.drc, so.lvs, so.pex, so.build_dir, so.fix_gds):
+        assert "fault" not in inspect.signature(f).parameters and "enclosure" not in inspect.signature(f).parameters
+    scripts = [ROOT / "pavo" / "magic_lib.tcl"] + [blocks.load(b).layout_script for b in blocks.names()]
+    import re
+    for s in scripts:
+        code = "\n".join(l for l in s.read_text().splitlines() if not l.lstrip().startswith("#"))
+        assert not re.search(r"\bfault", code, re.I), s
+def test_clean_layout_holds_one_port_order_and_one_label_per_pin(block, signed_off):
+    assert signed_off["port_order"] == [], signed_off["port_order"]
+    assert signed_off["pin_labels"] == [], signed_off["pin_labels"]
+    assert signed_off["lvs_deck"] is True
+
+
+# ---------------------------------------------------------------- the port order, unit cases
+SYM = ["VH", "VL", "P1", "P1B"]
+
+
+@pytest.mark.parametrize("other, want", [
+    (["VH", "VL", "P1", "P1B"], []),
+    (["VL", "VH", "P1", "P1B"], ["ports VL and VH swapped"]),
+    (["VH", "VL", "P1B", "P1"], ["ports P1B and P1 swapped"]),
+    (["VH", "P1", "VL", "P1B"], ["ports P1 and VL swapped"]),
+    (["P1B", "VH", "VL", "P1"], ["ports P1B VH VL P1 out of order"]),
+    (["VH", "VL", "P1"], ["lacks P1B"]),
+    (["VH", "VL", "P1", "P1B", "X"], ["has pins X"]),
+])
+def test_port_order_names_the_ports(other, want):
+    """Against the first list (the symbol's): a swap of two names both ports, in either
+    place of the line; more moved ports are listed; a missing or extra pin is named."""
+    got = pins.order_problems({"symbol": SYM, "schematic netlist": other, "layout": SYM})
+    assert len(got) == len(want)
+    for g, w in zip(got, want):
+        assert g.startswith("schematic netlist") and w in g, (g, w)
+    # the same list judged as the layout's: the line names the layout
+    got = pins.order_problems({"symbol": SYM, "schematic netlist": SYM, "layout": other})
+    assert all(g.startswith("layout") for g in got) and len(got) == len(want)
+
+
+def test_symbol_pins_in_box_order():
+    assert pins.symbol_pins(blocks.load("chop_mod").schematic.with_suffix(".sym")) == list(blocks.load("chop_mod").pins)
+
+
+# ---------------------------------------------------------------- pin labels, on a copy of a signed-off layout
+EDIT = """
+import sys, klayout.db as db
+gds, out, how = sys.argv[1], sys.argv[2], sys.argv[3]
+ly = db.Layout(); ly.read(gds); top = ly.cell("chop_mod")
+txt = ly.layer(10, 25); m2 = ly.layer(10, 0)
+p1 = [s for s in top.shapes(txt).each() if s.is_text() and s.text_string == "P1"][0]
+if how == "second":        # a second P1 label on P1's own drop, higher up
+    top.shapes(txt).insert(db.DText("P1", db.DTrans(1.605, 0.945)))
+elif how == "off_metal":   # the label moved where no metal 2 lies
+    top.shapes(txt).insert(db.DText("P1", db.DTrans(-1.0, -1.0))); top.shapes(txt).erase(p1)
+elif how == "stub":        # the label moved onto a piece of metal 2 that reaches nothing
+    top.shapes(m2).insert(db.DBox(-2.0, 0.0, -1.5, 0.5))
+    top.shapes(txt).insert(db.DText("P1", db.DTrans(-1.75, 0.25))); top.shapes(txt).erase(p1)
+ly.write(out)
+"""
+
+
+def labels_of(how, lef_edit=None):
+    """pin_labels() of chop_mod's signed-off layout after one edit, in a folder of its own."""
+    src = so.build_dir("chop_mod", "layout")
+    d = BUILD / "chop_mod" / "label_cases" / (how + ("_lef" if lef_edit else ""))
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    lef = (src / "chop_mod.lef").read_text()
+    (d / "chop_mod.lef").write_text(lef_edit(lef) if lef_edit else lef)
+    (d / "edit.py").write_text(EDIT)
+    p = subprocess.run([so.KL_PYTHON, d / "edit.py", src / "chop_mod.gds", d / "chop_mod.gds", how],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    return so.pin_labels("chop_mod", d / "chop_mod.gds", list(blocks.load("chop_mod").pins))
+
+
+def p2_rect_for_p1(lef):
+    """The LEF with P1's port rectangle replaced by P2's (metal 2 of another net)."""
+    import re
+    p2 = re.search(r"PIN P2\n(?:.*\n)*?\s*RECT ([^;]*);", lef).group(1)
+    return re.sub(r"(PIN P1\n(?:.*\n)*?\s*RECT )[^;]*;", lambda m: m.group(1) + p2 + ";", lef, count=1)
+
+
+@pytest.mark.parametrize("block", ["chop_mod"], indirect=True, scope="session")
+@pytest.mark.parametrize("how, lef_edit, want", [
+    ("none", None, None),
+    ("second", None, "P1: 2 labels of the name"),
+    ("off_metal", None, "P1: label on Metal2 at (-1.000, -1.000) is on no Metal2 shape"),
+    ("stub", None, "P1: label on Metal2 at (-1.750, 0.250) is on a net that reaches no device"),
+    ("none", p2_rect_for_p1, "P1: LEF port Metal2"),
+])
+def test_pin_label_check_fails_the_one_pin(block, signed_off, how, lef_edit, want):
+    """One pin spoilt, the other nine as drawn: the check names that pin alone."""
+    got = labels_of(how, lef_edit)
+    if want is None:
+        assert got == []
+    else:
+        assert len(got) == 1 and got[0].startswith(want), got
+
+
+def test_lvs_without_the_layouts_port_order_fails(tmp_path):
+    """A GDS with no Magic extraction beside it: the layout's port order is unknown, so LVS
+    is an error before the deck runs, never a match judged on less."""
+    (tmp_path / "chop_mod.gds").write_bytes(b"")
+    with pytest.raises(so.SignoffError, match="no Magic extraction"):
+        so.lvs("chop_mod", tmp_path / "chop_mod.gds", tmp_path / "chop_mod.cdl")
+
+
+def test_pin_label_check_that_cannot_run_fails(tmp_path):
+    """No LEF beside the GDS, or a GDS KLayout cannot read: an error, never a pass."""
+    with pytest.raises(so.SignoffError, match="no LEF"):
+        so.pin_labels("chop_mod", tmp_path / "chop_mod.gds", ["P1"])
+    (tmp_path / "chop_mod.lef").write_text("MACRO chop_mod\nEND chop_mod\n")
+    (tmp_path / "chop_mod.gds").write_bytes(b"not a gds")
+    with pytest.raises(so.SignoffError, match="did not finish"):
+        so.pin_labels("chop_mod", tmp_path / "chop_mod.gds", ["P1"])

@@ -3,10 +3,8 @@
 # Run (cwd = outdir, which already holds dda.mag, dda_in.mag, offset_loop.mag and
 # their generator cells: pavo.signoff.draw runs the subcells' scripts first):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/ihp-sg13g2.magicrc amp_a.tcl
-# Inputs (Tcl variables set before sourcing, else env PAVO_OUTDIR / PAVO_FAULT):
+# Input (Tcl variable set before sourcing, else env PAVO_OUTDIR, else the working folder):
 #   outdir  where amp_a.mag/.gds/.lef/_ext.spice go (never the source tree)
-#   fault   "" (clean) | fb_open (the servo's feedback opened: the A1P wire between
-#           XOL's OUTP and the dda's A1P cut in the servo's top strip: LVS must fail)
 #
 # Floorplan (um, origin = lower-left; extent 0..58.93 x -0.03..98.83):
 #   y -0.03..53.015  XDDA (dda as drawn by dda.tcl, at its own origin)
@@ -46,7 +44,7 @@
 # M1 rel. x 0.1..8.98 from y 0.1).
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. pavo magic_lib.tcl]
-begin_cell amp_a {fb_open} {dda dda_in offset_loop}
+begin_cell amp_a {dda dda_in offset_loop}
 
 # ---------------------------------------------------------------- helpers
 # R C stack v2 v3 v4 H V pin: pavo/magic_lib.tcl
@@ -125,14 +123,7 @@ set yfP [expr {$oy + 40.0}] ; set yfN [expr {$oy + 39.0}]
 # servo outputs: via3 on the risers, M3 west in the servo's top strip
 v3 $sOP $yfP
 v3 $sON $yfN
-if {$fault eq "fb_open"} {
-    # A1P wire cut between the label (x 4.5) and XOL's OUTP: the servo no longer
-    # drives the dda's AUX1 P gates
-    H m3 $yfP $xA1P 8.0
-    H m3 $yfP 10.0 $sOP
-} else {
-    H m3 $yfP $xA1P $sOP
-}
+H m3 $yfP $xA1P $sOP
 H m3 $yfN $xA1N $sON
 v35 $xA1P $yfP
 v35 $xA1N $yfN

@@ -1,13 +1,8 @@
 # chop_demod layout (IHP SG13G2, 3.3 V hv devices), drawn with the kit's Magic
 # device generators.  Run:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/ihp-sg13g2.magicrc chop_demod.tcl
-# Inputs (Tcl variables set before sourcing, else env PAVO_OUTDIR / PAVO_FAULT):
+# Input (Tcl variable set before sourcing, else env PAVO_OUTDIR):
 #   outdir  where chop_demod.mag/.gds/.lef/_ext.spice go (never the source tree)
-#   fault   "" (clean) | narrow (MP1 drawn 2.0u wide instead of 2.5u: in a private flat
-#             copy of the left pmos cell, hvpmos/hvpdiff of MP1's finger and INP column
-#             erased over the bottom 0.5 um, poly kept; everything else as clean: LVS
-#             must fail on MP1's W alone)
-#           | spacing (floating M2 bar 0.10 um from the OUTP M2 column: DRC M2.b must fail)
 #
 # Circuit: four transmission gates, phase D1: INP->OUTP (MN1/MP1), INN->OUTN (MN2/MP2);
 # phase D2: INP->OUTN (MN3/MP3), INN->OUTP (MN4/MP4).
@@ -43,7 +38,7 @@
 # their M3 buses, OUTP/OUTN on M3 pads (via2) over the pmos middle columns.
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. pavo magic_lib.tcl]
-begin_cell chop_demod {none narrow spacing}
+begin_cell chop_demod
 
 proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc RR {layer x1 y1 x2 y2} { R $layer [g $x1] [g $y1] [g $x2] [g $y2] }
@@ -66,29 +61,11 @@ set yNW1 [expr {$yPB - 0.62}] ; set yNW2 [expr {$yVDD2 + 0.25}]
 # ---------------------------------------------------------------- devices
 set gN [magic::gencell_makecell sg13g2::sg13_hv_nmos w $WN l $LN nf 2 topc 0 botc 0 guard 0 viagate 0]
 set gP [magic::gencell_makecell sg13g2::sg13_hv_pmos w $WP l $LP nf 2 topc 0 botc 0 guard 0 viagate 0]
-set gPL $gP
-set cutP 0.5                   ;# narrow fault: MP1 drawn WP - cutP = 2.0u
-if {$fault eq "narrow"} {
-    # a private copy of the pmos cell, MP1's channel (left finger) cutP = 0.5 um shorter
-    # at the bottom (2.5u -> 2.0u): hvpmos and the left column's diffusion erased there,
-    # the poly kept
-    load $gP
-    flatten chop_demod_pnarrow
-    load chop_demod_pnarrow
-    set x1 [expr {-$PP - 0.15}] ; set x2 [expr {-$PP / 2.0 + $LP / 2.0}]
-    set y1 [expr {-$WP / 2.0}] ; set y2 [expr {$y1 + $cutP}]
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    erase hvpmos
-    erase hvpdiff
-    box values [expr {-$PP / 2.0 - $LP / 2.0}]um ${y1}um ${x2}um ${y2}um
-    paint poly
-    set gPL chop_demod_pnarrow
-}
 load chop_demod
 
 place $gN XNL $cL $yn
 place $gN XNR $cR $yn
-place $gPL XPL $cL $yp
+place $gP XPL $cL $yp
 place $gP XPR $cR $yp
 
 # ---------------------------------------------------------------- rails, wells, TGO
@@ -127,12 +104,10 @@ foreach y [list $yD1 $yD2 $yD2B $yD1B] {
 # ---------------------------------------------------------------- S/D columns
 # column k (0..2) of a strip: x = c + (k - 1) p; joint nmos <-> pmos column on M2
 set yj1 [expr {$yNT - 0.15}] ; set yj2 [expr {$yPB + 0.15}]
-if {$fault eq "narrow"} { set yj2L [expr {$yPB + $cutP + 0.15}] } else { set yj2L $yj2 }
 foreach c [list $cL $cR] {
     foreach k {0 1 2} {
         set xn [expr {$c + ($k - 1) * $PN}] ; set xp [expr {$c + ($k - 1) * $PP}]
-        set y2 [expr {($c == $cL && $k == 0) ? $yj2L : $yj2}]
-        RR m2 [expr {min($xn, $xp) - 0.1}] $yj1 [expr {max($xn, $xp) + 0.1}] $y2
+        RR m2 [expr {min($xn, $xp) - 0.1}] $yj1 [expr {max($xn, $xp) + 0.1}] $yj2
         set XJ($c,$k) [expr {($xn + $xp) / 2.0}]
     }
 }
@@ -167,13 +142,6 @@ pin VDD  m1 0 [g $yVDD1] 1.0 [g $yVDD2]
 pin VSS  m1 0 0 1.0 0.36
 pin OUTP m3 [g [expr {$cL - 0.1}]] [g [expr {$yp - 0.375}]] [g [expr {$cL + 0.1}]] [g [expr {$yp + 0.375}]]
 pin OUTN m3 [g [expr {$cR - 0.1}]] [g [expr {$yp - 0.375}]] [g [expr {$cR + 0.1}]] [g [expr {$yp + 0.375}]]
-
-# ---------------------------------------------------------------- planted faults
-if {$fault eq "spacing"} {
-    # floating M2 bar 0.10 um left of the OUTP nmos M2 column (M2.b = 0.21)
-    set xe [expr {$cL - 0.1 - 0.10}]
-    RR m2 [expr {$xe - 0.2}] [expr {$yn - 0.375}] $xe [expr {$yn + 0.375}]
-}
 
 # ---------------------------------------------------------------- outputs
 finish_cell chop_demod 0 0 $W $yNW2

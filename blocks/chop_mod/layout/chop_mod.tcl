@@ -1,15 +1,8 @@
 # chop_mod layout (IHP SG13G2, 3.3 V hv devices), drawn with the kit's Magic device
 # generators.  Run:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/ihp-sg13g2.magicrc chop_mod.tcl
-# Inputs (Tcl variables set before sourcing, else env PAVO_OUTDIR / PAVO_FAULT):
+# Input (Tcl variable set before sourcing, else env PAVO_OUTDIR):
 #   outdir  where chop_mod.mag/.gds/.lef/_ext.spice go (never the source tree)
-#   fault   "" (clean) | narrow (MN1 drawn 0.75u wide instead of 1.5u: the nmos row
-#           becomes a 1-finger w=0.75 cell for MN1 plus a 3-finger w=1.5 cell for MN2..MN4
-#           sharing MN1's VM column: LVS must fail on the size)
-#           | spacing (floating M1 0.10 um from the inner edge of the VSS ring:
-#           DRC M1.b must fail)
-#           | short_drive (the brief's "shorted modulator net": an M3 strap joins the VM
-#           and VMN pads, the two drive electrodes: LVS must fail)
 #
 # Four transmission gates, drawn as two shared-diffusion 4-finger rows whose S/D
 # columns run, left to right, VH VM VL VMN VH:
@@ -53,7 +46,7 @@
 # outer track, beside the ring; P1-P2 0.8 fF of it between the two tracks).
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. pavo magic_lib.tcl]
-begin_cell chop_mod {none narrow spacing short_drive}
+begin_cell chop_mod
 
 # ---------------------------------------------------------------- sizes and grid
 set WN 1.5 ; set LN 0.45      ;# nmos finger
@@ -89,22 +82,11 @@ proc nmos {w nf} {
 set gN [nmos $WN 4]
 set gP [magic::gencell_makecell sg13g2::sg13_hv_pmos w $WP l $LP nf 4 \
             topc 0 botc 0 viagate 0 guard 0]
-if {$fault eq "narrow"} {
-    set gN1 [nmos [expr {$WN / 2.0}] 1]
-    set gN3 [nmos $WN 3]
-}
 load chop_mod
 
-# nmos row; the narrow fault: MN1 alone at half width, MN2..MN4 as one 3-finger cell
-# whose first column is MN1's right (VM) column
-if {$fault eq "narrow"} {
-    place $gN1 XMN1 [fxk $pN 0] $yNc
-    place $gN3 XMN24 [expr {$cx + 0.5 * $pN}] $yNc
-    set wN [list [expr {$WN / 2.0}] $WN $WN $WN]
-} else {
-    place $gN XMN $cx $yNc
-    set wN [list $WN $WN $WN $WN]
-}
+# nmos row (finger widths: the gate poly below reaches each finger's end cap)
+place $gN XMN $cx $yNc
+set wN [list $WN $WN $WN $WN]
 place $gP XMP $cx $yPc
 
 # ---------------------------------------------------------------- guard rings, nwell
@@ -184,18 +166,6 @@ pin VDD m1 0.6 [expr {$yR3 - 0.36}] 1.6 $yR3
 pin VSS m1 0.6 $yR0 1.6 [expr {$yR0 + 0.36}]
 pin VM  m3 [expr {[cxk $pN 1] - 0.25}] [expr {$yVM - 0.25}] [expr {[cxk $pN 1] + 0.25}] [expr {$yVM + 0.25}]
 pin VMN m3 [expr {[cxk $pN 3] - 0.25}] [expr {$yVM - 0.25}] [expr {[cxk $pN 3] + 0.25}] [expr {$yVM + 0.25}]
-
-# ---------------------------------------------------------------- planted faults
-if {$fault eq "spacing"} {
-    # floating M1 0.10 um inside the west band of the VSS ring (M1.b = 0.18), beside
-    # the nmos row (0.24 from its outer column's M1), y 2.04..2.64 (row centre +- 0.30)
-    RR m1 0.60 [expr {$yNc - 0.30}] 0.80 [expr {$yNc + 0.30}]
-}
-
-if {$fault eq "short_drive"} {
-    # VM to VMN on M3 at the pads' height: over column 2 only VL's via2 sits, 1.38 um higher
-    RR m3 [cxk $pN 1] [expr {$yVM - 0.15}] [cxk $pN 3] [expr {$yVM + 0.15}]
-}
 
 # ---------------------------------------------------------------- outputs
 finish_cell chop_mod 0 0 $W $H

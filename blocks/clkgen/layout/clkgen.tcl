@@ -1,11 +1,8 @@
 # clkgen layout (IHP SG13G2, 3.3 V hv CMOS logic), drawn with the kit's Magic device
 # generators.  Run:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/ihp-sg13g2.magicrc clkgen.tcl
-# Inputs (Tcl variables set before sourcing, else env PAVO_OUTDIR / PAVO_FAULT):
+# Input (Tcl variable set before sourcing, else env PAVO_OUTDIR):
 #   outdir  where clkgen.mag/.gds/.lef/_ext.spice go (never the source tree)
-#   fault   "" (clean) | open (QB2 cut: XF2's QB no longer reaches XF3's CK: LVS must fail)
-#           | narrow (XB51, the RSTB driver, placed as a variant cell clkgen_invx4n whose
-#             nmos is half as wide: LVS must fail on the size)
 #
 # One Magic cell per logic cell of the schematic, named as its subcircuit (clkgen_inv,
 # clkgen_invx4, clkgen_invd, clkgen_nand2, clkgen_nor2, clkgen_nand4, clkgen_dff), pins
@@ -48,7 +45,7 @@
 # cell's access. Extent 0..144.46 x 0..9.8 (GDS bbox 144.46 x 9.83 um = 1420 um2).
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. pavo magic_lib.tcl]
-begin_cell clkgen {none open narrow}
+begin_cell clkgen
 
 # ---------------------------------------------------------------- sizes (um)
 set LN  0.45 ; set LP  0.4     ;# logic gate lengths (nmos / pmos)
@@ -371,10 +368,6 @@ mkcell clkgen_dff [list \
     [list [list $WN $LN Y VSS n3]  [list $WP $LP Y VDD QN]] \
     [list [list $WN $LN QN VSS Q]  [list $WP $LP QN VDD Q]] \
     [list [list $WN $LN Q VSS QB]  [list $WP $LP Q VDD QB]]] {D CK Q QB VDD VSS}
-if {$fault eq "narrow"} {
-    # layout-only variant: the RSTB driver's nmos at half width
-    mkcell clkgen_invx4n [list [list [list [expr {$WNX / 2.0}] $LN A VSS Y] [list $WPX $LP A VDD Y]]] {A Y VDD VSS}
-}
 
 # ---------------------------------------------------------------- top: one row
 load clkgen
@@ -424,7 +417,6 @@ set E 0.8                   ;# end caps
 set x $E
 set accs {}                 ;# {net x y inst}
 foreach {inst cell conn} $ROW {
-    if {$fault eq "narrow" && $inst eq "B51"} { set cell clkgen_invx4n }
     place $cell X$inst $x 0
     foreach {p net} $conn {
         lassign $ACC($cell,$p) ax ay
@@ -510,8 +502,6 @@ foreach n [lsort -command {apply {{a b} {
     RR m3 $x1 [expr {$yy - 0.15}] $x2 [expr {$yy + 0.15}]
     foreach a $al {
         lassign $a an ax ay inst
-        # planted open: XF3's CK (net QB2) left off its track
-        if {$fault eq "open" && $inst eq "F3" && $n eq "QB2"} { continue }
         if {abs($ay - $yy) < 0.8} {
             # the access pad (M3 0.75 tall) next to its own track: joined on M3
             RR m3 [expr {$ax - 0.1}] [expr {min($ay, $yy)}] [expr {$ax + 0.1}] [expr {max($ay, $yy)}]

@@ -3,11 +3,8 @@
 # CMFB, bias, gain resistors) drawn here with the kit's Magic device generators.
 # Run (cwd = outdir, which already holds dda_in.mag and its generator cells):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/ihp-sg13g2.magicrc dda.tcl
-# Inputs (Tcl variables set before sourcing, else env PAVO_OUTDIR / PAVO_FAULT):
+# Input (Tcl variable set before sourcing, else env PAVO_OUTDIR, else the working folder):
 #   outdir  where dda.mag/.gds/.lef/_ext.spice go (never the source tree)
-#   fault   "" (clean) | cmfb_open (PBCM opened between the CMFB diode side and
-#           the MLB1/MLB2 gates: LVS must fail) | spacing (floating M1 0.10 um
-#           from the VSS ring: DRC M1.b must fail)
 #
 # Floorplan (um, origin = lower-left; extent 0..58.93 x -0.03..53.015 = 3126 um2;
 # -0.03 is the pSD of the nmos ring; the core is 2.4 um taller than dda_in and the
@@ -48,7 +45,7 @@
 # its M5 cap plate (y >= 29.4) and its west-edge rppd ring (VSS, M1).
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. pavo magic_lib.tcl]
-begin_cell dda {cmfb_open spacing} {dda_in}
+begin_cell dda {dda_in}
 
 
 # ---------------------------------------------------------------- stage 1
@@ -514,9 +511,7 @@ set ypbcm [expr {($p1b1 + $p1b2) / 2}]
 sstack $xLB1 $ypbcm 3
 sstack $xLB2 $ypbcm 3
 H m3 $ypbcm $xLB1 $xLB2 0.3
-if {$fault ne "cmfb_open"} {
-    R m1 [expr {$xLB2 - 0.98}] $p2y2 [expr {$xLB2 + 0.98}] $p1b1
-}
+R m1 [expr {$xLB2 - 0.98}] $p2y2 [expr {$xLB2 + 0.98}] $p1b1
 
 # VDD: dda_in's VDD M3 (y 31.28) west to an M4 riser on the pmos ring corner
 set xvdd 33.3 ; set yvdd [expr {$yin + 31.25}]
@@ -566,13 +561,6 @@ pin VCM  m3 0.0 [expr {$T3 - 0.25}] 1.0 [expr {$T3 + 0.25}]
 R poly [expr {$xC1A - 0.25}] 28.55 [expr {$xC1A + 0.25}] 28.78
 box values ${xC1A}um 28.66um ${xC1A}um 28.66um
 label CS c poly
-
-# ---------------------------------------------------------------- planted faults
-if {$fault eq "spacing"} {
-    # floating M1 0.10 um above the inner edge of the nmos ring's bottom band
-    # (M1.b = 0.18), between the VSS tab at 7.12 and the T0 column at 9.50
-    R m1 7.6 0.46 8.6 0.8
-}
 
 # ---------------------------------------------------------------- outputs
 finish_cell dda 0 -0.03 58.93 ${YPT}

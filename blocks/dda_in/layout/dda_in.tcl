@@ -1,10 +1,8 @@
 # dda_in layout (IHP SG13G2, 3.3 V hv devices), drawn with the kit's Magic
 # device generators.  Run:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/ihp-sg13g2.magicrc dda_in.tcl
-# Inputs (Tcl variables set before sourcing, else env PAVO_OUTDIR / PAVO_FAULT):
+# Input (Tcl variable set before sourcing, else env PAVO_OUTDIR, else the working folder):
 #   outdir  where dda_in.mag/.gds/.spice/.lef go (never the source tree)
-#   fault   "" (clean) | short_out (OUTP-OUTN metal strap, LVS must fail)
-#           | spacing (M1 shape 0.10 um from the VSS ring, DRC M1.b must fail)
 #
 # Floorplan (um, origin = lower-left of the bounding box; extent 0..24.85 x
 # -0.03..50.58, i.e. 24.85 x 50.61 set by the rppd column):
@@ -20,7 +18,7 @@
 # Routing: M1/M2 inside the generators, M3 horizontal buses, M4 vertical jumps.
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. pavo magic_lib.tcl]
-begin_cell dda_in {none short_out spacing}
+begin_cell dda_in
 
 # ---------------------------------------------------------------- helpers
 # R C stack place pin ring: pavo/magic_lib.tcl
@@ -222,17 +220,6 @@ pin OUTN m3 [expr {$xon - 0.25}] [expr {$py - 3.5}] [expr {$xon + 0.25}] [expr {
 # NB leaves as a pin on its M4 riser (the DDA's second stage mirrors from it: one bias
 # generator for both stages); a parent reaches it from M5 with a via4
 pin NB   m4 [expr {$xnb - 0.25}] [expr {$ynb + 1.0}] [expr {$xnb + 0.25}] [expr {$ynb + 2.0}]
-
-# ---------------------------------------------------------------- planted faults
-if {$fault eq "short_out"} {
-    # M3 strap from the OUTN riser to a via3 under the OUTP riser
-    R m3 [expr {$xon - 0.25}] 25.0 [expr {$xop + 0.25}] 25.5
-    C via3 $xop 25.25 0.3
-} elseif {$fault eq "spacing"} {
-    # floating M1 0.10 um from the inner edge of the NMOS ring (M1.b = 0.18),
-    # between the source straps of the left tail cell
-    R m1 11.5 0.46 12.4 1.0
-}
 
 # ---------------------------------------------------------------- outputs
 finish_cell dda_in 0 -0.03 24.85 50.58

@@ -1,10 +1,8 @@
 # offset_loop layout (IHP SG13G2, 3.3 V hv devices), drawn with the kit's Magic
 # device generators.  Run:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/ihp-sg13g2.magicrc offset_loop.tcl
-# Inputs (Tcl variables set before sourcing, else env PAVO_OUTDIR / PAVO_FAULT):
+# Input (Tcl variable set before sourcing, else env PAVO_OUTDIR, else the working folder):
 #   outdir  where offset_loop.mag/.gds/.lef/_ext.spice go (never the source tree)
-#   fault   "" (clean) | mim_spacing (CC1 moved up to 0.50 um below C1's MIM: DRC
-#           MIM.b must fail) | open (the P string's TAIL end left unconnected: LVS must fail)
 #
 # Floorplan (um, origin = lower-left; extent 0..53.0 x 0..45.58 = 2416 um2, the
 # width set by the two 25x25 MIM plates side by side, the height by the rhigh columns;
@@ -29,7 +27,7 @@
 # on M4 at the top edge. PCM (the CMFB mirror node) is a plain label on MPC's gate poly.
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. pavo magic_lib.tcl]
-begin_cell offset_loop {none mim_spacing open}
+begin_cell offset_loop
 
 # via2 on a generator's 0.2 um M2 column, M3 pad; v3: via3 with M3/M4 pads
 proc v2 {x y} { C via2 $x $y 0.2 0.4 ; C m3 $x $y 0.5 }
@@ -80,7 +78,6 @@ foreach x0 [list $rxP $rxN] {
 # string ends: M2 pad + via2 + M3 (SP: RP body 0, TAIL: RP body 7 / RN body 0, SN: RN body 7)
 set xSP [rtx $rxP 0] ; set xTP [rtx $rxP 7] ; set xTN [rtx $rxN 0] ; set xSN [rtx $rxN 7]
 foreach x [list $xSP $xTP $xTN $xSN] {
-    if {$fault eq "open" && $x == $xTP} { continue }
     R m1 [expr {$x - 0.23}] [expr {$rbot - 0.2}] [expr {$x + 0.23}] [expr {$rbot + 0.2}]
     C m2 $x $rbot 0.5
     C via2 $x $rbot 0.3
@@ -111,11 +108,7 @@ R m1 [expr {$xMBs - 0.15}] 0.1 [expr {$xMBs + 0.15}] 2.8
 # TAIL: MT drain column M2 down to the TAIL bus (M3, y 1.05) that joins both strings
 R m2 [expr {$xMTd - 0.1}] 0.8 [expr {$xMTd + 0.1}] 1.2
 C via2 $xMTd $rbot 0.2 0.4
-if {$fault eq "open"} {
-    H m3 $rbot [expr {$xTP + 1.0}] $xTN
-} else {
-    H m3 $rbot $xTP $xTN
-}
+H m3 $rbot $xTP $xTN
 
 # --- N2: input pair, units A B B A (2 fingers of 2.5/2 each; columns S D S)
 # A = M1 (gate INP, drain OUTN, source SP), B = M2 (gate INN, drain OUTP, source SN)
@@ -296,13 +289,7 @@ place $gC25 C1 13.1 $yC
 place $gC25 C2 [expr {53.0 - 13.1}] $yC
 # CC1 (OUTP top, X bottom) | CC2 (OUTN top, X bottom): M5 plates 0..11.2 | 41.8..53.0
 set yCC 10.9
-if {$fault eq "mim_spacing"} {
-    # CC1's MIM 0.50 um below C1's (MIM.b = 0.60)
-    set yCC1 [expr {$yC - 12.5 - 0.5 - 5.0}]
-} else {
-    set yCC1 $yCC
-}
-place $gC10 CC1 5.6 $yCC1
+place $gC10 CC1 5.6 $yCC
 place $gC10 CC2 [expr {53.0 - 5.6}] $yCC
 # X onto the CC bottom plates
 stack $xXL $yX 3 5

@@ -1,10 +1,8 @@
 # rst_diode layout (IHP SG13G2, 3.3 V hv pMOS), drawn with the kit's Magic device
 # generator.  Run:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/ihp-sg13g2.magicrc rst_diode.tcl
-# Inputs (Tcl variables set before sourcing, else env PAVO_OUTDIR / PAVO_FAULT):
+# Input (Tcl variable set before sourcing, else env PAVO_OUTDIR):
 #   outdir  where rst_diode.mag/.gds/.lef/_ext.spice go (never the source tree)
-#   fault   "" (clean) | narrow (MP1 drawn 0.25 um wide instead of 0.5: LVS must fail)
-#           | nw_space (the two n-wells 0.32 um apart instead of 0.62: DRC NW.b must fail)
 #
 # Two reset pMOS (0.5/0.4, one finger), EACH IN AN N-WELL OF ITS OWN whose only tie is
 # an n+ tap abutted to the device's source (the reset level VR): the sense node SP/SN is
@@ -28,14 +26,11 @@
 # A parent keeps other n-wells 1.8 um away (NW.b1, different net) or 0.62 (same net).
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. pavo magic_lib.tcl]
-begin_cell rst_diode {none narrow nw_space}
+begin_cell rst_diode
 
 # ---------------------------------------------------------------- sizes (um)
 set W 0.5 ; set L 0.4
-set W1 $W
-if {$fault eq "narrow"} { set W1 [expr {$W / 2.0}] }   ;# layout-only: MP1 half width
 set GAP 0.62                                            ;# NW.b (same net)
-if {$fault eq "nw_space"} { set GAP 0.32 }
 
 # ---------------------------------------------------------------- devices
 # gate contact on top (RSTB), no via1/M2 on source or drain
@@ -43,8 +38,8 @@ proc mkp {w} {
     return [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l $::L nf 1 guard 0 \
                 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
 }
-set g1 [mkp $W1]
-if {$W1 == $W} { set g2 $g1 } else { set g2 [mkp $W] }
+set g1 [mkp $W]
+set g2 $g1
 load rst_diode
 
 # generator cell frame (w 0.5, l 0.4, top gate contact): activ x -0.54..0.54 (gate

@@ -13,15 +13,6 @@ cload: 100.0e-15         # on B: a sampling capacitor's order
 resistors: {}            # none
 cross: []                # none
 
-# planted schematic fault: both devices at a quarter of their width; Ron rises 4x and the
-# ron row must fail at tt
-faults:
-  narrow: {instances: "XM[NP]", count: 2, scale: 0.25, benches: [ron], catch: [ron]}
-
-# layout fault the Magic script plants: A strapped to B in metal, LVS must fail
-layout:
-  faults: {short: lvs}
-
 # the transient kind (pavo.edges): figures read edge by edge from the bench's raw file
 # (exponents carry their sign: PyYAML reads 1.0e9 as a string, 1.0e+9 as a number)
 edges:

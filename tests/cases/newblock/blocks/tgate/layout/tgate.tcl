@@ -1,9 +1,8 @@
 # tgate layout (IHP SG13G2, 3.3 V hv devices): one CMOS transmission gate, drawn with the
 # kit's Magic device generators.  Run:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/ihp-sg13g2.magicrc tgate.tcl
-# Inputs (Tcl variables set before sourcing, else env PAVO_OUTDIR / PAVO_FAULT):
+# Input (a Tcl variable set before sourcing, else env PAVO_OUTDIR):
 #   outdir  where tgate.mag/.gds/.lef/_ext.spice go (never the source tree)
-#   fault   "" (clean) | short (an M2 strap from A to B: LVS must fail)
 #
 # Floorplan (um, origin = lower-left; 3.58 x 11.41 = 40.8 um2): one column, both devices one finger with their
 # S/D columns at the same x, so A (left column) and B (right column) run straight up on
@@ -16,7 +15,7 @@
 # the M2 columns between the two rings.
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. .. .. .. pavo magic_lib.tcl]
-begin_cell tgate {none short}
+begin_cell tgate
 
 # ---------------------------------------------------------------- devices
 # (the generators' S/D column pitch is L + 0.38 = 0.83: columns at x -0.415 / +0.415)
@@ -72,12 +71,6 @@ pin A   m2 [expr {$xA - 0.1}] [expr {$ym - 0.3}] [expr {$xA + 0.1}] [expr {$ym +
 pin B   m2 [expr {$xB - 0.1}] [expr {$ym - 0.3}] [expr {$xB + 0.1}] [expr {$ym + 0.3}]
 pin EN  m2 [expr {$xc - 0.25}] $NY1 [expr {$xc + 0.25}] [expr {$NY1 + 0.5}]
 pin ENB m2 [expr {$xc - 0.25}] [expr {$NWY2 - 0.5}] [expr {$xc + 0.25}] $NWY2
-
-# ---------------------------------------------------------------- planted faults
-if {$fault eq "short"} {
-    # M2 strap from the A column to the B column between the rings
-    R m2 [expr {$xA - 0.1}] [expr {$ym - 0.15}] [expr {$xB + 0.1}] [expr {$ym + 0.15}]
-}
 
 # ---------------------------------------------------------------- outputs
 finish_cell tgate 0 0 [expr {2 * $xc}] $NWY2

@@ -47,7 +47,9 @@ failed run), with one line naming what and where.
 | what | where | committed |
 |---|---|---|
 | specification (every limit, the brief's figure beside it, the reason; the noise reference; cross-check tolerances) | `spec/spec.yaml` | yes |
-| what a block has (its declaration): pins, outputs (two: differential, one: single-ended), benches and their front ends (`*.cir`) and own measurements (`*.ctl`), kit resistor kinds (or none), a loop-gain probe, the cross-checks it holds (or none), what extraction may only move one way, transient figures read edge by edge, corner libraries and extra supplies, whether its benches need 1 Tohm from every node for their operating points (`rshunt: true`: clkgen and amp_a; the option goes in their decks, never in an extracted netlist, which gets 1 Tohm on its capacitor-only nodes alone), planted faults and the known misses among them (`miss:`), layout faults and subcells | `blocks/<block>/block.yaml`, `blocks/<block>/bench/` | yes |
+| what a block has (its declaration): pins, outputs (two: differential, one: single-ended), benches and their front ends (`*.cir`) and own measurements (`*.ctl`), kit resistor kinds (or none), a loop-gain probe, the cross-checks it holds (or none), what extraction may only move one way, transient figures read edge by edge, corner libraries and extra supplies, whether its benches need 1 Tohm from every node for their operating points (`rshunt: true`: clkgen and amp_a; the option goes in their decks, never in an extracted netlist, which gets 1 Tohm on its capacitor-only nodes alone), layout subcells | `blocks/<block>/block.yaml`, `blocks/<block>/bench/` | yes |
+| planted faults: deliberate test bugs, each a patch with a header naming what it plants and the check that must catch it (`known miss:` for a listed miss); the harness that applies them to copies, and the two LVS damages it makes for every block | `tests/faults/<block>/<name>.patch`, `tests/faults/_kit/`, `tests/faults/harness.py` | yes |
+| each planted fault's copy of the sources, and its runs | `build/faults/<block>/<name>/` | no |
 | the formulas of a block's own benches: derived figures and their cross-checks, information figures, plot panels | `blocks/<block>/figures.py` (optional) | yes |
 | a block's own sizing study (dda_in: the input pair against the sensor; offset_loop: the capacitor against gm sweep), on the shared device characterisation `pavo/devices.py` | `blocks/<block>/sizing.py` (`make sizing BLOCK=...`) | yes |
 | schematic and symbol (xschem) | `blocks/<block>/schematic/` | yes |
@@ -300,10 +302,11 @@ point (1 Tohm on the netlist's own nodes alone was tried, and on its pins: gmin 
 stepping fail at ff_3v6_bcs; the option also reaches the device models' inner nodes). Its
 extracted netlist carries no option: a chain deck that includes it chooses for itself.
 
-Planted faults: the fourth counter stage clocked from the second stage's output (`nodes` in
-block.yaml: an instance's node moved to another net): the count between resets fails, or no
-reset comes and every row of the transient is unmeasured; an inter-cell net cut in the layout
-and one driver's nmos drawn at half width in the layout only: LVS reports a mismatch on each.
+Planted faults (patches in `tests/faults/clkgen/`): the fourth counter stage clocked from the
+second stage's output (its CK label moved from QB2 to QB1 in the schematic): the count between
+resets fails, or no reset comes and every row of the transient is unmeasured; an inter-cell net
+cut in the layout and one driver's nmos drawn at half width in the layout only: LVS reports a
+mismatch on each; CLK's metal cut at the edge with a second label: the pin-label check.
 
 ## The switches today: chop_mod, rst_diode, chop_demod
 
@@ -503,12 +506,12 @@ step forgets its own old verdict before it runs, so one that crashes leaves none
 **Bad input is one line, exit 2.** `spec/spec.yaml`, every `block.yaml`, the
 results and sign-off files are checked against their shape (`pavo/schema.py`,
 `spec.py`, `blocks.py`, `check.load_results`, `signoff.read`): an unknown key (a
-typo such as `cros:` or `fautls:`), a value of the wrong type (`drc_errors: false`,
+typo such as `cros:` or `layuot:`; a `faults:` left in a block.yaml), a value of the wrong type (`drc_errors: false`,
 a figure written as text, `cload: 300e-15`, which YAML reads as text: write
 `300.0e-15`), a binding row without a limit, a report row with one, a truncated
 JSON file. `pavo/validate.py` then checks that every name points somewhere: a
 row's bench is one of its block's benches and its figure one that bench's deck
-declares (`* expect:`) or the flow derives; fault `catch` rows, datasheet pairings
+declares (`* expect:`) or the flow derives; a fault patch's `caught by: rows` are binding rows of its block, datasheet pairings
 and subcells exist. A non-converged operating point names the deck and the
 stepping lines (`the operating point did not converge (... source stepping
 failed; Note: Transient op started ...)`). `tests/test_bad_input.py` holds each.
@@ -542,8 +545,8 @@ its tier, so `pytest -m gate` (or `-m "not cace"`) selects by tier:
 | tier | what | before issue 15, 4 blocks (s) | after, 4 blocks (s) | 5 blocks (s) | 8 blocks, issue 17 (s) | 8 blocks, issue 27 (s) |
 |---|---|---:|---:|---:|---:|---:|
 | gate | unit tests and the gate's own edges (`python -m pavo check` on fed figures) | 167 | 80 | 171 | 246 | 186 |
-| sim | schematic simulations: every block's short form, the Monte Carlo repeat, planted schematic faults, the sizing sweeps | 49 + the first schematic runs | 148 | 328 | 494 | 577 |
-| signoff | layout, full DRC, LVS, the planted layout faults, the kit fault, the new block's whole flow | 144 | 197 | 283 | 457 | 361 |
+| sim | schematic simulations: every block's short form, the Monte Carlo repeat, the sizing sweeps (planted schematic faults until issue 27) | 49 + the first schematic runs | 148 | 328 | 494 | 577 |
+| signoff | layout, full DRC, LVS, every planted fault (since issue 28, schematic ones too), the kit faults, the two LVS damages, the new block's whole flow | 144 | 197 | 283 | 457 | 361 |
 | pex | the benches on the extracted netlist | 260 with layout, DRC, LVS and extraction | 184 | 338 | 485 | 532 |
 | cace | CACE's runs against the plain decks | 514 with the first schematic runs | 60 | 87 | 151 | 121 |
 
@@ -551,10 +554,9 @@ What was cut in issue 15, all of it repeated work: CACE ran the product of the s
 corner lists, 27 condition sets, to agree with 3 plain decks; it now runs the 3 paired
 corners (one narrowed sheet each, `cace_sheet.run_sheets`; the product stays in `make
 full`). The layout, DRC, LVS and extraction of the blocks run side by side (each chain is
-single-threaded), as do a block's planted layout faults. The kit fault's proof (Magic's raw
-GDS fails LVS; an EXTBlock cut raises Rppd.d or Rhi.e) runs once per resistor kind, on the
-smallest block that draws it (dda_in for rppd, offset_loop for rhigh), where it ran on every
-block; `make faults` still runs it on each. The offset loop's sweep runs once, not three
+single-threaded), as do the planted faults, all blocks' at once over the cores (since issue 28
+the kit fault's two patches run on every block that draws a resistor, as `make faults` runs
+them, and every block adds its two LVS damages). The offset loop's sweep runs once, not three
 times; YAML is read with libyaml, and numpy is imported only when a transient is measured
 (each `pavo check` of the gate's tests runs in 0.2 s). No bench lost its short form, no
 block left CI, no Monte Carlo has fewer runs.
@@ -646,7 +648,9 @@ wired in series, and the deck merges them (8 x 43u = 344u), as for rppd. `pavo/s
 to the written GDS before DRC and LVS, in the cell that holds each resistor (the
 rppd generator cell), so that deep LVS of a hierarchical block finds every resistor
 in its own subcircuit; a test proves the decks see every resistor of the schematic.
-The kit's files are left as they are.
+Two patches of `tests/faults/_kit/` prove it on every block that draws a resistor: with no
+EXTBlock LVS loses every resistor, and with EXTBlock 0.10 um around the poly the DRC deck
+reports Rppd.d over rppd and Rhi.e over rhigh. The kit's files are left as they are.
 
 ## Traps met on the way (tools, not the kit)
 
@@ -720,45 +724,115 @@ The kit's files are left as they are.
   with `abstol=1e-17` collapsed its step at a supply's branch; 1e-16 ran (the droop agrees
   with I T / C to 0.3 %).
 
-## Planted faults (each one fails CI unless it is caught or listed)
+## LVS: what the kit deck compares, and what sign-off adds
 
-`make faults` runs every planted fault of a block and prints what caught it; a fault
-that nothing catches is a miss (exit 1, the other faults still run), unless its block lists
-it as a known miss with the reason (block.yaml `faults.<name>.miss`): it then stays planted
-and run, `make unmet` lists it, its test is an expected failure (it does not fail CI), and no
-release is cut while it stands. A schematic
-fault reports every binding row of its benches that fails at tt, and
-`tests/test_schematic.py` holds each of those rows passing on the clean schematic,
-so every miss it reports is the fault's.
+**Tolerance on device sizes, measured.** The kit's LVS deck sets no tolerance for MOS, rppd,
+rhigh or cap_cmim (it sets one for inductors, 5 %, and diodes, 1 %), so KLayout's default
+applies: every primary parameter equal within 1e-6 relative. Measured by scaling one device's
+parameter in the schematic netlist by (1 + e), both signs, and running the deck against the
+drawn layout (rst_diode, offset_loop, dda; 604 runs, bisected to a factor of 1.05):
 
-- dda_in: the tail device at a quarter of its width (a quarter of the tail current): the gain row fails
-  (8.30 dB against 8.9..11.9 at tt); the noise rises 25 % to 31.3 nV/rtHz, inside its 40, and the
-  bandwidth falls to 40 MHz, far above 10: with the re-sized stage only the gain row catches it
-  at block level (the brief asks the noise or bandwidth row of the chain; that waits for the system benches);
-- dda_in: OUTP strapped to OUTN in the layout: KLayout LVS reports a mismatch;
-- dda_in and dda: a metal spacing cut in the layout: the DRC deck reports M1.b;
-- dda_in and dda: an EXTBlock enclosure cut under the resistors: the DRC deck reports Rppd.d, the proof that it sees them;
-- dda: stage 2's main tail (4 units, most of its current) at a quarter of its width: the pmos loads
-  then carry more than the sinks and the CMFB runs out of range, the outputs sit at 3.19 V and the
-  swing row fails (0.026 V against 0.4 at tt);
-- dda: the CMFB output PBCM opened between the CMFB diode and the loads' gates in the layout:
-  KLayout LVS reports a mismatch;
-- offset_loop: the degeneration strings at a quarter of their length (all 16 segments, the
-  brief's): gm 1.19 uA/V and f_int 95 kHz at tt, both above their rows;
-- offset_loop: a MIM plate moved to 0.5 um from its neighbour (the brief's cut MIM spacing):
-  the DRC deck reports MIM.b (and TM1.b); one rhigh string's TAIL end opened: LVS mismatch;
-  an EXTBlock enclosure cut: Rhi.c and Rhi.e;
-- amp_a: the servo's feedback net (XOL OUTP to the DDA's A1P) opened in the layout: LVS
-  reports a mismatch.
-- chop_demod: one gate of a pair drawn 4x wide (the requirements' "one chopper switch of a pair
-  drawn 4x wide must fail the offset row"): a listed miss since issue 27, 17.3 uV referred to the
-  sensor against the offset row's 20 at tt (the re-sized gates inject less; 28.2 uV with the 4u
-  pmos); in the layout one pmos drawn 2.0u instead of 2.5u (LVS mismatch) and a metal2 shape
-  0.10 um from an output's column (DRC M2.b);
-- chop_mod: VM and VMN joined by a metal3 strap in the layout (the requirements' "shorted
-  modulator net"): LVS mismatch; MN1 drawn 0.75u instead of 1.5u (LVS) and a metal1 shape 0.10 um
-  inside the substrate ring (DRC M1.b);
-- rst_diode: MP1 drawn 0.25u instead of 0.5u (LVS) and the two n-wells 0.32 um apart (DRC NW.b).
+| device | compared | largest \|e\| that matches | smallest that fails | one 5 nm step, relative |
+|---|---|---|---|---|
+| sg13_hv_nmos, sg13_hv_pmos | W (fingers summed), L | 1.0e-6 | 1.04e-6 | 5e-4 to 1.25e-2 (W), 2e-4 to 1.25e-2 (L) |
+| rppd, rhigh, whole series string | w, l (the deck merges a string: l summed) | 1.0e-6 | 1.04e-6 | 1e-2 (w), 1.5e-5 to 5e-5 (summed l) |
+| rppd, rhigh, one body of a string | l | 1e-6 of the summed l (dda 2 x 48u: 1.98e-6 / 2.05e-6; offset_loop 8 x 43u: 7.8e-6 / 8.1e-6) | | 1.0e-4 to 1.2e-4 |
+| rppd, rhigh, one body of a string | w | 1.98e-9 | 2.05e-9 (the string no longer merges: devices left unpaired) | 1e-2 |
+| cap_cmim | area and perimeter (A = w l, P = 2 (w + l) when the netlist gives neither; w and l themselves are not compared) | 1.0e-6 | 1.04e-6 | 2e-4 to 5e-4 |
+
+One grid step is past the tolerance on every device of these blocks, the least by 13x (one
+48 um body of dda_in's 8-body rppd string, against 8e-6 of its summed length; inferred from
+the two strings measured). A cap_cmim drawn with its w and l exchanged, or any shape of the same
+area and perimeter, matches: the deck cannot tell. The measurement's scripts ran outside the
+repository (one LVS run per point); the damage `wl_step` holds the verdict on every block in CI.
+
+**Port order and pin labels.** The deck pairs top-level pins by name, so a `.subckt` line with
+two ports swapped matches, and so does a pin cut off its net with a second label of its name on
+the connected part (KLayout keeps the label on the net with devices and drops the stub, which
+still is a LEF port a parent wires to). Benches, parents and the extracted netlist instantiate a
+block by position. Sign-off's LVS verdict (`signoff.lvs`, `pavo/pins.py`) is therefore the deck's
+match and, on the same layout:
+
+- the pins of layout and schematic the same names;
+- one port order: the symbol's pin boxes, the schematic netlist's `.subckt` line, the layout's
+  ports (Magic's extracted `.subckt` line, in the order the script makes them) and block.yaml
+  `pins` (the benches'), each held against the symbol's, a difference named port by port (`schematic
+  netlist's .subckt line: ports VL and VH swapped against the symbol`); the extracted netlist
+  for post-layout benches is never reordered, it fails instead;
+- one label per pin in the block's own cell, on a net that reaches a device (a contact or a MIM
+  plate, through the metal and via stack), and every LEF port rectangle of the pin on that net.
+
+`make check` prints them as the `ports` and `labels` lines of each block (signoff.json
+`port_order`, `pin_labels`; `lvs_deck` is the deck's own verdict).
+
+## Planted faults: patches applied to copies
+
+Every planted fault is a deliberate test bug kept out of the product: a patch
+`tests/faults/<block>/<name>.patch` against the block's sources (its `.sch`, its Magic
+`.tcl`), or `tests/faults/_kit/<name>.patch` against `pavo/signoff.py` for the kit's resistor
+handling. The layout scripts take no fault argument and hold no fault branch; block.yaml holds
+no fault. The patch's first lines say it is a deliberate test bug, what it plants and the
+check that must catch it (`tests/faults/README.md` gives the header). `make faults` (and
+`tests/test_faults.py` in CI, the same fixed list on every block, every run) copies `blocks/`,
+`pavo/` and `spec/` into `build/faults/<block>/<name>/`, applies the patch there with `git
+apply`, runs on the copy the steps its check needs (draw and the LVS deck; draw and the full
+DRC deck; the named rows' benches at tt) and fails unless that check catches the fault. A
+patch that no longer applies, or whose context names a device the source lacks, is one line
+naming the patch (exit 2); a step that crashes is an error, never a skip. A fault no check
+catches is a miss (exit 1) unless its patch says `known miss:` with the reason: it stays
+planted and run, its test is an expected failure, `make unmet` lists it, and no release is
+cut while it stands (today: chop_demod's 4x gate).
+
+Beside the patches, every block, today's and each to come, gets two LVS damages made by one
+rule (`tests/faults/harness.py`):
+
+- **wl_step**: the lowest, then leftmost, MOS gate of the layout that can be cut alone is one
+  5 nm grid step narrower: its Activ notched one step deep at the gate's end, across the gate
+  and 0.07 um beyond each side (Gat.d keeps the poly left over field 0.07 um from the source
+  and drain; a notch exactly the gate's width raised Gat.d, and a gate grown one step raised
+  Act.c, Gat.c, TGO.a and NW.d1 where the generators draw those enclosures at their minimum).
+  A generator cell placed many times is copied for that one instance (`tests/faults/damage_kl.py`);
+  the layout with the copies and no notch must still match. The kit deck must report the
+  mismatch and the full DRC deck must stay at 0.
+- **port_swap**: the first two ports of the schematic netlist's `.subckt` line swapped. The kit
+  deck pairs top-level pins by name and still matches; sign-off's port-order check must fail
+  with a line naming both ports.
+
+What caught each fault (`make faults`, working tree of this change; every one in its copy):
+
+| block | fault | plants | caught by |
+|---|---|---|---|
+| amp_a | fb_open | the servo's feedback net (XOL OUTP to the DDA's A1P) opened | LVS |
+| amp_a, dda, dda_in, offset_loop | _kit/extb_enclosure | EXTBlock 0.10 um around the kit resistors (rule 0.18) | DRC Rppd.d (rppd), Rhi.e (rhigh) |
+| amp_a, dda, dda_in, offset_loop | _kit/no_extblock | no EXTBlock at all, as Magic writes the GDS | LVS (every resistor lost) |
+| chop_demod | wide_switch | one gate of a pair (INP -> OUTP in D1) 4x wide, the requirements' | **listed miss**: 17.3 uV at the sensor against the offset row's 20 |
+| chop_demod | narrow | MP1 drawn 2.0u instead of 2.5u | LVS |
+| chop_demod | spacing | a metal2 shape 0.10 um from an output's column | DRC M2.b |
+| chop_mod | short_drive | VM and VMN joined by a metal3 strap (the requirements' shorted modulator net) | LVS |
+| chop_mod | narrow | MN1 drawn 0.75u instead of 1.5u | LVS |
+| chop_mod | spacing | a metal1 shape 0.10 um inside the substrate ring | DRC M1.b |
+| chop_mod | p1_cut_stub | P1's metal2 cut 0.30 um from the edge, a second P1 label on the connected part | pin labels (2 labels of P1) |
+| clkgen | counter_miswire | the fourth counter stage clocked from the second stage's output | rows clocks_min, clocks_max (8 clocks against 16) |
+| clkgen | open | QB2 cut between XF2 and XF3 | LVS |
+| clkgen | narrow | one driver's nmos at half width in the layout only | LVS |
+| clkgen | clk_cut_stub | CLK's metal4 cut 0.30 um from the edge, a second CLK label on the connected part | pin labels (2 labels of CLK) |
+| dda | tail2_quarter | stage 2's main tail at a quarter of its width | rows swing (0.025 V against 0.4) |
+| dda | cmfb_open | PBCM opened between the CMFB diode and the loads' gates | LVS |
+| dda | spacing | a metal spacing cut | DRC M1.b |
+| dda_in | tail_quarter | the tail device at a quarter of its width | rows gain (8.30 dB against 8.9..11.9; noise 31 nV/rtHz and bandwidth 40 MHz stay inside) |
+| dda_in | short_out | OUTP strapped to OUTN | LVS |
+| dda_in | spacing | a metal spacing cut | DRC M1.b |
+| offset_loop | degen_quarter | the 16 degeneration segments at a quarter of their length | rows gm (1.19 uA/V), f_int (95 kHz) |
+| offset_loop | mim_spacing | a MIM plate 0.5 um from its neighbour (the requirements' cut MIM spacing) | DRC MIM.b (and TM1.b) |
+| offset_loop | open | one rhigh string's TAIL end opened | LVS |
+| rst_diode | narrow | MP1 drawn 0.25u instead of 0.5u | LVS |
+| rst_diode | nw_space | the two n-wells 0.32 um apart | DRC NW.b |
+| every block | wl_step, port_swap | above | LVS deck (DRC 0); port order |
+
+A row fault reports every binding row of its benches that fails at tt, and
+`tests/test_faults.py` holds each of those rows passing on the clean schematic, so every miss
+it reports is the fault's. dda_in's tail fault is caught at block level by its gain row alone
+(the requirements ask the noise or bandwidth row of the chain: front_a's patch, not built).
 
 Inputs the project writes for its tests live in `tests/cases/` (bench decks, bad spec rows,
 runner faults, a dda_in with no operating point, a bad cross-check tolerance, a toy common-mode loop of
