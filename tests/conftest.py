@@ -106,6 +106,12 @@ def _param_block(request):
 
 def pytest_configure(config):
     config.pluginmanager.register(_FixtureClock(), "pavo-fixture-clock")
+    # tests write only under build/: pytest's own temporary folders too (a fresh clone has no
+    # build/ yet, and pytest makes the base folder without its parents)
+    if not config.option.basetemp:
+        from pavo import BUILD
+        BUILD.mkdir(parents=True, exist_ok=True)
+        config.option.basetemp = str(BUILD / "pytest-tmp")
 
 
 @pytest.fixture(scope="session")
