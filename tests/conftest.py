@@ -44,7 +44,7 @@ def tree_at_start():
 # `pytest -m "not cace"` and the like select by tier; `make test-times` prints the time of
 # each test and each tier (conftest writes build/pytest_times.json).
 TIERS = ("cace", "pex", "signoff", "sim", "gate")
-FIXTURE_TIER = {"cace_short": "cace", "pex_results": "pex", "signed_off": "signoff", "gds": "signoff",
+FIXTURE_TIER = {"cace_short": "cace", "pex_results": "pex", "signed_off": "signoff", "gds": "signoff", "planted": "signoff",
                 "sch_results": "sim"}
 
 
@@ -98,10 +98,10 @@ class _FixtureClock:
 
 
 def _param_block(request):
-    try:
-        return request.getfixturevalue("block")
-    except Exception:
-        return None
+    """The block of the test a fixture is set up for (None when it has none): read from the
+    test's parameters, never by asking for the `block` fixture, which a test without it lacks."""
+    item = getattr(request, "_pyfuncitem", None)
+    return item_block(item) if item is not None else None
 
 
 def pytest_configure(config):
@@ -232,3 +232,13 @@ def pytest_sessionfinish(session, exitstatus):
               "block": item_block(items[n]) if n in items else None, "s": round(max(s, 0.0), 2)}
              for n, s in own.items()]
     (BUILD / "pytest_times.json").write_text(json.dumps({"tests": tests, "fixtures": fixtures}, indent=1) + "\n")
+
+
+@pytest.fixture(scope="session")
+def planted():
+    """Every planted fault of every block (tests/faults/), side by side over PAVO_JOBS
+    processes, each on a copy: {(block, fault): (verdict, line, what its steps measured)}."""
+    import sys
+    sys.path.insert(0, str(blocks.ROOT / "tests" / "faults"))
+    import harness
+    return harness.run_all(blocks.names())

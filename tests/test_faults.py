@@ -18,33 +18,19 @@ CASES = ROOT / "tests" / "cases" / "faults"
 ENTRIES = [(b, name) for b in blocks.names() for name, _ in harness.entries(b)]
 
 
-@pytest.fixture(scope="session")
-def planted():
-    """Every fault of every block, side by side over PAVO_JOBS processes: the fixed list,
-    every run."""
-    return harness.run_all(blocks.names())
-
-
 @pytest.mark.signoff
-@pytest.mark.parametrize("block, name", ENTRIES, indirect=["block"], scope="session")
-def test_fault_is_caught(request, planted, spec, block, name):
-    """Caught by the check its header names; a row fault's every failing row passes on the
-    clean schematic at the same corner (so each miss is the fault's); a listed miss
-    (`known miss:`) is an expected failure, and fails when it is caught after all."""
-    fault = dict(harness.entries(block)).get(name)
-    verdict, line, res = planted[(block, name)]
+@pytest.mark.parametrize("fblock, name", ENTRIES)
+def test_fault_is_caught(planted, fblock, name):
+    """Caught by the check its header names; a listed miss (`known miss:`) is an expected
+    failure, and fails when it is caught after all. (A row fault's failing rows are held
+    against the clean schematic in test_schematic.py.)"""
+    fault = dict(harness.entries(fblock)).get(name)
+    verdict, line, res = planted[(fblock, name)]
     assert verdict != "error", line
     if fault is not None and fault.miss:
-        assert verdict == "missed", f"{block}.{name} is caught now: drop its `known miss:` ({line})"
+        assert verdict == "missed", f"{fblock}.{name} is caught now: drop its `known miss:` ({line})"
         pytest.xfail(f"listed miss: {fault.miss}")
     assert verdict == "caught", line
-    if fault is not None and fault.check == "rows":
-        clean = request.getfixturevalue("sch_results")
-        rows = {r.id: r for r in spec.rows(block)}
-        for x in res["failed"]:
-            rid, corner = x.split("@")[0], x.split("@")[1].split(":")[0]
-            value = clean[corner].get(rows[rid].figure)
-            assert rows[rid].passes(value), f"{block}.{name}: {rid} fails on the clean schematic too ({value} at {corner})"
 
 
 def test_every_block_has_both_lvs_damages():

@@ -182,8 +182,11 @@ def test_test_inputs_in_cases_or_fixtures():
     import subprocess
     tracked = subprocess.run(["git", "ls-files", "tests"], cwd=ROOT, capture_output=True, text=True,
                              check=True).stdout.split()
+    # tests/faults/: the planted faults (deliberate test bugs, one patch each, and their
+    # README) and the harness's code that applies them to copies
     loose = [f for f in tracked if not f.startswith(("tests/cases/", "tests/fixtures/"))
-             and not re.fullmatch(r"tests/(conftest|test_\w+)\.py", f)]
+             and not re.fullmatch(r"tests/(conftest|test_\w+)\.py", f)
+             and not re.fullmatch(r"tests/faults/(README\.md|\w+\.py|\w+/\w+\.patch)", f)]
     assert not loose, loose
     code = "".join(p.read_text() for p in (ROOT / "tests").glob("*.py"))
     for f in tracked:

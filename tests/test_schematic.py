@@ -49,6 +49,19 @@ def test_monte_carlo_is_repeatable(spec, block, sch_results):
     assert sch_results[CI[0]]["mc_runs"] == spec.mc_runs["short"] == 40
 
 
+def test_a_row_faults_misses_are_its_own(spec, block, sch_results, planted):
+    """Every binding row a planted row fault (tests/faults/<block>/, `caught by: rows`) fails at
+    tt passes on the clean schematic at the same corner: each miss it reports is the fault's."""
+    rows = {r.id: r for r in spec.rows(block)}
+    for (b, name), (verdict, line, res) in planted.items():
+        if b != block or "failed" not in res:
+            continue
+        for x in res["failed"]:
+            rid, corner = x.split("@")[0], x.split("@")[1].split(":")[0]
+            value = sch_results[corner].get(rows[rid].figure)
+            assert rows[rid].passes(value), f"{block}.{name}: {rid} fails on the clean schematic too ({value} at {corner})"
+
+
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd", "rhigh"}
 
 

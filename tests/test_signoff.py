@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from pavo import BUILD, blocks, pins, signoff as so
+from pavo import blocks, pins, signoff as so
 
 
 @pytest.fixture(scope="module")
@@ -150,10 +150,9 @@ ly.write(out)
 """
 
 
-def labels_of(how, lef_edit=None):
-    """pin_labels() of chop_mod's signed-off layout after one edit, in a folder of its own."""
-    src = so.build_dir("chop_mod", "layout")
-    d = BUILD / "chop_mod" / "label_cases" / (how + ("_lef" if lef_edit else ""))
+def labels_of(src, how, lef_edit=None):
+    """pin_labels() of chop_mod's layout (drawn in `src`) after one edit, in a folder of its own."""
+    d = src.parent / "label_cases" / (how + ("_lef" if lef_edit else ""))
     shutil.rmtree(d, ignore_errors=True)
     d.mkdir(parents=True)
     lef = (src / "chop_mod.lef").read_text()
@@ -172,7 +171,19 @@ def p2_rect_for_p1(lef):
     return re.sub(r"(PIN P1\n(?:.*\n)*?\s*RECT )[^;]*;", lambda m: m.group(1) + p2 + ";", lef, count=1)
 
 
-@pytest.mark.parametrize("block", ["chop_mod"], indirect=True, scope="session")
+@pytest.fixture(scope="module")
+def chop_mod_drawn(tmp_path_factory):
+    """chop_mod drawn in a build folder of the module's own (the flow's own layout and its
+    verdicts stay as they are)."""
+    import pavo.signoff as signoff
+    keep = signoff.BUILD
+    signoff.BUILD = tmp_path_factory.mktemp("labels")
+    try:
+        return signoff.draw("chop_mod").parent
+    finally:
+        signoff.BUILD = keep
+
+
 @pytest.mark.parametrize("how, lef_edit, want", [
     ("none", None, None),
     ("second", None, "P1: 2 labels of the name"),
@@ -180,9 +191,9 @@ def p2_rect_for_p1(lef):
     ("stub", None, "P1: label on Metal2 at (-1.750, 0.250) is on a net that reaches no device"),
     ("none", p2_rect_for_p1, "P1: LEF port Metal2"),
 ])
-def test_pin_label_check_fails_the_one_pin(block, signed_off, how, lef_edit, want):
+def test_pin_label_check_fails_the_one_pin(chop_mod_drawn, how, lef_edit, want):
     """One pin spoilt, the other nine as drawn: the check names that pin alone."""
-    got = labels_of(how, lef_edit)
+    got = labels_of(chop_mod_drawn, how, lef_edit)
     if want is None:
         assert got == []
     else:

@@ -78,7 +78,7 @@ def apply(patch: Path, dest: Path) -> None:
     """git apply in dest, with the repository above it hidden from git: inside a work tree
     git apply would skip, silently, every path outside the current folder."""
     env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(dest.parent))
-    p = subprocess.run(["git", "apply", "-p1", "--whitespace=nowarn", str(patch)], cwd=dest, env=env,
+    p = subprocess.run(["git", "apply", "-p1", "--whitespace=nowarn", str(Path(patch).resolve())], cwd=dest, env=env,
                        capture_output=True, text=True)
     if p.returncode != 0:
         why = next((l for l in p.stderr.splitlines() if l.strip()), f"rc {p.returncode}")
