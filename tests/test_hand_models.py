@@ -44,3 +44,18 @@ def test_held_sample_density_has_its_zero_where_the_window_is_whole_periods():
     whole, half = held_psd(1.0, 15e-6), held_psd(1.0, 15.5e-6)
     assert whole < half / 1000
     assert _held_density(15e-6, 1e6, 1e3, runs=8) < _held_density(15.5e-6, 1e6, 1e3, runs=8) / 100
+
+
+def test_hold_bench_levels_are_its_generators():
+    """rst_diode's hold bench draws its 64 reset levels once, with the project's seed (ngspice's
+    trnoise is not repeatable): the committed line is the generator's."""
+    import importlib.util
+    import re
+    from pavo import blocks, spec as specmod
+    bench = blocks.load("rst_diode").dir / "bench"
+    s = importlib.util.spec_from_file_location("frames_levels", bench / "frames_levels.py")
+    mod = importlib.util.module_from_spec(s)
+    s.loader.exec_module(mod)
+    assert mod.SEED == specmod.load().mc_seed
+    assert re.search(r"^Vnz .*$", (bench / "frames.cir").read_text(), re.M).group(0) == mod.line()
+    assert abs(mod.levels().std() / mod.SIGMA - 1) < 0.2        # 64 draws of 1 mV rms

@@ -349,11 +349,15 @@ study` on issue 27's code; the 45-corner datasheets are in `docs/`.
   before issue 27 (the demodulator's 31 half periods, 15.5 us) 19.4 nV/rtHz, 0.055 Gohm: the
   row would have failed. The row's figure before issue 27 (135 Gohm) compared a two-sided
   density, without the reset's window, with the one-sided 4kT/R. A second method: a transient
-  of 64 frames through the real switch, each reset sampling a fresh random level (trnoise on
-  VR while RSTB is low), its FFT through each window: over 1 MHz +- 0.5 MHz it agrees with the
-  formula, on the samples' own spread, to 1-9 % (`rst_held`; 64 samples set a scatter of about
-  12 %); over the signal band it reads 45-1100 Gohm through the demodulator's window against
-  0.08-1.2 Gohm through the old one (a few FFT bins: information). The off switch's own noise
+  of 64 frames through the real switch, each reset sampling a fresh random level on VR while
+  RSTB is low, its FFT through each window: over 1 MHz +- 0.5 MHz it agrees with the formula,
+  on the samples' own spread (`rst_held`; 64 samples set a scatter of about 12 %); over the
+  signal band it is information (a few FFT bins). The levels are 64 fixed draws of the
+  project's seed (`bench/frames_levels.py`, issue 28's session): the trnoise source used
+  before is not repeatable in ngspice 45 (`setseed` does not reach it; two runs of one deck
+  gave held spreads of 828 and 638 uV), so the 1-9 % and 45-1100 Gohm quoted for issue 27
+  were single draws. With the fixed levels, two runs agree to every digit; at the CI corners
+  (schematic) the cross-check reads 1.4 % and the signal band 43.7 Gohm. The off switch's own noise
   at 1 MHz is that of a 64-88 Tohm shunt. No global shunt in its decks (femtoamp figures); the
   extracted top cell's floating substrate node `sub` is ground.
 - **chop_demod**: cross-coupled transmission gates (nmos 2u/0.45, pmos 2.5u/0.4; 2u/4u before)
@@ -711,7 +715,10 @@ reports Rppd.d over rppd and Rhi.e over rhigh. The kit's files are left as they 
 - ngspice: a `trnoise` source puts a breakpoint every NT; a pulse edge that falls on one, with a
   behavioural source switched by a ternary at that edge, stalled the step ("timestep too
   small", one extracted corner of rst_diode's hold bench). Its reset edges sit 5 ns off the
-  10 ns noise grid, and the noise's weight is continuous (1 - RSTB/VDD).
+  10 ns grid, and the level's weight is continuous (1 - RSTB/VDD).
+- ngspice 45: `trnoise` draws from a generator seeded at start-up that `setseed` (and `reset`)
+  do not reach: the same deck gives other samples on every run. rst_diode's hold bench draws
+  its levels once in Python with the project's seed instead (a PWL of 64 levels).
 - ngspice: `.option rshunt` also reaches the device models' inner nodes. clkgen's operating
   point needs it: 1 Tohm on every node of its netlist, and on its pins, still failed gmin and
   source stepping at ff_3v6_bcs; `tran ... uic` instead started the counter at another count
