@@ -530,11 +530,15 @@ The study's times: `make study` (short form, the four blocks before clkgen) 7 mi
 
 CI (`.ci/run`: `make test`, then `make unmet`) must end within 60 minutes on a 2-core
 runner with every block. `make test` on a clean clone held to 2 cores (`taskset -c 0,1`,
-`.ci/run` with an empty HOME): 30 min 11 s, set-up included (eight blocks and the minimal
-test block; 896 tests: 895 passed, 1 expected failure, the listed miss; the pytest part
-29 min 40 s), on issue 27's commit 7597e0b with nothing else running on the machine (a run
-of the same code beside `make full` on the six other cores took 40 min 53 s). Four clean
-runs of issue 17's commits
+`.ci/run` with an empty HOME): 35 min 21 s, set-up included (eight blocks and the minimal
+test block; 974 tests: 973 passed, 1 expected failure, the listed miss; the pytest part
+34 min 51 s), on issue 28's commit f910313, with other work running on the six other cores.
+Issue 28 added 5 min 11 s: every planted fault now runs as a patch on a copy of the sources
+(48 faults over the eight blocks, 7 min of the 2 cores: `planted`, 420 s), among them the two
+LVS damages of every block (16 runs, each a draw, LVS and for one of them a full DRC) and the
+kit faults on all four resistor blocks (they ran on two before). Before it: 30 min 11 s on
+issue 27's commit 7597e0b with nothing else running on the machine (a run of the same code
+beside `make full` on the six other cores took 40 min 53 s). Four clean runs of issue 17's commits
 took 29 min 55 s (before the chop_mod cut below), 31 min 10 s, 31 min 32 s and 26 min 10 s
 (the last two with the same code): the runner's speed moves by up to 20 %. With five
 blocks (issue 16) it was 20 min 41 s; before issue 15 the suite of four blocks took
@@ -546,13 +550,13 @@ each shared fixture and of each tier and block (`tests/conftest.py` writes
 `build/pytest_times.json` on every run; nothing asserts a time). Every test is marked with
 its tier, so `pytest -m gate` (or `-m "not cace"`) selects by tier:
 
-| tier | what | before issue 15, 4 blocks (s) | after, 4 blocks (s) | 5 blocks (s) | 8 blocks, issue 17 (s) | 8 blocks, issue 27 (s) |
-|---|---|---:|---:|---:|---:|---:|
-| gate | unit tests and the gate's own edges (`python -m pavo check` on fed figures) | 167 | 80 | 171 | 246 | 186 |
-| sim | schematic simulations: every block's short form, the Monte Carlo repeat, the sizing sweeps (planted schematic faults until issue 27) | 49 + the first schematic runs | 148 | 328 | 494 | 577 |
-| signoff | layout, full DRC, LVS, every planted fault (since issue 28, schematic ones too), the kit faults, the two LVS damages, the new block's whole flow | 144 | 197 | 283 | 457 | 361 |
-| pex | the benches on the extracted netlist | 260 with layout, DRC, LVS and extraction | 184 | 338 | 485 | 532 |
-| cace | CACE's runs against the plain decks | 514 with the first schematic runs | 60 | 87 | 151 | 121 |
+| tier | what | before issue 15, 4 blocks (s) | after, 4 blocks (s) | 5 blocks (s) | 8 blocks, issue 17 (s) | 8 blocks, issue 27 (s) | 8 blocks, issue 28 (s) |
+|---|---|---:|---:|---:|---:|---:|---:|
+| gate | unit tests and the gate's own edges (`python -m pavo check` on fed figures) | 167 | 80 | 171 | 246 | 186 | 264 |
+| sim | schematic simulations: every block's short form, the Monte Carlo repeat, the sizing sweeps (planted schematic faults until issue 27) | 49 + the first schematic runs | 148 | 328 | 494 | 577 | 491 |
+| signoff | layout, full DRC, LVS, every planted fault (since issue 28, schematic ones too), the kit faults, the two LVS damages, the new block's whole flow | 144 | 197 | 283 | 457 | 361 | 631 |
+| pex | the benches on the extracted netlist | 260 with layout, DRC, LVS and extraction | 184 | 338 | 485 | 532 | 554 |
+| cace | CACE's runs against the plain decks | 514 with the first schematic runs | 60 | 87 | 151 | 121 | 147 |
 
 What was cut in issue 15, all of it repeated work: CACE ran the product of the short form's
 corner lists, 27 condition sets, to agree with 3 plain decks; it now runs the 3 paired
@@ -578,7 +582,11 @@ front_a's transient Monte Carlo when:
   over its share moves its extra benches into `make full`, or gets cheaper benches; its
   short form never leaves CI.
 
-Today the eight blocks take 28.5 min, 3.6 min each on average, and dda and clkgen are over
+On f910313 (issue 28), per block on 2 cores: dda_in 54 s, rst_diode 60 s, offset_loop 76 s,
+chop_demod 121 s, chop_mod 156 s, dda 361 s, clkgen 522 s, amp_a 648 s, of which 420 s is the
+planted faults of every block (their pool is set up by the first test that asks for it, an
+amp_a one; shared out, about 53 s a block); the tests of no block 90 s. On 7597e0b (issue 27)
+the eight blocks took 28.5 min, 3.6 min each on average, and dda and clkgen were over
 5 min (clkgen: three 17.2 us transients per view and its fault's transient, and since issue
 27 its `edges` bench, 2.6 us on a 20 ps breakpoint grid, about a minute per corner and view:
 clkgen went from 456 to 568 s; dda: its 40-sample Monte Carlo in both views, and the repeat
