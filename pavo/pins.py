@@ -36,15 +36,6 @@ def symbol_pins(sym: Path) -> list[str]:
     return re.findall(r"^B 5 [^{]*\{[^}]*?\bname=([^\s}]+)", Path(sym).read_text(), re.M)
 
 
-def subckt_line(netlist: Path, name: str) -> list[str]:
-    """The ports of `.subckt <name>` in a SPICE netlist (continuation lines joined)."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
-    if not m:
-        raise ValueError(f"{netlist}: no .subckt {name}")
-    return [t for t in m.group(1).split() if "=" not in t]
-
-
 def order_problems(orders: dict[str, list[str]]) -> list[str]:
     """One line per source whose pin order differs from the first source's (the reference):
     the ports that moved, by name, or the pins one has and the other lacks."""
@@ -117,7 +108,7 @@ def _kl_labels(gds: str, cell: str, lef: str, pins: str) -> None:
         for s in top.shapes(li).each():
             if s.is_text():
                 labels.setdefault(s.text_string, []).append((name, n, s.text_dpos))
-    ports = _lef_ports_for_kl(lef, cell)
+    ports = lef_ports(Path(lef), cell)
     for pin in pins.split():
         have = labels.get(pin, [])
         if len(have) != 1:
@@ -146,10 +137,6 @@ def _kl_labels(gds: str, cell: str, lef: str, pins: str) -> None:
             bad.append("no LEF port")
         print(f"PAVO-LABEL {pin} " + ("; ".join(bad) if bad else "ok"))
     print("PAVO-LABELS-DONE")
-
-
-def _lef_ports_for_kl(lef, cell):
-    return lef_ports(Path(lef), cell)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ nowhere is bad input (one line naming the file and field, exit 2): `bench: acx` 
 loaded in silence, and its row then failed as 'not measured' at every corner."""
 import re
 
-from . import benches, blocks, kinds, signoff
+from . import benches, blocks, faults, kinds, signoff
 from .schema import SpecError
 
 DRC_RULE = re.compile(r"^[A-Za-z0-9]+\.[A-Za-z0-9_]+$")      # e.g. M1.b, MIM.b, Rppd.d
@@ -75,7 +75,6 @@ def check(spec):
                                 f"(it gives: {', '.join(sorted(printed[r.bench]))})")
         # the planted faults' headers (tests/faults/): a row a patch must fail is a binding row
         # of the block, a DRC rule looks like one
-        from . import faults
         for f in faults.of_block(b):
             if f.check == "rows":
                 bad = [x for x in f.args if x not in rows or rows[x].kind != "binding"]

@@ -41,12 +41,14 @@ def placements(ly, top):
 def candidates(ly, top, act_li, poly_li):
     """[(bottom, left, gate box in the top frame, gate box in its cell, path)] of every MOS
     gate, lowest then leftmost first; path: the instance elements from top to its Activ's cell."""
-    out = []
+    out, polys = [], {}
     it = top.begin_shapes_rec(act_li)
     while not it.at_end():
         cell = ly.cell(it.cell_index())
         act = db.Region(it.shape().polygon) if it.shape().is_box() or it.shape().is_polygon() else db.Region()
-        poly = db.Region(cell.begin_shapes_rec(poly_li))
+        if cell.cell_index() not in polys:
+            polys[cell.cell_index()] = db.Region(cell.begin_shapes_rec(poly_li))
+        poly = polys[cell.cell_index()]
         for g in (act & poly).merged().each():
             box = g.bbox()
             frame = box.transformed(it.trans())

@@ -40,7 +40,6 @@ if str(ROOT) not in sys.path:
 from pavo import BUILD, blocks, faults  # noqa: E402
 
 GENERATED = ("wl_step", "port_swap")
-GRID_UM = 0.005             # the layout grid: one step of a device's W
 
 
 class HarnessError(RuntimeError):
@@ -201,15 +200,13 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         names = blocks.names() if a.block == "all" else [a.block]
-        for b in names:
-            blocks.load(b)
-            entries(b)
+        headers = {b: dict(entries(b)) for b in names}
     except (faults.FaultError, blocks.BlockError) as e:
         print(e)
         return 2
     rc = 0
     for (b, n), (verdict, line, _) in run_all(names).items():
-        fault = dict(entries(b)).get(n)
+        fault = headers[b].get(n)
         if verdict == "missed" and fault is not None and fault.miss:
             print(f"{b}.{n}: NOT caught, a listed miss ({fault.miss}): {line}")
             continue

@@ -12,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pavo import blocks, edges, flow, signoff as so, spec as specmod
+from pavo import blocks, edges, flow, schematic, signoff as so, spec as specmod
 
 HERE = Path(__file__).resolve().parent
 
@@ -37,7 +37,6 @@ def rows(block, names):
     benches = tuple(sorted({r.bench for r in binding if r.id in names}))
     held = [r for r in binding if r.bench in benches]
     tt = [c for c in spec.corners("short") if c.mos == "tt"]
-    from pavo import schematic
     try:
         res = flow.simulate(block, schematic.netlist(block), view="fault", corners=tt, spec=spec,
                             benches_run=benches)
