@@ -1,4 +1,4 @@
-# The brief's ledger: every requirement of ../shared/BRIEF.md as one item, each
+# The requirements' ledger: every requirement of "PAVO requirements" as one item, each
 # naming the evidence that shows it built (pavo/ledger.py). `make unmet` lists every
 # item whose evidence is missing or failing as `not built`, beside the unmet figures.
 #

@@ -56,7 +56,7 @@ failed run), with one line naming what and where.
 | Magic layout script | `blocks/<block>/layout/` | yes (script and LEF) |
 | CACE datasheet and its xschem testbenches | `blocks/<block>/cace/` | yes |
 | bench decks (ngspice), one per bench and corner: the committed copy (`make cases` only, held equal to the generator by a test) and the flow's own | `tests/cases/<block>/<bench>/<corner>.cir`, `build/cases/<block>/<bench>/<corner>.cir` | yes / no |
-| the brief's ledger: every requirement of `../shared/BRIEF.md` as one item naming its evidence | `spec/ledger.yaml` | yes |
+| the requirements' ledger: every requirement of "PAVO requirements" as one item naming its evidence | `spec/ledger.yaml` | yes |
 | runs: one folder per bench, corner and view | `build/<block>/<bench>/<corner>/<view>/` | no |
 | netlists, GDS, layout picture and LEF, DRC/LVS reports, extraction | `build/<block>/{netlist,layout,drc,lvs,pex}/` | no |
 | figures per corner; sign-off verdicts with the hash of the layout each judged | `build/<block>/results_{sch,pex}.json`, `build/<block>/signoff.json` | no |
