@@ -18,7 +18,12 @@ from .ngspice import SimError
 
 def cmd_cases(a, spec):
     from . import benches, cace_sheet
-    print("wrote", ", ".join(str(p) for p in cace_sheet.write(spec, a.block)))
+    why = cace_sheet.cace_dir(a.block) / "README.md"
+    if not cace_sheet.template_path(a.block).exists() and why.exists():
+        # a block with no CACE bench yet says why (tests/test_cace.py holds it as a listed miss)
+        print(f"{a.block}: no CACE sheet: {why.read_text().strip().splitlines()[0]}")
+    else:
+        print("wrote", ", ".join(str(p) for p in cace_sheet.write(spec, a.block)))
     for form in ("short", "full"):
         n = len(benches.write_cases(spec, a.block, form))
         print(f"{a.block}: {n} decks ({form}) in tests/cases/{a.block}/")
@@ -87,7 +92,12 @@ def cmd_unmet(a, spec):
 
 def cmd_datasheet(a, spec):
     from . import cace_sheet, report
-    summary = cace_sheet.run(spec, a.block, a.form)
+    why = cace_sheet.cace_dir(a.block) / "README.md"
+    if not cace_sheet.template_path(a.block).exists() and why.exists():
+        # a block with no CACE bench yet: the summary says why, and make unmet lists it
+        summary = f"# {a.block}: CACE\n\n{why.read_text()}"
+    else:
+        summary = cace_sheet.run(spec, a.block, a.form)
     # beside the datasheet: docs/ for the full form, build/docs for the short one
     folder = report.docs_dir(a.form)
     folder.mkdir(parents=True, exist_ok=True)

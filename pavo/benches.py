@@ -17,6 +17,7 @@ Noise reference (spec/spec.yaml `noise_reference`, pavo/sensor.py): every
 input-referred noise figure is the output noise over |dVout/dv_oc|, v_oc the
 sensor's open-circuit differential voltage 4 dC Vm / (2 C0 + Cp)."""
 import re
+from dataclasses import replace
 
 from . import CASES, blocks
 from .kinds import SHARED_BENCHES as BENCHES
@@ -278,18 +279,25 @@ def deck(block, bench, corner, mc_runs=40, seed=11, sensor=Sensor()):
     own = b.dir / "bench" / f"{bench}.ctl"
     if own.exists():
         # a block's own measurement: its `* expect:` line moves to the deck's head, and
-        # {mc_runs} / {mc_seed} take the run form's values, as the shared Monte Carlo's
+        # {mc_runs} / {mc_seed} take the run form's values, as the shared Monte Carlo's,
         ctl = own.read_text()
         expect = re.search(r"^\* expect: (.*)\n", ctl, re.M)
         if not expect:
             raise blocks.BlockError(f"{own}: no '* expect: <figures>' line")
         ctl = ctl.replace(expect.group(0), "").replace("{mc_runs}", str(mc_runs)).replace("{mc_seed}", str(seed))
+        # and {k_oc}, the sensor's v_oc per volt of Vm (the noise reference, pavo.sensor)
+        ctl = ctl.replace("{k_oc}", f"{k_oc(sensor):.6g}")
         expect = expect.group(1).split()
     else:
         ctl, expect = _control(bench, b, sensor, mc_runs, seed)
     front = b.front(bench)
-    if "mems_sensor" in front:
+    # the sensor model as the bench names it: mems_sensor with the bench's dC (the signal),
+    # mems_sensor_bal balanced (dC = 0: the offset's and the chopped noise's benches, where
+    # a signal would sit on the figure)
+    if re.search(r"\bmems_sensor\b", front):
         front = subckt(sensor) + front
+    if re.search(r"\bmems_sensor_bal\b", front):
+        front = subckt(replace(sensor, dc=0.0), "mems_sensor_bal") + front
     head = _head(b, bench, corner, expect, mismatch=(bench == "mc"))
     return head + front + ctl + ".end\n"
 
@@ -331,6 +339,32 @@ def insert_probe(netlist_text, subckt_name, net, prefix, where="netlist"):
             line = " ".join(tok)
         out.append(line)
     return "\n".join(out)
+
+
+def insert_standin(netlist_text, subckt_name, body, where="netlist"):
+    """The DUT netlist with the body of `.subckt <subckt_name>` replaced by `body` (a bench
+    part: ideal sources that stand in for a subcell, on the subckt's own port names). The
+    port line stays as the netlist gives it, so the same stand-in serves the schematic and
+    the extracted netlist, whose port orders may differ; a port the body does not name gets
+    1 Tohm to ground (an input such as CLK, or an extracted cell's internal net)."""
+    m = re.search(rf"^\.subckt\s+{re.escape(subckt_name)}\s[^\n]*(?:\n\+[^\n]*)*\n(.*?)^\.ends",
+                  netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise blocks.BlockError(f"{where}: no .subckt {subckt_name} to stand in for")
+    ports = {p.upper() for p in re.sub(r"\n\+", " ", m.group(0)).split("\n")[0].split()[2:]}
+    used = {n.upper() for line in body.splitlines() if line.strip() and not line.startswith("*")
+            for n in line.split()[1:3]}
+    foreign = sorted(n for n in used - ports if n != "0")
+    if foreign:
+        raise blocks.BlockError(f"{where}: the stand-in for {subckt_name} drives nets that are not its "
+                                f"ports: {', '.join(foreign)}")
+    # a port the stand-in does not drive keeps a DC path: the extracted cell's port line also
+    # carries internal nets that the parent's wiring couples to (capacitance only, there)
+    loose = [p for p in re.sub(r"\n\+", " ", m.group(0)).split("\n")[0].split()[2:]
+             if p.upper() not in used and p.upper() != "0"]
+    ties = "".join(f"Rstandin_{i} {p} 0 1e12\n" for i, p in enumerate(loose))
+    return (netlist_text[:m.start(1)] + body + ("" if body.endswith("\n") else "\n") + ties
+            + netlist_text[m.end(1):])
 
 
 def case_path(block, bench, corner, mc_runs=None, root=CASES):

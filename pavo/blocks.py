@@ -68,6 +68,20 @@ class Block:
     versus: dict = field(default_factory=dict)  # datasheet: {row id: [subcell block, its row id, what the ratio is]}
     rshunt: bool = False                         # its benches need 1 Tohm from every node (their decks; pavo.benches)
     own: ModuleType | None = None                # blocks/<block>/figures.py, when there is one
+    standins: dict = field(default_factory=dict)  # {bench: {subckt: stand-in}}: bench/<stand-in>.sub replaces the subckt's body
+    measures: dict = field(default_factory=dict)  # {row id: system row id}: the row's figure is that system row's measure
+    short_form: dict = field(default_factory=dict)  # {bench: {mos: [...], views: [...]}}: the short form runs less of it
+
+    def bench_corners(self, bench, form, corners):
+        """The corners a bench runs at in a run form: every corner of the form, but in the
+        short form only those of the MOS corners the block's short_form names for it."""
+        mos = (self.short_form.get(bench) or {}).get("mos") if form == "short" else None
+        return [c for c in corners if not mos or c.mos in mos]
+
+    def bench_views(self, bench, form, views=("sch", "pex")):
+        """The views a bench runs on in a run form (short_form views, short form only)."""
+        only = (self.short_form.get(bench) or {}).get("views") if form == "short" else None
+        return tuple(v for v in views if not only or v in only)
 
     @property
     def schematic(self):
@@ -126,7 +140,8 @@ VERSUS = (lambda v: schema.strings(v) and len(v) == 3, "[subcell block, its row 
 FIELDS = {"pins": schema.strings, "outputs": schema.strings, "benches": dict, "vcm": schema.number,
           "cload": schema.number, "resistors": dict, "cross": schema.strings, "layout": dict,
           "probe": dict, "extraction": dict, "edges": dict, "libs": schema.strings, "supplies": dict,
-          "system": dict, "versus": dict, "rshunt": bool}
+          "system": dict, "versus": dict, "rshunt": bool, "standins": dict, "measures": dict,
+          "short_form": dict}
 REQUIRED = ("pins", "outputs", "benches", "vcm", "cload", "resistors", "cross")
 
 
@@ -173,6 +188,20 @@ def _check(d, path, cross_ids=tuple(kinds.CROSS)):
         if net.lower() in ("vdd", "vss") or not isinstance(value, (str, int, float)) or isinstance(value, bool):
             raise BlockError(f"{path}: supplies.{net}: an extra supply net (not vdd/vss) with a value or "
                              f"an expression such as '{{vdd}}', got {value!r}")
+    for bench, subs in (d.get("standins") or {}).items():
+        if bench not in d["benches"] or not isinstance(subs, dict) or not all(
+                isinstance(k, str) and isinstance(v, str) for k, v in subs.items()):
+            raise BlockError(f"{path}: standins.{bench}: one of the block's benches, mapping {{subckt: stand-in}}")
+        for v in subs.values():
+            if not (path.parent / "bench" / f"{v}.sub").exists():
+                raise BlockError(f"{path}: standins.{bench}: no stand-in bench/{v}.sub")
+    for bench, s in (d.get("short_form") or {}).items():
+        if bench not in d["benches"]:
+            raise BlockError(f"{path}: short_form.{bench}: not one of the block's benches")
+        schema.mapping(s, path, f"short_form.{bench}", {"mos": schema.strings, "views": schema.strings})
+        if any(v not in ("sch", "pex") for v in s.get("views") or ()):
+            raise BlockError(f"{path}: short_form.{bench}.views: sch and/or pex, got {s['views']!r}")
+    schema.mapping(d.get("measures") or {}, path, "measures", {k: str for k in d.get("measures") or {}})
     schema.mapping(d.get("system") or {}, path, "system", {k: SYSTEM for k in d.get("system") or {}})
     schema.mapping(d.get("versus") or {}, path, "versus", {k: VERSUS for k in d.get("versus") or {}})
 
@@ -215,7 +244,8 @@ def load(name):
               float(d["cload"]), dict(d["resistors"]), tuple(d["cross"]),
               dict(d.get("layout") or {}), dict(d.get("probe") or {}), dict(d.get("extraction") or {}),
               dict(d.get("edges") or {}), tuple(d.get("libs") or DEFAULT_LIBS), dict(d.get("supplies") or {}),
-              dict(d.get("system") or {}), dict(d.get("versus") or {}), d.get("rshunt", False), own)
+              dict(d.get("system") or {}), dict(d.get("versus") or {}), d.get("rshunt", False), own,
+              dict(d.get("standins") or {}), dict(d.get("measures") or {}), dict(d.get("short_form") or {}))
     _CACHE[key] = b
     return b
 

@@ -134,6 +134,7 @@ def lines(spec, block, form="short", views=("sch", "pex")):
     corners = [c.name for c in spec.corners(form)]
     b = blocks.get(block)
     table = b.cross_table()
+    sys_rows = {r.id: r for r in spec.system}
     for view in views:
         res = load_results(block, view)
         # extracted figures count for the layout they were extracted from only
@@ -147,14 +148,30 @@ def lines(spec, block, form="short", views=("sch", "pex")):
                     out.append(Line(block, row.id, "-", "layout", row.limit_text(), row.brief, v, row.unit,
                                     row.margin(v), row.passes(v), row.kind, stale.get("layout", "")))
                 continue
-            for corner in corners:
+            # a bench the short form runs at fewer corners or views has lines there only
+            if view not in b.bench_views(row.bench, form):
+                continue
+            mine = [c.name for c in b.bench_corners(row.bench, form, spec.corners(form))]
+            system = sys_rows.get(b.measures.get(row.id))
+            for corner in mine:
                 v = res.get(corner, {}).get(row.figure)
                 out.append(Line(block, row.id, corner, view, row.limit_text(), row.brief, v, row.unit,
                                 row.margin(v), row.passes(v), row.kind, note))
+                if system:
+                    # the block's figure is the measure of a system row: a line of that row,
+                    # on the unmet list when it misses, failing CI only after a release
+                    out.append(Line("system", system.id, corner, view, system.limit_text(), system.brief, v,
+                                    system.unit, system.margin(v), system.passes(v), "system",
+                                    note or f"by {block}.{row.id}"))
         for rid in b.cross:
             fig, tol = table[rid]
             lim = spec.checks[tol]
-            for corner in corners:
+            # a block's own cross-check figure is held where the bench that derives it runs
+            bench = next((bn for bn in b.benches if fig in b.derived(bn)), None)
+            if bench and view not in b.bench_views(bench, form):
+                continue
+            mine = [c.name for c in b.bench_corners(bench, form, spec.corners(form))] if bench else corners
+            for corner in mine:
                 v = res.get(corner, {}).get(fig)
                 ok = finite(v) and v <= lim
                 out.append(Line(block, rid, corner, view, f"<= {lim:g}", "cross-check", v, "rel",
@@ -163,14 +180,18 @@ def lines(spec, block, form="short", views=("sch", "pex")):
 
 
 GATED = ("binding", "cross", "signoff")
+# a system row's line (a block's figure held to the brief's system limit, block.yaml
+# measures): listed when it misses, gating only after a release
+LISTED = GATED + ("system",)
 
 
 def unmet(spec, all_lines):
-    """[(id, why)]: the failing gated lines, figures and verdicts not met. The brief's
-    system rows and all else it asks that is not built yet are the ledger's (pavo.ledger)."""
+    """[(id, why)]: the failing gated and system lines, figures and verdicts not met. The
+    brief's system rows no block measures yet, and all else it asks that is not built, are
+    the ledger's (pavo.ledger)."""
     rows = []
     for l in all_lines:
-        if l.kind in GATED and not l.ok:
+        if l.kind in LISTED and not l.ok:
             why = (l.note or "not measured") if l.value is None else (
                 f"{l.value} {l.unit} is not a finite number" if not finite(l.value) else f"{l.value:.4g} {l.unit} vs {l.limit}")
             rows.append((f"{l.block}.{l.row}@{l.corner}/{l.view}", why))
@@ -183,7 +204,7 @@ def fmt_table(all_lines):
     for l in all_lines:
         v = "-" if l.value is None else f"{l.value:.4g}"
         m = "" if l.margin is None else f"{100 * l.margin:+.0f}%"
-        verdict = "pass" if l.ok else ("FAIL" if l.kind in GATED else "info")
+        verdict = "pass" if l.ok else ("FAIL" if l.kind in LISTED else "info")
         out.append(f"{l.block + '.' + l.row:<20}{l.corner:<13}{l.view:<8}{l.limit:<14}{v:>12} "
                    f"{l.unit:<9}{m:>8}  {verdict:<5}{l.brief}" + (f"  [{l.note}]" if l.note else ""))
     return "\n".join(out)

@@ -114,11 +114,16 @@ POLARITIES = ("high", "low")
 STATS = ("min", "max", "mean", "maxabs", "first", "last", "count", "std")
 
 # every argument any measure takes, and what it must be
+# a density's record taper: none (the record as cut), or hann: a steep spectrum (a servo's
+# high-pass, 1/f^2 below it) leaks through the rectangular window's sidelobes into a band
+# far above it; the Hann window's fall off faster (its power mean normalises the density)
+TAPERS = ("none", "hann")
 ARGS = {"signal": str, "a": str, "b": str, "at": str, "marker": str,
         "level": number, "level_a": number, "level_b": number, "low": number, "high": number,
         "t": number, "window": number, "after": number, "scale": number, "band": number, "before": number,
         "f": number, "dt": number, "gate": str, "points": number,
-        "edge": EDGES, "edge_a": EDGES, "edge_b": EDGES, "polarity": POLARITIES, "stat": STATS}
+        "edge": EDGES, "edge_a": EDGES, "edge_b": EDGES, "polarity": POLARITIES, "stat": STATS,
+        "taper": TAPERS}
 COMMON = ("after", "stat", "scale")
 
 Measure = namedtuple("Measure", "required optional stat fn")
@@ -383,7 +388,8 @@ def _sample(waves, d, where, after):
 def _density(waves, d, where, after):
     # one-sided density 2 |Y(f)|^2 / T of the record y (its mean over the gate removed: the
     # density of what varies), y zero outside the gate; Y by an FFT of the record resampled
-    # every dt and padded to twice its length (bins every 1/(2 T)), averaged over the band
+    # every dt, tapered (taper: hann; its power mean divided out) or not, and padded to twice
+    # its length (bins every 1/(2 T)), averaged over the band
     t, y = _wave(waves, d["signal"], where)
     dt = d["dt"]
     tu = np.arange(max(after, t[0]), t[-1], dt)
@@ -399,12 +405,13 @@ def _density(waves, d, where, after):
         return np.array([])
     yu = np.where(on, yu - yu[on].mean(), 0.0)
     span = len(tu) * dt
-    spec = np.fft.rfft(yu, 2 * len(tu)) * dt
+    w = np.hanning(len(tu)) if d.get("taper") == "hann" else np.ones(len(tu))
+    spec = np.fft.rfft(yu * w, 2 * len(tu)) * dt
     fr = np.fft.rfftfreq(2 * len(tu), dt)
     band = (fr >= d["f"] - d["band"]) & (fr <= d["f"] + d["band"])
     if not band.any():
         return np.array([])
-    return np.array([float(np.mean(2 * np.abs(spec[band]) ** 2 / span))])
+    return np.array([float(np.mean(2 * np.abs(spec[band]) ** 2 / span) / np.mean(w ** 2))])
 
 
 MEASURES = {
@@ -420,7 +427,7 @@ MEASURES = {
     "balance": Measure(("a", "b", "marker", "level"), (), "max", _balance),
     "level": Measure(("signal", "t"), (), "first", _level),
     "sample": Measure(("signal", "at", "level", "edge", "window"), (), "std", _sample),
-    "density": Measure(("signal", "f", "band", "dt"), ("gate", "level"), "first", _density),
+    "density": Measure(("signal", "f", "band", "dt"), ("gate", "level", "taper"), "first", _density),
     "settle": Measure(("signal", "at", "level", "edge", "band", "window"), (), "max", _settle),
     "step": Measure(("signal", "at", "level", "edge", "before", "window"), (), "maxabs", _step),
 }

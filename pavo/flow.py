@@ -50,14 +50,21 @@ def simulate(block, dut, view="sch", form="short", corners=None, spec=None, benc
     # the loop-gain bench runs on the DUT with the block's probe put in (written once)
     probe = b.probe
     probe_dut = (probed(b, dut, view) if probe and (not benches_run or probe["bench"] in benches_run) else None)
-    jobs = []
+    jobs, duts = [], {}
     for bench, corner, path in cases:
         if wanted and corner.name not in wanted:
             continue
         if benches_run and bench not in benches_run:
             continue
+        # the short form runs some benches at fewer corners or views (block.yaml short_form)
+        if view in ("sch", "pex") and (view not in b.bench_views(bench, form)
+                                       or not b.bench_corners(bench, form, [corner])):
+            continue
         rd = ngspice.run_dir(b.name, bench, corner.name, view)
-        jobs.append(((bench, corner.name), path, probe_dut if probe.get("bench") == bench else dut, rd))
+        if bench in b.standins and bench not in duts:
+            duts[bench] = standin_dut(b, dut, view, bench)
+        jobs.append(((bench, corner.name), path,
+                     probe_dut if probe.get("bench") == bench else duts.get(bench, dut), rd))
     raw = ngspice.run_many(jobs)
     res = {}
     for (bench, cname), figs in sorted(raw.items()):
@@ -106,6 +113,19 @@ def probed(block, dut, view):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(benches.insert_probe(Path(dut).read_text(), b.name, b.probe["net"], b.probe["instances"],
                                         where=str(dut)))
+    return out
+
+
+def standin_dut(block, dut, view, bench):
+    """The DUT netlist with the bench's stand-ins (block.yaml standins: the body of each
+    named subckt replaced by bench/<stand-in>.sub, its port line kept)."""
+    b = blocks.get(block)
+    text = Path(dut).read_text()
+    for sub, stem in b.standins[bench].items():
+        text = benches.insert_standin(text, sub, (b.dir / "bench" / f"{stem}.sub").read_text(), where=str(dut))
+    out = BUILD / b.name / "netlist" / f"{view}_{bench}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
     return out
 
 

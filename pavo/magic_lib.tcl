@@ -137,3 +137,103 @@ proc sstack {x y hi} {
     if {$hi >= 4} { C via3 $x $y 0.3 ; C m4 $x $y 0.5 }
     if {$hi >= 5} { C via4 $x $y 0.3 ; C m5 $x $y 0.5 }
 }
+
+# ---------------------------------------------------------------- subcells by their pins
+# A parent places a signed-off subcell as it is and routes to the pins the subcell's own
+# script wrote into its LEF ($outdir/<cell>.lef, drawn first by the flow), never to
+# coordinates copied from the subcell's script. lef_read reads the extent (ORIGIN, SIZE)
+# and every PIN's PORT RECTs, all in the subcell's own coordinates.
+proc lef_read {cell} {
+    global outdir pavo_lef
+    if {[info exists pavo_lef($cell,box)]} return
+    set fn [file join $outdir $cell.lef]
+    if {![file exists $fn]} { error "no $fn: the subcell's script writes it first" }
+    set f [open $fn]
+    set pin "" ; set layer "" ; set ox 0.0 ; set oy 0.0 ; set sx 0.0 ; set sy 0.0
+    while {[gets $f line] >= 0} {
+        set w [regexp -all -inline {\S+} $line]
+        switch -- [lindex $w 0] {
+            ORIGIN { set ox [lindex $w 1] ; set oy [lindex $w 2] }
+            SIZE   { set sx [lindex $w 1] ; set sy [lindex $w 3] }
+            PIN    { set pin [lindex $w 1] }
+            OBS    { set pin "" }
+            LAYER  { set layer [lindex $w 1] }
+            RECT   { if {$pin ne ""} { lappend pavo_lef($cell,$pin) [list {*}[lrange $w 1 4] $layer] } }
+            END    { if {[lindex $w 1] eq $pin} { set pin "" } }
+        }
+    }
+    close $f
+    # Magic writes ORIGIN = minus the lower-left of the cell's extent
+    set pavo_lef($cell,box) [list [expr {-$ox}] [expr {-$oy}] [expr {$sx - $ox}] [expr {$sy - $oy}]]
+}
+# pin rectangle {x1 y1 x2 y2} of a subcell in its own coordinates (k: which RECT of the pin)
+proc subpin {cell pin {k 0}} {
+    global pavo_lef
+    lef_read $cell
+    if {![info exists pavo_lef($cell,$pin)]} { error "$cell.lef has no pin $pin" }
+    return [lrange [lindex $pavo_lef($cell,$pin) $k] 0 3]
+}
+# a subcell's extent {x1 y1 x2 y2} (the LEF's SIZE at its ORIGIN), own coordinates
+proc subbox {cell} {
+    global pavo_lef
+    lef_read $cell
+    return $pavo_lef($cell,box)
+}
+# Magic's getcell orientations as x' = a x + b y, y' = c x + d y (checked against the
+# placed bounding boxes): {a b c d}
+array set pavo_orient {0 {1 0 0 1} 90 {0 1 -1 0} 180 {-1 0 0 -1} 270 {0 -1 1 0}
+                       h {-1 0 0 1} v {1 0 0 -1} 90h {0 -1 -1 0} 90v {0 1 1 0}}
+# rectangle through matrix m and offset (dx, dy), normalised, rounded to 1 nm
+proc orect {m x1 y1 x2 y2 dx dy} {
+    lassign $m a b c d
+    set xs {} ; set ys {}
+    foreach {x y} [list $x1 $y1 $x2 $y2] {
+        lappend xs [expr {round(($a * $x + $b * $y + $dx) * 1000) / 1000.0}]
+        lappend ys [expr {round(($c * $x + $d * $y + $dy) * 1000) / 1000.0}]
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                 [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+# place subcell `cell` as instance `inst` in orientation `orient` with the lower-left of
+# its (turned) extent at (x, y); returns the placed extent. ipin/ibox answer for it.
+proc putcell {cell inst x y {orient 0}} {
+    global pavo_orient pavo_inst
+    set m $pavo_orient($orient)
+    lassign [orect $m {*}[subbox $cell] 0 0] bx by
+    set dx [expr {round(($x - $bx) * 1000) / 1000.0}]
+    set dy [expr {round(($y - $by) * 1000) / 1000.0}]
+    box values ${dx}um ${dy}um ${dx}um ${dy}um
+    getcell $cell $orient child 0 0 parent ${dx}um ${dy}um
+    identify $inst
+    select clear
+    set pavo_inst($inst) [list $cell $m $dx $dy]
+    return [ibox $inst]
+}
+# a placed instance's extent, and its pin rectangle, in the parent's coordinates
+proc ibox {inst} {
+    global pavo_inst
+    lassign $pavo_inst($inst) cell m dx dy
+    return [orect $m {*}[subbox $cell] $dx $dy]
+}
+proc ipin {inst pin {k 0}} {
+    global pavo_inst
+    lassign $pavo_inst($inst) cell m dx dy
+    return [orect $m {*}[subpin $cell $pin $k] $dx $dy]
+}
+# centre of a rectangle {x1 y1 x2 y2}
+proc rcx {r} { return [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] }
+proc rcy {r} { return [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}] }
+
+# net label without a port: a poly scrap with a contact, tied up to an M3 wire at (x, y)
+# (poly has no text layer in the GDS, so KLayout makes no pin of it; Magic names the net)
+proc plabel {name x y} {
+    C poly $x $y 0.5
+    C m1 $x $y 0.5
+    C pc $x $y 0.16
+    C via1 $x $y 0.3
+    C m2 $x $y 0.5
+    C via2 $x $y 0.3
+    C m3 $x $y 0.5
+    box values ${x}um [expr {$y + 0.2}]um ${x}um [expr {$y + 0.2}]um
+    label $name c poly
+}

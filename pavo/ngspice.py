@@ -8,6 +8,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -58,9 +59,17 @@ def run(deck_path, dut_netlist, rundir):
     shutil.copyfile(dut_netlist, rundir / "dut.spice")
     shutil.copyfile(deck_path, rundir / "deck.cir")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent))
-    p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=rundir, env=env,
-                       capture_output=True, text=True)
-    out = p.stdout + p.stderr
+    # read as it runs: a long bench's progress lines (`PAVO_PROGRESS ...`, a Monte Carlo's
+    # runs done of total) go to stderr at once, named by the run folder (bench, corner, view)
+    p = subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=rundir, env=env,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    lines = []
+    for line in p.stdout:
+        lines.append(line)
+        if line.startswith("PAVO_PROGRESS "):
+            print(f"{rundir}: {line[len('PAVO_PROGRESS '):].strip()}", file=sys.stderr, flush=True)
+    p.wait()
+    out = "".join(lines)
     (rundir / "ngspice.log").write_text(out)
     where = f"{deck_path} (run in {rundir})"
     if p.returncode != 0:

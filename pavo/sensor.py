@@ -56,15 +56,15 @@ def gate_cap(w, l, lov, cox):
     return (2.0 / 3.0 * l + 2 * lov) * w * cox
 
 
-def subckt(s: Sensor) -> str:
+def subckt(s: Sensor, name: str = "mems_sensor") -> str:
     """SPICE subcircuit: ports VM VMN (modulation drives) SP SN (sense nodes)."""
     return f"""* MEMS sensor: differential half bridges C0+-dC, parasitic Cp (bench part)
-.subckt mems_sensor VM VMN SP SN
+.subckt {name} VM VMN SP SN
 Ca VM SP {s.c0 + s.dc:.6g}
 Cb VMN SP {s.c0 - s.dc:.6g}
 Cc VM SN {s.c0 - s.dc:.6g}
 Cd VMN SN {s.c0 + s.dc:.6g}
 Cps SP 0 {s.cp:.6g}
 Cpn SN 0 {s.cp:.6g}
-.ends mems_sensor
+.ends {name}
 """

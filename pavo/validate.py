@@ -77,7 +77,8 @@ def check(spec):
         # of the block, a DRC rule looks like one
         for f in faults.of_block(b):
             if f.check == "rows":
-                bad = [x for x in f.args if x not in rows or rows[x].kind != "binding"]
+                measured = {sid for sid in blk.measures.values()}
+                bad = [x for x in f.args if (x not in rows or rows[x].kind != "binding") and x not in measured]
                 if bad:
                     raise SpecError(f"{f.path}: caught by: rows {' '.join(bad)}: not a binding row of block {b}")
             if f.check == "drc":
@@ -88,6 +89,10 @@ def check(spec):
             if sub not in have or sub == b:
                 raise SpecError(f"{src}: layout.subcells: '{sub}' is not another block")
         system = {r.id for r in spec.system}
+        for rid, sid in blk.measures.items():
+            if rid not in rows or sid not in system:
+                raise SpecError(f"{src}: measures.{rid}: '{rid}' must be a spec row of block {b} and '{sid}' "
+                                f"a system row of {spec.path}")
         for rid, sid in blk.system.items():
             sid = sid if isinstance(sid, str) else sid[0]
             if rid not in rows or sid not in system:

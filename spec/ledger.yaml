@@ -244,6 +244,9 @@
   brief: "The kickback from reset is shown in a transient."
   evidence:
     - row: rst_diode.kickback
+    # the whole front end's transient around a reset, and its picture in the datasheet
+    - row: front_a.kick_node
+    - file: docs/front_a_kick.png
 
 - id: bench_generator
   brief: "The bench generator writes its inputs to tests/cases."

@@ -62,8 +62,11 @@ def test_mc_deck_has_fixed_seed_then_reset(spec, block):
     assert text.index("setseed 11") < text.index("\n  reset") and "_mismatch" in text
 
 
-@pytest.mark.parametrize("nblock", [b for b in blocks.names() if "noise" in blocks.load(b).benches])
+@pytest.mark.parametrize("nblock", [b for b in blocks.names() if "noise" in blocks.load(b).benches
+                                    and not (blocks.load(b).dir / "bench" / "noise.ctl").exists()])
 def test_noise_deck_is_sensor_referred_with_a_noisy_bias(spec, nblock):
+    """The shared noise bench (a block's own noise.ctl is its own: front_a's static bench
+    biases the sense nodes noiselessly and adds the reset's noise in its chopped bench)."""
     text = benches.deck(nblock, "noise", spec.corners("short")[0])
     assert "noisy=0" not in text
     assert "let noise_nv = onoise_spectrum/ac1.hvm_f0*0.0666667*1e9" in text
@@ -151,3 +154,17 @@ def test_rshunt_follows_the_block(spec):
     assert not re.search(r"rshunt", benches.deck("dda_in", "op", c), re.I)
 
 
+
+
+def test_progress_lines_go_to_stderr_as_they_come(tmp_path, capsys):
+    """A long bench's `PAVO_PROGRESS` lines reach stderr named by the run folder (the
+    runner reads ngspice's output as it comes), and the figures are read as before."""
+    deck = tmp_path / "progress.cir"
+    deck.write_text("* progress\n* expect: done\n.include dut.spice\nV1 in 0 1\nX1 in out divider\n"
+                    ".control\nlet k = 0\nrepeat 3\n  let k = k + 1\n  echo PAVO_PROGRESS mc run $&k of 3\nend\n"
+                    "op\necho PAVO done = 1\n.endc\n.end\n")
+    figs = ngspice.run(deck, CASES / "runner" / "dut_divider.spice", tmp_path / "run")
+    err = capsys.readouterr().err
+    assert figs == {"done": 1.0}
+    assert [l.split(": ", 1)[1] for l in err.splitlines() if "mc run" in l] == [f"mc run {k} of 3" for k in (1, 2, 3)]
+    assert all(str(tmp_path / "run") in l for l in err.splitlines() if "mc run" in l)

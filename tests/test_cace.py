@@ -28,6 +28,18 @@ CORNER_KEYS = ("corners.mos", "corners.vdd", "corners.cap")
 EXCEPTIONS = "not_in_cace"      # template key: {spec row id: why CACE cannot measure it}
 
 
+@pytest.fixture(autouse=True)
+def _cace_bench_built(request):
+    """A block with no CACE template yet (its cace/README.md says why) fails these tests as
+    a listed miss: xfail, which the ledger's `cace` item reads as not built (make unmet)."""
+    block = getattr(getattr(request.node, "callspec", None), "params", {}).get("block")
+    if block is not None and not cace_sheet.template_path(block).exists():
+        why = cace_sheet.cace_dir(block) / "README.md"
+        if not why.exists():
+            pytest.fail(f"{cace_sheet.template_path(block)}: no CACE template and no cace/README.md saying why")
+        pytest.xfail(f"block {block} has no CACE bench yet: {why.read_text().strip().splitlines()[0]}")
+
+
 def _at(d, path):
     for k in path:
         d = d[k]

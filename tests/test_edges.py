@@ -535,3 +535,21 @@ def test_an_edge_with_too_few_samples_is_unresolved(waves):
         one(waves, **d, points=40)
     with pytest.raises(SimError, match=r"the fall at .* fewer than 100: unresolved"):
         one(waves, **dict(d, measure="fall"), points=100)
+
+
+def test_a_hann_taper_keeps_the_white_level_and_stops_the_leak():
+    """taper: hann divides out its power mean, so white noise reads the same density; a
+    strong slow ramp (a low-frequency component far below the band) leaks into a band at
+    1 MHz through the untapered record's sidelobes and not through the tapered one's;
+    an unknown taper is refused by the declaration check."""
+    w = _noise_waves()
+    d = dict(measure="density", signal="v(w)", f=1e6, band=0.5e6, dt=10 * NS)
+    white = 2 * 1e-3 ** 2 * 10 * NS
+    assert edges.measure_all(w, {"f": dict(d, taper="hann")}, "t")["f"] == pytest.approx(white, rel=0.05)
+    t = w["time"]
+    slow = dict(w, **{"v(w)": w["v(w)"] * 1e-3 + 1.0 * np.sin(2 * np.pi * 2e3 * t)})
+    plain = edges.measure_all(slow, {"f": d}, "t")["f"]
+    hann = edges.measure_all(slow, {"f": dict(d, taper="hann")}, "t")["f"]
+    assert hann == pytest.approx(white * 1e-6, rel=0.1) and plain > 10 * hann
+    with pytest.raises(SpecError, match="taper"):
+        edges.check({"f": dict(d, taper="blackman")}, "t")

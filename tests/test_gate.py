@@ -129,16 +129,27 @@ def test_passing_figures_pass(tmp_path):
         assert gate(tmp_path, b, passing(b)) == 0
 
 
+def held_at(block, row):
+    """(corner, views) where the short form holds a row: the last of the CI corners its bench
+    runs at (ss_3v0_wcs for most; tt for a bench the block's short_form keeps at tt), on the
+    views it runs on."""
+    b = blocks.load(block)
+    corners = b.bench_corners(row.bench, "short", SPEC.corners("short"))
+    return corners[min(1, len(corners) - 1)].name, b.bench_views(row.bench, "short")
+
+
 @pytest.mark.parametrize("view", ["sch", "pex"])
 @pytest.mark.parametrize("block,row,side,past,inside", edges())
 def test_row_edge(tmp_path, block, row, side, past, inside, view):
     r = {x.id: x for x in SPEC.rows(block)}[row]
+    corner, views = held_at(block, r)
     for value, rc in ((past, 1), (inside, 0)):
         data = passing(block)
         if r.bench == "layout":
             data["signoff"][r.figure] = value
         else:
-            data[view]["ss_3v0_wcs"][r.figure] = value
+            # a view the short form does not run the row's bench on has no line: the other one
+            data[view if view in views else views[0]][corner][r.figure] = value
         assert gate(tmp_path, block, data) == rc, f"{row} {side} = {value} ({view}) should exit {rc}"
 
 
@@ -185,7 +196,8 @@ def test_a_figure_that_is_not_finite_fails(tmp_path, block, value):
         if row.bench == "layout":
             data["signoff"][row.figure] = value
         else:
-            data["pex"]["tt_3v3_typ"][row.figure] = value
+            corner, views = held_at(block, row)
+            data[views[-1]][corner][row.figure] = value
         assert gate(tmp_path, block, data) == 1, (row.id, value)
 
 
@@ -193,9 +205,17 @@ def test_a_figure_that_is_not_finite_fails(tmp_path, block, value):
                                                 for b in blocks.names() for rid in blocks.load(b).cross])
 def test_cross_check_edge(tmp_path, block, rid, fig, tol):
     lim = SPEC.checks[tol]
+    b = blocks.load(block)
+    # where the line is: ff on the extracted view, or for a block's own figure the last corner
+    # and view of the bench that derives it (block.yaml short_form)
+    bench = next((bn for bn in b.benches if fig in b.derived(bn)), None)
+    corner, view = "ff_3v6_bcs", "pex"
+    if bench:
+        corner = b.bench_corners(bench, "short", SPEC.corners("short"))[-1].name
+        view = b.bench_views(bench, "short")[-1]
     for value, rc in ((lim * (1 + EPS), 1), (lim * (1 - EPS), 0), (float("nan"), 1)):
         data = passing(block)
-        data["pex"]["ff_3v6_bcs"][fig] = value
+        data[view][corner][fig] = value
         assert gate(tmp_path, block, data) == rc, (rid, value)
 
 
@@ -265,13 +285,17 @@ def test_a_verdict_belongs_to_the_layout_it_judged(tmp_path, block):
 
 
 def test_missing_figure_and_missing_corner_fail(tmp_path):
+    """The first gated simulated row's figure missing at its corner fails; so does that
+    corner missing from the extracted results."""
     for b in blocks.names():
+        row = next(r for r in SPEC.rows(b) if r.kind == "binding" and r.bench != "layout")
+        corner, views = held_at(b, row)
         data = passing(b)
-        del data["sch"]["tt_3v3_typ"][SPEC.rows(b)[0].figure]
-        assert gate(tmp_path, b, data) == 1
+        del data[views[0]][corner][row.figure]
+        assert gate(tmp_path, b, data) == 1, b
         data = passing(b)
-        del data["pex"]["ff_3v6_bcs"]
-        assert gate(tmp_path, b, data) == 1
+        del data[views[-1]][corner]
+        assert gate(tmp_path, b, data) == 1, b
 
 
 def test_unmet_list_counts_and_release_rule(tmp_path):
@@ -326,9 +350,10 @@ def test_a_listed_missed_fault_is_on_the_unmet_list(monkeypatch):
 
 
 def test_the_listed_misses_are_the_patches_known_misses():
-    """Read from tests/faults/ as committed: chop_demod's 4x gate alone, today."""
+    """Read from tests/faults/ as committed: chop_demod's 4x gate, and front_a's two chain faults
+    (the 4x modulator gate, the tail at a quarter), today."""
     from pavo import faults
-    assert [f for f, _ in faults.missed()] == ["chop_demod.wide_switch"]
+    assert [f for f, _ in faults.missed()] == ["chop_demod.wide_switch", "front_a.switch_4x", "front_a.tail_quarter"]
 
 
 def test_worst_is_max_of_max_rows_and_min_of_min_rows():

@@ -34,11 +34,12 @@ def test_extraction_only_costs(block, sch_results, pex_results, corner):
 def test_gate_passes_and_no_figure_is_unmet(spec, block, sch_results, pex_results, signed_off):
     """Signed off and simulated in both views, the block's every gated line passes: the
     gate exits 0 and the block leaves nothing on the list of unmet figures (what the
-    brief asks beyond it is the ledger's)."""
+    brief asks beyond it is the ledger's, and a system row the block measures is the
+    system's line: listed, gating only after a release)."""
     lines = check.lines(spec, block)
     print(check.fmt_table(lines))
     assert lines and check.gate(spec, lines) == 0
-    assert check.unmet(spec, lines) == []
+    assert check.unmet(spec, [l for l in lines if l.block == block]) == []
     assert check.fmt_unmet([]).splitlines()[-1] == "unmet: 0 (0 figures, 0 not built, 0 missed)"
 
 

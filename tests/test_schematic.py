@@ -1,5 +1,6 @@
 """Every block on its schematic at the CI corners: every row of its budget
 holds, the figures are rebuilt by independent paths (the planted faults: test_faults)."""
+import dataclasses
 import re
 
 import pytest
@@ -53,6 +54,10 @@ def test_a_row_faults_misses_are_its_own(spec, block, sch_results, planted):
     """Every binding row a planted row fault (tests/faults/<block>/, `caught by: rows`) fails at
     tt passes on the clean schematic at the same corner: each miss it reports is the fault's."""
     rows = {r.id: r for r in spec.rows(block)}
+    # a system row the block measures (block.yaml measures) is held on the block's figure
+    b = blocks.load(block)
+    rows.update({s.id: dataclasses.replace(s, figure=rows[rid].figure) for rid, sid in b.measures.items()
+                 for s in spec.system if s.id == sid})
     for (b, name), (verdict, line, res) in planted.items():
         if b != block or "failed" not in res:
             continue

@@ -6,6 +6,7 @@ run with the copy first on PYTHONPATH and PAVO_BLOCKS / PAVO_BUILD / PAVO_SPEC p
 it (tests/faults/harness.py sets them), so that `pavo` here is the patched copy's. Prints
 one line `PAVO-FAULT <json>` with what was measured; the harness judges it. Any failure
 of a step is an exception: a non-zero exit and no result line."""
+import dataclasses
 import json
 import re
 import subprocess
@@ -31,6 +32,12 @@ def rows(block, names):
     <value> <unit>' (the test holds each against the clean schematic)."""
     spec = specmod.load()
     binding = [r for r in spec.rows(block) if r.kind == "binding"]
+    # a system row the block measures (block.yaml measures) is held like a row of its own:
+    # the system limit on the block's figure, from the block's bench
+    b = blocks.load(block)
+    own = {r.id: r for r in spec.rows(block)}
+    binding += [dataclasses.replace(s, bench=own[rid].bench, figure=own[rid].figure, block=block)
+                for rid, sid in b.measures.items() for s in spec.system if s.id == sid and s.kind == "binding"]
     unknown = [n for n in names if n not in {r.id for r in binding}]
     if unknown:
         sys.exit(f"caught by: rows {' '.join(unknown)}: not a binding row of {block} in the spec")

@@ -1,0 +1,95 @@
+* expect: e10k_nv e1m_nv noise_slope psd_noise_1m trn_done
+.control
+set num_threads=1
+set filetype=ascii
+set wr_singlescale
+* The noise bench's step (b), checked at 1 MHz: the lumped sources sized from .noise on the
+* held case (bench/held_noisy.cir, every switch in one state), then a transient of the same
+* held case with only those sources (a transient adds no device noise), its output density
+* from an FFT (block.yaml edges.trn) against .noise's over the same band, 0.5 to 1.5 MHz.
+let t0 = vector(2)
+let z0 = vector(2)*0
+settype time t0
+setscale t0
+wrdata noise.txt z0 z0 z0 z0 z0 z0 z0 z0 z0 z0
+* .noise referred to the lumped source Vnt: white w from 1 MHz; below, the servo's high-pass
+* makes the density fall faster than 1/f, so the low-frequency part is A/f^al with al from
+* the 5 and 15 kHz points and A through 10 kHz: e(f)^2 = w + A/f^al (0.5 <= al <= 1.9)
+noise v(x1.dp,x1.dn) vnt lin 3 5k 15k
+setplot noise1
+let e5 = inoise_spectrum[0]
+let e10 = inoise_spectrum[1]
+let e15 = inoise_spectrum[2]
+noise v(x1.dp,x1.dn) vnt lin 2 1meg 2meg
+setplot noise3
+let e1m = inoise_spectrum[0]
+let ww = e1m^2
+let al = ln((noise1.e5^2 - ww)/(noise1.e15^2 - ww))/ln(3)
+if al < 0.5
+  let al = 0.5
+end
+if al > 1.9
+  let al = 1.9
+end
+let aa = (noise1.e10^2 - ww)*(10e3^al)
+if aa < 0
+  let aa = 0
+end
+let e10k_nv = noise1.e10*1e9
+let e1m_nv = e1m*1e9
+let noise_slope = al
+echo PAVO e10k_nv = $&e10k_nv
+echo PAVO e1m_nv = $&e1m_nv
+echo PAVO noise_slope = $&noise_slope
+* .noise's output density over the band the FFT averages (nV^2/Hz)
+noise v(x1.dp,x1.dn) vnt lin 41 0.5meg 1.5meg
+setplot noise5
+let psd_noise_1m = mean(onoise_spectrum^2)*1e18
+echo PAVO psd_noise_1m = $&psd_noise_1m
+setplot const
+* the record: 20 ns a sample (the transient's largest step; the white density is flat to
+* well above the band, 1/(2 dt) = 25 MHz), 100 us. At 40 ns the check read 1.0 dB low
+* (0.2 dB at 20 ns, 0.2 at 10 ns)
+let dt = 20n
+let ns = floor(100u/dt) + 2
+let tv = vector(ns)*dt
+settype time tv
+setscale tv
+setseed {mc_seed}
+* the nine sections calibrated at 10 kHz: their sum there with unit weights, so that the
+* bank gives A/f^al exactly at 10 kHz (for a slope near 2 the nine alone fall short by up to
+* 3 dB: the power of the poles below 1 kHz is missing)
+let bank = 0
+foreach fk 1e3 3.16228e3 1e4 3.16228e4 1e5 3.16228e5 1e6 3.16228e6 1e7
+  let bank = bank + 1/($fk^noise3.al)/(1 + (10e3/$fk)^2)
+end
+let c1f = 1/(10e3^noise3.al)/bank
+let g0 = sgauss(tv)*sqrt(noise3.ww/(2*dt))
+let g1 = sgauss(tv)*sqrt(noise3.aa*c1f/(1e3^noise3.al)/(2*dt))
+let g2 = sgauss(tv)*sqrt(noise3.aa*c1f/(3.16228e3^noise3.al)/(2*dt))
+let g3 = sgauss(tv)*sqrt(noise3.aa*c1f/(1e4^noise3.al)/(2*dt))
+let g4 = sgauss(tv)*sqrt(noise3.aa*c1f/(3.16228e4^noise3.al)/(2*dt))
+let g5 = sgauss(tv)*sqrt(noise3.aa*c1f/(1e5^noise3.al)/(2*dt))
+let g6 = sgauss(tv)*sqrt(noise3.aa*c1f/(3.16228e5^noise3.al)/(2*dt))
+let g7 = sgauss(tv)*sqrt(noise3.aa*c1f/(1e6^noise3.al)/(2*dt))
+let g8 = sgauss(tv)*sqrt(noise3.aa*c1f/(3.16228e6^noise3.al)/(2*dt))
+let g9 = sgauss(tv)*sqrt(noise3.aa*c1f/(1e7^noise3.al)/(2*dt))
+* every record starts at 0: the transient's operating point is the .noise one's (a first
+* sample of some mV through the 1/f sections' DC path left the extracted netlist's op unsolved)
+let g0[0] = 0
+let g1[0] = 0
+let g2[0] = 0
+let g3[0] = 0
+let g4[0] = 0
+let g5[0] = 0
+let g6[0] = 0
+let g7[0] = 0
+let g8[0] = 0
+let g9[0] = 0
+wrdata noise.txt g0 g1 g2 g3 g4 g5 g6 g7 g8 g9
+reset
+tran 20n 100u 0 20n
+let x = v(x1.dp)-v(x1.dn)
+write trn.raw x
+echo PAVO trn_done = 1
+.endc

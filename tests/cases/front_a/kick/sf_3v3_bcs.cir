@@ -1,0 +1,61 @@
+* PAVO front_a bench=kick corner=sf_3v3_bcs (written by pavo.benches; regenerate, do not edit)
+* expect: kick_done
+.lib cornerMOShv.lib mos_sf
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
+.include dut.spice
+.param vdd=3.3 vcm=1.4 cload=2e-13
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vcm}
+* MEMS sensor: differential half bridges C0+-dC, parasitic Cp (bench part)
+.subckt mems_sensor_bal VM VMN SP SN
+Ca VM SP 2e-14
+Cb VMN SP 2e-14
+Cc VM SN 2e-14
+Cd VMN SN 2e-14
+Cps SP 0 2e-14
+Cpn SN 0 2e-14
+.ends mems_sensor_bal
+* front_a front end, framed (clkgen's body replaced by bench/clk_frame.sub: clkgen's own
+* frame as ideal sources, a reset every 16 chopper periods): VR = {vcm}, VH and VL = VR +- 1 V
+* (the sensor model's Vm), the balanced sensor (dC = 0: nothing but offset at the output),
+* {cload} on each drive electrode and each output. In series with each side of the sensor a
+* test signal v(vsig)/4 (v(vm) - v(vmn)), 0 unless a bench sets vsig (a square wave in step
+* with the modulation, as a sensor dC gives: v_oc = +-vsig; bench/mc.ctl reads the chopped
+* gain with it). The sense nodes start at their reset
+* level (.ic, so that the servo starts from its operating point with the nodes where the
+* resets hold them); the frame starts at t = 0 with the first reset at 0.63 us
+Vvr vr 0 {vcm}
+Vvh vh 0 {vcm+1}
+Vvl vl 0 {vcm-1}
+Vclk clk 0 0
+Vsig vsig 0 0
+Xs vm vmn spx snx mems_sensor_bal
+Bsp sp spx V = v(vsig)/4*(v(vm)-v(vmn))
+Bsn sn snx V = -v(vsig)/4*(v(vm)-v(vmn))
+X1 vdd vss clk vh vl vr vm vmn sp sn outp outn front_a
+CLm vm 0 {cload}
+CLmn vmn 0 {cload}
+CLp outp 0 {cload}
+CLn outn 0 {cload}
+.ic v(sp)={vcm-0.1} v(sn)={vcm-0.1}
+.nodeset v(x1.ap)={vdd-1.0} v(x1.an)={vdd-1.0}
+.control
+set num_threads=1
+set filetype=ascii
+* Reset kickback in time: bench/framed.cir from its operating point through the first reset
+* (RSTB low 627-877 ns) and 3 us after the release, 1 ns steps at most. The sense nodes, their
+* common mode and difference, and the output after the low-pass go to the raw file; the kick
+* and its settling are read there (block.yaml edges.kick).
+tran 1n 4u 0 1n
+let n_rstb = v(x1.rstb)/v(vdd)
+let spn = (v(sp)+v(sn))/2
+let spd = v(sp)-v(sn)
+let vout = v(outp)-v(outn)
+let vocm = (v(outp)+v(outn))/2
+let vamp = v(x1.ap)-v(x1.an)
+write kick.raw n_rstb spn spd vout vocm vamp v(sp) v(sn)
+echo PAVO kick_done = 1
+.endc
+.end

@@ -439,35 +439,50 @@ two phases pass), `sample` (a held value after each edge) and `density` (one-sid
 density of a signal, gated, over a band), a `points` guard on `rise` and `fall`, and `before`
 on `charge`; each held by `tests/test_edges.py` against analytic waveforms.
 
-## front_a: desk figures ahead of the block (issue 18)
+## front_a today (issue 18)
 
-Measured by hand on the chained schematic netlists (clkgen, chop_mod, the sensor model, rst_diode,
-amp_a, chop_demod into 200 fF), tt, 3.3 V, before front_a exists; to be redone by its benches:
+Topology A whole: clkgen, chop_mod, rst_diode, amp_a (AUX2 held at its own VCM) and
+chop_demod with an rhigh-MIM output low-pass, one hierarchical cell laid out whole
+(144.46 x 108.96 um = 15 740 um2, the five signed-off cells placed by their LEF pins, full
+DRC 0, LVS match with pins and sizes). Its design notes, the benches and why each is built so:
+`blocks/front_a/README.md`. It measures four of the brief's system rows (`block.yaml
+measures`): each is a line of the system row in `make check` and `make unmet`, held to the
+system limit, listed when it misses and failing CI only after a release.
 
-- **Run time of the chopped transient** (one ngspice thread, print step 2 ns): 7.4 s per us with
-  clkgen at transistor level, 1.1 s per us with ideal phases in its place, 2.2 s per us with
-  ideal phases and the extracted netlists of the four other blocks. clkgen's own edges are
-  85 % of the chain's time: a 40-run Monte Carlo fits the CI budget only with ideal phases
-  (clkgen's timing is held by its own rows).
-- **Offset, one mismatch sample** (seed 11, balanced sensor, ideal phases, a reset every 16 us):
-  the demodulated output averaged over 16 us windows starting at 0.3, 4.3, 12.3 and 20.3 us:
-  -1204, -128, -90 and -61 uV; the two halves of the last window -62 and -62 uV. From the
-  operating point it settles in about 20 us (the servo's time constant), so a run is ~36 us:
-  ~30 s, 40 runs ~10 min on 2 cores. Referred to the sensor (15.4): about -4 uV. The same
-  sample's DC at the DDA's output, before the demodulator: -8.4 mV (amp_a's offset_out
-  sigma is 6.5 mV): the chopper suppresses it about 140 times.
-- **The 4x switch in the chain** (chop_demod's D1 gate INP -> OUTP 4x wide with the 2u/4u
-  gates of before issue 27, no mismatch, balanced sensor): +198 uV at the demodulator's
-  output, 13 uV at the sensor, a third of what chop_demod's own bench (67 kOhm source) gives;
-  the same 4x on a chop_mod gate: 0 (a balanced bridge takes the electrodes' injection as
-  common mode). Against the system row's 200 uV the chain's offset row cannot catch it unless
-  the chain's own figure sits within 13 uV of the limit; with the re-sized gates chop_demod's
-  own offset row (20 uV) no longer catches it either (17.3 uV): a listed miss.
-- **Static noise** (.noise with P1, D1 on, the reset switch off, no rshunt and no 1 Gohm
-  stand-in: the sense nodes sit at 1.3993 V by the off switch alone): 23.8 nV/rtHz referred to
-  the sensor at 1 MHz (44.8 at 100 kHz, 16.1 at 10 MHz); the gain from v_oc to the
-  demodulator's output 0.886 per volt of Vm (22.5 dB). With rshunt the floating sense nodes
-  sit at 0 V at DC and the gain collapses (0.015): front_a's decks cannot carry it.
+Figures of the schematic, short form (`make sim BLOCK=front_a` on this issue's tree just
+before its commit; tt / ss_3v0_wcs / ff_3v6_bcs; the transients at tt only; the extracted
+view's are in `docs/front_a.md`):
+
+| figure | tt | ss | ff | system row |
+|---|---:|---:|---:|---|
+| supply current, one frame, clock drive included (uA) | 176.0 | 139.1 | 220.9 | <= 400 |
+| unchopped -3 dB bandwidth, v_oc to DP-DN (MHz) | 42.9 | 38.2 | 48.9 | >= 3 |
+| gain v_oc to DP-DN at 1 MHz, held (dB) | 22.19 | 21.54 | 22.66 | (the VGA adds the rest of 40) |
+| .noise, held, at 1 MHz, referred to v_oc (nV/rtHz) | 23.55 | 25.22 | 22.12 | |
+| chopped noise, 4-76 kHz after the low-pass, with the reset's kT/C (nV/rtHz) | 49.9 | | | <= 60 |
+| residual offset, 40 runs, second frame (uV) | 17.5 | | | <= 200 |
+| offset before chopping, same runs (uV) / suppression | 1360 / 78 | | | |
+| trnoise sources vs .noise, 0.5-1.5 MHz / 5-15 kHz (dB) | 0.15 / 0.73 | | | (the row: <= 1) |
+| reset kick, sense nodes' common mode at release (mV) | 7.6 | | | |
+
+**The chopped figure is a statistical estimate, and the reset's kT/C is most of it.** The
+record is 128 us: over 4-76 kHz a handful of independent FFT estimates, so the figure moves
+by tens of percent with the record. The same deck, untapered, read 62 nV/rtHz: the
+rectangular window leaked the frame's strong lines into the band (the Hann taper is now the
+bench's). With 10 ns steps and the sources of an earlier fit, the amplifier's sources alone
+gave 28 nV/rtHz and the kT/C alone 65 (Hann; by hand from the bench's deck). Each release
+leaves a fresh 172 uV on each node, 400 uV referred to v_oc; held over a frame it is a step
+at the DDA's input, which the servo's high-pass (its corner in the tens of kHz, amp_a's hp
+row) turns into a pulse of a few microseconds that the demodulator's frame (two rest slots
+after the reset, then alternating halves) does not average out. A slower servo (the step
+stays a DC over the frame, which the balanced frame cancels) or a frame that rests the
+demodulator over the pulse are the designs to try next; a longer record is what the figure
+needs first.
+
+**The residual offset needs two frames.** The servo starts from the unchopped operating
+point; over the same 40 draws (tt, schematic, 20 ns steps) the first frame's mean (5-21 us)
+gave 12.5 uV at the sensor, the second (21-37 us) 17.7 and the third (37-53 us) 17.6: each
+run is 37 us and is read over its second frame (with 50 ns steps: 17.5 uV).
 
 ## How a figure is held
 

@@ -1,0 +1,137 @@
+# front_a: design notes
+
+Topology A whole (Wu, Fedder, Carley, ISSCC 2002, Fig. 26.2.1): clkgen → chop_mod (the
+sensor's square-wave drive, VM/VMN between VH and VL) → the sensor's sense nodes SP/SN,
+reset to VR by rst_diode every 16 chopper clocks → amp_a (the dda with its DC-offset servo;
+AUX2 held at amp_a's own VCM, the quiet level, until the attenuator exists) → chop_demod →
+an rhigh-MIM low-pass at the output. Pins: VDD VSS CLK VH VL VR VM VMN SP SN OUTP OUTN.
+
+## The output low-pass
+
+Four rhigh bodies (w 0.5 µm, l 43 µm, 127 kΩ each, offset_loop's drawn size) in series on
+each side, 508 kΩ, and one cap_cmim of 26 × 26 µm (about 1.0 pF) across OUTP/OUTN: a
+differential pole at 1/(2π · 1.016 MΩ · 1 pF) ≈ 157 kHz. After demodulation the signal
+sits at baseband and the amplifier's noise and offset at 1 MHz and its odd harmonics; the
+pole takes the 2 MHz ripple down by about 22 dB and leaves the signal band alone. The
+unchopped bandwidth (a system row) is read before it, at the demodulator's output DP/DN:
+the low-pass belongs to the baseband output, not to the amplifier whose bandwidth the row
+asks.
+
+## Benches and why each is built so
+
+| bench | front end | clkgen's body | what it gives |
+|---|---|---|---|
+| idd | framed | clk_frame | supply current over one 16 µs frame, plus the charge the clock's ideal drivers give the switches' gates |
+| bw | held | clk_held | gain from v_oc to DP-DN at 1 MHz and the -3 dB point above it |
+| noise | held | clk_held | step (a): .noise, every switch in one state, referred to v_oc through the sensor (k_oc) |
+| trn, trnlf | held_noisy | clk_held | step (b): the lumped sources against .noise by an FFT, 0.5-1.5 MHz and 5-15 kHz |
+| chop | noisy | clk_frame | step (c): the chopped transient with the sources and the reset's kT/C; the chopped gain |
+| mc | framed | clk_frame | the residual offset: 40 mismatch runs of the chopped transient |
+| kick | framed | clk_frame | the reset's kick in time |
+| sysoff | framed | clk_frame | the offset without mismatch: on the extracted netlist, the layout's share |
+
+**clkgen stands in.** The whole netlist with clkgen at transistor level found no operating
+point at tt (gmin and source stepping failed; nodesets on the sense nodes and the amplifier's
+outputs did not help), and its 38 cells took 7 s per simulated microsecond of front_a against
+0.8 s with ideal sources. Each bench replaces clkgen's body (`block.yaml standins`,
+`pavo.benches.insert_standin`, the port line kept so the same stand-in serves the extracted
+netlist): `clk_held` holds every switch in one state, `clk_frame` replays clkgen's own frame,
+edge by edge, from its tran bench at tt (`bench/frame_standin.py`; `tests/test_front_a.py`
+holds every edge within 0.5 ns of clkgen's simulated ones). clkgen's timing is held by its own
+rows (non-overlap, duty, frame balance); its own logic current is its idd row, outside
+front_a's idd figure.
+
+**Lumped input noise sources.** The brief's step (b) sources are lumped at the input, in
+series with the sensor (half on each side, opposite signs): a source in series with the
+sensor adds to its Thevenin voltage exactly as v_oc does, so a source sized to the v_oc-
+referred density of .noise reproduces the output density whatever the input capacitance,
+the Miller feedback and the servo do to it. Per-device sources would need the dominant
+devices' densities inside amp_a's hierarchy and a source at each gate; the lumped one is
+checked against .noise directly (trn, trnlf). The .noise input of the fit is the lumped
+source itself (Vnt), so its inoise is referred to v_oc by construction; the noise bench's
+own figure goes through the sensor and k_oc: the two agree to 0.01 % at tt (23.5456 and
+23.5469 nV/√Hz), a second path to the same number (the cross-check fa_noise_paths).
+
+The density is fitted as e(f)² = w + A/f^al: w from 1 MHz; below, the servo's high-pass
+makes the input-referred density fall faster than 1/f (al = 1.74 at tt from the 5 and 15
+kHz points; A through 10 kHz). White is a sampled Gaussian record; the A/f^al part nine
+first-order sections (poles 1 kHz · √10^k, k = 0..8, densities ∝ 1/f_k^al) calibrated to
+give A/f^al exactly at 10 kHz (for a slope near 2 the nine alone fall 2.6 dB short there:
+the power of the poles below 1 kHz is missing). The records start at 0 (the transient's
+operating point is then the .noise one's; a first sample of some mV through the sections'
+DC path left the extracted netlist's operating point unsolved).
+
+The check's FFTs take a Hann taper (`taper: hann` of pavo.edges' density): on the extracted
+netlist an untapered record leaked a slow component's power into the 5-15 kHz band (+3.4
+dB; with the taper the leak is gone). The 10 kHz check's record is 16 ms at 2 µs steps:
+about a hundred independent estimates in the band, its mean known to about 0.4 dB (4 ms,
+26 of them, left 0.85 dB, too coarse for a 1 dB check). The 1 MHz check's record is 100 µs
+at 20 ns: at 40 ns it read 1.0 dB low, at 20 and 10 ns 0.2 dB.
+
+**ngspice's trnoise is not repeatable** (KIT_NOTES; the README's traps): `setseed` and
+`.option seed` do not reach it. The records are drawn in the control section with `sgauss`
+after `setseed` (repeatable), written with `wrdata`, and read back by XSPICE `filesource`
+sources; a `reset` after writing makes them re-read the file. A placeholder file comes first
+because the filesource opens its file at the first analysis.
+
+**The reset's own noise replaces the 1 GΩ stand-in.** In the chopped transient the sense
+nodes have no bias resistor (the static benches' noiseless 1 GΩ is lifted to 1e15 before the
+transient); the real reset holds them. Its kT/C is what a release samples: per node and
+frame a random level D from 20 ns after each release until the next reset, 0 while the
+reset holds the node, in series with the sensor. A series step D moves the floating node by
+D·Cs/Ctot (Cs = 2 C0 + Cp = 60 fF the sensor's side, Ctot = 140 fF the node, rst_diode's
+bench node), so D = √(kT·Ctot)/Cs gives the node √(kT/Ctot) = 172 µV, rst_diode's kT/C.
+The diodes' leakage shot noise, √(2qI) with I about a femtoampere, is 2 nV/√Hz on the node
+at 10 kHz and is left out.
+
+**The chopped noise band.** The FFT (Hann taper) of the output after the demodulator and
+the low-pass, referred to v_oc by the chopped gain the same run measures (a 1 mV square-wave
+test signal in step with the modulation, as a sensor dC gives), averaged over 4-76 kHz:
+above the record's first bins and below the low-pass corner. The record is 128 µs after 4
+µs of settling: a handful of independent estimates in the band, so the figure carries a
+statistical spread of tens of percent: the same deck gave 62 nV/√Hz untapered and 50 with
+the taper (20 ns steps), 41 at 40 ns; with 10 ns steps the amplifier's sources alone gave
+28 and the kT/C alone 65 (an earlier fit's sources). A longer record is what the figure needs.
+
+**The residual offset.** Each of the 40 runs starts from its operating point (the sense
+nodes at their reset level by `.ic`, the servo settled on that draw's DC offset), runs 37
+µs, and the output's DC is its mean over the second frame, 21-37 µs: the servo needs the
+first frame to move from its unchopped operating point to the chopped one (over the same 40
+draws at tt the first frame read 12.5 µV at the sensor, the second 17.7, the third 17.6).
+Steps of 50 ns at most (one draw gave the same second-frame mean to the microvolt as with
+20 ns, in half the time). The same frame's mean at the amplifier's output (AP-AN), over the
+same chopped gain, is the offset without the choppers; their ratio is the suppression. The
+bench's own 1 mV test run gives the gain (the cross-check fa_chop_gain holds it against the
+chopped-noise bench's). The Monte Carlo runs on the schematic in CI; `sysoff` gives the
+nominal (mismatch-free) offset on both views: on the extracted netlist the layout's
+asymmetry adds -12.4 µV at tt.
+
+**No 1 TΩ shunt.** amp_a's decks carry `.option rshunt` for its mismatched samples at ss/3.0 V;
+front_a's do not: every bench's operating point converges without it at the three CI
+corners, and the reset or the off switch's own leakage sets the sense nodes.
+
+## What is measured (see the datasheet and the closing notes for the figures)
+
+The system rows this block measures (block.yaml `measures`): noise_1mhz (the chopped
+noise), offset_mc40, bw_unchopped, idd_total. Each is a line of the system row in `make
+check` and `make unmet`, held to the system limit; a miss is listed and fails CI only after
+a release, as every item of the brief still open.
+
+## Short of what the issue asks
+
+- The chopped noise (49.9 nV/√Hz at tt on the schematic) is within the system row's 60, but
+  its estimate moves by tens of percent with the record (above); its main term is the
+  reset's kT/C (README, front_a today).
+- The whole netlist with the real clkgen has no operating point: every bench runs a
+  stand-in, and there is no CACE bench (cace/README.md; test_cace lists it as a miss).
+- On the extracted netlist the 16 ms transient of trnlf aborted at 7.99 ms (the step
+  collapsed, tt); CI runs the noise checks on the schematic only, the full form would fail.
+- The Monte Carlo runs on the schematic only in CI (its extracted runs are the full form's).
+
+## Planted faults
+
+- tail_quarter: dda_in's tail M5 at a quarter, in the chain. A listed miss: the chain's rows
+  do not tell it (its header gives the figures).
+- switch_4x: chop_mod's phase-1 transmission gate 4x wide, caught by the offset row or
+  listed (its header).
+- wl_step and port_swap: the LVS damages every block gets.
