@@ -464,6 +464,7 @@ view's are in `docs/front_a.md`):
 | offset before chopping, same runs (uV) / suppression | 1360 / 78 | | | |
 | trnoise sources vs .noise, 0.5-1.5 MHz / 5-15 kHz (dB) | 0.15 / 0.73 | | | (the row: <= 1) |
 | reset kick, sense nodes' common mode at release (mV) | 7.6 | | | |
+| PSRR / CMRR at 1 MHz, held (dB; stretch) | 111.7 / 81.5 | 110.3 / 80.6 | 117.8 / 87.7 | printed |
 
 **The chopped figure is a statistical estimate, and the reset's kT/C is most of it.** The
 record is 128 us: over 4-76 kHz a handful of independent FFT estimates, so the figure moves

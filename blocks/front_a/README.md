@@ -29,6 +29,7 @@ asks.
 | mc | framed | clk_frame | the residual offset: 40 mismatch runs of the chopped transient |
 | kick | framed | clk_frame | the reset's kick in time |
 | sysoff | framed | clk_frame | the offset without mismatch: on the extracted netlist, the layout's share |
+| rr | held | clk_held | PSRR and CMRR (stretch rows) at 1 MHz and 10 kHz, held |
 
 **clkgen stands in.** The whole netlist with clkgen at transistor level found no operating
 point at tt (gmin and source stepping failed; nodesets on the sense nodes and the amplifier's
@@ -127,6 +128,9 @@ a release, as every item of the brief still open.
 - On the extracted netlist the 16 ms transient of trnlf aborted at 7.99 ms (the step
   collapsed, tt); CI runs the noise checks on the schematic only, the full form would fail.
 - The Monte Carlo runs on the schematic only in CI (its extracted runs are the full form's).
+- PSRR and CMRR are held figures (every switch in one state), at 1 MHz and 10 kHz; their
+  chopped baseband values, which need a transient with a ripple on VDD, are not built.
+- Sensor-offset attenuation waits for the attenuator (the issue).
 
 ## Planted faults
 
