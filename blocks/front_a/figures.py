@@ -68,4 +68,4 @@ PLOTS = ({"bench": "kick", "name": "kick", "raw": "kick.raw", "x": "time", "xlab
           "ys": (("n_rstb", "RSTB / VDD", "plot"), ("spn", "(SP+SN)/2 (V)", "plot"), ("spd", "SP-SN (V)", "plot"),
                  ("vout", "OUTP-OUTN (V)", "plot")),
           "xlim": (0.4e-6, 3.0e-6),
-          "title": "reset 627-877 ns; the kick at release, the modulation resuming at 1003 ns"},)
+          "title": "reset 627-877 ns, release kick"},)
