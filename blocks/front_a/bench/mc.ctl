@@ -19,6 +19,7 @@ set filetype=ascii
 setseed {mc_seed}
 reset
 alter vsig dc=1m
+save outp outn
 tran 50n 37u
 meas tran g1 avg v(outp) from=21u to=37u
 meas tran g2 avg v(outn) from=21u to=37u
@@ -34,6 +35,7 @@ let k = 0
 setseed {mc_seed}
 repeat {mc_runs}
   reset
+  save outp outn x1.ap x1.an
   tran 50n 37u
   meas tran m1 avg v(outp) from=21u to=37u
   meas tran m2 avg v(outn) from=21u to=37u

@@ -195,6 +195,8 @@ wrdata ktc.txt kp kn
 reset
 alter rbp = 1e15
 alter rbn = 1e15
+* keep only what is read (the extracted netlist's nodes at every step cost memory and time)
+save outp outn vsig
 tran 20n 132u 0 20n
 let vout = v(outp)-v(outn)
 meas tran vdc avg vout from=4u to=132u

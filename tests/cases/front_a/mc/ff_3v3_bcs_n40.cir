@@ -61,6 +61,7 @@ set filetype=ascii
 setseed 11
 reset
 alter vsig dc=1m
+save outp outn
 tran 50n 37u
 meas tran g1 avg v(outp) from=21u to=37u
 meas tran g2 avg v(outn) from=21u to=37u
@@ -76,6 +77,7 @@ let k = 0
 setseed 11
 repeat 40
   reset
+  save outp outn x1.ap x1.an
   tran 50n 37u
   meas tran m1 avg v(outp) from=21u to=37u
   meas tran m2 avg v(outn) from=21u to=37u

@@ -152,6 +152,9 @@ let g8[0] = 0
 let g9[0] = 0
 wrdata noise.txt g0 g1 g2 g3 g4 g5 g6 g7 g8 g9
 reset
+* the long transients keep only what they read (the extracted netlist's thousands of nodes
+* at every step cost memory and time)
+save x1.dp x1.dn
 tran 20n 100u 0 20n
 let x = v(x1.dp)-v(x1.dn)
 write trn.raw x

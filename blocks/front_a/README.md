@@ -125,8 +125,9 @@ a release, as every item of the brief still open.
   reset's kT/C (README, front_a today).
 - The whole netlist with the real clkgen has no operating point: every bench runs a
   stand-in, and there is no CACE bench (cace/README.md; test_cace lists it as a miss).
-- On the extracted netlist the 16 ms transient of trnlf aborted at 7.99 ms (the step
-  collapsed, tt); CI runs the noise checks on the schematic only, the full form would fail.
+- On the extracted netlist the 16 ms transient of trnlf stalls at 7.989 ms and ngspice
+  aborts it (tt; the same with every node saved and with two saved): CI runs the noise
+  checks on the schematic only, and the full form fails there until the cause is found.
 - The Monte Carlo runs on the schematic only in CI (its extracted runs are the full form's).
 - PSRR and CMRR are held figures (every switch in one state), at 1 MHz and 10 kHz; their
   chopped baseband values, which need a transient with a ripple on VDD, are not built.
