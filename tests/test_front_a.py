@@ -202,4 +202,4 @@ def test_static_noise_deck_is_sensor_referred_and_its_bias_noiseless(spec):
     assert "let noise_static_nv = on1m/ac1.hvm_1m*0.0666667*1e9" in text
     assert "Rbp sp vr 1e9 noisy=0" in text and "Rbn sn vr 1e9 noisy=0" in text
     chop = benches.deck("front_a", "chop", spec.corners("short")[0])
-    assert "alter rbp = 1e15" in chop and chop.index("alter rbp = 1e15") < chop.index("tran 20n 132u")
+    assert "alter rbp = 1e15" in chop and chop.index("alter rbp = 1e15") < chop.index("tran 20n 68u")

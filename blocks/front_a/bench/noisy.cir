@@ -9,7 +9,8 @@
 *    D moves the floating node by D Cs/Ctot, so D = sqrt(kT Ctot)/Cs gives the node
 *    sqrt(kT/Ctot) (bench/chop.ctl sizes it);
 *  - a small test signal: v(vsig)/4 (v(vm) - v(vmn)) per side (vsig = 1 mV), a square wave in
-*    step with the modulation, as a sensor dC gives: v_oc = +-1 mV, whence the chopped gain.
+*    step with the modulation, as a sensor dC gives: v_oc = +-1 mV, whence the chopped gain
+*    (its own run: bench/chop.ctl sets vsig to 0 for the noise run).
 * The 1 Gohm bias resistors hold the sense nodes for the static .noise at the start and are
 * lifted to 1e15 before the transient (the reset alone holds the nodes there).
 Vsig vsig 0 1m

@@ -28,7 +28,8 @@ Cpn SN 0 2e-14
 *    D moves the floating node by D Cs/Ctot, so D = sqrt(kT Ctot)/Cs gives the node
 *    sqrt(kT/Ctot) (bench/chop.ctl sizes it);
 *  - a small test signal: v(vsig)/4 (v(vm) - v(vmn)) per side (vsig = 1 mV), a square wave in
-*    step with the modulation, as a sensor dC gives: v_oc = +-1 mV, whence the chopped gain.
+*    step with the modulation, as a sensor dC gives: v_oc = +-1 mV, whence the chopped gain
+*    (its own run: bench/chop.ctl sets vsig to 0 for the noise run).
 * The 1 Gohm bias resistors hold the sense nodes for the static .noise at the start and are
 * lifted to 1e15 before the transient (the reset alone holds the nodes there).
 Vsig vsig 0 1m
@@ -85,10 +86,10 @@ set wr_singlescale
 *     D2 on, the reset off; the sense nodes on their noiseless 1 Gohm bias): the density
 *     referred to the lumped source Vnt, a v_oc in series with the sensor, at 10 kHz and 1 MHz;
 * (b) sources sized from it, lumped in series with the sensor (bench/noisy.cir): white w
-*     plus 1/f A/f through the two points; their check against .noise by a transient's FFT
-*     is the static bench trn (bench/trn.ctl);
+*     plus A/f^al below (the fit below); their check against .noise by a transient's FFT is
+*     the static benches trn and trnlf;
 * (c) the chopped transient with those sources and the reset's kT/C, its FFT after the
-*     demodulator and the low-pass (block.yaml edges.chop).
+*     demodulator, 4-250 kHz, over the chopped gain (block.yaml edges.chop).
 * The filesources read their files at the first analysis: a placeholder first.
 let t0 = vector(2)
 let z0 = vector(2)*0
@@ -126,11 +127,27 @@ let ch_noise_slope = al
 echo PAVO ch_e10k_nv = $&ch_e10k_nv
 echo PAVO ch_e1m_nv = $&ch_e1m_nv
 echo PAVO ch_noise_slope = $&ch_noise_slope
+* the chopped gain first, noiseless (the records are still the placeholder's zeros) and from
+* a 1 mV test v_oc: the output's DC over one frame at the demodulator's output, before the
+* low-pass (whose 157 kHz pole would take the band's upper part down against the DC gain
+* that refers it). The noise run then has no test signal: its frame-rate gaps (the
+* demodulator rests over two half periods a frame) made lines at 62.5 kHz and its
+* multiples, which an FFT reads as noise
+alter rbp = 1e15
+alter rbn = 1e15
+save x1.dp x1.dn
+tran 20n 21u 0 20n
+let vd0 = v(x1.dp)-v(x1.dn)
+meas tran vdc avg vd0 from=5u to=21u
+* (vsig = 1 mV, bench/noisy.cir)
+let gain_chop = vdc/1m
+echo PAVO gain_chop = $&gain_chop
+set gch = $&gain_chop
 setplot const
 * the record: 20 ns a sample (the transient's largest step), to the transient's end: the
 * step the 1 MHz check (bench/trn.ctl) holds within 1 dB; at 40 ns it read 1.0 dB low
 let dt = 20n
-let tstop = 132u
+let tstop = 68u
 let ns = floor(tstop/dt) + 2
 let tv = vector(ns)*dt
 settype time tv
@@ -195,14 +212,12 @@ wrdata ktc.txt kp kn
 reset
 alter rbp = 1e15
 alter rbn = 1e15
+alter vsig dc=0
 * keep only what is read (the extracted netlist's nodes at every step cost memory and time)
-save outp outn vsig
-tran 20n 132u 0 20n
-let vout = v(outp)-v(outn)
-meas tran vdc avg vout from=4u to=132u
-let gain_chop = vdc/v(vsig)[0]
-echo PAVO gain_chop = $&gain_chop
-let x = vout/gain_chop
+save x1.dp x1.dn
+tran 20n 68u 0 20n
+let vout = v(x1.dp)-v(x1.dn)
+let x = vout/$gch
 write chop.raw x vout
 echo PAVO chop_done = 1
 .endc
