@@ -188,7 +188,10 @@ def run_fault(block: str, fault) -> tuple[str, str, dict]:
 
 def run_all(names: list[str], jobs: int | None = None) -> dict[tuple[str, str], tuple[str, str, dict]]:
     """Every fault of every named block, side by side (one process per fault)."""
-    todo = [(b, n) for b in names for n, _ in entries(b)]
+    # the faults that simulate first (a row fault's benches, a Monte Carlo among them, take
+    # minutes; a layout check seconds): started first, they run beside the rest, not after it
+    todo = [(b, n) for b in names for n, f in entries(b) if f is not None and f.check == "rows"]
+    todo += [(b, n) for b in names for n, f in entries(b) if (b, n) not in todo]
     jobs = jobs or int(os.environ.get("PAVO_JOBS", 0)) or os.cpu_count() or 2
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(todo)))) as ex:
         return dict(zip(todo, ex.map(run, *zip(*todo)))) if todo else {}

@@ -459,26 +459,28 @@ view's are in `docs/front_a.md`):
 | unchopped -3 dB bandwidth, v_oc to DP-DN (MHz) | 42.9 | 38.2 | 48.9 | >= 3 |
 | gain v_oc to DP-DN at 1 MHz, held (dB) | 22.19 | 21.54 | 22.66 | (the VGA adds the rest of 40) |
 | .noise, held, at 1 MHz, referred to v_oc (nV/rtHz) | 23.55 | 25.22 | 22.12 | |
-| chopped noise, 4-76 kHz after the low-pass, with the reset's kT/C (nV/rtHz) | 49.9 | | | <= 60 |
+| chopped noise, 4-250 kHz at the demodulator's output, with the reset's kT/C, 64 frames (nV/rtHz) | 49.5 | | | <= 60 |
 | residual offset, 40 runs, second frame (uV) | 17.5 | | | <= 200 |
 | offset before chopping, same runs (uV) / suppression | 1360 / 78 | | | |
 | trnoise sources vs .noise, 0.5-1.5 MHz / 5-15 kHz (dB) | 0.15 / 0.73 | | | (the row: <= 1) |
 | reset kick, sense nodes' common mode at release (mV) | 7.6 | | | |
 | PSRR / CMRR at 1 MHz, held (dB; stretch) | 111.7 / 81.5 | 110.3 / 80.6 | 117.8 / 87.7 | printed |
 
-**The chopped figure is a statistical estimate, and the reset's kT/C is most of it.** The
-record is 128 us: over 4-76 kHz a handful of independent FFT estimates, so the figure moves
-by tens of percent with the record. The same deck, untapered, read 62 nV/rtHz: the
-rectangular window leaked the frame's strong lines into the band (the Hann taper is now the
-bench's). With 10 ns steps and the sources of an earlier fit, the amplifier's sources alone
-gave 28 nV/rtHz and the kT/C alone 65 (Hann; by hand from the bench's deck). Each release
-leaves a fresh 172 uV on each node, 400 uV referred to v_oc; held over a frame it is a step
-at the DDA's input, which the servo's high-pass (its corner in the tens of kHz, amp_a's hp
-row) turns into a pulse of a few microseconds that the demodulator's frame (two rest slots
-after the reset, then alternating halves) does not average out. A slower servo (the step
-stays a DC over the frame, which the balanced frame cancels) or a frame that rests the
-demodulator over the pulse are the designs to try next; a longer record is what the figure
-needs first.
+**The chopped figure is a statistical estimate, and the reset's kT/C is most of it.** Each
+release leaves a fresh 172 uV on each node, 400 uV referred to v_oc; held over a frame it is
+a step at the DDA's input, which the servo's high-pass (its corner in the tens of kHz,
+amp_a's hp row) turns into a pulse of a few microseconds that the demodulator's frame (two
+rest slots after the reset, then alternating halves) does not average out. A record holds
+one such random step per node and frame, so its density over the band moves with the few
+frames it holds. One 1.024 ms record (64 frames; tt, schematic; the bench's deck with its
+record lengthened, run by hand on 0a40474's tree) gave 49.5 nV/rtHz over 4-250 kHz at the
+demodulator's output (45.9 over 4-76 kHz, 18.3 over 1-4 kHz, an accelerometer's band); cut
+into fifteen 64 us pieces, the short form's length, it gave 24 to 127 nV/rtHz (mean 57, sd
+32). CI's short form holds one four-frame record: its figure is that rough. Earlier runs with
+10 ns steps: the amplifier's sources alone 28 nV/rtHz, the kT/C alone 65 (Hann, 4-76 kHz
+after the low-pass). A slower servo (the step stays a DC over the frame, which the balanced
+frame cancels) or a frame that rests the demodulator over the pulse are the designs to try
+next, and a long record for the full form.
 
 **The residual offset needs two frames.** The servo starts from the unchopped operating
 point; over the same 40 draws (tt, schematic, 20 ns steps) the first frame's mean (5-21 us)

@@ -85,14 +85,17 @@ bench node), so D = √(kT·Ctot)/Cs gives the node √(kT/Ctot) = 172 µV, rst_
 The diodes' leakage shot noise, √(2qI) with I about a femtoampere, is 2 nV/√Hz on the node
 at 10 kHz and is left out.
 
-**The chopped noise band.** The FFT (Hann taper) of the output after the demodulator and
-the low-pass, referred to v_oc by the chopped gain the same run measures (a 1 mV square-wave
-test signal in step with the modulation, as a sensor dC gives), averaged over 4-76 kHz:
-above the record's first bins and below the low-pass corner. The record is 128 µs after 4
-µs of settling: a handful of independent estimates in the band, so the figure carries a
-statistical spread of tens of percent: the same deck gave 62 nV/√Hz untapered and 50 with
-the taper (20 ns steps), 41 at 40 ns; with 10 ns steps the amplifier's sources alone gave
-28 and the kT/C alone 65 (an earlier fit's sources). A longer record is what the figure needs.
+**The chopped noise band.** The chopped gain first, from its own noiseless run: a 1 mV
+square-wave test signal in step with the modulation (as a sensor dC gives), the DC at the
+demodulator's output over one frame. Then the noise run, without the test signal (its gaps
+in the demodulator's rest slots made lines at 62.5 kHz and its multiples, which an FFT
+reads as noise): the FFT (Hann taper) of the demodulator's output DP-DN, over the chopped
+gain, averaged over 4-250 kHz. It is read before the low-pass, whose 157 kHz pole would take
+the band's upper part down against the DC gain that refers it (on one record the density
+over 4-76 kHz was the same before and after the low-pass, 136 and 132 nV/√Hz; over 157-250
+kHz 117 and 64). The record is 68 µs, four frames after 4 µs: the reset's kT/C, most of
+the figure, comes as one random step per node and frame, so four frames make a rough
+estimate (the README gives a 64-frame run beside it).
 
 **The residual offset.** Each of the 40 runs starts from its operating point (the sense
 nodes at their reset level by `.ic`, the servo settled on that draw's DC offset), runs 37
@@ -120,9 +123,10 @@ a release, as every item of the brief still open.
 
 ## Short of what the issue asks
 
-- The chopped noise (49.9 nV/√Hz at tt on the schematic) is within the system row's 60, but
-  its estimate moves by tens of percent with the record (above); its main term is the
-  reset's kT/C (README, front_a today).
+- The chopped noise: a 64-frame record gave 49.5 nV/√Hz at tt on the schematic, inside the
+  system row's 60, but CI's four-frame record moves from 24 to 127 with the frames it
+  holds (README, front_a today); the full form needs its own, longer record (the decks
+  are the same for both forms today). Its main term is the reset's kT/C.
 - The whole netlist with the real clkgen has no operating point: every bench runs a
   stand-in, and there is no CACE bench (cace/README.md; test_cace lists it as a miss).
 - On the extracted netlist the 16 ms transient of trnlf stalls at 7.989 ms and ngspice
