@@ -199,7 +199,12 @@ def test_exceptions_are_checked(spec, block, bad, match):
 
 @pytest.fixture(scope="module")
 def cace_short(spec, block):
-    """CACE's short form on the schematic, once per block; a Fail is an error."""
+    """CACE's short form on the schematic, once per block; a Fail is an error. A block with
+    no CACE template yet is a listed miss here too (this module-scoped fixture is set up
+    before the function-scoped check of _cace_bench_built)."""
+    why = cace_sheet.cace_dir(block) / "README.md"
+    if not cace_sheet.template_path(block).exists() and why.exists():
+        pytest.xfail(f"block {block} has no CACE bench yet: {why.read_text().strip().splitlines()[0]}")
     return cace_sheet.run(spec, block, "short")
 
 
