@@ -59,10 +59,17 @@ def load_results(block, view):
     return res
 
 
-def misses(spec, block, figs):
-    """Binding simulated rows of a block that one corner's figures miss."""
+def misses(spec, block, figs, corner=None, view=None, form="short"):
+    """Binding simulated rows of a block that one corner's figures miss; given the corner
+    and view, only the rows whose bench the run form runs there (block.yaml short_form)."""
+    b = blocks.get(block)
+
+    def held(r):
+        if view is not None and view not in b.bench_views(r.bench, form):
+            return False
+        return corner is None or any(c.name == corner for c in b.bench_corners(r.bench, form, spec.corners(form)))
     return [f"{r.id}: {figs.get(r.figure)} {r.unit} vs {r.limit_text()}"
-            for r in spec.rows(block) if r.kind == "binding" and r.bench != "layout"
+            for r in spec.rows(block) if r.kind == "binding" and r.bench != "layout" and held(r)
             and not r.passes(figs.get(r.figure))]
 
 

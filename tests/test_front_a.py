@@ -203,3 +203,13 @@ def test_static_noise_deck_is_sensor_referred_and_its_bias_noiseless(spec):
     assert "Rbp sp vr 1e9 noisy=0" in text and "Rbn sn vr 1e9 noisy=0" in text
     chop = benches.deck("front_a", "chop", spec.corners("short")[0])
     assert "alter rbp = 1e15" in chop and chop.index("alter rbp = 1e15") < chop.index("tran 20n 68u")
+
+
+def test_misses_follow_the_short_form():
+    """A row whose bench the short form runs at tt on the schematic alone (trnlf) is missed
+    there when its figure is past the limit, and not held at ss or on the extracted view."""
+    past = {"trn_err_db": 1.5}
+    assert any(m.startswith("noise_trnoise_check") for m in check.misses(SPEC, "front_a", past, "tt_3v3_typ", "sch"))
+    assert check.misses(SPEC, "front_a", {}, "ss_3v0_wcs", "sch") == []
+    assert check.misses(SPEC, "front_a", {}, "tt_3v3_typ", "pex") == []
+    assert check.misses(SPEC, "front_a", {"trn_err_db": 0.5}, "tt_3v3_typ", "sch") == []

@@ -11,7 +11,7 @@ CI = ["tt_3v3_typ", "ss_3v0_wcs", "ff_3v6_bcs"]
 
 @pytest.mark.parametrize("corner", CI)
 def test_extracted_meets_every_row(spec, block, pex_results, corner):
-    miss = check.misses(spec, block, pex_results[corner])
+    miss = check.misses(spec, block, pex_results[corner], corner, "pex")
     assert not miss, f"{corner} (extracted): " + "; ".join(miss)
 
 

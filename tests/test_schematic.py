@@ -10,7 +10,9 @@ from pavo import blocks, check, flow, schematic
 CI = ["tt_3v3_typ", "ss_3v0_wcs", "ff_3v6_bcs"]
 # blocks with the shared sensor-referred noise bench (offset_loop has none: its noise at
 # 1 MHz is integrated down by f_int/1 MHz and shows in amp_a's)
-NOISE_BLOCKS = [b for b in blocks.names() if "noise" in blocks.load(b).benches]
+# the shared noise bench's blocks (a block's own noise.ctl gives its own figures: front_a)
+NOISE_BLOCKS = [b for b in blocks.names() if "noise" in blocks.load(b).benches
+                and not (blocks.load(b).dir / "bench" / "noise.ctl").exists()]
 
 
 def test_ci_corners_are_typical_and_two_extremes(short_corners):
@@ -19,7 +21,7 @@ def test_ci_corners_are_typical_and_two_extremes(short_corners):
 
 @pytest.mark.parametrize("corner", CI)
 def test_schematic_meets_every_row(spec, block, sch_results, corner):
-    miss = check.misses(spec, block, sch_results[corner])
+    miss = check.misses(spec, block, sch_results[corner], corner, "sch")
     assert not miss, f"{corner}: " + "; ".join(miss)
 
 
