@@ -547,8 +547,23 @@ The study's times: `make study` (short form, the four blocks before clkgen) 7 mi
 ## CI's time
 
 CI (`.ci/run`: `make test`, then `make unmet`) must end within 60 minutes on a 2-core
-runner with every block. `make test` on a clean clone held to 2 cores (`taskset -c 0,1`,
-`.ci/run` with an empty HOME): 35 min 21 s, set-up included (eight blocks and the minimal
+runner with every block. **With front_a (issue 18) it does not, today.** Three clean-clone
+runs of issue 18's commits held to 2 cores (`taskset -c 0,1` or `2,3`, empty HOME) were
+stopped unfinished, each for a fault found in it or to start the next commit's; the furthest,
+0a40474's alone on its cores, stood at 57 min with front_a's schematic runs just done and
+front_a's extracted runs, its Monte Carlo's repeat, offset_loop's and rst_diode's CACE and
+the gate tier still to come: about 80 min by its pace. A run of 255561f was started at the
+session's end and had not finished when it stopped. front_a's share, as its runs took on
+the development machine (core seconds): the planted faults' pool grew from 7 to about 15
+min of the 2 cores (its 4x-gate fault runs a 40-run Monte Carlo, 600 s; the kit's two
+resistor faults and the LVS damages on the whole hierarchy, about 400 s), its Monte Carlo
+460 s and its repeat as much, the chopped transient 135 s (schematic) and 290 s (extracted),
+the noise checks 240 s, the rest about 600 s. The next cuts, in order: the Monte Carlo
+repeat's second 40 transient runs (its seed is the other blocks' mechanism, which their
+repeats hold), the extracted view's idd at the two extreme corners, and the gate tier's
+per-block parametrisations; front_a's own Monte Carlo, its 4x-gate fault and its
+chopped transient on both views stay. Before issue 18: `make test` on a clean clone held
+to 2 cores (`taskset -c 0,1`, `.ci/run` with an empty HOME): 35 min 21 s, set-up included (eight blocks and the minimal
 test block; 974 tests: 973 passed, 1 expected failure, the listed miss; the pytest part
 34 min 51 s), on issue 28's commit f910313, with other work running on the six other cores.
 Issue 28 added 5 min 11 s: every planted fault now runs as a patch on a copy of the sources
