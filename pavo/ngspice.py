@@ -61,15 +61,19 @@ def run(deck_path, dut_netlist, rundir):
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent))
     # read as it runs: a long bench's progress lines (`PAVO_PROGRESS ...`, a Monte Carlo's
     # runs done of total) go to stderr at once, named by the run folder (bench, corner, view)
-    p = subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=rundir, env=env,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    lines = []
-    for line in p.stdout:
-        lines.append(line)
-        if line.startswith("PAVO_PROGRESS "):
-            print(f"{rundir}: {line[len('PAVO_PROGRESS '):].strip()}", file=sys.stderr, flush=True)
-    p.wait()
-    out = "".join(lines)
+    # (stderr to a file of its own: merged into stdout, the models' warnings split printed
+    # figure lines in two, and a figure read as no number)
+    with open(rundir / "ngspice.stderr", "w+") as err:
+        p = subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=rundir, env=env,
+                             stdout=subprocess.PIPE, stderr=err, text=True)
+        lines = []
+        for line in p.stdout:
+            lines.append(line)
+            if line.startswith("PAVO_PROGRESS "):
+                print(f"{rundir}: {line[len('PAVO_PROGRESS '):].strip()}", file=sys.stderr, flush=True)
+        p.wait()
+        err.seek(0)
+        out = "".join(lines) + err.read()
     (rundir / "ngspice.log").write_text(out)
     where = f"{deck_path} (run in {rundir})"
     if p.returncode != 0:
