@@ -552,8 +552,8 @@ runs of issue 18's commits held to 2 cores (`taskset -c 0,1` or `2,3`, empty HOM
 stopped unfinished, each for a fault found in it or to start the next commit's; the furthest,
 0a40474's alone on its cores, stood at 57 min with front_a's schematic runs just done and
 front_a's extracted runs, its Monte Carlo's repeat, offset_loop's and rst_diode's CACE and
-the gate tier still to come: about 80 min by its pace. A run of 255561f was started at the
-session's end and had not finished when it stopped. front_a's share, as its runs took on
+the gate tier still to come: about 80 min by its pace. A run of 255561f alone on cores 0,1
+ended in 62 min 5 s of pytest (1 failed, 11 errors, since fixed in a76d465, not re-run). front_a's share, as its runs took on
 the development machine (core seconds): the planted faults' pool grew from 7 to about 15
 min of the 2 cores (its 4x-gate fault runs a 40-run Monte Carlo, 600 s; the kit's two
 resistor faults and the LVS damages on the whole hierarchy, about 400 s), its Monte Carlo
