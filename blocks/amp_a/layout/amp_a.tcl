@@ -47,22 +47,9 @@ source [file join [file dirname [file normalize [info script]]] .. .. .. pavo ma
 begin_cell amp_a {dda dda_in offset_loop}
 
 # ---------------------------------------------------------------- helpers
-# R C stack v2 v3 v4 H V pin: pavo/magic_lib.tcl
+# R C stack v2 v3 v4 H V pin plabel: pavo/magic_lib.tcl
 # M3 -> M5 stack (via3 + via4, 0.5 pads)
 proc v35 {x y} { stack $x $y 3 5 }
-# net label without a port: a poly scrap with a contact, tied up to the M3 wire at
-# (x, y) (poly has no text layer in the GDS, so KLayout makes no pin of it)
-proc plabel {name x y} {
-    C poly $x $y 0.5
-    C m1 $x $y 0.5
-    C pc $x $y 0.16
-    C via1 $x $y 0.3
-    C m2 $x $y 0.5
-    C via2 $x $y 0.3
-    C m3 $x $y 0.5
-    box values ${x}um [expr {$y + 0.2}]um ${x}um [expr {$y + 0.2}]um
-    label $name c poly
-}
 
 # ---------------------------------------------------------------- cells
 # dda at its own origin (extent 0..58.93 x -0.03..53.015)
