@@ -127,7 +127,8 @@ def cmd_bench(a, spec):
     root = BUILD / "cases"          # the flow's own decks, never the committed ones
     benches.write_cases(spec, b, "short", root=root)
     for bench in b.benches:
-        path = benches.case_path(a.block, bench, tt, spec.mc_runs["short"], root=root)
+        path = benches.case_path(a.block, bench, tt, spec.mc_runs["short"], root=root,
+                                 frames=spec.record_frames["short"])
         t0 = time.perf_counter()
         # the loop-gain bench runs on the DUT with the block's probe put in, as in the flow
         run_dut = flow.probed(b, dut, "bench") if b.probe.get("bench") == bench else dut

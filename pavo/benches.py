@@ -270,8 +270,9 @@ def _control(bench, b, s, mc_runs, seed):
                             f"nor a bench of the block's own (bench/{bench}.ctl)")
 
 
-def deck(block, bench, corner, mc_runs=40, seed=11, sensor=Sensor()):
-    """The deck text of one bench of a block (a Block or its name) at one corner."""
+def deck(block, bench, corner, mc_runs=40, seed=11, sensor=Sensor(), frames=4):
+    """The deck text of one bench of a block (a Block or its name) at one corner; `frames`, a
+    random record's length in frames ({record_frames} of a block's own control)."""
     b = blocks.get(block)
     if bench not in b.benches:
         raise blocks.BlockError(f"{b.dir / 'block.yaml'}: block {b.name} has no bench '{bench}' "
@@ -287,6 +288,9 @@ def deck(block, bench, corner, mc_runs=40, seed=11, sensor=Sensor()):
         ctl = ctl.replace(expect.group(0), "").replace("{mc_runs}", str(mc_runs)).replace("{mc_seed}", str(seed))
         # and {k_oc}, the sensor's v_oc per volt of Vm (the noise reference, pavo.sensor)
         ctl = ctl.replace("{k_oc}", f"{k_oc(sensor):.6g}")
+        # the sensor's side of each sense node, 2 C0 + Cp (a series level's share of the node)
+        ctl = ctl.replace("{c_sense}", f"{2 * sensor.c0 + sensor.cp:.6g}")
+        ctl = ctl.replace("{record_frames}", str(frames))
         expect = expect.group(1).split()
     else:
         ctl, expect = _control(bench, b, sensor, mc_runs, seed)
@@ -367,10 +371,17 @@ def insert_standin(netlist_text, subckt_name, body, where="netlist"):
             + netlist_text[m.end(1):])
 
 
-def case_path(block, bench, corner, mc_runs=None, root=CASES):
-    """<root>/<block>/<bench>/<corner>[_n<runs>].cir; root is the committed tests/cases
-    (written by `make cases` alone) or the flow's own copy under build/."""
-    suffix = f"_n{mc_runs}" if bench == "mc" else ""
+def records(block, bench):
+    """Whether a bench's deck holds a random record whose length follows the run form
+    (its own control names {record_frames})."""
+    own = blocks.get(block).dir / "bench" / f"{bench}.ctl"
+    return own.exists() and "{record_frames}" in own.read_text()
+
+
+def case_path(block, bench, corner, mc_runs=None, root=CASES, frames=None):
+    """<root>/<block>/<bench>/<corner>[_n<runs>|_f<frames>].cir; root is the committed
+    tests/cases (written by `make cases` alone) or the flow's own copy under build/."""
+    suffix = f"_n{mc_runs}" if bench == "mc" else (f"_f{frames}" if frames and records(block, bench) else "")
     return root / block / bench / f"{corner.name}{suffix}.cir"
 
 
@@ -379,12 +390,12 @@ def write_cases(spec, block, form="short", root=CASES):
     returns [(bench, corner, path)]."""
     b = blocks.get(block)
     out = []
-    runs = spec.mc_runs[form]
+    runs, frames = spec.mc_runs[form], spec.record_frames[form]
     for corner in spec.corners(form):
         for bench in b.benches:
-            p = case_path(b.name, bench, corner, runs, root)
+            p = case_path(b.name, bench, corner, runs, root, frames)
             p.parent.mkdir(parents=True, exist_ok=True)
-            text = deck(b, bench, corner, mc_runs=runs, seed=spec.mc_seed)
+            text = deck(b, bench, corner, mc_runs=runs, seed=spec.mc_seed, frames=frames)
             if not p.exists() or p.read_text() != text:
                 p.write_text(text)
             out.append((bench, corner, p))

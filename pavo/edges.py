@@ -64,6 +64,32 @@ them into the figure:
                                          record resampled every dt after `after`,
                                          averaged over f - band .. f + band: what a
                                          chopper at f brings down to baseband       (first)
+  frame_noise a, b, period, f, band       two responses of a linear periodically clocked
+                                         circuit to a unit level held over one frame
+                                         (each from `after`, the level's start): the
+                                         one-sided density 2 (|A(f)|^2 + |B(f)|^2) / period
+                                         of a fresh random level of unit variance on each
+                                         input every frame, averaged over f +- band (A, B
+                                         the Fourier transforms of the responses). Each
+                                         response must have died out by the record's end:
+                                         its rms over its last tenth under 1 % of its
+                                         peak, else an error (the record is too short) (first)
+  chopped     signal (a density, V/rtHz, one-sided noise density of a stationary
+              vs frequency, in `file`),  signal multiplied by a periodic pattern m(t):
+              a, b, level, period, f,    +1 where a is high, -1 where b is, 0 where
+              band                       neither (one period from `after`); the sum
+                                         over the pattern's Fourier series,
+                                         sum_n |c_n|^2 S(|f - n/period|), averaged over
+                                         f +- band and divided by (1 - r)^2, r the share
+                                         of the period where neither is high (a
+                                         demodulator whose output follows the baseband
+                                         there, as a low-pass's output does)         (first)
+  superposed  a, b (responses as in      a record's own random levels ka, kb (this
+              frame_noise, in `file`),   bench's waves, read mid-frame, frame k from
+              ka, kb, file, period, f,   after + k period) through the responses:
+              band, dt; taper, skip      sum_k ka_k a(t - k period) + kb_k b(...), its
+                                         density as `density` reads one (from `skip`):
+                                         what the record's levels alone give        (first)
   settle      signal, at, level, edge,   per edge of `at`, the time from the edge to
               band, window (s)           the last moment the signal is farther than
                                          band from its value at t_edge + window
@@ -75,6 +101,9 @@ them into the figure:
 
 Every measure also takes
   after   (s) ignore edges (and cycles, transitions, overlaps) before this time: start-up
+  file    another raw file of the run that holds `signal` (chopped: the spectrum;
+          superposed: the record): `name.raw` in the same run folder, or `bench:name.raw`,
+          the run of another bench of the block at the same corner and view
   stat    min | max | mean | maxabs (the largest magnitude, >= 0) | first | last |
           count (how many values there were) | std (their sample standard deviation)
   scale   the result is multiplied by it (1.0e+9 for ns, 1.0e+15 for fC: YAML wants the exponent signed); default 1
@@ -123,8 +152,8 @@ ARGS = {"signal": str, "a": str, "b": str, "at": str, "marker": str,
         "t": number, "window": number, "after": number, "scale": number, "band": number, "before": number,
         "f": number, "dt": number, "gate": str, "points": number,
         "edge": EDGES, "edge_a": EDGES, "edge_b": EDGES, "polarity": POLARITIES, "stat": STATS,
-        "taper": TAPERS}
-COMMON = ("after", "stat", "scale")
+        "taper": TAPERS, "period": number, "file": str, "ka": str, "kb": str, "skip": number}
+COMMON = ("after", "stat", "scale", "file")
 
 Measure = namedtuple("Measure", "required optional stat fn")
 
@@ -414,6 +443,110 @@ def _density(waves, d, where, after):
     return np.array([float(np.mean(2 * np.abs(spec[band]) ** 2 / span) / np.mean(w ** 2))])
 
 
+def _fourier(t, y, freqs):
+    """The Fourier transform integral of y(t) at each frequency (trapezoid rule)."""
+    ph = np.exp(-2j * np.pi * np.outer(freqs, t))
+    w = np.empty(len(t))
+    w[1:-1] = (t[2:] - t[:-2]) / 2
+    w[0], w[-1] = (t[1] - t[0]) / 2, (t[-1] - t[-2]) / 2
+    return ph @ (y * w)
+
+
+def _band(d):
+    # 1 kHz steps (or a 200th of the band, the finer): the densities here are smooth over
+    # 1/(record length), some tens of kHz
+    step = min(1e3, 2 * d["band"] / 200)
+    return np.arange(max(d["f"] - d["band"], step), d["f"] + d["band"] + step / 2, step)
+
+
+def _frame_noise(waves, d, where, after):
+    # a level D_k per input and frame, independent, unit variance: the output is
+    # sum_k D_k h(t - k T), whose time-averaged one-sided density is 2 |H(f)|^2 / T per input
+    freqs, total, peaks = _band(d), 0.0, []
+    for name in (d["a"], d["b"]):
+        t, y = _wave(waves, name, where)
+        keep = t >= after
+        t, y = t[keep], y[keep]
+        if len(t) < 4:
+            return np.array([])
+        # rms, not the largest sample: the runs' chopper edges leave single-sample spikes in
+        # their difference (some % of the peak on an extracted netlist) that carry no power
+        tail = np.sqrt(np.mean(y[t >= t[-1] - (t[-1] - t[0]) / 10] ** 2))
+        peaks.append(np.max(np.abs(y)))
+        if tail > 0.01 * peaks[-1]:
+            raise SimError(f"{where}: the response {name} has not died out by the record's end "
+                           f"({tail:.3g} rms over its last tenth against a peak of "
+                           f"{peaks[-1]:.3g}): the record is too short for its level's whole effect")
+        total = total + np.abs(_fourier(t, y, freqs)) ** 2
+    if not max(peaks) > 0:
+        # one input may do nothing; neither doing anything is a bench whose levels never
+        # reached the circuit, not a circuit free of the noise
+        raise SimError(f"{where}: neither response ({d['a']}, {d['b']}) moves: the levels reached nothing")
+    return np.array([float(np.mean(2 * total / d["period"]))])
+
+
+def _spectrum(d, where):
+    """(frequencies, density) of `signal` in the measure's `file`, a frequency-domain raw."""
+    fw = d.get("_file")
+    lower = {k.lower(): k for k in (fw or {})}
+    if not fw or "frequency" not in lower or d["signal"].lower() not in lower:
+        raise SimError(f"{where}: {d.get('file', 'the bench raw file')} has no 'frequency' scale with a "
+                       f"vector '{d['signal']}' (it has: {', '.join(fw or {})})")
+    fs = np.asarray(fw[lower["frequency"]], dtype=float)
+    if len(fs) < 2 or np.any(np.diff(fs) <= 0) or fs[0] <= 0:
+        raise SimError(f"{where}: {d['file']} has no rising positive frequency scale")
+    return fs, np.asarray(fw[lower[d["signal"].lower()]], dtype=float)
+
+
+def _superposed(waves, d, where, after):
+    # a record's own random levels (ka, kb, this bench's waves, read mid-frame) through the
+    # responses a, b to a unit level (in `file`, each from `after`, the level's start in frame
+    # 0): y(t) = sum_k ka_k a(t - k T) + kb_k b(t - k T), and its density as `density` reads one
+    fw = d.get("_file")
+    if not fw:
+        raise SimError(f"{where}: superposed needs the responses' file (file:)")
+    T = d["period"]
+    tr, ka = _wave(waves, d["ka"], where)
+    _, kb = _wave(waves, d["kb"], where)
+    dt = d["dt"]
+    tu = np.arange(tr[0], tr[-1], dt)
+    y = np.zeros(len(tu))
+    for name, lev in ((d["a"], ka), (d["b"], kb)):
+        th, h = _wave(fw, name, where)
+        h = np.where(th >= after, h, 0.0)
+        for k in range(int((tr[-1] - after) // T) + 1):
+            level = np.interp(after + k * T + T / 2, tr, lev)
+            if level:
+                y += level * np.interp(tu - k * T, th, h, left=0.0, right=0.0)
+    return _density({"time": tu, "y": y}, {**d, "signal": "y"}, where, d.get("skip", 0.0))
+
+
+def _chopped(waves, d, where, after):
+    # the demodulator multiplies a stationary noise x (one-sided density S) by the frame's
+    # periodic pattern m; the baseband density of m x is sum_n |c_n|^2 S(|f - n/T|)
+    t, ya = _wave(waves, d["a"], where)
+    _, yb = _wave(waves, d["b"], where)
+    T = d["period"]
+    if t[-1] < after + T:
+        return np.array([])
+    n_s = 1 << 14
+    tu = after + np.arange(n_s) * (T / n_s)
+    m = ((np.interp(tu, t, ya) >= d["level"]).astype(float)
+         - (np.interp(tu, t, yb) >= d["level"]).astype(float))
+    rest = float(np.mean(m == 0))
+    c = np.fft.fft(m) / n_s                      # c[n] (n >= 0) and c[n_s - n] = c[-n]
+    fs, dens = _spectrum(d, where)
+    n_max = min(int(fs[-1] * T), n_s // 2 - 1)
+    n = np.arange(-n_max, n_max + 1)
+    w = np.abs(c[n % n_s]) ** 2
+    lf, ls = np.log(fs), np.log(np.asarray(dens, dtype=float) ** 2)
+    out = []
+    for f in _band(d):
+        fo = np.clip(np.abs(f - n / T), fs[0], fs[-1])     # below the first point: its value
+        out.append(np.sum(w * np.exp(np.interp(np.log(fo), lf, ls))))
+    return np.array([float(np.mean(out)) / (1 - rest) ** 2])
+
+
 MEASURES = {
     "period": Measure(("signal", "level"), (), "mean", _period),
     "duty": Measure(("signal", "level"), (), "mean", _duty),
@@ -428,6 +561,9 @@ MEASURES = {
     "level": Measure(("signal", "t"), (), "first", _level),
     "sample": Measure(("signal", "at", "level", "edge", "window"), (), "std", _sample),
     "density": Measure(("signal", "f", "band", "dt"), ("gate", "level", "taper"), "first", _density),
+    "frame_noise": Measure(("a", "b", "period", "f", "band"), (), "first", _frame_noise),
+    "chopped": Measure(("signal", "file", "a", "b", "level", "period", "f", "band"), (), "first", _chopped),
+    "superposed": Measure(("a", "b", "ka", "kb", "file", "period", "f", "band", "dt"), ("taper", "skip"), "first", _superposed),
     "settle": Measure(("signal", "at", "level", "edge", "band", "window"), (), "max", _settle),
     "step": Measure(("signal", "at", "level", "edge", "before", "window"), (), "maxabs", _step),
 }
@@ -478,7 +614,7 @@ def check(figures, where):
                     raise SpecError(f"{_at(where, str(name), key)}: missing (give level, or level_a and level_b)")
         if m in ("rise", "fall") and not d["low"] < d["high"]:
             raise SpecError(f"{_at(where, str(name), 'high')}: {d['high']!r} is not above low ({d['low']!r})")
-        for key in ("window", "band", "before", "f", "dt"):
+        for key in ("window", "band", "before", "f", "dt", "period"):
             if key in d and key in spec.required and not d[key] > 0:
                 what = {"band": "value", "f": "frequency"}.get(key, "time")
                 raise SpecError(f"{_at(where, str(name), key)}: {d[key]!r} is not a positive {what}")
@@ -493,10 +629,21 @@ def _stat(values, stat):
             "std": lambda v: np.std(v, ddof=1) if len(v) > 1 else np.nan}[stat](values)
 
 
-def measure(waves, name, d, where):
-    """One figure from the waves (the declaration already checked)."""
+def measure(waves, name, d, where, load=None):
+    """One figure from the waves (the declaration already checked). `load(file)` reads
+    another raw file of the run (a measure's `file`)."""
     spec = MEASURES[d["measure"]]
     at = f"{where}: {name} ({d['measure']})"
+    if "file" in d:
+        # `signal` (and a record's levels) come from another raw file of the run: a
+        # frequency-domain one, or another bench's run at the same corner and view
+        if load is None:
+            raise SimError(f"{at}: the file {d['file']} cannot be read here")
+        try:
+            fw = load(d["file"])
+        except (OSError, ValueError, IndexError) as e:
+            raise SimError(f"{at}: the file {d['file']} could not be read ({e})")
+        d = {**d, "_file": fw}
     values = spec.fn(waves, d, at, d.get("after", 0.0))
     if len(values) == 0:
         args = ", ".join(f"{k}={d[k]}" for k in spec.required + spec.optional + ("after",) if k in d)
@@ -507,8 +654,9 @@ def measure(waves, name, d, where):
     return value
 
 
-def measure_all(waves, figures, where):
+def measure_all(waves, figures, where, load=None):
     """{figure: float} from the waves ({vector name: [values]}, pavo.ngspice.read_ascii_raw)
-    by the declaration `figures`; `where` names the run (the raw file) in every error."""
+    by the declaration `figures`; `where` names the run (the raw file) in every error;
+    `load(file)` reads another raw file of the run (a measure's `file`)."""
     check(figures, where)
-    return {name: measure(waves, name, d, where) for name, d in figures.items()}
+    return {name: measure(waves, name, d, where, load) for name, d in figures.items()}

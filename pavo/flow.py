@@ -91,10 +91,21 @@ def simulate(block, dut, view="sch", form="short", corners=None, spec=None, benc
             from . import edges     # numpy: only where a transient is read
             e = b.edges[bench]
             r.update(edges.measure_all(ngspice.read_ascii_raw(rd / e["raw"]), e["figures"],
-                                       f"{b.dir / 'block.yaml'}: edges.{bench} (run in {rd})"))
+                                       f"{b.dir / 'block.yaml'}: edges.{bench} (run in {rd})",
+                                       load=lambda name, rd=rd: ngspice.read_ascii_raw(run_file(rd, name))))
     for r in res.values():
         r.update(b.derive(r))
     return res
+
+
+def run_file(rundir, name):
+    """A raw file a measure names (edges `file`): `name` in the run folder, or `bench:name`
+    in another bench's run at the same corner and view (build/<block>/<bench>/<corner>/<view>)."""
+    rundir = Path(rundir)
+    if ":" in name:
+        bench, name = name.split(":", 1)
+        return rundir.parents[2] / bench / rundir.parent.name / rundir.name / name
+    return rundir / name
 
 
 def cmloop_figures(r):

@@ -21,13 +21,15 @@ MC_LINE = re.compile(r"^PAVO_MC (v[01]) (\S+)", re.M)
 # An `Error:` line from the control section is an expression that did not evaluate: the
 # figure it feeds may still print, stale. A failed `meas` is not in this class: its figure
 # is simply not made (the `* expect:` check catches it where the figure is required; the
-# sizing sweep reads a bandwidth that never falls 3 dB as 0 on purpose).
+# sizing sweep reads a bandwidth that never falls 3 dB as 0 on purpose). A command that
+# failed (`Error during 'write': no writable vector found`) left its file unwritten: a failure.
 # An op whose gmin stepping failed but whose source stepping then completed has converged;
 # when source stepping fails too, ngspice falls back to a transient op (a different answer,
 # KIT_NOTES) and still exits 0: that is the failure.
 FATAL = re.compile(r"(no convergence|source stepping failed|transient op started|"
                    r"timestep too small|simulation\(s\) aborted|fatal error|"
-                   r"could not find|unknown model|unknown subckt|cannot open|^error: (?!measure).*)", re.I | re.M)
+                   r"could not find|unknown model|unknown subckt|cannot open|^error: (?!measure).*|"
+                   r"^error during '\w+'.*)", re.I | re.M)
 # the lines that tell how an operating point was (not) found: a failed op is reported by
 # these, not by the first symptom downstream (`&idd_ua: no such variable`)
 OP_STEPS = re.compile(r"^.*(stepping (failed|completed)|transient op (started|finished)|no convergence|"

@@ -107,6 +107,8 @@ class Spec:
     mc_seed: int
     checks: dict
     raw: dict = field(repr=False, default_factory=dict)
+    # frames of a random noise record (a chopped transient's FFT), per run form
+    record_frames: dict = field(default_factory=lambda: {"short": 4, "full": 64})
 
     def rows(self, block):
         if block not in self.blocks:
@@ -182,15 +184,21 @@ def load(path=None):
         if not number(v) or not 0 < v < 1:
             raise SpecError(f"{path}: checks.{key} must be a number between 0 and 1, got {v!r}")
     c = mapping(raw["corners"], path, "corners",
-                {"short": strings, "full": dict, "mc_runs": dict, "mc_seed": integer},
-                required=("short", "full", "mc_runs", "mc_seed"))
+                {"short": strings, "full": dict, "mc_runs": dict, "mc_seed": integer, "record_frames": dict},
+                required=("short", "full", "mc_runs", "mc_seed", "record_frames"))
     mapping(c["full"], path, "corners.full", {"mos": strings, "vdd": numbers, "cap": strings},
             required=("mos", "vdd", "cap"))
     mapping(c["mc_runs"], path, "corners.mc_runs", {"short": integer, "full": integer}, required=("short", "full"))
+    mapping(c["record_frames"], path, "corners.record_frames", {"short": integer, "full": integer},
+            required=("short", "full"))
+    for form, n in c["record_frames"].items():
+        if not n >= 1:
+            raise SpecError(f"{path}: corners.record_frames.{form}: {n!r} is not a count of frames (1 or more)")
     short = [parse_corner(n, f"{path}: corners.short") for n in c["short"]]
     full = []
     for m in c["full"]["mos"]:
         for v in c["full"]["vdd"]:
             for cap in c["full"]["cap"]:
                 full.append(parse_corner(Corner(m, float(v), cap).name, f"{path}: corners.full"))
-    return Spec(path, system, blocks, short, full, dict(c["mc_runs"]), int(c["mc_seed"]), dict(checks), raw)
+    return Spec(path, system, blocks, short, full, dict(c["mc_runs"]), int(c["mc_seed"]), dict(checks), raw,
+                dict(c["record_frames"]))

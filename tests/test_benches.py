@@ -14,8 +14,9 @@ from pavo import CASES, ROOT, benches, blocks, ngspice, spec as specmod
 def test_committed_cases_match_generator(spec, block, form):
     for bench in blocks.load(block).benches:
         for corner in spec.corners(form):
-            path = benches.case_path(block, bench, corner, spec.mc_runs[form])
-            fresh = benches.deck(block, bench, corner, mc_runs=spec.mc_runs[form], seed=spec.mc_seed)
+            path = benches.case_path(block, bench, corner, spec.mc_runs[form], frames=spec.record_frames[form])
+            fresh = benches.deck(block, bench, corner, mc_runs=spec.mc_runs[form], seed=spec.mc_seed,
+                                 frames=spec.record_frames[form])
             assert path.exists(), f"{path} missing: run `make cases` and commit"
             assert path.read_text() == fresh, f"{path} differs from the generator: run `make cases` and commit"
 
@@ -26,6 +27,7 @@ def test_every_committed_deck_agrees_with_its_corner(spec, block):
     of a corner the spec dropped, or a corner with no deck, fails."""
     names = {c.name for form in ("short", "full") for c in spec.corners(form)}
     runs = {spec.mc_runs[f] for f in ("short", "full")}
+    frames = {spec.record_frames[f] for f in ("short", "full")}
     for bench in blocks.load(block).benches:
         found = set()
         for path in sorted((CASES / block / bench).glob("*.cir")):
@@ -35,6 +37,10 @@ def test_every_committed_deck_agrees_with_its_corner(spec, block):
                 stem, n = stem.rsplit("_n", 1)
                 assert int(n) in runs, f"{path}: {n} runs, spec has {runs}"
                 assert f"repeat {n}\n" in text and f"setseed {spec.mc_seed}\n" in text, path
+            elif benches.records(block, bench):
+                # a random record's length follows the run form (spec corners.record_frames)
+                stem, n = stem.rsplit("_f", 1)
+                assert int(n) in frames, f"{path}: {n} frames, spec has {frames}"
             c = specmod.parse_corner(stem, str(path))
             mm = "_mismatch" if bench == "mc" else ""
             libs = re.findall(r"^\.lib (\S+) (\S+)$", text, re.M)

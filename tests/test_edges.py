@@ -553,3 +553,133 @@ def test_a_hann_taper_keeps_the_white_level_and_stops_the_leak():
     assert hann == pytest.approx(white * 1e-6, rel=0.1) and plain > 10 * hann
     with pytest.raises(SpecError, match="taper"):
         edges.check({"f": dict(d, taper="blackman")}, "t")
+
+
+# --- the chopped noise computed from the circuit: frame_noise, chopped, superposed --------
+
+US = 1e-6
+
+
+def _held_response(tau=3 * US, amp=2.0, t0=1 * US, dt=10 * NS, span=40 * US):
+    """A response to a unit level: amp for tau from t0, then 0 (a level held by a switch)."""
+    t = np.arange(0.0, span, dt)
+    return t, np.where((t >= t0) & (t < t0 + tau), amp, 0.0)
+
+
+def test_frame_noise_is_the_density_of_fresh_levels_every_frame():
+    """A level per frame of unit variance held tau through a gain amp gives the one-sided
+    density 2 amp^2 tau^2 sinc^2(f tau)/T; two inputs add in power; the same levels drawn at
+    random and measured by `density` agree (a two-sided density, a missing input or a
+    swapped T and tau fail)."""
+    T, tau, amp, t0 = 16 * US, 3 * US, 2.0, 1 * US
+    t, h = _held_response(tau, amp, t0)
+    w = {"time": t, "v(hp)": h, "v(hn)": 0 * h}
+    d = dict(measure="frame_noise", a="v(hp)", b="v(hn)", period=T, f=100e3, band=50e3, after=t0)
+    got = edges.measure_all(w, {"x": d}, "t")["x"]
+    f = np.arange(50e3, 150e3 + 1, 1e3)
+    want = np.mean(2 * amp ** 2 * tau ** 2 * np.sinc(f * tau) ** 2 / T)
+    assert got == pytest.approx(want, rel=0.01)
+    both = edges.measure_all(dict(w, **{"v(hn)": h}), {"x": d}, "t")["x"]
+    assert both == pytest.approx(2 * got, rel=1e-9)
+    # the same levels at random: 400 frames, the record's density from the `density` measure
+    rng = np.random.default_rng(5)
+    dt = 20 * NS
+    n_f = 400
+    tr = np.arange(0.0, n_f * T, dt)
+    levels = rng.normal(0.0, 1.0, n_f)
+    y = amp * levels[(tr // T).astype(int)] * ((tr % T) < tau)
+    rec = edges.measure_all({"time": tr, "v(y)": y}, {"x": dict(measure="density", signal="v(y)", f=100e3,
+                                                                band=50e3, dt=dt)}, "t")["x"]
+    assert rec == pytest.approx(want, rel=0.15)
+
+
+def test_frame_noise_refuses_a_response_that_has_not_died_out():
+    """A response still at its peak at the record's end is a record too short for the level's
+    whole effect: an error, never a density of the part that fits."""
+    t, h = _held_response(tau=100 * US, span=40 * US)
+    w = {"time": t, "v(hp)": h, "v(hn)": h}
+    d = dict(measure="frame_noise", a="v(hp)", b="v(hn)", period=16 * US, f=100e3, band=50e3, after=1 * US)
+    with pytest.raises(SimError, match="has not died out"):
+        edges.measure_all(w, {"x": d}, "t")
+    t, h = _held_response()
+    with pytest.raises(SimError, match="v\\(hn\\) has not died out"):
+        edges.measure_all({"time": t, "v(hp)": h, "v(hn)": 0 * h + 1.0}, {"x": d}, "t")
+    with pytest.raises(SimError, match="neither response"):
+        edges.measure_all({"time": t, "v(hp)": 0 * h, "v(hn)": 0 * h}, {"x": d}, "t")
+
+
+def _pattern(T=16 * US, half=0.5 * US, rest=0, span=40 * US, dt=5 * NS):
+    """a high in the first half of each chopper period, b in the second; the first `rest`
+    periods of each frame T neither (a demodulator that rests)."""
+    t = np.arange(0.0, span, dt)
+    ph = (t % (2 * half)) < half
+    on = (t % T) >= rest * 2 * half
+    return t, (ph & on).astype(float), (~ph & on).astype(float)
+
+
+def _spectrum(shape):
+    f = np.logspace(3, 8, 2001)
+    return {"frequency": f, "onoise_spectrum": np.sqrt(shape(f))}
+
+
+@pytest.mark.parametrize("rest", [0, 1])
+def test_chopped_white_noise_keeps_its_density(rest):
+    """m(t) = +-1 times white noise S0 gives S0 at baseband (the power of m is 1); a pattern
+    that rests a share r of the frame passes (1 - r) S0, divided by (1 - r)^2 as the
+    demodulator's output follows the baseband there: S0/(1 - r)."""
+    t, a, b = _pattern(rest=rest)
+    S0 = 4e-16
+    w = {"time": t, "v(pa)": a, "v(pb)": b}
+    d = dict(measure="chopped", signal="onoise_spectrum", file="n.raw", a="v(pa)", b="v(pb)", level=0.5,
+             period=16 * US, f=127e3, band=123e3, after=16 * US)
+    got = edges.measure_all(w, {"x": d}, "t", load=lambda name: _spectrum(lambda f: S0 + 0 * f))["x"]
+    r = rest * 1 * US / (16 * US)
+    assert got == pytest.approx(S0 / (1 - r), rel=0.01)
+
+
+def test_chopped_brings_the_chopper_band_down_by_the_square_waves_harmonics():
+    """Noise only around 1 MHz (0.6-1.4 MHz): a +-1 square wave at 1 MHz brings it to
+    baseband through c_1 and c_-1, |c_1|^2 = 4/pi^2 each: 8/pi^2 S0 (a one-sided sum taken
+    once, a missing harmonic or a pattern read as 0/1 instead of -1/+1 fail)."""
+    t, a, b = _pattern()
+    S0 = 1e-16
+    w = {"time": t, "v(pa)": a, "v(pb)": b}
+    d = dict(measure="chopped", signal="onoise_spectrum", file="n.raw", a="v(pa)", b="v(pb)", level=0.5,
+             period=16 * US, f=127e3, band=123e3, after=16 * US)
+    peak = _spectrum(lambda f: np.where((f > 0.6e6) & (f < 1.4e6), S0, S0 * 1e-9))
+    got = edges.measure_all(w, {"x": d}, "t", load=lambda name: peak)["x"]
+    assert got == pytest.approx(8 / np.pi ** 2 * S0, rel=0.02)
+    with pytest.raises(SimError, match="could not be read"):
+        edges.measure_all(w, {"x": d}, "t", load=lambda name: (_ for _ in ()).throw(OSError("gone")))
+    with pytest.raises(SimError, match="no 'frequency' scale"):
+        edges.measure_all(w, {"x": d}, "t", load=lambda name: {"time": t, "onoise_spectrum": a})
+
+
+def test_superposed_is_the_density_of_the_levels_through_the_responses():
+    """A record's own levels (read mid-frame) through the responses: the same as building
+    the record by hand and measuring it with `density`; a and b swapped (levels on the wrong
+    input) differ when the responses do."""
+    T, t0, dt = 16 * US, 1 * US, 20 * NS
+    th, hp = _held_response(tau=3 * US, amp=2.0, t0=t0, dt=dt)
+    hn = np.where((th >= t0) & (th < t0 + 8 * US), -0.5, 0.0)
+    rng = np.random.default_rng(2)
+    n_f = 6
+    tr = np.arange(0.0, n_f * T + 4 * US, dt)
+    lp, ln = rng.normal(0, 1e-3, n_f + 1), rng.normal(0, 1e-3, n_f + 1)
+    k = np.clip(((tr - t0) // T).astype(int), 0, n_f)
+    inside = tr >= t0
+    kp, kn = np.where(inside, lp[k], 0.0), np.where(inside, ln[k], 0.0)
+    y = np.zeros(len(tr))
+    for j in range(n_f + 1):
+        y += lp[j] * np.interp(tr - j * T, th, hp, left=0, right=0) + ln[j] * np.interp(tr - j * T, th, hn, left=0, right=0)
+    dens = dict(f=127e3, band=123e3, dt=dt, taper="hann")
+    want = edges.measure_all({"time": tr, "v(y)": y}, {"x": dict(measure="density", signal="v(y)", after=4 * US, **dens)},
+                             "t")["x"]
+    w = {"time": tr, "v(ktp)": kp, "v(ktn)": kn}
+    resp = {"time": th, "hp": hp, "hn": hn}
+    d = dict(measure="superposed", file="resp:resp.raw", a="hp", b="hn", ka="v(ktp)", kb="v(ktn)", after=t0,
+             period=T, skip=4 * US, **dens)
+    got = edges.measure_all(w, {"x": d}, "t", load=lambda name: resp)["x"]
+    assert got == pytest.approx(want, rel=1e-3)
+    swapped = edges.measure_all(w, {"x": dict(d, a="hn", b="hp")}, "t", load=lambda name: resp)["x"]
+    assert abs(swapped - want) > 0.2 * want

@@ -25,7 +25,7 @@ def _lines(tmp_path, monkeypatch, figs):
 
 
 @pytest.mark.parametrize("figure, value, system_row, ok", [
-    ("noise_chop_nv", 60.0 * 1.001, "noise_1mhz", False), ("noise_chop_nv", 60.0 * 0.999, "noise_1mhz", True),
+    ("noise_comp_nv", 60.0 * 1.001, "noise_1mhz", False), ("noise_comp_nv", 60.0 * 0.999, "noise_1mhz", True),
     ("bw_mhz", 3.0 * 0.999, "bw_unchopped", False), ("bw_mhz", 3.0 * 1.001, "bw_unchopped", True),
     ("idd_ua", 400 * 1.001, "idd_total", False), ("idd_ua", 400 * 0.999, "idd_total", True),
     ("offset_uv", 200 * 1.001, "offset_mc40", False), ("offset_uv", 200 * 0.999, "offset_mc40", True)])
@@ -57,20 +57,30 @@ def test_short_form_runs_the_long_benches_at_tt_only():
     assert [c.mos for c in FA.bench_corners("chop", "short", short)] == ["tt"]
     assert [c.mos for c in FA.bench_corners("bw", "short", short)] == [c.mos for c in short]
     assert FA.bench_views("mc", "short") == ("sch",)
-    assert FA.bench_views("chop", "short") == ("sch", "pex")
+    assert FA.bench_views("chop", "short") == ("sch",)
+    # the computed chopped noise everywhere the short form reaches
+    assert FA.bench_corners("resp", "short", short) == short and FA.bench_views("resp", "short") == ("sch", "pex")
     # the full form runs every bench everywhere
     full = SPEC.corners("full")
     assert FA.bench_corners("mc", "full", full) == full and FA.bench_views("mc", "full") == ("sch", "pex")
 
 
 def test_check_lines_follow_the_short_form(tmp_path, monkeypatch):
-    """A row of a tt-only bench has a tt line and no other; the Monte Carlo's no pex line."""
+    """A row of a tt-only bench has a tt line and no other; the Monte Carlo's no pex line; the
+    computed chopped noise a line at every CI corner on both views, the random record at tt
+    on the schematic alone."""
     import json
     monkeypatch.setattr(check, "BUILD", tmp_path)
     (tmp_path / "front_a").mkdir(parents=True)
     lines = check.lines(SPEC, "front_a", "short")
+    kick = {(l.corner, l.view) for l in lines if l.block == "front_a" and l.row == "kick_out"}
+    assert kick == {("tt_3v3_typ", "sch"), ("tt_3v3_typ", "pex")}
     chop = {(l.corner, l.view) for l in lines if l.block == "front_a" and l.row == "noise_chopped"}
-    assert chop == {("tt_3v3_typ", "sch"), ("tt_3v3_typ", "pex")}
+    assert chop == {(c.name, v) for c in SPEC.corners("short") for v in ("sch", "pex")}
+    rec = {(l.corner, l.view) for l in lines if l.block == "front_a" and l.row == "noise_record"}
+    assert rec == {("tt_3v3_typ", "sch")}
+    cross = {(l.corner, l.view) for l in lines if l.block == "front_a" and l.row == "fa_noise_record"}
+    assert cross == {("tt_3v3_typ", "sch")}
     mc = {(l.corner, l.view) for l in lines if l.block == "front_a" and l.row == "offset_mc40"}
     assert mc == {("tt_3v3_typ", "sch")}
     bw = {l.corner for l in lines if l.block == "front_a" and l.row == "bw_unchopped"}
@@ -189,6 +199,52 @@ def test_offset_is_mean_plus_three_sigma_over_the_gain():
     assert D(g)["offset_uv"] == pytest.approx(100 / 12)
 
 
+def _computed(**kw):
+    f = {"psd_reset_unit": 4e-6, "psd_amp_chop": 1e-13, "node_step": 0.4, "gain_resp": 14.0, "c_node_ac_ff": 150.0}
+    f.update(kw)
+    return D(f)
+
+
+def test_computed_noise_adds_the_two_shares_in_power():
+    """The reset's share: the unit-level density times kT Ctot/Cs^2, Ctot = Cs/node_step
+    (Cs = 60 fF, the sensor's side); the amplifier's: the chopped density; each over the
+    chopped gain, added in power (an amplitude sum, Ctot from Cs times the step, a gain
+    squared or one share taken twice fail)."""
+    kt, cs = 1.380649e-23 * 300.15, 60e-15
+    out = _computed()
+    c_node = cs / 0.4
+    reset = math.sqrt(4e-6 * kt * c_node / cs ** 2) / 14.0 * 1e9
+    amp = math.sqrt(1e-13) / 14.0 * 1e9
+    assert out["c_node_ff"] == pytest.approx(150.0)
+    assert out["ktc_node_uv"] == pytest.approx(math.sqrt(kt / c_node) * 1e6)
+    assert out["noise_reset_nv"] == pytest.approx(reset) and out["noise_amp_nv"] == pytest.approx(amp)
+    assert out["noise_comp_nv"] == pytest.approx(math.hypot(reset, amp))
+    assert out["noise_comp_zf"] == pytest.approx(math.hypot(reset, amp) * 0.015)
+    # a larger node (a smaller step) has more kT Ctot behind each level: the share grows as
+    # 1/sqrt(step); the gain's sign does not matter
+    assert _computed(node_step=0.1)["noise_reset_nv"] == pytest.approx(2 * reset)
+    assert _computed(gain_resp=-14.0)["noise_comp_nv"] == pytest.approx(out["noise_comp_nv"])
+    assert _computed(c_node_ac_ff=165.0)["c_node_dev"] == pytest.approx(15.0 / 165.0)
+    # an unusable input is no figure at all, never a zero
+    assert math.isnan(_computed(node_step=0.0)["noise_comp_nv"])
+    assert "noise_comp_nv" not in D({"psd_reset_unit": 4e-6, "node_step": 0.4, "gain_resp": 14.0})
+
+
+def test_record_is_held_against_its_own_levels_and_the_amplifier_share():
+    """The record's density against what its levels give plus the computed amplifier share,
+    in power at DP-DN: equal reads 0; the record twice the prediction in amplitude 3, half of
+    it 0.75 (both past the tolerance); the ratio to the computed figure is the record's over it."""
+    base = {"psd_chop_pred": 3e-13, "psd_amp_chop": 1e-13, "gain_chop": 14.0, "psd_chop": 900.0,
+            "psd_reset_unit": 4e-6, "node_step": 0.4, "gain_resp": 14.0}
+    tol = SPEC.checks["noise_record_tol"]
+    assert D(dict(base, psd_chop_vd=4e-13))["noise_record_dev"] == pytest.approx(0.0)
+    assert D(dict(base, psd_chop_vd=16e-13))["noise_record_dev"] == pytest.approx(3.0) and 3.0 > tol
+    assert D(dict(base, psd_chop_vd=1e-13))["noise_record_dev"] == pytest.approx(0.75) and 0.75 > tol
+    out = D(dict(base, psd_chop_vd=4e-13))
+    assert out["noise_rec_pred_nv"] == pytest.approx(math.sqrt(4e-13) / 14.0 * 1e9)
+    assert out["noise_rec_ratio"] == pytest.approx(30.0 / out["noise_comp_nv"])
+
+
 def test_chopped_noise_is_the_root_of_the_density():
     out = D({"psd_chop": 2500.0, "gain_chop": 13.0})
     assert out["noise_chop_nv"] == pytest.approx(50.0) and out["noise_chop_zf"] == pytest.approx(0.75)
@@ -201,8 +257,11 @@ def test_static_noise_deck_is_sensor_referred_and_its_bias_noiseless(spec):
     text = benches.deck("front_a", "noise", spec.corners("short")[0])
     assert "let noise_static_nv = on1m/ac1.hvm_1m*0.0666667*1e9" in text
     assert "Rbp sp vr 1e9 noisy=0" in text and "Rbn sn vr 1e9 noisy=0" in text
-    chop = benches.deck("front_a", "chop", spec.corners("short")[0])
-    assert "alter rbp = 1e15" in chop and chop.index("alter rbp = 1e15") < chop.index("tran 20n 68u")
+    chop = benches.deck("front_a", "chop", spec.corners("short")[0], frames=8)
+    assert "alter rbp = 1e15" in chop and chop.index("alter rbp = 1e15") < chop.index("tran 20n 21u")
+    # the record's length follows the run form: 8 frames and 4 us before them
+    assert "let tstop = 8*16u + 4u" in chop
+    assert "let tstop = 64*16u + 4u" in benches.deck("front_a", "chop", spec.corners("short")[0], frames=64)
 
 
 def test_misses_follow_the_short_form():

@@ -101,7 +101,8 @@ def test_simulate_writes_its_decks_under_build(spec, folders, monkeypatch):
     runs = spec.mc_runs["short"]
     corners = {c.name: c for c in spec.corners("short")}
     for (bench, cname), deck, _, _ in handed:
-        want = folders.build / "cases" / BLOCK / bench / benches.case_path(BLOCK, bench, corners[cname], runs).name
+        want = (folders.build / "cases" / BLOCK / bench
+                / benches.case_path(BLOCK, bench, corners[cname], runs, frames=spec.record_frames["short"]).name)
         assert deck == want, f"deck {deck}, expected {want}"
         assert deck.read_text() == benches.deck(BLOCK, bench, corners[cname], mc_runs=runs, seed=spec.mc_seed)
     assert not folders.cases.exists(), "simulate wrote decks into the committed tests/cases"

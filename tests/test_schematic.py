@@ -44,12 +44,20 @@ def test_sensor_referred_noise_two_paths(spec, block, sch_results, corner):
 
 @pytest.mark.parametrize("block", [b for b in blocks.names() if blocks.load(b).has_mc], scope="session")
 def test_monte_carlo_is_repeatable(spec, block, sch_results):
-    """The same seed gives the same draws: every Monte Carlo figure comes out again."""
+    """The same seed gives the same draws: every Monte Carlo figure comes out again. A block
+    whose Monte Carlo prints its first two samples alone (front_a's chopped transients, 40 of
+    them some minutes) repeats the seed over those two runs: each sample comes out again."""
+    first = sch_results[CI[0]]
+    two = {"mc_s1_uv", "mc_s2_uv"} <= first.keys()
     again = flow.simulate(block, schematic.netlist(block), "sch_repeat", "short",
-                          corners=spec.corners("short")[:1], spec=spec, benches_run=("mc",))
+                          corners=spec.corners("short")[:1],
+                          spec=dataclasses.replace(spec, mc_runs={"short": 2, "full": 2}) if two else spec,
+                          benches_run=("mc",))
     figs = again[CI[0]]
-    assert figs and all(sch_results[CI[0]][k] == v for k, v in figs.items()), figs
-    assert sch_results[CI[0]]["mc_runs"] == spec.mc_runs["short"] == 40
+    same = ("mc_s1_uv", "mc_s2_uv", "gain_mc") if two else tuple(figs)
+    assert figs and all(first[k] == figs[k] for k in same), {k: (first.get(k), figs.get(k)) for k in same}
+    assert figs["mc_runs"] == (2 if two else 40)
+    assert first["mc_runs"] == spec.mc_runs["short"] == 40
 
 
 def test_a_row_faults_misses_are_its_own(spec, block, sch_results, planted):

@@ -74,3 +74,23 @@ def test_servo_budgets_add_up(spec):
     assert ol["f_int"].max * ak1[1] <= amp["hp"].max
     # the DDA's AUX1 reach covers its own worst open-loop offset limit's use
     assert dda["aux1_range"].min > 0.41
+
+
+@pytest.mark.parametrize("frames, says", [({"short": 0, "full": 64}, "corners.record_frames.short"),
+                                          ({"short": 8}, "corners.record_frames.full"),
+                                          ({"short": 8.5, "full": 64}, "corners.record_frames.short"),
+                                          (None, "corners.record_frames")])
+def test_bad_record_frames_names_file_and_field(tmp_path, frames, says):
+    """A random record's length per run form: a count of one frame or more for both forms; a
+    missing or bad one is one line naming the file and the field."""
+    import yaml
+    raw = yaml.safe_load(specmod.load().path.read_text())
+    if frames is None:
+        del raw["corners"]["record_frames"]
+    else:
+        raw["corners"]["record_frames"] = frames
+    bad = tmp_path / "spec.yaml"
+    bad.write_text(yaml.safe_dump(raw))
+    with pytest.raises(specmod.SpecError) as e:
+        specmod.load(bad)
+    assert str(bad) in str(e.value) and says in str(e.value)

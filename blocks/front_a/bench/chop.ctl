@@ -1,4 +1,4 @@
-* expect: ch_e10k_nv ch_e1m_nv ch_noise_slope gain_chop chop_done
+* expect: ch_e10k_nv ch_e1m_nv ch_noise_slope c_node_ac_ff gain_chop chop_done
 .control
 set num_threads=1
 set filetype=ascii
@@ -11,7 +11,14 @@ set wr_singlescale
 *     plus A/f^al below (the fit below); their check against .noise by a transient's FFT is
 *     the static benches trn and trnlf;
 * (c) the chopped transient with those sources and the reset's kT/C, its FFT after the
-*     demodulator, 4-250 kHz, over the chopped gain (block.yaml edges.chop).
+*     demodulator, 4-250 kHz, over the chopped gain (block.yaml edges.chop): {record_frames}
+*     frames (spec corners.record_frames, by run form). It is the second method beside the
+*     computed figure (bench/resp.ctl): the record's own kT/C levels through the computed
+*     responses, with the computed amplifier share, must give its density (figures.py).
+* The amplifier's lumped source sits in series with the sensor, where the reset would sample
+* it at each release as it samples kT/C: a transistor's noise is not sampled so. Its value at
+* each release is held (bench/noisy.cir, Sth/Chz) and added back after the release, so that
+* the node follows the source as if no reset had held it: the sampled part is taken out.
 * The filesources read their files at the first analysis: a placeholder first.
 let t0 = vector(2)
 let z0 = vector(2)*0
@@ -43,6 +50,18 @@ let aa = (noise1.e10^2 - ww)*(10e3^al)
 if aa < 0
   let aa = 0
 end
+* the node's own capacitance (the kT/C's C, in this netlist and view): a differential ac
+* current into the sense nodes at 1 MHz, C = 2/(w |v(sp) - v(sn)|) per node
+alter @icnp[acmag] = 1
+alter @icnn[acmag] = 1
+ac lin 1 1meg 1meg
+let c_node_ac = 2/(2*pi*1e6*mag(v(sp)-v(sn)))
+let c_node_ac_ff = c_node_ac*1e15
+echo PAVO c_node_ac_ff = $&c_node_ac_ff
+set cnode = "$&c_node_ac"
+alter @icnp[acmag] = 0
+alter @icnn[acmag] = 0
+setplot noise3
 let ch_e10k_nv = noise1.e10*1e9
 let ch_e1m_nv = e1m*1e9
 let ch_noise_slope = al
@@ -69,7 +88,8 @@ setplot const
 * the record: 20 ns a sample (the transient's largest step), to the transient's end: the
 * step the 1 MHz check (bench/trn.ctl) holds within 1 dB; at 40 ns it read 1.0 dB low
 let dt = 20n
-let tstop = 68u
+let tstop = {record_frames}*16u + 4u
+set tst = "$&tstop"
 let ns = floor(tstop/dt) + 2
 let tv = vector(ns)*dt
 settype time tv
@@ -109,11 +129,11 @@ let g7[0] = 0
 let g8[0] = 0
 let g9[0] = 0
 wrdata noise.txt g0 g1 g2 g3 g4 g5 g6 g7 g8 g9
-* the reset's kT/C: per node and frame a level D = sqrt(kT Ctot)/Cs (Ctot = 140 fF, the node
-* of rst_diode's benches, 2 C0 + Cp + 80 fF; Cs = 2 C0 + Cp = 60 fF), from 20 ns after each
+* the reset's kT/C: per node and frame a level D = sqrt(kT Ctot)/Cs (Ctot the node's own
+* capacitance from the ac above; Cs = 2 C0 + Cp = {c_sense} F), from 20 ns after each
 * release (RSTB rises at 877 ns into each 16 us frame, bench/clk_frame.sub) to the next reset
 let nfr = floor(tstop/16u) + 1
-let kt = sqrt(1.380649e-23*300.15*140e-15)/60e-15
+let kt = sqrt(1.380649e-23*300.15*$cnode)/{c_sense}
 let tk = vector(2*nfr + 1)
 let kp = vector(2*nfr + 1)*0
 let kn = vector(2*nfr + 1)*0
@@ -136,10 +156,10 @@ alter rbp = 1e15
 alter rbn = 1e15
 alter vsig dc=0
 * keep only what is read (the extracted netlist's nodes at every step cost memory and time)
-save x1.dp x1.dn
-tran 20n 68u 0 20n
+save x1.dp x1.dn ktp ktn
+tran 20n $tst 0 20n
 let vout = v(x1.dp)-v(x1.dn)
 let x = vout/$gch
-write chop.raw x vout
+write chop.raw x vout ktp ktn
 echo PAVO chop_done = 1
 .endc

@@ -49,6 +49,11 @@ def text():
     lines = []
     for net, pulses in PULSES.items():
         lines += [pwl(net, pulses), pwl(net + "B", pulses, inverted=True)]
+    # the demodulator's pattern, readable by name on either view (the extracted netlist names
+    # clkgen's output nets after its own labels): 1 Tohm on each demodulator phase, whose
+    # current (@r.x1.xck.rpat_d1[i]) is the phase's level over 1 Tohm (bench/resp.ctl)
+    lines += ["* the demodulator's phases as 1 Tohm currents (bench/resp.ctl reads the pattern)",
+              "RPAT_D1 D1 VSS 1e12", "RPAT_D2 D2 VSS 1e12"]
     return head + "\n".join(lines) + "\n"
 
 

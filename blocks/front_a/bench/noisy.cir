@@ -3,7 +3,8 @@
 *  - half the lumped input noise nz, + on SP and - on SN: the amplifier's noise referred to
 *    the sensor's v_oc (spec noise_reference), white (nw) and 1/f (nine first-order sections
 *    f1..f9: 1 ohm into C_k, poles f_k = 1 kHz sqrt(10)^k, two per decade from 1 kHz to 10 MHz, bench/chop.ctl), from files the
-*    control writes with the project's seed (ngspice's trnoise is not repeatable);
+*    control writes with the project's seed (ngspice's trnoise is not repeatable); its value
+*    at each release is held and added back (bench/chop.ctl says why);
 *  - the reset's kT/C: a fresh random level per node and frame (ktp, ktn), on from 20 ns
 *    after each release to the next reset, 0 while the reset holds the node; a series step of
 *    D moves the floating node by D Cs/Ctot, so D = sqrt(kT Ctot)/Cs gives the node
@@ -47,8 +48,21 @@ Akt %vd([ktp 0 ktn 0]) ktsrc
 .model ktsrc filesource (file="ktc.txt" amploffset=[0 0] amplscale=[1 1] timeoffset=0 timescale=1
 + timerelative=false amplstep=true)
 Xs vm vmn spx snx mems_sensor_bal
-Bsp sp spx V = 0.5*v(nz) + v(ktp) + v(vsig)/4*(v(vm)-v(vmn))
-Bsn sn snx V = -0.5*v(nz) + v(ktn) - v(vsig)/4*(v(vm)-v(vmn))
+* the lumped source's value at each release, held (Sth closes while the reset holds the nodes,
+* rsth: RST's timing of bench/clk_frame.sub) and added back from 20 ns after the release to
+* the next reset (comp): the node then follows the source as if no reset had sampled it
+Vrsth rsth 0 pwl(0 0 626.8n 0 627n 1 876.9n 1 877.1n 0 16000n 0) r=0
+Vcomp comp 0 pwl(0 1 626.8n 1 627n 0 896.9n 0 897n 1 16000n 1) r=0
+Enzh nzh 0 nz 0 0.5
+Sth nzh hz rsth 0 swth
+.model swth sw vt=0.5 vh=0 ron=1 roff=1e15
+Chz hz 0 1n
+Rhz hz 0 1e15
+Bsp sp spx V = 0.5*v(nz) + v(hz)*v(comp) + v(ktp) + v(vsig)/4*(v(vm)-v(vmn))
+Bsn sn snx V = -0.5*v(nz) - v(hz)*v(comp) + v(ktn) - v(vsig)/4*(v(vm)-v(vmn))
+* ac current into each sense node (0 unless a bench drives them: the node's capacitance)
+Icnp 0 sp dc 0 ac 0
+Icnn 0 sn dc 0 ac 0 180
 Rbp sp vr 1e9 noisy=0
 Rbn sn vr 1e9 noisy=0
 X1 vdd vss clk vh vl vr vm vmn sp sn outp outn front_a

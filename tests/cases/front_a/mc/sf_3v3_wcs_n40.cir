@@ -1,5 +1,5 @@
 * PAVO front_a bench=mc corner=sf_3v3_wcs (written by pavo.benches; regenerate, do not edit)
-* expect: gain_mc off_out_mean_uv off_out_sigma_uv off_amp_mean_uv off_amp_sigma_uv mc_runs
+* expect: gain_mc off_out_mean_uv off_out_sigma_uv off_amp_mean_uv off_amp_sigma_uv mc_runs mc_s1_uv mc_s2_uv
 .lib cornerMOShv.lib mos_sf_mismatch
 .lib cornerRES.lib res_wcs_mismatch
 .lib cornerCAP.lib cap_wcs_mismatch
@@ -99,6 +99,12 @@ let off_out_sigma_uv = so*1e6
 let off_amp_mean_uv = ma*1e6
 let off_amp_sigma_uv = sa*1e6
 let mc_runs = k
+* the first two samples' output DC, each alone: a repeat of the seed over two runs must give
+* them again to the last digit (tests/test_schematic.py), without running all 40
+let mc_s1_uv = vo[0]*1e6
+let mc_s2_uv = vo[1]*1e6
+echo PAVO mc_s1_uv = $&mc_s1_uv
+echo PAVO mc_s2_uv = $&mc_s2_uv
 echo PAVO off_out_mean_uv = $&off_out_mean_uv
 echo PAVO off_out_sigma_uv = $&off_out_sigma_uv
 echo PAVO off_amp_mean_uv = $&off_amp_mean_uv

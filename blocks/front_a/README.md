@@ -25,7 +25,8 @@ asks.
 | bw | held | clk_held | gain from v_oc to DP-DN at 1 MHz and the -3 dB point above it |
 | noise | held | clk_held | step (a): .noise, every switch in one state, referred to v_oc through the sensor (k_oc) |
 | trn, trnlf | held_noisy | clk_held | step (b): the lumped sources against .noise by an FFT, 0.5-1.5 MHz and 5-15 kHz |
-| chop | noisy | clk_frame | step (c): the chopped transient with the sources and the reset's kT/C; the chopped gain |
+| resp | noisy | clk_frame | the chopped noise computed from the circuit: the responses to a unit kT/C level, the held .noise through the demodulator's pattern, the node's capacitance, the chopped gain (the system row's figure) |
+| chop | noisy | clk_frame | step (c): the chopped transient FFT, a random record with the sources and the reset's kT/C, held against its own levels through resp's responses; the chopped gain |
 | mc | framed | clk_frame | the residual offset: 40 mismatch runs of the chopped transient |
 | kick | framed | clk_frame | the reset's kick in time |
 | sysoff | framed | clk_frame | the offset without mismatch: on the extracted netlist, the layout's share |
@@ -93,9 +94,72 @@ reads as noise): the FFT (Hann taper) of the demodulator's output DP-DN, over th
 gain, averaged over 4-250 kHz. It is read before the low-pass, whose 157 kHz pole would take
 the band's upper part down against the DC gain that refers it (on one record the density
 over 4-76 kHz was the same before and after the low-pass, 136 and 132 nV/√Hz; over 157-250
-kHz 117 and 64). The record is 68 µs, four frames after 4 µs: the reset's kT/C, most of
-the figure, comes as one random step per node and frame, so four frames make a rough
-estimate (the README gives a 64-frame run beside it).
+kHz 117 and 64).
+
+## The chopped noise, computed from the circuit (bench resp)
+
+A random record cannot hold the noise row: the reset's kT/C, most of the figure, comes as
+one random level per node and frame, so a record's figure moves with its seed. Over 400
+draws of the tt responses (build-time study, numpy, white amplifier part) a 4-frame record
+read 57 ± 24 nV/√Hz (0.5 % to 99.5 %: 20-131), 8 frames 61 ± 20 (28-128), 16 frames 62 ± 17,
+32 frames 62 ± 12, 64 frames 63 ± 8 (42-84). The figure that holds the system row
+noise_1mhz is therefore computed from the circuit, where the randomness is only in the
+levels' variance, which is known:
+
+- **The reset's share.** The chain is linear in the level each release leaves on each node,
+  and the response to one release has the same shape every frame. Three noiseless transients
+  of four frames (64.6 µs, 50 ns steps), each with the 1 mV test v_oc: run 0 with
+  no level, run p with a 1 mV series level on SP over the first frame (897 ns to 16.627 µs),
+  run n the same on SN. (p − 0) and (n − 0) at DP-DN are the responses h_p, h_n to a unit
+  level: the step at the release, the servo chasing it, the step back at the next reset and
+  the servo's unwinding over the next frame; the chopping ripple and the servo's start
+  cancel in the difference. A fresh level of variance s² per node and frame gives the
+  one-sided density 2 s² (|H_p|² + |H_n|²)/T_frame (edges measure `frame_noise`), averaged over
+  4-250 kHz. The measure refuses a response whose rms over the record's last tenth is above
+  1 % of its peak (the record too short for the servo at that corner: at ss_3v0_wcs on the
+  extracted view a 48.6 µs record left 2 %); the four frames leave 0.3 % at worst.
+- **The level's variance from the node's own capacitance.** A series level D moves the
+  floating node by D Cs/Ctot (Cs = 2 C0 + Cp = 60 fF), so s² = kT Ctot/Cs² gives the node its
+  kT/C. Ctot is the node's own, in the same netlist and view: Cs over the node's step 200 ns
+  after the level (runs p and n), and a second way, a differential ac current into the nodes
+  at 1 MHz (cross-check fa_c_node, 3 %; they agree to 0.03 %). The Miller multiplied Cgd of
+  the input pair is in both: it holds the node's charge as the sensor's does.
+- **The amplifier's share.** The held .noise at DP-DN (the frame's state at t = 0) from 1 kHz
+  to 100 MHz, multiplied by the demodulator's pattern m(t) (+1 in D1, −1 in D2, 0 in the
+  rest slots, read from the stand-in's phases in the same run): its baseband density is
+  Σ |c_n|² S(|f − n/T_frame|) over the pattern's Fourier series (edges measure `chopped`),
+  over (1 − r)², r = 1/16 the rest slots' share, in which DP-DN follows the low-pass's output,
+  the baseband itself.
+- Both shares are referred to v_oc by the chopped gain of run 0 (the output's DC over one
+  frame, reset to reset) and add in power.
+
+**What the decomposition leaves out.** (1) The amplifier's own noise that a release holds on
+the node: the charge on the input pair's Cgd follows stage 1's output noise while the reset
+conducts and keeps its value at the release. An estimate, not a run: 3.4 x 20 nV/√Hz over
+about 40 MHz is 0.5 mV rms at stage 1's output, held on Cgd = 10.5 fF against the node's
+154 fF, 37 µV rms per node against kT/C's 164: 5 % of the level's variance, 2.5 % of the
+reset's share in amplitude. (2) The diodes' leakage shot noise, about 2 nV/√Hz at 10 kHz
+(0.1 % in power). (3) The 1/(1 − r)² factor (1.14 in power) holds for the baseband; over
+157-250 kHz the low-pass's output lags the baseband it follows, and there the factor lies
+between 1 and 1.14: under 3 % of the amplifier's share in amplitude. (4) Nonlinearity: the
+responses are read with a 1 mV series level, 2.4 times the kT/C level's sigma (0.42 mV), and scaled; the
+1 mV test v_oc runs in all three runs, so the difference carries no signal. Two step sizes
+and tolerances gave the same shares to 0.3 % (50 ns and 100 ns steps, reltol 1e-3 and 1e-4,
+tt, schematic; the bench runs 50 ns at the default 1e-3, 95 s against 133 s at 1e-4).
+
+**The record beside it (bench chop, the requirements' chopped transient FFT).** A random
+record of 8 frames in CI (64 in `make full`, spec corners.record_frames) with the lumped
+amplifier sources and the kT/C levels sized from the node's ac capacitance. The lumped
+source sits in series with the sensor, where each release would sample it as it samples
+kT/C (11.2 of 26.5 nV/√Hz of an amplifier-only record, by an outside study): a transistor's
+noise is not sampled so. Its value at each release is held by a track-and-hold on RST's
+timing and added back from 20 ns after the release (bench/noisy.cir): the sampled part is
+taken out. The record is held against its own kT/C levels through bench resp's responses
+(edges measure `superposed`, the same corner and view) plus the computed amplifier share,
+in power at DP-DN (cross-check fa_noise_record, tolerance 0.6: the amplifier's random part
+and its cross term with the reset's leave 0.50 at 99.9 % of seeds for 8 frames, and a record
+twice or half the prediction in amplitude reads 3 or 0.75). Its own figure is printed beside
+the computed one with its spread (noise_rec_ratio); it gates nothing.
 
 **The residual offset.** Each of the 40 runs starts from its operating point (the sense
 nodes at their reset level by `.ic`, the servo settled on that draw's DC offset), runs 37
@@ -123,10 +187,9 @@ a release, as every item of the brief still open.
 
 ## Short of what the issue asks
 
-- The chopped noise: a 64-frame record gave 49.5 nV/√Hz at tt on the schematic, inside the
-  system row's 60, but CI's four-frame record moves from 24 to 127 with the frames it
-  holds (README, front_a today); the full form needs its own, longer record (the decks
-  are the same for both forms today). Its main term is the reset's kT/C.
+- The chopped noise misses the system row at every CI corner and view (the README's table):
+  the reset's share is most of it. The design that meets it (a servo that acts only while
+  the reset holds the nodes) is studied, not built (the README, topology A's chopped noise).
 - The whole netlist with the real clkgen has no operating point: every bench runs a
   stand-in, and there is no CACE bench (cace/README.md; test_cace lists it as a miss).
 - On the extracted netlist the 16 ms transient of trnlf stalls at 7.989 ms and ngspice
