@@ -84,10 +84,12 @@ them into the figure:
                                          of the period where neither is high (a
                                          demodulator whose output follows the baseband
                                          there, as a low-pass's output does)         (first)
-  superposed  a, b (responses as in      a record's own random levels ka, kb (this
-              frame_noise, in `file`),   bench's waves, read mid-frame, frame k from
-              ka, kb, file, period, f,   after + k period) through the responses:
-              band, dt; taper, skip      sum_k ka_k a(t - k period) + kb_k b(...), its
+  superposed  a, b (responses as in      a record's own random levels through the
+              frame_noise, in `file`),   responses: sources ka, kb (this bench's waves)
+              ka, kb, file, period, f,   that step once a frame and keep their value,
+              band, dt; taper, skip      frame k's level the step (mid-frame k less
+                                         mid-frame k - 1, frame k from after + k period);
+                                         sum_k ka_k a(t - k period) + kb_k b(...), its
                                          density as `density` reads one (from `skip`):
                                          what the record's levels alone give        (first)
   settle      signal, at, level, edge,   per edge of `at`, the time from the edge to
@@ -499,9 +501,11 @@ def _spectrum(d, where):
 
 
 def _superposed(waves, d, where, after):
-    # a record's own random levels (ka, kb, this bench's waves, read mid-frame) through the
-    # responses a, b to a unit level (in `file`, each from `after`, the level's start in frame
-    # 0): y(t) = sum_k ka_k a(t - k T) + kb_k b(t - k T), and its density as `density` reads one
+    # a record's own random levels through the responses a, b to a unit level (in `file`, each
+    # from `after`, the level's start in frame 0): each source (ka, kb, this bench's waves)
+    # steps once a frame and keeps its value (a reset takes each level's effect away), so
+    # frame k's level is its step, mid-frame k less mid-frame k - 1;
+    # y(t) = sum_k ka_k a(t - k T) + kb_k b(t - k T), and its density as `density` reads one
     fw = d.get("_file")
     if not fw:
         raise SimError(f"{where}: superposed needs the responses' file (file:)")
@@ -514,8 +518,10 @@ def _superposed(waves, d, where, after):
     for name, lev in ((d["a"], ka), (d["b"], kb)):
         th, h = _wave(fw, name, where)
         h = np.where(th >= after, h, 0.0)
+        before = lev[0]
         for k in range(int((tr[-1] - after) // T) + 1):
-            level = np.interp(after + k * T + T / 2, tr, lev)
+            now = np.interp(after + k * T + T / 2, tr, lev)
+            level, before = now - before, now
             if level:
                 y += level * np.interp(tu - k * T, th, h, left=0.0, right=0.0)
     return _density({"time": tu, "y": y}, {**d, "signal": "y"}, where, d.get("skip", 0.0))

@@ -233,7 +233,9 @@
 - id: noise_bench_chopped
   brief: "and runs a chopped transient FFT."
   evidence:
-    - row: front_a.noise_chopped
+    # the random record (bench chop), held against its own levels through the computed
+    # responses by the cross-check fa_noise_record; the computed figure is noise_chopped's
+    - row: front_a.noise_record
 
 - id: offset_bench_mc
   brief: "The offset bench uses mismatch Monte Carlo on switches and pairs."

@@ -656,9 +656,10 @@ def test_chopped_brings_the_chopper_band_down_by_the_square_waves_harmonics():
 
 
 def test_superposed_is_the_density_of_the_levels_through_the_responses():
-    """A record's own levels (read mid-frame) through the responses: the same as building
-    the record by hand and measuring it with `density`; a and b swapped (levels on the wrong
-    input) differ when the responses do."""
+    """A record's own levels (each source steps by the frame's level and keeps it) through the
+    responses: the same as building the record by hand and measuring it with `density`; a
+    and b swapped (levels on the wrong input) differ when the responses do, and the running
+    sums read as levels (no difference taken) differ too."""
     T, t0, dt = 16 * US, 1 * US, 20 * NS
     th, hp = _held_response(tau=3 * US, amp=2.0, t0=t0, dt=dt)
     hn = np.where((th >= t0) & (th < t0 + 8 * US), -0.5, 0.0)
@@ -666,9 +667,10 @@ def test_superposed_is_the_density_of_the_levels_through_the_responses():
     n_f = 6
     tr = np.arange(0.0, n_f * T + 4 * US, dt)
     lp, ln = rng.normal(0, 1e-3, n_f + 1), rng.normal(0, 1e-3, n_f + 1)
+    # the sources step by each frame's level and keep it: their running sums
     k = np.clip(((tr - t0) // T).astype(int), 0, n_f)
     inside = tr >= t0
-    kp, kn = np.where(inside, lp[k], 0.0), np.where(inside, ln[k], 0.0)
+    kp, kn = np.where(inside, np.cumsum(lp)[k], 0.0), np.where(inside, np.cumsum(ln)[k], 0.0)
     y = np.zeros(len(tr))
     for j in range(n_f + 1):
         y += lp[j] * np.interp(tr - j * T, th, hp, left=0, right=0) + ln[j] * np.interp(tr - j * T, th, hn, left=0, right=0)
@@ -683,3 +685,5 @@ def test_superposed_is_the_density_of_the_levels_through_the_responses():
     assert got == pytest.approx(want, rel=1e-3)
     swapped = edges.measure_all(w, {"x": dict(d, a="hn", b="hp")}, "t", load=lambda name: resp)["x"]
     assert abs(swapped - want) > 0.2 * want
+    held = {"time": tr, "v(ktp)": np.where(inside, lp[k], 0.0), "v(ktn)": np.where(inside, ln[k], 0.0)}
+    assert abs(edges.measure_all(held, {"x": d}, "t", load=lambda name: resp)["x"] - want) > 0.2 * want

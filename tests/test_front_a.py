@@ -230,6 +230,21 @@ def test_computed_noise_adds_the_two_shares_in_power():
     assert "noise_comp_nv" not in D({"psd_reset_unit": 4e-6, "node_step": 0.4, "gain_resp": 14.0})
 
 
+def test_amplifier_share_against_its_hand_model():
+    """The hand model: the held density at 1 MHz (v_oc-referred through the held gain) back at
+    DP-DN, over the chopped gain, times sqrt(16/15); the share computed from the same numbers
+    reads 0, one twice it 1 (past the tolerance), half of it 0.5."""
+    hand = 23.0 * 13.0 / 14.0 * math.sqrt(16 / 15)
+    amp = hand * 14.0 * 1e-9                      # the chopped density's root at DP-DN
+    f = {"noise_static_nv": 23.0, "gain_oc_1m": 13.0}
+    out = _computed(psd_amp_chop=amp ** 2, **f)
+    assert out["amp_share_hand_nv"] == pytest.approx(hand) and out["amp_share_dev"] == pytest.approx(0.0, abs=1e-9)
+    assert _computed(psd_amp_chop=(2 * amp) ** 2, **f)["amp_share_dev"] == pytest.approx(1.0)
+    assert _computed(psd_amp_chop=(amp / 2) ** 2, **f)["amp_share_dev"] == pytest.approx(0.5)
+    assert 0.5 > SPEC.checks["amp_share_tol"]
+    assert "amp_share_dev" not in _computed()        # no held figures, no check
+
+
 def test_record_is_held_against_its_own_levels_and_the_amplifier_share():
     """The record's density against what its levels give plus the computed amplifier share,
     in power at DP-DN: equal reads 0; the record twice the prediction in amplitude 3, half of

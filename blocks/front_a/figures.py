@@ -22,7 +22,7 @@ import math
 from pavo.sensor import Sensor
 
 DERIVED = {"resp": ("noise_comp_nv", "noise_comp_zf", "noise_reset_nv", "noise_amp_nv", "c_node_ff", "ktc_node_uv",
-                    "c_node_dev"),
+                    "c_node_dev", "amp_share_hand_nv", "amp_share_dev"),
            "trnlf": ("trn_err_db",),
            "mc": ("offset_uv", "offset_pre_uv", "offset_suppression", "chop_gain_dev"),
            "chop": ("noise_chop_nv", "noise_chop_zf", "noise_paths_dev", "noise_rec_pred_nv", "noise_record_dev",
@@ -33,11 +33,13 @@ DERIVED = {"resp": ("noise_comp_nv", "noise_comp_zf", "noise_reset_nv", "noise_a
 # is symmetric, the two states alike); the chopped gain read by the chopped-noise bench against the
 # Monte Carlo's test run (another deck, one mismatch draw)
 # the node's capacitance from its step in the response runs against an ac current (bench resp);
+# the amplifier's chopped share against a hand model from the held .noise at 1 MHz (bench noise);
 # the random record's density against what its own kT/C levels give through the computed
 # responses plus the computed amplifier share (bench chop against bench resp, same corner and view)
 CROSS = {"fa_noise_paths": ("noise_paths_dev", "noise_path_tol"),
          "fa_chop_gain": ("chop_gain_dev", "fa_gain_tol"),
          "fa_c_node": ("c_node_dev", "c_node_tol"),
+         "fa_amp_share": ("amp_share_dev", "amp_share_tol"),
          "fa_noise_record": ("noise_record_dev", "noise_record_tol")}
 ZF_PER_NV = 0.015       # (2 C0 + Cp)/(4 Vm) in zF per nV (pavo.sensor.zf_per_nv at Vm = 1 V)
 KT = 1.380649e-23 * 300.15      # the benches run at ngspice's 27 C
@@ -69,6 +71,14 @@ def computed_noise(f):
     out["noise_comp_zf"] = out["noise_comp_nv"] * ZF_PER_NV
     if f.get("c_node_ac_ff"):
         out["c_node_dev"] = abs(out["c_node_ff"] - f["c_node_ac_ff"]) / f["c_node_ac_ff"]
+    if f.get("noise_static_nv") and f.get("gain_oc_1m"):
+        # a hand model of the amplifier's share: a +-1 pattern that rests a share r = 1/16 of
+        # the frame keeps a white density's level times (1 - r)/(1 - r)^2 = 16/15 in power; the
+        # held density at 1 MHz (bench noise, referred to v_oc through the held gain) is the
+        # level the chopper brings down, here referred by the chopped gain instead
+        hand = f["noise_static_nv"] * f["gain_oc_1m"] / g * math.sqrt(16 / 15)
+        out["amp_share_hand_nv"] = hand
+        out["amp_share_dev"] = abs(out["noise_amp_nv"] - hand) / hand
     return out
 
 
@@ -116,7 +126,8 @@ def derive(f):
     return out
 
 
-INFO = (("c_node_ac_ff", "fF", "the sense node's capacitance from a differential ac current at 1 MHz (held, the frame's state at t = 0)"),
+INFO = (("amp_share_hand_nv", "nV/rtHz", "the amplifier's share by hand: the held density at 1 MHz, white, through a +-1 pattern resting 1/16 of the frame"),
+        ("c_node_ac_ff", "fF", "the sense node's capacitance from a differential ac current at 1 MHz (held, the frame's state at t = 0)"),
         ("ktc_node_uv", "uV", "the reset's kT/C on each sense node, sqrt(kT/Ctot), Ctot from the node's step"),
         ("noise_rec_pred_nv", "nV/rtHz", "the record's own kT/C levels through the computed responses, with the computed amplifier share"),
         ("noise_rec_ratio", "x", "the random record's figure over the computed one (8 frames spread 0.45-2.1x at 99 % of seeds, 64 frames 0.67-1.33x)"),

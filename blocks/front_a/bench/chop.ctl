@@ -17,7 +17,7 @@ set wr_singlescale
 *     responses, with the computed amplifier share, must give its density (figures.py).
 * The amplifier's lumped source sits in series with the sensor, where the reset would sample
 * it at each release as it samples kT/C: a transistor's noise is not sampled so. Its value at
-* each release is held (bench/noisy.cir, Sth/Chz) and added back after the release, so that
+* each release is held (bench/noisy.cir, Bth/Chz) and added back after the release, so that
 * the node follows the source as if no reset had held it: the sampled part is taken out.
 * The filesources read their files at the first analysis: a placeholder first.
 let t0 = vector(2)
@@ -134,19 +134,32 @@ wrdata noise.txt g0 g1 g2 g3 g4 g5 g6 g7 g8 g9
 * release (RSTB rises at 877 ns into each 16 us frame, bench/clk_frame.sub) to the next reset
 let nfr = floor(tstop/16u) + 1
 let kt = sqrt(1.380649e-23*300.15*$cnode)/{c_sense}
-let tk = vector(2*nfr + 1)
-let kp = vector(2*nfr + 1)*0
-let kn = vector(2*nfr + 1)*0
+* Each node's series source steps by the frame's level 20 ns after each release (1 ns ramps)
+* and keeps it: the next reset holds the node at VR and takes the level's effect away, so the
+* source is the running sum of the levels (a step back at each reset stopped the extracted
+* netlist's transient); a last point far past the run (the filesource repeats its file)
+let tk = vector(2*nfr + 2)
+let kp = vector(2*nfr + 2)*0
+let kn = vector(2*nfr + 2)*0
+let tk[2*nfr + 1] = 1
 let dp = sgauss(vector(nfr))*kt
 let dn = sgauss(vector(nfr))*kt
+let sp0 = 0
+let sn0 = 0
 let k = 0
 repeat $&nfr
-  let tk[2*k+1] = 897n + k*16u
-  let kp[2*k+1] = dp[k]
-  let kn[2*k+1] = dn[k]
-  let tk[2*k+2] = 626.9n + (k+1)*16u
+  let tk[2*k+1] = 896.5n + k*16u
+  let kp[2*k+1] = sp0
+  let kn[2*k+1] = sn0
+  let sp0 = sp0 + dp[k]
+  let sn0 = sn0 + dn[k]
+  let tk[2*k+2] = 897.5n + k*16u
+  let kp[2*k+2] = sp0
+  let kn[2*k+2] = sn0
   let k = k + 1
 end
+let kp[2*nfr + 1] = sp0
+let kn[2*nfr + 1] = sn0
 settype time tk
 setscale tk
 wrdata ktc.txt kp kn

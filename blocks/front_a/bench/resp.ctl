@@ -13,8 +13,8 @@ set wr_singlescale
 *     the 16 us frame (edges measure 'chopped'; the pattern is read from this deck's transient);
 * (2) the reset's share: the chain is linear in the kT/C level each release leaves on each
 *     node. Three noiseless transients over four frames, the same 1 mV test v_oc in each (the
-*     chopped gain): run 0 with no level, run p with a 1 mV series level on SP over the first
-*     frame (from 20 ns after the first release, 897 ns, to the next reset, 16.627 us), run n
+*     chopped gain): run 0 with no level, run p with a 1 mV series level on SP from 20 ns
+*     after the first release (897 ns; the next reset, at 16.627 us, takes it away), run n
 *     the same on SN. (p - 0)/1 mV and (n - 0)/1 mV at DP-DN are the responses h_p, h_n to a
 *     unit level (the servo's correction and its unwinding after the next reset included; the
 *     chopping ripple and the servo's start cancel in the difference); a level D per node and
@@ -60,12 +60,18 @@ let gain_resp = vdc/1m
 echo PAVO gain_resp = $&gain_resp
 * run p: a 1 mV level on SP over the first frame
 setplot const
-let tk = vector(3)
-let kp = vector(3)*0
-let kn = vector(3)*0
-let tk[1] = 897n
-let tk[2] = 16626.9n
-let kp[1] = 1m
+* the level steps in 20 ns after the release (1 ns ramp) and stays: the next reset holds the
+* node at VR and takes the level's effect away, as it takes each kT/C level away (a step back
+* at the reset stopped the extracted netlist's transient at ff); a last point far past the run
+* (the filesource repeats its file from its last point on)
+let tk = vector(4)
+let kp = vector(4)*0
+let kn = vector(4)*0
+let tk[1] = 896.5n
+let tk[2] = 897.5n
+let tk[3] = 1
+let kp[2] = 1m
+let kp[3] = 1m
 settype time tk
 setscale tk
 wrdata ktc.txt kp kn
@@ -81,8 +87,10 @@ let vd = v(x1.dp)-v(x1.dn)
 let spd = v(sp)-v(sn)
 * run n: the same level on SN
 setplot const
-let kn[1] = 1m
-let kp[1] = 0
+let kn[2] = 1m
+let kn[3] = 1m
+let kp[2] = 0
+let kp[3] = 0
 settype time tk
 setscale tk
 wrdata ktc.txt kp kn

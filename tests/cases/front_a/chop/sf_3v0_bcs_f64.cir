@@ -24,8 +24,9 @@ Cpn SN 0 2e-14
 *    f1..f9: 1 ohm into C_k, poles f_k = 1 kHz sqrt(10)^k, two per decade from 1 kHz to 10 MHz, bench/chop.ctl), from files the
 *    control writes with the project's seed (ngspice's trnoise is not repeatable); its value
 *    at each release is held and added back (bench/chop.ctl says why);
-*  - the reset's kT/C: a fresh random level per node and frame (ktp, ktn), on from 20 ns
-*    after each release to the next reset, 0 while the reset holds the node; a series step of
+*  - the reset's kT/C: a fresh random level per node and frame, a step of the source (ktp,
+*    ktn) 20 ns after each release that the source keeps (the next reset holds the node at VR
+*    and takes its effect away: the source is the levels' running sum); a step of
 *    D moves the floating node by D Cs/Ctot, so D = sqrt(kT Ctot)/Cs gives the node
 *    sqrt(kT/Ctot) (bench/chop.ctl sizes it);
 *  - a small test signal: v(vsig)/4 (v(vm) - v(vmn)) per side (vsig = 1 mV), a square wave in
@@ -65,16 +66,18 @@ Vnt nt 0 dc 0 ac 1
 Bnz nz 0 V = v(nt)+v(nw)+v(f1)+v(f2)+v(f3)+v(f4)+v(f5)+v(f6)+v(f7)+v(f8)+v(f9)
 Akt %vd([ktp 0 ktn 0]) ktsrc
 .model ktsrc filesource (file="ktc.txt" amploffset=[0 0] amplscale=[1 1] timeoffset=0 timescale=1
-+ timerelative=false amplstep=true)
++ timerelative=false amplstep=false)
 Xs vm vmn spx snx mems_sensor_bal
-* the lumped source's value at each release, held (Sth closes while the reset holds the nodes,
-* rsth: RST's timing of bench/clk_frame.sub) and added back from 20 ns after the release to
-* the next reset (comp): the node then follows the source as if no reset had sampled it
-Vrsth rsth 0 pwl(0 0 626.8n 0 627n 1 876.9n 1 877.1n 0 16000n 0) r=0
-Vcomp comp 0 pwl(0 1 626.8n 1 627n 0 896.9n 0 897n 1 16000n 1) r=0
+* the lumped source's value at each release, held (Bth tracks it while the reset holds the nodes,
+* rsth: RST's timing of bench/clk_frame.sub, 1 ns edges) and added back from 20 ns after the
+* release until 73 ns into the next reset, where the reset holds the node and takes the change
+* (comp): the node then follows the source as if no reset had sampled it
+Vrsth rsth 0 pwl(0 0 627n 0 628n 1 876n 1 877n 0 16000n 0) r=0
+Vcomp comp 0 pwl(0 1 699.5n 1 700.5n 0 896.5n 0 897.5n 1 16000n 1) r=0
+* (a track-and-hold of a smooth conductance, 1 S into 1 nF while rsth is high: a 1 ns track;
+* an ideal switch element here stopped the extracted netlist's transient with 'timestep too small')
 Enzh nzh 0 nz 0 0.5
-Sth nzh hz rsth 0 swth
-.model swth sw vt=0.5 vh=0 ron=1 roff=1e15
+Bth 0 hz I = v(rsth)*(v(nzh) - v(hz))
 Chz hz 0 1n
 Rhz hz 0 1e15
 Bsp sp spx V = 0.5*v(nz) + v(hz)*v(comp) + v(ktp) + v(vsig)/4*(v(vm)-v(vmn))
@@ -109,7 +112,7 @@ set wr_singlescale
 *     responses, with the computed amplifier share, must give its density (figures.py).
 * The amplifier's lumped source sits in series with the sensor, where the reset would sample
 * it at each release as it samples kT/C: a transistor's noise is not sampled so. Its value at
-* each release is held (bench/noisy.cir, Sth/Chz) and added back after the release, so that
+* each release is held (bench/noisy.cir, Bth/Chz) and added back after the release, so that
 * the node follows the source as if no reset had held it: the sampled part is taken out.
 * The filesources read their files at the first analysis: a placeholder first.
 let t0 = vector(2)
@@ -226,19 +229,32 @@ wrdata noise.txt g0 g1 g2 g3 g4 g5 g6 g7 g8 g9
 * release (RSTB rises at 877 ns into each 16 us frame, bench/clk_frame.sub) to the next reset
 let nfr = floor(tstop/16u) + 1
 let kt = sqrt(1.380649e-23*300.15*$cnode)/6e-14
-let tk = vector(2*nfr + 1)
-let kp = vector(2*nfr + 1)*0
-let kn = vector(2*nfr + 1)*0
+* Each node's series source steps by the frame's level 20 ns after each release (1 ns ramps)
+* and keeps it: the next reset holds the node at VR and takes the level's effect away, so the
+* source is the running sum of the levels (a step back at each reset stopped the extracted
+* netlist's transient); a last point far past the run (the filesource repeats its file)
+let tk = vector(2*nfr + 2)
+let kp = vector(2*nfr + 2)*0
+let kn = vector(2*nfr + 2)*0
+let tk[2*nfr + 1] = 1
 let dp = sgauss(vector(nfr))*kt
 let dn = sgauss(vector(nfr))*kt
+let sp0 = 0
+let sn0 = 0
 let k = 0
 repeat $&nfr
-  let tk[2*k+1] = 897n + k*16u
-  let kp[2*k+1] = dp[k]
-  let kn[2*k+1] = dn[k]
-  let tk[2*k+2] = 626.9n + (k+1)*16u
+  let tk[2*k+1] = 896.5n + k*16u
+  let kp[2*k+1] = sp0
+  let kn[2*k+1] = sn0
+  let sp0 = sp0 + dp[k]
+  let sn0 = sn0 + dn[k]
+  let tk[2*k+2] = 897.5n + k*16u
+  let kp[2*k+2] = sp0
+  let kn[2*k+2] = sn0
   let k = k + 1
 end
+let kp[2*nfr + 1] = sp0
+let kn[2*nfr + 1] = sn0
 settype time tk
 setscale tk
 wrdata ktc.txt kp kn

@@ -24,8 +24,9 @@ Cpn SN 0 2e-14
 *    f1..f9: 1 ohm into C_k, poles f_k = 1 kHz sqrt(10)^k, two per decade from 1 kHz to 10 MHz, bench/chop.ctl), from files the
 *    control writes with the project's seed (ngspice's trnoise is not repeatable); its value
 *    at each release is held and added back (bench/chop.ctl says why);
-*  - the reset's kT/C: a fresh random level per node and frame (ktp, ktn), on from 20 ns
-*    after each release to the next reset, 0 while the reset holds the node; a series step of
+*  - the reset's kT/C: a fresh random level per node and frame, a step of the source (ktp,
+*    ktn) 20 ns after each release that the source keeps (the next reset holds the node at VR
+*    and takes its effect away: the source is the levels' running sum); a step of
 *    D moves the floating node by D Cs/Ctot, so D = sqrt(kT Ctot)/Cs gives the node
 *    sqrt(kT/Ctot) (bench/chop.ctl sizes it);
 *  - a small test signal: v(vsig)/4 (v(vm) - v(vmn)) per side (vsig = 1 mV), a square wave in
@@ -65,16 +66,18 @@ Vnt nt 0 dc 0 ac 1
 Bnz nz 0 V = v(nt)+v(nw)+v(f1)+v(f2)+v(f3)+v(f4)+v(f5)+v(f6)+v(f7)+v(f8)+v(f9)
 Akt %vd([ktp 0 ktn 0]) ktsrc
 .model ktsrc filesource (file="ktc.txt" amploffset=[0 0] amplscale=[1 1] timeoffset=0 timescale=1
-+ timerelative=false amplstep=true)
++ timerelative=false amplstep=false)
 Xs vm vmn spx snx mems_sensor_bal
-* the lumped source's value at each release, held (Sth closes while the reset holds the nodes,
-* rsth: RST's timing of bench/clk_frame.sub) and added back from 20 ns after the release to
-* the next reset (comp): the node then follows the source as if no reset had sampled it
-Vrsth rsth 0 pwl(0 0 626.8n 0 627n 1 876.9n 1 877.1n 0 16000n 0) r=0
-Vcomp comp 0 pwl(0 1 626.8n 1 627n 0 896.9n 0 897n 1 16000n 1) r=0
+* the lumped source's value at each release, held (Bth tracks it while the reset holds the nodes,
+* rsth: RST's timing of bench/clk_frame.sub, 1 ns edges) and added back from 20 ns after the
+* release until 73 ns into the next reset, where the reset holds the node and takes the change
+* (comp): the node then follows the source as if no reset had sampled it
+Vrsth rsth 0 pwl(0 0 627n 0 628n 1 876n 1 877n 0 16000n 0) r=0
+Vcomp comp 0 pwl(0 1 699.5n 1 700.5n 0 896.5n 0 897.5n 1 16000n 1) r=0
+* (a track-and-hold of a smooth conductance, 1 S into 1 nF while rsth is high: a 1 ns track;
+* an ideal switch element here stopped the extracted netlist's transient with 'timestep too small')
 Enzh nzh 0 nz 0 0.5
-Sth nzh hz rsth 0 swth
-.model swth sw vt=0.5 vh=0 ron=1 roff=1e15
+Bth 0 hz I = v(rsth)*(v(nzh) - v(hz))
 Chz hz 0 1n
 Rhz hz 0 1e15
 Bsp sp spx V = 0.5*v(nz) + v(hz)*v(comp) + v(ktp) + v(vsig)/4*(v(vm)-v(vmn))
@@ -105,8 +108,8 @@ set wr_singlescale
 *     the 16 us frame (edges measure 'chopped'; the pattern is read from this deck's transient);
 * (2) the reset's share: the chain is linear in the kT/C level each release leaves on each
 *     node. Three noiseless transients over four frames, the same 1 mV test v_oc in each (the
-*     chopped gain): run 0 with no level, run p with a 1 mV series level on SP over the first
-*     frame (from 20 ns after the first release, 897 ns, to the next reset, 16.627 us), run n
+*     chopped gain): run 0 with no level, run p with a 1 mV series level on SP from 20 ns
+*     after the first release (897 ns; the next reset, at 16.627 us, takes it away), run n
 *     the same on SN. (p - 0)/1 mV and (n - 0)/1 mV at DP-DN are the responses h_p, h_n to a
 *     unit level (the servo's correction and its unwinding after the next reset included; the
 *     chopping ripple and the servo's start cancel in the difference); a level D per node and
@@ -152,12 +155,18 @@ let gain_resp = vdc/1m
 echo PAVO gain_resp = $&gain_resp
 * run p: a 1 mV level on SP over the first frame
 setplot const
-let tk = vector(3)
-let kp = vector(3)*0
-let kn = vector(3)*0
-let tk[1] = 897n
-let tk[2] = 16626.9n
-let kp[1] = 1m
+* the level steps in 20 ns after the release (1 ns ramp) and stays: the next reset holds the
+* node at VR and takes the level's effect away, as it takes each kT/C level away (a step back
+* at the reset stopped the extracted netlist's transient at ff); a last point far past the run
+* (the filesource repeats its file from its last point on)
+let tk = vector(4)
+let kp = vector(4)*0
+let kn = vector(4)*0
+let tk[1] = 896.5n
+let tk[2] = 897.5n
+let tk[3] = 1
+let kp[2] = 1m
+let kp[3] = 1m
 settype time tk
 setscale tk
 wrdata ktc.txt kp kn
@@ -173,8 +182,10 @@ let vd = v(x1.dp)-v(x1.dn)
 let spd = v(sp)-v(sn)
 * run n: the same level on SN
 setplot const
-let kn[1] = 1m
-let kp[1] = 0
+let kn[2] = 1m
+let kn[3] = 1m
+let kp[2] = 0
+let kp[3] = 0
 settype time tk
 setscale tk
 wrdata ktc.txt kp kn

@@ -459,28 +459,44 @@ view's are in `docs/front_a.md`):
 | unchopped -3 dB bandwidth, v_oc to DP-DN (MHz) | 42.9 | 38.2 | 48.9 | >= 3 |
 | gain v_oc to DP-DN at 1 MHz, held (dB) | 22.19 | 21.54 | 22.66 | (the VGA adds the rest of 40) |
 | .noise, held, at 1 MHz, referred to v_oc (nV/rtHz) | 23.55 | 25.22 | 22.12 | |
-| chopped noise, 4-250 kHz at the demodulator's output, with the reset's kT/C, 64 frames (nV/rtHz) | 49.5 | | | <= 60 |
 | residual offset, 40 runs, second frame (uV) | 17.5 | | | <= 200 |
 | offset before chopping, same runs (uV) / suppression | 1360 / 78 | | | |
 | trnoise sources vs .noise, 0.5-1.5 MHz / 5-15 kHz (dB) | 0.15 / 0.73 | | | (the row: <= 1) |
 | reset kick, sense nodes' common mode at release (mV) | 7.6 | | | |
 | PSRR / CMRR at 1 MHz, held (dB; stretch) | 111.7 / 81.5 | 110.3 / 80.6 | 117.8 / 87.7 | printed |
 
-**The chopped figure is a statistical estimate, and the reset's kT/C is most of it.** Each
-release leaves a fresh 172 uV on each node, 400 uV referred to v_oc; held over a frame it is
-a step at the DDA's input, which the servo's high-pass (its corner in the tens of kHz,
-amp_a's hp row) turns into a pulse of a few microseconds that the demodulator's frame (two
-rest slots after the reset, then alternating halves) does not average out. A record holds
-one such random step per node and frame, so its density over the band moves with the few
-frames it holds. One 1.024 ms record (64 frames; tt, schematic; the bench's deck with its
-record lengthened, run by hand on 0a40474's tree) gave 49.5 nV/rtHz over 4-250 kHz at the
-demodulator's output (45.9 over 4-76 kHz, 18.3 over 1-4 kHz, an accelerometer's band); cut
-into fifteen 64 us pieces, the short form's length, it gave 24 to 127 nV/rtHz (mean 57, sd
-32). CI's short form holds one four-frame record: its figure is that rough. Earlier runs with
-10 ns steps: the amplifier's sources alone 28 nV/rtHz, the kT/C alone 65 (Hann, 4-76 kHz
-after the low-pass). A slower servo (the step stays a DC over the frame, which the balanced
-frame cancels) or a frame that rests the demodulator over the pulse are the designs to try
-next, and a long record for the full form.
+**The chopped noise is computed from the circuit (issue 36), and it misses the system row.**
+A random record cannot hold the row: the reset's kT/C, most of the figure, comes as one
+random level per node and frame, and a record's figure moves with its seed (4 frames: 20 to
+131 nV/rtHz at 99 % of draws about a mean of 57; 64 frames: 42 to 84). Bench `resp` computes
+it instead (front_a's design notes give the method and what it leaves out): the reset's share
+from the chain's responses to a unit kT/C level held over one frame, the level's variance
+from the node's own capacitance in the same netlist and view; the amplifier's share from the
+held .noise through the demodulator's pattern; both referred to v_oc by the chopped gain.
+Short form, every CI corner on both views (`python -m pavo sim` and `pex`/`postsim` with
+`--block front_a`, bench resp alone, on af08f72's tree with the default reltol the bench now
+has; nV/rtHz):
+
+| view | corner | computed | reset's share | amplifier's share | node (fF) | chopped gain |
+|---|---|---:|---:|---:|---:|---:|
+| schematic | tt_3v3_typ | 63.9 | 59.9 | 22.1 | 154.3 | 13.89 |
+| schematic | ss_3v0_wcs | 68.0 | 63.7 | 23.9 | 150.7 | 12.82 |
+| schematic | ff_3v6_bcs | 57.7 | 53.9 | 20.6 | 157.7 | 14.80 |
+| extracted | tt_3v3_typ | 70.4 | 65.9 | 24.9 | 183.4 | 11.62 |
+| extracted | ss_3v0_wcs | 75.0 | 70.0 | 27.0 | 179.2 | 10.71 |
+| extracted | ff_3v6_bcs | 63.8 | 59.4 | 23.1 | 187.4 | 12.38 |
+
+The system row (<= 60) is met at ff on the schematic alone. The reset's share is the
+servo's: each release steps the DDA's input by the node's kT/C (164 uV on the schematic),
+the continuous servo chases the step while the demodulator runs, and every period runs D2
+before D1 after the rest slots, so the decaying response leaks into the band; the next reset
+takes the level away again and the servo unwinds over the next frame (both halves are in the
+response). A slower servo leaks more, not less (the design notes). The requirements' chopped
+transient FFT runs beside it as its second method (bench `chop`, 8 frames in CI, 64 in
+`make full`): held against its own kT/C levels through the computed responses plus the
+computed amplifier share, the 8-frame record at tt on the schematic read 31.7 nV/rtHz against
+31.8 predicted (0.7 % in power; this seed's levels are small: 0.50 of the computed figure,
+inside the 0.45-2.1 spread of 8 frames).
 
 **The residual offset needs two frames.** The servo starts from the unchopped operating
 point; over the same 40 draws (tt, schematic, 20 ns steps) the first frame's mean (5-21 us)
@@ -499,7 +515,11 @@ CM sensitivity peak and the worst CMRR/PSRR two ways; for every CM loop its gain
 Tian's T against two DC operating points with the probe's source stepped (`cm_t0`); for
 offset_loop the filter corner against gm/(2 pi C) from the held-output gm and a measured
 C (`fint`); for amp_a the high-pass corner against the loop gain's unity crossing (`hp_fu`)
-and |T(1 MHz)| against the corner over 1 MHz (`t1m`); a block lists its own under `cross` in block.yaml;
+and |T(1 MHz)| against the corner over 1 MHz (`t1m`); for front_a the sense node's capacitance
+from its step against an ac current (`fa_c_node`), the amplifier's chopped share against its
+hand model from the held density at 1 MHz (`fa_amp_share`), and the random noise record against
+its own kT/C levels through the computed responses plus the computed amplifier share
+(`fa_noise_record`); a block lists its own under `cross` in block.yaml;
 tolerances in `spec/spec.yaml`), and
 sign-off rules (DRC errors 0, LVS match, layout pins equal the block's, every
 schematic resistor seen by the kit decks; a test also holds that LVS pairs every
@@ -829,7 +849,7 @@ patch that no longer applies, or whose context names a device the source lacks, 
 naming the patch (exit 2); a step that crashes is an error, never a skip. A fault no check
 catches is a miss (exit 1) unless its patch says `known miss:` with the reason: it stays
 planted and run, its test is an expected failure, `make unmet` lists it, and no release is
-cut while it stands (today: chop_demod's 4x gate).
+cut while it stands (today: chop_demod's 4x gate, and front_a's two chain faults: the tail at a quarter and the 4x modulator gate).
 
 Beside the patches, every block, today's and each to come, gets two LVS damages made by one
 rule (`tests/faults/harness.py`):
@@ -870,6 +890,8 @@ What caught each fault (`make faults`, working tree of this change; every one in
 | dda_in | tail_quarter | the tail device at a quarter of its width | rows gain (8.30 dB against 8.9..11.9; noise 31 nV/rtHz and bandwidth 40 MHz stay inside) |
 | dda_in | short_out | OUTP strapped to OUTN | LVS |
 | dda_in | spacing | a metal spacing cut | DRC M1.b |
+| front_a | tail_quarter | dda_in's tail at a quarter, in the chain (the requirements' tail fault) | **listed miss**: bandwidth 42.9 -> 32.6 MHz (row: >= 3); computed chopped noise 63.9 -> 63.3 nV/rtHz (the amplifier's share 22.1 -> 29.2, the reset's 59.9 -> 56.2), and the clean chain misses that row itself |
+| front_a | switch_4x | chop_mod's phase-1 gate 4x wide, in the chain (the requirements' 4x switch) | **listed miss**: residual offset 18.6 uV against 17.5 clean (row: <= 200): the balanced bridge takes the extra injection as common mode |
 | offset_loop | degen_quarter | the 16 degeneration segments at a quarter of their length | rows gm (1.19 uA/V), f_int (95 kHz) |
 | offset_loop | mim_spacing | a MIM plate 0.5 um from its neighbour (the requirements' cut MIM spacing) | DRC MIM.b (and TM1.b) |
 | offset_loop | open | one rhigh string's TAIL end opened | LVS |
@@ -879,8 +901,9 @@ What caught each fault (`make faults`, working tree of this change; every one in
 
 A row fault reports every binding row of its benches that fails at tt, and
 `tests/test_faults.py` holds each of those rows passing on the clean schematic, so every miss
-it reports is the fault's. dda_in's tail fault is caught at block level by its gain row alone
-(the requirements ask the noise or bandwidth row of the chain: front_a's patch, not built).
+it reports is the fault's. dda_in's tail fault is caught at block level by its gain row alone;
+the requirements ask the noise or bandwidth row of the chain, where front_a's tail_quarter
+stands as a listed miss.
 
 Inputs the project writes for its tests live in `tests/cases/` (bench decks, bad spec rows,
 runner faults, a dda_in with no operating point, a bad cross-check tolerance, a toy common-mode loop of

@@ -109,9 +109,11 @@ levels' variance, which is known:
 - **The reset's share.** The chain is linear in the level each release leaves on each node,
   and the response to one release has the same shape every frame. Three noiseless transients
   of four frames (64.6 µs, 50 ns steps), each with the 1 mV test v_oc: run 0 with
-  no level, run p with a 1 mV series level on SP over the first frame (897 ns to 16.627 µs),
-  run n the same on SN. (p − 0) and (n − 0) at DP-DN are the responses h_p, h_n to a unit
-  level: the step at the release, the servo chasing it, the step back at the next reset and
+  no level, run p with a 1 mV series level on SP from 897 ns on (a 1 ns step of the series
+  source that it keeps: the next reset holds the node at VR and takes the level's effect
+  away, as it takes each kT/C level away; a step back inside the reset stopped the extracted
+  netlist's transient at ff), run n the same on SN. (p − 0) and (n − 0) at DP-DN are the responses h_p, h_n to a unit
+  level: the step at the release, the servo chasing it, the node's return to VR at the next reset and
   the servo's unwinding over the next frame; the chopping ripple and the servo's start
   cancel in the difference. A fresh level of variance s² per node and frame gives the
   one-sided density 2 s² (|H_p|² + |H_n|²)/T_frame (edges measure `frame_noise`), averaged over
