@@ -473,29 +473,36 @@ it instead (front_a's design notes give the method and what it leaves out): the 
 from the chain's responses to a unit kT/C level held over one frame, the level's variance
 from the node's own capacitance in the same netlist and view; the amplifier's share from the
 held .noise through the demodulator's pattern; both referred to v_oc by the chopped gain.
-Short form, every CI corner on both views (`python -m pavo sim` and `pex`/`postsim` with
-`--block front_a`, bench resp alone, on af08f72's tree with the default reltol the bench now
-has; nV/rtHz):
+Short form, every CI corner on both views (bench resp through `pavo.flow.simulate`, the
+flow's own call, on 12e5e49's tree; `.ci/run` on a clean clone of it lists the same five
+figures as misses; nV/rtHz):
 
 | view | corner | computed | reset's share | amplifier's share | node (fF) | chopped gain |
 |---|---|---:|---:|---:|---:|---:|
-| schematic | tt_3v3_typ | 63.9 | 59.9 | 22.1 | 154.3 | 13.89 |
-| schematic | ss_3v0_wcs | 68.0 | 63.7 | 23.9 | 150.7 | 12.82 |
-| schematic | ff_3v6_bcs | 57.7 | 53.9 | 20.6 | 157.7 | 14.80 |
-| extracted | tt_3v3_typ | 70.4 | 65.9 | 24.9 | 183.4 | 11.62 |
-| extracted | ss_3v0_wcs | 75.0 | 70.0 | 27.0 | 179.2 | 10.71 |
-| extracted | ff_3v6_bcs | 63.8 | 59.4 | 23.1 | 187.4 | 12.38 |
+| schematic | tt_3v3_typ | 63.90 | 59.94 | 22.13 | 154.3 | 13.89 |
+| schematic | ss_3v0_wcs | 68.01 | 63.69 | 23.86 | 150.7 | 12.82 |
+| schematic | ff_3v6_bcs | 57.75 | 53.96 | 20.57 | 157.8 | 14.80 |
+| extracted | tt_3v3_typ | 70.46 | 65.90 | 24.95 | 183.4 | 11.62 |
+| extracted | ss_3v0_wcs | 74.96 | 69.94 | 26.97 | 179.3 | 10.72 |
+| extracted | ff_3v6_bcs | 63.79 | 59.46 | 23.12 | 187.4 | 12.39 |
+
+Beside them (schematic): the node's capacitance from an ac current agrees with its step to
+0.03 % or better; the amplifier's share against its hand model (the held 1 MHz density through
+a resting +-1 pattern) 1.7, 1.7 and 1.9 % at tt, ss and ff.
 
 The system row (<= 60) is met at ff on the schematic alone. The reset's share is the
 servo's: each release steps the DDA's input by the node's kT/C (164 uV on the schematic),
 the continuous servo chases the step while the demodulator runs, and every period runs D2
 before D1 after the rest slots, so the decaying response leaks into the band; the next reset
 takes the level away again and the servo unwinds over the next frame (both halves are in the
-response). A slower servo leaks more, not less (the design notes). The requirements' chopped
+response). A slower servo leaks more, not less (an outside study in issue 36: integrating caps
+x3 and x10 gave 75 and 92 for the reset's share at tt), and no candidate studied so far meets
+the row, a servo held outside the reset included (front_a's design notes: its reset's share
+came out at 104, whatever its capacitors). The requirements' chopped
 transient FFT runs beside it as its second method (bench `chop`, 8 frames in CI, 64 in
 `make full`): held against its own kT/C levels through the computed responses plus the
-computed amplifier share, the 8-frame record at tt on the schematic read 31.7 nV/rtHz against
-31.8 predicted (0.7 % in power; this seed's levels are small: 0.50 of the computed figure,
+computed amplifier share, the 8-frame record at tt on the schematic read 31.6 nV/rtHz against
+31.8 predicted (0.9 % in power; this seed's levels are small: 0.49 of the computed figure,
 inside the 0.45-2.1 spread of 8 frames).
 
 **The residual offset needs two frames.** The servo starts from the unchopped operating
@@ -565,6 +572,20 @@ The study's times: `make study` (short form, the four blocks before clkgen) 7 mi
 (the DRC deck runs single-threaded: its threaded mode crashed here).
 
 ## CI's time
+
+**Issue 36 (front_a's computed noise).** front_a gained the computed chopped noise at every CI
+corner on both views (bench `resp`: three transients of 64.6 us each) and its record grew from
+4 to 8 frames at tt on the schematic; its Monte Carlo's repeat fell from 40 runs to two (the
+first two samples must come out again to the last digit), and the record no longer runs on the
+extracted view. A clean clone of 12e5e49, `.ci/run` with an empty HOME on the development
+machine's 8 cores (PAVO_JOBS=8) with a design study running beside it: 1058 passed, 13
+expected failures, 55 min 56 s of pytest (`make test-times`' table on that run: gate 392 s,
+sim 1154 s, signoff 824 s, pex 808 s, cace 172 s); front_a's share 1036 s, of which its
+schematic benches 602 s (the 40-run Monte Carlo, one core's work, is their long pole) and its
+extracted ones 336 s; amp_a's 822 s holds the planted faults' pool (625 s, front_a's 40-run 4x-gate
+fault among them). `make test` held to 2 cores was not measured this session: the 60 minutes
+on 2 cores, already passed before issue 36, stay open (the ledger's item), and the issue's 8
+minutes for front_a on 2 cores are not met.
 
 CI (`.ci/run`: `make test`, then `make unmet`) must end within 60 minutes on a 2-core
 runner with every block. **With front_a (issue 18) it does not, today.** Three clean-clone

@@ -180,6 +180,33 @@ asymmetry adds -12.4 µV at tt.
 front_a's do not: every bench's operating point converges without it at the three CI
 corners, and the reset or the off switch's own leakage sets the sense nodes.
 
+## Meeting the noise row: candidates studied, none chosen yet (issue 36)
+
+The reset's share (59.9 of 63.9 nV/√Hz at tt on the schematic) must fall below the
+amplifier's own (22.1) for the row to hold at every corner and view. Candidates were run with
+bench resp's method on netlist copies carrying ideal elements (a desk study of issue 36's
+session under build/, not committed; tt_3v3_typ, schematic; reset's share / total, nV/√Hz):
+
+| candidate | reset's share | total | what it changes |
+|---|---:|---:|---|
+| as drawn: continuous servo, τ about 3.9 µs | 59.9 | 63.9 | |
+| the servo's integrator on only while the reset holds the nodes (RST, 250 ns a frame), held otherwise, integrating caps ÷16, ÷8 (its gm outputs parked on a copy of VCM while held, ideal switches) and ÷16, ÷8, ÷4 (its currents steered into the caps only in the window, ideal sources) | 103.7 | 106.1 | offset_loop gated, amp_a and front_a wiring |
+| a frame whose demodulator pattern has zero first moment (the phase order reversed in half the frame), servo as drawn | 64.6 | 68.5 | clkgen's logic |
+| the same with the gated servo ÷16 (parked or steered) | 153.6 | 155.5 | |
+| DP-DN shorted while neither demodulator phase conducts (the rest slots read 0, not the low-pass's output), servo as drawn | 63.4 | 67.6 | chop_demod |
+
+The gated servo, which an earlier outside study put at 10.8 nV/√Hz for the reset's share (its
+window the demodulator's 1 µs rest, caps ÷16), gave 103.7 here whatever its capacitors: with the
+servo held through the frame, each kT/C level stays at the DDA's output for the whole frame, and
+that held level still reaches the band; the servo's speed is not what leaks it. Where it leaks
+is not yet found: shorting the demodulator's output in its rest slots (the one path of a held
+level this study named) did not lower the continuous servo's figure. No candidate meets the
+row; none was built, and the electrodes at mid level during the reset (for a signal that swings
+both ways at the DDA's output under a gated servo) were not run. What the next step must measure: the response to a held level with the
+servo removed altogether, split by where the demodulator's output departs from zero mean
+(rest slots, the slot pairs around the release, the low-pass's ripple), before any circuit is
+drawn.
+
 ## What is measured (see the datasheet and the closing notes for the figures)
 
 The system rows this block measures (block.yaml `measures`): noise_1mhz (the chopped
