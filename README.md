@@ -498,7 +498,8 @@ takes the level away again and the servo unwinds over the next frame (both halve
 response). A slower servo leaks more, not less (an outside study in issue 36: integrating caps
 x3 and x10 gave 75 and 92 for the reset's share at tt), and no candidate studied so far meets
 the row, a servo held outside the reset included (front_a's design notes: its reset's share
-came out at 104, whatever its capacitors). The requirements' chopped
+came out at 104 whatever its capacitors, 79 with the demodulator's output shorted while it
+rests). The requirements' chopped
 transient FFT runs beside it as its second method (bench `chop`, 8 frames in CI, 64 in
 `make full`): held against its own kT/C levels through the computed responses plus the
 computed amplifier share, the 8-frame record at tt on the schematic read 31.6 nV/rtHz against

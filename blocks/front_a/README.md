@@ -194,18 +194,28 @@ session under build/, not committed; tt_3v3_typ, schematic; reset's share / tota
 | a frame whose demodulator pattern has zero first moment (the phase order reversed in half the frame), servo as drawn | 64.6 | 68.5 | clkgen's logic |
 | the same with the gated servo ÷16 (parked or steered) | 153.6 | 155.5 | |
 | DP-DN shorted while neither demodulator phase conducts (the rest slots read 0, not the low-pass's output), servo as drawn | 63.4 | 67.6 | chop_demod |
+| the gated servo ÷16 (parked or steered) or ÷8 (parked) and DP-DN shorted in the rest slots | 79.0 | 82.4 | both |
 
 The gated servo, which an earlier outside study put at 10.8 nV/√Hz for the reset's share (its
-window the demodulator's 1 µs rest, caps ÷16), gave 103.7 here whatever its capacitors: with the
-servo held through the frame, each kT/C level stays at the DDA's output for the whole frame, and
-that held level still reaches the band; the servo's speed is not what leaks it. Where it leaks
-is not yet found: shorting the demodulator's output in its rest slots (the one path of a held
-level this study named) did not lower the continuous servo's figure. No candidate meets the
-row; none was built, and the electrodes at mid level during the reset (for a signal that swings
-both ways at the DDA's output under a gated servo) were not run. What the next step must measure: the response to a held level with the
-servo removed altogether, split by where the demodulator's output departs from zero mean
-(rest slots, the slot pairs around the release, the low-pass's ripple), before any circuit is
-drawn.
+window the demodulator's 1 µs rest, caps ÷16), gave 103.7 here whatever its capacitors. The
+response to one level, averaged over each half-period slot (÷16, parked), shows two leaks:
+
+- **The rest slots.** With the servo held, the level stays at the DDA's output to the end of
+  its frame; after the next frame's first slot (D1) the demodulator rests for two slots, and
+  its output there follows the low-pass's, which the last D1 slot left at +0.20 of the level:
+  +2.56 in each rest slot against ±12.8 in the active ones. Shorting DP-DN in the rest slots
+  takes this away (the slots read 0) and the reset's share falls to 79.0. With the continuous
+  servo the level is gone before the frame ends, and the same short changed nothing (63.4).
+- **The DDA's output is not constant through the frame** under the gated model: the level's
+  square wave at DP-DN is ±12.8 over 1.5-4.5 µs and 10.75-16.5 µs but ±10.2 in between, and
+  the first D2 slot reads 11.8: the unbalanced slots leave about a quarter of one slot's
+  level in the band per frame. Its cause (the ideal gating's held nodes, or the DDA's own
+  response) is not found.
+
+No candidate meets the row; none was built, and the electrodes at mid level during the reset
+(for a signal that swings both ways at the DDA's output under a gated servo) were not run. The
+next step: find the mid-frame change of the held chain's gain, then a gated servo with a
+demodulator that shorts its output while it rests, before any circuit is drawn.
 
 ## What is measured (see the datasheet and the closing notes for the figures)
 
@@ -217,8 +227,8 @@ a release, as every item of the brief still open.
 ## Short of what the issue asks
 
 - The chopped noise misses the system row at every CI corner and view (the README's table):
-  the reset's share is most of it. The design that meets it (a servo that acts only while
-  the reset holds the nodes) is studied, not built (the README, topology A's chopped noise).
+  the reset's share is most of it. No candidate studied meets it yet (below: meeting the
+  noise row).
 - The whole netlist with the real clkgen has no operating point: every bench runs a
   stand-in, and there is no CACE bench (cace/README.md; test_cace lists it as a miss).
 - On the extracted netlist the 16 ms transient of trnlf stalls at 7.989 ms and ngspice
