@@ -180,7 +180,7 @@ asymmetry adds -12.4 µV at tt.
 front_a's do not: every bench's operating point converges without it at the three CI
 corners, and the reset or the off switch's own leakage sets the sense nodes.
 
-## Meeting the noise row: candidates studied, none chosen yet (issue 36)
+## Meeting the noise row: candidates studied (issue 36)
 
 The reset's share (59.9 of 63.9 nV/√Hz at tt on the schematic) must fall below the
 amplifier's own (22.1) for the row to hold at every corner and view. Candidates were run with
@@ -212,10 +212,22 @@ response to one level, averaged over each half-period slot (÷16, parked), shows
   level in the band per frame. Its cause (the ideal gating's held nodes, or the DDA's own
   response) is not found.
 
-No candidate meets the row; none was built, and the electrodes at mid level during the reset
-(for a signal that swings both ways at the DDA's output under a gated servo) were not run. The
-next step: find the mid-frame change of the held chain's gain, then a gated servo with a
-demodulator that shorts its output while it rests, before any circuit is drawn.
+**The window after the release does meet it (the study's last result, not built).** With the
+servo integrating from the reset's start to the demodulator's first D2 (627-1500 ns, a new
+clkgen output pair W/WB, and P1's pulse in that rest slot removed), it nulls each fresh kT/C
+level before demodulation, as a correlated double sampler. Steered at transistor level (every
+gm current switched between the caps and a dump replica at VCM, 2u/1u pairs), degeneration
+strings of 2 segments, integrating caps 8.84 x 8.84 um (2 x 118 fF, about 1100 um2 of MIM
+saved), the electrodes shorted over the window (symmetric swing, ±14 mV for 1 mV of v_oc),
+schematic, tt / ss / ff: reset's share 3.6 / 10.6 / 0.6, amplifier's 22.2 / 23.9 / 20.6, the
+gated servo's own sampled noise estimated 8.1 / 7.8 / 8.4 (an extension of the method, not
+checked by a record), total 23.9 / 27.3 / 22.3 nV/√Hz; a 10 mV input offset is gone to
+0.1 mV within 2-3 frames at every corner; three mismatch draws at tt leave under 0.7 mV. The
+responses kept 1-5 % of their peak at 48.6 us (bench resp would refuse them: a longer record).
+Open: the two bias rails of the switch drivers (ideal sources in the study), start-up from
+arbitrary cap voltages, the short's charge injection, the extracted view, and clkgen's new
+outputs. Its files are the study's under build/study_servo/ (not committed); this is the
+design to build next, with clkgen, offset_loop, amp_a, chop_mod and front_a redrawn.
 
 ## What is measured (see the datasheet and the closing notes for the figures)
 
